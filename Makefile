@@ -1,0 +1,68 @@
+BUILD := build
+URRAIL := $(BUILD)/cmake/urrail
+CONFIG := urrail.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+CELLS = $(shell $(URRAIL) --config $(CONFIG) cells)
+PROCESS := tt
+
+export OMP_NUM_THREADS := 1
+
+.PHONY: all setup urrail netlists characterise write verify release pending signoff unit test clean
+.DELETE_ON_ERROR:
+
+all: release
+
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq cmake g++ make pkg-config libeigen3-dev libssl-dev \
+	  libtomlplusplus-dev nlohmann-json3-dev libgtest-dev
+
+urrail: $(BUILD)/cmake/Makefile
+	cmake --build $(BUILD)/cmake -j 2
+
+$(BUILD)/cmake/Makefile: CMakeLists.txt tests/CMakeLists.txt
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
+
+# one run folder and one process a cell
+$(BUILD)/netlists/%.spice: extract/extract.tcl
+	@mkdir -p $(BUILD)/runs/extract/$*
+	URRAIL_CELL=$* URRAIL_LAYOUTS=$(LAYOUTS) URRAIL_RUN=$(BUILD)/runs/extract/$* URRAIL_NETLIST=$@ \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) extract/extract.tcl > $(BUILD)/runs/extract/$*/magic.log 2>&1 < /dev/null
+
+$(BUILD)/results/%/$(PROCESS).json: $(BUILD)/netlists/%.spice decks/leakage.sp $(URRAIL) $(CONFIG)
+	@mkdir -p $(BUILD)/runs/characterise/$*
+	$(URRAIL) --config $(CONFIG) characterise --cell $* > $(BUILD)/runs/characterise/$*/out.txt 2>&1 || \
+	  { cat $(BUILD)/runs/characterise/$*/out.txt; exit 1; }
+	@cat $(BUILD)/runs/characterise/$*/out.txt
+
+netlists: urrail
+	$(MAKE) $(foreach cell,$(CELLS),$(BUILD)/netlists/$(cell).spice)
+
+characterise: netlists
+	$(MAKE) $(foreach cell,$(CELLS),$(BUILD)/results/$(cell)/$(PROCESS).json)
+
+write: characterise
+	$(URRAIL) --config $(CONFIG) write
+
+verify: write
+	$(URRAIL) --config $(CONFIG) verify
+
+release: verify
+	$(URRAIL) --config $(CONFIG) release
+
+pending: urrail
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	$(URRAIL) --config $(CONFIG) pending
+
+signoff: release
+	signoff run signoff/urrail.toml
+
+unit: urrail
+	cd $(BUILD)/cmake && ctest --output-on-failure -j 2
+
+test: unit release pending signoff
+
+clean:
+	rm -rf $(BUILD)

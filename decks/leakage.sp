@@ -1,0 +1,11 @@
+* urrail leakage {cell} {mode} {state} at {temperature} C and {vdd} V
+.lib "{models}" {section}
+{model_hashes}
+{netlist}
+.option temp={temperature} abstol=1e-15 reltol=1e-6 itl1={itl1} gminsteps={gminsteps} srcsteps={srcsteps}
+Xdut {ports} {cell}
+{sources}
+.control
+{analysis}
+.endc
+.end

@@ -1,0 +1,23 @@
+#include "liberty/liberty.hpp"
+
+#include <cctype>
+#include <map>
+
+namespace urrail::liberty {
+
+double unit_scale(const std::string& unit, char base) {
+  size_t digits = 0;
+  while (digits < unit.size() && (std::isdigit(static_cast<unsigned char>(unit[digits])) || unit[digits] == '.'))
+    ++digits;
+  if (digits == 0 || unit.size() < digits + 1 || unit.back() != base)
+    throw ParseError("unit '" + unit + "' is not a number and a " + std::string(1, base) + " unit");
+  double factor = std::stod(unit.substr(0, digits));
+  std::string prefix = unit.substr(digits, unit.size() - digits - 1);
+  static const std::map<std::string, double> prefixes = {{"", 1},     {"m", 1e-3},  {"u", 1e-6},
+                                                         {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}};
+  auto found = prefixes.find(prefix);
+  if (found == prefixes.end()) throw ParseError("unit '" + unit + "' has an unknown prefix");
+  return factor * found->second;
+}
+
+}

@@ -1,0 +1,245 @@
+#include "cell/cell.hpp"
+#include "cell/kit.hpp"
+#include "cell/settings.hpp"
+#include "fit/pwl.hpp"
+#include "liberty/liberty.hpp"
+#include "measure/characterise.hpp"
+#include "measure/results.hpp"
+#include "spice/cache.hpp"
+#include "verify/pending.hpp"
+#include "verify/verify.hpp"
+#include "write/library.hpp"
+#include "write/rail.hpp"
+#include "write/release.hpp"
+
+#include <cstdio>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <memory>
+
+namespace fs = std::filesystem;
+using namespace urrail;
+
+namespace {
+
+const char* usage =
+    "usage: urrail [--config FILE] COMMAND [--cell CELL]\n"
+    "commands: cells, characterise --cell CELL, fit --cell CELL, write, verify [--cell CELL], release, pending\n";
+
+struct Arguments {
+  std::string config = "urrail.toml";
+  std::string command;
+  std::string cell;
+  std::string line;
+};
+
+Arguments parse(int argc, char** argv) {
+  Arguments arguments;
+  arguments.line = "urrail";
+  for (int i = 1; i < argc; ++i) {
+    std::string word = argv[i];
+    arguments.line += " " + word;
+    if ((word == "--config" || word == "--cell") && i + 1 < argc) {
+      std::string value = argv[++i];
+      arguments.line += " " + value;
+      (word == "--config" ? arguments.config : arguments.cell) = value;
+    } else if (arguments.command.empty() && word.rfind("--", 0) != 0) {
+      arguments.command = word;
+    } else {
+      throw std::invalid_argument("unexpected argument '" + word + "'");
+    }
+  }
+  if (arguments.command.empty()) throw std::invalid_argument("no command");
+  return arguments;
+}
+
+std::string run_text(const std::string& command) {
+  std::string out;
+  FILE* pipe = popen(command.c_str(), "r");
+  if (!pipe) return out;
+  char buffer[256];
+  while (fgets(buffer, sizeof buffer, pipe)) out += buffer;
+  pclose(pipe);
+  while (!out.empty() && (out.back() == '\n' || out.back() == ' ')) out.pop_back();
+  return out;
+}
+
+std::string provenance(const Arguments& arguments) {
+  std::string commit = run_text("git rev-parse --short=12 HEAD 2>/dev/null");
+  if (commit.empty()) commit = "no commit";
+  if (!run_text("git status --porcelain --untracked-files=no 2>/dev/null").empty()) commit += " with local changes";
+  return arguments.line + " at commit " + commit;
+}
+
+std::string netlist_path(const cell::Settings& settings, const std::string& name) {
+  return settings.build + "/netlists/" + name + ".spice";
+}
+
+std::string result_path(const cell::Settings& settings, const std::string& name) {
+  return settings.build + "/results/" + name + "/" + settings.process + ".json";
+}
+
+cell::Cell describe(const cell::Kit& kit, const cell::Settings& settings, const std::string& name) {
+  return cell::describe(kit, name, cell::subckt_ports(netlist_path(settings, name), name));
+}
+
+void need_cell(const cell::Settings& settings, const std::string& name) {
+  if (name.empty()) throw std::invalid_argument("--cell is needed");
+  if (std::find(settings.cells.begin(), settings.cells.end(), name) == settings.cells.end())
+    throw std::invalid_argument(name + " is not a cell of " + settings.path);
+}
+
+int characterise(const cell::Settings& settings, const cell::Kit& kit, const std::string& name) {
+  cell::Cell described = describe(kit, settings, name);
+  spice::Cache cache(settings.build + "/cache");
+  auto result = measure::characterise(described, kit, settings, netlist_path(settings, name), "decks/leakage.sp", &cache);
+  measure::write_result(result_path(settings, name), result);
+  for (const auto& failure : result.failures) std::cerr << "FAILED " << failure << "\n";
+  for (const auto& mode : result.modes) {
+    std::cout << name << " " << cell::mode_name(mode.mode) << " knots:";
+    for (double knot : mode.knots) std::cout << " " << liberty::format_number(knot);
+    std::cout << "\n";
+  }
+  return 0;
+}
+
+// the knots that the stored points give must be those stored
+std::vector<measure::ModeResult> fitted(const cell::Cell& described, const measure::CellResult& result,
+                                        const cell::Settings& settings, const cell::Kit& kit) {
+  auto ladder = measure::ladder_voltages(settings, kit);
+  for (const auto& mode : result.modes) {
+    auto knots = measure::knots_from(described, mode, ladder, settings.refine_depth);
+    if (knots.size() != mode.knots.size())
+      throw fit::FitError(described.name + ": the stored knots are not those that the points give");
+    for (size_t i = 0; i < knots.size(); ++i)
+      if (!measure::same_voltage(knots[i], mode.knots[i]))
+        throw fit::FitError(described.name + ": the stored knots are not those that the points give");
+  }
+  return result.modes;
+}
+
+int fit_command(const cell::Settings& settings, const cell::Kit& kit, const std::string& name) {
+  cell::Cell described = describe(kit, settings, name);
+  auto result = measure::read_result(result_path(settings, name));
+  if (!result.ok()) throw std::runtime_error(name + " failed characterisation: " + result.failures.front());
+  for (const auto& mode : fitted(described, result, settings, kit)) {
+    std::cout << cell::mode_name(mode.mode) << " knots:";
+    for (double knot : mode.knots) std::cout << " " << liberty::format_number(knot);
+    std::cout << "\n";
+  }
+  return 0;
+}
+
+int write_command(const cell::Settings& settings, const cell::Kit& kit, const std::string& line) {
+  std::vector<cell::Cell> cells;
+  std::vector<measure::CellResult> results;
+  int failed = 0;
+  for (const auto& name : settings.cells) {
+    cell::Cell described = describe(kit, settings, name);
+    auto result = measure::read_result(result_path(settings, name));
+    if (!result.ok()) {
+      std::cerr << "FAILED " << name << " is left out of every written file: " << result.failures.front() << "\n";
+      ++failed;
+      continue;
+    }
+    fitted(described, result, settings, kit);
+    cells.push_back(described);
+    results.push_back(result);
+  }
+
+  std::map<std::string, std::string> outputs;
+  double nominal = kit.nominal_voltage();
+  for (double vdd : measure::ladder_voltages(settings, kit)) {
+    cell::Corner corner{cell::corner_name(settings.process, settings.temperature, vdd), settings.temperature, vdd};
+    std::vector<write::CellPoint> points;
+    for (size_t i = 0; i < cells.size(); ++i) {
+      const measure::ModeResult* powered = results[i].mode(cell::Mode::powered);
+      const measure::PointResult* point = powered ? powered->at(vdd) : nullptr;
+      if (!point) throw std::runtime_error(cells[i].name + ": no result at " + corner.name);
+      points.push_back({&cells[i], point});
+    }
+    std::string library_name = settings.library + "__" + corner.name;
+    outputs[settings.build + "/candidate/" + library_name + ".lib"] =
+        write::library_text(write::library_group(kit, library_name, corner, points), corner, "candidate", line);
+  }
+  for (const auto& corner : measure::compare_corners(settings, kit)) {
+    std::vector<write::CellPoint> points;
+    for (size_t i = 0; i < cells.size(); ++i) {
+      const measure::PointResult* point = nullptr;
+      for (const auto& compared : results[i].compare)
+        if (compared.corner == corner.name) point = &compared;
+      if (!point) throw std::runtime_error(cells[i].name + ": no result at " + corner.name);
+      points.push_back({&cells[i], point});
+    }
+    std::string library_name = settings.library + "__" + corner.name;
+    outputs[settings.build + "/compare/" + library_name + ".lib"] =
+        write::library_text(write::library_group(kit, library_name, corner, points), corner, "comparison", line);
+  }
+  for (size_t i = 0; i < cells.size(); ++i)
+    outputs[settings.build + "/candidate/rail/" + cells[i].name + ".rail"] =
+        write::rail_text(cells[i], results[i], settings, nominal, line);
+
+  // every text is made before the first file is written
+  for (const auto& [path, text] : outputs) spice::write_atomic(path, text);
+  std::cout << "wrote " << outputs.size() << " files for " << cells.size() << " cells\n";
+  return failed == 0 ? 0 : 1;
+}
+
+int pending_command(const cell::Settings& settings) {
+  auto rows = verify::read_pending("signoff/pending");
+  auto covering = verify::rows_covering_accuracy(rows, settings.cells);
+  for (const auto& row : covering)
+    std::cout << "signoff/pending:" << row.line << ": " << row.key << " covers an accuracy check\n";
+  std::cout << rows.size() << " pending rows, " << covering.size() << " covering an accuracy check\n";
+  return covering.empty() ? 0 : 1;
+}
+
+}
+
+int main(int argc, char** argv) {
+  Arguments arguments;
+  try {
+    arguments = parse(argc, argv);
+  } catch (const std::exception& error) {
+    std::cerr << "urrail: " << error.what() << "\n" << usage;
+    return 2;
+  }
+
+  try {
+    cell::Settings settings = cell::read_settings(arguments.config);
+    const std::string& command = arguments.command;
+    if (command == "cells") {
+      for (const auto& name : settings.cells) std::cout << name << "\n";
+      return 0;
+    }
+    if (command == "pending") return pending_command(settings);
+
+    cell::Kit kit(settings);
+    std::string line = provenance(arguments);
+    if (command == "characterise") {
+      need_cell(settings, arguments.cell);
+      return characterise(settings, kit, arguments.cell);
+    }
+    if (command == "fit") {
+      need_cell(settings, arguments.cell);
+      return fit_command(settings, kit, arguments.cell);
+    }
+    if (command == "write") return write_command(settings, kit, line);
+    if (command == "verify") {
+      if (!arguments.cell.empty()) need_cell(settings, arguments.cell);
+      std::string self = fs::canonical("/proc/self/exe").string();
+      return verify::run_verify(settings, kit,
+                                {arguments.cell, "signoff/pending", line, self + " --config " + arguments.config + " verify"});
+    }
+    if (command == "release") {
+      write::release(settings, kit, line);
+      return 0;
+    }
+    std::cerr << "urrail: unknown command '" << command << "'\n" << usage;
+    return 2;
+  } catch (const std::exception& error) {
+    std::cerr << "urrail: " << error.what() << "\n";
+    return 1;
+  }
+}

@@ -1,0 +1,113 @@
+#include "measure/characterise.hpp"
+
+#include "fit/pwl.hpp"
+#include "spice/sha256.hpp"
+
+#include <cmath>
+#include <iostream>
+
+namespace urrail::measure {
+
+namespace {
+
+struct StateFailed : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+PointResult point(const cell::Cell& cell, cell::Mode mode, const std::string& role, double temperature, double vdd,
+                  std::vector<StateResult> states) {
+  PointResult result;
+  result.role = role;
+  result.temperature = temperature;
+  result.vdd = vdd;
+  for (const auto& pg : cell.pg_pins) result.supplies[pg.name] = cell.pg_voltage(pg.name, mode, vdd);
+  result.states = std::move(states);
+  for (const auto& state : result.states)
+    if (!state.ok) throw StateFailed(cell.name + ": " + state.failure);
+  return result;
+}
+
+bool on_ladder(double vdd, const std::vector<double>& ladder) {
+  for (double point : ladder)
+    if (same_voltage(point, vdd)) return true;
+  return false;
+}
+
+}
+
+std::vector<double> ladder_voltages(const cell::Settings& settings, const cell::Kit& kit) {
+  std::vector<double> voltages;
+  double nominal = kit.nominal_voltage();
+  // the ladder is rounded to 10 mV, as the kit names its corners
+  for (double fraction : settings.ladder) voltages.push_back(std::round(fraction * nominal * 100.0) / 100.0);
+  return voltages;
+}
+
+std::vector<cell::Corner> compare_corners(const cell::Settings& settings, const cell::Kit& kit) {
+  std::vector<cell::Corner> corners;
+  for (const auto& name : settings.compare) {
+    cell::Corner corner =
+        name == settings.reference ? kit.corner(kit.reference()) : kit.corner(kit.read_liberty(name));
+    if (corner.name != name) throw cell::KitError("kit file for " + name + " names its corner " + corner.name);
+    corners.push_back(corner);
+  }
+  return corners;
+}
+
+CellResult characterise(const cell::Cell& cell, const cell::Kit& kit, const cell::Settings& settings,
+                        const std::string& netlist, const std::string& deck, const spice::Cache* cache) {
+  CellResult result;
+  result.cell = cell.name;
+  result.process = settings.process;
+  result.netlist = netlist;
+  result.netlist_sha256 = spice::sha256_file(netlist);
+  result.models = kit.models();
+  result.section = settings.process;
+
+  LeakageBench bench(cell, netlist, kit.models(), settings.process, deck, cache);
+  std::vector<double> ladder = ladder_voltages(settings, kit);
+
+  try {
+    for (const auto& corner : compare_corners(settings, kit)) {
+      PointResult compared = point(cell, cell::Mode::powered, "compare", corner.temperature, corner.voltage,
+                                   bench.measure(cell::Mode::powered, corner.temperature, corner.voltage));
+      compared.corner = corner.name;
+      result.compare.push_back(compared);
+    }
+
+    for (cell::Mode mode : cell.modes()) {
+      ModeResult mode_result;
+      mode_result.mode = mode;
+      mode_result.temperature = settings.temperature;
+      auto sample = [&](double vdd) {
+        if (const PointResult* known = mode_result.at(vdd)) return curves(cell, *known);
+        std::string role = on_ladder(vdd, ladder) ? "ladder" : "midpoint";
+        mode_result.points.push_back(point(cell, mode, role, settings.temperature, vdd,
+                                           bench.measure(mode, settings.temperature, vdd)));
+        return curves(cell, mode_result.points.back());
+      };
+      mode_result.knots = fit::refine_knots(ladder, settings.refine_depth, sample, fit::leakage_bound);
+      result.modes.push_back(mode_result);
+    }
+  } catch (const StateFailed& failure) {
+    result.failures.push_back(failure.what());
+  }
+
+  std::cerr << cell.name << ": " << bench.simulated() << " states simulated, " << bench.cached()
+            << " from the cache\n";
+  return result;
+}
+
+std::vector<double> knots_from(const cell::Cell& cell, const ModeResult& mode, const std::vector<double>& ladder,
+                               int depth) {
+  auto sample = [&](double vdd) {
+    const PointResult* known = mode.at(vdd);
+    if (!known)
+      throw fit::FitError(cell.name + " " + cell::mode_name(mode.mode) + ": no result at " + std::to_string(vdd) +
+                          " V, which the halving needs");
+    return curves(cell, *known);
+  };
+  return fit::refine_knots(ladder, depth, sample, fit::leakage_bound);
+}
+
+}

@@ -1,0 +1,24 @@
+#pragma once
+
+#include "cell/cell.hpp"
+#include "cell/kit.hpp"
+#include "cell/settings.hpp"
+#include "measure/results.hpp"
+#include "spice/cache.hpp"
+
+#include <string>
+#include <vector>
+
+namespace urrail::measure {
+
+std::vector<double> ladder_voltages(const cell::Settings& settings, const cell::Kit& kit);
+std::vector<cell::Corner> compare_corners(const cell::Settings& settings, const cell::Kit& kit);
+
+CellResult characterise(const cell::Cell& cell, const cell::Kit& kit, const cell::Settings& settings,
+                        const std::string& netlist, const std::string& deck, const spice::Cache* cache);
+
+// the knots that a result's own points give, by the same halving as characterisation
+std::vector<double> knots_from(const cell::Cell& cell, const ModeResult& mode, const std::vector<double>& ladder,
+                               int depth);
+
+}

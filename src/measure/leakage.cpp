@@ -1,0 +1,279 @@
+#include "measure/leakage.hpp"
+
+#include "spice/deck.hpp"
+#include "spice/models.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+namespace urrail::measure {
+
+namespace {
+
+std::string number(double value) {
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.10g", value);
+  return buffer;
+}
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+double bound(double reference, double relative, double floor) {
+  return std::max(relative * std::fabs(reference), floor);
+}
+
+}
+
+std::string source_name(const std::string& pin) { return "V_" + pin; }
+
+std::string extrapolate(const std::vector<Solve>& solves, const LeakageLimits& limits,
+                        std::map<std::string, double>& current) {
+  if (solves.size() != 3) return "three gmin solves are needed";
+  const Solve& high = solves[0];
+  const Solve& middle = solves[1];
+  const Solve& low = solves[2];
+  if (!(high.gmin > middle.gmin && middle.gmin > low.gmin && low.gmin > 0)) return "gmin values must fall";
+
+  current.clear();
+  for (const auto& [pin, high_current] : high.current) {
+    auto low_found = low.current.find(pin);
+    auto middle_found = middle.current.find(pin);
+    if (low_found == low.current.end() || middle_found == middle.current.end()) return "pin " + pin + " missing";
+    double slope = (high_current - low_found->second) / (high.gmin - low.gmin);
+    double zero = low_found->second - slope * low.gmin;
+    double on_line = zero + slope * middle.gmin;
+    double miss = std::fabs(middle_found->second - on_line);
+    if (miss > bound(on_line, limits.line_relative, limits.line_floor))
+      return "pin " + pin + " at gmin " + number(middle.gmin) + " is " + number(miss) + " A off the gmin line";
+    current[pin] = zero;
+  }
+  return "";
+}
+
+std::string sum_failure(const std::map<std::string, double>& current, const LeakageLimits& limits) {
+  double sum = 0, largest = 0;
+  for (const auto& [pin, value] : current) {
+    sum += value;
+    largest = std::max(largest, std::fabs(value));
+  }
+  if (std::fabs(sum) > bound(largest, limits.sum_relative, limits.sum_floor))
+    return "source currents sum to " + number(sum) + " A";
+  return "";
+}
+
+std::string output_failure(const cell::Cell& cell, const cell::State& state, cell::Mode mode, double vdd,
+                           const std::map<std::string, double>& voltage, const LeakageLimits& limits) {
+  for (const auto& name : cell.outputs()) {
+    const cell::Pin* pin = cell.pin(name);
+    auto expected = cell.expected(*pin, state);
+    if (!expected) continue;
+    auto found = voltage.find(name);
+    if (found == voltage.end()) return "output " + name + " not read";
+    double rail = cell.pg_voltage(pin->related_power_pin, mode, vdd);
+    double margin = limits.output_fraction * rail;
+    bool right = *expected ? found->second >= rail - margin : found->second <= margin;
+    if (!right || rail <= 0.0)
+      return "output " + name + " at " + number(found->second) + " V where " + (*expected ? "1" : "0") +
+             " is expected on a " + number(rail) + " V rail";
+  }
+  return "";
+}
+
+LeakageBench::LeakageBench(const cell::Cell& cell, std::string netlist, std::string models, std::string section,
+                           std::string deck_template, const spice::Cache* cache, LeakageLimits limits)
+    : cell_(cell),
+      netlist_path_(std::move(netlist)),
+      models_(std::move(models)),
+      section_(std::move(section)),
+      template_(std::move(deck_template)),
+      cache_(cache),
+      limits_(std::move(limits)) {
+  netlist_text_ = spice::read_text_file(netlist_path_);
+  template_text_ = spice::read_text_file(template_);
+  model_hashes_ = spice::model_hash_lines(spice::model_files(models_, section_));
+}
+
+LeakageBench::~LeakageBench() = default;
+
+std::string LeakageBench::deck(const cell::State& state, cell::Mode mode, double temperature, double vdd,
+                               int attempt) const {
+  std::string ports;
+  for (const auto& port : cell_.ports) ports += (ports.empty() ? "" : " ") + port;
+
+  std::string sources;
+  for (const auto& [pin, volts] : cell_.sources(state, mode, vdd))
+    sources += source_name(pin) + " " + pin + " 0 dc " + number(volts) + "\n";
+  if (!sources.empty()) sources.pop_back();
+
+  std::string reads;
+  for (const auto& [pin, volts] : cell_.sources(state, mode, vdd)) reads += " i(" + lower(source_name(pin)) + ")";
+  for (const auto& output : cell_.outputs()) reads += " v(" + lower(output) + ")";
+
+  std::string analysis;
+  for (double gmin : limits_.gmin) analysis += "option gmin=" + number(gmin) + "\nop\nprint" + reads + "\n";
+  analysis.pop_back();
+
+  const Attempt& settings = limits_.attempts.at(attempt);
+  std::string hashes = model_hashes_;
+  if (!hashes.empty() && hashes.back() == '\n') hashes.pop_back();
+  std::string netlist = netlist_text_;
+  while (!netlist.empty() && netlist.back() == '\n') netlist.pop_back();
+
+  return spice::render(template_text_,
+                       {{"cell", cell_.name},
+                        {"mode", cell::mode_name(mode)},
+                        {"state", state.when},
+                        {"temperature", number(temperature)},
+                        {"vdd", number(vdd)},
+                        {"models", models_},
+                        {"section", section_},
+                        {"model_hashes", hashes},
+                        {"netlist", netlist},
+                        {"itl1", std::to_string(settings.itl1)},
+                        {"gminsteps", std::to_string(settings.gminsteps)},
+                        {"srcsteps", std::to_string(settings.srcsteps)},
+                        {"ports", ports},
+                        {"sources", sources},
+                        {"analysis", analysis}},
+                       template_);
+}
+
+spice::Session& LeakageBench::session(const std::string& base_deck) {
+  if (session_) return *session_;
+  session_ = std::make_unique<spice::Session>();
+  std::vector<std::string> circuit;
+  std::istringstream lines(base_deck);
+  std::string line;
+  while (std::getline(lines, line)) {
+    if (lower(line).rfind(".control", 0) == 0) break;
+    circuit.push_back(line);
+  }
+  circuit.push_back(".end");
+  session_->load(circuit);
+  return *session_;
+}
+
+StateResult LeakageBench::attempt(const cell::State& state, cell::Mode mode, double temperature, double vdd,
+                                  int attempt_number) {
+  std::string text = deck(state, mode, temperature, vdd, attempt_number);
+  spice::Session& ngspice = session(text);
+  StateResult result;
+  result.when = state.when;
+  result.attempt = attempt_number;
+
+  auto sources = cell_.sources(state, mode, vdd);
+  std::vector<Solve> solves;
+  try {
+    if (attempt_number > 0) ngspice.command("reset");
+    const Attempt& settings = limits_.attempts.at(attempt_number);
+    ngspice.command("option temp=" + number(temperature));
+    ngspice.command("option abstol=1e-15");
+    ngspice.command("option reltol=1e-6");
+    ngspice.command("option itl1=" + std::to_string(settings.itl1));
+    ngspice.command("option gminsteps=" + std::to_string(settings.gminsteps));
+    ngspice.command("option srcsteps=" + std::to_string(settings.srcsteps));
+    for (const auto& [pin, volts] : sources) ngspice.command("alter " + lower(source_name(pin)) + " dc = " + number(volts));
+
+    // the control lines of the rendered deck, as a standalone run would take them
+    std::string control = text.substr(text.find(".control\n") + 9);
+    control = control.substr(0, control.find(".endc"));
+    std::istringstream lines(control);
+    std::string line;
+    double gmin = 0;
+    while (std::getline(lines, line)) {
+      if (line.empty()) continue;
+      ngspice.command(line);
+      if (line.rfind("option gmin=", 0) == 0) gmin = std::stod(line.substr(12));
+      if (line == "op") {
+        Solve solve;
+        solve.gmin = gmin;
+        for (const auto& [pin, volts] : sources)
+          solve.current[pin] = -ngspice.value(lower(source_name(pin)) + "#branch");
+        for (const auto& output : cell_.outputs()) solve.voltage[output] = ngspice.value(lower(output));
+        solves.push_back(solve);
+      }
+    }
+    ngspice.command("destroy all");
+  } catch (const spice::SpiceError& error) {
+    result.failure = error.what();
+    return result;
+  }
+  ++simulated_;
+
+  std::string failure = extrapolate(solves, limits_, result.current);
+  for (const auto& solve : solves) {
+    if (!failure.empty()) break;
+    failure = sum_failure(solve.current, limits_);
+    if (failure.empty()) failure = output_failure(cell_, state, mode, vdd, solve.voltage, limits_);
+    if (!failure.empty()) failure = "at gmin " + number(solve.gmin) + ": " + failure;
+  }
+  if (failure.empty()) failure = sum_failure(result.current, limits_);
+  result.voltage = solves.back().voltage;
+  result.failure = failure;
+  result.ok = failure.empty();
+  return result;
+}
+
+StateResult LeakageBench::run(const cell::State& state, cell::Mode mode, double temperature, double vdd) {
+  std::string key;
+  if (cache_) {
+    key = spice::Cache::key(deck(state, mode, temperature, vdd, 0));
+    if (auto hit = cache_->get(key)) {
+      ++cached_;
+      StateResult result = state_from_json(*hit);
+      if (result.when != state.when || !result.ok)
+        throw spice::CacheError("garbled cache entry " + cache_->path(key) + ": not the state " + state.when);
+      return result;
+    }
+  }
+
+  StateResult result;
+  std::string failures;
+  for (size_t attempt_number = 0; attempt_number < limits_.attempts.size(); ++attempt_number) {
+    result = attempt(state, mode, temperature, vdd, static_cast<int>(attempt_number));
+    if (result.ok) break;
+    failures += "\n  attempt " + std::to_string(attempt_number) + ": " + result.failure;
+  }
+  if (!result.ok) {
+    result.failure = "state " + state.when + " (" + cell::mode_name(mode) + ", " + number(temperature) + " C, " +
+                     number(vdd) + " V) failed every attempt:" + failures;
+    return result;
+  }
+  if (cache_) cache_->put(key, to_json(result));
+  return result;
+}
+
+std::vector<StateResult> LeakageBench::measure(cell::Mode mode, double temperature, double vdd) {
+  std::vector<StateResult> results;
+  for (const auto& state : cell_.states) results.push_back(run(state, mode, temperature, vdd));
+  return results;
+}
+
+nlohmann::json to_json(const StateResult& result) {
+  nlohmann::json entry = {{"when", result.when}, {"ok", result.ok}, {"attempt", result.attempt},
+                          {"current", result.current}, {"voltage", result.voltage}};
+  if (!result.ok) entry["failure"] = result.failure;
+  return entry;
+}
+
+StateResult state_from_json(const nlohmann::json& entry) {
+  StateResult result;
+  try {
+    result.when = entry.at("when").get<std::string>();
+    result.ok = entry.at("ok").get<bool>();
+    result.attempt = entry.at("attempt").get<int>();
+    result.current = entry.at("current").get<std::map<std::string, double>>();
+    result.voltage = entry.at("voltage").get<std::map<std::string, double>>();
+    if (entry.contains("failure")) result.failure = entry.at("failure").get<std::string>();
+  } catch (const nlohmann::json::exception& error) {
+    throw spice::CacheError(std::string("garbled state result: ") + error.what());
+  }
+  return result;
+}
+
+}

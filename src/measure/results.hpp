@@ -1,0 +1,55 @@
+#pragma once
+
+#include "cell/cell.hpp"
+#include "measure/leakage.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <string>
+#include <vector>
+
+namespace urrail::measure {
+
+struct PointResult {
+  std::string role;
+  std::string corner;
+  double temperature = 0;
+  double vdd = 0;
+  std::map<std::string, double> supplies;
+  std::vector<StateResult> states;
+};
+
+struct ModeResult {
+  cell::Mode mode = cell::Mode::powered;
+  double temperature = 0;
+  std::vector<double> knots;
+  std::vector<PointResult> points;
+
+  const PointResult* at(double vdd) const;
+};
+
+struct CellResult {
+  std::string cell;
+  std::string process;
+  std::string netlist;
+  std::string netlist_sha256;
+  std::string models;
+  std::string section;
+  std::vector<ModeResult> modes;
+  std::vector<PointResult> compare;
+  std::vector<std::string> failures;
+
+  bool ok() const { return failures.empty(); }
+  const ModeResult* mode(cell::Mode mode) const;
+};
+
+// current of every state and pg_pin in the order of the cell's states and pg_pins
+std::vector<double> curves(const cell::Cell& cell, const PointResult& point);
+
+nlohmann::json to_json(const CellResult& result);
+CellResult read_result(const std::string& path);
+void write_result(const std::string& path, const CellResult& result);
+
+bool same_voltage(double a, double b);
+
+}

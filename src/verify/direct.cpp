@@ -1,0 +1,213 @@
+#include "verify/direct.hpp"
+
+#include "fit/pwl.hpp"
+#include "measure/leakage.hpp"
+
+#include <cmath>
+#include <cstdio>
+
+namespace urrail::verify {
+
+namespace {
+
+std::string volts_text(double volts) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.4g V", volts);
+  return buffer;
+}
+
+double attribute_number(const liberty::Group& group, const std::string& name, const std::string& where) {
+  auto text = group.simple(name);
+  if (!text) throw std::runtime_error(where + ": no " + name);
+  size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(*text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used != text->size()) throw std::runtime_error(where + ": " + name + " '" + *text + "' is not a number");
+  return value;
+}
+
+PinCheck judge(const std::string& where, const std::string& state, const std::string& pin, double direct, double table) {
+  return {where, state, pin, direct, table, std::fabs(direct - table) / fit::leakage_bound(direct)};
+}
+
+void unseen_checks(const cell::Cell& cell, const RailTable& rail, measure::LeakageBench& bench, DirectResult& result) {
+  for (const auto& mode : rail.modes) {
+    cell::Mode measured_mode = cell::mode_from_name(mode.mode);
+    auto voltages = fit::unseen_points(mode.knots);
+    result.unseen_voltages.emplace_back(mode.mode, voltages);
+    for (double vdd : voltages) {
+      auto states = bench.measure(measured_mode, rail.temperature, vdd);
+      std::string where = mode.mode + " " + volts_text(vdd);
+      for (size_t i = 0; i < states.size(); ++i) {
+        const auto& state = states[i];
+        if (!state.ok) {
+          std::string failure = where + ": " + state.failure;
+          (measured_mode == cell::Mode::primary_off ? result.always_on_failures : result.unseen_failures)
+              .push_back(failure);
+          continue;
+        }
+        auto table_state = mode.leakage.find(state.when);
+        if (table_state == mode.leakage.end()) {
+          result.unseen_failures.push_back(where + ": the rail table has no state " + state.when);
+          continue;
+        }
+        for (const auto& pg : cell.pg_pins) {
+          auto values = table_state->second.find(pg.name);
+          if (values == table_state->second.end()) {
+            result.unseen_failures.push_back(where + ": the rail table has no pin " + pg.name);
+            continue;
+          }
+          double table = fit::interpolate(mode.knots, values->second, vdd);
+          result.unseen.push_back(judge(where, state.when, pg.name, state.current.at(pg.name), table));
+        }
+
+        // the always-on buffer with its primary rail off
+        if (measured_mode == cell::Mode::primary_off)
+          for (const auto& pg : cell.pg_pins)
+            if (pg.type == "primary_power" && std::fabs(state.current.at(pg.name)) >= off_rail_limit)
+              result.always_on_failures.push_back(where + " " + state.when + ": " + pg.name + " carries " +
+                                                  std::to_string(state.current.at(pg.name)) + " A while off");
+      }
+    }
+  }
+}
+
+void liberty_checks(const cell::Cell& cell, const std::vector<CandidateLibrary>& libraries,
+                    measure::LeakageBench& bench, DirectResult& result) {
+  for (const auto& candidate : libraries) {
+    std::string where = candidate.path;
+    const liberty::Group* group = candidate.library.child("cell", cell.name);
+    if (!group) {
+      result.liberty_failures.push_back(where + ": no cell " + cell.name);
+      continue;
+    }
+    try {
+      auto conditions_name = candidate.library.simple("default_operating_conditions");
+      const liberty::Group* conditions =
+          conditions_name ? candidate.library.child("operating_conditions", *conditions_name) : nullptr;
+      if (!conditions) throw std::runtime_error(where + ": no default operating conditions");
+      double temperature = attribute_number(*conditions, "temperature", where);
+      double vdd = attribute_number(*conditions, "voltage", where);
+      double scale = liberty::unit_scale(candidate.library.simple("leakage_power_unit").value_or(""), 'W');
+
+      std::map<std::string, double> voltage_map;
+      for (const auto& attribute : candidate.library.attributes)
+        if (attribute.name == "voltage_map" && attribute.values.size() == 2)
+          voltage_map[attribute.values[0].text] = std::stod(attribute.values[1].text);
+
+      std::map<std::pair<std::string, std::string>, double> groups;
+      for (const liberty::Group* leakage : group->children("leakage_power")) {
+        auto when = leakage->simple("when");
+        auto pin = leakage->simple("related_pg_pin");
+        if (!when || !pin) throw std::runtime_error(where + ": a leakage_power group lacks when or related_pg_pin");
+        auto key = std::make_pair(*when, *pin);
+        if (groups.count(key)) throw std::runtime_error(where + ": two groups for " + *when + " on " + *pin);
+        groups[key] = attribute_number(*leakage, "value", where);
+      }
+
+      auto states = bench.measure(cell::Mode::powered, temperature, vdd);
+      size_t expected = 0;
+      for (const auto& state : states) {
+        if (!state.ok) {
+          result.liberty_failures.push_back(where + ": " + state.failure);
+          continue;
+        }
+        for (const auto& pg : cell.pg_pins) {
+          const liberty::Group* pg_group = group->child("pg_pin", pg.name);
+          if (!pg_group) throw std::runtime_error(where + ": no pg_pin " + pg.name);
+          auto name = pg_group->simple("voltage_name");
+          if (!name || !voltage_map.count(*name)) throw std::runtime_error(where + ": pg_pin " + pg.name + " has no voltage");
+          double volts = voltage_map[*name];
+          if (volts == 0.0) continue;
+          ++expected;
+          auto found = groups.find({state.when, pg.name});
+          if (found == groups.end()) {
+            result.liberty_failures.push_back(where + ": no leakage_power for " + state.when + " on " + pg.name);
+            continue;
+          }
+          double current = found->second * scale / volts;
+          result.liberty.push_back(judge(where, state.when, pg.name, state.current.at(pg.name), current));
+        }
+      }
+      if (groups.size() != expected)
+        result.liberty_failures.push_back(where + ": " + std::to_string(groups.size()) +
+                                          " leakage_power groups where " + std::to_string(expected) + " are expected");
+    } catch (const std::exception& error) {
+      result.liberty_failures.push_back(error.what());
+    }
+  }
+}
+
+}
+
+const PinCheck* worst(const std::vector<PinCheck>& checks) {
+  const PinCheck* found = nullptr;
+  for (const auto& check : checks)
+    if (!found || check.ratio > found->ratio) found = &check;
+  return found;
+}
+
+DirectResult direct_checks(const cell::Cell& cell, const RailTable& rail, const std::vector<CandidateLibrary>& libraries,
+                           const BenchSetup& setup) {
+  DirectResult result;
+  result.cell = cell.name;
+  measure::LeakageBench bench(cell, setup.netlist, setup.models, setup.section, setup.deck, nullptr);
+  unseen_checks(cell, rail, bench, result);
+  liberty_checks(cell, libraries, bench, result);
+  result.always_on = !cell.backup_power().empty();
+  if (result.always_on && !rail.mode("primary_off"))
+    result.always_on_failures.push_back("the rail table has no primary_off mode");
+  result.simulated = bench.simulated();
+  return result;
+}
+
+nlohmann::json to_json(const DirectResult& result) {
+  auto checks = [](const std::vector<PinCheck>& list) {
+    nlohmann::json out = nlohmann::json::array();
+    for (const auto& check : list)
+      out.push_back({{"where", check.where}, {"state", check.state}, {"pin", check.pin}, {"direct", check.direct},
+                     {"table", check.table}, {"ratio", check.ratio}});
+    return out;
+  };
+  nlohmann::json voltages = nlohmann::json::array();
+  for (const auto& [mode, list] : result.unseen_voltages) voltages.push_back({{"mode", mode}, {"voltages", list}});
+  return {{"cell", result.cell},
+          {"unseen_voltages", voltages},
+          {"unseen", checks(result.unseen)},
+          {"liberty", checks(result.liberty)},
+          {"unseen_failures", result.unseen_failures},
+          {"liberty_failures", result.liberty_failures},
+          {"always_on_failures", result.always_on_failures},
+          {"always_on", result.always_on},
+          {"simulated", result.simulated}};
+}
+
+DirectResult direct_from_json(const nlohmann::json& entry) {
+  auto checks = [](const nlohmann::json& list) {
+    std::vector<PinCheck> out;
+    for (const auto& check : list)
+      out.push_back({check.at("where").get<std::string>(), check.at("state").get<std::string>(),
+                     check.at("pin").get<std::string>(), check.at("direct").get<double>(),
+                     check.at("table").get<double>(), check.at("ratio").get<double>()});
+    return out;
+  };
+  DirectResult result;
+  result.cell = entry.at("cell").get<std::string>();
+  for (const auto& item : entry.at("unseen_voltages"))
+    result.unseen_voltages.emplace_back(item.at("mode").get<std::string>(),
+                                        item.at("voltages").get<std::vector<double>>());
+  result.unseen = checks(entry.at("unseen"));
+  result.liberty = checks(entry.at("liberty"));
+  result.unseen_failures = entry.at("unseen_failures").get<std::vector<std::string>>();
+  result.liberty_failures = entry.at("liberty_failures").get<std::vector<std::string>>();
+  result.always_on_failures = entry.at("always_on_failures").get<std::vector<std::string>>();
+  result.always_on = entry.at("always_on").get<bool>();
+  result.simulated = entry.at("simulated").get<int>();
+  return result;
+}
+
+}

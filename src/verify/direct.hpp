@@ -1,0 +1,59 @@
+#pragma once
+
+#include "cell/cell.hpp"
+#include "liberty/liberty.hpp"
+#include "verify/railread.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <string>
+#include <vector>
+
+namespace urrail::verify {
+
+struct PinCheck {
+  std::string where;
+  std::string state;
+  std::string pin;
+  double direct = 0;
+  double table = 0;
+  double ratio = 0;
+};
+
+struct CandidateLibrary {
+  std::string path;
+  liberty::Group library;
+};
+
+struct DirectResult {
+  std::string cell;
+  std::vector<std::pair<std::string, std::vector<double>>> unseen_voltages;
+  std::vector<PinCheck> unseen;
+  std::vector<PinCheck> liberty;
+  std::vector<std::string> unseen_failures;
+  std::vector<std::string> liberty_failures;
+  std::vector<std::string> always_on_failures;
+  bool always_on = false;
+  int simulated = 0;
+};
+
+struct BenchSetup {
+  std::string netlist;
+  std::string models;
+  std::string section;
+  std::string deck;
+};
+
+// the rail table and each candidate Liberty file against fresh runs that no fit used
+DirectResult direct_checks(const cell::Cell& cell, const RailTable& rail, const std::vector<CandidateLibrary>& libraries,
+                           const BenchSetup& setup);
+
+const PinCheck* worst(const std::vector<PinCheck>& checks);
+
+nlohmann::json to_json(const DirectResult& result);
+DirectResult direct_from_json(const nlohmann::json& entry);
+
+// the always-on limit on the primary rail's current with that rail off
+inline constexpr double off_rail_limit = 1e-12;
+
+}

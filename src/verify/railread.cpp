@@ -1,0 +1,113 @@
+#include "verify/railread.hpp"
+
+#include "spice/deck.hpp"
+
+#include <cmath>
+#include <sstream>
+
+namespace urrail::verify {
+
+const RailMode* RailTable::mode(const std::string& name) const {
+  for (const auto& entry : modes)
+    if (entry.mode == name) return &entry;
+  return nullptr;
+}
+
+namespace {
+
+double number(const std::string& text, const std::string& where) {
+  try {
+    size_t used = 0;
+    double value = std::stod(text, &used);
+    if (used != text.size() || !std::isfinite(value)) throw std::invalid_argument(text);
+    return value;
+  } catch (const std::exception&) {
+    throw RailError(where + ": '" + text + "' is not a number");
+  }
+}
+
+}
+
+RailTable parse_rail(const std::string& text, const std::string& source) {
+  RailTable table;
+  RailMode* mode = nullptr;
+  bool leakage_columns = false;
+  std::istringstream lines(text);
+  std::string line;
+  int number_of_line = 0;
+  bool has_temperature = false;
+
+  while (std::getline(lines, line)) {
+    ++number_of_line;
+    std::string where = source + ":" + std::to_string(number_of_line);
+    std::istringstream words(line);
+    std::string keyword;
+    if (!(words >> keyword) || keyword[0] == '#') continue;
+    std::vector<std::string> fields;
+    for (std::string field; words >> field;) fields.push_back(field);
+
+    if (keyword == "cell" && fields.size() == 1) {
+      table.cell = fields[0];
+    } else if (keyword == "temperature" && fields.size() == 1) {
+      table.temperature = number(fields[0], where);
+      has_temperature = true;
+    } else if (keyword == "range" && !fields.empty()) {
+      table.range = line.substr(line.find("range") + 6);
+    } else if (keyword == "process" || keyword == "netlist" || keyword == "models" || keyword == "units" ||
+               keyword == "method") {
+      continue;
+    } else if (keyword == "mode" && fields.size() == 1) {
+      if (mode) throw RailError(where + ": mode " + fields[0] + " opens before the last one ends");
+      table.modes.push_back(RailMode{});
+      mode = &table.modes.back();
+      mode->mode = fields[0];
+      leakage_columns = false;
+    } else if (!mode) {
+      throw RailError(where + ": unexpected line '" + line + "'");
+    } else if (keyword == "supply" && fields.size() == 2) {
+      mode->supplies[fields[0]] = fields[1];
+    } else if (keyword == "knots" && fields.size() >= 2) {
+      for (const auto& field : fields) mode->knots.push_back(number(field, where));
+    } else if (keyword == "columns" && fields.size() >= 3 && fields[0] == "vdd" && fields[1] == "state") {
+      mode->pins.assign(fields.begin() + 2, fields.end());
+      leakage_columns = true;
+    } else if (keyword == "columns" && fields.size() >= 1 && fields[0] == "state") {
+      leakage_columns = false;
+    } else if (keyword == "leakage" && leakage_columns && fields.size() == mode->pins.size() + 2) {
+      double vdd = number(fields[0], where);
+      auto& state = mode->leakage[fields[1]];
+      size_t knot = state.empty() ? 0 : state.begin()->second.size();
+      if (knot >= mode->knots.size() || std::fabs(mode->knots[knot] - vdd) > 1e-9)
+        throw RailError(where + ": row at " + fields[0] + " V is not the next knot of state " + fields[1]);
+      for (size_t pin = 0; pin < mode->pins.size(); ++pin)
+        state[mode->pins[pin]].push_back(number(fields[pin + 2], where));
+    } else if (keyword == "segment") {
+      continue;
+    } else if (keyword == "end" && fields.size() == 1 && fields[0] == "mode") {
+      for (const auto& [state, pins] : mode->leakage)
+        for (const auto& [pin, values] : pins)
+          if (values.size() != mode->knots.size())
+            throw RailError(where + ": state " + state + " lacks rows at some knots");
+      if (mode->leakage.empty() || mode->knots.size() < 2) throw RailError(where + ": mode without a table");
+      mode = nullptr;
+    } else {
+      throw RailError(where + ": unexpected line '" + line + "'");
+    }
+  }
+  if (mode) throw RailError(source + ": mode " + mode->mode + " has no end");
+  if (table.cell.empty() || !has_temperature || table.modes.empty())
+    throw RailError(source + ": cell, temperature or modes missing");
+  return table;
+}
+
+RailTable read_rail(const std::string& path) {
+  std::string text;
+  try {
+    text = spice::read_text_file(path);
+  } catch (const std::exception&) {
+    throw RailError("cannot read rail table " + path);
+  }
+  return parse_rail(text, path);
+}
+
+}

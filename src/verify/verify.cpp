@@ -1,0 +1,305 @@
+#include "verify/verify.hpp"
+
+#include "cell/cell.hpp"
+#include "fit/pwl.hpp"
+#include "measure/characterise.hpp"
+#include "spice/cache.hpp"
+#include "spice/deck.hpp"
+#include "spice/sha256.hpp"
+#include "verify/direct.hpp"
+#include "verify/kit_compare.hpp"
+#include "verify/pending.hpp"
+#include "verify/railread.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <iostream>
+#include <optional>
+#include <sstream>
+
+namespace fs = std::filesystem;
+
+namespace urrail::verify {
+
+namespace {
+
+struct Miss {
+  std::string key;
+  std::string cell;
+  std::string text;
+  bool excused = false;
+};
+
+std::string ratio_text(double ratio) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.2f", ratio);
+  return buffer;
+}
+
+std::string quote(const std::string& text) {
+  std::string out = "'";
+  for (char c : text) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return out + "'";
+}
+
+std::string worst_text(const std::vector<PinCheck>& checks) {
+  const PinCheck* found = worst(checks);
+  if (!found) return "none";
+  std::ostringstream out;
+  out << ratio_text(found->ratio) << " of the bound (" << found->where << ", " << found->state << ", " << found->pin
+      << ": direct " << found->direct << " A, written " << found->table << " A)";
+  return out.str();
+}
+
+// what a cell's direct record was made from, so that a stale record is never read
+nlohmann::json inputs_of(const std::string& rail_path, const std::vector<CandidateLibrary>& candidates) {
+  nlohmann::json inputs;
+  inputs["rail"] = fs::exists(rail_path) ? spice::sha256_file(rail_path) : "";
+  for (const auto& candidate : candidates) inputs["candidates"][candidate.path] = spice::sha256_file(candidate.path);
+  return inputs;
+}
+
+DirectResult direct_in_process(const cell::Settings& settings, const cell::Kit& kit, const std::string& name,
+                               const std::vector<CandidateLibrary>& candidates) {
+  std::string build = settings.build;
+  std::string rail_path = build + "/candidate/rail/" + name + ".rail";
+  std::string netlist = build + "/verify/netlists/" + name + ".spice";
+  DirectResult direct;
+  direct.cell = name;
+  try {
+    RailTable rail = read_rail(rail_path);
+    if (rail.cell != name) throw std::runtime_error(rail_path + " names cell " + rail.cell);
+    extract_cell(kit, name, build + "/verify/runs/" + name, netlist);
+    cell::Cell described = cell::describe(kit, name, cell::subckt_ports(netlist, name));
+    direct = direct_checks(described, rail, candidates, {netlist, kit.models(), settings.process, "decks/leakage.sp"});
+  } catch (const std::exception& error) {
+    direct.unseen_failures.push_back(std::string("verification failed: ") + error.what());
+  }
+  nlohmann::json record = {{"inputs", inputs_of(rail_path, candidates)}, {"result", to_json(direct)}};
+  spice::write_atomic(build + "/verify/" + name + ".json", record.dump(1) + "\n");
+  return direct;
+}
+
+std::optional<DirectResult> stored_direct(const cell::Settings& settings, const std::string& name,
+                                          const std::vector<CandidateLibrary>& candidates) {
+  std::string path = settings.build + "/verify/" + name + ".json";
+  if (!fs::exists(path)) return std::nullopt;
+  nlohmann::json record;
+  try {
+    record = nlohmann::json::parse(spice::read_text_file(path));
+    if (record.at("inputs") != inputs_of(settings.build + "/candidate/rail/" + name + ".rail", candidates))
+      return std::nullopt;
+    return direct_from_json(record.at("result"));
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error("garbled verification record " + path + ": " + error.what());
+  }
+}
+
+}
+
+std::vector<std::string> present_keys(const std::string& cell, const std::vector<std::string>& corners) {
+  std::vector<std::string> keys;
+  for (const auto& corner : corners) keys.push_back("urrail:liberty:" + cell + "/" + corner + "/present");
+  return keys;
+}
+
+std::string extract_cell(const cell::Kit& kit, const std::string& cell, const std::string& run_folder,
+                         const std::string& netlist) {
+  fs::create_directories(run_folder);
+  std::string log = run_folder + "/magic.log";
+  std::string command = "URRAIL_CELL=" + quote(cell) +
+                        " URRAIL_LAYOUTS=" + quote(fs::path(kit.layout(cell)).parent_path().string()) +
+                        " URRAIL_RUN=" + quote(run_folder) + " URRAIL_NETLIST=" + quote(netlist) +
+                        " magic -dnull -noconsole -rcfile " + quote(kit.magicrc()) + " extract/extract.tcl > " +
+                        quote(log) + " 2>&1 < /dev/null";
+  fs::remove(netlist);
+  int status = std::system(command.c_str());
+  if (status != 0 || !fs::exists(netlist)) throw std::runtime_error("extraction of " + cell + " failed, see " + log);
+  return netlist;
+}
+
+int run_verify(const cell::Settings& settings, const cell::Kit& kit, const VerifyOptions& options) {
+  std::vector<std::string> cells = settings.cells;
+  if (!options.cell.empty()) {
+    if (std::find(cells.begin(), cells.end(), options.cell) == cells.end())
+      throw std::runtime_error(options.cell + " is not a cell of " + settings.path);
+    cells = {options.cell};
+  }
+  std::string build = settings.build;
+  std::string reports = options.cell.empty() ? build + "/reports" : build + "/reports/" + options.cell;
+  std::vector<Miss> misses;
+
+  // the list may not hold an accuracy check
+  auto rows = read_pending(options.pending);
+  for (const auto& row : rows_covering_accuracy(rows, settings.cells))
+    misses.push_back({row.key, "", options.pending + ":" + std::to_string(row.line) + ": row " + row.key +
+                                       " covers an accuracy check, which never stands on the list"});
+
+  // candidate files
+  std::vector<std::string> corner_names;
+  std::vector<CandidateLibrary> candidates;
+  for (double vdd : measure::ladder_voltages(settings, kit)) {
+    std::string corner = cell::corner_name(settings.process, settings.temperature, vdd);
+    corner_names.push_back(corner);
+    std::string path = build + "/candidate/" + settings.library + "__" + corner + ".lib";
+    candidates.push_back({path, liberty::read_file(path)});
+  }
+
+  // kit comparison
+  std::vector<Comparison> comparisons;
+  for (const auto& corner : measure::compare_corners(settings, kit)) {
+    std::string path = build + "/compare/" + settings.library + "__" + corner.name + ".lib";
+    liberty::Group ours = liberty::read_file(path);
+    liberty::Group theirs = corner.name == settings.reference ? kit.reference() : kit.read_liberty(corner.name);
+    comparisons.push_back(compare_library(ours, theirs, cells, corner.name));
+  }
+  const Comparison& gated = comparisons.front();
+  for (const auto& result : gated.cells) {
+    if (!result.failure.empty())
+      misses.push_back({accuracy_key("kit", result.cell), result.cell, "kit comparison failed: " + result.failure});
+    else if (result.median > kit_gate_percent)
+      misses.push_back({accuracy_key("kit", result.cell), result.cell,
+                        "median error " + ratio_text(result.median) + "% against the kit exceeds G of " +
+                            ratio_text(kit_gate_percent) + "%"});
+  }
+  if (options.cell.empty() && (!gated.failure.empty() || gated.library > kit_gate_percent))
+    misses.push_back({accuracy_key("kit_library", ""), "",
+                      gated.failure.empty() ? "library figure " + ratio_text(gated.library) + "% exceeds G of " +
+                                                  ratio_text(kit_gate_percent) + "%"
+                                            : "library figure: " + gated.failure});
+
+  std::string range = cell::temperature_qualified(settings.temperature)
+                          ? ""
+                          : "Temperature " + liberty::format_number(settings.temperature) +
+                                " C is extrapolated: it lies outside the -40 to 125 C over which the device models "
+                                "are qualified.";
+  spice::write_atomic(reports + "/kit_leakage.md",
+                      comparison_report(comparisons, settings.reference, kit_gate_percent, options.provenance, range));
+
+  // direct runs on a fresh extraction, one process a cell
+  std::vector<DirectResult> directs;
+  for (const auto& name : cells) {
+    if (!options.cell.empty()) {
+      directs.push_back(direct_in_process(settings, kit, name, candidates));
+      continue;
+    }
+    auto stored = stored_direct(settings, name, candidates);
+    if (!stored) {
+      std::string command = options.one_cell_command + " --cell " + quote(name) + " > " +
+                            quote(build + "/verify/" + name + ".out") + " 2>&1";
+      fs::create_directories(build + "/verify");
+      std::system(command.c_str());
+      stored = stored_direct(settings, name, candidates);
+    }
+    if (!stored) {
+      DirectResult missing;
+      missing.cell = name;
+      missing.unseen_failures.push_back("no verification record for " + name + ", see " + build + "/verify/" +
+                                        name + ".out");
+      directs.push_back(missing);
+    } else {
+      directs.push_back(*stored);
+    }
+  }
+
+  std::ostringstream unseen_report, liberty_report, always_on_report;
+  unseen_report << "# Unseen voltages\n\nWritten by `" << options.provenance
+                << "`. Direct ngspice runs on a fresh extraction at one third and two thirds into every knot "
+                   "interval, against the rail table's interpolation. Bound: "
+                << fit::leakage_bound.relative * 100 << "% or " << fit::leakage_bound.floor
+                << " A per state and pg_pin. A ratio is the error over the bound.\n";
+  liberty_report << "# Candidate Liberty against direct runs\n\nWritten by `" << options.provenance
+                 << "`. Every leakage_power group of each candidate file, as current, against a direct run at "
+                    "that file's own corner on a fresh extraction, to the same bound.\n";
+  always_on_report << "# Always-on buffers with the primary rail off\n\nWritten by `" << options.provenance << "`.\n";
+  if (!range.empty())
+    for (auto* report : {&unseen_report, &liberty_report, &always_on_report}) *report << "\n" << range << "\n";
+
+  for (const auto& direct : directs) {
+    const std::string& name = direct.cell;
+    unseen_report << "\n## " << name << "\n\n";
+    for (const auto& [mode, voltages] : direct.unseen_voltages) {
+      unseen_report << "- " << mode << ":";
+      for (double vdd : voltages) unseen_report << " " << liberty::format_number(vdd);
+      unseen_report << " V\n";
+    }
+    unseen_report << "- worst: " << worst_text(direct.unseen) << "\n";
+    for (const auto& failure : direct.unseen_failures) unseen_report << "- failed: " << failure << "\n";
+    liberty_report << "\n## " << name << "\n\n- worst: " << worst_text(direct.liberty) << "\n";
+    for (const auto& failure : direct.liberty_failures) liberty_report << "- failed: " << failure << "\n";
+
+    const PinCheck* unseen_worst = worst(direct.unseen);
+    if (!direct.unseen_failures.empty() || !unseen_worst || unseen_worst->ratio > 1.0)
+      misses.push_back({accuracy_key("unseen", name), name,
+                        direct.unseen_failures.empty() ? "unseen voltages: worst " + worst_text(direct.unseen)
+                                                       : "unseen voltages: " + direct.unseen_failures.front()});
+    const PinCheck* liberty_worst = worst(direct.liberty);
+    if (!direct.liberty_failures.empty() || !liberty_worst || liberty_worst->ratio > 1.0)
+      misses.push_back({accuracy_key("liberty", name), name,
+                        direct.liberty_failures.empty() ? "candidate Liberty: worst " + worst_text(direct.liberty)
+                                                        : "candidate Liberty: " + direct.liberty_failures.front()});
+    if (direct.always_on) {
+      always_on_report << "\n## " << name << "\n\n";
+      if (direct.always_on_failures.empty())
+        always_on_report << "With the primary rail off, every state's output follows its input and the primary "
+                         << "rail carries under " << off_rail_limit << " A at every unseen voltage.\n";
+      for (const auto& failure : direct.always_on_failures) always_on_report << "- failed: " << failure << "\n";
+      if (!direct.always_on_failures.empty())
+        misses.push_back({accuracy_key("always_on", name), name, "always-on: " + direct.always_on_failures.front()});
+    }
+    std::cout << name << ": unseen voltages worst " << worst_text(direct.unseen) << "\n";
+    std::cout << name << ": candidate Liberty worst " << worst_text(direct.liberty) << "\n";
+  }
+
+  // a cell's present rows excuse only its kit miss
+  for (auto& miss : misses) {
+    if (miss.cell.empty() || miss.key != accuracy_key("kit", miss.cell)) continue;
+    bool all = true;
+    for (const auto& key : present_keys(miss.cell, corner_names)) all = all && listed(rows, key);
+    miss.excused = all;
+  }
+
+  for (const auto& comparison : comparisons) {
+    for (const auto& result : comparison.cells)
+      if (result.failure.empty())
+        std::cout << result.cell << ": median error against the kit at " << comparison.corner << " "
+                  << ratio_text(result.median) << "%\n";
+    if (comparison.failure.empty())
+      std::cout << "library figure at " << comparison.corner << " " << ratio_text(comparison.library)
+                << "%, pooled " << ratio_text(comparison.pooled) << "%\n";
+  }
+
+  std::ostringstream listing;
+  int unexcused = 0;
+  for (const auto& miss : misses) {
+    listing << (miss.excused ? "listed " : "miss ") << miss.key << " " << miss.text << "\n";
+    if (!miss.excused) ++unexcused;
+  }
+
+  nlohmann::json verdict = {{"provenance", options.provenance}, {"full", options.cell.empty()}, {"unexcused", unexcused}};
+  for (const auto& candidate : candidates) verdict["candidates"][candidate.path] = spice::sha256_file(candidate.path);
+  for (const auto& name : cells) {
+    std::string rail_path = build + "/candidate/rail/" + name + ".rail";
+    verdict["rail"][name] = fs::exists(rail_path) ? spice::sha256_file(rail_path) : "";
+    bool pass = true;
+    for (const auto& miss : misses)
+      if (miss.cell == name) pass = false;
+    verdict["cells"][name] = pass;
+  }
+
+  spice::write_atomic(reports + "/unseen_voltages.md", unseen_report.str());
+  spice::write_atomic(reports + "/liberty_corners.md", liberty_report.str());
+  spice::write_atomic(reports + "/always_on.md", always_on_report.str());
+  spice::write_atomic(reports + "/misses.txt", listing.str());
+  spice::write_atomic(reports + "/verify.json", verdict.dump(1) + "\n");
+
+  std::cout << listing.str();
+  std::cout << "verify: " << misses.size() << " misses, " << unexcused << " not listed\n";
+  return unexcused == 0 ? 0 : 1;
+}
+
+}

@@ -1,0 +1,29 @@
+#pragma once
+
+#include "cell/kit.hpp"
+#include "cell/settings.hpp"
+
+#include <string>
+
+namespace urrail::verify {
+
+// gate G on each cell's median error against the kit, and on the library figure
+inline constexpr double kit_gate_percent = 50.0;
+
+struct VerifyOptions {
+  std::string cell;
+  std::string pending = "signoff/pending";
+  std::string provenance;
+  // the command that verifies one cell in a process of its own
+  std::string one_cell_command;
+};
+
+int run_verify(const cell::Settings& settings, const cell::Kit& kit, const VerifyOptions& options);
+
+// the rows that would excuse a cell's kit miss: its present row at every candidate corner
+std::vector<std::string> present_keys(const std::string& cell, const std::vector<std::string>& corners);
+
+std::string extract_cell(const cell::Kit& kit, const std::string& cell, const std::string& run_folder,
+                         const std::string& netlist);
+
+}

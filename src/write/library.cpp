@@ -1,0 +1,150 @@
+#include "write/library.hpp"
+
+#include "cell/settings.hpp"
+
+#include <cmath>
+#include <sstream>
+
+namespace urrail::write {
+
+std::string extrapolation_note(double temperature) {
+  if (cell::temperature_qualified(temperature)) return "";
+  std::ostringstream note;
+  note << "extrapolated: " << temperature
+       << " C lies outside the -40 to 125 C over which the device models are qualified";
+  return note.str();
+}
+
+namespace {
+
+const char* header_simple[] = {"delay_model",
+                               "bus_naming_style",
+                               "time_unit",
+                               "voltage_unit",
+                               "leakage_power_unit",
+                               "current_unit",
+                               "pulling_resistance_unit",
+                               "in_place_swap_mode",
+                               "input_threshold_pct_fall",
+                               "input_threshold_pct_rise",
+                               "output_threshold_pct_fall",
+                               "output_threshold_pct_rise",
+                               "slew_lower_threshold_pct_fall",
+                               "slew_lower_threshold_pct_rise",
+                               "slew_upper_threshold_pct_fall",
+                               "slew_upper_threshold_pct_rise",
+                               "slew_derate_from_library"};
+
+void copy_simple(const liberty::Group& from, liberty::Group& to, const std::string& name) {
+  const liberty::Attribute* attribute = from.attribute(name);
+  if (!attribute || attribute->complex || attribute->values.size() != 1)
+    throw cell::KitError("kit Liberty header has no simple attribute " + name);
+  to.set(name, attribute->values[0].text, attribute->values[0].quoted);
+}
+
+void copy_complex(const liberty::Group& from, liberty::Group& to, const std::string& name) {
+  const liberty::Attribute* attribute = from.attribute(name);
+  if (!attribute || !attribute->complex) throw cell::KitError("kit Liberty header has no " + name);
+  to.add_complex(name, attribute->values);
+}
+
+void cell_group(liberty::Group& library, const CellPoint& entry, double power_scale) {
+  const cell::Cell& described = *entry.cell;
+  const measure::PointResult& point = *entry.point;
+  liberty::Group& group = library.add_group("cell", {described.name});
+
+  group.set("area", described.area);
+  if (!described.footprint.empty()) group.set("cell_footprint", described.footprint, true);
+  if (described.always_on) group.set("always_on", "true", true);
+
+  // one group for every state and every pg_pin at a non-zero voltage
+  if (point.states.size() != described.states.size()) throw cell::CellError(described.name + ": state count differs");
+  double total = 0;
+  for (size_t i = 0; i < described.states.size(); ++i) {
+    const measure::StateResult& state = point.states[i];
+    if (!state.ok || state.when != described.states[i].when)
+      throw cell::CellError(described.name + ": no result for state " + described.states[i].when);
+    for (const auto& pg : described.pg_pins) {
+      double volts = point.supplies.at(pg.name);
+      if (volts == 0.0) continue;
+      double power = volts * state.current.at(pg.name) / power_scale;
+      total += power;
+      liberty::Group& leakage = group.add_group("leakage_power");
+      leakage.set("related_pg_pin", pg.name, true);
+      leakage.set("when", state.when, true);
+      leakage.set("value", power);
+    }
+  }
+  group.set("cell_leakage_power", total / described.states.size());
+
+  for (const auto& pg : described.pg_pins) {
+    liberty::Group& pin = group.add_group("pg_pin", {pg.name});
+    pin.set("pg_type", pg.type, true);
+    if (!pg.physical_connection.empty()) pin.set("physical_connection", pg.physical_connection, true);
+    if (!pg.related_bias_pin.empty()) pin.set("related_bias_pin", pg.related_bias_pin, true);
+    pin.set("voltage_name", pg.voltage_name, true);
+  }
+
+  for (const auto& described_pin : described.pins) {
+    liberty::Group& pin = group.add_group("pin", {described_pin.name});
+    pin.set("direction", described_pin.direction, false);
+    if (described_pin.direction == "input") pin.set("clock", described_pin.clock ? "true" : "false", true);
+    if (described_pin.function) pin.set("function", described_pin.function->text(), true);
+    if (described_pin.three_state) pin.set("three_state", described_pin.three_state->text(), true);
+    if (!described_pin.power_down_function.empty())
+      pin.set("power_down_function", described_pin.power_down_function, true);
+    pin.set("related_ground_pin", described_pin.related_ground_pin, true);
+    pin.set("related_power_pin", described_pin.related_power_pin, true);
+  }
+}
+
+}
+
+liberty::Group library_group(const cell::Kit& kit, const std::string& library_name, const cell::Corner& corner,
+                             const std::vector<CellPoint>& cells) {
+  const liberty::Group& reference = kit.reference();
+  liberty::Group library;
+  library.type = "library";
+  library.names = {library_name};
+
+  copy_complex(reference, library, "technology");
+  for (const char* name : header_simple) copy_simple(reference, library, name);
+  copy_complex(reference, library, "capacitive_load_unit");
+
+  for (const auto& voltage : kit.voltage_names())
+    library.add_complex("voltage_map", {{voltage.name, true}, {liberty::format_number(voltage.supply ? corner.voltage : 0.0), false}});
+
+  const liberty::Group* kit_conditions = reference.children("operating_conditions").empty()
+                                             ? nullptr
+                                             : reference.children("operating_conditions").front();
+  if (!kit_conditions) throw cell::KitError("kit Liberty has no operating_conditions");
+  std::string process = kit_conditions->simple("process").value_or("");
+  std::string tree = kit_conditions->simple("tree_type").value_or("");
+  if (process.empty() || tree.empty()) throw cell::KitError("kit operating_conditions lack process or tree_type");
+
+  library.set("nom_process", process, false);
+  library.set("nom_temperature", corner.temperature);
+  library.set("nom_voltage", corner.voltage);
+  liberty::Group& conditions = library.add_group("operating_conditions", {corner.name});
+  conditions.set("process", process, false);
+  conditions.set("temperature", corner.temperature);
+  conditions.set("tree_type", tree, true);
+  conditions.set("voltage", corner.voltage);
+  library.set("default_operating_conditions", corner.name, true);
+
+  double power_scale = liberty::unit_scale(reference.simple("leakage_power_unit").value_or(""), 'W');
+  for (const auto& entry : cells) cell_group(library, entry, power_scale);
+  return library;
+}
+
+std::string library_text(const liberty::Group& library, const cell::Corner& corner, const std::string& role,
+                         const std::string& provenance) {
+  std::ostringstream comment;
+  comment << "Written by urrail (" << provenance << "), " << role << " library at " << corner.name << ".\n";
+  comment << "Leakage from urrail's own ngspice runs on Magic extractions of the kit's layouts.";
+  std::string note = extrapolation_note(corner.temperature);
+  if (!note.empty()) comment << "\n" << note << ".";
+  return liberty::print(library, comment.str());
+}
+
+}

@@ -1,0 +1,26 @@
+#pragma once
+
+#include "cell/cell.hpp"
+#include "cell/kit.hpp"
+#include "liberty/liberty.hpp"
+#include "measure/results.hpp"
+
+#include <string>
+#include <vector>
+
+namespace urrail::write {
+
+struct CellPoint {
+  const cell::Cell* cell = nullptr;
+  const measure::PointResult* point = nullptr;
+};
+
+liberty::Group library_group(const cell::Kit& kit, const std::string& library_name, const cell::Corner& corner,
+                             const std::vector<CellPoint>& cells);
+
+std::string library_text(const liberty::Group& library, const cell::Corner& corner, const std::string& role,
+                         const std::string& provenance);
+
+std::string extrapolation_note(double temperature);
+
+}
