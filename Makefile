@@ -45,8 +45,14 @@ characterise: netlists
 write: characterise
 	$(URRAIL) --config $(CONFIG) write
 
+# one process a cell, since a second model load in one libngspice process is several times slower
 verify: write
+	@mkdir -p $(BUILD)/verify
+	$(MAKE) $(foreach cell,$(CELLS),verify-$(cell))
 	$(URRAIL) --config $(CONFIG) verify
+
+verify-%:
+	-$(URRAIL) --config $(CONFIG) verify --cell $* > $(BUILD)/verify/$*.out 2>&1
 
 release: verify
 	$(URRAIL) --config $(CONFIG) release
@@ -62,7 +68,13 @@ signoff: release
 unit: urrail
 	cd $(BUILD)/cmake && ctest --output-on-failure -j 2
 
-test: unit release pending signoff
+# stage by stage, each timed
+test:
+	@for stage in unit release pending signoff; do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$stage || exit 1; \
+	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -202,6 +202,7 @@ Cell describe(const Kit& kit, const std::string& cell_name, const std::vector<st
   for (const auto& pin : cell.pg_pins) named.insert(pin.name);
   for (const auto& pin : cell.pins) named.insert(pin.name);
   std::set<std::string> port_set(ports.begin(), ports.end());
+  if (port_set.size() != ports.size()) throw CellError(cell_name + ": the netlist names a port twice");
   for (const auto& name : named)
     if (!port_set.count(name)) throw CellError(cell_name + ": Liberty pin " + name + " is not a netlist port");
   for (const auto& port : ports)

@@ -3,6 +3,7 @@
 #include <toml++/toml.hpp>
 
 #include <algorithm>
+#include <cmath>
 #include <set>
 
 namespace urrail::cell {
@@ -69,14 +70,14 @@ Settings read_settings(const std::string& path) {
     throw SettingsError(path + ": 'compare' must start with the reference corner " + settings.reference);
 
   auto temperature = table["temperature"].value<double>();
-  if (!temperature) throw SettingsError(path + ": 'temperature' must be a number");
+  if (!temperature || !std::isfinite(*temperature)) throw SettingsError(path + ": 'temperature' must be a number");
   settings.temperature = *temperature;
 
   const toml::array* ladder = table["ladder"].as_array();
   if (!ladder || ladder->empty()) throw SettingsError(path + ": 'ladder' must be a list of fractions");
   for (const auto& item : *ladder) {
     auto fraction = item.value<double>();
-    if (!fraction || *fraction <= 0.0) throw SettingsError(path + ": 'ladder' must hold positive fractions");
+    if (!fraction || !std::isfinite(*fraction) || *fraction <= 0.0) throw SettingsError(path + ": 'ladder' must hold positive fractions");
     if (!settings.ladder.empty() && *fraction <= settings.ladder.back())
       throw SettingsError(path + ": 'ladder' must rise");
     settings.ladder.push_back(*fraction);

@@ -21,7 +21,7 @@ void check_table(const std::vector<double>& knots, const std::vector<double>& va
 
 double interpolate(const std::vector<double>& knots, const std::vector<double>& values, double at) {
   check_table(knots, values);
-  if (at < knots.front() || at > knots.back())
+  if (!(at >= knots.front() && at <= knots.back()))
     throw FitError("voltage " + std::to_string(at) + " lies outside the knots");
   size_t upper = std::upper_bound(knots.begin(), knots.end(), at) - knots.begin();
   if (upper == knots.size()) upper = knots.size() - 1;
@@ -54,6 +54,7 @@ void refine(double low, double high, const std::vector<double>& low_values, cons
   if (middle_values.size() != low_values.size()) throw FitError("a sample changed its curve count");
   bool misses = false;
   for (size_t curve = 0; curve < middle_values.size(); ++curve) {
+    if (!std::isfinite(middle_values[curve])) throw FitError("a sample is not a finite number");
     double chord = 0.5 * (low_values[curve] + high_values[curve]);
     if (std::fabs(chord - middle_values[curve]) > 0.5 * bound(middle_values[curve])) misses = true;
   }
@@ -69,7 +70,11 @@ std::vector<double> refine_knots(const std::vector<double>& ladder, int depth, c
                                  const Bound& bound) {
   if (ladder.size() < 2) throw FitError("a ladder needs two points or more");
   std::vector<std::vector<double>> values;
-  for (double point : ladder) values.push_back(sample(point));
+  for (double point : ladder) {
+    values.push_back(sample(point));
+    for (double value : values.back())
+      if (!std::isfinite(value)) throw FitError("a sample is not a finite number");
+  }
   std::vector<double> knots = ladder;
   for (size_t i = 1; i < ladder.size(); ++i)
     refine(ladder[i - 1], ladder[i], values[i - 1], values[i], depth, sample, bound, knots);

@@ -387,19 +387,20 @@ Group read_text(const std::string& text, const std::string& source) { return Par
 std::string print(const Group& group, const std::string& header_comment) {
   std::string out;
 
-  // header comment
+  // header comment, its first line on the opening line
   if (!header_comment.empty()) {
-    out += "/*\n";
     size_t start = 0;
+    bool first = true;
     while (start < header_comment.size()) {
       size_t end = header_comment.find('\n', start);
       if (end == std::string::npos) end = header_comment.size();
       std::string line = header_comment.substr(start, end - start);
 
-      // Break up a "*/" in the text, otherwise it would close the comment early.
+      // a "*/" in the text would close the comment early
       for (size_t at = line.find("*/"); at != std::string::npos; at = line.find("*/", at + 2)) line.insert(at + 1, " ");
 
-      out += line.empty() ? " *\n" : " * " + line + "\n";
+      out += first ? "/* " + line + "\n" : (line.empty() ? " *\n" : " * " + line + "\n");
+      first = false;
       start = end + 1;
     }
     out += " */\n";

@@ -40,15 +40,19 @@ std::string extrapolate(const std::vector<Solve>& solves, const LeakageLimits& l
   if (!(high.gmin > middle.gmin && middle.gmin > low.gmin && low.gmin > 0)) return "gmin values must fall";
 
   current.clear();
+  if (high.current.size() != middle.current.size() || high.current.size() != low.current.size())
+    return "the solves read different pins";
   for (const auto& [pin, high_current] : high.current) {
     auto low_found = low.current.find(pin);
     auto middle_found = middle.current.find(pin);
     if (low_found == low.current.end() || middle_found == middle.current.end()) return "pin " + pin + " missing";
+    if (!std::isfinite(high_current) || !std::isfinite(low_found->second) || !std::isfinite(middle_found->second))
+      return "pin " + pin + " has a current that is not a number";
     double slope = (high_current - low_found->second) / (high.gmin - low.gmin);
     double zero = low_found->second - slope * low.gmin;
     double on_line = zero + slope * middle.gmin;
     double miss = std::fabs(middle_found->second - on_line);
-    if (miss > bound(on_line, limits.line_relative, limits.line_floor))
+    if (!(miss <= bound(on_line, limits.line_relative, limits.line_floor)))
       return "pin " + pin + " at gmin " + number(middle.gmin) + " is " + number(miss) + " A off the gmin line";
     current[pin] = zero;
   }
@@ -61,7 +65,7 @@ std::string sum_failure(const std::map<std::string, double>& current, const Leak
     sum += value;
     largest = std::max(largest, std::fabs(value));
   }
-  if (std::fabs(sum) > bound(largest, limits.sum_relative, limits.sum_floor))
+  if (!(std::fabs(sum) <= bound(largest, limits.sum_relative, limits.sum_floor)))
     return "source currents sum to " + number(sum) + " A";
   return "";
 }

@@ -146,8 +146,9 @@ void liberty_checks(const cell::Cell& cell, const std::vector<CandidateLibrary>&
 
 const PinCheck* worst(const std::vector<PinCheck>& checks) {
   const PinCheck* found = nullptr;
+  // a ratio that is not a number is the worst of all
   for (const auto& check : checks)
-    if (!found || check.ratio > found->ratio) found = &check;
+    if (!found || std::isnan(check.ratio) || (!std::isnan(found->ratio) && check.ratio > found->ratio)) found = &check;
   return found;
 }
 

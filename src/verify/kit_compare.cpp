@@ -96,8 +96,9 @@ Comparison compare_library(const liberty::Group& ours, const liberty::Group& kit
 std::string comparison_report(const std::vector<Comparison>& comparisons, const std::string& gated_corner,
                               double gate_percent, const std::string& provenance, const std::string& note) {
   std::ostringstream out;
+  out << "Written by `" << provenance << "`.\n\n";
   out << "# Leakage against the kit's tables\n\n";
-  out << "Written by `" << provenance << "`. Each state's leakage is the sum of our `leakage_power` groups "
+  out << "Each state's leakage is the sum of our `leakage_power` groups "
       << "over every pg_pin, against the kit's single value for that `when`. The relative error is "
       << "|ours - kit| / kit.\n\n";
   if (!note.empty()) out << note << "\n\n";

@@ -67,7 +67,11 @@ RailTable parse_rail(const std::string& text, const std::string& source) {
     } else if (keyword == "supply" && fields.size() == 2) {
       mode->supplies[fields[0]] = fields[1];
     } else if (keyword == "knots" && fields.size() >= 2) {
-      for (const auto& field : fields) mode->knots.push_back(number(field, where));
+      for (const auto& field : fields) {
+        mode->knots.push_back(number(field, where));
+        if (mode->knots.size() > 1 && !(mode->knots.back() > mode->knots[mode->knots.size() - 2]))
+          throw RailError(where + ": knots must rise");
+      }
     } else if (keyword == "columns" && fields.size() >= 3 && fields[0] == "vdd" && fields[1] == "state") {
       mode->pins.assign(fields.begin() + 2, fields.end());
       leakage_columns = true;

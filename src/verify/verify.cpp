@@ -233,12 +233,12 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
     for (const auto& failure : direct.liberty_failures) liberty_report << "- failed: " << failure << "\n";
 
     const PinCheck* unseen_worst = worst(direct.unseen);
-    if (!direct.unseen_failures.empty() || !unseen_worst || unseen_worst->ratio > 1.0)
+    if (!direct.unseen_failures.empty() || !unseen_worst || !(unseen_worst->ratio <= 1.0))
       misses.push_back({accuracy_key("unseen", name), name,
                         direct.unseen_failures.empty() ? "unseen voltages: worst " + worst_text(direct.unseen)
                                                        : "unseen voltages: " + direct.unseen_failures.front()});
     const PinCheck* liberty_worst = worst(direct.liberty);
-    if (!direct.liberty_failures.empty() || !liberty_worst || liberty_worst->ratio > 1.0)
+    if (!direct.liberty_failures.empty() || !liberty_worst || !(liberty_worst->ratio <= 1.0))
       misses.push_back({accuracy_key("liberty", name), name,
                         direct.liberty_failures.empty() ? "candidate Liberty: worst " + worst_text(direct.liberty)
                                                         : "candidate Liberty: " + direct.liberty_failures.front()});

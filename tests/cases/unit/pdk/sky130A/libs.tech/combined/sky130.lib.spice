@@ -1,0 +1,3 @@
+* cut down to its typical section
+.lib tt
+.endl tt

@@ -1,0 +1,241 @@
+#include "cell/cell.hpp"
+#include "cell/kit.hpp"
+#include "cell/settings.hpp"
+#include "measure/leakage.hpp"
+#include "measure/results.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <limits>
+#include <set>
+#include <sstream>
+
+using namespace urrail;
+using namespace urrail::measure;
+
+namespace {
+
+const std::string cases = URRAIL_TESTS "/cases/unit";
+const std::vector<std::string> inv_ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+const double not_a_number = std::numeric_limits<double>::quiet_NaN();
+
+const cell::Kit& sky130() {
+  static const cell::Kit kit(cell::read_settings(URRAIL_TESTS "/../urrail.toml"));
+  return kit;
+}
+
+const cell::Cell& inverter() {
+  static const cell::Cell cell = cell::describe(sky130(), "sky130_fd_sc_hd__inv_1", inv_ports);
+  return cell;
+}
+
+// currents on a gmin line
+std::vector<Solve> solves(const std::map<std::string, std::pair<double, double>>& lines,
+                          const std::map<std::string, double>& middle_offset = {}) {
+  std::vector<Solve> out;
+  for (double gmin : LeakageLimits{}.gmin) {
+    Solve solve;
+    solve.gmin = gmin;
+    for (const auto& [pin, line] : lines) solve.current[pin] = line.first + line.second * gmin;
+    out.push_back(solve);
+  }
+  for (const auto& [pin, offset] : middle_offset) out[1].current[pin] += offset;
+  return out;
+}
+
+double on_line(double zero, double slope) { return zero + slope * LeakageLimits{}.gmin[1]; }
+
+}
+
+TEST(Extrapolate, ZeroGminInterceptOfLine) {
+  std::map<std::string, double> current;
+  EXPECT_EQ(extrapolate(solves({{"VPWR", {2.5e-12, 40.0}}, {"VGND", {-2.5e-12, -40.0}}}), {}, current), "");
+  ASSERT_EQ(current.size(), 2u);
+  EXPECT_NEAR(current.at("VPWR"), 2.5e-12, 1e-12 * 2.5e-12);
+  EXPECT_NEAR(current.at("VGND"), -2.5e-12, 1e-12 * 2.5e-12);
+}
+
+TEST(Extrapolate, MiddleJustInsideOnePercent) {
+  double line = on_line(1e-9, 1000.0);
+  for (double sign : {1.0, -1.0}) {
+    std::map<std::string, double> current;
+    auto three = solves({{"VPWR", {1e-9, 1000.0}}, {"VGND", {-1e-9, -1000.0}}}, {{"VPWR", sign * 0.0099 * line}});
+    EXPECT_EQ(extrapolate(three, {}, current), "") << sign;
+    three = solves({{"VPWR", {1e-9, 1000.0}}, {"VGND", {-1e-9, -1000.0}}}, {{"VGND", sign * 0.0099 * line}});
+    EXPECT_EQ(extrapolate(three, {}, current), "") << sign;
+  }
+}
+
+TEST(Extrapolate, MiddleJustPastOnePercentFails) {
+  double line = on_line(1e-9, 1000.0);
+  for (double sign : {1.0, -1.0}) {
+    std::map<std::string, double> current;
+    auto three = solves({{"VPWR", {1e-9, 1000.0}}, {"VGND", {-1e-9, -1000.0}}}, {{"VPWR", sign * 0.0101 * line}});
+    EXPECT_NE(extrapolate(three, {}, current).find("VPWR"), std::string::npos) << sign;
+    three = solves({{"VPWR", {1e-9, 1000.0}}, {"VGND", {-1e-9, -1000.0}}}, {{"VGND", sign * 0.0101 * line}});
+    EXPECT_NE(extrapolate(three, {}, current).find("VGND"), std::string::npos) << sign;
+  }
+}
+
+TEST(Extrapolate, TenFemtoampereFloor) {
+  for (double sign : {1.0, -1.0}) {
+    std::map<std::string, double> current;
+    EXPECT_EQ(extrapolate(solves({{"VPB", {1e-13, 0.0}}}, {{"VPB", sign * 0.99e-14}}), {}, current), "") << sign;
+    EXPECT_NE(extrapolate(solves({{"VPB", {1e-13, 0.0}}}, {{"VPB", sign * 1.01e-14}}), {}, current), "") << sign;
+  }
+}
+
+TEST(Extrapolate, WrongSolveCountFails) {
+  std::map<std::string, double> current;
+  auto three = solves({{"VPWR", {1e-9, 1000.0}}});
+  EXPECT_NE(extrapolate({three[0], three[2]}, {}, current), "");
+  EXPECT_NE(extrapolate({three[0], three[1], three[1], three[2]}, {}, current), "");
+  EXPECT_NE(extrapolate({}, {}, current), "");
+}
+
+TEST(Extrapolate, GminThatDoesNotFallFails) {
+  std::map<std::string, double> current;
+  auto three = solves({{"VPWR", {1e-9, 1000.0}}});
+  EXPECT_NE(extrapolate({three[2], three[1], three[0]}, {}, current), "");
+  EXPECT_NE(extrapolate({three[0], three[2], three[1]}, {}, current), "");
+  EXPECT_NE(extrapolate({three[0], three[1], three[1]}, {}, current), "");
+  three[2].gmin = 0;
+  EXPECT_NE(extrapolate(three, {}, current), "");
+}
+
+TEST(Extrapolate, PinMissingFromAnySolveFails) {
+  for (size_t missing = 0; missing < 3; ++missing) {
+    std::map<std::string, double> current;
+    auto three = solves({{"VPWR", {1e-9, 1000.0}}, {"VPB", {2e-12, 10.0}}});
+    three[missing].current.erase("VPB");
+    EXPECT_NE(extrapolate(three, {}, current), "") << "VPB missing from solve " << missing;
+  }
+}
+
+TEST(Extrapolate, NotANumberCurrentFails) {
+  for (size_t broken = 0; broken < 3; ++broken) {
+    std::map<std::string, double> current;
+    auto three = solves({{"VPWR", {1e-9, 1000.0}}});
+    three[broken].current["VPWR"] = not_a_number;
+    EXPECT_NE(extrapolate(three, {}, current), "") << "not a number in solve " << broken;
+  }
+}
+
+TEST(SumFailure, JustInsideOnePercentOfLargest) {
+  // largest first, then last
+  EXPECT_EQ(sum_failure({{"VGND", -1e-9}, {"VPB", 0.4e-9}, {"VPWR", 0.6e-9 + 0.99e-11}}, {}), "");
+  EXPECT_EQ(sum_failure({{"VGND", -0.6e-9}, {"VNB", -0.4e-9 - 0.99e-11}, {"VPWR", 1e-9}}, {}), "");
+}
+
+TEST(SumFailure, JustPastOnePercentOfLargestFails) {
+  EXPECT_NE(sum_failure({{"VGND", -1e-9}, {"VPB", 0.4e-9}, {"VPWR", 0.6e-9 + 1.01e-11}}, {}), "");
+  EXPECT_NE(sum_failure({{"VGND", -0.6e-9}, {"VNB", -0.4e-9 - 1.01e-11}, {"VPWR", 1e-9}}, {}), "");
+}
+
+TEST(SumFailure, TenFemtoampereFloor) {
+  EXPECT_EQ(sum_failure({{"VGND", -1e-13}, {"VPWR", 1e-13 + 0.99e-14}}, {}), "");
+  EXPECT_EQ(sum_failure({{"VGND", -1e-13 - 0.99e-14}, {"VPWR", 1e-13}}, {}), "");
+  EXPECT_NE(sum_failure({{"VGND", -1e-13}, {"VPWR", 1e-13 + 1.01e-14}}, {}), "");
+  EXPECT_NE(sum_failure({{"VGND", -1e-13 - 1.01e-14}, {"VPWR", 1e-13}}, {}), "");
+}
+
+TEST(SumFailure, NotANumberFails) {
+  EXPECT_NE(sum_failure({{"VGND", -1e-9}, {"VPWR", not_a_number}}, {}), "");
+}
+
+TEST(OutputFailure, JustInsideTenPercent) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  double vdd = 1.62;
+  EXPECT_EQ(output_failure(cell, cell.states[0], cell::Mode::powered, vdd, {{"Y", vdd - 0.099 * vdd}}, {}), "");
+  EXPECT_EQ(output_failure(cell, cell.states[1], cell::Mode::powered, vdd, {{"Y", 0.099 * vdd}}, {}), "");
+}
+
+TEST(OutputFailure, JustPastTenPercentFails) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  double vdd = 1.62;
+  EXPECT_NE(output_failure(cell, cell.states[0], cell::Mode::powered, vdd, {{"Y", vdd - 0.101 * vdd}}, {}), "");
+  EXPECT_NE(output_failure(cell, cell.states[1], cell::Mode::powered, vdd, {{"Y", 0.101 * vdd}}, {}), "");
+}
+
+TEST(OutputFailure, MissingOrGarbledOutputFails) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  EXPECT_NE(output_failure(cell, cell.states[0], cell::Mode::powered, 1.8, {}, {}), "");
+  EXPECT_NE(output_failure(cell, cell.states[0], cell::Mode::powered, 1.8, {{"A", 1.8}}, {}), "");
+  EXPECT_NE(output_failure(cell, cell.states[0], cell::Mode::powered, 1.8, {{"Y", not_a_number}}, {}), "");
+  EXPECT_NE(output_failure(cell, cell.states[1], cell::Mode::powered, 1.8, {{"Y", not_a_number}}, {}), "");
+}
+
+TEST(LeakageBench, SourcesOnInputsAndPgPinsOnly) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  LeakageBench bench(cell, cases + "/sky130_fd_sc_hd__inv_1.spice", sky130().models(), "tt",
+                     URRAIL_TESTS "/../decks/leakage.sp", nullptr);
+  const std::set<std::string> driven = {"A", "VGND", "VNB", "VPB", "VPWR"};
+
+  for (const auto& state : cell.states) {
+    std::string deck = bench.deck(state, cell::Mode::powered, 85, 1.62, 0);
+    std::istringstream lines(deck);
+    std::string line;
+    std::set<std::string> nodes;
+    bool instance = false;
+    while (std::getline(lines, line)) {
+      if (line.rfind("Xdut ", 0) == 0) {
+        EXPECT_EQ(line, "Xdut A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1");
+        instance = true;
+      }
+      if (line.empty() || (line[0] != 'V' && line[0] != 'v')) continue;
+      std::istringstream words(line);
+      std::string name, node, ground;
+      words >> name >> node >> ground;
+      EXPECT_EQ(name, "V_" + node) << line;
+      EXPECT_EQ(ground, "0") << line;
+      EXPECT_TRUE(driven.count(node)) << line;
+      nodes.insert(node);
+    }
+    EXPECT_TRUE(instance) << deck;
+    EXPECT_EQ(nodes, driven) << state.when;
+    EXPECT_EQ(deck.find("V_Y"), std::string::npos);
+    EXPECT_EQ(deck.rfind("* urrail leakage sky130_fd_sc_hd__inv_1 powered " + state.when + " at 85 C and 1.62 V\n", 0),
+              0u);
+  }
+}
+
+TEST(StateFromJson, RoundTrip) {
+  StateResult result;
+  result.when = "!A&B";
+  result.ok = true;
+  result.attempt = 2;
+  result.current = {{"VPWR", 1.5e-12}, {"VGND", -1.5e-12}};
+  result.voltage = {{"Y", 1.8}};
+  StateResult back = state_from_json(to_json(result));
+  EXPECT_EQ(back.when, result.when);
+  EXPECT_TRUE(back.ok);
+  EXPECT_EQ(back.attempt, 2);
+  EXPECT_EQ(back.current, result.current);
+  EXPECT_EQ(back.voltage, result.voltage);
+}
+
+TEST(StateFromJson, GarbledThrows) {
+  EXPECT_THROW(state_from_json(nlohmann::json::parse("[1, 2]")), spice::CacheError);
+  EXPECT_THROW(state_from_json({{"when", "A"}, {"ok", true}}), spice::CacheError);
+  EXPECT_THROW(state_from_json({{"when", 3}, {"ok", true}, {"attempt", 0}, {"current", {}}, {"voltage", {}}}),
+               spice::CacheError);
+  EXPECT_THROW(state_from_json({{"when", "A"}, {"ok", "yes"}, {"attempt", 0}, {"current", {}}, {"voltage", {}}}),
+               spice::CacheError);
+}
+
+TEST(ReadResult, GarbledFileThrows) {
+  EXPECT_THROW(read_result(cases + "/results/truncated.json"), std::runtime_error);
+  EXPECT_THROW(read_result(cases + "/results/missing_field.json"), std::runtime_error);
+  EXPECT_THROW(read_result(cases + "/results/absent.json"), std::runtime_error);
+}
+
+TEST(SameVoltage, Nanovolt) {
+  EXPECT_TRUE(same_voltage(1.62, 1.62 + 0.9e-9));
+  EXPECT_FALSE(same_voltage(1.62, 1.62 + 1.1e-9));
+}

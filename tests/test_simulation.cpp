@@ -1,0 +1,221 @@
+#include "cell/cell.hpp"
+#include "cell/kit.hpp"
+#include "cell/settings.hpp"
+#include "measure/leakage.hpp"
+#include "spice/cache.hpp"
+#include "spice/session.hpp"
+#include "verify/verify.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <regex>
+#include <sstream>
+
+namespace fs = std::filesystem;
+using namespace urrail;
+
+namespace {
+
+struct Fixture {
+  cell::Settings settings = cell::read_settings("urrail.toml");
+  cell::Kit kit{settings};
+  std::string folder;
+  std::string netlist;
+  cell::Cell described;
+
+  explicit Fixture(const std::string& name, const std::string& test) {
+    folder = "build/tests/" + test;
+    fs::remove_all(folder);
+    netlist = folder + "/" + name + ".spice";
+    verify::extract_cell(kit, name, folder + "/extract", netlist);
+    described = cell::describe(kit, name, cell::subckt_ports(netlist, name));
+  }
+
+  const cell::State& state(const std::string& when) const {
+    for (const auto& candidate : described.states)
+      if (candidate.when == when) return candidate;
+    throw std::runtime_error("no state " + when);
+  }
+};
+
+// runs a deck in the ngspice program, away from the session, and reads its print lines
+std::vector<std::map<std::string, double>> standalone(const std::string& folder, const std::string& deck) {
+  fs::create_directories(folder);
+  std::ofstream(folder + "/.spiceinit") << "set ngbehavior=hsa\nset ng_nomodcheck\n";
+  std::ofstream(folder + "/deck.sp") << deck;
+  std::string command = "cd " + folder + " && OMP_NUM_THREADS=1 ngspice -b deck.sp > out.txt 2>&1";
+  if (std::system(command.c_str()) != 0) throw std::runtime_error("ngspice failed in " + folder);
+  std::ifstream in(folder + "/out.txt");
+  std::vector<std::map<std::string, double>> solves;
+  std::regex value(R"(^([iv]\([a-z_0-9]+\)) = ([-+0-9.eE]+)\s*$)");
+  std::string line;
+  std::smatch match;
+  while (std::getline(in, line)) {
+    if (line.find("Error") != std::string::npos || line.find("stepping failed") != std::string::npos)
+      throw std::runtime_error("ngspice: " + line);
+    if (!std::regex_match(line, match, value)) continue;
+    std::string name = match[1];
+    if (solves.empty() || solves.back().count(name)) solves.emplace_back();
+    solves.back()[name] = std::stod(match[2]);
+  }
+  return solves;
+}
+
+std::string with_gmin(std::string deck, double gmin) {
+  size_t start = deck.find(".control\n") + 9;
+  size_t end = deck.find(".endc");
+  std::string control = deck.substr(start, end - start);
+  std::string prints = control.substr(control.find("print"));
+  prints = prints.substr(0, prints.find('\n'));
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, "option gmin=%g\nop\n", gmin);
+  return deck.substr(0, start) + buffer + prints + "\n" + deck.substr(end);
+}
+
+double pin_current(const std::map<std::string, double>& solve, const std::string& pin) {
+  std::string name = "i(v_" + pin + ")";
+  for (auto& c : name) c = std::tolower(c);
+  return -solve.at(name);
+}
+
+bool close(double a, double b, double relative, double floor) {
+  return std::fabs(a - b) <= std::max(relative * std::fabs(b), floor);
+}
+
+}
+
+TEST(Simulation, GminExtrapolationMatchesSolveAtOneFemtoSiemens) {
+  Fixture fixture("sky130_fd_sc_hd__fa_1", "gmin");
+  measure::LeakageBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/leakage.sp", nullptr);
+  auto states = bench.measure(cell::Mode::powered, 25, 1.8);
+
+  // every state converges through the three solves, the all-high one too, which fails at 1e-15
+  for (const auto& state : states) EXPECT_TRUE(state.ok) << state.failure;
+  const measure::StateResult* result = &states.front();
+  ASSERT_EQ(result->when, "!A&!B&!CIN");
+
+  // the gmin line of the standalone deck, carried down to a direct solve at 1e-15
+  std::string deck = bench.deck(fixture.state("!A&!B&!CIN"), cell::Mode::powered, 25, 1.8, 0);
+  auto three = standalone(fixture.folder + "/line", deck);
+  auto direct = standalone(fixture.folder + "/direct", with_gmin(deck, 1e-15));
+  ASSERT_EQ(three.size(), 3u);
+  ASSERT_EQ(direct.size(), 1u);
+  measure::LeakageLimits limits;
+  for (const auto& pg : fixture.described.pg_pins) {
+    double high = pin_current(three[0], pg.name), low = pin_current(three[2], pg.name);
+    double slope = (high - low) / (limits.gmin[0] - limits.gmin[2]);
+    double zero = low - slope * limits.gmin[2];
+    EXPECT_TRUE(close(result->current.at(pg.name), zero, 0.001, 0.0)) << pg.name;
+    EXPECT_TRUE(close(zero + slope * 1e-15, pin_current(direct[0], pg.name), 0.01, 10e-15))
+        << pg.name << " line " << zero + slope * 1e-15 << " A, solve at 1e-15 " << pin_current(direct[0], pg.name)
+        << " A, at zero gmin " << zero << " A";
+  }
+}
+
+TEST(Simulation, PgPinSplitMatchesStandaloneDeck) {
+  Fixture fixture("sky130_fd_sc_hd__inv_1", "split");
+  measure::LeakageBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/leakage.sp", nullptr);
+  auto states = bench.measure(cell::Mode::powered, 85, 1.8);
+  const measure::StateResult& high = states.at(1);
+  ASSERT_EQ(high.when, "A");
+  ASSERT_TRUE(high.ok) << high.failure;
+
+  // the n-well carries a share of the supply current that a group on VPWR alone would drop
+  EXPECT_GT(high.current.at("VPB"), 0.3 * (high.current.at("VPB") + high.current.at("VPWR")));
+
+  auto solves = standalone(fixture.folder + "/direct", with_gmin(bench.deck(fixture.state("A"), cell::Mode::powered, 85, 1.8, 0), 1e-15));
+  ASSERT_EQ(solves.size(), 1u);
+  double supplied = 0, returned = 0;
+  for (const auto& pg : fixture.described.pg_pins) {
+    double direct = pin_current(solves[0], pg.name);
+    EXPECT_TRUE(close(high.current.at(pg.name), direct, 0.01, 10e-15)) << pg.name;
+    (pg.power() ? supplied : returned) += direct;
+  }
+  supplied += pin_current(solves[0], "A");
+  EXPECT_TRUE(close(supplied, -returned, 0.01, 10e-15)) << supplied << " A in, " << returned << " A back";
+}
+
+TEST(Simulation, OptionTempMatchesFreshLoad) {
+  Fixture fixture("sky130_fd_sc_hd__nand2_1", "temperature");
+  measure::LeakageBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/leakage.sp", nullptr);
+  bench.measure(cell::Mode::powered, 25, 1.8);
+  auto hot = bench.measure(cell::Mode::powered, 85, 1.8);
+
+  // a fresh ngspice load at 85 C, through the same three solves and extrapolation
+  const cell::State& state = fixture.state("A&B");
+  auto solves = standalone(fixture.folder + "/fresh", bench.deck(state, cell::Mode::powered, 85, 1.8, 0));
+  ASSERT_EQ(solves.size(), 3u);
+  std::vector<measure::Solve> fresh;
+  measure::LeakageLimits limits;
+  for (size_t i = 0; i < 3; ++i) {
+    measure::Solve solve;
+    solve.gmin = limits.gmin[i];
+    for (const auto& pg : fixture.described.pg_pins) solve.current[pg.name] = pin_current(solves[i], pg.name);
+    fresh.push_back(solve);
+  }
+  std::map<std::string, double> extrapolated;
+  ASSERT_EQ(measure::extrapolate(fresh, limits, extrapolated), "");
+  const measure::StateResult& session = hot.at(3);
+  ASSERT_EQ(session.when, "A&B");
+  for (const auto& pg : fixture.described.pg_pins)
+    EXPECT_TRUE(close(session.current.at(pg.name), extrapolated.at(pg.name), 0.001, 0.0)) << pg.name;
+}
+
+TEST(Simulation, SupplyCarriesTheAllLowLeakage) {
+  Fixture fixture("sky130_fd_sc_hd__nand2_1", "all_low");
+  measure::LeakageBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/leakage.sp", nullptr);
+  auto states = bench.measure(cell::Mode::powered, 85, 1.8);
+  const measure::StateResult& low = states.at(0);
+  ASSERT_EQ(low.when, "!A&!B");
+  ASSERT_TRUE(low.ok) << low.failure;
+
+  // with the output open, the leakage through the off nfets shows in the supplies
+  double back = -(low.current.at("VGND") + low.current.at("VNB"));
+  EXPECT_GT(back, 0.5e-12);
+  EXPECT_TRUE(close(low.current.at("VPWR") + low.current.at("VPB"), back, 0.01, 10e-15));
+  EXPECT_GT(low.current.at("VPWR"), 0.1 * back);
+}
+
+TEST(Simulation, CacheHitOpensNoSession) {
+  Fixture fixture("sky130_fd_sc_hd__inv_1", "cache");
+  spice::Cache cache(fixture.folder + "/cache");
+  {
+    measure::LeakageBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/leakage.sp", &cache);
+    bench.measure(cell::Mode::powered, 85, 1.44);
+    EXPECT_EQ(bench.simulated(), 2);
+  }
+  measure::LeakageBench again(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/leakage.sp", &cache);
+  again.measure(cell::Mode::powered, 85, 1.44);
+  EXPECT_EQ(again.simulated(), 0);
+  EXPECT_EQ(again.cached(), 2);
+}
+
+TEST(Simulation, FailedRunIsNotCached) {
+  Fixture fixture("sky130_fd_sc_hd__inv_1", "failed");
+
+  // limits that no solve can meet
+  measure::LeakageLimits impossible;
+  impossible.sum_relative = 0;
+  impossible.sum_floor = 0;
+  spice::Cache empty(fixture.folder + "/empty");
+  measure::LeakageBench failing(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/leakage.sp", &empty,
+                                impossible);
+  auto states = failing.measure(cell::Mode::powered, 85, 1.44);
+  for (const auto& state : states) EXPECT_FALSE(state.ok);
+  EXPECT_FALSE(fs::exists(fixture.folder + "/empty") && !fs::is_empty(fixture.folder + "/empty"));
+}
+
+TEST(Simulation, SessionFailsOnErrorLines) {
+  spice::Session session;
+  EXPECT_THROW(session.command("no_such_command_here"), spice::SpiceError);
+  EXPECT_THROW(session.load({"* broken", "M1 a a a a no_such_model", ".end"}), spice::SpiceError);
+  session.load({"* divider", "V1 a 0 1", "R1 a b 1k", "R2 b 0 1k", ".end"});
+  session.command("op");
+  EXPECT_NEAR(session.value("b"), 0.5, 1e-9);
+  EXPECT_THROW(session.value("no_such_node"), spice::SpiceError);
+}

@@ -1,0 +1,368 @@
+#include "liberty/liberty.hpp"
+#include "verify/direct.hpp"
+#include "verify/kit_compare.hpp"
+#include "verify/pending.hpp"
+#include "verify/railread.hpp"
+#include "verify/verify.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <functional>
+#include <limits>
+
+using namespace urrail;
+using namespace urrail::verify;
+
+namespace {
+
+const std::string pending_cases = URRAIL_TESTS "/cases/unit/pending";
+const std::string inv = "sky130_fd_sc_hd__inv_1";
+
+std::string error_of(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const std::exception& error) {
+    return error.what();
+  }
+  return "no error";
+}
+
+const std::string rail =
+    "# rail table written by hand\n"
+    "cell sky130_fd_sc_hd__inv_1\n"
+    "process tt\n"
+    "temperature 85\n"
+    "range qualified\n"
+    "units V A\n"
+    "\n"
+    "mode powered\n"
+    "supply VGND 0\n"
+    "supply VPWR vdd\n"
+    "knots 1.44 1.62 1.8\n"
+    "columns vdd state VGND VPWR\n"
+    "leakage 1.44 !A -1.1e-12 1.2e-12\n"
+    "leakage 1.44 A -2.1e-12 2.2e-12\n"
+    "leakage 1.62 !A -1.3e-12 1.4e-12\n"
+    "leakage 1.62 A -2.3e-12 2.4e-12\n"
+    "leakage 1.8 !A -1.5e-12 1.6e-12\n"
+    "leakage 1.8 A -2.5e-12 2.6e-12\n"
+    "columns state pin start end slope intercept\n"
+    "segment !A VGND 1.44 1.62 -1.111111111e-12 4.888888889e-13\n"
+    "end mode\n";
+
+std::string edited(std::string text, const std::string& from, const std::string& to) {
+  size_t at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from;
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  return text;
+}
+
+void expect_rail_error(const std::string& text, const std::string& words) {
+  std::string message;
+  try {
+    parse_rail(text, "case.rail");
+    message = "no error";
+  } catch (const RailError& error) {
+    message = error.what();
+  }
+  EXPECT_NE(message.find("case.rail"), std::string::npos) << message;
+  EXPECT_NE(message.find(words), std::string::npos) << message;
+}
+
+PinCheck check(double ratio) { return {"powered 1.5 V", "!A", "VPWR", 1e-12, 1e-12, ratio}; }
+
+struct Row {
+  std::string when;
+  std::string pin;
+  double value;
+};
+
+std::string cell_text(const std::string& cell, const std::vector<Row>& rows) {
+  std::string text = "  cell (\"" + cell + "\") {\n";
+  for (const auto& row : rows) {
+    text += "    leakage_power () {\n";
+    if (!row.pin.empty()) text += "      related_pg_pin : \"" + row.pin + "\" ;\n";
+    text += "      when : \"" + row.when + "\" ;\n";
+    text += "      value : " + liberty::format_number(row.value) + " ;\n    }\n";
+  }
+  return text + "  }\n";
+}
+
+liberty::Group library(const std::string& cells) {
+  return liberty::read_text("library (\"case\") {\n" + cells + "}\n", "case.lib");
+}
+
+// cell missing the kit by percent
+std::pair<std::string, std::string> cell_pair(const std::string& cell, const std::vector<double>& percent) {
+  std::vector<Row> ours, kit;
+  for (size_t i = 0; i < percent.size(); ++i) {
+    std::string when = "S" + std::to_string(i);
+    double kit_value = 0.5 + i;
+    double our_value = kit_value * (1 + (i % 2 ? -1 : 1) * percent[i] / 100);
+    kit.push_back({when, "", kit_value});
+    ours.push_back({when, "VPWR", 0.75 * our_value});
+    ours.push_back({when, "VPB", 0.25 * our_value});
+  }
+  return {cell_text(cell, ours), cell_text(cell, kit)};
+}
+
+Comparison compare(const std::vector<std::pair<std::string, std::vector<double>>>& cells) {
+  std::string ours, kit;
+  std::vector<std::string> names;
+  for (const auto& [name, percent] : cells) {
+    auto [our_text, kit_text] = cell_pair(name, percent);
+    ours += our_text;
+    kit += kit_text;
+    names.push_back(name);
+  }
+  return compare_library(library(ours), library(kit), names, "tt_025C_1v80");
+}
+
+}
+
+TEST(ReadPending, SkipsCommentsAndBlankLines) {
+  auto rows = read_pending(pending_cases + "/rows");
+  ASSERT_EQ(rows.size(), 2u);
+  EXPECT_EQ(rows[0].key, "urrail:liberty:sky130_fd_sc_hd__inv_1/*/present");
+  EXPECT_EQ(rows[0].reason, "kit median error past G at tt_025C_1v80");
+  EXPECT_EQ(rows[0].line, 3);
+  EXPECT_EQ(rows[1].key, "unbuilt:cell/sky130_fd_sc_hd__nor2_1");
+  EXPECT_EQ(rows[1].reason, "mapping cell");
+  EXPECT_EQ(rows[1].line, 6);
+}
+
+TEST(ReadPending, RowWithoutReasonThrows) {
+  std::string message = error_of([] { read_pending(pending_cases + "/no_reason"); });
+  EXPECT_NE(message.find(pending_cases + "/no_reason:2:"), std::string::npos) << message;
+}
+
+TEST(ReadPending, RowWithoutColonThrows) {
+  std::string message = error_of([] { read_pending(pending_cases + "/no_colon"); });
+  EXPECT_NE(message.find(pending_cases + "/no_colon:1:"), std::string::npos) << message;
+}
+
+TEST(ReadPending, MissingFileThrows) {
+  EXPECT_THROW(read_pending(pending_cases + "/absent"), std::runtime_error);
+}
+
+TEST(GlobMatch, Patterns) {
+  EXPECT_TRUE(glob_match("*", ""));
+  EXPECT_TRUE(glob_match("*", "urrail:verify:kit/x"));
+  EXPECT_TRUE(glob_match("urrail:*", "urrail:verify:kit/x"));
+  EXPECT_TRUE(glob_match("a*c", "ac"));
+  EXPECT_TRUE(glob_match("a*c", "abbc"));
+  EXPECT_TRUE(glob_match("a*b*c", "aXbYbZc"));
+  EXPECT_TRUE(glob_match("exact", "exact"));
+  EXPECT_FALSE(glob_match("a*c", "abcd"));
+  EXPECT_FALSE(glob_match("a*c", "ab"));
+  EXPECT_FALSE(glob_match("exact", "exac"));
+  EXPECT_FALSE(glob_match("exac", "exact"));
+  EXPECT_FALSE(glob_match("", "x"));
+  EXPECT_TRUE(glob_match("urrail:liberty:" + inv + "/*/present", "urrail:liberty:" + inv + "/tt_085C_1v44/present"));
+  EXPECT_FALSE(glob_match("urrail:liberty:" + inv + "/*/present", "urrail:liberty:" + inv + "/tt_085C_1v44/area"));
+}
+
+TEST(RowsCoveringAccuracy, CatchesRowsThatExcuseAccuracy) {
+  std::vector<std::string> keys = {"urrail:verify:unseen/*",   "urrail:*", "*", "urrail:verify:kit_library",
+                                   "urrail:verify:*/" + inv,   "urrail:verify:kit/" + inv,
+                                   "urrail:verify:always_on/*"};
+  for (const auto& key : keys) {
+    std::vector<PendingRow> rows = {{key, "reason", 1}};
+    EXPECT_EQ(rows_covering_accuracy(rows, {inv}).size(), 1u) << key;
+  }
+}
+
+TEST(RowsCoveringAccuracy, LeavesOtherRows) {
+  std::vector<std::string> keys = {"urrail:liberty:" + inv + "/*/present", "urrail:liberty:*/tt_085C_1v44/present",
+                                   "unbuilt:cell/sky130_fd_sc_hd__nor2_1", "unbuilt:*",
+                                   "urrail:verify:unseen/sky130_fd_sc_hd__nand2_1"};
+  for (const auto& key : keys) {
+    std::vector<PendingRow> rows = {{key, "reason", 1}};
+    EXPECT_TRUE(rows_covering_accuracy(rows, {inv}).empty()) << key;
+  }
+}
+
+TEST(PresentKeys, EveryCorner) {
+  EXPECT_EQ(present_keys(inv, {"tt_085C_1v44", "tt_085C_1v62"}),
+            (std::vector<std::string>{"urrail:liberty:" + inv + "/tt_085C_1v44/present",
+                                      "urrail:liberty:" + inv + "/tt_085C_1v62/present"}));
+  EXPECT_TRUE(present_keys(inv, {}).empty());
+}
+
+TEST(ParseRail, HandTable) {
+  RailTable table = parse_rail(rail, "case.rail");
+  EXPECT_EQ(table.cell, inv);
+  EXPECT_DOUBLE_EQ(table.temperature, 85.0);
+  EXPECT_EQ(table.range, "qualified");
+  ASSERT_EQ(table.modes.size(), 1u);
+  ASSERT_NE(table.mode("powered"), nullptr);
+  EXPECT_EQ(table.mode("primary_off"), nullptr);
+  const RailMode& mode = table.modes[0];
+  EXPECT_EQ(mode.knots, (std::vector<double>{1.44, 1.62, 1.8}));
+  EXPECT_EQ(mode.pins, (std::vector<std::string>{"VGND", "VPWR"}));
+  EXPECT_EQ(mode.supplies.at("VPWR"), "vdd");
+  EXPECT_EQ(mode.leakage.at("A").at("VPWR"), (std::vector<double>{2.2e-12, 2.4e-12, 2.6e-12}));
+  EXPECT_EQ(mode.leakage.at("!A").at("VGND"), (std::vector<double>{-1.1e-12, -1.3e-12, -1.5e-12}));
+}
+
+TEST(ParseRail, GarbledNumberThrows) {
+  expect_rail_error(edited(rail, "leakage 1.62 !A -1.3e-12", "leakage 1.62 !A -1.3e-1x2"), "-1.3e-1x2");
+  expect_rail_error(edited(rail, "temperature 85", "temperature hot"), "hot");
+  expect_rail_error(edited(rail, "knots 1.44 1.62 1.8", "knots 1.44 1.62 inf"), "inf");
+}
+
+TEST(ParseRail, RowOutOfKnotOrderThrows) {
+  std::string swapped = edited(rail,
+                               "leakage 1.62 !A -1.3e-12 1.4e-12\n"
+                               "leakage 1.62 A -2.3e-12 2.4e-12\n"
+                               "leakage 1.8 !A -1.5e-12 1.6e-12\n",
+                               "leakage 1.8 !A -1.5e-12 1.6e-12\n"
+                               "leakage 1.62 A -2.3e-12 2.4e-12\n"
+                               "leakage 1.62 !A -1.3e-12 1.4e-12\n");
+  expect_rail_error(swapped, "not the next knot");
+  expect_rail_error(edited(rail, "leakage 1.8 A -2.5e-12 2.6e-12\n", ""), "lacks rows");
+}
+
+TEST(ParseRail, KnotsThatDoNotRiseThrow) {
+  std::string falling = edited(rail, "knots 1.44 1.62 1.8", "knots 1.8 1.62 1.44");
+  falling = edited(falling, "leakage 1.44 !A", "leakage 1.8 !A");
+  falling = edited(falling, "leakage 1.44 A", "leakage 1.8 A");
+  falling = edited(falling, "leakage 1.8 !A -1.5e-12", "leakage 1.44 !A -1.5e-12");
+  falling = edited(falling, "leakage 1.8 A -2.5e-12", "leakage 1.44 A -2.5e-12");
+  expect_rail_error(falling, "");
+}
+
+TEST(ParseRail, ModeWithoutEndThrows) {
+  expect_rail_error(edited(rail, "end mode\n", ""), "powered");
+  expect_rail_error(edited(rail, "end mode\n", "mode primary_off\nend mode\n"), "primary_off");
+}
+
+TEST(ParseRail, UnknownLineThrows) {
+  expect_rail_error(edited(rail, "units V A\n", "units V A\ncorner tt_085C_1v44\n"), "corner tt_085C_1v44");
+  expect_rail_error(edited(rail, "leakage 1.44 A -2.1e-12 2.2e-12\n", "leakage 1.44 A -2.1e-12\n"), "leakage 1.44 A");
+}
+
+TEST(ParseRail, MissingCellThrows) {
+  expect_rail_error(edited(rail, "cell sky130_fd_sc_hd__inv_1\n", ""), "cell");
+  expect_rail_error(edited(rail, "temperature 85\n", ""), "temperature");
+  expect_rail_error("cell " + inv + "\ntemperature 85\n", "modes");
+}
+
+TEST(Worst, GreatestRatioInEitherOrder) {
+  std::vector<PinCheck> rising = {check(0.5), check(1.0), check(2.0)};
+  std::vector<PinCheck> falling = {check(2.0), check(1.0), check(0.5)};
+  std::vector<PinCheck> middle = {check(0.5), check(2.0), check(1.0)};
+  EXPECT_DOUBLE_EQ(worst(rising)->ratio, 2.0);
+  EXPECT_DOUBLE_EQ(worst(falling)->ratio, 2.0);
+  EXPECT_DOUBLE_EQ(worst(middle)->ratio, 2.0);
+  EXPECT_EQ(worst(middle), &middle[1]);
+  EXPECT_EQ(worst({}), nullptr);
+}
+
+TEST(Worst, NotANumberRatioIsNotHidden) {
+  double not_a_number = std::numeric_limits<double>::quiet_NaN();
+  for (const auto& checks : {std::vector<PinCheck>{check(0.5), check(not_a_number)},
+                             std::vector<PinCheck>{check(not_a_number), check(0.5)}}) {
+    const PinCheck* found = nullptr;
+    try {
+      found = worst(checks);
+    } catch (const std::exception&) {
+      continue;
+    }
+    ASSERT_NE(found, nullptr);
+    EXPECT_TRUE(std::isnan(found->ratio)) << "worst ratio " << found->ratio;
+  }
+}
+
+TEST(CompareCell, RelativeErrorPerStateAndMedian) {
+  auto [ours, kit] = cell_pair(inv, {10, 40, 25, 70});
+  CellComparison result = compare_cell(library(ours), library(kit), inv);
+  ASSERT_EQ(result.failure, "");
+  ASSERT_EQ(result.states.size(), 4u);
+  std::vector<double> expected = {10, 40, 25, 70};
+  for (size_t i = 0; i < 4; ++i) {
+    EXPECT_EQ(result.states[i].when, "S" + std::to_string(i));
+    EXPECT_NEAR(result.states[i].percent, expected[i], 1e-6);
+    EXPECT_NEAR(result.states[i].kit, 0.5 + i, 1e-12);
+  }
+  EXPECT_NEAR(result.median, 32.5, 1e-6);
+
+  auto [reversed_ours, reversed_kit] = cell_pair(inv, {70, 25, 40, 10});
+  EXPECT_NEAR(compare_cell(library(reversed_ours), library(reversed_kit), inv).median, 32.5, 1e-6);
+  auto [odd_ours, odd_kit] = cell_pair(inv, {30, 5, 12});
+  EXPECT_NEAR(compare_cell(library(odd_ours), library(odd_kit), inv).median, 12, 1e-6);
+}
+
+TEST(CompareCell, StateMissingOnEitherSideFails) {
+  std::string ours = cell_text(inv, {{"!A", "VPWR", 1.0}, {"A", "VPWR", 2.0}});
+  std::string kit = cell_text(inv, {{"!A", "", 1.0}, {"A", "", 2.0}});
+  std::string our_short = cell_text(inv, {{"!A", "VPWR", 1.0}});
+  std::string kit_short = cell_text(inv, {{"A", "", 2.0}});
+  EXPECT_EQ(compare_cell(library(ours), library(kit), inv).failure, "");
+  EXPECT_NE(compare_cell(library(our_short), library(kit), inv).failure, "");
+  EXPECT_NE(compare_cell(library(ours), library(kit_short), inv).failure, "");
+  EXPECT_NE(compare_cell(library(ours), library(""), inv).failure, "");
+  EXPECT_NE(compare_cell(library(""), library(kit), inv).failure, "");
+}
+
+TEST(CompareCell, KitValueNotPositiveFails) {
+  std::string ours = cell_text(inv, {{"!A", "VPWR", 1.0}, {"A", "VPWR", 2.0}});
+  EXPECT_NE(compare_cell(library(ours), library(cell_text(inv, {{"!A", "", 1.0}, {"A", "", 0.0}})), inv).failure, "");
+  EXPECT_NE(compare_cell(library(ours), library(cell_text(inv, {{"!A", "", 1.0}, {"A", "", -1e-9}})), inv).failure,
+            "");
+  EXPECT_EQ(compare_cell(library(ours), library(cell_text(inv, {{"!A", "", 1.0}, {"A", "", 1e-9}})), inv).failure,
+            "");
+}
+
+TEST(CompareCell, GarbledValueFails) {
+  std::string kit = cell_text(inv, {{"!A", "", 1.0}, {"A", "", 2.0}});
+  std::string ours = "  cell (\"" + inv + "\") {\n    leakage_power () {\n      when : \"!A\" ;\n      value : 1.0x ;\n    }\n  }\n";
+  EXPECT_NE(compare_cell(library(ours), library(kit), inv).failure, "");
+}
+
+TEST(CompareLibrary, EachCellCountsOnce) {
+  // two cells inside G, a third past it with many states
+  std::vector<double> many = {200, 220, 240, 260, 280, 300, 320, 340};
+  std::vector<std::pair<std::string, std::vector<double>>> cells = {
+      {"sky130_fd_sc_hd__inv_1", {5, 15}},
+      {"sky130_fd_sc_hd__fa_1", many},
+      {"sky130_fd_sc_hd__nand2_1", {30, 10}},
+  };
+  Comparison comparison = compare(cells);
+  ASSERT_EQ(comparison.failure, "");
+  ASSERT_EQ(comparison.cells.size(), 3u);
+  EXPECT_NEAR(comparison.cells[0].median, 10, 1e-6);
+  EXPECT_NEAR(comparison.cells[1].median, 270, 1e-6);
+  EXPECT_NEAR(comparison.cells[2].median, 20, 1e-6);
+  EXPECT_NEAR(comparison.library, 20, 1e-6);
+  EXPECT_LE(comparison.library, kit_gate_percent);
+  EXPECT_NEAR(comparison.pooled, 230, 1e-6);
+  EXPECT_GT(comparison.pooled, kit_gate_percent);
+
+  std::swap(cells[0], cells[1]);
+  std::swap(cells[1], cells[2]);
+  Comparison reordered = compare(cells);
+  EXPECT_NEAR(reordered.library, 20, 1e-6);
+  EXPECT_NEAR(reordered.pooled, 230, 1e-6);
+}
+
+TEST(CompareLibrary, FigurePastGateWhenMostCellsMiss) {
+  Comparison comparison = compare({{"sky130_fd_sc_hd__inv_1", {5, 15}},
+                                   {"sky130_fd_sc_hd__fa_1", {300, 310, 290}},
+                                   {"sky130_fd_sc_hd__nand2_1", {60, 100}}});
+  ASSERT_EQ(comparison.failure, "");
+  EXPECT_NEAR(comparison.library, 80, 1e-6);
+  EXPECT_GT(comparison.library, kit_gate_percent);
+  EXPECT_NEAR(comparison.pooled, 100, 1e-6);
+}
+
+TEST(CompareLibrary, FailedCellFailsLibrary) {
+  auto [ours, kit] = cell_pair(inv, {10, 20});
+  Comparison comparison =
+      compare_library(library(ours), library(kit), {inv, "sky130_fd_sc_hd__nand2_1"}, "tt_025C_1v80");
+  EXPECT_NE(comparison.failure, "");
+  EXPECT_EQ(comparison.cells[0].failure, "");
+  EXPECT_NE(comparison.cells[1].failure, "");
+  EXPECT_NE(compare_library(library(ours), library(kit), {}, "tt_025C_1v80").failure, "");
+}

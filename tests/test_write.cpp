@@ -1,0 +1,224 @@
+#include "cell/cell.hpp"
+#include "cell/kit.hpp"
+#include "cell/settings.hpp"
+#include "liberty/liberty.hpp"
+#include "measure/results.hpp"
+#include "verify/railread.hpp"
+#include "write/library.hpp"
+#include "write/rail.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+
+using namespace urrail;
+
+namespace {
+
+const std::string settings_file = URRAIL_TESTS "/../urrail.toml";
+const std::vector<std::string> inv_ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+
+const cell::Kit& sky130() {
+  static const cell::Kit kit(cell::read_settings(settings_file));
+  return kit;
+}
+
+const cell::Cell& inverter() {
+  static const cell::Cell cell = cell::describe(sky130(), "sky130_fd_sc_hd__inv_1", inv_ports);
+  return cell;
+}
+
+// distinct currents
+double current(const std::string& when, const std::string& pin, double vdd) {
+  static const std::map<std::string, double> pins = {
+      {"VPWR", 3.1e-12}, {"VPB", 0.7e-12}, {"VGND", -3.3e-12}, {"VNB", -0.5e-12}};
+  return pins.at(pin) * (when == "A" ? 7.0 : 1.0) * vdd * vdd;
+}
+
+measure::PointResult point(const cell::Cell& cell, cell::Mode mode, double vdd) {
+  measure::PointResult result;
+  result.role = "ladder";
+  result.temperature = 85;
+  result.vdd = vdd;
+  for (const auto& pg : cell.pg_pins) result.supplies[pg.name] = cell.pg_voltage(pg.name, mode, vdd);
+  for (const auto& state : cell.states) {
+    measure::StateResult measured;
+    measured.when = state.when;
+    measured.ok = true;
+    for (const auto& pg : cell.pg_pins) measured.current[pg.name] = current(state.when, pg.name, vdd);
+    measured.voltage["Y"] = state.when == "A" ? 0.0 : vdd;
+    result.states.push_back(measured);
+  }
+  return result;
+}
+
+double number(const liberty::Group& group, const std::string& name) {
+  auto text = group.simple(name);
+  EXPECT_TRUE(text.has_value()) << name;
+  return text ? std::stod(*text) : std::nan("");
+}
+
+void expect_close(double actual, double expected) {
+  EXPECT_NEAR(actual, expected, 1e-9 * std::fabs(expected)) << "expected " << expected;
+}
+
+}
+
+TEST(LibraryGroup, OneGroupPerStateAndLivePgPin) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  cell::Corner corner{"tt_085C_1v44", 85, 1.44};
+  measure::PointResult measured = point(cell, cell::Mode::powered, 1.44);
+  liberty::Group library = write::library_group(sky130(), "sky130_fd_sc_hd__tt_085C_1v44", corner, {{&cell, &measured}});
+
+  const liberty::Group* group = library.child("cell", "sky130_fd_sc_hd__inv_1");
+  ASSERT_NE(group, nullptr);
+  auto leakage = group->children("leakage_power");
+  ASSERT_EQ(leakage.size(), 4u);
+
+  std::map<std::pair<std::string, std::string>, double> power;
+  for (const liberty::Group* entry : leakage) {
+    auto when = entry->simple("when");
+    auto pin = entry->simple("related_pg_pin");
+    ASSERT_TRUE(when && pin);
+    power[{*when, *pin}] = number(*entry, "value");
+  }
+  std::map<std::string, double> summed;
+  for (const std::string when : {"!A", "A"})
+    for (const std::string pin : {"VPWR", "VPB"}) {
+      ASSERT_EQ(power.count({when, pin}), 1u) << when << " " << pin;
+      double expected = 1.44 * current(when, pin, 1.44) / 1e-9;
+      expect_close(power[{when, pin}], expected);
+      summed[when] += expected;
+    }
+  for (const auto& [key, value] : power) EXPECT_TRUE(key.second == "VPWR" || key.second == "VPB") << key.second;
+
+  expect_close(number(*group, "cell_leakage_power"), 0.5 * (summed["!A"] + summed["A"]));
+  EXPECT_NEAR(number(*group, "area"), 3.7536, 1e-9);
+  EXPECT_EQ(group->children("pg_pin").size(), 4u);
+  const liberty::Group* y = group->child("pin", "Y");
+  ASSERT_NE(y, nullptr);
+  EXPECT_EQ(y->simple("function"), "(!A)");
+}
+
+TEST(LibraryGroup, HeaderFromKitAtCornerVoltage) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  cell::Corner corner{"tt_085C_1v44", 85, 1.44};
+  measure::PointResult measured = point(cell, cell::Mode::powered, 1.44);
+  liberty::Group library = write::library_group(sky130(), "sky130_fd_sc_hd__tt_085C_1v44", corner, {{&cell, &measured}});
+  const liberty::Group& reference = sky130().reference();
+
+  EXPECT_EQ(library.names, std::vector<std::string>{"sky130_fd_sc_hd__tt_085C_1v44"});
+  for (const char* unit : {"time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit"})
+    EXPECT_EQ(library.simple(unit), reference.simple(unit)) << unit;
+  EXPECT_EQ(library.simple("leakage_power_unit"), "1nW");
+  ASSERT_NE(library.attribute("capacitive_load_unit"), nullptr);
+  EXPECT_EQ(library.attribute("capacitive_load_unit")->values.at(1).text, "pf");
+
+  std::vector<std::pair<std::string, std::string>> maps;
+  for (const auto& attribute : library.attributes)
+    if (attribute.name == "voltage_map") maps.emplace_back(attribute.values.at(0).text, attribute.values.at(1).text);
+  auto names = sky130().voltage_names();
+  ASSERT_EQ(maps.size(), names.size());
+  for (size_t i = 0; i < names.size(); ++i) {
+    EXPECT_EQ(maps[i].first, names[i].name);
+    EXPECT_EQ(maps[i].second, names[i].supply ? "1.44" : "0") << names[i].name;
+  }
+
+  EXPECT_EQ(library.simple("default_operating_conditions"), "tt_085C_1v44");
+  const liberty::Group* conditions = library.child("operating_conditions", "tt_085C_1v44");
+  ASSERT_NE(conditions, nullptr);
+  EXPECT_EQ(conditions->simple("voltage"), "1.44");
+  EXPECT_EQ(conditions->simple("temperature"), "85");
+  EXPECT_EQ(library.simple("nom_voltage"), "1.44");
+}
+
+TEST(LibraryGroup, StateThatFailedThrows) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  cell::Corner corner{"tt_085C_1v44", 85, 1.44};
+  measure::PointResult failed = point(cell, cell::Mode::powered, 1.44);
+  failed.states[1].ok = false;
+  EXPECT_THROW(write::library_group(sky130(), "x", corner, {{&cell, &failed}}), cell::CellError);
+  measure::PointResult swapped = point(cell, cell::Mode::powered, 1.44);
+  std::swap(swapped.states[0], swapped.states[1]);
+  EXPECT_THROW(write::library_group(sky130(), "x", corner, {{&cell, &swapped}}), cell::CellError);
+  measure::PointResult short_of_states = point(cell, cell::Mode::powered, 1.44);
+  short_of_states.states.pop_back();
+  EXPECT_THROW(write::library_group(sky130(), "x", corner, {{&cell, &short_of_states}}), cell::CellError);
+}
+
+TEST(ExtrapolationNote, OutsideQualifiedRange) {
+  std::string note = write::extrapolation_note(150);
+  EXPECT_FALSE(note.empty());
+  EXPECT_NE(note.find("150"), std::string::npos) << note;
+  EXPECT_NE(note.find("-40 to 125 C"), std::string::npos) << note;
+  EXPECT_FALSE(write::extrapolation_note(125.01).empty());
+  EXPECT_FALSE(write::extrapolation_note(-40.01).empty());
+}
+
+TEST(ExtrapolationNote, InsideQualifiedRangeIsEmpty) {
+  EXPECT_EQ(write::extrapolation_note(125), "");
+  EXPECT_EQ(write::extrapolation_note(-40), "");
+  EXPECT_EQ(write::extrapolation_note(85), "");
+}
+
+TEST(RailText, ReadsBackTheSameTable) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  cell::Settings settings = cell::read_settings(settings_file);
+
+  measure::CellResult result;
+  result.cell = cell.name;
+  result.process = "tt";
+  result.netlist = "build/netlists/sky130_fd_sc_hd__inv_1.spice";
+  result.netlist_sha256 = std::string(64, '0');
+  result.models = sky130().models();
+  result.section = "tt";
+  measure::ModeResult mode;
+  mode.mode = cell::Mode::powered;
+  mode.temperature = 85;
+  mode.knots = {1.44, 1.53, 1.62, 1.8, 1.98};
+  for (double knot : mode.knots) mode.points.push_back(point(cell, cell::Mode::powered, knot));
+  result.modes.push_back(mode);
+
+  std::string text = write::rail_text(cell, result, settings, 1.8, "unit test");
+  verify::RailTable table = verify::parse_rail(text, "inv_1.rail");
+
+  EXPECT_EQ(table.cell, "sky130_fd_sc_hd__inv_1");
+  EXPECT_DOUBLE_EQ(table.temperature, 85.0);
+  EXPECT_EQ(table.range, "qualified");
+  ASSERT_EQ(table.modes.size(), 1u);
+  const verify::RailMode& read = table.modes[0];
+  EXPECT_EQ(read.mode, "powered");
+  EXPECT_EQ(read.knots, mode.knots);
+  EXPECT_EQ(read.pins, (std::vector<std::string>{"VGND", "VNB", "VPB", "VPWR"}));
+  EXPECT_EQ(read.supplies.at("VPWR"), "vdd");
+  EXPECT_EQ(read.supplies.at("VGND"), "0");
+  ASSERT_EQ(read.leakage.size(), 2u);
+  for (const auto& state : cell.states)
+    for (const auto& pg : cell.pg_pins) {
+      const auto& values = read.leakage.at(state.when).at(pg.name);
+      ASSERT_EQ(values.size(), mode.knots.size());
+      for (size_t i = 0; i < values.size(); ++i) expect_close(values[i], current(state.when, pg.name, mode.knots[i]));
+    }
+}
+
+TEST(RailText, FailedCellOrMissingKnotThrows) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  cell::Settings settings = cell::read_settings(settings_file);
+  measure::CellResult result;
+  result.cell = cell.name;
+  measure::ModeResult mode;
+  mode.knots = {1.44, 1.62};
+  mode.points.push_back(point(cell, cell::Mode::powered, 1.44));
+  result.modes.push_back(mode);
+  EXPECT_THROW(write::rail_text(cell, result, settings, 1.8, "unit test"), cell::CellError);
+
+  result.failures.push_back("state A failed every attempt");
+  result.modes[0].points.push_back(point(cell, cell::Mode::powered, 1.62));
+  EXPECT_THROW(write::rail_text(cell, result, settings, 1.8, "unit test"), cell::CellError);
+}

@@ -1,0 +1,47 @@
+# urrail
+
+urrail characterises the rails of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. It extracts each cell from the kit's layout with Magic, measures leakage in every input state on every pg_pin with libngspice, fits it piecewise-linearly against supply voltage, and writes Liberty files for the new corners and a plain-text rail table for each cell. The method is described in `doc/method.rst`, and the project's review of its design in `doc/design_review.rst`.
+
+## Set-up and use
+
+On a fresh machine, from the repository's root, as root:
+
+| purpose | command |
+|---|---|
+| the main job on the default cells and corners | `make setup && make -j2` |
+| the tests: unit tests, the flow, `urrail verify` and `signoff run` | `make setup && make -j2 test` |
+
+`make setup` installs the Debian packages that the build uses. The tools named below must already be on the machine.
+
+The main job writes the candidate libraries to `build/candidate/`, the comparison libraries to `build/compare/`, the reports to `build/reports/`, and the released libraries and rail tables, holding only the cells that passed every check, to `build/lib/` and `build/rail/`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Magic 8.3 | extraction with the kit's magicrc |
+| ngspice 45 and its libngspice | every simulation |
+| `signoff` | the project's sign-off, `signoff run signoff/urrail.toml` |
+| CMake, g++, Eigen 3.4, OpenSSL, toml++, nlohmann-json, GoogleTest | the build |
+
+The kit is found through `$PDK_ROOT/sky130A`.
+
+`signoff` is a tool that the project needs and does not build. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`, the list of what is not met or not built yet, which CI prints.
+
+## Commands
+
+| command | does |
+|---|---|
+| `urrail cells` | lists the cells of `urrail.toml` |
+| `urrail characterise --cell CELL` | measures one cell, one process and one ngspice session, into `build/results/CELL/tt.json` |
+| `urrail fit --cell CELL` | derives the knots from the stored points again and prints them |
+| `urrail write` | writes every candidate file and rail table |
+| `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, and exits 1 on a miss that `signoff/pending` does not list |
+| `urrail release` | copies the cells that passed every check into `build/lib/` and `build/rail/` |
+| `urrail pending` | fails when a row of `signoff/pending` covers an accuracy check |
+
+Each takes `--config FILE` (default `urrail.toml`). The Makefile runs them in order, and `make -j` is the only job control.
+
+## Committed results
+
+`lib/` holds a released Liberty file and `reports/` the kit comparison, each naming in its first lines the command and commit that made it.
