@@ -43,7 +43,7 @@ TEST(Liberty, RoundTrip) {
   Group again = read_text(printed, "printed");
   EXPECT_TRUE(same_tree(library, again));
   EXPECT_EQ(print(again), print(library));
-  EXPECT_EQ(printed.substr(0, 53), "/* cut from the tt corner\n * for the round trip\n */\n");
+  EXPECT_EQ(printed.substr(0, 52), "/* cut from the tt corner\n * for the round trip\n */\n");
   EXPECT_EQ(printed.back(), '\n');
 }
 
