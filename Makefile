@@ -5,6 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 CELLS = $(shell $(URRAIL) --config $(CONFIG) cells)
 PROCESS := tt
+STAMPS := $(BUILD)/stamps
 
 export OMP_NUM_THREADS := 1
 
@@ -32,30 +33,45 @@ $(BUILD)/netlists/%.spice: extract/extract.tcl
 
 $(BUILD)/results/%/$(PROCESS).json: $(BUILD)/netlists/%.spice decks/leakage.sp $(URRAIL) $(CONFIG)
 	@mkdir -p $(BUILD)/runs/characterise/$*
-	$(URRAIL) --config $(CONFIG) characterise --cell $* > $(BUILD)/runs/characterise/$*/out.txt 2>&1 || \
+	@$(URRAIL) --config $(CONFIG) characterise --cell $* > $(BUILD)/runs/characterise/$*/out.txt 2>&1 || \
 	  { cat $(BUILD)/runs/characterise/$*/out.txt; exit 1; }
 	@cat $(BUILD)/runs/characterise/$*/out.txt
 
 netlists: urrail
-	$(MAKE) $(foreach cell,$(CELLS),$(BUILD)/netlists/$(cell).spice)
+	@$(MAKE) --no-print-directory $(foreach cell,$(CELLS),$(BUILD)/netlists/$(cell).spice)
 
 characterise: netlists
-	$(MAKE) $(foreach cell,$(CELLS),$(BUILD)/results/$(cell)/$(PROCESS).json)
+	@$(MAKE) --no-print-directory $(STAMPS)/characterise
+
+$(STAMPS)/characterise: $(foreach cell,$(CELLS),$(BUILD)/results/$(cell)/$(PROCESS).json)
+	@mkdir -p $(STAMPS) && touch $@
 
 write: characterise
+	@$(MAKE) --no-print-directory $(STAMPS)/write
+
+$(STAMPS)/write: $(STAMPS)/characterise
 	$(URRAIL) --config $(CONFIG) write
+	@touch $@
 
 # one process a cell, since a second model load in one libngspice process is several times slower
 verify: write
+	@$(MAKE) --no-print-directory $(STAMPS)/verify
+
+$(STAMPS)/verify: $(STAMPS)/write signoff/pending
 	@mkdir -p $(BUILD)/verify
-	$(MAKE) $(foreach cell,$(CELLS),verify-$(cell))
+	@$(MAKE) --no-print-directory $(foreach cell,$(CELLS),verify-$(cell))
 	$(URRAIL) --config $(CONFIG) verify
+	@touch $@
 
 verify-%:
-	-$(URRAIL) --config $(CONFIG) verify --cell $* > $(BUILD)/verify/$*.out 2>&1
+	-@$(URRAIL) --config $(CONFIG) verify --cell $* > $(BUILD)/verify/$*.out 2>&1
 
 release: verify
+	@$(MAKE) --no-print-directory $(STAMPS)/release
+
+$(STAMPS)/release: $(STAMPS)/verify
 	$(URRAIL) --config $(CONFIG) release
+	@touch $@
 
 pending: urrail
 	@echo "signoff/pending:"
@@ -70,7 +86,7 @@ unit: urrail
 
 # stage by stage, each timed
 test:
-	@for stage in unit release pending signoff; do \
+	@for stage in unit netlists characterise write verify release pending signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

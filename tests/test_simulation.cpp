@@ -4,7 +4,9 @@
 #include "measure/leakage.hpp"
 #include "spice/cache.hpp"
 #include "spice/session.hpp"
+#include "verify/direct.hpp"
 #include "verify/verify.hpp"
+#include "write/library.hpp"
 
 #include <gtest/gtest.h>
 
@@ -218,4 +220,42 @@ TEST(Simulation, SessionFailsOnErrorLines) {
   session.command("op");
   EXPECT_NEAR(session.value("b"), 0.5, 1e-9);
   EXPECT_THROW(session.value("no_such_node"), spice::SpiceError);
+}
+
+TEST(Simulation, CandidateLibraryFaultsAreCaught) {
+  Fixture fixture("sky130_fd_sc_hd__inv_1", "candidate");
+  std::vector<measure::StateResult> states;
+  {
+    measure::LeakageBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/leakage.sp", nullptr);
+    states = bench.measure(cell::Mode::powered, 85, 1.8);
+  }
+  measure::PointResult point;
+  point.role = "ladder";
+  point.temperature = 85;
+  point.vdd = 1.8;
+  for (const auto& pg : fixture.described.pg_pins) point.supplies[pg.name] = fixture.described.pg_voltage(pg.name, cell::Mode::powered, 1.8);
+  point.states = states;
+  cell::Corner corner{"tt_085C_1v80", 85, 1.8};
+  std::string text = write::library_text(
+      write::library_group(fixture.kit, "sky130_fd_sc_hd__tt_085C_1v80", corner, {{&fixture.described, &point}}), corner,
+      "candidate", "test");
+
+  // the two states exchanged in the when strings, and the power unit off by 1000
+  std::string exchanged = std::regex_replace(text, std::regex("when : \"!A\""), "when : \"SWAP\"");
+  exchanged = std::regex_replace(exchanged, std::regex("when : \"A\""), "when : \"!A\"");
+  exchanged = std::regex_replace(exchanged, std::regex("when : \"SWAP\""), "when : \"A\"");
+  std::string unit = std::regex_replace(text, std::regex("leakage_power_unit : \"1nW\""), "leakage_power_unit : \"1pW\"");
+
+  std::vector<verify::CandidateLibrary> libraries = {{"clean", liberty::read_text(text, "clean")},
+                                                     {"exchanged", liberty::read_text(exchanged, "exchanged")},
+                                                     {"unit", liberty::read_text(unit, "unit")}};
+  verify::RailTable no_rail;
+  auto result = verify::direct_checks(fixture.described, no_rail, libraries,
+                                      {fixture.netlist, fixture.kit.models(), "tt", "decks/leakage.sp"});
+  EXPECT_TRUE(result.liberty_failures.empty());
+  std::map<std::string, double> worst;
+  for (const auto& check : result.liberty) worst[check.where] = std::max(worst[check.where], check.ratio);
+  EXPECT_LE(worst["clean"], 0.01);
+  EXPECT_GT(worst["exchanged"], 1.0);
+  EXPECT_GT(worst["unit"], 1.0);
 }

@@ -366,3 +366,20 @@ TEST(CompareLibrary, FailedCellFailsLibrary) {
   EXPECT_NE(comparison.cells[1].failure, "");
   EXPECT_NE(compare_library(library(ours), library(kit), {}, "tt_025C_1v80").failure, "");
 }
+
+TEST(Excused, PresentRowsExcuseOnlyTheKitMiss) {
+  using namespace urrail::verify;
+  std::string cell = "sky130_fd_sc_hd__a222oi_1";
+  std::vector<std::string> corners = {"tt_085C_1v44", "tt_085C_1v98"};
+  std::vector<PendingRow> all = {{"urrail:liberty:" + cell + "/*/present", "kit median 75%", 1}};
+  EXPECT_TRUE(excused(accuracy_key("kit", cell), cell, all, corners));
+  EXPECT_FALSE(excused(accuracy_key("unseen", cell), cell, all, corners));
+  EXPECT_FALSE(excused(accuracy_key("liberty", cell), cell, all, corners));
+  EXPECT_FALSE(excused(accuracy_key("kit_library", ""), "", all, corners));
+  EXPECT_FALSE(excused(accuracy_key("kit", "sky130_fd_sc_hd__inv_1"), "sky130_fd_sc_hd__inv_1", all, corners));
+
+  // one corner's row alone is not enough
+  std::vector<PendingRow> one = {{"urrail:liberty:" + cell + "/tt_085C_1v44/present", "kit median 75%", 1}};
+  EXPECT_FALSE(excused(accuracy_key("kit", cell), cell, one, corners));
+  EXPECT_FALSE(excused(accuracy_key("kit", cell), cell, {}, corners));
+}

@@ -107,6 +107,14 @@ std::vector<std::string> present_keys(const std::string& cell, const std::vector
   return keys;
 }
 
+bool excused(const std::string& miss_key, const std::string& cell, const std::vector<PendingRow>& rows,
+             const std::vector<std::string>& corners) {
+  if (cell.empty() || corners.empty() || miss_key != accuracy_key("kit", cell)) return false;
+  for (const auto& key : present_keys(cell, corners))
+    if (!listed(rows, key)) return false;
+  return true;
+}
+
 std::string extract_cell(const cell::Kit& kit, const std::string& cell, const std::string& run_folder,
                          const std::string& netlist) {
   fs::create_directories(run_folder);
@@ -256,12 +264,7 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
   }
 
   // a cell's present rows excuse only its kit miss
-  for (auto& miss : misses) {
-    if (miss.cell.empty() || miss.key != accuracy_key("kit", miss.cell)) continue;
-    bool all = true;
-    for (const auto& key : present_keys(miss.cell, corner_names)) all = all && listed(rows, key);
-    miss.excused = all;
-  }
+  for (auto& miss : misses) miss.excused = excused(miss.key, miss.cell, rows, corner_names);
 
   for (const auto& comparison : comparisons) {
     for (const auto& result : comparison.cells)

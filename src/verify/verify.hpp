@@ -2,6 +2,7 @@
 
 #include "cell/kit.hpp"
 #include "cell/settings.hpp"
+#include "verify/pending.hpp"
 
 #include <string>
 
@@ -22,6 +23,10 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
 
 // the rows that would excuse a cell's kit miss: its present row at every candidate corner
 std::vector<std::string> present_keys(const std::string& cell, const std::vector<std::string>& corners);
+
+// a cell's present rows excuse its kit miss and nothing else
+bool excused(const std::string& miss_key, const std::string& cell, const std::vector<PendingRow>& rows,
+             const std::vector<std::string>& corners);
 
 std::string extract_cell(const cell::Kit& kit, const std::string& cell, const std::string& run_folder,
                          const std::string& netlist);
