@@ -49,7 +49,7 @@ First review
      - a222oi_1 and lpflow_clkbufkapwr_1 miss the kit gate, and left out of every file they leave the faults nothing to act on.
      - high
      - Every characterised cell is written to ``build/candidate/``. Verification judges the candidates, and release copies only passing cells.
-     - lpflow_clkbufkapwr_1 is in the candidates, verified, and left out of ``build/lib/``. The four faults come with issue "Planted faults".
+     - lpflow_clkbufkapwr_1 is in the candidates, judged by ``urrail verify``, and left out of ``build/lib/``. The four faults come with issue "Planted faults".
    * - 8
      - Doubling an nfet of a222oi_1 moves no current past the 1 pA floor.
      - medium

@@ -15,12 +15,9 @@ namespace {
 
 double number(const std::string& text, const std::string& what) {
   try {
-    size_t used = 0;
-    double value = std::stod(text, &used);
-    if (used != text.size()) throw std::invalid_argument(text);
-    return value;
-  } catch (const std::exception&) {
-    throw KitError(what + ": '" + text + "' is not a number");
+    return liberty::number(text, what);
+  } catch (const liberty::ParseError& error) {
+    throw KitError(error.what());
   }
 }
 

@@ -48,6 +48,9 @@ std::string print(const Group& group, const std::string& header_comment = "");
 
 std::string format_number(double value);
 
+// a whole finite number, or a ParseError naming where it stood
+double number(const std::string& text, const std::string& where);
+
 // a unit such as 1nW or 1mA, as a factor to watts or amperes
 double unit_scale(const std::string& unit, char base);
 

@@ -1,9 +1,23 @@
 #include "liberty/liberty.hpp"
 
 #include <cctype>
+#include <cmath>
 #include <map>
 
 namespace urrail::liberty {
+
+double number(const std::string& text, const std::string& where) {
+  size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (text.empty() || used != text.size() || !std::isfinite(value))
+    throw ParseError(where + ": '" + text + "' is not a number");
+  return value;
+}
 
 double unit_scale(const std::string& unit, char base) {
   size_t digits = 0;

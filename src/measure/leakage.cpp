@@ -1,22 +1,18 @@
 #include "measure/leakage.hpp"
 
+#include "liberty/liberty.hpp"
 #include "spice/deck.hpp"
 #include "spice/models.hpp"
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <sstream>
 
 namespace urrail::measure {
 
 namespace {
 
-std::string number(double value) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.10g", value);
-  return buffer;
-}
+std::string number(double value) { return liberty::format_number(value); }
 
 std::string lower(std::string text) {
   std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });

@@ -19,15 +19,7 @@ std::string volts_text(double volts) {
 double attribute_number(const liberty::Group& group, const std::string& name, const std::string& where) {
   auto text = group.simple(name);
   if (!text) throw std::runtime_error(where + ": no " + name);
-  size_t used = 0;
-  double value = 0;
-  try {
-    value = std::stod(*text, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (used != text->size()) throw std::runtime_error(where + ": " + name + " '" + *text + "' is not a number");
-  return value;
+  return liberty::number(*text, where + " " + name);
 }
 
 PinCheck judge(const std::string& where, const std::string& state, const std::string& pin, double direct, double table) {
@@ -97,7 +89,7 @@ void liberty_checks(const cell::Cell& cell, const std::vector<CandidateLibrary>&
       std::map<std::string, double> voltage_map;
       for (const auto& attribute : candidate.library.attributes)
         if (attribute.name == "voltage_map" && attribute.values.size() == 2)
-          voltage_map[attribute.values[0].text] = std::stod(attribute.values[1].text);
+          voltage_map[attribute.values[0].text] = liberty::number(attribute.values[1].text, where + " voltage_map");
 
       std::map<std::pair<std::string, std::string>, double> groups;
       for (const liberty::Group* leakage : group->children("leakage_power")) {

@@ -10,18 +10,6 @@ namespace urrail::verify {
 
 namespace {
 
-double number(const std::string& text, const std::string& where) {
-  size_t used = 0;
-  double value = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (used != text.size() || !std::isfinite(value)) throw std::runtime_error(where + ": '" + text + "' is not a number");
-  return value;
-}
-
 std::string percent(double value) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%.1f%%", value);
@@ -37,7 +25,7 @@ std::map<std::string, double> leakage_by_state(const liberty::Group& cell) {
     auto when = group->simple("when");
     auto value = group->simple("value");
     if (!when || !value) throw std::runtime_error(name + ": leakage_power without when or value");
-    sums[*when] += number(*value, name + " leakage_power " + *when);
+    sums[*when] += liberty::number(*value, name + " leakage_power " + *when);
   }
   return sums;
 }

@@ -1,5 +1,6 @@
 #include "verify/railread.hpp"
 
+#include "liberty/liberty.hpp"
 #include "spice/deck.hpp"
 
 #include <cmath>
@@ -17,12 +18,9 @@ namespace {
 
 double number(const std::string& text, const std::string& where) {
   try {
-    size_t used = 0;
-    double value = std::stod(text, &used);
-    if (used != text.size() || !std::isfinite(value)) throw std::invalid_argument(text);
-    return value;
-  } catch (const std::exception&) {
-    throw RailError(where + ": '" + text + "' is not a number");
+    return liberty::number(text, where);
+  } catch (const liberty::ParseError& error) {
+    throw RailError(error.what());
   }
 }
 

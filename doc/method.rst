@@ -1,0 +1,281 @@
+urrail method
+=============
+
+urrail characterises the leakage of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, its leakage is measured with libngspice in every input state on every pg_pin, fitted piecewise-linearly against supply voltage, and written as Liberty for the new corners and as a plain-text rail table. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
+
+This manual describes the method as built. The cells are mux2i_2, fa_1, inv_1, nand2_1 and lpflow_clkbufkapwr_1. Decap and ESR, pin capacitance, flip-flops and the planted faults are not built yet, and stand on ``signoff/pending``.
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - program
+     - writes
+   * - extract
+     - Magic 8.3 with ``extract/extract.tcl``
+     - ``build/netlists/CELL.spice``
+   * - characterise
+     - ``urrail characterise --cell CELL``, one process a cell
+     - ``build/results/CELL/tt.json``, cache entries in ``build/cache/``
+   * - fit and write
+     - ``urrail write``
+     - ``build/candidate/`` (four corners and the rail tables), ``build/compare/``
+   * - verify
+     - ``urrail verify``, with one process a cell for the direct runs
+     - ``build/reports/``, ``build/verify/``
+   * - release
+     - ``urrail release``
+     - ``build/lib/``, ``build/rail/``
+   * - sign off
+     - ``signoff run signoff/urrail.toml``
+     - ``build/signoff/urrail/``
+
+The Makefile runs the steps, and ``make -j`` is the only job control. Every characterise and verify process has one ngspice session, one thread (``OMP_NUM_THREADS=1``) and its own run folder under ``build/runs/`` or ``build/verify/runs/``.
+
+Settings
+--------
+
+``urrail.toml`` names the kit, the library, the process section, the reference corner, the compared kit corners, the temperature, the supply ladder as fractions of the nominal supply, the halving depth and the cells. The nominal supply (1.80 V), the units, the operating-condition values and the pg_pin names are read from the kit's ``tt_025C_1v80`` Liberty. A setting file with an unknown key, a kit folder that does not exist (such as ``nokit``), a cell that the kit's Liberty lacks, or a netlist port that is not a Liberty pin is refused with a message naming the file and the item, and nothing is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - corners
+     - tt at 85 C on the ladder: ``tt_085C_1v44``, ``tt_085C_1v62``, ``tt_085C_1v80``, ``tt_085C_1v98``
+   * - ladder
+     - 0.8, 0.9, 1.0 and 1.1 of 1.80 V, rounded to 10 mV
+   * - compared corners
+     - ``tt_025C_1v80`` (gated) and ``tt_100C_1v80`` (reported)
+   * - halving depth
+     - 3
+
+A corner whose temperature lies outside -40 to 125 C is accepted and marked as extrapolated in the Liberty header comment, in the rail table's ``range`` line and in every report. ``tests/cases/hot.toml`` runs inv_1 at 150 C to hold that.
+
+Extraction
+----------
+
+``extract/extract.tcl`` loads one layout from the kit's ``mag/`` folder with the kit's magicrc, sets ``extract path`` to its run folder so that no ``.ext`` file is written beside the layout, and writes the netlist with ``ext2spice lvs`` and ``cthresh 0``, which keeps every coupling capacitance. A missing layout fails before Magic would make an empty cell. Decks connect the cell by the port names of its ``.subckt`` line.
+
+Simulation sessions
+-------------------
+
+``src/spice/`` wraps libngspice. The session is initialised with ``ngSpice_Init``, sets ``ngbehavior=hsa`` and ``ng_nomodcheck`` as the kit's ``spinit`` does, and collects every output line through ``SendChar``. Every line on stderr fails the command that produced it, apart from ngspice's ``Note:`` lines, and any line that reports an error or a failed gmin or source stepping fails it too. ``ControlledExit`` is recorded and raised as an error when the command returns. A characterise process loads the models once through ``libs.tech/combined/sky130.lib.spice``, section ``tt``, and loops temperatures, voltages and states with ``option temp`` and ``alter``. A second model load in the same process takes several times as long as the first, so every process loads one circuit.
+
+Leakage
+-------
+
+The deck template is ``decks/leakage.sp``. It holds the model library and section, the SHA-256 of every model file that the section pulls in, the extracted netlist in full, the options, one voltage source on every input and every pg_pin, and a control block of three operating points. Outputs are left open and read as node voltages. The rendered text of one state at one temperature and voltage is a standalone deck, and its SHA-256 is the cache key. The session replays it with ``alter`` on every source and the deck's own control lines, so a standalone run of the rendered deck gives the same currents (``Simulation.PgPinSplitMatchesStandaloneDeck``).
+
+Each state is solved at gmin of 1e-13, 3e-14 and 1e-14 with ``abstol=1e-15`` and ``reltol=1e-6``. Every pin current is extrapolated to zero gmin along the line through the 1e-13 and 1e-14 solutions. A state is accepted when
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - limit
+   * - the 3e-14 solution lies on the gmin line
+     - within 1% or 10 fA, per pin
+   * - the source currents of each solve and of the extrapolation sum to zero
+     - within 1% of the largest or 10 fA
+   * - each output sits at the level its function gives
+     - within 10% of its related power pin's voltage
+   * - the analysis reports no error and no failed stepping
+     - none
+
+A state that fails is retried from a fresh ``reset``, at most three times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - itl1
+     - gminsteps
+     - srcsteps
+   * - first
+     - 100
+     - 1
+     - 1
+   * - retries
+     - 1000
+     - 100, 300, 1000
+     - 100, 300, 1000
+
+ngspice takes a ``gminsteps`` of 1 as its dynamic gmin stepping and any larger count as the fixed spice3 ladder. The first attempt is ngspice's own default. The all-high state of fa_1 at 25 C converges there, while a ladder of 10 steps fails and falls back to a transient operating point that gave 3.4 nA of false supply current. A state that fails every attempt gets no value, its cell fails, and the state is named. A failed run is never cached, and a cache entry that cannot be read is an error.
+
+Leakage current is positive into the cell. A pg_pin's leakage power is its voltage times its current.
+
+Always-on buffer
+^^^^^^^^^^^^^^^^
+
+The keep-alive rail of lpflow_clkbufkapwr_1 is the pg_pin whose ``pg_type`` is ``backup_power`` in the kit's Liberty, KAPWR. The cell is measured in the powered mode, with every power pin and the n-well at the corner voltage, and in the primary-off mode, with VPWR at 0 V, KAPWR at the corner voltage and VPB held at KAPWR. Its input's high level is its related power pin, KAPWR. The output check holds the output to KAPWR's level in both modes, so a state whose output does not follow its input with VPWR off fails. The Liberty files hold the powered mode, and the rail table holds both.
+
+Fit against voltage
+-------------------
+
+Every state and pg_pin current is a piecewise-linear function of the supply, with its knots at the ladder points. The midpoint of each ladder interval is simulated, and where the chord of any curve of the cell misses it by more than half of the verification bound (5% or 1 pA), the midpoint becomes a knot and its two halves are tested the same way, to three halvings. ``urrail write`` derives the knots again from the stored points and refuses results whose stored knots differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - knots (V)
+   * - mux2i_2
+     - 1.44, 1.62, 1.71, 1.80, 1.89, 1.935, 1.98
+   * - fa_1
+     - 1.44, 1.62, 1.71, 1.80, 1.89, 1.98
+   * - inv_1
+     - 1.44, 1.62, 1.80, 1.98
+   * - nand2_1
+     - 1.44, 1.62, 1.80, 1.89, 1.98
+   * - lpflow_clkbufkapwr_1, both modes
+     - 1.44, 1.62, 1.80, 1.98
+
+Outputs
+-------
+
+Liberty
+^^^^^^^
+
+Each file holds one corner. Its header carries the kit's ``technology``, ``delay_model``, units, threshold attributes and ``voltage_map`` names, the power names at the corner's voltage and the grounds at 0 V, and one ``operating_conditions`` group named after the corner, which is also the default. Each cell has ``area`` from the LEF ``SIZE``, ``cell_footprint`` and ``always_on`` as the kit gives them, its pg_pins with ``pg_type``, ``related_bias_pin`` and ``voltage_name``, its pins with direction, function, ``power_down_function`` and related pins, one ``leakage_power`` group with ``when`` and ``related_pg_pin`` for every state and every pg_pin at a non-zero voltage (VPB included), and ``cell_leakage_power``, the mean over states of the summed groups. The when strings name the inputs in alphabetical order, as the kit's do. A file is written whole to a temporary name and renamed, and every file of a run is composed before the first is written.
+
+Rail table
+^^^^^^^^^^
+
+``build/candidate/rail/CELL.rail`` is plain text.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - holds
+   * - ``cell``, ``process``, ``temperature``, ``range``
+     - the corner, and whether the temperature is extrapolated
+   * - ``netlist``, ``models``
+     - the netlist's path and SHA-256, the model library and section
+   * - ``method``
+     - the analysis, gmin, checks, knots, bias and sign convention
+   * - ``mode``, ``supply``
+     - each mode, with each pg_pin at ``vdd`` or ``0``
+   * - ``knots``, ``leakage``
+     - a row for every knot and state, one column per pg_pin, in amperes
+   * - ``segment``
+     - state, pin, start and end voltage, slope and intercept
+
+Verification
+------------
+
+``urrail verify`` reads back the written files, never the in-memory results and never the cache. The direct runs use a fresh extraction in ``build/verify/netlists/`` and their own session, in one process a cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - reference
+     - bound
+   * - kit, per cell
+     - kit ``tt_025C_1v80`` leakage per state, against the sum of our groups in ``build/compare/``
+     - the cell's median relative error at most G
+   * - kit, library
+     - the median of every characterised cell's median, each cell once
+     - at most G
+   * - unseen voltages
+     - direct runs at one third and two thirds into every knot interval, against the rail table's interpolation, in every mode
+     - 5% or 1 pA per state and pg_pin
+   * - candidate Liberty
+     - every ``leakage_power`` group of each candidate file, as current, against a direct run at that file's corner
+     - 5% or 1 pA per state and pg_pin
+   * - always-on
+     - direct runs with VPWR off at the unseen voltages
+     - output follows input, VPWR under 1 pA, KAPWR and VPB within the leakage bound
+
+The comparison at ``tt_100C_1v80`` is reported and not gated, because that shipped table is not self-consistent.
+
+G is 50%. The kit's tables were made with another simulator and another model release, and the largest differences sit in states whose pfets are off with their drains at 0 V, where the open models carry n-well junction current that the kit's tables do not show. The four cells whose differences are of that kind measure 28.5% to 44.7%, and the next cell measures 132.9%. G is set at 50%, the highest figure the specification allows, so that the model-release difference is passed with some margin while a cell whose table disagrees in kind is held out. lpflow_clkbufkapwr_1 is such a cell. The kit gives it 1.18 pW in both states, while our groups sum to 2.75 pW, 95% of it on VPB.
+
+Verify exits 1 on any miss that ``signoff/pending`` does not excuse. A cell's present rows (``urrail:liberty:CELL/CORNER/present`` at every candidate corner) excuse only its kit miss. No row may cover an accuracy check, and ``urrail pending`` fails when one does. ``urrail release`` copies only cells without a miss, and refuses to run on candidates that changed after verification.
+
+Independent numbers
+^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - independent number
+     - test
+   * - one state's split over pg_pins
+     - the rendered deck run by the ngspice program at gmin 1e-15, and the supplied current against the return current in the grounds
+     - ``Simulation.PgPinSplitMatchesStandaloneDeck``
+   * - gmin extrapolation
+     - the gmin line of a standalone deck, carried to a direct solve at 1e-15, on fa_1's all-low state at 25 C
+     - ``Simulation.GminExtrapolationMatchesSolveAtOneFemtoSiemens``
+   * - ``option temp`` in a session
+     - a fresh load at 85 C, within 0.1%
+     - ``Simulation.OptionTempMatchesFreshLoad``
+   * - written Liberty values
+     - direct runs at each file's corner, which catch exchanged when strings and a unit off by 1000
+     - ``Simulation.CandidateLibraryFaultsAreCaught``
+   * - piecewise-linear interpolation
+     - a table whose values all differ, off the knots in every interval and the last
+     - ``Interpolate`` unit tests
+
+Signoff's leakage items simulate three states of each released cell again and agree with the written values within 0.2% at gmin 1e-15.
+
+Figures
+-------
+
+The figures below were printed by ``urrail verify`` in the run ``make -j2`` at commit COMMIT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - kit median, tt_025C_1v80
+     - kit median, tt_100C_1v80 (not gated)
+     - worst unseen voltage, share of the bound
+     - worst candidate Liberty, share of the bound
+     - released
+   * - mux2i_2
+     - 44.7%
+     - 95.1%
+     - 0.32
+     - 0.00
+     - yes
+   * - fa_1
+     - 28.5%
+     - 97.2%
+     - 0.45
+     - 0.00
+     - yes
+   * - inv_1
+     - 39.4%
+     - 53.1%
+     - 0.32
+     - 0.00
+     - yes
+   * - nand2_1
+     - 30.1%
+     - 16.6%
+     - 0.28
+     - 0.00
+     - yes
+   * - lpflow_clkbufkapwr_1
+     - 132.9%
+     - 81.7%
+     - 0.31
+     - 0.00
+     - no, listed
+
+The library figure at ``tt_025C_1v80`` is 39.4% against G of 50%, and the median pooled over all 24 states is 41.8%. At ``tt_100C_1v80`` the library figure is 81.7% and the pooled median 96.6%. With VPWR off, lpflow_clkbufkapwr_1's output follows its input in both states at every unseen voltage and VPWR carries under 1 pA.
+
+CI stages
+---------
+
+Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit COMMIT, with an empty HOME.
+
+STAGES
