@@ -1,0 +1,450 @@
+/* Released by urrail (urrail --config urrail.toml release at commit de648b1a31bc) from build/candidate/sky130_fd_sc_hd__tt_085C_1v80.lib: the cells that passed every check of urrail verify.
+ */
+library ("sky130_fd_sc_hd__tt_085C_1v80") {
+    technology ("cmos") ;
+    delay_model : "table_lookup" ;
+    bus_naming_style : "%s[%d]" ;
+    time_unit : "1ns" ;
+    voltage_unit : "1V" ;
+    leakage_power_unit : "1nW" ;
+    current_unit : "1mA" ;
+    pulling_resistance_unit : "1kohm" ;
+    in_place_swap_mode : "match_footprint" ;
+    input_threshold_pct_fall : 50.000000000 ;
+    input_threshold_pct_rise : 50.000000000 ;
+    output_threshold_pct_fall : 50.000000000 ;
+    output_threshold_pct_rise : 50.000000000 ;
+    slew_lower_threshold_pct_fall : 20.000000000 ;
+    slew_lower_threshold_pct_rise : 20.000000000 ;
+    slew_upper_threshold_pct_fall : 80.00000000 ;
+    slew_upper_threshold_pct_rise : 80.00000000 ;
+    slew_derate_from_library : 1.0000000000 ;
+    capacitive_load_unit (1.0000000000, "pf") ;
+    voltage_map ("VSS", 0) ;
+    voltage_map ("KAPWR", 1.8) ;
+    voltage_map ("LOWLVPWR", 1.8) ;
+    voltage_map ("VGND", 0) ;
+    voltage_map ("VNB", 0) ;
+    voltage_map ("VPB", 1.8) ;
+    voltage_map ("VPWR", 1.8) ;
+    voltage_map ("VPWRIN", 1.8) ;
+    nom_process : 1.0000000000 ;
+    nom_temperature : 85 ;
+    nom_voltage : 1.8 ;
+    default_operating_conditions : "tt_085C_1v80" ;
+    operating_conditions ("tt_085C_1v80") {
+        process : 1.0000000000 ;
+        temperature : 85 ;
+        tree_type : "balanced_tree" ;
+        voltage : 1.8 ;
+    }
+    cell ("sky130_fd_sc_hd__mux2i_2") {
+        area : 13.7632 ;
+        cell_footprint : "sky130_fd_sc_hd__mux2i" ;
+        cell_leakage_power : 0.02951658581 ;
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "!A0&!A1&!S" ;
+            value : -6.744604875e-07 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A0&!A1&!S" ;
+            value : 0.02720376702 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "!A0&!A1&S" ;
+            value : 0.003510697288 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A0&!A1&S" ;
+            value : 0.0222581991 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "!A0&A1&!S" ;
+            value : -6.314393453e-07 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A0&A1&!S" ;
+            value : 0.03750311017 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "!A0&A1&S" ;
+            value : 0.01210229139 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A0&A1&S" ;
+            value : 0.01421108092 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "A0&!A1&!S" ;
+            value : 0.008596509615 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A0&!A1&!S" ;
+            value : 0.01915087759 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "A0&!A1&S" ;
+            value : 0.003510683411 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A0&!A1&S" ;
+            value : 0.03255526734 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "A0&A1&!S" ;
+            value : 0.01339366118 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A0&A1&!S" ;
+            value : 0.01508800463 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "A0&A1&S" ;
+            value : 0.01690130258 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A0&A1&S" ;
+            value : 0.01014854017 ;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground" ;
+            related_bias_pin : "VNB" ;
+            voltage_name : "VGND" ;
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VNB" ;
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VPB" ;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power" ;
+            related_bias_pin : "VPB" ;
+            voltage_name : "VPWR" ;
+        }
+        pin ("A0") {
+            direction : input ;
+            clock : "false" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("A1") {
+            direction : input ;
+            clock : "false" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("S") {
+            direction : input ;
+            clock : "false" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("Y") {
+            direction : output ;
+            function : "(!A0&!S) | (!A1&S)" ;
+            power_down_function : "(!VPWR + VGND)" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+    }
+    cell ("sky130_fd_sc_hd__fa_1") {
+        area : 20.0192 ;
+        cell_footprint : "sky130_fd_sc_hd__fa" ;
+        cell_leakage_power : 0.02817939365 ;
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "!A&!B&!CIN" ;
+            value : 0.007022636639 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A&!B&!CIN" ;
+            value : 0.0152055089 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "!A&!B&CIN" ;
+            value : 0.01195933907 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A&!B&CIN" ;
+            value : 0.01863678829 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "!A&B&!CIN" ;
+            value : 0.008460143697 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A&B&!CIN" ;
+            value : 0.01820223191 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "!A&B&CIN" ;
+            value : 0.01189605081 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A&B&CIN" ;
+            value : 0.01867978619 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "A&!B&!CIN" ;
+            value : 0.008731865231 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A&!B&!CIN" ;
+            value : 0.01839119881 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "A&!B&CIN" ;
+            value : 0.008487427428 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A&!B&CIN" ;
+            value : 0.01816540304 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "A&B&!CIN" ;
+            value : 0.009328356143 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A&B&!CIN" ;
+            value : 0.01848867847 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "A&B&CIN" ;
+            value : 0.01477991618 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A&B&CIN" ;
+            value : 0.01899981839 ;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground" ;
+            related_bias_pin : "VNB" ;
+            voltage_name : "VGND" ;
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VNB" ;
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VPB" ;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power" ;
+            related_bias_pin : "VPB" ;
+            voltage_name : "VPWR" ;
+        }
+        pin ("A") {
+            direction : input ;
+            clock : "false" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("B") {
+            direction : input ;
+            clock : "false" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("CIN") {
+            direction : input ;
+            clock : "false" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("COUT") {
+            direction : output ;
+            function : "(A&B) | (A&CIN) | (B&CIN)" ;
+            power_down_function : "(!VPWR + VGND)" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("SUM") {
+            direction : output ;
+            function : "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)" ;
+            power_down_function : "(!VPWR + VGND)" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+    }
+    cell ("sky130_fd_sc_hd__inv_1") {
+        area : 3.7536 ;
+        cell_footprint : "sky130_fd_sc_hd__inv" ;
+        cell_leakage_power : 0.007347327174 ;
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "!A" ;
+            value : -2.636779683e-08 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A" ;
+            value : 0.008061790818 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "A" ;
+            value : 0.00351101509 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A" ;
+            value : 0.003121874807 ;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground" ;
+            related_bias_pin : "VNB" ;
+            voltage_name : "VGND" ;
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VNB" ;
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VPB" ;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power" ;
+            related_bias_pin : "VPB" ;
+            voltage_name : "VPWR" ;
+        }
+        pin ("A") {
+            direction : input ;
+            clock : "false" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("Y") {
+            direction : output ;
+            function : "(!A)" ;
+            power_down_function : "(!VPWR + VGND)" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+    }
+    cell ("sky130_fd_sc_hd__nand2_1") {
+        area : 3.7536 ;
+        cell_footprint : "sky130_fd_sc_hd__nand2" ;
+        cell_leakage_power : 0.007151632715 ;
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "!A&!B" ;
+            value : 8.326672685e-08 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A&!B" ;
+            value : 0.001732355231 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "!A&B" ;
+            value : -6.106226635e-08 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A&B" ;
+            value : 0.008061800706 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "A&!B" ;
+            value : -8.187894807e-08 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A&!B" ;
+            value : 0.006880857169 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPB" ;
+            when : "A&B" ;
+            value : 0.005687827986 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A&B" ;
+            value : 0.006243749441 ;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground" ;
+            related_bias_pin : "VNB" ;
+            voltage_name : "VGND" ;
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VNB" ;
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VPB" ;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power" ;
+            related_bias_pin : "VPB" ;
+            voltage_name : "VPWR" ;
+        }
+        pin ("A") {
+            direction : input ;
+            clock : "false" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("B") {
+            direction : input ;
+            clock : "false" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("Y") {
+            direction : output ;
+            function : "(!A) | (!B)" ;
+            power_down_function : "(!VPWR + VGND)" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+    }
+}
