@@ -195,7 +195,7 @@ Verification
 
 The comparison at ``tt_100C_1v80`` is reported and not gated, because that shipped table is not self-consistent.
 
-G is 50%. The kit's tables were made with another simulator and another model release, and the largest differences sit in states whose pfets are off with their drains at 0 V, where the open models carry n-well junction current that the kit's tables do not show. The four cells whose differences are of that kind measure 28.5% to 44.7%, and the next cell measures 132.9%. G is set at 50%, the highest figure the specification allows, so that the model-release difference is passed with some margin while a cell whose table disagrees in kind is held out. lpflow_clkbufkapwr_1 is such a cell. The kit gives it 1.18 pW in both states, while our groups sum to 2.75 pW, 95% of it on VPB.
+G is 50%. The kit's tables were made with another simulator and another model release, so a spread between the two is expected. The probe of the plan placed the largest differences in states whose pfets are off with their drains at 0 V, where the open models carry n-well junction current that the kit's tables do not show. This measurement puts four cells between 28.5% and 44.7%, and the fifth at 132.9%, with nothing between. G is set at 50%, the highest figure the specification allows, which passes the four with the margin that a model-release spread needs and leaves out the fifth. That cell, lpflow_clkbufkapwr_1, disagrees in kind rather than in degree: the kit gives it 1.18 pW in both states, while our groups sum to 2.75 pW in both, 95% of it on VPB.
 
 Verify exits 1 on any miss that ``signoff/pending`` does not excuse. A cell's present rows (``urrail:liberty:CELL/CORNER/present`` at every candidate corner) excuse only its kit miss. No row may cover an accuracy check, and ``urrail pending`` fails when one does. ``urrail release`` copies only cells without a miss, and refuses to run on candidates that changed after verification.
 
@@ -229,7 +229,7 @@ Signoff's leakage items simulate three states of each released cell again and ag
 Figures
 -------
 
-The figures below were printed by ``urrail verify`` in the run ``make -j2`` at commit COMMIT.
+The figures below were printed by ``urrail verify`` in the run ``make -j2`` at commit de648b1.
 
 .. list-table::
    :header-rows: 1
@@ -276,6 +276,40 @@ The library figure at ``tt_025C_1v80`` is 39.4% against G of 50%, and the median
 CI stages
 ---------
 
-Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit COMMIT, with an empty HOME.
+Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit e292df2, with an empty HOME and ``CI=true``. ``.ci/run`` runs ``make setup`` and then ``make -j2 test``, which prints each stage's time.
 
-STAGES
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - time on 2 cores
+     - budget
+   * - install (``make setup``, packages already present)
+     - 4 s
+     -
+   * - build and unit tests (``make unit``), of which ctest 78 s
+     - 176 s
+     - 6 min
+   * - extraction of five cells
+     - 2 s
+     - 1 min
+   * - characterisation of five cells
+     - 107 s
+     - 8 min
+   * - writing
+     - under 1 s
+     -
+   * - verification, with five fresh extractions and their direct runs
+     - 112 s
+     - 4 min
+   * - release and the pending check
+     - 1 s
+     -
+   * - signoff without faults
+     - 14 s
+     - 15 min
+   * - whole run
+     - 416 s
+     - 60 min
+
+Two characterise or verify processes side by side on the two cores each took about twice the CPU time that one alone takes, so the stages above are slower than the sum of single-process runs suggests. The unit stage holds two full flows of their own (the 150 C case and the simulation tests), each of a few cells.

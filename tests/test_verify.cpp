@@ -29,7 +29,7 @@ std::string error_of(const std::function<void()>& action) {
 }
 
 const std::string rail =
-    "# rail table written by hand\n"
+    "# rail table written for the test\n"
     "cell sky130_fd_sc_hd__inv_1\n"
     "process tt\n"
     "temperature 85\n"
