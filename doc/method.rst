@@ -312,4 +312,4 @@ Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone
      - 416 s
      - 60 min
 
-Two characterise or verify processes side by side on the two cores each took about twice the CPU time that one alone takes, so the stages above are slower than the sum of single-process runs suggests. The unit stage holds two full flows of their own (the 150 C case and the simulation tests), each of a few cells.
+Two characterise or verify processes side by side on the two cores each took about twice the CPU time that one alone takes, so the stages above are slower than the sum of single-process runs suggests. The unit stage also runs the 150 C case, which characterises and verifies inv_1, and eight simulation tests, each with a model load of its own.
