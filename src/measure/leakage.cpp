@@ -170,13 +170,12 @@ StateResult LeakageBench::attempt(const cell::State& state, cell::Mode mode, dou
   std::vector<Solve> solves;
   try {
     if (attempt_number > 0) ngspice.command("reset");
-    const Attempt& settings = limits_.attempts.at(attempt_number);
-    ngspice.command("option temp=" + number(temperature));
-    ngspice.command("option abstol=1e-15");
-    ngspice.command("option reltol=1e-6");
-    ngspice.command("option itl1=" + std::to_string(settings.itl1));
-    ngspice.command("option gminsteps=" + std::to_string(settings.gminsteps));
-    ngspice.command("option srcsteps=" + std::to_string(settings.srcsteps));
+
+    // the rendered deck's own .option line, since the loaded circuit may hold another state's
+    size_t option_line = text.find("\n.option ");
+    if (option_line == std::string::npos) throw spice::SpiceError(template_ + " has no .option line");
+    std::istringstream options(text.substr(option_line + 9, text.find('\n', option_line + 1) - option_line - 9));
+    for (std::string option; options >> option;) ngspice.command("option " + option);
     for (const auto& [pin, volts] : sources) ngspice.command("alter " + lower(source_name(pin)) + " dc = " + number(volts));
 
     // the control lines of the rendered deck, as a standalone run would take them
@@ -213,7 +212,7 @@ StateResult LeakageBench::attempt(const cell::State& state, cell::Mode mode, dou
     if (!failure.empty()) failure = "at gmin " + number(solve.gmin) + ": " + failure;
   }
   if (failure.empty()) failure = sum_failure(result.current, limits_);
-  result.voltage = solves.back().voltage;
+  if (!solves.empty()) result.voltage = solves.back().voltage;
   result.failure = failure;
   result.ok = failure.empty();
   return result;
