@@ -9,7 +9,7 @@ STAMPS := $(BUILD)/stamps
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup urrail netlists characterise write verify release pending signoff unit test clean
+.PHONY: all setup urrail netlists characterise write verify release readers pending signoff unit test clean
 .DELETE_ON_ERROR:
 
 all: release
@@ -82,11 +82,15 @@ signoff: release
 	signoff run signoff/urrail.toml
 
 unit: urrail
-	cd $(BUILD)/cmake && ctest --output-on-failure -j 2
+	cd $(BUILD)/cmake && ctest --output-on-failure -j 2 -LE flow
+
+# OpenSTA on the written libraries
+readers: release
+	cd $(BUILD)/cmake && ctest --output-on-failure -L flow
 
 # stage by stage, each timed
 test:
-	@for stage in unit netlists characterise write verify release pending signoff; do \
+	@for stage in unit netlists characterise write verify release readers pending signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the review of urrail's plan, and the cases of the second review of the plan, with the fix and the test or run that covers each. The findings were made by reading the plan and by probe runs on the kit's cells. A part that is not built yet names the issue of the plan that builds it, and stands on ``signoff/pending`` under the key ``unbuilt:``.
+These tables hold every finding of the review of urrail's plan, the cases of the second review of the plan, and the findings of the review of the first landing, with the fix and the test or run that covers each. The findings were made by reading the plan and by probe runs on the kit's cells. A part that is not built yet names the issue of the plan that builds it, and stands on ``signoff/pending`` under the key ``unbuilt:``.
 
 First review
 ------------
@@ -18,8 +18,8 @@ First review
    * - 1
      - a222oi_1 at 85 C and 1.80 V with every input high draws 0.12 pA from VPWR and 4.4 pA from VPB. Groups on power pins alone would ship a fraction of the leakage.
      - high
-     - A ``leakage_power`` group for every pg_pin at a non-zero voltage, VPB included. The kit comparison sums the groups.
-     - ``LibraryGroup`` unit tests (a group on VPB, none on VGND or VNB); ``Simulation.PgPinSplitMatchesStandaloneDeck`` (inv_1 with A high, where VPB carries over 30% of the supply current); signoff's leakage items at every corner. a222oi_1 itself comes with the planted faults.
+     - Replaced by the fix of finding 12. The n-well's current is folded into the group of the power pin that names it as its ``related_bias_pin``, so no group stands on VPB. The kit comparison sums the groups.
+     - ``LibraryGroup.OneGroupPerStateAndPowerPinWithItsWell`` (VPWR's group holds VPB's current, none stands on VPB, VGND or VNB); ``Simulation.PgPinSplitMatchesStandaloneDeck`` (inv_1 with A high, where VPB carries over 30% of the supply current); signoff's leakage items at every corner. a222oi_1 itself comes with the planted faults.
    * - 2
      - With a source on the output, VPWR of a222oi_1 reads 2e-18 A in the all-low state and the output source carries the leakage.
      - high
@@ -106,3 +106,55 @@ Each case was run at one corner, tt and 85 C at 1.80 V, by the shortest simulati
      - Fixed. A cell's present rows, at every candidate corner, excuse only its kit-comparison miss in verify's exit code. ``Excused.PresentRowsExcuseOnlyTheKitMiss``.
 
 The probe runs of the second review also showed that Magic's extresist netlist adds each net's coupling capacitance to VNB a second time. That is listed as ``unbuilt:extresist_capacitance`` for the rail benches.
+
+Review of the first landing
+---------------------------
+
+The flow at commit d6aaf90 was run on a clean clone, its released sample was read by OpenSTA 3.1.0, and its code was put through a draw of compiled mutants with seed 20261219. Findings 12 to 17 come from that review. Finding 18 came from the change that fixed finding 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - OpenSTA's ``report_power`` counts only the ``leakage_power`` groups related to a ``primary_power`` pin. With every state set by ``set_case_analysis``, 16 of the released sample's 22 states read short of their written groups, the worst at 0.375 of the sum. inv_1 with A high read 3.12 pW against 6.63 pW, and the candidate lpflow_clkbufkapwr_1 read 0 W.
+     - high
+     - One group per state and power pin (``primary_power`` or ``backup_power``), holding that pin's current and the current of the n-well that it names as its ``related_bias_pin``, times the pin's voltage. Bias and ground pins get no group, and an n-well that no power pin names fails the cell. The rail table keeps every pg_pin apart and names each group's pins.
+     - ``LeakageGroups`` unit tests; ``LibraryGroup.OneGroupPerStateAndPowerPinWithItsWell``; ctest ``OpenSta.ReportPowerEqualsTheWrittenGroups``, which runs ``sta`` on every cell at every corner, released cells on the released file and the rest on the candidate.
+   * - 13
+     - Three extractions of inv_1 gave two different files, because Magic lists the capacitors in another order from run to run and names them by position.
+     - medium
+     - ``extract/extract.tcl`` drops the capacitor names, sorts the capacitor lines by node pair and value, and numbers them again.
+     - ctest ``extraction_repeats`` (five extractions of inv_1, byte for byte equal); ``Simulation.CacheHitAfterASecondExtraction`` (a second extraction hits every entry that the first made).
+   * - 14
+     - No device of lpflow_clkbufkapwr_1 connects to VPWR. Folding VPB into VPWR, the pin that the kit names as VPB's owner, would put the well's 3.32 pW of the cell's 11.89 pW at 85 C and 1.80 V on a rail that drives nothing.
+     - medium
+     - In a cell with a ``backup_power`` pin the n-well is folded into that pin, because the well must stay at the keep-alive level with VPWR off. The method manual states the departure from the kit's ``related_bias_pin``.
+     - ``LeakageGroups.BackupPowerTakesTheNwell``; ``LibraryGroup.AlwaysOnBufferFoldsTheWellIntoItsBackupRail``; the always-on buffer's record of the OpenSTA ctest.
+   * - 15
+     - With VPB folded, the comparison Liberty holds one value per state, so a tag by mechanism has nothing to read in the files that verify reads.
+     - medium
+     - ``urrail write`` puts a rail table for each comparison corner into ``build/compare/rail/CORNER/``, and verify tags each state from it.
+     - ``Mechanism``, ``SupplySplit`` and ``CompareCell.StatesTaggedByTheirSplitInEitherOrder`` unit tests; the mechanism columns of ``reports/kit_leakage.md``.
+   * - 16
+     - The reason given for G rested on which cells it let through. The build's own figures place the disagreement with the kit in the mechanism of the off pfet's leakage.
+     - low
+     - The kit report tags every state, gives the medians per tag, and each state's growth from 25 C to 100 C, ours beside the kit's. G's reason in the method manual rests on those figures. G stays at 50%.
+     - ``reports/kit_leakage.md``; ``ComparisonReport.EveryRowHasItsHeadersCells``.
+   * - 17
+     - A mutant that drops one column from the rule under the kit histogram's header survived every stage. Mutants of the corner-name check, of the per-pin lookup of the rail table in the direct checks and of the staleness check of a stored verify record were caught only by the 150 C case or the full flow.
+     - medium
+     - Unit tests of each.
+     - ``ComparisonReport.EveryRowHasItsHeadersCells`` (every table row has as many cells as its header, and a rule follows each header); ``CompareCorners.KitFileMustNameItsOwnCorner``; ``TableCurrent`` tests; ``StoredDirect.StaleRecordIsRunAgainAndEqualOneRead``.
+   * - 18
+     - With the n-well folded, the two states of inv_1 at 85 C and 1.80 V differ by 0.80 pA of supply current (4.48 pA and 3.68 pA), under the 1 pA floor, so exchanged when strings on inv_1 no longer fail the candidate check. Before the fold they differed by 2.75 pA on VPWR alone.
+     - low
+     - None to the check. The planted when exchange was already placed on a222oi_1, on two states that differ by more than the bound at every corner, and the simulation test that holds the candidate check now exchanges the all-low and all-high states of nand2_1 (0.96 pA and 6.63 pA).
+     - ``Simulation.CandidateLibraryFaultsAreCaught``.
+
+The two excerpts of the kit's Liberty that stood under ``tests/cases/`` were moved to ``tests/fixtures/``, whose README names the file that each was cut from. The kit tree of the unit tests under ``tests/cases/unit/kit/`` is the project's own, and the test of a garbled kit file puts the cut excerpt into a copy of it.

@@ -61,6 +61,8 @@ Extraction
 
 ``extract/extract.tcl`` loads one layout from the kit's ``mag/`` folder with the kit's magicrc, sets ``extract path`` to its run folder so that no ``.ext`` file is written beside the layout, and writes the netlist with ``ext2spice lvs`` and ``cthresh 0``, which keeps every coupling capacitance. A missing layout fails before Magic would make an empty cell. Decks connect the cell by the port names of its ``.subckt`` line.
 
+Magic lists a cell's capacitors in a different order from one run to the next and names them by position (C0, C1), so three extractions of inv_1 gave two different files. The script drops those names, sorts the capacitor lines by node pair and then by value, and numbers them again from C0. The devices and the rest of the file are left as Magic writes them. Two extractions of a cell then give the same file, the same SHA-256 in the rail table and the same cache keys. The ctest ``extraction_repeats`` extracts inv_1 five times and requires five equal files, and ``Simulation.CacheHitAfterASecondExtraction`` shows that a second extraction hits every cache entry that the first made.
+
 Simulation sessions
 -------------------
 
@@ -109,6 +111,27 @@ ngspice takes a ``gminsteps`` of 1 as its dynamic gmin stepping and any larger c
 
 Leakage current is positive into the cell. A pg_pin's leakage power is its voltage times its current.
 
+Leakage groups
+^^^^^^^^^^^^^^
+
+The rail table keeps every pg_pin apart. The Liberty files write one ``leakage_power`` group for every state and every power pin, that is every pg_pin whose ``pg_type`` is ``primary_power`` or ``backup_power``. A group holds the power pin's current plus the current of the n-well pin that the kit names as its ``related_bias_pin``, times the power pin's voltage. In a placed row the well is tied to its rail by the taps, so that rail supplies the well's current. Ground and p-well pins carry the return currents and get no group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - groups
+   * - every cell but the always-on buffer
+     - VPWR, holding VPWR and VPB
+   * - lpflow_clkbufkapwr_1
+     - KAPWR, holding KAPWR and VPB; VPWR, holding VPWR alone
+
+The always-on buffer departs from the kit's ``related_bias_pin``, which names VPB as VPWR's bias pin. The cell's pfets are sourced from KAPWR and its n-well must stay at the keep-alive level when VPWR is off, so the well's current is folded into KAPWR, and no device of the cell connects to VPWR. At 85 C and 1.80 V the well carries 3.32 pW of the cell's 11.89 pW in either state, which a fold into VPWR would put on a rail that drives nothing.
+
+A cell is refused with a message when an n-well pin is the ``related_bias_pin`` of no power pin, or of two, when it has two ``backup_power`` pins, or when a power-side pg_pin is of another ``pg_type`` (such as ``internal_power``).
+
+The groups are made for OpenSTA, whose ``report_power`` counts only the groups related to a ``primary_power`` pin. A group on VPB was lost to it: with the groups of the first landing, inv_1 with A high read 3.12 pW where the groups summed to 6.63 pW.
+
 Always-on buffer
 ^^^^^^^^^^^^^^^^
 
@@ -141,7 +164,7 @@ Outputs
 Liberty
 ^^^^^^^
 
-Each file holds one corner. Its header carries the kit's ``technology``, ``delay_model``, units, threshold attributes and ``voltage_map`` names, the power names at the corner's voltage and the grounds at 0 V, and one ``operating_conditions`` group named after the corner, which is also the default. Each cell has ``area`` from the LEF ``SIZE``, ``cell_footprint`` and ``always_on`` as the kit gives them, its pg_pins with ``pg_type``, ``related_bias_pin`` and ``voltage_name``, its pins with direction, function, ``power_down_function`` and related pins, one ``leakage_power`` group with ``when`` and ``related_pg_pin`` for every state and every pg_pin at a non-zero voltage (VPB included), and ``cell_leakage_power``, the mean over states of the summed groups. The when strings name the inputs in alphabetical order, as the kit's do. A file is written whole to a temporary name and renamed, and every file of a run is composed before the first is written.
+Each file holds one corner. Its header carries the kit's ``technology``, ``delay_model``, units, threshold attributes and ``voltage_map`` names, the power names at the corner's voltage and the grounds at 0 V, and one ``operating_conditions`` group named after the corner, which is also the default. Each cell has ``area`` from the LEF ``SIZE``, ``cell_footprint`` and ``always_on`` as the kit gives them, its pg_pins with ``pg_type``, ``related_bias_pin`` and ``voltage_name``, its pins with direction, function, ``power_down_function`` and related pins, one ``leakage_power`` group with ``when`` and ``related_pg_pin`` for every state and every power pin, with its n-well folded in as described under Leakage groups, and ``cell_leakage_power``, the mean over states of the summed groups. The when strings name the inputs in alphabetical order, as the kit's do. A file is written whole to a temporary name and renamed, and every file of a run is composed before the first is written.
 
 Rail table
 ^^^^^^^^^^
@@ -157,14 +180,18 @@ Rail table
      - the corner, and whether the temperature is extrapolated
    * - ``netlist``, ``models``
      - the netlist's path and SHA-256, the model library and section
+   * - ``group``
+     - a power pin's ``leakage_power`` group and the pg_pins whose currents it holds, the power pin first
    * - ``method``
-     - the analysis, gmin, checks, knots, bias and sign convention
+     - the analysis, gmin, checks, knots, bias, sign convention and the make-up of the Liberty groups
    * - ``mode``, ``supply``
      - each mode, with each pg_pin at ``vdd`` or ``0``
    * - ``knots``, ``leakage``
      - a row for every knot and state, one column per pg_pin, in amperes
    * - ``segment``
      - state, pin, start and end voltage, slope and intercept
+
+``urrail write`` also writes a rail table for every cell at each comparison corner, ``build/compare/rail/CORNER/CELL.rail``, beside the comparison library. It holds the corner's one point with every pg_pin apart and no segments, and the kit comparison reads the split of each state's current from it.
 
 Verification
 ------------
@@ -187,15 +214,48 @@ Verification
      - direct runs at one third and two thirds into every knot interval, against the rail table's interpolation, in every mode
      - 5% or 1 pA per state and pg_pin
    * - candidate Liberty
-     - every ``leakage_power`` group of each candidate file, as current, against a direct run at that file's corner
-     - 5% or 1 pA per state and pg_pin
+     - every ``leakage_power`` group of each candidate file, as current, against a direct run at that file's corner, summed over the group's pins
+     - 5% or 1 pA per state and group
    * - always-on
      - direct runs with VPWR off at the unseen voltages
      - output follows input, VPWR under 1 pA, KAPWR and VPB within the leakage bound
 
 The comparison at ``tt_100C_1v80`` is reported and not gated, because that shipped table is not self-consistent.
 
-G is 50%. The kit's tables were made with another simulator and another model release, so a spread between the two is expected. The probe of the plan placed the largest differences in states whose pfets are off with their drains at 0 V, where the open models carry n-well junction current that the kit's tables do not show. This measurement puts four cells between 28.5% and 44.7%, and the fifth at 132.9%, with nothing between. G is set at 50%, the highest figure the specification allows, which passes the four with the margin that a model-release spread needs and leaves out the fifth. That cell, lpflow_clkbufkapwr_1, disagrees in kind rather than in degree: the kit gives it 1.18 pW in both states, while our groups sum to 2.75 pW in both, 95% of it on VPB.
+Kit comparison by mechanism
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each state of the kit report is tagged by the path of its leakage, read from the comparison corner's rail table. A state is n-well when the wells folded into the power pins' groups carry more than half of its summed supply current, and channel otherwise, so a state at exactly half is channel. The report gives the median error per tag for every cell and for the library, and for every state its value at ``tt_100C_1v80`` over its value at ``tt_025C_1v80``, ours beside the kit's.
+
+In the open models, the off pfet of a state whose drain sits at 0 V leaks into the n-well by gate-induced drain leakage. The study of the first landing split inv_1 with A high at 25 C into 1.50 pA of it, 19 fA of junction current and 5 fA of channel current. The kit's tables show no such current. They grow with temperature as channel leakage does, and so do our channel states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tag at tt_025C_1v80
+     - states
+     - median error, tt_025C_1v80
+     - median error, tt_100C_1v80
+     - 100 C over 25 C, ours
+     - 100 C over 25 C, kit
+   * - n-well
+     - 18
+     - 47.4%
+     - 97.1%
+     - 4.39 to 23.6
+     - 128 to 665
+   * - channel
+     - 6
+     - 34.1%
+     - 16.6%
+     - 85.5 to 281
+     - 70.4 to 200
+
+The figures are those of ``reports/kit_leakage.md``. At 100 C our current of every state is channel leakage, and the n-well current of 25 C has become a small share of it.
+
+G is 50%, the ceiling that the specification allows, and its reason is the channel states. Where the open models and the kit's tables describe the same mechanism, the worst state misses by 49.6% at 25 C (mux2i_2 with A1 high alone) and by 36.3% at 100 C, and the growth from 25 C to 100 C agrees. That spread is the one expected between two model releases and two simulators on one mechanism, and G sits at its top. The n-well states differ in mechanism. Their agreement at 25 C (library figure 38.9% over the cells that have such states) is one of magnitude, and the same states miss by 82% to 99% at 100 C. fa_1 has all eight of its states n-well dominated, and passes at 28.5% at 25 C while missing by 97.2% at 100 C. A G tighter than the channel states' spread would refuse cells for a difference that lies in the models, and the specification allows none looser. lpflow_clkbufkapwr_1, whose two states are both n-well dominated, misses at 132.9% and stays out of the release.
+
+The kit's schematic netlists, other supply definitions, a temperature offset and the older model set under ``libs.tech/ngspice`` were tried in the study of the first landing, and none of them closed the gap.
 
 Verify exits 1 on any miss that ``signoff/pending`` does not excuse. A cell's present rows (``urrail:liberty:CELL/CORNER/present`` at every candidate corner) excuse only its kit miss. No row may cover an accuracy check, and ``urrail pending`` fails when one does. ``urrail release`` copies only cells without a miss, and refuses to run on candidates that changed after verification.
 
@@ -218,13 +278,49 @@ Independent numbers
      - a fresh load at 85 C, within 0.1%
      - ``Simulation.OptionTempMatchesFreshLoad``
    * - written Liberty values
-     - direct runs at each file's corner, which catch exchanged when strings and a unit off by 1000
+     - direct runs at each file's corner, which catch exchanged when strings (nand2_1, all low against all high) and a unit off by 1000
      - ``Simulation.CandidateLibraryFaultsAreCaught``
+   * - what a reader computes from the written Liberty
+     - OpenSTA's ``report_power`` of one instance in every state set by ``set_case_analysis``, against the sum of the state's groups, within 0.1%
+     - ctest ``OpenSta.ReportPowerEqualsTheWrittenGroups``
    * - piecewise-linear interpolation
      - a table whose values all differ, off the knots in every interval and the last
      - ``Interpolate`` unit tests
 
 Signoff's leakage items simulate three states of each released cell again and agree with the written values within 0.2% at gmin 1e-15.
+
+OpenSTA
+^^^^^^^
+
+The ctest ``OpenSta.ReportPowerEqualsTheWrittenGroups`` runs after the release. For every cell at every corner it writes a Verilog netlist of one instance, reads it with the machine's ``sta`` (OpenSTA 3.1.0) and ``tests/sta/leakage.tcl``, sets every state by ``set_case_analysis`` and reads the leakage column of ``report_power -instances``. A released cell is read from its released file and a cell left out of the release from its candidate file. Any warning or error that ``sta`` prints fails the test. For a cell with a single power pin, OpenSTA's figure must equal the sum of the state's groups within 0.1%. It does for every state of mux2i_2, fa_1, inv_1 and nand2_1 at the four corners.
+
+lpflow_clkbufkapwr_1 has two power pins, and OpenSTA leaves its ``backup_power`` group out. It reads the VPWR group alone, which is 0 because no device of the cell connects to VPWR, so OpenSTA reports 0 W for the cell. The test holds OpenSTA's figure to the sum of the ``primary_power`` groups and records both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - state
+     - OpenSTA
+     - sum of the groups
+   * - tt_085C_1v44
+     - !A, A
+     - 0 W
+     - 5.900 pW
+   * - tt_085C_1v62
+     - !A, A
+     - 0 W
+     - 8.019 pW
+   * - tt_085C_1v80
+     - !A, A
+     - 0 W
+     - 11.887 pW
+   * - tt_085C_1v98
+     - !A, A
+     - 0 W
+     - 20.098 pW
+
+A flow that reads leakage through OpenSTA therefore sees none of the always-on buffer's leakage. The rail table and the KAPWR groups hold it.
 
 Figures
 -------

@@ -175,6 +175,9 @@ int write_command(const cell::Settings& settings, const cell::Kit& kit, const st
     std::string library_name = settings.library + "__" + corner.name;
     outputs[settings.build + "/compare/" + library_name + ".lib"] =
         write::library_text(write::library_group(kit, library_name, corner, points), corner, "comparison", line);
+    for (size_t i = 0; i < cells.size(); ++i)
+      outputs[settings.build + "/compare/rail/" + corner.name + "/" + cells[i].name + ".rail"] =
+          write::compare_rail_text(cells[i], results[i], *points[i].point, line);
   }
   for (size_t i = 0; i < cells.size(); ++i)
     outputs[settings.build + "/candidate/rail/" + cells[i].name + ".rail"] =

@@ -1,13 +1,16 @@
 #include "cell/cell.hpp"
 #include "cell/kit.hpp"
 #include "cell/settings.hpp"
+#include "measure/characterise.hpp"
 
 #include <gtest/gtest.h>
 
 #include <cstdlib>
+#include <filesystem>
 #include <functional>
 #include <optional>
 
+namespace fs = std::filesystem;
 using namespace urrail::cell;
 
 namespace {
@@ -131,12 +134,43 @@ TEST(Kit, MissingCornerThrows) {
 }
 
 TEST(Kit, GarbledLibertyThrows) {
-  // kit tree with a cut Liberty
-  Kit kit = kit_under(cases + "/pdk", read_settings(settings_file));
+  // the project's kit tree with the kit's Liberty cut short
+  std::string root = "build/tests/garbled_kit";
+  fs::remove_all(root);
+  fs::create_directories(root);
+  fs::copy(cases + "/kit", root, fs::copy_options::recursive);
+  fs::copy_file(URRAIL_TESTS "/fixtures/kit/sky130_fd_sc_hd__tt_025C_1v80.cut.lib",
+                root + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+                fs::copy_options::overwrite_existing);
+  Kit kit = kit_under(root, read_settings(settings_file));
   std::string message = error_of<KitError>([&] { kit.reference(); });
   EXPECT_NE(message.find("garbled"), std::string::npos) << message;
   EXPECT_NE(message.find(kit.liberty_path("tt_025C_1v80")), std::string::npos) << message;
   EXPECT_THROW(kit.cell_group("sky130_fd_sc_hd__inv_1"), KitError);
+}
+
+TEST(CompareCorners, KitFileMustNameItsOwnCorner) {
+  Settings settings = read_settings(settings_file);
+  Kit kit = kit_under(cases + "/kit", settings);
+
+  settings.compare = {"tt_025C_1v80", "tt_100C_1v80"};
+  auto corners = urrail::measure::compare_corners(settings, kit);
+  ASSERT_EQ(corners.size(), 2u);
+  EXPECT_EQ(corners[1].name, "tt_100C_1v80");
+  EXPECT_DOUBLE_EQ(corners[1].temperature, 100.0);
+  EXPECT_DOUBLE_EQ(corners[1].voltage, 1.8);
+
+  // the file of tt_100C_1v60 names its operating conditions tt_100C_1v80
+  for (const auto& order : {std::vector<std::string>{"tt_025C_1v80", "tt_100C_1v60"},
+                            std::vector<std::string>{"tt_100C_1v60", "tt_025C_1v80"}}) {
+    settings.compare = order;
+    std::string message = error_of<KitError>([&] { urrail::measure::compare_corners(settings, kit); });
+    EXPECT_NE(message.find("tt_100C_1v60"), std::string::npos) << message;
+    EXPECT_NE(message.find("names its corner tt_100C_1v80"), std::string::npos) << message;
+  }
+
+  settings.compare = {"tt_025C_1v80", "tt_150C_1v80"};
+  EXPECT_THROW(urrail::measure::compare_corners(settings, kit), KitError);
 }
 
 TEST(CornerName, KitStyle) {
@@ -245,4 +279,73 @@ TEST(Expected, Inverter) {
   EXPECT_EQ(cell.expected(*y, cell.states[0]), std::optional<bool>(true));
   EXPECT_EQ(cell.states[1].when, "A");
   EXPECT_EQ(cell.expected(*y, cell.states[1]), std::optional<bool>(false));
+}
+
+namespace {
+
+PgPin pg(const std::string& name, const std::string& type, const std::string& bias = "") {
+  return {name, type, name, bias, ""};
+}
+
+std::vector<std::string> pins_of(const std::vector<LeakageGroup>& groups, const std::string& pin) {
+  for (const auto& group : groups)
+    if (group.pin == pin) return group.pins;
+  return {"no group"};
+}
+
+}
+
+TEST(LeakageGroups, NwellGoesToThePowerPinNamingIt) {
+  auto groups = leakage_groups("single", {pg("VGND", "primary_ground", "VNB"), pg("VNB", "pwell"), pg("VPB", "nwell"),
+                                          pg("VPWR", "primary_power", "VPB")});
+  ASSERT_EQ(groups.size(), 1u);
+  EXPECT_EQ(groups[0].pin, "VPWR");
+  EXPECT_EQ(groups[0].pins, (std::vector<std::string>{"VPWR", "VPB"}));
+}
+
+TEST(LeakageGroups, BackupPowerTakesTheNwell) {
+  auto groups = leakage_groups("always_on", {pg("KAPWR", "backup_power"), pg("VGND", "primary_ground", "VNB"),
+                                             pg("VNB", "pwell"), pg("VPB", "nwell"), pg("VPWR", "primary_power", "VPB")});
+  ASSERT_EQ(groups.size(), 2u);
+  EXPECT_EQ(pins_of(groups, "KAPWR"), (std::vector<std::string>{"KAPWR", "VPB"}));
+  EXPECT_EQ(pins_of(groups, "VPWR"), std::vector<std::string>{"VPWR"});
+}
+
+TEST(LeakageGroups, NwellThatNoPowerPinNamesThrows) {
+  std::string message = error_of<CellError>([] {
+    leakage_groups("orphan", {pg("VGND", "primary_ground"), pg("VPB", "nwell"), pg("VPWR", "primary_power")});
+  });
+  EXPECT_NE(message.find("orphan"), std::string::npos) << message;
+  EXPECT_NE(message.find("VPB"), std::string::npos) << message;
+}
+
+TEST(LeakageGroups, NwellNamedByTwoPowerPinsThrows) {
+  for (const auto& order : {std::vector<PgPin>{pg("LOWLVPWR", "primary_power", "VPB"), pg("VPB", "nwell"),
+                                               pg("VPWR", "primary_power", "VPB")},
+                            std::vector<PgPin>{pg("VPWR", "primary_power", "VPB"), pg("VPB", "nwell"),
+                                               pg("LOWLVPWR", "primary_power", "VPB")}}) {
+    std::string message = error_of<CellError>([&] { leakage_groups("shared", order); });
+    EXPECT_NE(message.find("LOWLVPWR"), std::string::npos) << message;
+    EXPECT_NE(message.find("VPWR"), std::string::npos) << message;
+  }
+}
+
+TEST(LeakageGroups, UnhandledPowerTypeOrNoPowerPinThrows) {
+  EXPECT_THROW(leakage_groups("internal", {pg("VGND", "primary_ground"), pg("VPWRIN", "internal_power"),
+                                           pg("VPWR", "primary_power")}),
+               CellError);
+  EXPECT_THROW(leakage_groups("grounds", {pg("VGND", "primary_ground"), pg("VNB", "pwell")}), CellError);
+  EXPECT_THROW(leakage_groups("two_backups", {pg("KAPWR", "backup_power"), pg("KAPWR2", "backup_power"),
+                                              pg("VPWR", "primary_power")}),
+               CellError);
+}
+
+TEST(LeakageGroups, KitCellsFoldTheirWells) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  Cell inverter = describe(sky130(), "sky130_fd_sc_hd__inv_1", inv_ports);
+  ASSERT_EQ(inverter.groups.size(), 1u);
+  EXPECT_EQ(inverter.groups[0].pins, (std::vector<std::string>{"VPWR", "VPB"}));
+  Cell always_on = describe(sky130(), "sky130_fd_sc_hd__lpflow_clkbufkapwr_1", kapwr_ports);
+  EXPECT_EQ(pins_of(always_on.groups, "KAPWR"), (std::vector<std::string>{"KAPWR", "VPB"}));
+  EXPECT_EQ(pins_of(always_on.groups, "VPWR"), std::vector<std::string>{"VPWR"});
 }

@@ -38,7 +38,7 @@ std::string error_of(const std::string& text) {
 }
 
 TEST(Liberty, RoundTrip) {
-  Group library = read_file(URRAIL_TESTS "/cases/liberty/inv_1.lib");
+  Group library = read_file(URRAIL_TESTS "/fixtures/liberty/inv_1.lib");
   std::string printed = print(library, "cut from the tt corner\nfor the round trip");
   Group again = read_text(printed, "printed");
   EXPECT_TRUE(same_tree(library, again));
@@ -48,7 +48,7 @@ TEST(Liberty, RoundTrip) {
 }
 
 TEST(Liberty, CutDownKitFile) {
-  Group library = read_file(URRAIL_TESTS "/cases/liberty/inv_1.lib");
+  Group library = read_file(URRAIL_TESTS "/fixtures/liberty/inv_1.lib");
   EXPECT_EQ(library.type, "library");
   EXPECT_EQ(library.line, 1);
   EXPECT_EQ(library.simple("default_wire_load_mode"), "top");

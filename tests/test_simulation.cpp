@@ -4,6 +4,7 @@
 #include "measure/leakage.hpp"
 #include "spice/cache.hpp"
 #include "spice/session.hpp"
+#include "spice/sha256.hpp"
 #include "verify/direct.hpp"
 #include "verify/verify.hpp"
 #include "write/library.hpp"
@@ -197,6 +198,24 @@ TEST(Simulation, CacheHitOpensNoSession) {
   EXPECT_EQ(again.cached(), 2);
 }
 
+TEST(Simulation, CacheHitAfterASecondExtraction) {
+  Fixture first("sky130_fd_sc_hd__inv_1", "cache_first");
+  spice::Cache cache(first.folder + "/cache");
+  {
+    measure::LeakageBench bench(first.described, first.netlist, first.kit.models(), "tt", "decks/leakage.sp", &cache);
+    bench.measure(cell::Mode::powered, 85, 1.44);
+    EXPECT_EQ(bench.simulated(), 2);
+  }
+
+  // a fresh extraction writes the same netlist, so its decks find the entries of the first
+  Fixture second("sky130_fd_sc_hd__inv_1", "cache_second");
+  EXPECT_EQ(spice::sha256_file(first.netlist), spice::sha256_file(second.netlist));
+  measure::LeakageBench again(second.described, second.netlist, second.kit.models(), "tt", "decks/leakage.sp", &cache);
+  again.measure(cell::Mode::powered, 85, 1.44);
+  EXPECT_EQ(again.simulated(), 0);
+  EXPECT_EQ(again.cached(), 2);
+}
+
 TEST(Simulation, FailedRunIsNotCached) {
   Fixture fixture("sky130_fd_sc_hd__inv_1", "failed");
 
@@ -223,7 +242,7 @@ TEST(Simulation, SessionFailsOnErrorLines) {
 }
 
 TEST(Simulation, CandidateLibraryFaultsAreCaught) {
-  Fixture fixture("sky130_fd_sc_hd__inv_1", "candidate");
+  Fixture fixture("sky130_fd_sc_hd__nand2_1", "candidate");
   std::vector<measure::StateResult> states;
   {
     measure::LeakageBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/leakage.sp", nullptr);
@@ -240,10 +259,10 @@ TEST(Simulation, CandidateLibraryFaultsAreCaught) {
       write::library_group(fixture.kit, "sky130_fd_sc_hd__tt_085C_1v80", corner, {{&fixture.described, &point}}), corner,
       "candidate", "test");
 
-  // the two states exchanged in the when strings, and the power unit off by 1000
-  std::string exchanged = std::regex_replace(text, std::regex("when : \"!A\""), "when : \"SWAP\"");
-  exchanged = std::regex_replace(exchanged, std::regex("when : \"A\""), "when : \"!A\"");
-  exchanged = std::regex_replace(exchanged, std::regex("when : \"SWAP\""), "when : \"A\"");
+  // two states that differ by more than the bound exchanged in the when strings, and the power unit off by 1000
+  std::string exchanged = std::regex_replace(text, std::regex("when : \"!A&!B\""), "when : \"SWAP\"");
+  exchanged = std::regex_replace(exchanged, std::regex("when : \"A&B\""), "when : \"!A&!B\"");
+  exchanged = std::regex_replace(exchanged, std::regex("when : \"SWAP\""), "when : \"A&B\"");
   std::string unit = std::regex_replace(text, std::regex("leakage_power_unit : \"1nW\""), "leakage_power_unit : \"1pW\"");
 
   std::vector<verify::CandidateLibrary> libraries = {{"clean", liberty::read_text(text, "clean")},

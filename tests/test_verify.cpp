@@ -7,10 +7,15 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <limits>
+#include <sstream>
 
+namespace fs = std::filesystem;
 using namespace urrail;
 using namespace urrail::verify;
 
@@ -35,6 +40,7 @@ const std::string rail =
     "temperature 85\n"
     "range qualified\n"
     "units V A\n"
+    "group VPWR VPWR\n"
     "\n"
     "mode powered\n"
     "supply VGND 0\n"
@@ -89,8 +95,9 @@ std::string cell_text(const std::string& cell, const std::vector<Row>& rows) {
   return text + "  }\n";
 }
 
-liberty::Group library(const std::string& cells) {
-  return liberty::read_text("library (\"case\") {\n" + cells + "}\n", "case.lib");
+liberty::Group library(const std::string& cells, const std::string& unit = "1nW") {
+  return liberty::read_text("library (\"case\") {\n  leakage_power_unit : \"" + unit + "\" ;\n" + cells + "}\n",
+                            "case.lib");
 }
 
 // cell missing the kit by percent
@@ -284,7 +291,7 @@ TEST(CompareCell, RelativeErrorPerStateAndMedian) {
   for (size_t i = 0; i < 4; ++i) {
     EXPECT_EQ(result.states[i].when, "S" + std::to_string(i));
     EXPECT_NEAR(result.states[i].percent, expected[i], 1e-6);
-    EXPECT_NEAR(result.states[i].kit, 0.5 + i, 1e-12);
+    EXPECT_NEAR(result.states[i].kit, (0.5 + i) * 1e-9, 1e-21);
   }
   EXPECT_NEAR(result.median, 32.5, 1e-6);
 
@@ -382,4 +389,207 @@ TEST(Excused, PresentRowsExcuseOnlyTheKitMiss) {
   std::vector<PendingRow> one = {{"urrail:liberty:" + cell + "/tt_085C_1v44/present", "kit median 75%", 1}};
   EXPECT_FALSE(excused(accuracy_key("kit", cell), cell, one, corners));
   EXPECT_FALSE(excused(accuracy_key("kit", cell), cell, {}, corners));
+}
+
+namespace {
+
+const std::string compared =
+    "cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1\n"
+    "temperature 25\n"
+    "group KAPWR KAPWR VPB\n"
+    "group VPWR VPWR\n"
+    "mode powered\n"
+    "knots 1.8\n"
+    "columns vdd state KAPWR VGND VNB VPB VPWR\n"
+    "leakage 1.8 !A 1e-12 -3.4e-12 -0.1e-12 2e-12 0.5e-12\n"
+    "leakage 1.8 A 3e-12 -4.1e-12 -0.2e-12 1e-12 0.3e-12\n"
+    "end mode\n";
+
+Comparison tagged(const std::string& corner, double scale) {
+  std::vector<std::pair<std::string, std::vector<double>>> cells = {{inv, {10, 40}},
+                                                                   {"sky130_fd_sc_hd__nand2_1", {30, 5, 60, 20}}};
+  std::string ours, kit;
+  std::vector<std::string> names;
+  for (const auto& [name, percent] : cells) {
+    auto [our_text, kit_text] = cell_pair(name, percent);
+    ours += our_text;
+    kit += kit_text;
+    names.push_back(name);
+  }
+  // S0 and S2 carry most of their current in the n-well
+  auto split = [&](const std::string& cell) {
+    std::string text = "cell " + cell + "\ntemperature 25\ngroup VPWR VPWR VPB\nmode powered\nknots 1.8\n"
+                       "columns vdd state VPB VPWR\n";
+    for (int i = 0; i < (cell == inv ? 2 : 4); ++i)
+      text += "leakage 1.8 S" + std::to_string(i) + (i % 2 ? " 1e-12 3e-12\n" : " 3e-12 1e-12\n");
+    return parse_rail(text + "end mode\n", cell + ".rail");
+  };
+  Comparison comparison = compare_library(library(ours), library(kit), names, corner, split);
+  for (auto& cell : comparison.cells)
+    for (auto& state : cell.states) state.ours *= scale;
+  return comparison;
+}
+
+// cells of a Markdown table row
+size_t row_cells(const std::string& line) { return std::count(line.begin(), line.end(), '|') - 1; }
+
+}
+
+TEST(Mechanism, MoreThanHalfInTheWellsIsNwell) {
+  EXPECT_EQ(mechanism(1.0, 2.0), channel_tag);
+  EXPECT_EQ(mechanism(1.000001, 2.000001), nwell_tag);
+  EXPECT_EQ(mechanism(1.0, 2.000001), channel_tag);
+  EXPECT_EQ(mechanism(0.0, 1e-12), channel_tag);
+  EXPECT_EQ(mechanism(1e-12, 1e-12), nwell_tag);
+}
+
+TEST(Mechanism, SupplyNotPositiveOrNotANumberThrows) {
+  double not_a_number = std::numeric_limits<double>::quiet_NaN();
+  EXPECT_THROW(mechanism(0.0, 0.0), std::runtime_error);
+  EXPECT_THROW(mechanism(-1e-12, -2e-12), std::runtime_error);
+  EXPECT_THROW(mechanism(not_a_number, 1e-12), std::runtime_error);
+  EXPECT_THROW(mechanism(1e-12, not_a_number), std::runtime_error);
+}
+
+TEST(SupplySplit, WellsFoldedIntoEachGroup) {
+  auto split = supply_split(parse_rail(compared, "compared.rail"));
+  ASSERT_EQ(split.size(), 2u);
+  EXPECT_NEAR(split.at("!A").supply, 3.5e-12, 1e-24);
+  EXPECT_NEAR(split.at("!A").well, 2e-12, 1e-24);
+  EXPECT_NEAR(split.at("A").supply, 4.3e-12, 1e-24);
+  EXPECT_NEAR(split.at("A").well, 1e-12, 1e-24);
+  EXPECT_EQ(mechanism(split.at("!A").well, split.at("!A").supply), nwell_tag);
+  EXPECT_EQ(mechanism(split.at("A").well, split.at("A").supply), channel_tag);
+}
+
+TEST(SupplySplit, TableThatIsNotOnePointThrows) {
+  EXPECT_THROW(supply_split(parse_rail(rail, "case.rail")), RailError);
+  expect_rail_error(edited(compared, "group VPWR VPWR\n", "group VPWR VPWR VNW\n"), "VNW");
+  expect_rail_error(edited(compared, "group VPWR VPWR\n", "group VPWR VPB VPWR\n"), "own pin first");
+  expect_rail_error(edited(edited(compared, "group VPWR VPWR\n", ""), "group KAPWR KAPWR VPB\n", ""), "groups");
+}
+
+TEST(CompareCell, StatesTaggedByTheirSplitInEitherOrder) {
+  Comparison comparison = tagged("tt_025C_1v80", 1.0);
+  ASSERT_EQ(comparison.failure, "");
+  const CellComparison& nand = comparison.cells[1];
+  ASSERT_EQ(nand.states.size(), 4u);
+  EXPECT_EQ(nand.states[0].mechanism, nwell_tag);
+  EXPECT_EQ(nand.states[1].mechanism, channel_tag);
+  EXPECT_NEAR(nand.states[0].well_share, 0.75, 1e-12);
+  EXPECT_NEAR(nand.states[1].well_share, 0.25, 1e-12);
+  EXPECT_NEAR(nand.mechanism_median.at(nwell_tag), 45, 1e-6);
+  EXPECT_NEAR(nand.mechanism_median.at(channel_tag), 12.5, 1e-6);
+  EXPECT_NEAR(comparison.mechanism_library.at(nwell_tag), 27.5, 1e-6);
+  EXPECT_NEAR(comparison.mechanism_library.at(channel_tag), 26.25, 1e-6);
+  EXPECT_NEAR(comparison.mechanism_pooled.at(channel_tag), 20, 1e-6);
+}
+
+TEST(CompareCell, SplitThatCannotBeReadFails) {
+  auto [ours, kit] = cell_pair(inv, {10, 20});
+  auto missing = [](const std::string& cell) { return read_rail("build/tests/absent/" + cell + ".rail"); };
+  EXPECT_NE(compare_cell(library(ours), library(kit), inv, missing).failure.find("absent"), std::string::npos);
+  auto other = [](const std::string&) { return parse_rail(compared, "compared.rail"); };
+  EXPECT_NE(compare_cell(library(ours), library(kit), inv, other).failure, "");
+}
+
+TEST(CompareCell, LeakageUnitsOfBothFiles) {
+  auto [ours, kit] = cell_pair(inv, {10, 20});
+  CellComparison same = compare_cell(library(ours), library(kit), inv);
+  ASSERT_EQ(same.failure, "");
+  EXPECT_NEAR(same.median, 15, 1e-6);
+  // our values read in pW are a thousandth of the kit's in nW
+  CellComparison small = compare_cell(library(ours, "1pW"), library(kit), inv);
+  EXPECT_NEAR(small.median, 99.905, 1e-6);
+  EXPECT_NE(compare_cell(library(ours, ""), library(kit), inv).failure, "");
+}
+
+TEST(ComparisonReport, EveryRowHasItsHeadersCells) {
+  std::vector<Comparison> comparisons = {tagged("tt_025C_1v80", 1.0), tagged("tt_100C_1v80", 8.0)};
+  CellComparison failed;
+  failed.cell = "sky130_fd_sc_hd__fa_1";
+  failed.failure = "the kit has no state X of sky130_fd_sc_hd__fa_1";
+  comparisons[0].cells.push_back(failed);
+  std::string report = comparison_report(comparisons, "tt_025C_1v80", 50, "unit test", "");
+
+  std::istringstream lines(report);
+  std::string line;
+  size_t header = 0, tables = 0, rows = 0;
+  bool after_rule = false;
+  while (std::getline(lines, line)) {
+    if (line.empty() || line[0] != '|') {
+      header = 0;
+      continue;
+    }
+    if (header == 0) {
+      header = row_cells(line);
+      after_rule = false;
+      ++tables;
+      continue;
+    }
+    EXPECT_EQ(row_cells(line), header) << line;
+    if (!after_rule) {
+      EXPECT_EQ(line.find_first_not_of("|-"), std::string::npos) << "no rule under the header: " << line;
+      after_rule = true;
+    } else {
+      ++rows;
+    }
+  }
+  EXPECT_EQ(tables, 8u);
+  EXPECT_GT(rows, 30u);
+  EXPECT_NE(report.find("| nand2_1 | S0 | n-well |"), std::string::npos) << report;
+  EXPECT_NE(report.find("| 8 | 1 |"), std::string::npos) << report;
+  EXPECT_NE(report.find("failed: the kit has no state X"), std::string::npos);
+  EXPECT_NE(report.find("| n-well | 3 | 30.0% | 30.0% | 8 to 8 | 1 to 1 |"), std::string::npos) << report;
+}
+
+TEST(TableCurrent, EachPinItsOwnColumn) {
+  const RailTable table = parse_rail(rail, "case.rail");
+  const RailMode& mode = table.modes[0];
+  EXPECT_NEAR(table_current(mode, "A", "VPWR", 1.53), 2.3e-12, 1e-24);
+  EXPECT_NEAR(table_current(mode, "A", "VGND", 1.53), -2.2e-12, 1e-24);
+  EXPECT_NEAR(table_current(mode, "!A", "VPWR", 1.71), 1.5e-12, 1e-24);
+  EXPECT_NEAR(table_current(mode, "!A", "VGND", 1.8), -1.5e-12, 1e-24);
+}
+
+TEST(TableCurrent, MissingStatePinOrVoltageThrows) {
+  const RailMode mode = parse_rail(rail, "case.rail").modes[0];
+  EXPECT_NE(error_of([&] { table_current(mode, "A", "VPB", 1.53); }).find("VPB"), std::string::npos);
+  EXPECT_NE(error_of([&] { table_current(mode, "B", "VPWR", 1.53); }).find("state B"), std::string::npos);
+  EXPECT_THROW(table_current(mode, "A", "VPWR", 1.9), RailError);
+}
+
+TEST(StoredDirect, StaleRecordIsRunAgainAndEqualOneRead) {
+  std::string build = "build/tests/stored_direct";
+  fs::remove_all(build);
+  fs::create_directories(build + "/candidate/rail");
+  fs::create_directories(build + "/verify");
+  std::string rail_path = build + "/candidate/rail/" + inv + ".rail";
+  std::string candidate_path = build + "/candidate/case.lib";
+  std::ofstream(rail_path) << rail;
+  std::ofstream(candidate_path) << "library (\"case\") {\n}\n";
+  std::vector<CandidateLibrary> candidates = {{candidate_path, liberty::read_file(candidate_path)}};
+
+  DirectResult direct;
+  direct.cell = inv;
+  direct.unseen.push_back(check(0.25));
+  nlohmann::json record = {{"inputs", inputs_of(rail_path, candidates)}, {"result", to_json(direct)}};
+  std::ofstream(build + "/verify/" + inv + ".json") << record.dump();
+
+  auto equal = stored_direct(build, inv, candidates);
+  ASSERT_TRUE(equal.has_value());
+  ASSERT_EQ(equal->unseen.size(), 1u);
+  EXPECT_DOUBLE_EQ(equal->unseen[0].ratio, 0.25);
+
+  // a changed rail table or candidate file makes the record stale
+  std::ofstream(rail_path, std::ios::app) << "# changed\n";
+  EXPECT_FALSE(stored_direct(build, inv, candidates).has_value());
+  std::ofstream(rail_path) << rail;
+  ASSERT_TRUE(stored_direct(build, inv, candidates).has_value());
+  std::ofstream(candidate_path, std::ios::app) << "\n";
+  EXPECT_FALSE(stored_direct(build, inv, candidates).has_value());
+
+  EXPECT_FALSE(stored_direct(build, "sky130_fd_sc_hd__nand2_1", candidates).has_value());
+  std::ofstream(build + "/verify/" + inv + ".json") << "{\"inputs\": ";
+  EXPECT_THROW(stored_direct(build, inv, candidates), std::runtime_error);
 }

@@ -3,6 +3,7 @@
 #include "cell/settings.hpp"
 #include "liberty/liberty.hpp"
 #include "measure/results.hpp"
+#include "verify/kit_compare.hpp"
 #include "verify/railread.hpp"
 #include "write/library.hpp"
 #include "write/rail.hpp"
@@ -65,7 +66,7 @@ void expect_close(double actual, double expected) {
 
 }
 
-TEST(LibraryGroup, OneGroupPerStateAndLivePgPin) {
+TEST(LibraryGroup, OneGroupPerStateAndPowerPinWithItsWell) {
   if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
   const cell::Cell& cell = inverter();
   cell::Corner corner{"tt_085C_1v44", 85, 1.44};
@@ -75,24 +76,20 @@ TEST(LibraryGroup, OneGroupPerStateAndLivePgPin) {
   const liberty::Group* group = library.child("cell", "sky130_fd_sc_hd__inv_1");
   ASSERT_NE(group, nullptr);
   auto leakage = group->children("leakage_power");
-  ASSERT_EQ(leakage.size(), 4u);
+  ASSERT_EQ(leakage.size(), 2u);
 
-  std::map<std::pair<std::string, std::string>, double> power;
+  // VPWR's group holds the n-well's current too, and no group stands on VPB, VGND or VNB
+  std::map<std::string, double> summed;
   for (const liberty::Group* entry : leakage) {
     auto when = entry->simple("when");
     auto pin = entry->simple("related_pg_pin");
     ASSERT_TRUE(when && pin);
-    power[{*when, *pin}] = number(*entry, "value");
+    EXPECT_EQ(*pin, "VPWR");
+    double expected = 1.44 * (current(*when, "VPWR", 1.44) + current(*when, "VPB", 1.44)) / 1e-9;
+    expect_close(number(*entry, "value"), expected);
+    summed[*when] += expected;
   }
-  std::map<std::string, double> summed;
-  for (const std::string when : {"!A", "A"})
-    for (const std::string pin : {"VPWR", "VPB"}) {
-      ASSERT_EQ(power.count({when, pin}), 1u) << when << " " << pin;
-      double expected = 1.44 * current(when, pin, 1.44) / 1e-9;
-      expect_close(power[{when, pin}], expected);
-      summed[when] += expected;
-    }
-  for (const auto& [key, value] : power) EXPECT_TRUE(key.second == "VPWR" || key.second == "VPB") << key.second;
+  ASSERT_EQ(summed.size(), 2u);
 
   expect_close(number(*group, "cell_leakage_power"), 0.5 * (summed["!A"] + summed["A"]));
   EXPECT_NEAR(number(*group, "area"), 3.7536, 1e-9);
@@ -100,6 +97,38 @@ TEST(LibraryGroup, OneGroupPerStateAndLivePgPin) {
   const liberty::Group* y = group->child("pin", "Y");
   ASSERT_NE(y, nullptr);
   EXPECT_EQ(y->simple("function"), "(!A)");
+}
+
+TEST(LibraryGroup, AlwaysOnBufferFoldsTheWellIntoItsBackupRail) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell cell = cell::describe(sky130(), "sky130_fd_sc_hd__lpflow_clkbufkapwr_1",
+                                         {"A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "X"});
+  cell::Corner corner{"tt_085C_1v80", 85, 1.8};
+  measure::PointResult measured;
+  measured.vdd = 1.8;
+  for (const auto& pg : cell.pg_pins) measured.supplies[pg.name] = cell.pg_voltage(pg.name, cell::Mode::powered, 1.8);
+  std::map<std::string, double> pins = {{"KAPWR", 1.1e-12}, {"VPB", 2.3e-12}, {"VPWR", 0.05e-12},
+                                        {"VGND", -3.0e-12}, {"VNB", -0.45e-12}};
+  for (const auto& state : cell.states) {
+    measure::StateResult result;
+    result.when = state.when;
+    result.ok = true;
+    result.current = pins;
+    measured.states.push_back(result);
+  }
+  liberty::Group library = write::library_group(sky130(), "x", corner, {{&cell, &measured}});
+  const liberty::Group* group = library.child("cell", cell.name);
+  ASSERT_NE(group, nullptr);
+  std::map<std::string, int> count;
+  for (const liberty::Group* entry : group->children("leakage_power")) {
+    std::string pin = entry->simple("related_pg_pin").value_or("");
+    ++count[pin];
+    if (pin == "KAPWR") expect_close(number(*entry, "value"), 1.8 * 3.4e-12 / 1e-9);
+    else if (pin == "VPWR") expect_close(number(*entry, "value"), 1.8 * 0.05e-12 / 1e-9);
+    else ADD_FAILURE() << "group on " << pin;
+  }
+  EXPECT_EQ(count["KAPWR"], 2);
+  EXPECT_EQ(count["VPWR"], 2);
 }
 
 TEST(LibraryGroup, HeaderFromKitAtCornerVoltage) {
@@ -190,6 +219,9 @@ TEST(RailText, ReadsBackTheSameTable) {
   EXPECT_EQ(table.cell, "sky130_fd_sc_hd__inv_1");
   EXPECT_DOUBLE_EQ(table.temperature, 85.0);
   EXPECT_EQ(table.range, "qualified");
+  ASSERT_EQ(table.groups.size(), 1u);
+  EXPECT_EQ(table.groups[0].pin, "VPWR");
+  EXPECT_EQ(table.groups[0].pins, (std::vector<std::string>{"VPWR", "VPB"}));
   ASSERT_EQ(table.modes.size(), 1u);
   const verify::RailMode& read = table.modes[0];
   EXPECT_EQ(read.mode, "powered");
@@ -221,4 +253,35 @@ TEST(RailText, FailedCellOrMissingKnotThrows) {
   result.failures.push_back("state A failed every attempt");
   result.modes[0].points.push_back(point(cell, cell::Mode::powered, 1.62));
   EXPECT_THROW(write::rail_text(cell, result, settings, 1.8, "unit test"), cell::CellError);
+}
+
+TEST(RailText, ComparedCornerIsOnePointWithItsSplit) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  measure::CellResult result;
+  result.cell = cell.name;
+  result.process = "tt";
+  result.netlist = "build/netlists/sky130_fd_sc_hd__inv_1.spice";
+  result.netlist_sha256 = std::string(64, '0');
+  result.models = sky130().models();
+  result.section = "tt";
+  measure::PointResult compared = point(cell, cell::Mode::powered, 1.8);
+  compared.role = "compare";
+  compared.corner = "tt_025C_1v80";
+  compared.temperature = 25;
+
+  std::string text = write::compare_rail_text(cell, result, compared, "unit test");
+  EXPECT_EQ(text.find("segment "), std::string::npos);
+  verify::RailTable table = verify::parse_rail(text, "compare.rail");
+  EXPECT_DOUBLE_EQ(table.temperature, 25.0);
+  ASSERT_EQ(table.modes.size(), 1u);
+  EXPECT_EQ(table.modes[0].knots, std::vector<double>{1.8});
+
+  // the split that the kit comparison reads: VPB is the well folded into VPWR's group
+  auto split = verify::supply_split(table);
+  ASSERT_EQ(split.size(), 2u);
+  for (const std::string when : {"!A", "A"}) {
+    expect_close(split.at(when).supply, current(when, "VPWR", 1.8) + current(when, "VPB", 1.8));
+    expect_close(split.at(when).well, current(when, "VPB", 1.8));
+  }
 }

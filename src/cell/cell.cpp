@@ -14,6 +14,8 @@ bool PgPin::power() const {
 
 bool PgPin::ground() const { return !power(); }
 
+bool PgPin::well() const { return type == "nwell" || type == "pwell" || type == "deepnwell" || type == "deeppwell"; }
+
 std::map<std::string, bool> State::values() const {
   std::map<std::string, bool> out;
   for (const auto& [name, level] : inputs) out[name] = level;
@@ -89,6 +91,43 @@ std::optional<bool> Cell::expected(const Pin& output, const State& state) const 
   if (output.three_state && output.three_state->eval(values)) return std::nullopt;
   if (!output.function) return std::nullopt;
   return output.function->eval(values);
+}
+
+std::vector<LeakageGroup> leakage_groups(const std::string& cell, const std::vector<PgPin>& pg_pins) {
+  std::vector<LeakageGroup> groups;
+  std::string backup;
+  for (const auto& pin : pg_pins) {
+    if (pin.type == "primary_power" || pin.type == "backup_power") {
+      groups.push_back({pin.name, {pin.name}});
+    } else if (pin.power() && !pin.well()) {
+      throw CellError(cell + ": pg_pin " + pin.name + " of pg_type " + pin.type + " has no leakage_power group");
+    }
+    if (pin.type == "backup_power") {
+      if (!backup.empty()) throw CellError(cell + ": two backup_power pins, " + backup + " and " + pin.name);
+      backup = pin.name;
+    }
+  }
+
+  // the n-well's current is supplied by the rail that it is tied to
+  for (const auto& well : pg_pins) {
+    if (!well.power() || !well.well()) continue;
+    std::vector<LeakageGroup*> owners;
+    for (auto& group : groups) {
+      const PgPin* power = nullptr;
+      for (const auto& pin : pg_pins)
+        if (pin.name == group.pin) power = &pin;
+      bool owner = backup.empty() ? power->related_bias_pin == well.name : group.pin == backup;
+      if (owner) owners.push_back(&group);
+    }
+    if (owners.empty())
+      throw CellError(cell + ": well pin " + well.name + " is the related_bias_pin of no power pin");
+    if (owners.size() > 1)
+      throw CellError(cell + ": well pin " + well.name + " is the related_bias_pin of " + owners[0]->pin + " and " +
+                      owners[1]->pin);
+    owners[0]->pins.push_back(well.name);
+  }
+  if (groups.empty()) throw CellError(cell + ": no primary_power or backup_power pin");
+  return groups;
 }
 
 std::vector<State> input_states(const std::vector<std::string>& inputs) {
@@ -177,6 +216,7 @@ Cell describe(const Kit& kit, const std::string& cell_name, const std::vector<st
   for (const auto& pg : cell.pg_pins)
     if (!pg.related_bias_pin.empty() && !cell.pg_pin(pg.related_bias_pin))
       throw CellError(cell_name + ": pg_pin " + pg.name + " names a missing bias pin " + pg.related_bias_pin);
+  cell.groups = leakage_groups(cell_name, cell.pg_pins);
 
   for (const liberty::Group* group_pin : group.children("pin")) {
     if (group_pin->names.size() != 1) throw CellError(cell_name + ": pin without one name");

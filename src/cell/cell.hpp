@@ -24,6 +24,13 @@ struct PgPin {
 
   bool power() const;
   bool ground() const;
+  bool well() const;
+};
+
+// a power pin's leakage_power group, and the pins whose currents it holds, the power pin first
+struct LeakageGroup {
+  std::string pin;
+  std::vector<std::string> pins;
 };
 
 struct Pin {
@@ -59,6 +66,7 @@ struct Cell {
   std::vector<Pin> pins;
   std::vector<std::string> ports;
   std::vector<State> states;
+  std::vector<LeakageGroup> groups;
 
   std::vector<std::string> inputs() const;
   std::vector<std::string> outputs() const;
@@ -73,6 +81,10 @@ struct Cell {
   // an output's expected level in a state, or nothing where a three-state output is off
   std::optional<bool> expected(const Pin& output, const State& state) const;
 };
+
+// one group for each primary or backup power pin, holding the n-well that the kit names as its related_bias_pin,
+// or, in a cell with a backup power pin, every n-well
+std::vector<LeakageGroup> leakage_groups(const std::string& cell, const std::vector<PgPin>& pg_pins);
 
 Cell describe(const Kit& kit, const std::string& cell, const std::vector<std::string>& ports);
 

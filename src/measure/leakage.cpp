@@ -27,6 +27,16 @@ double bound(double reference, double relative, double floor) {
 
 std::string source_name(const std::string& pin) { return "V_" + pin; }
 
+double group_current(const cell::LeakageGroup& group, const std::map<std::string, double>& current) {
+  double sum = 0;
+  for (const auto& pin : group.pins) {
+    auto found = current.find(pin);
+    if (found == current.end()) throw cell::CellError("no current for pg_pin " + pin + " of group " + group.pin);
+    sum += found->second;
+  }
+  return sum;
+}
+
 std::string extrapolate(const std::vector<Solve>& solves, const LeakageLimits& limits,
                         std::map<std::string, double>& current) {
   if (solves.size() != 3) return "three gmin solves are needed";

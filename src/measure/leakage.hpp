@@ -54,6 +54,9 @@ std::string output_failure(const cell::Cell& cell, const cell::State& state, cel
 
 std::string source_name(const std::string& pin);
 
+// the current of a leakage_power group: its power pin's and that of every well folded into it
+double group_current(const cell::LeakageGroup& group, const std::map<std::string, double>& current);
+
 class LeakageBench {
  public:
   LeakageBench(const cell::Cell& cell, std::string netlist, std::string models, std::string section,

@@ -29,6 +29,10 @@ PinCheck judge(const std::string& where, const std::string& state, const std::st
 void unseen_checks(const cell::Cell& cell, const RailTable& rail, measure::LeakageBench& bench, DirectResult& result) {
   for (const auto& mode : rail.modes) {
     cell::Mode measured_mode = cell::mode_from_name(mode.mode);
+    if (mode.knots.size() < 2) {
+      result.unseen_failures.push_back(mode.mode + ": the rail table has fewer than two knots");
+      continue;
+    }
     auto voltages = fit::unseen_points(mode.knots);
     result.unseen_voltages.emplace_back(mode.mode, voltages);
     for (double vdd : voltages) {
@@ -42,19 +46,13 @@ void unseen_checks(const cell::Cell& cell, const RailTable& rail, measure::Leaka
               .push_back(failure);
           continue;
         }
-        auto table_state = mode.leakage.find(state.when);
-        if (table_state == mode.leakage.end()) {
-          result.unseen_failures.push_back(where + ": the rail table has no state " + state.when);
-          continue;
-        }
         for (const auto& pg : cell.pg_pins) {
-          auto values = table_state->second.find(pg.name);
-          if (values == table_state->second.end()) {
-            result.unseen_failures.push_back(where + ": the rail table has no pin " + pg.name);
-            continue;
+          try {
+            double table = table_current(mode, state.when, pg.name, vdd);
+            result.unseen.push_back(judge(where, state.when, pg.name, state.current.at(pg.name), table));
+          } catch (const RailError& error) {
+            result.unseen_failures.push_back(where + ": " + error.what());
           }
-          double table = fit::interpolate(mode.knots, values->second, vdd);
-          result.unseen.push_back(judge(where, state.when, pg.name, state.current.at(pg.name), table));
         }
 
         // the always-on buffer with its primary rail off
@@ -108,21 +106,24 @@ void liberty_checks(const cell::Cell& cell, const std::vector<CandidateLibrary>&
           result.liberty_failures.push_back(where + ": " + state.failure);
           continue;
         }
-        for (const auto& pg : cell.pg_pins) {
-          const liberty::Group* pg_group = group->child("pg_pin", pg.name);
-          if (!pg_group) throw std::runtime_error(where + ": no pg_pin " + pg.name);
+        // each power pin's group against its own current and that of the wells folded into it
+        for (const auto& folded : cell.groups) {
+          const liberty::Group* pg_group = group->child("pg_pin", folded.pin);
+          if (!pg_group) throw std::runtime_error(where + ": no pg_pin " + folded.pin);
           auto name = pg_group->simple("voltage_name");
-          if (!name || !voltage_map.count(*name)) throw std::runtime_error(where + ": pg_pin " + pg.name + " has no voltage");
+          if (!name || !voltage_map.count(*name))
+            throw std::runtime_error(where + ": pg_pin " + folded.pin + " has no voltage");
           double volts = voltage_map[*name];
           if (volts == 0.0) continue;
           ++expected;
-          auto found = groups.find({state.when, pg.name});
+          auto found = groups.find({state.when, folded.pin});
           if (found == groups.end()) {
-            result.liberty_failures.push_back(where + ": no leakage_power for " + state.when + " on " + pg.name);
+            result.liberty_failures.push_back(where + ": no leakage_power for " + state.when + " on " + folded.pin);
             continue;
           }
           double current = found->second * scale / volts;
-          result.liberty.push_back(judge(where, state.when, pg.name, state.current.at(pg.name), current));
+          result.liberty.push_back(
+              judge(where, state.when, folded.pin, measure::group_current(folded, state.current), current));
         }
       }
       if (groups.size() != expected)

@@ -1,8 +1,10 @@
 #include "verify/railread.hpp"
 
+#include "fit/pwl.hpp"
 #include "liberty/liberty.hpp"
 #include "spice/deck.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 
@@ -54,6 +56,11 @@ RailTable parse_rail(const std::string& text, const std::string& source) {
     } else if (keyword == "process" || keyword == "netlist" || keyword == "models" || keyword == "units" ||
                keyword == "method") {
       continue;
+    } else if (keyword == "group" && fields.size() >= 2 && !mode) {
+      if (fields[1] != fields[0]) throw RailError(where + ": group " + fields[0] + " does not hold its own pin first");
+      for (const auto& group : table.groups)
+        if (group.pin == fields[0]) throw RailError(where + ": group " + fields[0] + " twice");
+      table.groups.push_back({fields[0], {fields.begin() + 1, fields.end()}});
     } else if (keyword == "mode" && fields.size() == 1) {
       if (mode) throw RailError(where + ": mode " + fields[0] + " opens before the last one ends");
       table.modes.push_back(RailMode{});
@@ -64,7 +71,7 @@ RailTable parse_rail(const std::string& text, const std::string& source) {
       throw RailError(where + ": unexpected line '" + line + "'");
     } else if (keyword == "supply" && fields.size() == 2) {
       mode->supplies[fields[0]] = fields[1];
-    } else if (keyword == "knots" && fields.size() >= 2) {
+    } else if (keyword == "knots" && !fields.empty()) {
       for (const auto& field : fields) {
         mode->knots.push_back(number(field, where));
         if (mode->knots.size() > 1 && !(mode->knots.back() > mode->knots[mode->knots.size() - 2]))
@@ -90,16 +97,33 @@ RailTable parse_rail(const std::string& text, const std::string& source) {
         for (const auto& [pin, values] : pins)
           if (values.size() != mode->knots.size())
             throw RailError(where + ": state " + state + " lacks rows at some knots");
-      if (mode->leakage.empty() || mode->knots.size() < 2) throw RailError(where + ": mode without a table");
+      if (mode->leakage.empty() || mode->knots.empty()) throw RailError(where + ": mode without a table");
+      for (const auto& group : table.groups)
+        for (const auto& pin : group.pins)
+          if (std::find(mode->pins.begin(), mode->pins.end(), pin) == mode->pins.end())
+            throw RailError(where + ": group " + group.pin + " names " + pin + ", which has no column");
       mode = nullptr;
     } else {
       throw RailError(where + ": unexpected line '" + line + "'");
     }
   }
   if (mode) throw RailError(source + ": mode " + mode->mode + " has no end");
-  if (table.cell.empty() || !has_temperature || table.modes.empty())
-    throw RailError(source + ": cell, temperature or modes missing");
+  if (table.cell.empty() || !has_temperature || table.modes.empty() || table.groups.empty())
+    throw RailError(source + ": cell, temperature, groups or modes missing");
   return table;
+}
+
+double table_current(const RailMode& mode, const std::string& state, const std::string& pin, double vdd) {
+  auto found_state = mode.leakage.find(state);
+  if (found_state == mode.leakage.end()) throw RailError("the rail table has no state " + state);
+  auto found_pin = found_state->second.find(pin);
+  if (found_pin == found_state->second.end())
+    throw RailError("the rail table has no pin " + pin + " in state " + state);
+  try {
+    return fit::interpolate(mode.knots, found_pin->second, vdd);
+  } catch (const fit::FitError& error) {
+    throw RailError(std::string("the rail table of ") + mode.mode + ": " + error.what());
+  }
 }
 
 RailTable read_rail(const std::string& path) {

@@ -20,10 +20,16 @@ struct RailMode {
   std::map<std::string, std::map<std::string, std::vector<double>>> leakage;
 };
 
+struct RailGroup {
+  std::string pin;
+  std::vector<std::string> pins;
+};
+
 struct RailTable {
   std::string cell;
   double temperature = 0;
   std::string range;
+  std::vector<RailGroup> groups;
   std::vector<RailMode> modes;
 
   const RailMode* mode(const std::string& name) const;
@@ -31,5 +37,8 @@ struct RailTable {
 
 RailTable read_rail(const std::string& path);
 RailTable parse_rail(const std::string& text, const std::string& source);
+
+// one state's current on one pg_pin, interpolated at vdd
+double table_current(const RailMode& mode, const std::string& state, const std::string& pin, double vdd);
 
 }

@@ -55,13 +55,6 @@ std::string worst_text(const std::vector<PinCheck>& checks) {
   return out.str();
 }
 
-// what a cell's direct record was made from, so that a stale record is never read
-nlohmann::json inputs_of(const std::string& rail_path, const std::vector<CandidateLibrary>& candidates) {
-  nlohmann::json inputs;
-  inputs["rail"] = fs::exists(rail_path) ? spice::sha256_file(rail_path) : "";
-  for (const auto& candidate : candidates) inputs["candidates"][candidate.path] = spice::sha256_file(candidate.path);
-  return inputs;
-}
 
 DirectResult direct_in_process(const cell::Settings& settings, const cell::Kit& kit, const std::string& name,
                                const std::vector<CandidateLibrary>& candidates) {
@@ -84,21 +77,27 @@ DirectResult direct_in_process(const cell::Settings& settings, const cell::Kit& 
   return direct;
 }
 
-std::optional<DirectResult> stored_direct(const cell::Settings& settings, const std::string& name,
+}
+
+nlohmann::json inputs_of(const std::string& rail_path, const std::vector<CandidateLibrary>& candidates) {
+  nlohmann::json inputs;
+  inputs["rail"] = fs::exists(rail_path) ? spice::sha256_file(rail_path) : "";
+  for (const auto& candidate : candidates) inputs["candidates"][candidate.path] = spice::sha256_file(candidate.path);
+  return inputs;
+}
+
+std::optional<DirectResult> stored_direct(const std::string& build, const std::string& name,
                                           const std::vector<CandidateLibrary>& candidates) {
-  std::string path = settings.build + "/verify/" + name + ".json";
+  std::string path = build + "/verify/" + name + ".json";
   if (!fs::exists(path)) return std::nullopt;
   nlohmann::json record;
   try {
     record = nlohmann::json::parse(spice::read_text_file(path));
-    if (record.at("inputs") != inputs_of(settings.build + "/candidate/rail/" + name + ".rail", candidates))
-      return std::nullopt;
+    if (record.at("inputs") != inputs_of(build + "/candidate/rail/" + name + ".rail", candidates)) return std::nullopt;
     return direct_from_json(record.at("result"));
   } catch (const nlohmann::json::exception& error) {
     throw std::runtime_error("garbled verification record " + path + ": " + error.what());
   }
-}
-
 }
 
 std::vector<std::string> present_keys(const std::string& cell, const std::vector<std::string>& corners) {
@@ -163,7 +162,9 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
     std::string path = build + "/compare/" + settings.library + "__" + corner.name + ".lib";
     liberty::Group ours = liberty::read_file(path);
     liberty::Group theirs = corner.name == settings.reference ? kit.reference() : kit.read_liberty(corner.name);
-    comparisons.push_back(compare_library(ours, theirs, cells, corner.name));
+    std::string rails = build + "/compare/rail/" + corner.name + "/";
+    comparisons.push_back(compare_library(ours, theirs, cells, corner.name,
+                                          [&](const std::string& cell) { return read_rail(rails + cell + ".rail"); }));
   }
   const Comparison& gated = comparisons.front();
   for (const auto& result : gated.cells) {
@@ -195,13 +196,13 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
       directs.push_back(direct_in_process(settings, kit, name, candidates));
       continue;
     }
-    auto stored = stored_direct(settings, name, candidates);
+    auto stored = stored_direct(build, name, candidates);
     if (!stored) {
       std::string command = options.one_cell_command + " --cell " + quote(name) + " > " +
                             quote(build + "/verify/" + name + ".out") + " 2>&1";
       fs::create_directories(build + "/verify");
       std::system(command.c_str());
-      stored = stored_direct(settings, name, candidates);
+      stored = stored_direct(build, name, candidates);
     }
     if (!stored) {
       DirectResult missing;
@@ -267,13 +268,20 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
   for (auto& miss : misses) miss.excused = excused(miss.key, miss.cell, rows, corner_names);
 
   for (const auto& comparison : comparisons) {
-    for (const auto& result : comparison.cells)
-      if (result.failure.empty())
-        std::cout << result.cell << ": median error against the kit at " << comparison.corner << " "
-                  << ratio_text(result.median) << "%\n";
-    if (comparison.failure.empty())
-      std::cout << "library figure at " << comparison.corner << " " << ratio_text(comparison.library)
-                << "%, pooled " << ratio_text(comparison.pooled) << "%\n";
+    for (const auto& result : comparison.cells) {
+      if (!result.failure.empty()) continue;
+      std::cout << result.cell << ": median error against the kit at " << comparison.corner << " "
+                << ratio_text(result.median) << "%";
+      for (const auto& [tag, median] : result.mechanism_median) std::cout << ", " << tag << " " << ratio_text(median) << "%";
+      std::cout << "\n";
+    }
+    if (comparison.failure.empty()) {
+      std::cout << "library figure at " << comparison.corner << " " << ratio_text(comparison.library) << "%, pooled "
+                << ratio_text(comparison.pooled) << "%";
+      for (const auto& [tag, median] : comparison.mechanism_library)
+        std::cout << ", " << tag << " " << ratio_text(median) << "%";
+      std::cout << "\n";
+    }
   }
 
   std::ostringstream listing;

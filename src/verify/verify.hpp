@@ -2,7 +2,12 @@
 
 #include "cell/kit.hpp"
 #include "cell/settings.hpp"
+#include "verify/direct.hpp"
 #include "verify/pending.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <optional>
 
 #include <string>
 
@@ -27,6 +32,13 @@ std::vector<std::string> present_keys(const std::string& cell, const std::vector
 // a cell's present rows excuse its kit miss and nothing else
 bool excused(const std::string& miss_key, const std::string& cell, const std::vector<PendingRow>& rows,
              const std::vector<std::string>& corners);
+
+// what a cell's direct record was made from, so that a stale record is never read
+nlohmann::json inputs_of(const std::string& rail_path, const std::vector<CandidateLibrary>& candidates);
+
+// a cell's stored direct record, or nothing where its inputs differ from the files now written
+std::optional<DirectResult> stored_direct(const std::string& build, const std::string& name,
+                                          const std::vector<CandidateLibrary>& candidates);
 
 std::string extract_cell(const cell::Kit& kit, const std::string& cell, const std::string& run_folder,
                          const std::string& netlist);

@@ -57,20 +57,21 @@ void cell_group(liberty::Group& library, const CellPoint& entry, double power_sc
   if (!described.footprint.empty()) group.set("cell_footprint", described.footprint, true);
   if (described.always_on) group.set("always_on", "true", true);
 
-  // one group for every state and every pg_pin at a non-zero voltage
+  // one group for every state and every power pin at a non-zero voltage, its n-well folded in
   if (point.states.size() != described.states.size()) throw cell::CellError(described.name + ": state count differs");
+  if (described.groups.empty()) throw cell::CellError(described.name + ": no leakage_power groups");
   double total = 0;
   for (size_t i = 0; i < described.states.size(); ++i) {
     const measure::StateResult& state = point.states[i];
     if (!state.ok || state.when != described.states[i].when)
       throw cell::CellError(described.name + ": no result for state " + described.states[i].when);
-    for (const auto& pg : described.pg_pins) {
-      double volts = point.supplies.at(pg.name);
+    for (const auto& folded : described.groups) {
+      double volts = point.supplies.at(folded.pin);
       if (volts == 0.0) continue;
-      double power = volts * state.current.at(pg.name) / power_scale;
+      double power = volts * measure::group_current(folded, state.current) / power_scale;
       total += power;
       liberty::Group& leakage = group.add_group("leakage_power");
-      leakage.set("related_pg_pin", pg.name, true);
+      leakage.set("related_pg_pin", folded.pin, true);
       leakage.set("when", state.when, true);
       leakage.set("value", power);
     }

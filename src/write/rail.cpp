@@ -19,22 +19,30 @@ std::string supply_text(double volts, double vdd) {
   return number(volts);
 }
 
-}
+struct Block {
+  cell::Mode mode = cell::Mode::powered;
+  std::vector<double> knots;
+  std::vector<const measure::PointResult*> points;
+};
 
-std::string rail_text(const cell::Cell& cell, const measure::CellResult& result, const cell::Settings& settings,
-                      double nominal, const std::string& provenance) {
+void header(std::ostringstream& out, const cell::Cell& cell, const measure::CellResult& result, double temperature,
+            const std::string& provenance) {
   if (!result.ok()) throw cell::CellError(cell.name + " failed characterisation and has no rail table");
   measure::LeakageLimits limits;
-  std::ostringstream out;
   out << "# rail table written by urrail (" << provenance << ")\n";
   out << "cell " << cell.name << "\n";
   out << "process " << result.process << "\n";
-  out << "temperature " << number(settings.temperature) << "\n";
-  std::string note = extrapolation_note(settings.temperature);
+  out << "temperature " << number(temperature) << "\n";
+  std::string note = extrapolation_note(temperature);
   out << "range " << (note.empty() ? "qualified" : note) << "\n";
   out << "netlist " << result.netlist << " sha256 " << result.netlist_sha256 << "\n";
   out << "models " << result.models << " " << result.section << "\n";
   out << "units V A\n";
+  for (const auto& group : cell.groups) {
+    out << "group " << group.pin;
+    for (const auto& pin : group.pins) out << " " << pin;
+    out << "\n";
+  }
   out << "\n";
 
   out << "method analysis DC operating point of every input state, with voltage sources on the inputs and "
@@ -46,40 +54,43 @@ std::string rail_text(const cell::Cell& cell, const measure::CellResult& result,
   out << "method checks sources sum to zero within " << number(limits.sum_relative * 100) << "% or "
       << number(limits.sum_floor) << " A, outputs within " << number(limits.output_fraction * 100)
       << "% of the rail that the function gives\n";
-  out << "method knots ladder";
-  for (double fraction : settings.ladder) out << " " << number(fraction);
-  out << " of " << number(nominal) << " V, a midpoint becomes a knot where a chord misses it by more than half of "
-      << number(fit::leakage_bound.relative * 100) << "% or " << number(fit::leakage_bound.floor)
-      << " A, to a depth of " << settings.refine_depth << " halvings\n";
+}
+
+void tail(std::ostringstream& out) {
   out << "method bias inputs at 0 V or at their related power pin, pg_pins as each mode's supply lines give\n";
   out << "method sign current is positive into the cell, and a pg_pin's leakage power is its voltage times its "
          "current\n";
+  out << "method liberty each group line names a power pin's leakage_power group and the pg_pins whose currents "
+         "it holds, times the power pin's voltage\n";
+}
 
-  for (const auto& mode : result.modes) {
-    out << "\n";
-    out << "mode " << cell::mode_name(mode.mode) << "\n";
-    for (const auto& pg : cell.pg_pins)
-      out << "supply " << pg.name << " " << supply_text(cell.pg_voltage(pg.name, mode.mode, 1.0), 1.0) << "\n";
-    out << "knots";
-    for (double knot : mode.knots) out << " " << number(knot);
-    out << "\n";
-    out << "columns vdd state";
-    for (const auto& pg : cell.pg_pins) out << " " << pg.name;
-    out << "\n";
+void block(std::ostringstream& out, const cell::Cell& cell, const Block& mode) {
+  out << "\n";
+  out << "mode " << cell::mode_name(mode.mode) << "\n";
+  for (const auto& pg : cell.pg_pins)
+    out << "supply " << pg.name << " " << supply_text(cell.pg_voltage(pg.name, mode.mode, 1.0), 1.0) << "\n";
+  out << "knots";
+  for (double knot : mode.knots) out << " " << number(knot);
+  out << "\n";
+  out << "columns vdd state";
+  for (const auto& pg : cell.pg_pins) out << " " << pg.name;
+  out << "\n";
 
-    std::vector<std::vector<double>> table;
-    for (double knot : mode.knots) {
-      const measure::PointResult* point = mode.at(knot);
-      if (!point) throw cell::CellError(cell.name + ": no result at knot " + number(knot));
-      table.push_back(measure::curves(cell, *point));
-      size_t column = 0;
-      for (const auto& state : cell.states) {
-        out << "leakage " << number(knot) << " " << state.when;
-        for (size_t pin = 0; pin < cell.pg_pins.size(); ++pin) out << " " << number(table.back()[column++]);
-        out << "\n";
-      }
+  std::vector<std::vector<double>> table;
+  for (size_t knot = 0; knot < mode.knots.size(); ++knot) {
+    const measure::PointResult* point = mode.points[knot];
+    if (!point) throw cell::CellError(cell.name + ": no result at knot " + number(mode.knots[knot]));
+    table.push_back(measure::curves(cell, *point));
+    size_t column = 0;
+    for (const auto& state : cell.states) {
+      out << "leakage " << number(mode.knots[knot]) << " " << state.when;
+      for (size_t pin = 0; pin < cell.pg_pins.size(); ++pin) out << " " << number(table.back()[column++]);
+      out << "\n";
     }
+  }
 
+  // a single point has no segments
+  if (mode.knots.size() > 1) {
     out << "columns state pin start end slope intercept\n";
     size_t column = 0;
     for (const auto& state : cell.states)
@@ -91,8 +102,38 @@ std::string rail_text(const cell::Cell& cell, const measure::CellResult& result,
               << number(segment.end) << " " << number(segment.slope) << " " << number(segment.intercept) << "\n";
         ++column;
       }
-    out << "end mode\n";
   }
+  out << "end mode\n";
+}
+
+}
+
+std::string rail_text(const cell::Cell& cell, const measure::CellResult& result, const cell::Settings& settings,
+                      double nominal, const std::string& provenance) {
+  std::ostringstream out;
+  header(out, cell, result, settings.temperature, provenance);
+  out << "method knots ladder";
+  for (double fraction : settings.ladder) out << " " << number(fraction);
+  out << " of " << number(nominal) << " V, a midpoint becomes a knot where a chord misses it by more than half of "
+      << number(fit::leakage_bound.relative * 100) << "% or " << number(fit::leakage_bound.floor)
+      << " A, to a depth of " << settings.refine_depth << " halvings\n";
+  tail(out);
+
+  for (const auto& mode : result.modes) {
+    Block entry{mode.mode, mode.knots, {}};
+    for (double knot : mode.knots) entry.points.push_back(mode.at(knot));
+    block(out, cell, entry);
+  }
+  return out.str();
+}
+
+std::string compare_rail_text(const cell::Cell& cell, const measure::CellResult& result,
+                              const measure::PointResult& point, const std::string& provenance) {
+  std::ostringstream out;
+  header(out, cell, result, point.temperature, provenance);
+  out << "method knots the kit corner " << point.corner << " alone, for the comparison with the kit, never released\n";
+  tail(out);
+  block(out, cell, {cell::Mode::powered, {point.vdd}, {&point}});
   return out.str();
 }
 

@@ -11,4 +11,8 @@ namespace urrail::write {
 std::string rail_text(const cell::Cell& cell, const measure::CellResult& result, const cell::Settings& settings,
                       double nominal, const std::string& provenance);
 
+// the one point of a kit corner, with every pg_pin apart, from which verify reads the split of the comparison
+std::string compare_rail_text(const cell::Cell& cell, const measure::CellResult& result,
+                              const measure::PointResult& point, const std::string& provenance);
+
 }

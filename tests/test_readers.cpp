@@ -1,0 +1,147 @@
+#include "cell/kit.hpp"
+#include "cell/settings.hpp"
+#include "liberty/liberty.hpp"
+#include "measure/characterise.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+namespace fs = std::filesystem;
+using namespace urrail;
+
+namespace {
+
+struct Reading {
+  std::map<std::string, double> leakage;
+  std::string failure;
+};
+
+std::string power_type(const liberty::Group& cell, const std::string& pin) {
+  const liberty::Group* group = cell.child("pg_pin", pin);
+  return group ? group->simple("pg_type").value_or("") : "";
+}
+
+bool is_power(const std::string& type) { return type == "primary_power" || type == "backup_power"; }
+
+// OpenSTA's leakage of one instance of the cell in every state of its leakage_power groups
+Reading read_with_opensta(const std::string& folder, const std::string& liberty_path, const liberty::Group& cell,
+                          const std::vector<std::string>& states) {
+  Reading reading;
+  fs::create_directories(folder);
+  std::string name = cell.names.at(0);
+
+  std::vector<std::string> ports;
+  std::string declarations, connections;
+  for (const liberty::Group* pin : cell.children("pin")) {
+    std::string port = pin->names.at(0);
+    ports.push_back(port);
+    declarations += "  " + pin->simple("direction").value_or("input") + " " + port + ";\n";
+    connections += std::string(connections.empty() ? "" : ", ") + "." + port + "(" + port + ")";
+  }
+  std::ofstream verilog(folder + "/top.v");
+  verilog << "module top (";
+  for (size_t i = 0; i < ports.size(); ++i) verilog << (i ? ", " : "") << ports[i];
+  verilog << ");\n" << declarations << "  " << name << " dut (" << connections << ");\nendmodule\n";
+  verilog.close();
+
+  std::ofstream script(folder + "/run.tcl");
+  script << "set liberty {" << fs::absolute(liberty_path).string() << "}\n";
+  script << "set verilog top.v\n";
+  script << "set states {\n";
+  for (const auto& when : states) {
+    script << "  {{" << when << "} {";
+    std::istringstream terms(when);
+    for (std::string term; std::getline(terms, term, '&');)
+      script << " " << (term[0] == '!' ? term.substr(1) + " 0" : term + " 1");
+    script << " }}\n";
+  }
+  script << "}\n";
+  script << "source {" << fs::absolute(URRAIL_TESTS "/sta/leakage.tcl").string() << "}\n";
+  script.close();
+
+  std::string command = "cd '" + folder + "' && sta -no_init -exit run.tcl > sta.log 2>&1";
+  if (std::system(command.c_str()) != 0) {
+    reading.failure = "sta failed, see " + folder + "/sta.log";
+    return reading;
+  }
+  std::ifstream log(folder + "/sta.log");
+  for (std::string line; std::getline(log, line);) {
+    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
+      reading.failure = folder + "/sta.log: " + line;
+    std::istringstream words(line);
+    std::string keyword, when, value;
+    if (words >> keyword >> when >> value && keyword == "leakage")
+      reading.leakage[when] = liberty::number(value, folder + "/sta.log");
+  }
+  if (reading.leakage.size() != states.size() && reading.failure.empty())
+    reading.failure = folder + "/sta.log reads " + std::to_string(reading.leakage.size()) + " of " +
+                      std::to_string(states.size()) + " states";
+  return reading;
+}
+
+}
+
+TEST(OpenSta, ReportPowerEqualsTheWrittenGroups) {
+  cell::Settings settings = cell::read_settings("urrail.toml");
+  cell::Kit kit(settings);
+  std::string folder = settings.build + "/tests/readers";
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  std::ofstream record(folder + "/opensta_leakage.txt");
+  record << "# corner cell file state opensta_W groups_W primary_power_groups_W\n";
+
+  int compared = 0;
+  for (double vdd : measure::ladder_voltages(settings, kit)) {
+    std::string corner = cell::corner_name(settings.process, settings.temperature, vdd);
+    std::string released_path = settings.build + "/lib/" + settings.library + "__" + corner + ".lib";
+    std::string candidate_path = settings.build + "/candidate/" + settings.library + "__" + corner + ".lib";
+    ASSERT_TRUE(fs::exists(released_path)) << released_path << ": run the flow first";
+    liberty::Group released = liberty::read_file(released_path);
+    liberty::Group candidate = liberty::read_file(candidate_path);
+
+    for (const auto& name : settings.cells) {
+      bool is_released = released.child("cell", name) != nullptr;
+      const liberty::Group& library = is_released ? released : candidate;
+      const std::string& path = is_released ? released_path : candidate_path;
+      const liberty::Group* cell = library.child("cell", name);
+      ASSERT_NE(cell, nullptr) << path << " has no cell " << name;
+      double scale = liberty::unit_scale(library.simple("leakage_power_unit").value_or(""), 'W');
+
+      std::vector<std::string> states;
+      std::map<std::string, double> written, primary;
+      for (const liberty::Group* group : cell->children("leakage_power")) {
+        std::string when = group->simple("when").value_or("");
+        std::string pin = group->simple("related_pg_pin").value_or("");
+        ASSERT_TRUE(is_power(power_type(*cell, pin))) << name << ": a group on " << pin;
+        if (!written.count(when)) states.push_back(when);
+        double watts = liberty::number(group->simple("value").value_or(""), name) * scale;
+        written[when] += watts;
+        if (power_type(*cell, pin) == "primary_power") primary[when] += watts;
+      }
+      int power_pins = 0;
+      for (const liberty::Group* pg : cell->children("pg_pin"))
+        power_pins += is_power(pg->simple("pg_type").value_or(""));
+
+      Reading reading = read_with_opensta(folder + "/" + corner + "/" + name, path, *cell, states);
+      ASSERT_EQ(reading.failure, "") << name << " at " << corner;
+      for (const auto& when : states) {
+        double read = reading.leakage.at(when);
+        record << corner << " " << name << " " << (is_released ? "released" : "candidate") << " " << when << " "
+               << read << " " << written[when] << " " << primary[when] << "\n";
+        // a cell with a backup rail shows only its primary_power groups, which OpenSTA alone counts
+        double expected = power_pins == 1 ? written[when] : primary[when];
+        EXPECT_NEAR(read, expected, 1e-3 * std::fabs(expected))
+            << name << " " << when << " at " << corner << ": OpenSTA " << read << " W, groups " << written[when]
+            << " W, primary_power groups " << primary[when] << " W";
+        ++compared;
+      }
+    }
+  }
+  EXPECT_GT(compared, 0);
+}

@@ -9,7 +9,7 @@ On a fresh machine, from the repository's root, as root:
 | purpose | command |
 |---|---|
 | the main job on the default cells and corners | `make setup && make -j2` |
-| the tests: unit tests, the flow, `urrail verify` and `signoff run` | `make setup && make -j2 test` |
+| the tests: unit tests, the flow, `urrail verify`, OpenSTA on the written libraries and `signoff run` | `make setup && make -j2 test` |
 
 `make setup` installs the Debian packages that the build uses. The tools named below must already be on the machine.
 
@@ -21,6 +21,7 @@ The main job writes the candidate libraries to `build/candidate/`, the compariso
 |---|---|
 | Magic 8.3 | extraction with the kit's magicrc |
 | ngspice 45 and its libngspice | every simulation |
+| OpenSTA (`sta`) | reads the written libraries in the tests |
 | `signoff` | the project's sign-off, `signoff run signoff/urrail.toml` |
 | CMake, g++, Eigen 3.4, OpenSSL, toml++, nlohmann-json, GoogleTest | the build |
 
@@ -35,7 +36,7 @@ The kit is found through `$PDK_ROOT/sky130A`.
 | `urrail cells` | lists the cells of `urrail.toml` |
 | `urrail characterise --cell CELL` | measures one cell, one process and one ngspice session, into `build/results/CELL/tt.json` |
 | `urrail fit --cell CELL` | derives the knots from the stored points again and prints them |
-| `urrail write` | writes every candidate file and rail table |
+| `urrail write` | writes every candidate file and rail table, and the comparison libraries with their rail tables |
 | `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail release` | copies the cells that passed every check into `build/lib/` and `build/rail/` |
 | `urrail pending` | fails when a row of `signoff/pending` covers an accuracy check |
