@@ -294,7 +294,7 @@ OpenSTA
 
 The ctest ``OpenSta.ReportPowerEqualsTheWrittenGroups`` runs after the release. For every cell at every corner it writes a Verilog netlist of one instance, reads it with the machine's ``sta`` (OpenSTA 3.1.0) and ``tests/sta/leakage.tcl``, sets every state by ``set_case_analysis`` and reads the leakage column of ``report_power -instances``. A released cell is read from its released file and a cell left out of the release from its candidate file. Any warning or error that ``sta`` prints fails the test. For a cell with a single power pin, OpenSTA's figure must equal the sum of the state's groups within 0.1%. It does for every state of mux2i_2, fa_1, inv_1 and nand2_1 at the four corners.
 
-lpflow_clkbufkapwr_1 has two power pins, and OpenSTA leaves its ``backup_power`` group out. It reads the VPWR group alone, which is 0 because no device of the cell connects to VPWR, so OpenSTA reports 0 W for the cell. The test holds OpenSTA's figure to the sum of the ``primary_power`` groups and records both.
+lpflow_clkbufkapwr_1 has two power pins, and OpenSTA leaves its ``backup_power`` group out. It reads the VPWR group alone, which is 0 because no device of the cell connects to VPWR, so OpenSTA reports 0 W for the cell. The test holds OpenSTA's figure to the sum of the ``primary_power`` groups and records both in ``build/tests/readers/opensta_leakage.txt``. The figures below are from that record in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit bb22ebc.
 
 .. list-table::
    :header-rows: 1
@@ -325,54 +325,66 @@ A flow that reads leakage through OpenSTA therefore sees none of the always-on b
 Figures
 -------
 
-The figures below were printed by ``urrail verify`` in the run ``make -j2`` at commit de648b1.
+The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit bb22ebc, and the committed ``lib/`` sample and ``reports/kit_leakage.md`` come from the same run. The fold of the n-well into VPWR's group moves no state's sum, so the kit medians are those of the first landing.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - kit median, tt_025C_1v80
+     - n-well states, their median
+     - channel states, their median
      - kit median, tt_100C_1v80 (not gated)
      - worst unseen voltage, share of the bound
      - worst candidate Liberty, share of the bound
      - released
    * - mux2i_2
      - 44.7%
+     - 6, 38.9%
+     - 2, 47.6%
      - 95.1%
      - 0.32
      - 0.00
      - yes
    * - fa_1
      - 28.5%
+     - 8, 28.5%
+     - 0
      - 97.2%
      - 0.45
      - 0.00
      - yes
    * - inv_1
      - 39.4%
+     - 1, 74.1%
+     - 1, 4.6%
      - 53.1%
      - 0.32
      - 0.00
      - yes
    * - nand2_1
      - 30.1%
+     - 1, 31.8%
+     - 3, 28.3%
      - 16.6%
      - 0.28
      - 0.00
      - yes
    * - lpflow_clkbufkapwr_1
      - 132.9%
+     - 2, 132.9%
+     - 0
      - 81.7%
      - 0.31
      - 0.00
      - no, listed
 
-The library figure at ``tt_025C_1v80`` is 39.4% against G of 50%, and the median pooled over all 24 states is 41.8%. At ``tt_100C_1v80`` the library figure is 81.7% and the pooled median 96.6%. With VPWR off, lpflow_clkbufkapwr_1's output follows its input in both states at every unseen voltage and VPWR carries under 1 pA.
+The library figure at ``tt_025C_1v80`` is 39.4% against G of 50%, and the median pooled over all 24 states is 41.8%. By tag, the library figure is 38.9% over the five cells with n-well states and 28.3% over the three with channel states. At ``tt_100C_1v80`` the library figure is 81.7% and the pooled median 96.6%. With VPWR off, lpflow_clkbufkapwr_1's output follows its input in both states at every unseen voltage and VPWR carries under 1 pA.
 
 CI stages
 ---------
 
-Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit e292df2, with an empty HOME and ``CI=true``. ``.ci/run`` runs ``make setup`` and then ``make -j2 test``, which prints each stage's time.
+Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit bb22ebc, with an empty HOME and ``CI=true``. ``.ci/run`` runs ``make setup`` and then ``make -j2 test``, which prints each stage's time.
 
 .. list-table::
    :header-rows: 1
@@ -381,31 +393,37 @@ Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone
      - time on 2 cores
      - budget
    * - install (``make setup``, packages already present)
-     - 4 s
+     - 5 s
      -
-   * - build and unit tests (``make unit``), of which ctest 78 s
-     - 176 s
+   * - build and unit tests (``make unit``), of which ctest 93 s
+     - 213 s
      - 6 min
    * - extraction of five cells
      - 2 s
      - 1 min
    * - characterisation of five cells
-     - 107 s
+     - 75 s
      - 8 min
    * - writing
-     - under 1 s
+     - 1 s
      -
    * - verification, with five fresh extractions and their direct runs
-     - 112 s
+     - 83 s
      - 4 min
-   * - release and the pending check
+   * - release
+     - 1 s
+     -
+   * - OpenSTA on the written libraries (``make readers``)
+     - 2 s
+     -
+   * - the pending check
      - 1 s
      -
    * - signoff without faults
-     - 14 s
+     - 21 s
      - 15 min
    * - whole run
-     - 416 s
+     - 404 s
      - 60 min
 
-Two characterise or verify processes side by side on the two cores each took about twice the CPU time that one alone takes, so the stages above are slower than the sum of single-process runs suggests. The unit stage also runs the 150 C case, which characterises and verifies inv_1, and eight simulation tests, each with a model load of its own.
+Two characterise or verify processes side by side on the two cores each took about twice the CPU time that one alone takes, so the stages above are slower than the sum of single-process runs suggests. The unit stage also runs the 150 C case, which characterises and verifies inv_1, five extractions of inv_1, and nine simulation tests, each with a model load of its own.

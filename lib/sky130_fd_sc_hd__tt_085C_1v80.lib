@@ -1,4 +1,4 @@
-/* Released by urrail (urrail --config urrail.toml release at commit de648b1a31bc) from build/candidate/sky130_fd_sc_hd__tt_085C_1v80.lib: the cells that passed every check of urrail verify.
+/* Released by urrail (urrail --config urrail.toml release at commit bb22ebc3d535) from build/candidate/sky130_fd_sc_hd__tt_085C_1v80.lib: the cells that passed every check of urrail verify.
  */
 library ("sky130_fd_sc_hd__tt_085C_1v80") {
     technology ("cmos") ;
@@ -43,84 +43,44 @@ library ("sky130_fd_sc_hd__tt_085C_1v80") {
         cell_footprint : "sky130_fd_sc_hd__mux2i" ;
         cell_leakage_power : 0.02951658581 ;
         leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "!A0&!A1&!S" ;
-            value : -6.744604875e-07 ;
-        }
-        leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "!A0&!A1&!S" ;
-            value : 0.02720376702 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "!A0&!A1&S" ;
-            value : 0.003510697288 ;
+            value : 0.02720309256 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "!A0&!A1&S" ;
-            value : 0.0222581991 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "!A0&A1&!S" ;
-            value : -6.314393453e-07 ;
+            value : 0.02576889639 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "!A0&A1&!S" ;
-            value : 0.03750311017 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "!A0&A1&S" ;
-            value : 0.01210229139 ;
+            value : 0.03750247873 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "!A0&A1&S" ;
-            value : 0.01421108092 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "A0&!A1&!S" ;
-            value : 0.008596509615 ;
+            value : 0.02631337231 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "A0&!A1&!S" ;
-            value : 0.01915087759 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "A0&!A1&S" ;
-            value : 0.003510683411 ;
+            value : 0.0277473872 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "A0&!A1&S" ;
-            value : 0.03255526734 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "A0&A1&!S" ;
-            value : 0.01339366118 ;
+            value : 0.03606595075 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "A0&A1&!S" ;
-            value : 0.01508800463 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "A0&A1&S" ;
-            value : 0.01690130258 ;
+            value : 0.02848166581 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "A0&A1&S" ;
-            value : 0.01014854017 ;
+            value : 0.02704984275 ;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground" ;
@@ -173,84 +133,44 @@ library ("sky130_fd_sc_hd__tt_085C_1v80") {
         cell_footprint : "sky130_fd_sc_hd__fa" ;
         cell_leakage_power : 0.02817939365 ;
         leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "!A&!B&!CIN" ;
-            value : 0.007022636639 ;
-        }
-        leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "!A&!B&!CIN" ;
-            value : 0.0152055089 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "!A&!B&CIN" ;
-            value : 0.01195933907 ;
+            value : 0.02222814554 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "!A&!B&CIN" ;
-            value : 0.01863678829 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "!A&B&!CIN" ;
-            value : 0.008460143697 ;
+            value : 0.03059612737 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "!A&B&!CIN" ;
-            value : 0.01820223191 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "!A&B&CIN" ;
-            value : 0.01189605081 ;
+            value : 0.02666237561 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "!A&B&CIN" ;
-            value : 0.01867978619 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "A&!B&!CIN" ;
-            value : 0.008731865231 ;
+            value : 0.030575837 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "A&!B&!CIN" ;
-            value : 0.01839119881 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "A&!B&CIN" ;
-            value : 0.008487427428 ;
+            value : 0.02712306404 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "A&!B&CIN" ;
-            value : 0.01816540304 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "A&B&!CIN" ;
-            value : 0.009328356143 ;
+            value : 0.02665283046 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "A&B&!CIN" ;
-            value : 0.01848867847 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "A&B&CIN" ;
-            value : 0.01477991618 ;
+            value : 0.02781703461 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "A&B&CIN" ;
-            value : 0.01899981839 ;
+            value : 0.03377973457 ;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground" ;
@@ -310,24 +230,14 @@ library ("sky130_fd_sc_hd__tt_085C_1v80") {
         cell_footprint : "sky130_fd_sc_hd__inv" ;
         cell_leakage_power : 0.007347327174 ;
         leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "!A" ;
-            value : -2.636779683e-08 ;
-        }
-        leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "!A" ;
-            value : 0.008061790818 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "A" ;
-            value : 0.00351101509 ;
+            value : 0.00806176445 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "A" ;
-            value : 0.003121874807 ;
+            value : 0.006632889897 ;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground" ;
@@ -368,44 +278,24 @@ library ("sky130_fd_sc_hd__tt_085C_1v80") {
         cell_footprint : "sky130_fd_sc_hd__nand2" ;
         cell_leakage_power : 0.007151632715 ;
         leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "!A&!B" ;
-            value : 8.326672685e-08 ;
-        }
-        leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "!A&!B" ;
-            value : 0.001732355231 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "!A&B" ;
-            value : -6.106226635e-08 ;
+            value : 0.001732438498 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "!A&B" ;
-            value : 0.008061800706 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "A&!B" ;
-            value : -8.187894807e-08 ;
+            value : 0.008061739644 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "A&!B" ;
-            value : 0.006880857169 ;
-        }
-        leakage_power () {
-            related_pg_pin : "VPB" ;
-            when : "A&B" ;
-            value : 0.005687827986 ;
+            value : 0.00688077529 ;
         }
         leakage_power () {
             related_pg_pin : "VPWR" ;
             when : "A&B" ;
-            value : 0.006243749441 ;
+            value : 0.01193157743 ;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground" ;

@@ -114,7 +114,8 @@ std::pair<std::string, std::string> cell_pair(const std::string& cell, const std
   return {cell_text(cell, ours), cell_text(cell, kit)};
 }
 
-Comparison compare(const std::vector<std::pair<std::string, std::vector<double>>>& cells) {
+Comparison compare(const std::vector<std::pair<std::string, std::vector<double>>>& cells,
+                   const std::string& corner = "tt_025C_1v80", const SplitReader& split = {}) {
   std::string ours, kit;
   std::vector<std::string> names;
   for (const auto& [name, percent] : cells) {
@@ -123,7 +124,7 @@ Comparison compare(const std::vector<std::pair<std::string, std::vector<double>>
     kit += kit_text;
     names.push_back(name);
   }
-  return compare_library(library(ours), library(kit), names, "tt_025C_1v80");
+  return compare_library(library(ours), library(kit), names, corner, split);
 }
 
 }
@@ -406,16 +407,6 @@ const std::string compared =
     "end mode\n";
 
 Comparison tagged(const std::string& corner, double scale) {
-  std::vector<std::pair<std::string, std::vector<double>>> cells = {{inv, {10, 40}},
-                                                                   {"sky130_fd_sc_hd__nand2_1", {30, 5, 60, 20}}};
-  std::string ours, kit;
-  std::vector<std::string> names;
-  for (const auto& [name, percent] : cells) {
-    auto [our_text, kit_text] = cell_pair(name, percent);
-    ours += our_text;
-    kit += kit_text;
-    names.push_back(name);
-  }
   // S0 and S2 carry most of their current in the n-well
   auto split = [&](const std::string& cell) {
     std::string text = "cell " + cell + "\ntemperature 25\ngroup VPWR VPWR VPB\nmode powered\nknots 1.8\n"
@@ -424,7 +415,7 @@ Comparison tagged(const std::string& corner, double scale) {
       text += "leakage 1.8 S" + std::to_string(i) + (i % 2 ? " 1e-12 3e-12\n" : " 3e-12 1e-12\n");
     return parse_rail(text + "end mode\n", cell + ".rail");
   };
-  Comparison comparison = compare_library(library(ours), library(kit), names, corner, split);
+  Comparison comparison = compare({{inv, {10, 40}}, {"sky130_fd_sc_hd__nand2_1", {30, 5, 60, 20}}}, corner, split);
   for (auto& cell : comparison.cells)
     for (auto& state : cell.states) state.ours *= scale;
   return comparison;

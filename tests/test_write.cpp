@@ -60,6 +60,17 @@ double number(const liberty::Group& group, const std::string& name) {
   return text ? std::stod(*text) : std::nan("");
 }
 
+measure::CellResult inverter_result() {
+  measure::CellResult result;
+  result.cell = inverter().name;
+  result.process = "tt";
+  result.netlist = "build/netlists/sky130_fd_sc_hd__inv_1.spice";
+  result.netlist_sha256 = std::string(64, '0');
+  result.models = sky130().models();
+  result.section = "tt";
+  return result;
+}
+
 void expect_close(double actual, double expected) {
   EXPECT_NEAR(actual, expected, 1e-9 * std::fabs(expected)) << "expected " << expected;
 }
@@ -199,13 +210,7 @@ TEST(RailText, ReadsBackTheSameTable) {
   const cell::Cell& cell = inverter();
   cell::Settings settings = cell::read_settings(settings_file);
 
-  measure::CellResult result;
-  result.cell = cell.name;
-  result.process = "tt";
-  result.netlist = "build/netlists/sky130_fd_sc_hd__inv_1.spice";
-  result.netlist_sha256 = std::string(64, '0');
-  result.models = sky130().models();
-  result.section = "tt";
+  measure::CellResult result = inverter_result();
   measure::ModeResult mode;
   mode.mode = cell::Mode::powered;
   mode.temperature = 85;
@@ -258,13 +263,7 @@ TEST(RailText, FailedCellOrMissingKnotThrows) {
 TEST(RailText, ComparedCornerIsOnePointWithItsSplit) {
   if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
   const cell::Cell& cell = inverter();
-  measure::CellResult result;
-  result.cell = cell.name;
-  result.process = "tt";
-  result.netlist = "build/netlists/sky130_fd_sc_hd__inv_1.spice";
-  result.netlist_sha256 = std::string(64, '0');
-  result.models = sky130().models();
-  result.section = "tt";
+  measure::CellResult result = inverter_result();
   measure::PointResult compared = point(cell, cell::Mode::powered, 1.8);
   compared.role = "compare";
   compared.corner = "tt_025C_1v80";
