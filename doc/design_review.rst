@@ -49,12 +49,12 @@ First review
      - a222oi_1 and lpflow_clkbufkapwr_1 miss the kit gate, and left out of every file they leave the faults nothing to act on.
      - high
      - Every characterised cell is written to ``build/candidate/``. Verification judges the candidates, and release copies only passing cells.
-     - lpflow_clkbufkapwr_1 is in the candidates, judged by ``urrail verify``, and left out of ``build/lib/``. The four faults come with issue "Planted faults".
+     - lpflow_clkbufkapwr_1, a222oi_1 and nor2_1 are in the candidates, judged by ``urrail verify``, and left out of ``build/lib/``. The ``when_swap``, ``pfet_length`` and ``kapwr_swap`` entries of ``signoff/urrail.toml`` act on a222oi_1 and lpflow_clkbufkapwr_1 and are caught.
    * - 8
      - Doubling an nfet of a222oi_1 moves no current past the 1 pA floor.
      - medium
      - The planted fault doubles pfet X3. The nfet case is its own entry, expected to survive.
-     - Not built yet: issue "Planted faults".
+     - The ``pfet_length`` entry, caught at 4.6 times the bound, and the ``nfet_length`` entry, which survives at 0.61 of the bound and stands on ``signoff/pending``.
    * - 9
      - One RC misses fa_1's admittance at 1 GHz, and a Y check cannot see ESR.
      - high
@@ -64,7 +64,7 @@ First review
      - The stage estimate overran 60 minutes on 2 cores, and a copied CMake folder built nothing.
      - high
      - A 2-core budget per stage, measured by the issue that builds it. Faults configure a fresh build folder.
-     - The stage times of ``doc/method.rst``. Faults come with issue "Planted faults".
+     - The stage times of ``doc/method.rst``. Every fault's command builds ``build/fault`` in its copy, and the ``broken_verify`` entry, whose patch makes verify fail at once, shows that the copy's build takes the patch.
    * - 11
      - Magic wrote ``.ext`` files into the kit's ``mag/`` folder.
      - low
@@ -110,7 +110,7 @@ The probe runs of the second review also showed that Magic's extresist netlist a
 Review of the first landing
 ---------------------------
 
-The flow at commit d6aaf90 was run on a clean clone, its released sample was read by OpenSTA 3.1.0, and its code was put through a draw of compiled mutants with seed 20261219. Findings 12 to 17 come from that review. Finding 18 came from the change that fixed finding 12.
+The flow at commit d6aaf90 was run on a clean clone, its released sample was read by OpenSTA 3.1.0, and its code was put through a draw of compiled mutants with seed 20261219. Findings 12 to 17 come from that review. Finding 18 came from the change that fixed finding 12, and finding 19 from signoff's run on the first pin capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -156,5 +156,10 @@ The flow at commit d6aaf90 was run on a clean clone, its released sample was rea
      - low
      - None to the check. The planted when exchange was already placed on a222oi_1, on two states that differ by more than the bound at every corner, and the simulation test that holds the candidate check now exchanges the all-low and all-high states of nand2_1 (0.96 pA and 6.63 pA).
      - ``Simulation.CandidateLibraryFaultsAreCaught``.
+   * - 19
+     - The first pin capacitance wrote the mean over the states with the pin low as ``rise_capacitance`` and over those with it high as ``fall_capacitance``. Signoff's charge over the swing put TE_B of ebufn_4 at 7.23 to 7.38 fF at 85 C and 1.80 V where the file gave a fall capacitance of 4.78 fF, 1.54 times low.
+     - medium
+     - A small-signal sweep at the rails gives no basis for a rise and a fall figure, since an edge each way between the same two states moves the same charge. Only ``capacitance``, the mean over every state, is written (6.37 fF for TE_B). Signoff's charge over the swing in each side state then lies between 0.82 and 1.36 times the written figure on every input of the released cells.
+     - ``LibraryGroup.InputCapacitanceInTheLibrarysUnit`` (no rise or fall figure); signoff's ``arcs`` check on every input of the released cells; ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge`` for Z of ebufn_4.
 
 The two excerpts of the kit's Liberty that stood under ``tests/cases/`` were moved to ``tests/fixtures/``, whose README names the file that each was cut from. The kit tree of the unit tests under ``tests/cases/unit/kit/`` is the project's own, and the test of a garbled kit file puts the cut excerpt into a copy of it.

@@ -1,9 +1,9 @@
 urrail method
 =============
 
-urrail characterises the leakage of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, its leakage is measured with libngspice in every input state on every pg_pin, fitted piecewise-linearly against supply voltage, and written as Liberty for the new corners and as a plain-text rail table. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
+urrail characterises the leakage and pin capacitance of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, its leakage is measured with libngspice in every input state on every pg_pin, fitted piecewise-linearly against supply voltage, and written as Liberty for the new corners and as a plain-text rail table. Its pins' capacitance is measured at each corner and written in the Liberty files. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
 
-This manual describes the method as built. The cells are mux2i_2, fa_1, inv_1, nand2_1 and lpflow_clkbufkapwr_1. Decap and ESR, pin capacitance, flip-flops and the planted faults are not built yet, and stand on ``signoff/pending``.
+This manual describes the method as built. The cells are mux2i_2, fa_1, inv_1, nand2_1, lpflow_clkbufkapwr_1, a222oi_1, ebufn_4 and nor2_1. Decap and ESR, the flip-flops and the mapping check are not built yet, and stand on ``signoff/pending``.
 
 Flow
 ----
@@ -157,6 +157,75 @@ Every state and pg_pin current is a piecewise-linear function of the supply, wit
      - 1.44, 1.62, 1.80, 1.89, 1.98
    * - lpflow_clkbufkapwr_1, both modes
      - 1.44, 1.62, 1.80, 1.98
+   * - a222oi_1
+     - 1.44, 1.62, 1.80, 1.89, 1.98
+   * - ebufn_4
+     - 1.44, 1.62, 1.71, 1.80, 1.89, 1.98
+   * - nor2_1
+     - 1.44, 1.62, 1.80, 1.98
+
+Pin capacitance
+---------------
+
+The deck template is ``decks/pin_cap.sp``. Its circuit is that of the leakage deck, with a source on every input and pg_pin, and its control block turns on a 1 V AC source on the pin under test, sweeps 1, 10 and 100 MHz, and prints the pin's source current. The capacitance at each frequency is the imaginary part of the current into the cell over the angular frequency. The figure is the one at 10 MHz, and a pin whose three figures do not lie within 1% of it fails, since it is then no plain capacitance.
+
+Every input is swept in every input state of the cell, at each ladder voltage at 85 C, in the same session and on the same loaded circuit as the leakage. The pin's ``capacitance`` is the mean over its states, in the library's ``capacitive_load_unit``. The output of a three-state cell (Z of ebufn_4) is swept with its driver off, in every state whose ``three_state`` function is true (TE_B high), held once at 0 V and once at its rail by a source of its own. That source needs a circuit of its own, which is loaded after every input has been swept, so that the models load at most twice in a process. Every sweep is cached under the SHA-256 of its rendered deck, like the leakage.
+
+No ``rise_capacitance`` or ``fall_capacitance`` is written. A small-signal sweep at the rails gives no basis for them: a rising and a falling edge between the same two states move the same charge. An earlier build wrote the mean over the states with the pin low as ``rise_capacitance`` and over those with it high as ``fall_capacitance``, and signoff's charge over the swing showed the error: TE_B of ebufn_4 has 7.96 fF with TE_B low and 4.78 fF with it high at 85 C and 1.80 V, while an edge moves 7.23 to 7.38 fF.
+
+The mean of the two rails tends to read low against the charge of a whole edge, because it misses the charge that the gate-drain capacitance takes while the output swings (inv_1's A: 2.06 fF written, 2.47 fF by charge). Signoff's charge over the swing, taken in each side state, lies between 0.82 and 1.36 times the written figure over the 43 input pin and corner pairs of the released cells, and every pin passes its check. For Z of ebufn_4, which signoff does not judge, ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge`` ramps Z from rail to rail in 20 ns with the driver off and A low and holds the mean of the two rails to the charge over the swing within 10%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin, at 85 C and 1.80 V
+     - written (fF)
+     - the states' range (fF)
+     - the kit at tt_025C_1v80 (fF)
+   * - inv_1 A
+     - 2.06
+     - 1.89 to 2.23
+     - 2.30
+   * - ebufn_4 A
+     - 2.21
+     - 2.04 to 2.38
+     - 2.49
+   * - ebufn_4 TE_B
+     - 6.37
+     - 4.78 to 7.96
+     - 6.87
+   * - ebufn_4 Z, driver off
+     - 9.06
+     - 4.40 to 15.04
+     - 5.20
+
+Z's figure depends on A. With A equal to Z's level, the data transistor of the off stack is on and adds the stack's inner node to Z (12.19 fF with both low, 15.04 fF with both high). Otherwise it is 4.40 to 4.60 fF.
+
+A hand calculation for A of inv_1 at 85 C and 1.80 V, from the device sizes in the extracted netlist and the first bin of each device model, stands beside the measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - A low (pfet on)
+     - A high (nfet on)
+   * - gate oxide of the on device, Cox W L (nfet 0.65 by 0.15 um at 8.33 fF/um2, pfet 1 by 0.15 um at 8.16 fF/um2)
+     - 1.22 fF
+     - 0.81 fF
+   * - overlap of both devices, (cgso + cgdo) W (nfet 0.245 fF/um, pfet 0.059 fF/um and 0.0075 fF/um of cgsl and cgdl)
+     - 0.45 fF
+     - 0.45 fF
+   * - extracted wiring on net A, the five capacitors that name it
+     - 0.32 fF
+     - 0.32 fF
+   * - sum
+     - 1.99 fF
+     - 1.58 fF
+   * - measured
+     - 2.23 fF
+     - 1.89 fF
+
+The hand figures lie 11% and 17% under the measurement, since they leave out the off device's depletion capacitance and the fringe fields. A factor of two in either would show.
 
 Outputs
 -------
@@ -239,21 +308,27 @@ In the open models, the off pfet of a state whose drain sits at 0 V leaks into t
      - 100 C over 25 C, ours
      - 100 C over 25 C, kit
    * - n-well
-     - 18
-     - 47.4%
+     - 62
+     - 39.4%
      - 97.1%
-     - 4.39 to 23.6
-     - 128 to 665
-   * - channel
-     - 6
-     - 34.1%
-     - 16.6%
-     - 85.5 to 281
+     - 2.8 to 162
+     - 128 to 847
+   * - channel, a222oi_1
+     - 27
+     - 67.8% to 78.5%
+     - 26.0% to 44.8%
+     - 82.1 to 236
+     - 34.5 to 81.9
+   * - channel, the other cells
+     - 7
+     - 4.6% to 49.6%
+     - 6.9% to 36.3%
+     - 78.4 to 281
      - 70.4 to 200
 
-The figures are those of ``reports/kit_leakage.md``. At 100 C our current of every state is channel leakage, and the n-well current of 25 C has become a small share of it.
+The figures are those of ``reports/kit_leakage.md``. At 100 C nearly every state's current is channel leakage, and the n-well current of 25 C has become a small share of it.
 
-G is 50%, the ceiling that the specification allows, and its reason is the channel states. Where the open models and the kit's tables describe the same mechanism, the worst state misses by 49.6% at 25 C (mux2i_2 with A1 high alone) and by 36.3% at 100 C, and the growth from 25 C to 100 C agrees. That spread is the one expected between two model releases and two simulators on one mechanism, and G sits at its top. The n-well states differ in mechanism. Their agreement at 25 C (library figure 38.9% over the cells that have such states) is one of magnitude, and the same states miss by 82% to 99% at 100 C. fa_1 has all eight of its states n-well dominated, and passes at 28.5% at 25 C while missing by 97.2% at 100 C. A G tighter than the channel states' spread would refuse cells for a difference that lies in the models, and the specification allows none looser. lpflow_clkbufkapwr_1, whose two states are both n-well dominated, misses at 132.9% and stays out of the release.
+G is 50%, the ceiling that the specification allows, and its reason is the channel states. Where the open models and the kit's tables describe the same mechanism, every state of every cell agrees with the kit within 44.8% at 100 C, and every state of the cells other than a222oi_1 within 49.6% at 25 C. That spread is the one expected between two model releases and two simulators on one mechanism, and G sits at its top. a222oi_1's channel states are the exception at 25 C: they carry 0.05 to 0.6 pW where the kit gives 0.2 to 2.4 pW, and the kit's values grow only 35 to 82 times to 100 C, where they come within 26% to 45% of ours. The n-well states differ in mechanism. Their agreement at 25 C (a median of 39.4%) is one of magnitude, and the same states miss by 82% to 99% at 100 C. fa_1 and ebufn_4 have all their states n-well dominated, and pass at 28.5% and 42.5% at 25 C while missing by 97.2% and 95.5% at 100 C. A G tighter than the channel states' spread would refuse cells for a difference that lies in the models, and the specification allows none looser. Three cells miss it and stay out of the release: lpflow_clkbufkapwr_1 (132.9%, both states n-well), nor2_1 (66.0%, three of its four states n-well, at 36.3% to 790.4%) and a222oi_1 (74.9%, its channel states at 25 C).
 
 The kit's schematic netlists, other supply definitions, a temperature offset and the older model set under ``libs.tech/ngspice`` were tried in the study of the first landing, and none of them closed the gap.
 
@@ -286,13 +361,22 @@ Independent numbers
    * - piecewise-linear interpolation
      - a table whose values all differ, off the knots in every interval and the last
      - ``Interpolate`` unit tests
+   * - pin capacitance in a session
+     - the rendered decks of TE_B and of Z of ebufn_4 run by the ngspice program, within 0.1%
+     - ``Simulation.PinCapacitanceMatchesStandaloneDecks``
+   * - input capacitance
+     - a hand calculation for A of inv_1 (under Pin capacitance), and signoff's charge over the swing on every input of the released cells
+     - this manual; signoff's ``arcs`` check
+   * - three-state output capacitance
+     - the charge that a 20 ns ramp of Z draws with the driver off, within 10%
+     - ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge``
 
 Signoff's leakage items simulate three states of each released cell again and agree with the written values within 0.2% at gmin 1e-15.
 
 OpenSTA
 ^^^^^^^
 
-The ctest ``OpenSta.ReportPowerEqualsTheWrittenGroups`` runs after the release. For every cell at every corner it writes a Verilog netlist of one instance, reads it with the machine's ``sta`` (OpenSTA 3.1.0) and ``tests/sta/leakage.tcl``, sets every state by ``set_case_analysis`` and reads the leakage column of ``report_power -instances``. A released cell is read from its released file and a cell left out of the release from its candidate file. Any warning or error that ``sta`` prints fails the test. For a cell with a single power pin, OpenSTA's figure must equal the sum of the state's groups within 0.1%. It does for every state of mux2i_2, fa_1, inv_1 and nand2_1 at the four corners.
+The ctest ``OpenSta.ReportPowerEqualsTheWrittenGroups`` runs after the release. For every cell at every corner it writes a Verilog netlist of one instance, reads it with the machine's ``sta`` (OpenSTA 3.1.0) and ``tests/sta/leakage.tcl``, sets every state by ``set_case_analysis`` and reads the leakage column of ``report_power -instances``. A released cell is read from its released file and a cell left out of the release from its candidate file. Any warning or error that ``sta`` prints fails the test. For a cell with a single power pin, OpenSTA's figure must equal the sum of the state's groups within 0.1%. It does for every state of every cell at the four corners, the released ones and a222oi_1 and nor2_1 on their candidate files.
 
 lpflow_clkbufkapwr_1 has two power pins, and OpenSTA leaves its ``backup_power`` group out. It reads the VPWR group alone, which is 0 because no device of the cell connects to VPWR, so OpenSTA reports 0 W for the cell. The test holds OpenSTA's figure to the sum of the ``primary_power`` groups and records both in ``build/tests/readers/opensta_leakage.txt``. The figures below are from that record in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit bb22ebc.
 
@@ -321,6 +405,45 @@ lpflow_clkbufkapwr_1 has two power pins, and OpenSTA leaves its ``backup_power``
      - 20.098 pW
 
 A flow that reads leakage through OpenSTA therefore sees none of the always-on buffer's leakage. The rail table and the KAPWR groups hold it.
+
+Planted faults
+--------------
+
+Each fault is a ``[[fault]]`` entry of ``signoff/urrail.toml``, which signoff plants in a copy of the project. A copied CMake folder still points at the original sources, so each fault's command, ``tests/faults/verify_cell.sh CELL``, configures and builds ``build/fault`` inside the copy, characterises the cell again from the copy's netlist (from the cache unless the netlist changed), writes every candidate file and runs ``urrail verify --cell CELL``. Signoff runs the same command on a clean copy, where it must pass, and on the planted copy, where it must fail and print the miss that the entry names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - planted
+     - cell
+     - caught by
+   * - ``when_swap``
+     - ``tests/faults/when_swap.patch``: the when-string writer exchanges the all-low state with !A1&A2&!B1&B2&!C1&C2, which differ by 7.3 to 12.1 pA, at least 7.3 times the bound, at every corner
+     - a222oi_1
+     - the candidate Liberty check
+   * - ``unit_1000``
+     - ``tests/faults/unit_1000.patch``: the writer's leakage power unit off by 1000
+     - inv_1
+     - the candidate Liberty check (6.9 times the bound)
+   * - ``kapwr_swap``
+     - ``tests/faults/kapwr_swap.patch``: the rail table gives VPWR's current to KAPWR and KAPWR's to VPWR
+     - lpflow_clkbufkapwr_1
+     - the unseen voltages, per pg_pin (5.2 times the bound on VPWR)
+   * - ``pfet_length``
+     - ``tests/faults/double_length.sh``: the length of pfet X3 (C2) doubled in the copy's netlist before characterisation
+     - a222oi_1
+     - the unseen voltages against a fresh extraction (4.6 times the bound)
+   * - ``nfet_length``
+     - the same for nfet X0 (B1)
+     - a222oi_1
+     - nothing: it survives, and stands on ``signoff/pending`` with its change
+   * - ``broken_verify``
+     - ``tests/faults/broken_verify.patch``: ``urrail verify`` fails before it checks anything
+     - inv_1
+     - the command's failure, which shows that the copy builds its own urrail
+
+Doubling nfet X0 moves no figure past the bound. The largest changes are 0.61 pA on VPWR's group in !A1&A2&!B1&B2&!C1&C2 at ``tt_085C_1v98`` (0.61 of the bound) and 0.56 pA on VGND in !A1&!A2&!B1&B2&!C1&!C2 at 1.95 V (0.56 of the bound), under the 1 pA floor. Each patch says in its first lines that it is a deliberate test bug.
 
 Figures
 -------

@@ -93,7 +93,7 @@ void need_cell(const cell::Settings& settings, const std::string& name) {
 int characterise(const cell::Settings& settings, const cell::Kit& kit, const std::string& name) {
   cell::Cell described = describe(kit, settings, name);
   spice::Cache cache(settings.build + "/cache");
-  auto result = measure::characterise(described, kit, settings, netlist_path(settings, name), "decks/leakage.sp", &cache);
+  auto result = measure::characterise(described, kit, settings, netlist_path(settings, name), {}, &cache);
   measure::write_result(result_path(settings, name), result);
   for (const auto& failure : result.failures) std::cerr << "FAILED " << failure << "\n";
   for (const auto& mode : result.modes) {

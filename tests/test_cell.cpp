@@ -74,7 +74,7 @@ TEST(ReadSettings, ProjectFile) {
   EXPECT_DOUBLE_EQ(settings.temperature, 85.0);
   EXPECT_EQ(settings.ladder, (std::vector<double>{0.8, 0.9, 1.0, 1.1}));
   EXPECT_EQ(settings.refine_depth, 3);
-  ASSERT_EQ(settings.cells.size(), 5u);
+  ASSERT_EQ(settings.cells.size(), 8u);
   EXPECT_EQ(settings.cells[2], "sky130_fd_sc_hd__inv_1");
   EXPECT_TRUE(settings.decap_cells.empty());
   EXPECT_EQ(settings.build, "build");

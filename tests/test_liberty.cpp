@@ -182,3 +182,15 @@ TEST(Liberty, FormatNumber) {
   EXPECT_EQ(format_number(0.0), "0");
   EXPECT_EQ(format_number(1.0 / 3.0), "0.3333333333");
 }
+
+TEST(CapacitanceUnit, FactorAndUnit) {
+  EXPECT_DOUBLE_EQ(capacitance_unit(read_text("library (x) {\n  capacitive_load_unit (1.0000000000, \"pf\") ;\n}\n", "pf")), 1e-12);
+  EXPECT_DOUBLE_EQ(capacitance_unit(read_text("library (x) {\n  capacitive_load_unit (10, \"ff\") ;\n}\n", "ff")), 1e-14);
+}
+
+TEST(CapacitanceUnit, MissingOrGarbledThrows) {
+  EXPECT_THROW(capacitance_unit(read_text("library (x) {\n}\n", "none")), ParseError);
+  EXPECT_THROW(capacitance_unit(read_text("library (x) {\n  capacitive_load_unit : 1pf ;\n}\n", "simple")), ParseError);
+  EXPECT_THROW(capacitance_unit(read_text("library (x) {\n  capacitive_load_unit (1, \"pw\") ;\n}\n", "pw")), ParseError);
+  EXPECT_THROW(capacitance_unit(read_text("library (x) {\n  capacitive_load_unit (one, \"pf\") ;\n}\n", "one")), ParseError);
+}

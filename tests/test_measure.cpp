@@ -2,6 +2,7 @@
 #include "cell/kit.hpp"
 #include "cell/settings.hpp"
 #include "measure/leakage.hpp"
+#include "measure/pin_cap.hpp"
 #include "measure/results.hpp"
 
 #include <gtest/gtest.h>
@@ -238,4 +239,71 @@ TEST(ReadResult, GarbledFileThrows) {
 TEST(SameVoltage, Nanovolt) {
   EXPECT_TRUE(same_voltage(1.62, 1.62 + 0.9e-9));
   EXPECT_FALSE(same_voltage(1.62, 1.62 + 1.1e-9));
+}
+
+namespace {
+
+// the source's branch current of a capacitor of the given farads, and of a conductance beside it
+std::vector<std::complex<double>> branch(const std::vector<double>& farads, double siemens = 0) {
+  std::vector<double> frequencies = PinCapLimits{}.frequencies;
+  std::vector<std::complex<double>> out;
+  for (size_t i = 0; i < farads.size(); ++i)
+    out.emplace_back(-siemens, -2 * M_PI * frequencies[i] * farads[i]);
+  return out;
+}
+
+PinCapacitance pin(const std::string& name, const std::string& when, double level, double farads) {
+  return {name, when, level, true, "", farads};
+}
+
+}
+
+TEST(CapacitanceFrom, MiddlePointOfAFlatSweep) {
+  double farads = 0;
+  EXPECT_EQ(capacitance_from(PinCapLimits{}.frequencies, branch({2e-15, 2e-15, 2e-15}, 1e-12), {}, farads), "");
+  EXPECT_NEAR(farads, 2e-15, 1e-27);
+}
+
+TEST(CapacitanceFrom, JustInsideAndJustPastOnePercent) {
+  double farads = 0;
+  auto frequencies = PinCapLimits{}.frequencies;
+  EXPECT_EQ(capacitance_from(frequencies, branch({2.0199e-15, 2e-15, 1.9801e-15}), {}, farads), "");
+  EXPECT_NE(capacitance_from(frequencies, branch({2.0201e-15, 2e-15, 2e-15}), {}, farads), "");
+  EXPECT_NE(capacitance_from(frequencies, branch({2e-15, 2e-15, 1.9799e-15}), {}, farads), "");
+}
+
+TEST(CapacitanceFrom, MissingNegativeOrNotANumberFails) {
+  double farads = 7;
+  auto frequencies = PinCapLimits{}.frequencies;
+  EXPECT_NE(capacitance_from(frequencies, branch({2e-15, 2e-15}), {}, farads), "");
+  EXPECT_NE(capacitance_from({}, {}, {}, farads), "");
+  EXPECT_NE(capacitance_from(frequencies, branch({-2e-15, -2e-15, -2e-15}), {}, farads), "");
+  EXPECT_NE(capacitance_from(frequencies, branch({2e-15, not_a_number, 2e-15}), {}, farads), "");
+  EXPECT_DOUBLE_EQ(farads, 7);
+}
+
+TEST(MeanCapacitance, EachPinOverItsStatesAndLevels) {
+  auto mean = mean_capacitance({pin("A", "!A&!B", 0, 2e-15), pin("A", "!A&B", 0, 2.2e-15), pin("A", "A&!B", 1.8, 1.8e-15),
+                                pin("A", "A&B", 1.8, 1.6e-15), pin("B", "!A&!B", 0, 1e-15), pin("B", "!A&B", 1.8, 1.2e-15)});
+  ASSERT_EQ(mean.size(), 2u);
+  EXPECT_NEAR(mean.at("A"), 1.9e-15, 1e-27);
+  EXPECT_NEAR(mean.at("B"), 1.1e-15, 1e-27);
+}
+
+TEST(MeanCapacitance, FailedMeasurementThrows) {
+  PinCapacitance failed = pin("A", "A", 1.8, 0);
+  failed.ok = false;
+  failed.failure = "pin A in A: no convergence";
+  EXPECT_THROW(mean_capacitance({pin("A", "!A", 0, 2e-15), failed}), cell::CellError);
+  EXPECT_THROW(mean_capacitance({failed, pin("A", "!A", 0, 2e-15)}), cell::CellError);
+}
+
+TEST(PinCapFromJson, RoundTripAndGarbled) {
+  PinCapacitance read = pin_cap_from_json(to_json(pin("TE_B", "A&TE_B", 1.8, 3.5e-15)));
+  EXPECT_EQ(read.pin, "TE_B");
+  EXPECT_EQ(read.when, "A&TE_B");
+  EXPECT_DOUBLE_EQ(read.level, 1.8);
+  EXPECT_DOUBLE_EQ(read.farads, 3.5e-15);
+  EXPECT_TRUE(read.ok);
+  EXPECT_THROW(pin_cap_from_json(nlohmann::json{{"pin", "A"}, {"when", "A"}}), spice::CacheError);
 }

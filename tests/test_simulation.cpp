@@ -2,6 +2,7 @@
 #include "cell/kit.hpp"
 #include "cell/settings.hpp"
 #include "measure/leakage.hpp"
+#include "measure/pin_cap.hpp"
 #include "spice/cache.hpp"
 #include "spice/session.hpp"
 #include "spice/sha256.hpp"
@@ -277,4 +278,97 @@ TEST(Simulation, CandidateLibraryFaultsAreCaught) {
   EXPECT_LE(worst["clean"], 0.01);
   EXPECT_GT(worst["exchanged"], 1.0);
   EXPECT_GT(worst["unit"], 1.0);
+}
+
+namespace {
+
+// a pin_cap deck run by the ngspice program, its capacitance at the middle of the sweep
+double standalone_capacitance(const std::string& folder, std::string deck, const std::string& source) {
+  std::string print = "print i(" + source + ")";
+  size_t at = deck.find(print);
+  if (at == std::string::npos) throw std::runtime_error("no " + print + " in the deck");
+  deck.replace(at, print.size(), "let farads = -imag(i(" + source + "))/(2*pi*real(frequency))\nprint farads[1]");
+  fs::create_directories(folder);
+  std::ofstream(folder + "/.spiceinit") << "set ngbehavior=hsa\nset ng_nomodcheck\n";
+  std::ofstream(folder + "/deck.sp") << deck;
+  std::string command = "cd " + folder + " && OMP_NUM_THREADS=1 ngspice -b deck.sp > out.txt 2>&1";
+  if (std::system(command.c_str()) != 0) throw std::runtime_error("ngspice failed in " + folder);
+  std::ifstream in(folder + "/out.txt");
+  std::regex value(R"(^farads\[1\] = ([-+0-9.eE]+)\s*$)");
+  std::smatch match;
+  for (std::string line; std::getline(in, line);)
+    if (std::regex_match(line, match, value)) return std::stod(match[1]);
+  throw std::runtime_error("no capacitance printed in " + folder + "/out.txt");
+}
+
+}
+
+TEST(Simulation, PinCapacitanceMatchesStandaloneDecks) {
+  Fixture fixture("sky130_fd_sc_hd__ebufn_4", "pin_cap");
+  measure::Simulator simulator;
+  measure::PinCapBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/pin_cap.sp", nullptr,
+                             simulator);
+  auto inputs = bench.inputs(85, 1.8);
+  auto outputs = bench.outputs(85, 1.8);
+
+  // every input in each of the four states, and Z at either rail in the two states with TE_B high
+  ASSERT_EQ(inputs.size(), 8u);
+  ASSERT_EQ(outputs.size(), 4u);
+  for (const auto& result : inputs) EXPECT_TRUE(result.ok) << result.failure;
+  for (const auto& result : outputs) {
+    EXPECT_TRUE(result.ok) << result.failure;
+    EXPECT_EQ(result.pin, "Z");
+    EXPECT_NE(result.when.find("TE_B"), std::string::npos);
+    EXPECT_EQ(result.when.find("!TE_B"), std::string::npos);
+  }
+
+  // the session's figure against a fresh run of the very deck, on each circuit
+  const measure::PinCapacitance& te_b = inputs.at(5);
+  ASSERT_EQ(te_b.pin, "TE_B");
+  ASSERT_EQ(te_b.when, "!A&TE_B");
+  double direct = standalone_capacitance(fixture.folder + "/te_b",
+                                         bench.deck("TE_B", fixture.state("!A&TE_B"), 1.8, 85, 1.8), "v_te_b");
+  EXPECT_TRUE(close(te_b.farads, direct, 0.001, 0.0)) << "session " << te_b.farads << " F, deck " << direct << " F";
+
+  const measure::PinCapacitance& z = outputs.at(0);
+  ASSERT_EQ(z.when, "!A&TE_B");
+  ASSERT_EQ(z.level, 0.0);
+  direct = standalone_capacitance(fixture.folder + "/z", bench.deck("Z", fixture.state("!A&TE_B"), 0.0, 85, 1.8), "v_z");
+  EXPECT_TRUE(close(z.farads, direct, 0.001, 0.0)) << "session " << z.farads << " F, deck " << direct << " F";
+}
+
+TEST(Simulation, ThreeStateOutputCapacitanceAgainstItsCharge) {
+  Fixture fixture("sky130_fd_sc_hd__ebufn_4", "output_charge");
+  measure::Simulator simulator;
+  measure::PinCapBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/pin_cap.sp", nullptr,
+                             simulator);
+  auto outputs = bench.outputs(85, 1.8);
+  ASSERT_EQ(outputs.size(), 4u);
+  ASSERT_EQ(outputs[0].when, "!A&TE_B");
+  ASSERT_EQ(outputs[1].when, "!A&TE_B");
+  double small_signal = 0.5 * (outputs[0].farads + outputs[1].farads);
+
+  // the same deck with Z ramped from rail to rail in 20 ns, and the charge that its source delivers
+  std::string deck = bench.deck("Z", fixture.state("!A&TE_B"), 0.0, 85, 1.8);
+  std::string source = "V_Z Z 0 dc 0";
+  ASSERT_NE(deck.find(source), std::string::npos);
+  deck.replace(deck.find(source), source.size(), "V_Z Z 0 pwl(0 0 5n 0 25n 1.8 40n 1.8)");
+  size_t start = deck.find(".control\n") + 9;
+  deck.replace(start, deck.find(".endc") - start, "tran 10p 40n\nmeas tran charge integ i(v_z) from=5n to=25n\n");
+  fs::create_directories(fixture.folder + "/ramp");
+  std::ofstream(fixture.folder + "/ramp/.spiceinit") << "set ngbehavior=hsa\nset ng_nomodcheck\n";
+  std::ofstream(fixture.folder + "/ramp/deck.sp") << deck;
+  ASSERT_EQ(std::system(("cd " + fixture.folder + "/ramp && OMP_NUM_THREADS=1 ngspice -b deck.sp > out.txt 2>&1").c_str()), 0);
+  std::ifstream in(fixture.folder + "/ramp/out.txt");
+  std::regex value(R"(^charge\s*=\s*([-+0-9.eE]+) from=.*$)");
+  std::smatch match;
+  double charge = std::nan("");
+  for (std::string line; std::getline(in, line);)
+    if (std::regex_match(line, match, value)) charge = std::stod(match[1]);
+  ASSERT_TRUE(std::isfinite(charge)) << "no charge in " << fixture.folder << "/ramp/out.txt";
+
+  // the mean of the two rails against the charge over the swing
+  double over_swing = -charge / 1.8;
+  EXPECT_TRUE(close(small_signal, over_swing, 0.10, 0.0)) << "small signal " << small_signal << " F, charge over swing "
+                                                          << over_swing << " F";
 }

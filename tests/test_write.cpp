@@ -51,6 +51,8 @@ measure::PointResult point(const cell::Cell& cell, cell::Mode mode, double vdd) 
     measured.voltage["Y"] = state.when == "A" ? 0.0 : vdd;
     result.states.push_back(measured);
   }
+  // 2.2 fF with A low and 1.9 fF with A high
+  result.capacitance = {{"A", "!A", 0.0, true, "", 2.2e-15}, {"A", "A", vdd, true, "", 1.9e-15}};
   return result;
 }
 
@@ -108,6 +110,28 @@ TEST(LibraryGroup, OneGroupPerStateAndPowerPinWithItsWell) {
   const liberty::Group* y = group->child("pin", "Y");
   ASSERT_NE(y, nullptr);
   EXPECT_EQ(y->simple("function"), "(!A)");
+  EXPECT_FALSE(y->simple("capacitance").has_value());
+}
+
+TEST(LibraryGroup, InputCapacitanceInTheLibrarysUnit) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  cell::Corner corner{"tt_085C_1v80", 85, 1.8};
+  measure::PointResult measured = point(cell, cell::Mode::powered, 1.8);
+  liberty::Group library = write::library_group(sky130(), "x", corner, {{&cell, &measured}});
+  const liberty::Group* a = library.child("cell", cell.name)->child("pin", "A");
+  ASSERT_NE(a, nullptr);
+
+  // the mean of the two states, in pF, and no rise or fall figure that the rails alone cannot give
+  expect_close(number(*a, "capacitance"), 0.00205);
+  EXPECT_FALSE(a->simple("rise_capacitance").has_value());
+  EXPECT_FALSE(a->simple("fall_capacitance").has_value());
+
+  // a written corner without the pin's capacitance is refused, a compared one needs none
+  measured.capacitance.clear();
+  EXPECT_THROW(write::library_group(sky130(), "x", corner, {{&cell, &measured}}), cell::CellError);
+  measured.role = "compare";
+  EXPECT_NO_THROW(write::library_group(sky130(), "x", corner, {{&cell, &measured}}));
 }
 
 TEST(LibraryGroup, AlwaysOnBufferFoldsTheWellIntoItsBackupRail) {
@@ -127,6 +151,7 @@ TEST(LibraryGroup, AlwaysOnBufferFoldsTheWellIntoItsBackupRail) {
     result.current = pins;
     measured.states.push_back(result);
   }
+  measured.capacitance = {{"A", "!A", 0.0, true, "", 2e-15}, {"A", "A", 1.8, true, "", 2e-15}};
   liberty::Group library = write::library_group(sky130(), "x", corner, {{&cell, &measured}});
   const liberty::Group* group = library.child("cell", cell.name);
   ASSERT_NE(group, nullptr);

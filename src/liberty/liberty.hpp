@@ -54,4 +54,7 @@ double number(const std::string& text, const std::string& where);
 // a unit such as 1nW or 1mA, as a factor to watts or amperes
 double unit_scale(const std::string& unit, char base);
 
+// the library's capacitive_load_unit as a factor to farads
+double capacitance_unit(const Group& library);
+
 }

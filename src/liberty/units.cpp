@@ -34,4 +34,14 @@ double unit_scale(const std::string& unit, char base) {
   return factor * found->second;
 }
 
+double capacitance_unit(const Group& library) {
+  const Attribute* attribute = library.attribute("capacitive_load_unit");
+  if (!attribute || !attribute->complex || attribute->values.size() != 2)
+    throw ParseError("library has no capacitive_load_unit (factor, unit)");
+  double factor = number(attribute->values[0].text, "capacitive_load_unit");
+  std::string unit = attribute->values[1].text;
+  for (auto& c : unit) c = std::tolower(static_cast<unsigned char>(c));
+  return factor * unit_scale("1" + unit, 'f');
+}
+
 }

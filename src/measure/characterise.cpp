@@ -1,6 +1,7 @@
 #include "measure/characterise.hpp"
 
 #include "fit/pwl.hpp"
+#include "measure/pin_cap.hpp"
 #include "spice/sha256.hpp"
 
 #include <cmath>
@@ -55,7 +56,7 @@ std::vector<cell::Corner> compare_corners(const cell::Settings& settings, const 
 }
 
 CellResult characterise(const cell::Cell& cell, const cell::Kit& kit, const cell::Settings& settings,
-                        const std::string& netlist, const std::string& deck, const spice::Cache* cache) {
+                        const std::string& netlist, const Decks& decks, const spice::Cache* cache) {
   CellResult result;
   result.cell = cell.name;
   result.process = settings.process;
@@ -64,7 +65,9 @@ CellResult characterise(const cell::Cell& cell, const cell::Kit& kit, const cell
   result.models = kit.models();
   result.section = settings.process;
 
-  LeakageBench bench(cell, netlist, kit.models(), settings.process, deck, cache);
+  Simulator simulator;
+  LeakageBench bench(cell, netlist, kit.models(), settings.process, decks.leakage, cache, {}, &simulator);
+  PinCapBench pins(cell, netlist, kit.models(), settings.process, decks.pin_cap, cache, simulator);
   std::vector<double> ladder = ladder_voltages(settings, kit);
 
   try {
@@ -89,11 +92,27 @@ CellResult characterise(const cell::Cell& cell, const cell::Kit& kit, const cell
       mode_result.knots = fit::refine_knots(ladder, settings.refine_depth, sample, fit::leakage_bound);
       result.modes.push_back(mode_result);
     }
+
+    // pin capacitance at each corner that is written: the inputs on the leakage circuit, then the three-state
+    // outputs on a circuit of their own, so that the models load at most twice
+    for (bool outputs : {false, true})
+      for (auto& mode : result.modes) {
+        if (mode.mode != cell::Mode::powered) continue;
+        for (auto& point : mode.points) {
+          if (!on_ladder(point.vdd, ladder)) continue;
+          auto measured = outputs ? pins.outputs(settings.temperature, point.vdd)
+                                  : pins.inputs(settings.temperature, point.vdd);
+          for (const auto& pin : measured)
+            if (!pin.ok) throw StateFailed(cell.name + ": " + pin.failure);
+          point.capacitance.insert(point.capacitance.end(), measured.begin(), measured.end());
+        }
+      }
   } catch (const StateFailed& failure) {
     result.failures.push_back(failure.what());
   }
 
   std::cerr << cell.name << ": " << bench.simulated() << " states simulated, " << bench.cached()
+            << " from the cache; " << pins.simulated() << " pin sweeps simulated, " << pins.cached()
             << " from the cache\n";
   return result;
 }

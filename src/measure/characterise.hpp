@@ -14,8 +14,14 @@ namespace urrail::measure {
 std::vector<double> ladder_voltages(const cell::Settings& settings, const cell::Kit& kit);
 std::vector<cell::Corner> compare_corners(const cell::Settings& settings, const cell::Kit& kit);
 
+struct Decks {
+  std::string leakage = "decks/leakage.sp";
+  std::string pin_cap = "decks/pin_cap.sp";
+};
+
+// leakage at the compared corners and on the ladder in every mode, and pin capacitance at each ladder voltage
 CellResult characterise(const cell::Cell& cell, const cell::Kit& kit, const cell::Settings& settings,
-                        const std::string& netlist, const std::string& deck, const spice::Cache* cache);
+                        const std::string& netlist, const Decks& decks, const spice::Cache* cache);
 
 // the knots that a result's own points give, by the same halving as characterisation
 std::vector<double> knots_from(const cell::Cell& cell, const ModeResult& mode, const std::vector<double>& ladder,

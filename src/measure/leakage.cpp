@@ -94,15 +94,63 @@ std::string output_failure(const cell::Cell& cell, const cell::State& state, cel
   return "";
 }
 
+Simulator::Simulator() = default;
+Simulator::~Simulator() = default;
+
+spice::Session& Simulator::circuit(const std::string& name, const std::string& deck) {
+  if (session_ && loaded_ == name) return *session_;
+  if (!session_) session_ = std::make_unique<spice::Session>();
+  std::vector<std::string> lines;
+  std::istringstream text(deck);
+  std::string line;
+  while (std::getline(text, line)) {
+    if (lower(line).rfind(".control", 0) == 0) break;
+    lines.push_back(line);
+  }
+  lines.push_back(".end");
+  session_->load(lines);
+  loaded_ = name;
+  return *session_;
+}
+
+std::string source_lines(const std::map<std::string, double>& sources) {
+  std::string lines;
+  for (const auto& [pin, volts] : sources) lines += source_name(pin) + " " + pin + " 0 dc " + number(volts) + "\n";
+  if (!lines.empty()) lines.pop_back();
+  return lines;
+}
+
+void replay_options(spice::Session& session, const std::string& deck, const std::string& source) {
+  size_t option_line = deck.find("\n.option ");
+  if (option_line == std::string::npos) throw spice::SpiceError(source + " has no .option line");
+  std::istringstream options(deck.substr(option_line + 9, deck.find('\n', option_line + 1) - option_line - 9));
+  for (std::string option; options >> option;) session.command("option " + option);
+}
+
+std::vector<std::string> control_lines(const std::string& deck) {
+  size_t start = deck.find(".control\n");
+  size_t end = deck.find(".endc");
+  if (start == std::string::npos || end == std::string::npos || end < start)
+    throw spice::SpiceError("a deck without a control block");
+  std::istringstream text(deck.substr(start + 9, end - start - 9));
+  std::vector<std::string> lines;
+  for (std::string line; std::getline(text, line);)
+    if (!line.empty()) lines.push_back(line);
+  return lines;
+}
+
 LeakageBench::LeakageBench(const cell::Cell& cell, std::string netlist, std::string models, std::string section,
-                           std::string deck_template, const spice::Cache* cache, LeakageLimits limits)
+                           std::string deck_template, const spice::Cache* cache, LeakageLimits limits,
+                           Simulator* simulator)
     : cell_(cell),
       netlist_path_(std::move(netlist)),
       models_(std::move(models)),
       section_(std::move(section)),
       template_(std::move(deck_template)),
       cache_(cache),
-      limits_(std::move(limits)) {
+      limits_(std::move(limits)),
+      own_simulator_(simulator ? nullptr : std::make_unique<Simulator>()),
+      simulator_(simulator ? simulator : own_simulator_.get()) {
   netlist_text_ = spice::read_text_file(netlist_path_);
   template_text_ = spice::read_text_file(template_);
   model_hashes_ = spice::model_hash_lines(spice::model_files(models_, section_));
@@ -115,10 +163,7 @@ std::string LeakageBench::deck(const cell::State& state, cell::Mode mode, double
   std::string ports;
   for (const auto& port : cell_.ports) ports += (ports.empty() ? "" : " ") + port;
 
-  std::string sources;
-  for (const auto& [pin, volts] : cell_.sources(state, mode, vdd))
-    sources += source_name(pin) + " " + pin + " 0 dc " + number(volts) + "\n";
-  if (!sources.empty()) sources.pop_back();
+  std::string sources = source_lines(cell_.sources(state, mode, vdd));
 
   std::string reads;
   for (const auto& [pin, volts] : cell_.sources(state, mode, vdd)) reads += " i(" + lower(source_name(pin)) + ")";
@@ -153,25 +198,10 @@ std::string LeakageBench::deck(const cell::State& state, cell::Mode mode, double
                        template_);
 }
 
-spice::Session& LeakageBench::session(const std::string& base_deck) {
-  if (session_) return *session_;
-  session_ = std::make_unique<spice::Session>();
-  std::vector<std::string> circuit;
-  std::istringstream lines(base_deck);
-  std::string line;
-  while (std::getline(lines, line)) {
-    if (lower(line).rfind(".control", 0) == 0) break;
-    circuit.push_back(line);
-  }
-  circuit.push_back(".end");
-  session_->load(circuit);
-  return *session_;
-}
-
 StateResult LeakageBench::attempt(const cell::State& state, cell::Mode mode, double temperature, double vdd,
                                   int attempt_number) {
   std::string text = deck(state, mode, temperature, vdd, attempt_number);
-  spice::Session& ngspice = session(text);
+  spice::Session& ngspice = simulator_->circuit(input_circuit, text);
   StateResult result;
   result.when = state.when;
   result.attempt = attempt_number;
@@ -182,20 +212,12 @@ StateResult LeakageBench::attempt(const cell::State& state, cell::Mode mode, dou
     if (attempt_number > 0) ngspice.command("reset");
 
     // the rendered deck's own .option line, since the loaded circuit may hold another state's
-    size_t option_line = text.find("\n.option ");
-    if (option_line == std::string::npos) throw spice::SpiceError(template_ + " has no .option line");
-    std::istringstream options(text.substr(option_line + 9, text.find('\n', option_line + 1) - option_line - 9));
-    for (std::string option; options >> option;) ngspice.command("option " + option);
+    replay_options(ngspice, text, template_);
     for (const auto& [pin, volts] : sources) ngspice.command("alter " + lower(source_name(pin)) + " dc = " + number(volts));
 
     // the control lines of the rendered deck, as a standalone run would take them
-    std::string control = text.substr(text.find(".control\n") + 9);
-    control = control.substr(0, control.find(".endc"));
-    std::istringstream lines(control);
-    std::string line;
     double gmin = 0;
-    while (std::getline(lines, line)) {
-      if (line.empty()) continue;
+    for (const auto& line : control_lines(text)) {
       ngspice.command(line);
       if (line.rfind("option gmin=", 0) == 0) gmin = std::stod(line.substr(12));
       if (line == "op") {

@@ -54,13 +54,41 @@ std::string output_failure(const cell::Cell& cell, const cell::State& state, cel
 
 std::string source_name(const std::string& pin);
 
+// the sources of a deck, one line each, and each source's current and each output's voltage as print reads them
+std::string source_lines(const std::map<std::string, double>& sources);
+
+// a rendered deck's .option line given to a loaded circuit as option commands
+void replay_options(spice::Session& session, const std::string& deck, const std::string& source);
+
+// the control lines of a rendered deck, between .control and .endc
+std::vector<std::string> control_lines(const std::string& deck);
+
 // the current of a leakage_power group: its power pin's and that of every well folded into it
 double group_current(const cell::LeakageGroup& group, const std::map<std::string, double>& current);
+
+// the process's one libngspice session, opened on the first deck that the cache misses; a bench names the circuit
+// it needs, and a deck of another circuit loads that one in its place
+class Simulator {
+ public:
+  Simulator();
+  ~Simulator();
+
+  spice::Session& circuit(const std::string& name, const std::string& deck);
+  bool open() const { return session_ != nullptr; }
+
+ private:
+  std::unique_ptr<spice::Session> session_;
+  std::string loaded_;
+};
+
+// the circuit of the leakage and input benches: sources on the inputs and pg_pins only
+inline const std::string input_circuit = "inputs";
 
 class LeakageBench {
  public:
   LeakageBench(const cell::Cell& cell, std::string netlist, std::string models, std::string section,
-               std::string deck_template, const spice::Cache* cache, LeakageLimits limits = {});
+               std::string deck_template, const spice::Cache* cache, LeakageLimits limits = {},
+               Simulator* simulator = nullptr);
   ~LeakageBench();
 
   std::vector<StateResult> measure(cell::Mode mode, double temperature, double vdd);
@@ -73,7 +101,6 @@ class LeakageBench {
  private:
   StateResult run(const cell::State& state, cell::Mode mode, double temperature, double vdd);
   StateResult attempt(const cell::State& state, cell::Mode mode, double temperature, double vdd, int attempt);
-  spice::Session& session(const std::string& base_deck);
 
   const cell::Cell& cell_;
   std::string netlist_path_;
@@ -85,7 +112,8 @@ class LeakageBench {
   std::string model_hashes_;
   const spice::Cache* cache_;
   LeakageLimits limits_;
-  std::unique_ptr<spice::Session> session_;
+  std::unique_ptr<Simulator> own_simulator_;
+  Simulator* simulator_;
   int simulated_ = 0;
   int cached_ = 0;
 };

@@ -42,6 +42,11 @@ nlohmann::json point_json(const PointResult& point) {
   nlohmann::json entry = {{"role", point.role},         {"temperature", point.temperature}, {"vdd", point.vdd},
                           {"supplies", point.supplies}, {"states", states}};
   if (!point.corner.empty()) entry["corner"] = point.corner;
+  if (!point.capacitance.empty()) {
+    nlohmann::json capacitance = nlohmann::json::array();
+    for (const auto& pin : point.capacitance) capacitance.push_back(to_json(pin));
+    entry["capacitance"] = capacitance;
+  }
   return entry;
 }
 
@@ -53,6 +58,8 @@ PointResult point_from(const nlohmann::json& entry) {
   point.vdd = entry.at("vdd").get<double>();
   point.supplies = entry.at("supplies").get<std::map<std::string, double>>();
   for (const auto& state : entry.at("states")) point.states.push_back(state_from_json(state));
+  if (entry.contains("capacitance"))
+    for (const auto& pin : entry.at("capacitance")) point.capacitance.push_back(pin_cap_from_json(pin));
   return point;
 }
 

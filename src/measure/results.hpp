@@ -2,6 +2,7 @@
 
 #include "cell/cell.hpp"
 #include "measure/leakage.hpp"
+#include "measure/pin_cap.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -17,6 +18,8 @@ struct PointResult {
   double vdd = 0;
   std::map<std::string, double> supplies;
   std::vector<StateResult> states;
+  // at the ladder voltages of the powered mode
+  std::vector<PinCapacitance> capacitance;
 };
 
 struct ModeResult {

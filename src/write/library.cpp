@@ -48,9 +48,14 @@ void copy_complex(const liberty::Group& from, liberty::Group& to, const std::str
   to.add_complex(name, attribute->values);
 }
 
-void cell_group(liberty::Group& library, const CellPoint& entry, double power_scale) {
+void cell_group(liberty::Group& library, const CellPoint& entry, double power_scale, double capacitance_scale) {
   const cell::Cell& described = *entry.cell;
   const measure::PointResult& point = *entry.point;
+
+  // the comparison corners carry leakage alone
+  bool with_capacitance = point.role != "compare";
+  std::map<std::string, double> capacitance;
+  if (with_capacitance) capacitance = measure::mean_capacitance(point.capacitance);
   liberty::Group& group = library.add_group("cell", {described.name});
 
   group.set("area", described.area);
@@ -90,6 +95,13 @@ void cell_group(liberty::Group& library, const CellPoint& entry, double power_sc
     liberty::Group& pin = group.add_group("pin", {described_pin.name});
     pin.set("direction", described_pin.direction, false);
     if (described_pin.direction == "input") pin.set("clock", described_pin.clock ? "true" : "false", true);
+    if (with_capacitance && (described_pin.direction == "input" || described_pin.three_state)) {
+      auto found = capacitance.find(described_pin.name);
+      if (found == capacitance.end())
+        throw cell::CellError(described.name + ": no capacitance for pin " + described_pin.name + " at " +
+                              liberty::format_number(point.vdd) + " V");
+      pin.set("capacitance", found->second / capacitance_scale);
+    }
     if (described_pin.function) pin.set("function", described_pin.function->text(), true);
     if (described_pin.three_state) pin.set("three_state", described_pin.three_state->text(), true);
     if (!described_pin.power_down_function.empty())
@@ -134,7 +146,8 @@ liberty::Group library_group(const cell::Kit& kit, const std::string& library_na
   library.set("default_operating_conditions", corner.name, true);
 
   double power_scale = liberty::unit_scale(reference.simple("leakage_power_unit").value_or(""), 'W');
-  for (const auto& entry : cells) cell_group(library, entry, power_scale);
+  double capacitance_scale = liberty::capacitance_unit(library);
+  for (const auto& entry : cells) cell_group(library, entry, power_scale, capacitance_scale);
   return library;
 }
 

@@ -1,6 +1,6 @@
 # urrail
 
-urrail characterises the rails of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. It extracts each cell from the kit's layout with Magic, measures leakage in every input state on every pg_pin with libngspice, fits it piecewise-linearly against supply voltage, and writes Liberty files for the new corners and a plain-text rail table for each cell. The method is described in `doc/method.rst`, and the project's review of its design in `doc/design_review.rst`.
+urrail characterises the rails of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. It extracts each cell from the kit's layout with Magic, measures leakage in every input state on every pg_pin and the capacitance of every input and three-state output with libngspice, fits the leakage piecewise-linearly against supply voltage, and writes Liberty files for the new corners and a plain-text rail table for each cell. The method is described in `doc/method.rst`, and the project's review of its design in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -27,14 +27,14 @@ The main job writes the candidate libraries to `build/candidate/`, the compariso
 
 The kit is found through `$PDK_ROOT/sky130A`.
 
-`signoff` is a tool that the project needs and does not build. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`, the list of what is not met or not built yet, which CI prints.
+`signoff` is a tool that the project needs and does not build. Its run includes the planted faults of `signoff/urrail.toml`, each of which builds urrail afresh in a copy of the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `urrail cells` | lists the cells of `urrail.toml` |
-| `urrail characterise --cell CELL` | measures one cell, one process and one ngspice session, into `build/results/CELL/tt.json` |
+| `urrail characterise --cell CELL` | measures one cell's leakage and pin capacitance, one process and one ngspice session, into `build/results/CELL/tt.json` |
 | `urrail fit --cell CELL` | derives the knots from the stored points again and prints them |
 | `urrail write` | writes every candidate file and rail table, and the comparison libraries with their rail tables |
 | `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, and exits 1 on a miss that `signoff/pending` does not list |
