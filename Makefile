@@ -31,7 +31,7 @@ $(BUILD)/netlists/%.spice: extract/extract.tcl
 	URRAIL_CELL=$* URRAIL_LAYOUTS=$(LAYOUTS) URRAIL_RUN=$(BUILD)/runs/extract/$* URRAIL_NETLIST=$@ \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) extract/extract.tcl > $(BUILD)/runs/extract/$*/magic.log 2>&1 < /dev/null
 
-$(BUILD)/results/%/$(PROCESS).json: $(BUILD)/netlists/%.spice decks/leakage.sp $(URRAIL) $(CONFIG)
+$(BUILD)/results/%/$(PROCESS).json: $(BUILD)/netlists/%.spice decks/leakage.sp decks/pin_cap.sp $(URRAIL) $(CONFIG)
 	@mkdir -p $(BUILD)/runs/characterise/$*
 	@$(URRAIL) --config $(CONFIG) characterise --cell $* > $(BUILD)/runs/characterise/$*/out.txt 2>&1 || \
 	  { cat $(BUILD)/runs/characterise/$*/out.txt; exit 1; }

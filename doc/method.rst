@@ -501,8 +501,32 @@ The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 
      - 0.31
      - 0.00
      - no, listed
+   * - a222oi_1
+     - 74.9%
+     - 37, 37.2%
+     - 27, 75.2%
+     - 91.9%
+     - 0.28
+     - 0.00
+     - no, listed
+   * - ebufn_4
+     - 42.5%
+     - 4, 42.5%
+     - 0
+     - 95.5%
+     - 0.37
+     - 0.00
+     - yes
+   * - nor2_1
+     - 66.0%
+     - 3, 95.6%
+     - 1, 26.3%
+     - 97.5%
+     - 0.32
+     - 0.00
+     - no, listed
 
-The library figure at ``tt_025C_1v80`` is 39.4% against G of 50%, and the median pooled over all 24 states is 41.8%. By tag, the library figure is 38.9% over the five cells with n-well states and 28.3% over the three with channel states. At ``tt_100C_1v80`` the library figure is 81.7% and the pooled median 96.6%. With VPWR off, lpflow_clkbufkapwr_1's output follows its input in both states at every unseen voltage and VPWR carries under 1 pA.
+The library figure at ``tt_025C_1v80`` is 43.6% against G of 50%, over all eight characterised cells, and the median pooled over all 96 states is 71.0%. By tag, the library figure is 40.7% over the eight cells with n-well states and 28.3% over the five with channel states. At ``tt_100C_1v80`` the library figure is 93.5% and the pooled median 93.5%. With VPWR off, lpflow_clkbufkapwr_1's output follows its input in both states at every unseen voltage and VPWR carries under 1 pA.
 
 CI stages
 ---------

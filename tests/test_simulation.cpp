@@ -245,9 +245,15 @@ TEST(Simulation, SessionFailsOnErrorLines) {
 TEST(Simulation, CandidateLibraryFaultsAreCaught) {
   Fixture fixture("sky130_fd_sc_hd__nand2_1", "candidate");
   std::vector<measure::StateResult> states;
+  std::vector<measure::PinCapacitance> capacitance;
   {
-    measure::LeakageBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/leakage.sp", nullptr);
+    measure::Simulator simulator;
+    measure::LeakageBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/leakage.sp", nullptr,
+                                {}, &simulator);
     states = bench.measure(cell::Mode::powered, 85, 1.8);
+    measure::PinCapBench pins(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/pin_cap.sp", nullptr,
+                              simulator);
+    capacitance = pins.inputs(85, 1.8);
   }
   measure::PointResult point;
   point.role = "ladder";
@@ -255,6 +261,7 @@ TEST(Simulation, CandidateLibraryFaultsAreCaught) {
   point.vdd = 1.8;
   for (const auto& pg : fixture.described.pg_pins) point.supplies[pg.name] = fixture.described.pg_voltage(pg.name, cell::Mode::powered, 1.8);
   point.states = states;
+  point.capacitance = capacitance;
   cell::Corner corner{"tt_085C_1v80", 85, 1.8};
   std::string text = write::library_text(
       write::library_group(fixture.kit, "sky130_fd_sc_hd__tt_085C_1v80", corner, {{&fixture.described, &point}}), corner,
