@@ -9,6 +9,10 @@ STAMPS := $(BUILD)/stamps
 
 export OMP_NUM_THREADS := 1
 
+# the compiler cache keys on paths below the project, so that each fault's copy finds the objects of this build
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := true
+
 .PHONY: all setup urrail netlists characterise write verify release readers pending signoff unit test clean
 .DELETE_ON_ERROR:
 
@@ -16,7 +20,7 @@ all: release
 
 setup:
 	apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq cmake g++ make pkg-config libeigen3-dev libssl-dev \
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq cmake g++ make pkg-config ccache libeigen3-dev libssl-dev \
 	  libtomlplusplus-dev nlohmann-json3-dev libgtest-dev
 
 urrail: $(BUILD)/cmake/Makefile

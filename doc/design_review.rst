@@ -64,7 +64,7 @@ First review
      - The stage estimate overran 60 minutes on 2 cores, and a copied CMake folder built nothing.
      - high
      - A 2-core budget per stage, measured by the issue that builds it. Faults configure a fresh build folder.
-     - The stage times of ``doc/method.rst``. Every fault's command builds ``build/fault`` in its copy, and the ``broken_verify`` entry, whose patch makes verify fail at once, shows that the copy's build takes the patch.
+     - The stage times of ``doc/method.rst``. Every fault's command builds ``build/fault`` in its copy, through the compiler cache that the main build filled, and the ``broken_verify`` entry, whose patch makes verify fail at once, shows that the copy's build takes the patch.
    * - 11
      - Magic wrote ``.ext`` files into the kit's ``mag/`` folder.
      - low

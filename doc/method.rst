@@ -378,7 +378,7 @@ OpenSTA
 
 The ctest ``OpenSta.ReportPowerEqualsTheWrittenGroups`` runs after the release. For every cell at every corner it writes a Verilog netlist of one instance, reads it with the machine's ``sta`` (OpenSTA 3.1.0) and ``tests/sta/leakage.tcl``, sets every state by ``set_case_analysis`` and reads the leakage column of ``report_power -instances``. A released cell is read from its released file and a cell left out of the release from its candidate file. Any warning or error that ``sta`` prints fails the test. For a cell with a single power pin, OpenSTA's figure must equal the sum of the state's groups within 0.1%. It does for every state of every cell at the four corners, the released ones and a222oi_1 and nor2_1 on their candidate files.
 
-lpflow_clkbufkapwr_1 has two power pins, and OpenSTA leaves its ``backup_power`` group out. It reads the VPWR group alone, which is 0 because no device of the cell connects to VPWR, so OpenSTA reports 0 W for the cell. The test holds OpenSTA's figure to the sum of the ``primary_power`` groups and records both in ``build/tests/readers/opensta_leakage.txt``. The figures below are from that record in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit bb22ebc.
+lpflow_clkbufkapwr_1 has two power pins, and OpenSTA leaves its ``backup_power`` group out. It reads the VPWR group alone, which is 0 because no device of the cell connects to VPWR, so OpenSTA reports 0 W for the cell. The test holds OpenSTA's figure to the sum of the ``primary_power`` groups and records both in ``build/tests/readers/opensta_leakage.txt``. The figures below are from that record in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit d68290a.
 
 .. list-table::
    :header-rows: 1
@@ -409,7 +409,7 @@ A flow that reads leakage through OpenSTA therefore sees none of the always-on b
 Planted faults
 --------------
 
-Each fault is a ``[[fault]]`` entry of ``signoff/urrail.toml``, which signoff plants in a copy of the project. A copied CMake folder still points at the original sources, so each fault's command, ``tests/faults/verify_cell.sh CELL``, configures and builds ``build/fault`` inside the copy, characterises the cell again from the copy's netlist (from the cache unless the netlist changed), writes every candidate file and runs ``urrail verify --cell CELL``. Signoff runs the same command on a clean copy, where it must pass, and on the planted copy, where it must fail and print the miss that the entry names.
+Each fault is a ``[[fault]]`` entry of ``signoff/urrail.toml``, which signoff plants in a copy of the project. A copied CMake folder still points at the original sources, so each fault's command, ``tests/faults/verify_cell.sh CELL``, configures and builds ``build/fault`` inside the copy, through ccache with ``CCACHE_BASEDIR`` at the copy's root, so that every file that the fault leaves alone comes from the objects of the main build, characterises the cell again from the copy's netlist (from the cache unless the netlist changed), writes every candidate file and runs ``urrail verify --cell CELL``. Signoff runs the same command on a clean copy, where it must pass, and on the planted copy, where it must fail and print the miss that the entry names.
 
 .. list-table::
    :header-rows: 1
@@ -448,7 +448,7 @@ Doubling nfet X0 moves no figure past the bound. The largest changes are 0.61 pA
 Figures
 -------
 
-The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit bb22ebc, and the committed ``lib/`` sample and ``reports/kit_leakage.md`` come from the same run. The fold of the n-well into VPWR's group moves no state's sum, so the kit medians are those of the first landing.
+The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit d68290a, and the committed ``lib/`` sample and ``reports/kit_leakage.md`` come from the same run. The fold of the n-well into VPWR's group moves no state's sum, so the kit medians of the first five cells are those of the first landing.
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,4 @@
-/* Released by urrail (urrail --config urrail.toml release at commit bb22ebc3d535) from build/candidate/sky130_fd_sc_hd__tt_085C_1v80.lib: the cells that passed every check of urrail verify.
+/* Released by urrail (urrail --config urrail.toml release at commit d68290aa55ad) from build/candidate/sky130_fd_sc_hd__tt_085C_1v80.lib: the cells that passed every check of urrail verify.
  */
 library ("sky130_fd_sc_hd__tt_085C_1v80") {
     technology ("cmos") ;
@@ -105,18 +105,21 @@ library ("sky130_fd_sc_hd__tt_085C_1v80") {
         pin ("A0") {
             direction : input ;
             clock : "false" ;
+            capacitance : 0.003744601829 ;
             related_ground_pin : "VGND" ;
             related_power_pin : "VPWR" ;
         }
         pin ("A1") {
             direction : input ;
             clock : "false" ;
+            capacitance : 0.003606504959 ;
             related_ground_pin : "VGND" ;
             related_power_pin : "VPWR" ;
         }
         pin ("S") {
             direction : input ;
             clock : "false" ;
+            capacitance : 0.005888077693 ;
             related_ground_pin : "VGND" ;
             related_power_pin : "VPWR" ;
         }
@@ -195,18 +198,21 @@ library ("sky130_fd_sc_hd__tt_085C_1v80") {
         pin ("A") {
             direction : input ;
             clock : "false" ;
+            capacitance : 0.006679971272 ;
             related_ground_pin : "VGND" ;
             related_power_pin : "VPWR" ;
         }
         pin ("B") {
             direction : input ;
             clock : "false" ;
+            capacitance : 0.006031390522 ;
             related_ground_pin : "VGND" ;
             related_power_pin : "VPWR" ;
         }
         pin ("CIN") {
             direction : input ;
             clock : "false" ;
+            capacitance : 0.004598019281 ;
             related_ground_pin : "VGND" ;
             related_power_pin : "VPWR" ;
         }
@@ -262,6 +268,7 @@ library ("sky130_fd_sc_hd__tt_085C_1v80") {
         pin ("A") {
             direction : input ;
             clock : "false" ;
+            capacitance : 0.00206343194 ;
             related_ground_pin : "VGND" ;
             related_power_pin : "VPWR" ;
         }
@@ -320,18 +327,88 @@ library ("sky130_fd_sc_hd__tt_085C_1v80") {
         pin ("A") {
             direction : input ;
             clock : "false" ;
+            capacitance : 0.001943240658 ;
             related_ground_pin : "VGND" ;
             related_power_pin : "VPWR" ;
         }
         pin ("B") {
             direction : input ;
             clock : "false" ;
+            capacitance : 0.002085068969 ;
             related_ground_pin : "VGND" ;
             related_power_pin : "VPWR" ;
         }
         pin ("Y") {
             direction : output ;
             function : "(!A) | (!B)" ;
+            power_down_function : "(!VPWR + VGND)" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+    }
+    cell ("sky130_fd_sc_hd__ebufn_4") {
+        area : 16.2656 ;
+        cell_footprint : "sky130_fd_sc_hd__ebufn" ;
+        cell_leakage_power : 0.03164241876 ;
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A&!TE_B" ;
+            value : 0.03998695246 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A&TE_B" ;
+            value : 0.0222195231 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A&!TE_B" ;
+            value : 0.0452683141 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A&TE_B" ;
+            value : 0.0190948854 ;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground" ;
+            related_bias_pin : "VNB" ;
+            voltage_name : "VGND" ;
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VNB" ;
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VPB" ;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power" ;
+            related_bias_pin : "VPB" ;
+            voltage_name : "VPWR" ;
+        }
+        pin ("A") {
+            direction : input ;
+            clock : "false" ;
+            capacitance : 0.002209121716 ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("TE_B") {
+            direction : input ;
+            clock : "false" ;
+            capacitance : 0.006369697566 ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("Z") {
+            direction : output ;
+            capacitance : 0.009057434499 ;
+            function : "(A)" ;
+            three_state : "(TE_B)" ;
             power_down_function : "(!VPWR + VGND)" ;
             related_ground_pin : "VGND" ;
             related_power_pin : "VPWR" ;
