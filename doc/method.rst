@@ -531,7 +531,7 @@ The library figure at ``tt_025C_1v80`` is 43.6% against G of 50%, over all eight
 CI stages
 ---------
 
-Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit bb22ebc, with an empty HOME and ``CI=true``. ``.ci/run`` runs ``make setup`` and then ``make -j2 test``, which prints each stage's time.
+Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit 91a0050, with an empty HOME and ``CI=true``. ``.ci/run`` runs ``make setup`` and then ``make -j2 test``, which prints each stage's time.
 
 .. list-table::
    :header-rows: 1
@@ -540,37 +540,40 @@ Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone
      - time on 2 cores
      - budget
    * - install (``make setup``, packages already present)
-     - 5 s
+     - 6 s
      -
-   * - build and unit tests (``make unit``), of which ctest 93 s
-     - 213 s
+   * - build and unit tests (``make unit``), of which ctest 146 s
+     - 316 s
      - 6 min
-   * - extraction of five cells
-     - 2 s
+   * - extraction of eight cells
+     - 4 s
      - 1 min
-   * - characterisation of five cells
-     - 75 s
+   * - characterisation of eight cells, leakage and pin capacitance
+     - 184 s
      - 8 min
    * - writing
      - 1 s
      -
-   * - verification, with five fresh extractions and their direct runs
-     - 83 s
+   * - verification, with eight fresh extractions and their direct runs
+     - 133 s
      - 4 min
    * - release
      - 1 s
      -
    * - OpenSTA on the written libraries (``make readers``)
-     - 2 s
+     - 3 s
      -
    * - the pending check
      - 1 s
      -
    * - signoff without faults
-     - 21 s
+     - 25 s
      - 15 min
+   * - the six faults, each a fresh build and a one-cell verify on a planted copy, and three clean copies
+     - 654 s
+     - 20 min
    * - whole run
-     - 404 s
+     - 1328 s
      - 60 min
 
-Two characterise or verify processes side by side on the two cores each took about twice the CPU time that one alone takes, so the stages above are slower than the sum of single-process runs suggests. The unit stage also runs the 150 C case, which characterises and verifies inv_1, five extractions of inv_1, and nine simulation tests, each with a model load of its own.
+Two characterise or verify processes side by side on the two cores each took about twice the CPU time that one alone takes, so the stages above are slower than the sum of single-process runs suggests. The unit stage also runs the 150 C case, which characterises and verifies inv_1, five extractions of inv_1, and eleven simulation tests, each with a model load of its own. Before the faults' builds went through the compiler cache, the same run took 1418 s for the faults (commit d68290a), since each of the nine builds compiled every file.
