@@ -120,6 +120,17 @@ std::string source_lines(const std::map<std::string, double>& sources) {
   return lines;
 }
 
+CircuitText circuit_text(const cell::Cell& cell, const std::string& netlist, const std::string& models,
+                         const std::string& section) {
+  CircuitText text;
+  text.netlist = spice::read_text_file(netlist);
+  while (!text.netlist.empty() && text.netlist.back() == '\n') text.netlist.pop_back();
+  text.model_hashes = spice::model_hash_lines(spice::model_files(models, section));
+  if (!text.model_hashes.empty() && text.model_hashes.back() == '\n') text.model_hashes.pop_back();
+  for (const auto& port : cell.ports) text.ports += (text.ports.empty() ? "" : " ") + port;
+  return text;
+}
+
 void replay_options(spice::Session& session, const std::string& deck, const std::string& source) {
   size_t option_line = deck.find("\n.option ");
   if (option_line == std::string::npos) throw spice::SpiceError(source + " has no .option line");
@@ -143,7 +154,6 @@ LeakageBench::LeakageBench(const cell::Cell& cell, std::string netlist, std::str
                            std::string deck_template, const spice::Cache* cache, LeakageLimits limits,
                            Simulator* simulator)
     : cell_(cell),
-      netlist_path_(std::move(netlist)),
       models_(std::move(models)),
       section_(std::move(section)),
       template_(std::move(deck_template)),
@@ -151,18 +161,14 @@ LeakageBench::LeakageBench(const cell::Cell& cell, std::string netlist, std::str
       limits_(std::move(limits)),
       own_simulator_(simulator ? nullptr : std::make_unique<Simulator>()),
       simulator_(simulator ? simulator : own_simulator_.get()) {
-  netlist_text_ = spice::read_text_file(netlist_path_);
   template_text_ = spice::read_text_file(template_);
-  model_hashes_ = spice::model_hash_lines(spice::model_files(models_, section_));
+  circuit_ = circuit_text(cell_, netlist, models_, section_);
 }
 
 LeakageBench::~LeakageBench() = default;
 
 std::string LeakageBench::deck(const cell::State& state, cell::Mode mode, double temperature, double vdd,
                                int attempt) const {
-  std::string ports;
-  for (const auto& port : cell_.ports) ports += (ports.empty() ? "" : " ") + port;
-
   std::string sources = source_lines(cell_.sources(state, mode, vdd));
 
   std::string reads;
@@ -174,10 +180,6 @@ std::string LeakageBench::deck(const cell::State& state, cell::Mode mode, double
   analysis.pop_back();
 
   const Attempt& settings = limits_.attempts.at(attempt);
-  std::string hashes = model_hashes_;
-  if (!hashes.empty() && hashes.back() == '\n') hashes.pop_back();
-  std::string netlist = netlist_text_;
-  while (!netlist.empty() && netlist.back() == '\n') netlist.pop_back();
 
   return spice::render(template_text_,
                        {{"cell", cell_.name},
@@ -187,12 +189,12 @@ std::string LeakageBench::deck(const cell::State& state, cell::Mode mode, double
                         {"vdd", number(vdd)},
                         {"models", models_},
                         {"section", section_},
-                        {"model_hashes", hashes},
-                        {"netlist", netlist},
+                        {"model_hashes", circuit_.model_hashes},
+                        {"netlist", circuit_.netlist},
                         {"itl1", std::to_string(settings.itl1)},
                         {"gminsteps", std::to_string(settings.gminsteps)},
                         {"srcsteps", std::to_string(settings.srcsteps)},
-                        {"ports", ports},
+                        {"ports", circuit_.ports},
                         {"sources", sources},
                         {"analysis", analysis}},
                        template_);

@@ -54,8 +54,18 @@ std::string output_failure(const cell::Cell& cell, const cell::State& state, cel
 
 std::string source_name(const std::string& pin);
 
-// the sources of a deck, one line each, and each source's current and each output's voltage as print reads them
+// a deck's voltage sources, one line each
 std::string source_lines(const std::map<std::string, double>& sources);
+
+// what every deck of a cell holds alike: the extracted netlist, the model files' digests and the port list
+struct CircuitText {
+  std::string netlist;
+  std::string model_hashes;
+  std::string ports;
+};
+
+CircuitText circuit_text(const cell::Cell& cell, const std::string& netlist, const std::string& models,
+                         const std::string& section);
 
 // a rendered deck's .option line given to a loaded circuit as option commands
 void replay_options(spice::Session& session, const std::string& deck, const std::string& source);
@@ -103,13 +113,11 @@ class LeakageBench {
   StateResult attempt(const cell::State& state, cell::Mode mode, double temperature, double vdd, int attempt);
 
   const cell::Cell& cell_;
-  std::string netlist_path_;
-  std::string netlist_text_;
   std::string models_;
   std::string section_;
   std::string template_;
   std::string template_text_;
-  std::string model_hashes_;
+  CircuitText circuit_;
   const spice::Cache* cache_;
   LeakageLimits limits_;
   std::unique_ptr<Simulator> own_simulator_;

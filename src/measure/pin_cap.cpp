@@ -2,7 +2,6 @@
 
 #include "liberty/liberty.hpp"
 #include "spice/deck.hpp"
-#include "spice/models.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -56,11 +55,8 @@ PinCapBench::PinCapBench(const cell::Cell& cell, std::string netlist, std::strin
       cache_(cache),
       simulator_(simulator),
       limits_(std::move(limits)) {
-  netlist_text_ = spice::read_text_file(netlist);
-  while (!netlist_text_.empty() && netlist_text_.back() == '\n') netlist_text_.pop_back();
   template_text_ = spice::read_text_file(template_);
-  model_hashes_ = spice::model_hash_lines(spice::model_files(models_, section_));
-  while (!model_hashes_.empty() && model_hashes_.back() == '\n') model_hashes_.pop_back();
+  circuit_ = circuit_text(cell_, netlist, models_, section_);
 }
 
 std::map<std::string, double> PinCapBench::sources(const std::string& pin, const cell::State& state, double level,
@@ -76,8 +72,6 @@ std::map<std::string, double> PinCapBench::sources(const std::string& pin, const
 
 std::string PinCapBench::deck(const std::string& pin, const cell::State& state, double level, double temperature,
                               double vdd) const {
-  std::string ports;
-  for (const auto& port : cell_.ports) ports += (ports.empty() ? "" : " ") + port;
   std::string source = lower(source_name(pin));
   std::string analysis = "alter @" + source + "[acmag]=1\n" + sweep(limits_) + "\nprint i(" + source + ")\nalter @" +
                          source + "[acmag]=0";
@@ -89,9 +83,9 @@ std::string PinCapBench::deck(const std::string& pin, const cell::State& state, 
                         {"vdd", number(vdd)},
                         {"models", models_},
                         {"section", section_},
-                        {"model_hashes", model_hashes_},
-                        {"netlist", netlist_text_},
-                        {"ports", ports},
+                        {"model_hashes", circuit_.model_hashes},
+                        {"netlist", circuit_.netlist},
+                        {"ports", circuit_.ports},
                         {"sources", source_lines(sources(pin, state, level, vdd))},
                         {"analysis", analysis}},
                        template_);

@@ -58,12 +58,11 @@ class PinCapBench {
                                         double vdd) const;
 
   const cell::Cell& cell_;
-  std::string netlist_text_;
   std::string models_;
   std::string section_;
   std::string template_;
   std::string template_text_;
-  std::string model_hashes_;
+  CircuitText circuit_;
   const spice::Cache* cache_;
   Simulator& simulator_;
   PinCapLimits limits_;
