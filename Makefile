@@ -13,7 +13,7 @@ export OMP_NUM_THREADS := 1
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := true
 
-.PHONY: all setup urrail netlists characterise write verify release readers pending signoff unit test clean
+.PHONY: all setup urrail netlists characterise write verify release mapping readers pending signoff unit test clean
 .DELETE_ON_ERROR:
 
 all: release
@@ -35,7 +35,7 @@ $(BUILD)/netlists/%.spice: extract/extract.tcl
 	URRAIL_CELL=$* URRAIL_LAYOUTS=$(LAYOUTS) URRAIL_RUN=$(BUILD)/runs/extract/$* URRAIL_NETLIST=$@ \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) extract/extract.tcl > $(BUILD)/runs/extract/$*/magic.log 2>&1 < /dev/null
 
-$(BUILD)/results/%/$(PROCESS).json: $(BUILD)/netlists/%.spice decks/leakage.sp decks/pin_cap.sp $(URRAIL) $(CONFIG)
+$(BUILD)/results/%/$(PROCESS).json: $(BUILD)/netlists/%.spice decks/leakage.sp decks/pin_cap.sp decks/clocked_state.sp $(URRAIL) $(CONFIG)
 	@mkdir -p $(BUILD)/runs/characterise/$*
 	@$(URRAIL) --config $(CONFIG) characterise --cell $* > $(BUILD)/runs/characterise/$*/out.txt 2>&1 || \
 	  { cat $(BUILD)/runs/characterise/$*/out.txt; exit 1; }
@@ -77,6 +77,10 @@ $(STAMPS)/release: $(STAMPS)/verify
 	$(URRAIL) --config $(CONFIG) release
 	@touch $@
 
+# Yosys and Icarus Verilog on every released library
+mapping: release
+	$(URRAIL) --config $(CONFIG) map
+
 pending: urrail
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -94,7 +98,7 @@ readers: release
 
 # stage by stage, each timed
 test:
-	@for stage in unit netlists characterise write verify release readers pending signoff; do \
+	@for stage in unit netlists characterise write verify release mapping readers pending signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -6,6 +6,7 @@
 #include "measure/characterise.hpp"
 #include "measure/results.hpp"
 #include "spice/cache.hpp"
+#include "verify/mapping.hpp"
 #include "verify/pending.hpp"
 #include "verify/verify.hpp"
 #include "write/library.hpp"
@@ -25,7 +26,7 @@ namespace {
 
 const char* usage =
     "usage: urrail [--config FILE] COMMAND [--cell CELL]\n"
-    "commands: cells, characterise --cell CELL, fit --cell CELL, write, verify [--cell CELL], release, pending\n";
+    "commands: cells, characterise --cell CELL, fit --cell CELL, write, verify [--cell CELL], release, map, pending\n";
 
 struct Arguments {
   std::string config = "urrail.toml";
@@ -239,6 +240,7 @@ int main(int argc, char** argv) {
       write::release(settings, kit, line);
       return 0;
     }
+    if (command == "map") return verify::run_mapping(settings, kit, {"signoff/pending", line});
     std::cerr << "urrail: unknown command '" << command << "'\n" << usage;
     return 2;
   } catch (const std::exception& error) {

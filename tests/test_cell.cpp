@@ -349,3 +349,174 @@ TEST(LeakageGroups, KitCellsFoldTheirWells) {
   EXPECT_EQ(pins_of(always_on.groups, "KAPWR"), (std::vector<std::string>{"KAPWR", "VPB"}));
   EXPECT_EQ(pins_of(always_on.groups, "VPWR"), std::vector<std::string>{"VPWR"});
 }
+
+namespace {
+
+const std::string sequential = cases + "/sequential";
+const std::vector<std::string> scan_ports = {"CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"};
+const std::vector<std::string> flop_ports = {"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"};
+
+// the project's kit tree with the sequential test cells in its Liberty and LEF
+const Kit& sequential_kit() {
+  static const Kit kit = [] {
+    std::string root = "build/tests/sequential_kit";
+    fs::remove_all(root);
+    fs::create_directories(root);
+    fs::copy(cases + "/kit", root, fs::copy_options::recursive);
+    std::string library = root + "/sky130A/libs.ref/sky130_fd_sc_hd";
+    fs::copy_file(sequential + "/sky130_fd_sc_hd__tt_025C_1v80.lib", library + "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+                  fs::copy_options::overwrite_existing);
+    fs::copy_file(sequential + "/sky130_fd_sc_hd.lef", library + "/lef/sky130_fd_sc_hd.lef",
+                  fs::copy_options::overwrite_existing);
+    return kit_under(root, read_settings(settings_file));
+  }();
+  return kit;
+}
+
+Cell scan_flop() {
+  Cell cell;
+  cell.name = "scan";
+  cell.ff = FlipFlop{"IQ", "IQ_N", "CLK", Function::parse("(D&!SCE) | (SCD&SCE)")};
+  cell.stored_pin = "Q";
+  cell.states = stored_states({"CLK", "D", "SCD", "SCE"}, *cell.ff, "Q");
+  return cell;
+}
+
+const State& state_of(const Cell& cell, const std::string& when) {
+  for (const auto& state : cell.states)
+    if (state.when == when) return state;
+  throw std::runtime_error("no state " + when);
+}
+
+std::string describe_error(const std::string& cell, const std::vector<std::string>& ports) {
+  return error_of<CellError>([&] { describe(sequential_kit(), cell, ports); });
+}
+
+}
+
+TEST(StoredStates, BitLastAndNamedByItsOutput) {
+  FlipFlop ff{"IQ", "IQ_N", "CLK", Function::parse("D")};
+  auto states = stored_states({"CLK", "D"}, ff, "Q");
+  ASSERT_EQ(states.size(), 8u);
+  EXPECT_EQ(states[0].when, "!CLK&!D&!Q");
+  EXPECT_EQ(states[5].when, "CLK&!D&Q");
+  EXPECT_EQ(states[5].inputs, (std::vector<std::pair<std::string, bool>>{{"CLK", true}, {"D", false}}));
+  EXPECT_EQ(states[5].stored_bit(), std::optional<bool>(true));
+  EXPECT_EQ(states[5].values(),
+            (std::map<std::string, bool>{{"CLK", true}, {"D", false}, {"IQ", true}, {"IQ_N", false}}));
+  EXPECT_EQ(states[4].stored_bit(), std::optional<bool>(false));
+  EXPECT_EQ(input_states({"A"})[0].stored_bit(), std::nullopt);
+}
+
+TEST(Clocking, DataOnDOrOnScdWithSceHigh) {
+  Cell cell = scan_flop();
+
+  // nothing to change
+  auto held = cell.clocking(state_of(cell, "CLK&D&!SCD&!SCE&Q"));
+  EXPECT_EQ(held.clock, "CLK");
+  EXPECT_EQ(held.load, (std::map<std::string, bool>{{"D", true}, {"SCD", false}, {"SCE", false}}));
+
+  // D and SCE would each store the bit; D comes first
+  auto on_d = cell.clocking(state_of(cell, "!CLK&!D&SCD&!SCE&Q"));
+  EXPECT_EQ(on_d.load, (std::map<std::string, bool>{{"D", true}, {"SCD", true}, {"SCE", false}}));
+
+  // with SCE high, SCD or SCE would each store it; SCD comes first
+  auto on_scd = cell.clocking(state_of(cell, "!CLK&D&!SCD&SCE&Q"));
+  EXPECT_EQ(on_scd.load, (std::map<std::string, bool>{{"D", true}, {"SCD", true}, {"SCE", true}}));
+
+  // with SCE high and D the other level, SCD alone stores it
+  auto only_scd = cell.clocking(state_of(cell, "CLK&D&SCD&SCE&!Q"));
+  EXPECT_EQ(only_scd.load, (std::map<std::string, bool>{{"D", true}, {"SCD", false}, {"SCE", true}}));
+
+  // every combination reaches its bit, and the clock is never a load level
+  for (const auto& state : cell.states) {
+    auto clocking = cell.clocking(state);
+    auto values = state.values();
+    for (const auto& [pin, level] : clocking.load) values[pin] = level;
+    EXPECT_EQ(cell.ff->next_state.eval(values), *state.stored_bit()) << state.when;
+    EXPECT_EQ(clocking.load.count("CLK"), 0u) << state.when;
+  }
+}
+
+TEST(Clocking, TwoChangesWhereOneDoesNotStoreTheBit) {
+  Cell cell;
+  cell.name = "and_flop";
+  cell.ff = FlipFlop{"IQ", "IQ_N", "CLK", Function::parse("A&B")};
+  cell.states = stored_states({"A", "B", "CLK"}, *cell.ff, "Q");
+  auto both = cell.clocking(state_of(cell, "!A&!B&CLK&Q"));
+  EXPECT_EQ(both.load, (std::map<std::string, bool>{{"A", true}, {"B", true}}));
+  auto none = cell.clocking(state_of(cell, "!A&!B&CLK&!Q"));
+  EXPECT_EQ(none.load, (std::map<std::string, bool>{{"A", false}, {"B", false}}));
+}
+
+TEST(Clocking, BitThatNoDataStoresThrows) {
+  Cell cell;
+  cell.name = "stuck";
+  cell.ff = FlipFlop{"IQ", "IQ_N", "CLK", Function::parse("D&!D")};
+  cell.states = stored_states({"CLK", "D"}, *cell.ff, "Q");
+  std::string message = error_of<CellError>([&] { cell.clocking(state_of(cell, "CLK&D&Q")); });
+  EXPECT_NE(message.find("stuck"), std::string::npos) << message;
+  EXPECT_NO_THROW(cell.clocking(state_of(cell, "CLK&D&!Q")));
+  EXPECT_THROW(Cell{}.clocking(state_of(cell, "CLK&D&Q")), CellError);
+  EXPECT_THROW(cell.clocking(input_states({"CLK", "D"})[0]), CellError);
+}
+
+TEST(Describe, ScanFlipFlop) {
+  Cell cell = describe(sequential_kit(), "seq_scan", scan_ports);
+  ASSERT_TRUE(cell.sequential());
+  EXPECT_EQ(cell.ff->clocked_on, "CLK");
+  EXPECT_EQ(cell.ff->state, "IQ");
+  EXPECT_EQ(cell.ff->inverted, "IQ_N");
+  EXPECT_EQ(cell.ff->next_state.text(), "(D&!SCE) | (SCD&SCE)");
+  EXPECT_EQ(cell.stored_pin, "Q");
+  EXPECT_TRUE(cell.pin("CLK")->clock);
+  EXPECT_EQ(cell.pin("SCD")->nextstate_type, "scan_in");
+  ASSERT_EQ(cell.states.size(), 32u);
+  EXPECT_EQ(cell.states[0].when, "!CLK&!D&!SCD&!SCE&!Q");
+  EXPECT_EQ(cell.states[31].when, "CLK&D&SCD&SCE&Q");
+
+  const Pin* q = cell.pin("Q");
+  EXPECT_EQ(cell.expected(*q, state_of(cell, "CLK&!D&!SCD&!SCE&Q")), std::optional<bool>(true));
+  EXPECT_EQ(cell.expected(*q, state_of(cell, "!CLK&D&SCD&SCE&!Q")), std::optional<bool>(false));
+
+  ASSERT_TRUE(cell.test_cell);
+  EXPECT_EQ(cell.test_cell->ff.next_state.text(), "D");
+  ASSERT_EQ(cell.test_cell->pins.size(), 5u);
+  EXPECT_EQ(cell.test_cell->pins[2].name, "Q");
+  EXPECT_EQ(cell.test_cell->pins[2].function, "IQ");
+  EXPECT_EQ(cell.test_cell->pins[2].signal_type, "test_scan_out");
+  EXPECT_EQ(cell.test_cell->pins[4].signal_type, "test_scan_enable");
+}
+
+TEST(Describe, SequentialGroupsThatAreNotHandledThrow) {
+  std::vector<std::string> clear_ports = flop_ports;
+  clear_ports.push_back("RESET_B");
+  EXPECT_NE(describe_error("seq_clear", clear_ports).find("clear"), std::string::npos);
+  EXPECT_NE(describe_error("seq_falling", flop_ports).find("rising edge"), std::string::npos);
+  EXPECT_NE(describe_error("seq_latch", {"D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"}).find("ff group"),
+            std::string::npos);
+  EXPECT_NE(describe_error("seq_hidden", {"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q_N"}).find("no output shows"),
+            std::string::npos);
+  EXPECT_NE(describe_error("seq_feedback", flop_ports).find("next_state names Q"), std::string::npos);
+  EXPECT_NE(describe_error("seq_clock_data", flop_ports).find("next_state names CLK"), std::string::npos);
+  EXPECT_NE(describe_error("seq_undeclared", {"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "X"}).find("function names EN"),
+            std::string::npos);
+}
+
+TEST(InternalNodes, HandNetlist) {
+  std::string netlist = sequential + "/latch_cell.spice";
+  EXPECT_EQ(internal_nodes(netlist, "seq_cell"), (std::vector<std::string>{"net_a", "net_b", "net_c"}));
+  std::string message = error_of<CellError>([&] { internal_nodes(netlist, "seq_unknown"); });
+  EXPECT_NE(message.find("unknown kind"), std::string::npos) << message;
+  EXPECT_THROW(internal_nodes(netlist, "seq_absent"), CellError);
+  EXPECT_THROW(internal_nodes(sequential + "/absent.spice", "seq_cell"), CellError);
+}
+
+TEST(Describe, KitFlipFlop) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  Cell cell = describe(sky130(), "sky130_fd_sc_hd__dfxtp_1", flop_ports);
+  EXPECT_TRUE(cell.sequential());
+  EXPECT_EQ(cell.states.size(), 8u);
+  EXPECT_EQ(cell.states[2].when, "!CLK&D&!Q");
+  EXPECT_EQ(cell.ff->next_state.text(), "D");
+}

@@ -4,6 +4,7 @@
 #include "measure/leakage.hpp"
 #include "measure/pin_cap.hpp"
 #include "spice/cache.hpp"
+#include "spice/deck.hpp"
 #include "spice/session.hpp"
 #include "spice/sha256.hpp"
 #include "verify/direct.hpp"
@@ -50,7 +51,7 @@ struct Fixture {
 // runs a deck in the ngspice program, away from the session, and reads its print lines
 std::vector<std::map<std::string, double>> standalone(const std::string& folder, const std::string& deck) {
   fs::create_directories(folder);
-  std::ofstream(folder + "/.spiceinit") << "set ngbehavior=hsa\nset ng_nomodcheck\n";
+  std::ofstream(folder + "/.spiceinit") << "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
   std::ofstream(folder + "/deck.sp") << deck;
   std::string command = "cd " + folder + " && OMP_NUM_THREADS=1 ngspice -b deck.sp > out.txt 2>&1";
   if (std::system(command.c_str()) != 0) throw std::runtime_error("ngspice failed in " + folder);
@@ -296,7 +297,7 @@ double standalone_capacitance(const std::string& folder, std::string deck, const
   if (at == std::string::npos) throw std::runtime_error("no " + print + " in the deck");
   deck.replace(at, print.size(), "let farads = -imag(i(" + source + "))/(2*pi*real(frequency))\nprint farads[1]");
   fs::create_directories(folder);
-  std::ofstream(folder + "/.spiceinit") << "set ngbehavior=hsa\nset ng_nomodcheck\n";
+  std::ofstream(folder + "/.spiceinit") << "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
   std::ofstream(folder + "/deck.sp") << deck;
   std::string command = "cd " + folder + " && OMP_NUM_THREADS=1 ngspice -b deck.sp > out.txt 2>&1";
   if (std::system(command.c_str()) != 0) throw std::runtime_error("ngspice failed in " + folder);
@@ -330,7 +331,8 @@ TEST(Simulation, PinCapacitanceMatchesStandaloneDecks) {
   }
 
   // the session's figure against a fresh run of the very deck, on each circuit
-  const measure::PinCapacitance& te_b = inputs.at(5);
+  // state by state, each state's inputs in pin order
+  const measure::PinCapacitance& te_b = inputs.at(3);
   ASSERT_EQ(te_b.pin, "TE_B");
   ASSERT_EQ(te_b.when, "!A&TE_B");
   double direct = standalone_capacitance(fixture.folder + "/te_b",
@@ -363,7 +365,7 @@ TEST(Simulation, ThreeStateOutputCapacitanceAgainstItsCharge) {
   size_t start = deck.find(".control\n") + 9;
   deck.replace(start, deck.find(".endc") - start, "tran 10p 40n\nmeas tran charge integ i(v_z) from=5n to=25n\n");
   fs::create_directories(fixture.folder + "/ramp");
-  std::ofstream(fixture.folder + "/ramp/.spiceinit") << "set ngbehavior=hsa\nset ng_nomodcheck\n";
+  std::ofstream(fixture.folder + "/ramp/.spiceinit") << "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
   std::ofstream(fixture.folder + "/ramp/deck.sp") << deck;
   ASSERT_EQ(std::system(("cd " + fixture.folder + "/ramp && OMP_NUM_THREADS=1 ngspice -b deck.sp > out.txt 2>&1").c_str()), 0);
   std::ifstream in(fixture.folder + "/ramp/out.txt");
@@ -379,3 +381,125 @@ TEST(Simulation, ThreeStateOutputCapacitanceAgainstItsCharge) {
   EXPECT_TRUE(close(small_signal, over_swing, 0.10, 0.0)) << "small signal " << small_signal << " F, charge over swing "
                                                           << over_swing << " F";
 }
+
+namespace {
+
+const std::string clocked_deck = "decks/clocked_state.sp";
+
+bool state_ok(const std::vector<measure::StateResult>& states, const std::string& when) {
+  for (const auto& state : states)
+    if (state.when == when) return state.ok;
+  throw std::runtime_error("no state " + when);
+}
+
+double stored_level(const cell::State& state, double vdd) { return *state.stored_bit() ? vdd : 0.0; }
+
+}
+
+TEST(Simulation, EveryStoredStateThroughTheFlipFlopsOwnClock) {
+  Fixture fixture("sky130_fd_sc_hd__dfxtp_1", "clocked");
+  ASSERT_TRUE(fixture.described.sequential());
+  measure::Simulator simulator;
+  measure::LeakageBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", clocked_deck, nullptr,
+                              {}, &simulator);
+  auto states = bench.measure(cell::Mode::powered, 85, 1.8);
+  ASSERT_EQ(states.size(), 8u);
+  for (size_t i = 0; i < states.size(); ++i) {
+    EXPECT_TRUE(states[i].ok) << states[i].failure;
+    EXPECT_EQ(states[i].attempt, 0) << states[i].when;
+    EXPECT_NEAR(states[i].voltage.at("Q"), stored_level(fixture.described.states[i], 1.8), 0.01) << states[i].when;
+  }
+
+  // the stored state of one deck, Q in the transient and in the operating point, run by the ngspice program
+  const cell::State& state = fixture.state("!CLK&D&Q");
+  std::string deck = bench.deck(state, cell::Mode::powered, 85, 1.8, 0);
+  auto solves = standalone(fixture.folder + "/standalone", deck);
+  ASSERT_EQ(solves.size(), 3u);
+  std::ifstream out(fixture.folder + "/standalone/out.txt");
+  std::string line, transient;
+  while (std::getline(out, line))
+    if (line.rfind("v(q)[last] = ", 0) == 0) transient = line.substr(13);
+  ASSERT_FALSE(transient.empty());
+  EXPECT_NEAR(std::stod(transient), 1.8, 0.01);
+
+  std::vector<measure::Solve> direct;
+  for (size_t i = 0; i < solves.size(); ++i) {
+    EXPECT_NEAR(solves[i].at("v(q)"), 1.8, 0.01);
+    measure::Solve solve;
+    solve.gmin = measure::LeakageLimits{}.gmin[i];
+    for (const auto& pg : fixture.described.pg_pins) solve.current[pg.name] = pin_current(solves[i], pg.name);
+    for (const auto& input : fixture.described.inputs()) solve.current[input] = pin_current(solves[i], input);
+    direct.push_back(solve);
+  }
+  std::map<std::string, double> extrapolated;
+  ASSERT_EQ(measure::extrapolate(direct, measure::LeakageLimits{}, extrapolated), "");
+  const auto& session = states[&state - &fixture.described.states[0]];
+  for (const auto& [pin, value] : extrapolated)
+    EXPECT_TRUE(close(session.current.at(pin), value, 1e-3, 1e-16)) << pin << " " << session.current.at(pin) << " " << value;
+
+  // input capacitance in the same session, each stored state clocked in once for both inputs
+  measure::PinCapBench pins(fixture.described, fixture.netlist, fixture.kit.models(), "tt", clocked_deck, nullptr,
+                            simulator);
+  auto capacitance = pins.inputs(85, 1.8);
+  ASSERT_EQ(capacitance.size(), 16u);
+  for (const auto& pin : capacitance) {
+    EXPECT_TRUE(pin.ok) << pin.failure;
+    EXPECT_GT(pin.farads, 0.5e-15) << pin.pin << " " << pin.when;
+    EXPECT_LT(pin.farads, 5e-15) << pin.pin << " " << pin.when;
+  }
+  const cell::State& stored = fixture.state("CLK&!D&Q");
+  double swept = standalone_capacitance(fixture.folder + "/d", pins.deck("D", stored, 0.0, 85, 1.8), "v_d");
+  double in_session = 0;
+  for (const auto& pin : capacitance)
+    if (pin.pin == "D" && pin.when == stored.when) in_session = pin.farads;
+  EXPECT_TRUE(close(in_session, swept, 1e-3, 0)) << in_session << " " << swept;
+}
+
+TEST(Simulation, StoredBitThatTheClockNeverTakesFails) {
+  Fixture fixture("sky130_fd_sc_hd__dfxtp_1", "clock_late");
+  measure::LeakageLimits limits;
+  limits.attempts.resize(1);
+
+  // the rising edge after the transient's end
+  limits.timing.rise = 300e-9;
+  limits.timing.fall = 305e-9;
+  measure::LeakageBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", clocked_deck, nullptr,
+                              limits);
+  int in_transient = 0;
+  for (const auto& state : bench.measure(cell::Mode::powered, 85, 1.8)) {
+    if (state.ok) {
+      EXPECT_NEAR(state.voltage.at("Q"), stored_level(fixture.state(state.when), 1.8), 0.01) << state.when;
+      continue;
+    }
+    EXPECT_NE(state.failure.find("output Q"), std::string::npos) << state.failure;
+    if (state.failure.find("clocking transient: output Q") != std::string::npos) ++in_transient;
+  }
+  EXPECT_GE(in_transient, 1);
+}
+
+TEST(Simulation, OperatingPointWithoutTheSeedsLosesTheStoredBit) {
+  Fixture fixture("sky130_fd_sc_hd__dfxtp_1", "no_seeds");
+
+  // the clocked deck with its .nodeset line left a comment
+  std::string text = spice::read_text_file(clocked_deck);
+  size_t at = text.find(".nodeset {nodesets}");
+  ASSERT_NE(at, std::string::npos);
+  text.replace(at, 1, "* ");
+  std::string unseeded = fixture.folder + "/unseeded.sp";
+  std::ofstream(unseeded) << text;
+
+  measure::LeakageLimits limits;
+  limits.attempts.resize(1);
+  measure::LeakageBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt", unseeded, nullptr, limits);
+  auto states = bench.measure(cell::Mode::powered, 85, 1.8);
+  int failed = 0;
+  for (const auto& state : states)
+    if (!state.ok) {
+      ++failed;
+      EXPECT_NE(state.failure.find("output Q"), std::string::npos) << state.failure;
+      EXPECT_EQ(state.failure.find("clocking transient"), std::string::npos) << state.failure;
+    }
+  EXPECT_GE(failed, 1);
+  EXPECT_FALSE(state_ok(states, "!CLK&D&Q"));
+}
+

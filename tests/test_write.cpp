@@ -309,3 +309,40 @@ TEST(RailText, ComparedCornerIsOnePointWithItsSplit) {
     expect_close(split.at(when).well, current(when, "VPB", 1.8));
   }
 }
+
+TEST(LibraryGroup, FlipFlopAsTheKitDescribesIt) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell cell = cell::describe(sky130(), "sky130_fd_sc_hd__sdfxtp_1",
+                                   {"CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"});
+  cell::Corner corner{"tt_085C_1v80", 85, 1.8};
+  measure::PointResult measured = point(cell, cell::Mode::powered, 1.8);
+  measured.capacitance.clear();
+  for (const auto& input : cell.inputs()) measured.capacitance.push_back({input, "", 0.0, true, "", 1.5e-15});
+
+  // read back from the printed text, as a reader would take it
+  liberty::Group library = liberty::read_text(
+      liberty::print(write::library_group(sky130(), "x", corner, {{&cell, &measured}})), "written");
+  const liberty::Group* group = library.child("cell", cell.name);
+  ASSERT_NE(group, nullptr);
+  EXPECT_EQ(group->children("leakage_power").size(), 32u);
+  EXPECT_EQ(group->children("leakage_power").front()->simple("when"), "!CLK&!D&!SCD&!SCE&!Q");
+
+  const liberty::Group* ff = group->child("ff", "IQ");
+  ASSERT_NE(ff, nullptr);
+  EXPECT_EQ(ff->names, (std::vector<std::string>{"IQ", "IQ_N"}));
+  EXPECT_EQ(ff->simple("clocked_on"), "CLK");
+  EXPECT_EQ(ff->simple("next_state"), "(D&!SCE) | (SCD&SCE)");
+  EXPECT_EQ(group->child("pin", "CLK")->simple("clock"), "true");
+  EXPECT_EQ(group->child("pin", "D")->simple("clock"), "false");
+  EXPECT_EQ(group->child("pin", "D")->simple("nextstate_type"), "data");
+  EXPECT_EQ(group->child("pin", "SCE")->simple("nextstate_type"), "scan_enable");
+  EXPECT_EQ(group->child("pin", "Q")->simple("function"), "IQ");
+  EXPECT_FALSE(group->child("pin", "Q")->simple("capacitance").has_value());
+
+  auto tests = group->children("test_cell");
+  ASSERT_EQ(tests.size(), 1u);
+  EXPECT_EQ(tests[0]->child("ff", "IQ")->simple("next_state"), "D");
+  EXPECT_EQ(tests[0]->child("pin", "Q")->simple("signal_type"), "test_scan_out");
+  EXPECT_EQ(tests[0]->child("pin", "SCD")->simple("signal_type"), "test_scan_in");
+  EXPECT_EQ(tests[0]->child("pin", "CLK")->simple("direction"), "input");
+}

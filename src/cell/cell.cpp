@@ -19,7 +19,13 @@ bool PgPin::well() const { return type == "nwell" || type == "pwell" || type == 
 std::map<std::string, bool> State::values() const {
   std::map<std::string, bool> out;
   for (const auto& [name, level] : inputs) out[name] = level;
+  for (const auto& [name, level] : stored) out[name] = level;
   return out;
+}
+
+std::optional<bool> State::stored_bit() const {
+  if (stored.empty()) return std::nullopt;
+  return stored.front().second;
 }
 
 std::string mode_name(Mode mode) { return mode == Mode::powered ? "powered" : "primary_off"; }
@@ -93,6 +99,30 @@ std::optional<bool> Cell::expected(const Pin& output, const State& state) const 
   return output.function->eval(values);
 }
 
+Clocking Cell::clocking(const State& state) const {
+  if (!ff) throw CellError(name + " stores no state");
+  auto bit = state.stored_bit();
+  if (!bit) throw CellError(name + ": state " + state.when + " names no stored bit");
+  auto variables = ff->next_state.variables();
+  std::vector<std::string> data(variables.begin(), variables.end());
+  size_t masks = size_t(1) << data.size();
+
+  // fewest changes first, and among those the alphabetically first pin changed first
+  for (size_t changes = 0; changes <= data.size(); ++changes)
+    for (size_t mask = 0; mask < masks; ++mask) {
+      if (size_t(__builtin_popcountll(mask)) != changes) continue;
+      auto values = state.values();
+      for (size_t i = 0; i < data.size(); ++i)
+        if ((mask >> i) & 1) values[data[i]] = !values.at(data[i]);
+      if (ff->next_state.eval(values) != *bit) continue;
+      Clocking clocking{ff->clocked_on, {}};
+      for (const auto& [input, level] : state.inputs)
+        if (input != ff->clocked_on) clocking.load[input] = values.at(input);
+      return clocking;
+    }
+  throw CellError(name + ": no data levels store " + (*bit ? "1" : "0") + " through " + ff->next_state.text());
+}
+
 std::vector<LeakageGroup> leakage_groups(const std::string& cell, const std::vector<PgPin>& pg_pins) {
   std::vector<LeakageGroup> groups;
   std::string backup;
@@ -146,6 +176,18 @@ std::vector<State> input_states(const std::vector<std::string>& inputs) {
   return states;
 }
 
+std::vector<State> stored_states(const std::vector<std::string>& inputs, const FlipFlop& ff, const std::string& pin) {
+  auto named = inputs;
+  named.push_back(pin);
+  auto states = input_states(named);
+  for (auto& state : states) {
+    bool bit = state.inputs.back().second;
+    state.inputs.pop_back();
+    state.stored = {{ff.state, bit}, {ff.inverted, !bit}};
+  }
+  return states;
+}
+
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell) {
   std::ifstream in(netlist);
   if (!in) throw CellError("cannot read netlist " + netlist);
@@ -179,6 +221,63 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
   return ports;
 }
 
+std::vector<std::string> internal_nodes(const std::string& netlist, const std::string& cell) {
+  auto ports = subckt_ports(netlist, cell);
+  std::set<std::string> port_set(ports.begin(), ports.end());
+  std::ifstream in(netlist);
+  if (!in) throw CellError("cannot read netlist " + netlist);
+
+  // joined device lines of the subcircuit
+  std::vector<std::string> devices;
+  bool inside = false;
+  for (std::string line; std::getline(in, line);) {
+    std::istringstream words(line);
+    std::string first, second;
+    words >> first >> second;
+    std::string keyword = first;
+    std::transform(keyword.begin(), keyword.end(), keyword.begin(), ::tolower);
+    if (!inside) {
+      inside = keyword == ".subckt" && second == cell;
+      continue;
+    }
+    if (keyword == ".ends") break;
+    if (first.empty() || first[0] == '*') continue;
+    if (first[0] == '+') {
+      if (devices.empty()) throw CellError(netlist + ": a continuation line before any device of " + cell);
+      devices.back() += " " + line.substr(line.find('+') + 1);
+      continue;
+    }
+    if (first[0] == '.') throw CellError(netlist + ": " + cell + " holds a control line: " + line);
+    devices.push_back(line);
+  }
+  if (!inside) throw CellError(netlist + " has no .subckt " + cell);
+
+  std::set<std::string> nodes;
+  for (const auto& device : devices) {
+    std::istringstream words(device);
+    std::vector<std::string> tokens;
+    for (std::string token; words >> token;) tokens.push_back(token);
+    char kind = std::tolower(tokens[0][0]);
+    size_t count = 0;
+    if (kind == 'c' || kind == 'r' || kind == 'd') {
+      count = 2;
+    } else if (kind == 'm') {
+      count = 4;
+    } else if (kind == 'x') {
+      // nodes run up to the subcircuit's name, which is followed by parameters or the end of the line
+      size_t end = 1;
+      while (end < tokens.size() && tokens[end].find('=') == std::string::npos) ++end;
+      count = end - 2;
+    } else {
+      throw CellError(netlist + ": " + cell + " holds a device of unknown kind: " + device);
+    }
+    if (tokens.size() < count + 2) throw CellError(netlist + ": a device line too short: " + device);
+    for (size_t i = 1; i <= count; ++i)
+      if (!port_set.count(tokens[i])) nodes.insert(tokens[i]);
+  }
+  return {nodes.begin(), nodes.end()};
+}
+
 namespace {
 
 std::string attribute(const liberty::Group& group, const std::string& name) {
@@ -193,6 +292,24 @@ std::optional<Function> function_of(const liberty::Group& group, const std::stri
   } catch (const FunctionError& error) {
     throw CellError(where + ": " + error.what());
   }
+}
+
+const liberty::Group* first_child(const liberty::Group& group, const std::string& type) {
+  auto found = group.children(type);
+  return found.empty() ? nullptr : found.front();
+}
+
+FlipFlop flip_flop(const liberty::Group& group, const std::string& where) {
+  if (group.names.size() != 2) throw CellError(where + ": an ff group without its two variable names");
+  for (const char* name : {"clear", "preset", "clear_preset_var1", "clear_preset_var2"})
+    if (group.simple(name)) throw CellError(where + ": an ff with " + name + " is not handled");
+  auto clocked_on = function_of(group, "clocked_on", where);
+  auto next_state = function_of(group, "next_state", where);
+  if (!clocked_on || !next_state) throw CellError(where + ": an ff group needs clocked_on and next_state");
+  auto clock = clocked_on->variables();
+  if (clock.size() != 1 || clocked_on->text() != *clock.begin())
+    throw CellError(where + ": clocked_on \"" + clocked_on->text() + "\" is not one pin's rising edge");
+  return {group.names[0], group.names[1], *clock.begin(), *next_state};
 }
 
 }
@@ -230,6 +347,7 @@ Cell describe(const Kit& kit, const std::string& cell_name, const std::vector<st
     pin.related_ground_pin = attribute(*group_pin, "related_ground_pin");
     pin.power_down_function = attribute(*group_pin, "power_down_function");
     pin.clock = attribute(*group_pin, "clock") == "true";
+    pin.nextstate_type = attribute(*group_pin, "nextstate_type");
     if (pin.direction != "input" && pin.direction != "output" && pin.direction != "inout")
       throw CellError(where + ": direction '" + pin.direction + "'");
     if (!cell.pg_pin(pin.related_power_pin) || !cell.pg_pin(pin.related_ground_pin))
@@ -248,15 +366,47 @@ Cell describe(const Kit& kit, const std::string& cell_name, const std::vector<st
   for (const auto& port : ports)
     if (!named.count(port)) throw CellError(cell_name + ": netlist port " + port + " is not a Liberty pin");
 
+  // the stored state
+  if (!group.children("latch").empty() || !group.children("statetable").empty() || group.children("ff").size() > 1)
+    throw CellError(cell_name + ": only a single ff group is handled among the sequential groups");
+  std::set<std::string> stored;
+  if (const liberty::Group* ff = first_child(group, "ff")) {
+    cell.ff = flip_flop(*ff, cell_name + " ff");
+    const Pin* clock = cell.pin(cell.ff->clocked_on);
+    if (!clock || clock->direction != "input")
+      throw CellError(cell_name + ": the ff is clocked on " + cell.ff->clocked_on + ", which is not an input");
+    for (const auto& variable : cell.ff->next_state.variables())
+      if (variable == cell.ff->clocked_on || !cell.pin(variable) || cell.pin(variable)->direction != "input")
+        throw CellError(cell_name + ": next_state names " + variable + ", which is not a data input");
+    stored = {cell.ff->state, cell.ff->inverted};
+    for (const auto& pin : cell.pins)
+      if (pin.function && pin.function->text() == cell.ff->state) cell.stored_pin = pin.name;
+    if (cell.stored_pin.empty()) throw CellError(cell_name + ": no output shows the stored bit " + cell.ff->state);
+  }
+  if (const liberty::Group* test = first_child(group, "test_cell")) {
+    const liberty::Group* ff = first_child(*test, "ff");
+    if (!ff) throw CellError(cell_name + ": a test_cell without an ff group");
+    TestCell test_cell{flip_flop(*ff, cell_name + " test_cell ff"), {}};
+    for (const liberty::Group* test_pin : test->children("pin")) {
+      if (test_pin->names.size() != 1) throw CellError(cell_name + ": test_cell pin without one name");
+      if (!cell.pin(test_pin->names[0]))
+        throw CellError(cell_name + ": test_cell pin " + test_pin->names[0] + " is not a pin of the cell");
+      test_cell.pins.push_back({test_pin->names[0], attribute(*test_pin, "direction"),
+                                attribute(*test_pin, "function"), attribute(*test_pin, "signal_type")});
+    }
+    cell.test_cell = test_cell;
+  }
+
   auto inputs = cell.inputs();
   std::sort(inputs.begin(), inputs.end());
-  cell.states = input_states(inputs);
+  cell.states = cell.ff ? stored_states(inputs, *cell.ff, cell.stored_pin) : input_states(inputs);
 
   for (const auto& output : cell.outputs()) {
     const Pin* pin = cell.pin(output);
     for (const auto& variable : pin->function ? pin->function->variables() : std::set<std::string>{})
-      if (!cell.pin(variable) || cell.pin(variable)->direction != "input")
-        throw CellError(cell_name + " pin " + output + ": function names " + variable + ", which is not an input");
+      if (!stored.count(variable) && (!cell.pin(variable) || cell.pin(variable)->direction != "input"))
+        throw CellError(cell_name + " pin " + output + ": function names " + variable +
+                        ", which is neither an input nor the stored bit");
   }
   return cell;
 }

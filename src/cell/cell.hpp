@@ -41,14 +41,45 @@ struct Pin {
   std::string related_power_pin;
   std::string related_ground_pin;
   std::string power_down_function;
+  std::string nextstate_type;
   bool clock = false;
+};
+
+// an ff group: the stored bit and its complement, taken on the rising edge of clocked_on
+struct FlipFlop {
+  std::string state;
+  std::string inverted;
+  std::string clocked_on;
+  Function next_state;
+};
+
+struct TestPin {
+  std::string name;
+  std::string direction;
+  std::string function;
+  std::string signal_type;
+};
+
+// the test_cell group: the cell's function with its scan path left out, for test insertion
+struct TestCell {
+  FlipFlop ff;
+  std::vector<TestPin> pins;
 };
 
 struct State {
   std::vector<std::pair<std::string, bool>> inputs;
+  // the ff's variables in a stored state, the stored bit first
+  std::vector<std::pair<std::string, bool>> stored;
   std::string when;
 
   std::map<std::string, bool> values() const;
+  std::optional<bool> stored_bit() const;
+};
+
+// how a stored state is reached: the inputs' levels before the clock's rising edge, which stores the bit
+struct Clocking {
+  std::string clock;
+  std::map<std::string, bool> load;
 };
 
 // powered: every power pin at the corner voltage; primary_off: primary power at 0 V, the backup rail kept
@@ -67,6 +98,12 @@ struct Cell {
   std::vector<std::string> ports;
   std::vector<State> states;
   std::vector<LeakageGroup> groups;
+  std::optional<FlipFlop> ff;
+  std::optional<TestCell> test_cell;
+  // the output whose function is the stored bit, named in the when strings
+  std::string stored_pin;
+
+  bool sequential() const { return ff.has_value(); }
 
   std::vector<std::string> inputs() const;
   std::vector<std::string> outputs() const;
@@ -80,6 +117,10 @@ struct Cell {
 
   // an output's expected level in a state, or nothing where a three-state output is off
   std::optional<bool> expected(const Pin& output, const State& state) const;
+
+  // the data levels that store the state's bit, changing as few of the state's inputs as can be, the first in
+  // alphabetical order before the later ones
+  Clocking clocking(const State& state) const;
 };
 
 // one group for each primary or backup power pin, holding the n-well that the kit names as its related_bias_pin,
@@ -91,5 +132,11 @@ Cell describe(const Kit& kit, const std::string& cell, const std::vector<std::st
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell);
 
 std::vector<State> input_states(const std::vector<std::string>& inputs);
+
+// every combination of the inputs and the stored bit, the bit last and named by the output that shows it
+std::vector<State> stored_states(const std::vector<std::string>& inputs, const FlipFlop& ff, const std::string& pin);
+
+// the nodes of a netlist's subcircuit that are not its ports, in alphabetical order
+std::vector<std::string> internal_nodes(const std::string& netlist, const std::string& cell);
 
 }

@@ -66,8 +66,8 @@ CellResult characterise(const cell::Cell& cell, const cell::Kit& kit, const cell
   result.section = settings.process;
 
   Simulator simulator;
-  LeakageBench bench(cell, netlist, kit.models(), settings.process, decks.leakage, cache, {}, &simulator);
-  PinCapBench pins(cell, netlist, kit.models(), settings.process, decks.pin_cap, cache, simulator);
+  LeakageBench bench(cell, netlist, kit.models(), settings.process, decks.leakage_for(cell), cache, {}, &simulator);
+  PinCapBench pins(cell, netlist, kit.models(), settings.process, decks.pin_cap_for(cell), cache, simulator);
   std::vector<double> ladder = ladder_voltages(settings, kit);
 
   try {

@@ -17,6 +17,11 @@ std::vector<cell::Corner> compare_corners(const cell::Settings& settings, const 
 struct Decks {
   std::string leakage = "decks/leakage.sp";
   std::string pin_cap = "decks/pin_cap.sp";
+  std::string clocked_state = "decks/clocked_state.sp";
+
+  // a sequential cell takes the clocked deck on both benches
+  const std::string& leakage_for(const cell::Cell& cell) const { return cell.sequential() ? clocked_state : leakage; }
+  const std::string& pin_cap_for(const cell::Cell& cell) const { return cell.sequential() ? clocked_state : pin_cap; }
 };
 
 // leakage at the compared corners and on the ladder in every mode, and pin capacitance at each ladder voltage

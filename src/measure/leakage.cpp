@@ -99,6 +99,7 @@ Simulator::~Simulator() = default;
 
 spice::Session& Simulator::circuit(const std::string& name, const std::string& deck) {
   if (session_ && loaded_ == name) return *session_;
+  clocked_.clear();
   if (!session_) session_ = std::make_unique<spice::Session>();
   std::vector<std::string> lines;
   std::istringstream text(deck);
@@ -111,6 +112,105 @@ spice::Session& Simulator::circuit(const std::string& name, const std::string& d
   session_->load(lines);
   loaded_ = name;
   return *session_;
+}
+
+std::string Simulator::clock(const cell::Cell& cell, const cell::State& state, cell::Mode mode, double vdd,
+                             const std::string& deck, const std::string& source, const LeakageLimits& limits) {
+  if (!session_ || loaded_ != clocked_circuit) throw spice::SpiceError("no clocked circuit is loaded for " + source);
+  std::string key = clocking_key(deck);
+  if (key == clocked_) return "";
+  clocked_.clear();
+  spice::Session& ngspice = *session_;
+
+  // the deck's parameters, since the loaded circuit may hold another state's
+  std::istringstream text(deck);
+  for (std::string line; std::getline(text, line);) {
+    if (line.rfind(".param ", 0) != 0) continue;
+    std::istringstream words(line.substr(7));
+    for (std::string word; words >> word;) {
+      size_t equals = word.find('=');
+      if (equals == std::string::npos) throw spice::SpiceError(source + ": a .param without a value: " + word);
+      ngspice.command("alterparam " + word.substr(0, equals) + " = " + word.substr(equals + 1));
+    }
+  }
+  ngspice.command("reset");
+  replay_options(ngspice, deck, source);
+
+  // a reset drops the options given since the load, so they are given again after each
+  for (const auto& line : control_lines(deck)) {
+    ngspice.command(line);
+    if (line == "reset") {
+      replay_options(ngspice, deck, source);
+      break;
+    }
+    if (line.rfind("tran ", 0) != 0) continue;
+    std::map<std::string, double> last;
+    for (const auto& output : cell.outputs()) last[output] = ngspice.real_vector(lower(output)).back();
+    std::string failure = output_failure(cell, state, mode, vdd, last, limits);
+    if (!failure.empty()) return "at the end of the clocking transient: " + failure;
+  }
+  clocked_ = key;
+  return "";
+}
+
+std::string clocking_key(const std::string& deck) {
+  size_t start = deck.find("\n.option ");
+  size_t end = deck.find("\nreset\n", deck.find("\n.control\n"));
+  if (start == std::string::npos || end == std::string::npos || end < start)
+    throw spice::SpiceError("a clocked deck without its option line or its reset");
+  return deck.substr(start, end - start);
+}
+
+ClockedFields clocked_fields(const cell::Cell& cell, const cell::State& state, cell::Mode mode, double vdd,
+                             const std::vector<std::string>& nodes, const ClockTiming& timing) {
+  ClockedFields fields;
+  cell::Clocking clocking = cell.clocking(state);
+  auto levels = cell.sources(state, mode, vdd);
+  auto parameter = [&](const std::string& name, double volts) {
+    fields.parameters.emplace_back(lower(name), number(volts));
+    return "{" + lower(name) + "}";
+  };
+
+  std::string lines;
+  for (const auto& pg : cell.pg_pins)
+    lines += source_name(pg.name) + " " + pg.name + " 0 dc " + parameter("supply_" + pg.name, levels.at(pg.name)) + "\n";
+  for (const auto& [input, level] : state.inputs) {
+    double rail = cell.pg_voltage(cell.pin(input)->related_power_pin, mode, vdd);
+    std::string final_level = parameter("final_" + input, levels.at(input));
+    std::string wave;
+    if (input == clocking.clock) {
+      std::string high = parameter("high_" + input, rail);
+      wave = "pwl(0 " + final_level + " " + number(timing.load) + " " + final_level + " " +
+             number(timing.load + timing.edge) + " 0 " + number(timing.rise) + " 0 " +
+             number(timing.rise + timing.edge) + " " + high + " " + number(timing.fall) + " " + high + " " +
+             number(timing.fall + timing.edge) + " " + final_level + ")";
+    } else {
+      std::string load = parameter("load_" + input, clocking.load.at(input) ? rail : 0.0);
+      wave = "pwl(0 " + final_level + " " + number(timing.load) + " " + final_level + " " +
+             number(timing.load + timing.edge) + " " + load + " " + number(timing.move) + " " + load + " " +
+             number(timing.move + timing.edge) + " " + final_level + ")";
+    }
+    lines += source_name(input) + " " + input + " 0 dc " + final_level + " " + wave + "\n";
+  }
+  lines.pop_back();
+  fields.sources = lines;
+  for (const auto& [name, value] : fields.parameters) fields.levels += (fields.levels.empty() ? "" : " ") + name + "=" + value;
+
+  if (nodes.empty()) throw cell::CellError(cell.name + ": a sequential cell without internal nodes to seed");
+  for (size_t i = 0; i < nodes.size(); ++i) {
+    std::string seed = "seed" + std::to_string(i + 1);
+    std::string node = "xdut." + lower(nodes[i]);
+    fields.parameters.emplace_back(seed, "0");
+    fields.seeds += (i ? " " : "") + seed + "=0";
+    fields.nodesets += (i ? " " : "") + std::string("v(") + node + ")={" + seed + "}";
+    fields.seeding += "let node" + std::to_string(i + 1) + " = v(" + node + ")[last]\nalterparam " + seed +
+                      " = $&node" + std::to_string(i + 1) + "\n";
+  }
+  fields.seeding.pop_back();
+  for (const auto& output : cell.outputs()) fields.outputs_last += " v(" + lower(output) + ")[last]";
+  fields.step = number(timing.step);
+  fields.stop = number(timing.move + timing.hold);
+  return fields;
 }
 
 std::string source_lines(const std::map<std::string, double>& sources) {
@@ -128,6 +228,7 @@ CircuitText circuit_text(const cell::Cell& cell, const std::string& netlist, con
   text.model_hashes = spice::model_hash_lines(spice::model_files(models, section));
   if (!text.model_hashes.empty() && text.model_hashes.back() == '\n') text.model_hashes.pop_back();
   for (const auto& port : cell.ports) text.ports += (text.ports.empty() ? "" : " ") + port;
+  if (cell.sequential()) text.nodes = cell::internal_nodes(netlist, cell.name);
   return text;
 }
 
@@ -148,6 +249,14 @@ std::vector<std::string> control_lines(const std::string& deck) {
   for (std::string line; std::getline(text, line);)
     if (!line.empty()) lines.push_back(line);
   return lines;
+}
+
+std::vector<std::string> analysis_lines(const std::string& deck, bool clocked) {
+  auto lines = control_lines(deck);
+  if (!clocked) return lines;
+  auto reset = std::find(lines.begin(), lines.end(), "reset");
+  if (reset == lines.end()) throw spice::SpiceError("a clocked deck without the reset after its transient");
+  return {reset + 1, lines.end()};
 }
 
 LeakageBench::LeakageBench(const cell::Cell& cell, std::string netlist, std::string models, std::string section,
@@ -181,6 +290,34 @@ std::string LeakageBench::deck(const cell::State& state, cell::Mode mode, double
 
   const Attempt& settings = limits_.attempts.at(attempt);
 
+  if (cell_.sequential()) {
+    auto fields = clocked_fields(cell_, state, mode, vdd, circuit_.nodes, limits_.timing);
+    return spice::render(template_text_,
+                         {{"cell", cell_.name},
+                          {"mode", cell::mode_name(mode)},
+                          {"state", state.when},
+                          {"temperature", number(temperature)},
+                          {"vdd", number(vdd)},
+                          {"models", models_},
+                          {"section", section_},
+                          {"model_hashes", circuit_.model_hashes},
+                          {"netlist", circuit_.netlist},
+                          {"itl1", std::to_string(settings.itl1)},
+                          {"gminsteps", std::to_string(settings.gminsteps)},
+                          {"srcsteps", std::to_string(settings.srcsteps)},
+                          {"levels", fields.levels},
+                          {"seeds", fields.seeds},
+                          {"ports", circuit_.ports},
+                          {"nodesets", fields.nodesets},
+                          {"sources", fields.sources},
+                          {"step", fields.step},
+                          {"stop", fields.stop},
+                          {"outputs_last", fields.outputs_last},
+                          {"seeding", fields.seeding},
+                          {"analysis", analysis}},
+                         template_);
+  }
+
   return spice::render(template_text_,
                        {{"cell", cell_.name},
                         {"mode", cell::mode_name(mode)},
@@ -203,23 +340,33 @@ std::string LeakageBench::deck(const cell::State& state, cell::Mode mode, double
 StateResult LeakageBench::attempt(const cell::State& state, cell::Mode mode, double temperature, double vdd,
                                   int attempt_number) {
   std::string text = deck(state, mode, temperature, vdd, attempt_number);
-  spice::Session& ngspice = simulator_->circuit(input_circuit, text);
   StateResult result;
   result.when = state.when;
   result.attempt = attempt_number;
 
   auto sources = cell_.sources(state, mode, vdd);
   std::vector<Solve> solves;
+  spice::Session& ngspice = simulator_->circuit(cell_.sequential() ? clocked_circuit : input_circuit, text);
   try {
-    if (attempt_number > 0) ngspice.command("reset");
+    if (cell_.sequential()) {
+      std::string failure = simulator_->clock(cell_, state, mode, vdd, text, template_, limits_);
+      if (!failure.empty()) {
+        ngspice.command("destroy all");
+        result.failure = failure;
+        return result;
+      }
+    } else {
+      if (attempt_number > 0) ngspice.command("reset");
 
-    // the rendered deck's own .option line, since the loaded circuit may hold another state's
-    replay_options(ngspice, text, template_);
-    for (const auto& [pin, volts] : sources) ngspice.command("alter " + lower(source_name(pin)) + " dc = " + number(volts));
+      // the rendered deck's own .option line, since the loaded circuit may hold another state's
+      replay_options(ngspice, text, template_);
+      for (const auto& [pin, volts] : sources)
+        ngspice.command("alter " + lower(source_name(pin)) + " dc = " + number(volts));
+    }
 
     // the control lines of the rendered deck, as a standalone run would take them
     double gmin = 0;
-    for (const auto& line : control_lines(text)) {
+    for (const auto& line : analysis_lines(text, cell_.sequential())) {
       ngspice.command(line);
       if (line.rfind("option gmin=", 0) == 0) gmin = std::stod(line.substr(12));
       if (line == "op") {

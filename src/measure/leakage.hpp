@@ -18,6 +18,19 @@ struct Attempt {
   int srcsteps = 1;
 };
 
+// the clocking transient of a stored state. It starts from the operating point at the state's own levels, takes
+// the load levels with the clock low, gives the rising edge, lets the clock fall where the state has it low, moves
+// the inputs back to the state and holds them before the operating point that follows.
+struct ClockTiming {
+  double edge = 100e-12;
+  double load = 1e-9;
+  double rise = 10e-9;
+  double fall = 15e-9;
+  double move = 20e-9;
+  double hold = 200e-9;
+  double step = 1e-9;
+};
+
 struct LeakageLimits {
   std::vector<double> gmin = {1e-13, 3e-14, 1e-14};
   double line_relative = 0.01;
@@ -27,6 +40,7 @@ struct LeakageLimits {
   double output_fraction = 0.10;
   // ngspice's defaults first, then three retries from a fresh reset
   std::vector<Attempt> attempts = {{100, 1, 1}, {1000, 100, 100}, {1000, 300, 300}, {1000, 1000, 1000}};
+  ClockTiming timing;
 };
 
 struct Solve {
@@ -62,6 +76,8 @@ struct CircuitText {
   std::string netlist;
   std::string model_hashes;
   std::string ports;
+  // a sequential cell's internal nodes, each seeded by .nodeset from the clocking transient
+  std::vector<std::string> nodes;
 };
 
 CircuitText circuit_text(const cell::Cell& cell, const std::string& netlist, const std::string& models,
@@ -73,8 +89,31 @@ void replay_options(spice::Session& session, const std::string& deck, const std:
 // the control lines of a rendered deck, between .control and .endc
 std::vector<std::string> control_lines(const std::string& deck);
 
+// the control lines after a clocked deck's reset, or all of a plain deck's
+std::vector<std::string> analysis_lines(const std::string& deck, bool clocked);
+
 // the current of a leakage_power group: its power pin's and that of every well folded into it
 double group_current(const cell::LeakageGroup& group, const std::map<std::string, double>& current);
+
+// the fields of a clocked deck for one stored state: every source level and seed a parameter, so that a loaded
+// circuit takes another state by alterparam and reset
+struct ClockedFields {
+  std::vector<std::pair<std::string, std::string>> parameters;
+  std::string levels;
+  std::string seeds;
+  std::string nodesets;
+  std::string sources;
+  std::string seeding;
+  std::string outputs_last;
+  std::string step;
+  std::string stop;
+};
+
+ClockedFields clocked_fields(const cell::Cell& cell, const cell::State& state, cell::Mode mode, double vdd,
+                             const std::vector<std::string>& nodes, const ClockTiming& timing);
+
+// the deck's text from its option line up to the analysis: the circuit and clocking that a stored state needs
+std::string clocking_key(const std::string& deck);
 
 // the process's one libngspice session, opened on the first deck that the cache misses; a bench names the circuit
 // it needs, and a deck of another circuit loads that one in its place
@@ -86,13 +125,22 @@ class Simulator {
   spice::Session& circuit(const std::string& name, const std::string& deck);
   bool open() const { return session_ != nullptr; }
 
+  // puts the loaded clocked circuit into the deck's stored state, or leaves it where the last clocking was the
+  // same; returns what failed, or an empty string
+  std::string clock(const cell::Cell& cell, const cell::State& state, cell::Mode mode, double vdd,
+                    const std::string& deck, const std::string& source, const LeakageLimits& limits);
+
  private:
   std::unique_ptr<spice::Session> session_;
   std::string loaded_;
+  std::string clocked_;
 };
 
 // the circuit of the leakage and input benches: sources on the inputs and pg_pins only
 inline const std::string input_circuit = "inputs";
+
+// the same for a sequential cell, whose sources clock the stored bit in
+inline const std::string clocked_circuit = "clocked";
 
 class LeakageBench {
  public:

@@ -75,6 +75,41 @@ std::string PinCapBench::deck(const std::string& pin, const cell::State& state, 
   std::string source = lower(source_name(pin));
   std::string analysis = "alter @" + source + "[acmag]=1\n" + sweep(limits_) + "\nprint i(" + source + ")\nalter @" +
                          source + "[acmag]=0";
+
+  // a stored state is clocked in and held by the operating point's nodeset, which the sweep's own solve takes
+  if (cell_.sequential()) {
+    if (!cell_.pin(pin) || cell_.pin(pin)->direction != "input")
+      throw cell::CellError(cell_.name + ": " + pin + " of a sequential cell is not an input");
+    auto fields = clocked_fields(cell_, state, cell::Mode::powered, vdd, circuit_.nodes, limits_.clocking.timing);
+    std::string reads;
+    for (const auto& output : cell_.outputs()) reads += " v(" + lower(output) + ")";
+    const Attempt& settings = limits_.clocking.attempts.front();
+    return spice::render(template_text_,
+                         {{"cell", cell_.name},
+                          {"mode", cell::mode_name(cell::Mode::powered)},
+                          {"state", state.when + ", capacitance of " + pin},
+                          {"temperature", number(temperature)},
+                          {"vdd", number(vdd)},
+                          {"models", models_},
+                          {"section", section_},
+                          {"model_hashes", circuit_.model_hashes},
+                          {"netlist", circuit_.netlist},
+                          {"itl1", std::to_string(settings.itl1)},
+                          {"gminsteps", std::to_string(settings.gminsteps)},
+                          {"srcsteps", std::to_string(settings.srcsteps)},
+                          {"levels", fields.levels},
+                          {"seeds", fields.seeds},
+                          {"ports", circuit_.ports},
+                          {"nodesets", fields.nodesets},
+                          {"sources", fields.sources},
+                          {"step", fields.step},
+                          {"stop", fields.stop},
+                          {"outputs_last", fields.outputs_last},
+                          {"seeding", fields.seeding},
+                          {"analysis", "option gmin=" + number(limits_.gmin) + "\nop\nprint" + reads + "\n" + analysis}},
+                         template_);
+  }
+
   return spice::render(template_text_,
                        {{"cell", cell_.name},
                         {"pin", pin},
@@ -110,15 +145,30 @@ PinCapacitance PinCapBench::run(const std::string& pin, const cell::State& state
   const cell::Pin* described = cell_.pin(pin);
   bool input = described && described->direction == "input";
   try {
-    spice::Session& ngspice = simulator_.circuit(input ? input_circuit : output_circuit, text);
-    replay_options(ngspice, text, template_);
-    for (const auto& [name, volts] : sources(pin, state, level, vdd)) {
-      ngspice.command("alter " + lower(source_name(name)) + " dc = " + number(volts));
-      ngspice.command("alter @" + lower(source_name(name)) + "[acmag]=0");
+    bool clocked = cell_.sequential();
+    spice::Session& ngspice = simulator_.circuit(clocked ? clocked_circuit : input ? input_circuit : output_circuit, text);
+    if (clocked) {
+      std::string failure =
+          simulator_.clock(cell_, state, cell::Mode::powered, vdd, text, template_, limits_.clocking);
+      if (!failure.empty()) throw spice::SpiceError(failure);
+      replay_options(ngspice, text, template_);
+    } else {
+      replay_options(ngspice, text, template_);
+      for (const auto& [name, volts] : sources(pin, state, level, vdd)) {
+        ngspice.command("alter " + lower(source_name(name)) + " dc = " + number(volts));
+        ngspice.command("alter @" + lower(source_name(name)) + "[acmag]=0");
+      }
     }
     std::vector<std::complex<double>> current, frequency;
-    for (const auto& line : control_lines(text)) {
+    for (const auto& line : analysis_lines(text, clocked)) {
       ngspice.command(line);
+      if (line == "op") {
+        std::map<std::string, double> levels;
+        for (const auto& output : cell_.outputs()) levels[output] = ngspice.value(lower(output));
+        std::string failure =
+            output_failure(cell_, state, cell::Mode::powered, vdd, levels, limits_.clocking);
+        if (!failure.empty()) throw spice::SpiceError("in the operating point before the sweep: " + failure);
+      }
       if (line.rfind("ac ", 0) == 0) {
         current = ngspice.complex_vector(lower(source_name(pin)) + "#branch");
         frequency = ngspice.complex_vector("frequency");
@@ -149,8 +199,10 @@ PinCapacitance PinCapBench::run(const std::string& pin, const cell::State& state
 
 std::vector<PinCapacitance> PinCapBench::inputs(double temperature, double vdd) {
   std::vector<PinCapacitance> results;
-  for (const auto& pin : cell_.inputs())
-    for (const auto& state : cell_.states) {
+
+  // state by state, so that a stored state is clocked in once for all its inputs
+  for (const auto& state : cell_.states)
+    for (const auto& pin : cell_.inputs()) {
       double rail = cell_.pg_voltage(cell_.pin(pin)->related_power_pin, cell::Mode::powered, vdd);
       results.push_back(run(pin, state, state.values().at(pin) ? rail : 0.0, temperature, vdd));
     }
@@ -162,6 +214,7 @@ std::vector<PinCapacitance> PinCapBench::outputs(double temperature, double vdd)
   for (const auto& name : cell_.outputs()) {
     const cell::Pin* output = cell_.pin(name);
     if (!output->three_state) continue;
+    if (cell_.sequential()) throw cell::CellError(cell_.name + ": a three-state output of a sequential cell is not handled");
     double rail = cell_.pg_voltage(output->related_power_pin, cell::Mode::powered, vdd);
     for (const auto& state : cell_.states) {
       if (!output->three_state->eval(state.values())) continue;

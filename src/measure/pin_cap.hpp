@@ -16,6 +16,9 @@ struct PinCapLimits {
   std::vector<double> frequencies = {1e6, 1e7, 1e8};
   // every point of the sweep within this share of the middle one, or the pin is not a plain capacitance
   double flat_relative = 0.01;
+  // a sequential cell's stored state: its clocking, and the output levels that it must show
+  LeakageLimits clocking;
+  double gmin = 1e-12;
 };
 
 struct PinCapacitance {

@@ -50,6 +50,9 @@ Session::Session() {
   }
   command("set ngbehavior=hsa");
   command("set ng_nomodcheck");
+
+  // ngspice starts two OpenMP threads for the device models unless told otherwise, whatever OMP_NUM_THREADS says
+  command("set num_threads=1");
 }
 
 Session::~Session() {

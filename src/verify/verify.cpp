@@ -68,7 +68,7 @@ DirectResult direct_in_process(const cell::Settings& settings, const cell::Kit& 
     if (rail.cell != name) throw std::runtime_error(rail_path + " names cell " + rail.cell);
     extract_cell(kit, name, build + "/verify/runs/" + name, netlist);
     cell::Cell described = cell::describe(kit, name, cell::subckt_ports(netlist, name));
-    direct = direct_checks(described, rail, candidates, {netlist, kit.models(), settings.process, "decks/leakage.sp"});
+    direct = direct_checks(described, rail, candidates, {netlist, kit.models(), settings.process, measure::Decks{}.leakage_for(described)});
   } catch (const std::exception& error) {
     direct.unseen_failures.push_back(std::string("verification failed: ") + error.what());
   }

@@ -83,6 +83,13 @@ void cell_group(liberty::Group& library, const CellPoint& entry, double power_sc
   }
   group.set("cell_leakage_power", total / described.states.size());
 
+  auto flip_flop = [](liberty::Group& parent, const cell::FlipFlop& ff) {
+    liberty::Group& group = parent.add_group("ff", {ff.state, ff.inverted});
+    group.set("clocked_on", ff.clocked_on, true);
+    group.set("next_state", ff.next_state.text(), true);
+  };
+  if (described.ff) flip_flop(group, *described.ff);
+
   for (const auto& pg : described.pg_pins) {
     liberty::Group& pin = group.add_group("pg_pin", {pg.name});
     pin.set("pg_type", pg.type, true);
@@ -103,11 +110,23 @@ void cell_group(liberty::Group& library, const CellPoint& entry, double power_sc
       pin.set("capacitance", found->second / capacitance_scale);
     }
     if (described_pin.function) pin.set("function", described_pin.function->text(), true);
+    if (!described_pin.nextstate_type.empty()) pin.set("nextstate_type", described_pin.nextstate_type, true);
     if (described_pin.three_state) pin.set("three_state", described_pin.three_state->text(), true);
     if (!described_pin.power_down_function.empty())
       pin.set("power_down_function", described_pin.power_down_function, true);
     pin.set("related_ground_pin", described_pin.related_ground_pin, true);
     pin.set("related_power_pin", described_pin.related_power_pin, true);
+  }
+
+  if (described.test_cell) {
+    liberty::Group& test = group.add_group("test_cell");
+    flip_flop(test, described.test_cell->ff);
+    for (const auto& described_pin : described.test_cell->pins) {
+      liberty::Group& pin = test.add_group("pin", {described_pin.name});
+      pin.set("direction", described_pin.direction, false);
+      if (!described_pin.function.empty()) pin.set("function", described_pin.function, true);
+      if (!described_pin.signal_type.empty()) pin.set("signal_type", described_pin.signal_type, true);
+    }
   }
 }
 

@@ -1,6 +1,6 @@
 # urrail
 
-urrail characterises the rails of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. It extracts each cell from the kit's layout with Magic, measures leakage in every input state on every pg_pin and the capacitance of every input and three-state output with libngspice, fits the leakage piecewise-linearly against supply voltage, and writes Liberty files for the new corners and a plain-text rail table for each cell. The method is described in `doc/method.rst`, and the project's review of its design in `doc/design_review.rst`.
+urrail characterises the rails of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. It extracts each cell from the kit's layout with Magic, measures leakage in every input and stored state on every pg_pin and the capacitance of every input and three-state output with libngspice, fits the leakage piecewise-linearly against supply voltage, and writes Liberty files for the new corners and a plain-text rail table for each cell. The method is described in `doc/method.rst`, and the project's review of its design in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -9,7 +9,7 @@ On a fresh machine, from the repository's root, as root:
 | purpose | command |
 |---|---|
 | the main job on the default cells and corners | `make setup && make -j2` |
-| the tests: unit tests, the flow, `urrail verify`, OpenSTA on the written libraries and `signoff run` | `make setup && make -j2 test` |
+| the tests: unit tests, the flow, `urrail verify`, the mapping check, OpenSTA on the written libraries and `signoff run` | `make setup && make -j2 test` |
 
 `make setup` installs the Debian packages that the build uses. The tools named below must already be on the machine.
 
@@ -22,6 +22,7 @@ The main job writes the candidate libraries to `build/candidate/`, the compariso
 | Magic 8.3 | extraction with the kit's magicrc |
 | ngspice 45 and its libngspice | every simulation |
 | OpenSTA (`sta`) | reads the written libraries in the tests |
+| Yosys, Icarus Verilog (`iverilog`, `vvp`) | the mapping check on the released libraries, with the kit's functional Verilog models |
 | `signoff` | the project's sign-off, `signoff run signoff/urrail.toml` |
 | CMake, g++, Eigen 3.4, OpenSSL, toml++, nlohmann-json, GoogleTest | the build |
 
@@ -39,6 +40,7 @@ The kit is found through `$PDK_ROOT/sky130A`.
 | `urrail write` | writes every candidate file and rail table, and the comparison libraries with their rail tables |
 | `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail release` | copies the cells that passed every check into `build/lib/` and `build/rail/` |
+| `urrail map` | maps `tests/cases/map/small.v` onto each released library with Yosys and simulates the result beside the RTL, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail pending` | fails when a row of `signoff/pending` covers an accuracy check |
 
 Each takes `--config FILE` (default `urrail.toml`). The Makefile runs them in order, and `make -j` is the only job control.
