@@ -163,3 +163,38 @@ The flow at commit d6aaf90 was run on a clean clone, its released sample was rea
      - ``LibraryGroup.InputCapacitanceInTheLibrarysUnit`` (no rise or fall figure); signoff's ``arcs`` check on every input of the released cells; ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge`` for Z of ebufn_4.
 
 The two excerpts of the kit's Liberty that stood under ``tests/cases/`` were moved to ``tests/fixtures/``, whose README names the file that each was cut from. The kit tree of the unit tests under ``tests/cases/unit/kit/`` is the project's own, and the test of a garbled kit file puts the cut excerpt into a copy of it.
+
+Flip-flops
+----------
+
+These findings came from building the clocked state, the flip-flops' Liberty and the mapping check, and from a run of the whole flow with both flip-flops in its cell list on the branch ``flops``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - A characterise process showed a second thread at about half a core, in libgomp. ngspice sets two OpenMP threads for its device models unless its variable ``num_threads`` is set, whatever ``OMP_NUM_THREADS`` says, so every ngspice run of the project had two threads, against the rule of one.
+     - medium
+     - The session sets ``num_threads=1`` before any circuit is loaded, and the standalone runs of the tests do so in their ``.spiceinit``. dfxtp_1's characterisation took 49 s of wall time either way, and its CPU time fell from 68 s to 48 s.
+     - ``Session.OneDeviceThread``; the stage times of ``doc/method.rst``.
+   * - 21
+     - With dfxtp_1 and sdfxtp_1 in the cell list, the library figure of the kit comparison is 55.3% against G of 50%, over ten cells, and verify fails. Both flip-flops have every state n-well dominated at 25 C and miss G on their own (83.4% and 67.7%). The plan's eleventh cell, decap_8, would not help: a probe deck of its extraction at 25 C and 1.80 V, at gmin 1e-13 and 1e-14, gives under 0.02 fA on every pin, where the kit gives 3.24 pW, an error of 100%.
+     - high
+     - None within the plan. G is at its ceiling and the library figure is taken over every characterised cell. The flip-flops stay out of the flow's cell list, and their rows on ``signoff/pending`` say why, until the plan's gate or its cell list is decided again. The kit's decap_8 and conb_1 values are the supply voltage squared times 1 pS (3.2400 pW at ``tt_025C_1v80``, 3.0976 pW at ``ff_n40C_1v76``), so some of the kit's 25 C values hold a conductance that our gmin extrapolation removes.
+     - The run of the branch ``flops`` named in ``doc/method.rst``.
+   * - 22
+     - abc's default script crashed on a library without a plain buffer cell, and Yosys mapped a library written again at the same path by the functions of its first reading, so a wrong function passed with no mismatch.
+     - medium
+     - ``map/map.tcl`` ends abc's script in the classic ``map`` and passes ``-liberty_args``, which makes abc read the file afresh.
+     - ``MappingRun.LibraryWrittenAgainIsReadAgain``; ``MappingRun`` tests on ``wrong_function.lib`` and ``no_flop.lib``.
+   * - 23
+     - ngspice takes a source's DC value, not its value at time 0, for the operating point that starts a transient. A clocking waveform that began at the load levels stepped at time 0 from the state's levels.
+     - low
+     - Each waveform starts at the state's own levels, which are the DC values, and moves to the load levels at 1 ns.
+     - ``decks/clocked_state.sp``; ``Simulation.EveryStoredStateThroughTheFlipFlopsOwnClock``.

@@ -1,9 +1,9 @@
 urrail method
 =============
 
-urrail characterises the leakage and pin capacitance of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, its leakage is measured with libngspice in every input state on every pg_pin, fitted piecewise-linearly against supply voltage, and written as Liberty for the new corners and as a plain-text rail table. Its pins' capacitance is measured at each corner and written in the Liberty files. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
+urrail characterises the leakage and pin capacitance of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, its leakage is measured with libngspice in every input and stored state on every pg_pin, fitted piecewise-linearly against supply voltage, and written as Liberty for the new corners and as a plain-text rail table. Its pins' capacitance is measured at each corner and written in the Liberty files. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
 
-This manual describes the method as built. The cells are mux2i_2, fa_1, inv_1, nand2_1, lpflow_clkbufkapwr_1, a222oi_1, ebufn_4 and nor2_1. Decap and ESR, the flip-flops and the mapping check are not built yet, and stand on ``signoff/pending``.
+This manual describes the method as built. The flow's cells are mux2i_2, fa_1, inv_1, nand2_1, lpflow_clkbufkapwr_1, a222oi_1, ebufn_4 and nor2_1. The flip-flops dfxtp_1 and sdfxtp_1 are measured through their own clock, and are held out of the flow's cell list because with them the library figure of the kit comparison misses G (under Flip-flops and the library figure). Decap and ESR are not built yet. Both stand on ``signoff/pending``.
 
 Flow
 ----
@@ -29,6 +29,9 @@ Flow
    * - release
      - ``urrail release``
      - ``build/lib/``, ``build/rail/``
+   * - map
+     - ``urrail map``, Yosys and Icarus Verilog
+     - ``build/reports/mapping.md``, ``build/runs/map/``
    * - sign off
      - ``signoff run signoff/urrail.toml``
      - ``build/signoff/urrail/``
@@ -67,6 +70,8 @@ Simulation sessions
 -------------------
 
 ``src/spice/`` wraps libngspice. The session is initialised with ``ngSpice_Init``, sets ``ngbehavior=hsa`` and ``ng_nomodcheck`` as the kit's ``spinit`` does, and collects every output line through ``SendChar``. Every line on stderr fails the command that produced it, apart from ngspice's ``Note:`` lines, and any line that reports an error or a failed gmin or source stepping fails it too. ``ControlledExit`` is recorded and raised as an error when the command returns. A characterise process loads the models once through ``libs.tech/combined/sky130.lib.spice``, section ``tt``, and loops temperatures, voltages and states with ``option temp`` and ``alter``. A second model load in the same process takes several times as long as the first, so every process loads one circuit.
+
+ngspice starts two OpenMP threads for the device models unless its variable ``num_threads`` says otherwise, and it takes no notice of ``OMP_NUM_THREADS``. The session sets ``num_threads=1`` before any circuit is loaded, and so do the ``.spiceinit`` files of the tests' standalone runs. Before that, a characterise process kept a second thread busy at about half a core while it took no less wall time, and two processes side by side on two cores each took about twice the CPU time of one alone.
 
 Leakage
 -------
@@ -137,6 +142,42 @@ Always-on buffer
 
 The keep-alive rail of lpflow_clkbufkapwr_1 is the pg_pin whose ``pg_type`` is ``backup_power`` in the kit's Liberty, KAPWR. The cell is measured in the powered mode, with every power pin and the n-well at the corner voltage, and in the primary-off mode, with VPWR at 0 V, KAPWR at the corner voltage and VPB held at KAPWR. Its input's high level is its related power pin, KAPWR. The output check holds the output to KAPWR's level in both modes, so a state whose output does not follow its input with VPWR off fails. The Liberty files hold the powered mode, and the rail table holds both.
 
+Stored state
+^^^^^^^^^^^^
+
+A cell with an ``ff`` group in the kit's Liberty has a stored state. Its states are every combination of its inputs and the stored bit, and each when string names the inputs in alphabetical order and then the output whose function is the stored bit (Q), as the kit's do. dfxtp_1 has 8 states and sdfxtp_1 32. Each state is put into the flip-flop through its own clock by the deck template ``decks/clocked_state.sp``. No internal node is held by a source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - time
+     - the clock pin
+     - the other inputs
+   * - 0 to 1 ns
+     - the state's level
+     - the state's levels, as in the operating point that starts the transient
+   * - 1 ns
+     - falls to 0 V where the state has it high
+     - move to the load levels
+   * - 10 ns
+     - rises, and the ``ff`` group's ``next_state`` is stored
+     -
+   * - 15 ns
+     - falls where the state has it low, and stays high otherwise
+     -
+   * - 20 ns
+     - 
+     - move back to the state's levels
+   * - 220 ns
+     - the transient ends
+     -
+
+Every edge takes 100 ps, and the transient's step is 1 ns. The load levels store the state's bit through ``next_state`` while changing as few of the state's inputs as can be, and among equal changes the alphabetically first pin is changed. For sdfxtp_1 that puts the bit on D with SCE low, and on SCD where the state has SCE high. An ``ff`` with ``clear`` or ``preset``, a clock other than one pin's rising edge, a ``latch`` or ``statetable`` group, a ``next_state`` that names the clock or an output, and a cell with no output showing the stored bit are refused with a message.
+
+Every output is read at the transient's end and must sit at its state's level within 10% of its rail, or the state fails. Every internal node of the extraction then seeds a ``.nodeset`` from its value at the transient's end, the circuit is reset, and the three operating points of the leakage deck follow, each checked as under Leakage, Q included. The seed only starts the solver, and every node is free in the solution. Without the seeds the operating points lose the bit. With the ``.nodeset`` line left out of the deck, the operating point of dfxtp_1 at 85 C and 1.80 V loses the bit in state !CLK&D&Q among others, and those states fail on their output (``Simulation.OperatingPointWithoutTheSeedsLosesTheStoredBit``). A rising edge after the transient's end fails the states whose bit the clock would have stored, in the transient or in the operating point (``Simulation.StoredBitThatTheClockNeverTakesFails``).
+
+In one session, every source level and every seed is a deck parameter. A state's deck is replayed by ``alterparam`` of each of its parameters and a ``reset``, then the rendered deck's own control lines. A ``reset`` drops the options given since the load, so the deck's ``.option`` line is given again after each. A standalone run of the rendered deck gives the same currents within 0.1% and the same Q in the transient and in each operating point (``Simulation.EveryStoredStateThroughTheFlipFlopsOwnClock``, which reaches all 8 states of dfxtp_1 at the first attempt).
+
 Fit against voltage
 -------------------
 
@@ -170,6 +211,8 @@ Pin capacitance
 The deck template is ``decks/pin_cap.sp``. Its circuit is that of the leakage deck, with a source on every input and pg_pin, and its control block turns on a 1 V AC source on the pin under test, sweeps 1, 10 and 100 MHz, and prints the pin's source current. The capacitance at each frequency is the imaginary part of the current into the cell over the angular frequency. The figure is the one at 10 MHz, and a pin whose three figures do not lie within 1% of it fails, since it is then no plain capacitance.
 
 Every input is swept in every input state of the cell, at each ladder voltage at 85 C, in the same session and on the same loaded circuit as the leakage. The pin's ``capacitance`` is the mean over its states, in the library's ``capacitive_load_unit``. The output of a three-state cell (Z of ebufn_4) is swept with its driver off, in every state whose ``three_state`` function is true (TE_B high), held once at 0 V and once at its rail by a source of its own. That source needs a circuit of its own, which is loaded after every input has been swept, so that the models load at most twice in a process. Every sweep is cached under the SHA-256 of its rendered deck, like the leakage.
+
+A flip-flop's inputs are swept in its stored states on the clocked deck. The state is clocked in and seeded as for the leakage, an operating point at gmin 1e-12 must show Q at its level, and the sweep's own operating point starts from the same seeds. The inputs of one state are swept one after another on one clocking, since a repeated clocking of the same deck would end in the same state. A standalone run of one such deck gives D of dfxtp_1 within 0.1% of the session's figure.
 
 No ``rise_capacitance`` or ``fall_capacitance`` is written. A small-signal sweep at the rails gives no basis for them: a rising and a falling edge between the same two states move the same charge. An earlier build wrote the mean over the states with the pin low as ``rise_capacitance`` and over those with it high as ``fall_capacitance``, and signoff's charge over the swing showed the error: TE_B of ebufn_4 has 7.96 fF with TE_B low and 4.78 fF with it high at 85 C and 1.80 V, while an edge moves 7.23 to 7.38 fF.
 
@@ -233,7 +276,7 @@ Outputs
 Liberty
 ^^^^^^^
 
-Each file holds one corner. Its header carries the kit's ``technology``, ``delay_model``, units, threshold attributes and ``voltage_map`` names, the power names at the corner's voltage and the grounds at 0 V, and one ``operating_conditions`` group named after the corner, which is also the default. Each cell has ``area`` from the LEF ``SIZE``, ``cell_footprint`` and ``always_on`` as the kit gives them, its pg_pins with ``pg_type``, ``related_bias_pin`` and ``voltage_name``, its pins with direction, function, ``power_down_function`` and related pins, one ``leakage_power`` group with ``when`` and ``related_pg_pin`` for every state and every power pin, with its n-well folded in as described under Leakage groups, and ``cell_leakage_power``, the mean over states of the summed groups. The when strings name the inputs in alphabetical order, as the kit's do. A file is written whole to a temporary name and renamed, and every file of a run is composed before the first is written.
+Each file holds one corner. Its header carries the kit's ``technology``, ``delay_model``, units, threshold attributes and ``voltage_map`` names, the power names at the corner's voltage and the grounds at 0 V, and one ``operating_conditions`` group named after the corner, which is also the default. Each cell has ``area`` from the LEF ``SIZE``, ``cell_footprint`` and ``always_on`` as the kit gives them, its pg_pins with ``pg_type``, ``related_bias_pin`` and ``voltage_name``, its pins with direction, function, ``power_down_function`` and related pins, one ``leakage_power`` group with ``when`` and ``related_pg_pin`` for every state and every power pin, with its n-well folded in as described under Leakage groups, and ``cell_leakage_power``, the mean over states of the summed groups. The when strings name the inputs in alphabetical order, and then the stored bit's output, as the kit's do. A flip-flop carries the kit's ``ff`` group, each input's ``clock`` and ``nextstate_type``, Q's function ``IQ``, and the kit's ``test_cell`` group with its ``ff`` and its pins' direction, function and ``signal_type``. A file is written whole to a temporary name and renamed, and every file of a run is composed before the first is written.
 
 Rail table
 ^^^^^^^^^^
@@ -334,6 +377,29 @@ The kit's schematic netlists, other supply definitions, a temperature offset and
 
 Verify exits 1 on any miss that ``signoff/pending`` does not excuse. A cell's present rows (``urrail:liberty:CELL/CORNER/present`` at every candidate corner) excuse only its kit miss. No row may cover an accuracy check, and ``urrail pending`` fails when one does. ``urrail release`` copies only cells without a miss, and refuses to run on candidates that changed after verification.
 
+Mapping
+^^^^^^^
+
+``urrail map`` holds each released library to what Yosys makes of it. Yosys 0.69 reads the library with ``read_liberty -lib``, synthesises ``tests/cases/map/small.v`` (five registers with a synchronous reset, fed by 2:1 muxes, xor, and, or and inversion), maps the registers with ``dfflibmap`` and the logic with ``abc`` onto the library, and writes the mapped netlist (``map/map.tcl``). Icarus Verilog then simulates the mapped netlist on the kit's own functional Verilog models (``primitives.v`` and ``sky130_fd_sc_hd.v``, read in place) beside the RTL, over 500 cycles of inputs from a fixed seed after reset (``tests/cases/map/small_tb.v``). The models are the kit's and the mapping follows our ``function`` and ``ff`` groups, so a wrong function in a written file shows as a mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check, per released library
+     - limit
+   * - Yosys and Icarus Verilog run without an error, and every log line is understood
+     - none
+   * - every instance of the mapped netlist is a cell of the library, and no internal Yosys cell is left
+     - none
+   * - at least one instance is a flip-flop of the library
+     - one
+   * - outputs of the mapped netlist against the RTL, every cycle after reset, with an x or z on either side a mismatch
+     - 0 mismatches in 500 cycles
+
+abc's default script ends in the ``&nf`` mapper, which crashed on libraries without a plain buffer cell (``ABC failed with status B``). No released library holds one, so ``map/map.tcl`` runs the same script ending in the classic ``map``. Yosys caches abc's reading of a Liberty file by its path, and a library written again at the same path was mapped by its old functions, with no mismatch. Any ``-liberty_args`` makes abc read the file afresh, so the script passes ``-M 0``, abc's default (``MappingRun.LibraryWrittenAgainIsReadAgain``). A library without a flip-flop fails (``no_flop.lib``), and one whose nand2_1 carries the function of an and gate fails by simulation (``wrong_function.lib``, 500 mismatches in 500 cycles). A miss is excused only by a row ``urrail:mapping:CORNER`` of ``signoff/pending``.
+
+The released libraries hold no flip-flop while dfxtp_1 and sdfxtp_1 stay out of the flow, so the check misses at every corner and stands on ``signoff/pending``. On the candidate libraries of the run with both flip-flops, where dfxtp_1 is present, Yosys maps small.v onto dfxtp_1 (5), inv_1 (11), nand2_1 (22) and nor2_1 (19), and the 500 cycles agree with the RTL at ``tt_085C_1v44`` and ``tt_085C_1v80``. abc never chose mux2i_2, and it leaves out fa_1 (two outputs) and ebufn_4 (three-state), so the check says nothing of those cells' functions. Signoff's logic check simulates every released cell's function against its transistors.
+
 Independent numbers
 ^^^^^^^^^^^^^^^^^^^
 
@@ -370,6 +436,12 @@ Independent numbers
    * - three-state output capacitance
      - the charge that a 20 ns ramp of Z draws with the driver off, within 10%
      - ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge``
+   * - stored state of a flip-flop
+     - Q read at the end of the clocking transient and in each operating point, in the session and in a standalone run of the rendered deck by the ngspice program, whose currents agree within 0.1%
+     - ``Simulation.EveryStoredStateThroughTheFlipFlopsOwnClock``
+   * - the functions and ``ff`` groups of a written library
+     - Yosys's mapping of a small design onto it, simulated on the kit's Verilog models against the RTL
+     - ``urrail map``; ``MappingRun`` unit tests
 
 Signoff's leakage items simulate three states of each released cell again and agree with the written values within 0.2% at gmin 1e-15.
 
@@ -377,6 +449,8 @@ OpenSTA
 ^^^^^^^
 
 The ctest ``OpenSta.ReportPowerEqualsTheWrittenGroups`` runs after the release. For every cell at every corner it writes a Verilog netlist of one instance, reads it with the machine's ``sta`` (OpenSTA 3.1.0) and ``tests/sta/leakage.tcl``, sets every state by ``set_case_analysis`` and reads the leakage column of ``report_power -instances``. A released cell is read from its released file and a cell left out of the release from its candidate file. Any warning or error that ``sta`` prints fails the test. For a cell with a single power pin, OpenSTA's figure must equal the sum of the state's groups within 0.1%. It does for every state of every cell at the four corners, the released ones and a222oi_1 and nor2_1 on their candidate files.
+
+A flip-flop's stored bit is set by ``set_case_analysis`` on the instance's Q pin. A case on the design's Q port does not reach the cell's when strings, and OpenSTA then reports ``cell_leakage_power`` in every state. With the case on the pin, OpenSTA's figures for dfxtp_1 on its candidate file at ``tt_085C_1v80`` equal the written groups in the five states that were tried.
 
 lpflow_clkbufkapwr_1 has two power pins, and OpenSTA leaves its ``backup_power`` group out. It reads the VPWR group alone, which is 0 because no device of the cell connects to VPWR, so OpenSTA reports 0 W for the cell. The test holds OpenSTA's figure to the sum of the ``primary_power`` groups and records both in ``build/tests/readers/opensta_leakage.txt``. The figures below are from that record in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit d68290a.
 

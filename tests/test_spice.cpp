@@ -155,3 +155,10 @@ TEST(ModelFiles, MissingSectionThrows) {
 TEST(ModelFiles, MissingLibraryThrows) {
   EXPECT_THROW(model_files(cache_cases + "/absent.lib.spice", "tt"), DeckError);
 }
+
+TEST(Session, OneDeviceThread) {
+  Session session;
+  session.command("echo threads $num_threads");
+  ASSERT_FALSE(session.output().empty());
+  EXPECT_NE(session.output().back().find("threads 1"), std::string::npos) << session.output().back();
+}

@@ -161,56 +161,78 @@ std::string clocking_key(const std::string& deck) {
   return deck.substr(start, end - start);
 }
 
-ClockedFields clocked_fields(const cell::Cell& cell, const cell::State& state, cell::Mode mode, double vdd,
-                             const std::vector<std::string>& nodes, const ClockTiming& timing) {
-  ClockedFields fields;
+std::map<std::string, std::string> clocked_deck_fields(const cell::Cell& cell, const CircuitText& circuit,
+                                                       const std::string& models, const std::string& section,
+                                                       const cell::State& state, const std::string& label,
+                                                       cell::Mode mode, double temperature, double vdd,
+                                                       const Attempt& attempt, const ClockTiming& timing,
+                                                       const std::string& analysis) {
   cell::Clocking clocking = cell.clocking(state);
   auto levels = cell.sources(state, mode, vdd);
+  std::string parameters;
   auto parameter = [&](const std::string& name, double volts) {
-    fields.parameters.emplace_back(lower(name), number(volts));
+    parameters += (parameters.empty() ? "" : " ") + lower(name) + "=" + number(volts);
     return "{" + lower(name) + "}";
   };
 
-  std::string lines;
+  // each waveform starts at the state's levels, which the operating point before the transient takes
+  std::string sources;
   for (const auto& pg : cell.pg_pins)
-    lines += source_name(pg.name) + " " + pg.name + " 0 dc " + parameter("supply_" + pg.name, levels.at(pg.name)) + "\n";
+    sources += source_name(pg.name) + " " + pg.name + " 0 dc " + parameter("supply_" + pg.name, levels.at(pg.name)) + "\n";
   for (const auto& [input, level] : state.inputs) {
     double rail = cell.pg_voltage(cell.pin(input)->related_power_pin, mode, vdd);
     std::string final_level = parameter("final_" + input, levels.at(input));
-    std::string wave;
+    std::string wave = "pwl(0 " + final_level + " " + number(timing.load) + " " + final_level + " " +
+                       number(timing.load + timing.edge) + " ";
     if (input == clocking.clock) {
       std::string high = parameter("high_" + input, rail);
-      wave = "pwl(0 " + final_level + " " + number(timing.load) + " " + final_level + " " +
-             number(timing.load + timing.edge) + " 0 " + number(timing.rise) + " 0 " +
-             number(timing.rise + timing.edge) + " " + high + " " + number(timing.fall) + " " + high + " " +
-             number(timing.fall + timing.edge) + " " + final_level + ")";
+      wave += "0 " + number(timing.rise) + " 0 " + number(timing.rise + timing.edge) + " " + high + " " +
+              number(timing.fall) + " " + high + " " + number(timing.fall + timing.edge) + " " + final_level + ")";
     } else {
       std::string load = parameter("load_" + input, clocking.load.at(input) ? rail : 0.0);
-      wave = "pwl(0 " + final_level + " " + number(timing.load) + " " + final_level + " " +
-             number(timing.load + timing.edge) + " " + load + " " + number(timing.move) + " " + load + " " +
-             number(timing.move + timing.edge) + " " + final_level + ")";
+      wave += load + " " + number(timing.move) + " " + load + " " + number(timing.move + timing.edge) + " " +
+              final_level + ")";
     }
-    lines += source_name(input) + " " + input + " 0 dc " + final_level + " " + wave + "\n";
+    sources += source_name(input) + " " + input + " 0 dc " + final_level + " " + wave + "\n";
   }
-  lines.pop_back();
-  fields.sources = lines;
-  for (const auto& [name, value] : fields.parameters) fields.levels += (fields.levels.empty() ? "" : " ") + name + "=" + value;
+  sources.pop_back();
 
-  if (nodes.empty()) throw cell::CellError(cell.name + ": a sequential cell without internal nodes to seed");
-  for (size_t i = 0; i < nodes.size(); ++i) {
+  if (circuit.nodes.empty()) throw cell::CellError(cell.name + ": a sequential cell without internal nodes to seed");
+  std::string seeds, nodesets, seeding;
+  for (size_t i = 0; i < circuit.nodes.size(); ++i) {
     std::string seed = "seed" + std::to_string(i + 1);
-    std::string node = "xdut." + lower(nodes[i]);
-    fields.parameters.emplace_back(seed, "0");
-    fields.seeds += (i ? " " : "") + seed + "=0";
-    fields.nodesets += (i ? " " : "") + std::string("v(") + node + ")={" + seed + "}";
-    fields.seeding += "let node" + std::to_string(i + 1) + " = v(" + node + ")[last]\nalterparam " + seed +
-                      " = $&node" + std::to_string(i + 1) + "\n";
+    std::string node = "xdut." + lower(circuit.nodes[i]);
+    seeds += (i ? " " : "") + seed + "=0";
+    nodesets += (i ? " " : "") + std::string("v(") + node + ")={" + seed + "}";
+    seeding += "let node" + std::to_string(i + 1) + " = v(" + node + ")[last]\nalterparam " + seed + " = $&node" +
+               std::to_string(i + 1) + "\n";
   }
-  fields.seeding.pop_back();
-  for (const auto& output : cell.outputs()) fields.outputs_last += " v(" + lower(output) + ")[last]";
-  fields.step = number(timing.step);
-  fields.stop = number(timing.move + timing.hold);
-  return fields;
+  seeding.pop_back();
+  std::string outputs_last;
+  for (const auto& output : cell.outputs()) outputs_last += " v(" + lower(output) + ")[last]";
+
+  return {{"cell", cell.name},
+          {"mode", cell::mode_name(mode)},
+          {"state", label},
+          {"temperature", number(temperature)},
+          {"vdd", number(vdd)},
+          {"models", models},
+          {"section", section},
+          {"model_hashes", circuit.model_hashes},
+          {"netlist", circuit.netlist},
+          {"itl1", std::to_string(attempt.itl1)},
+          {"gminsteps", std::to_string(attempt.gminsteps)},
+          {"srcsteps", std::to_string(attempt.srcsteps)},
+          {"levels", parameters},
+          {"seeds", seeds},
+          {"ports", circuit.ports},
+          {"nodesets", nodesets},
+          {"sources", sources},
+          {"step", number(timing.step)},
+          {"stop", number(timing.move + timing.hold)},
+          {"outputs_last", outputs_last},
+          {"seeding", seeding},
+          {"analysis", analysis}};
 }
 
 std::string source_lines(const std::map<std::string, double>& sources) {
@@ -290,33 +312,11 @@ std::string LeakageBench::deck(const cell::State& state, cell::Mode mode, double
 
   const Attempt& settings = limits_.attempts.at(attempt);
 
-  if (cell_.sequential()) {
-    auto fields = clocked_fields(cell_, state, mode, vdd, circuit_.nodes, limits_.timing);
+  if (cell_.sequential())
     return spice::render(template_text_,
-                         {{"cell", cell_.name},
-                          {"mode", cell::mode_name(mode)},
-                          {"state", state.when},
-                          {"temperature", number(temperature)},
-                          {"vdd", number(vdd)},
-                          {"models", models_},
-                          {"section", section_},
-                          {"model_hashes", circuit_.model_hashes},
-                          {"netlist", circuit_.netlist},
-                          {"itl1", std::to_string(settings.itl1)},
-                          {"gminsteps", std::to_string(settings.gminsteps)},
-                          {"srcsteps", std::to_string(settings.srcsteps)},
-                          {"levels", fields.levels},
-                          {"seeds", fields.seeds},
-                          {"ports", circuit_.ports},
-                          {"nodesets", fields.nodesets},
-                          {"sources", fields.sources},
-                          {"step", fields.step},
-                          {"stop", fields.stop},
-                          {"outputs_last", fields.outputs_last},
-                          {"seeding", fields.seeding},
-                          {"analysis", analysis}},
+                         clocked_deck_fields(cell_, circuit_, models_, section_, state, state.when, mode, temperature,
+                                             vdd, settings, limits_.timing, analysis),
                          template_);
-  }
 
   return spice::render(template_text_,
                        {{"cell", cell_.name},

@@ -95,22 +95,14 @@ std::vector<std::string> analysis_lines(const std::string& deck, bool clocked);
 // the current of a leakage_power group: its power pin's and that of every well folded into it
 double group_current(const cell::LeakageGroup& group, const std::map<std::string, double>& current);
 
-// the fields of a clocked deck for one stored state: every source level and seed a parameter, so that a loaded
-// circuit takes another state by alterparam and reset
-struct ClockedFields {
-  std::vector<std::pair<std::string, std::string>> parameters;
-  std::string levels;
-  std::string seeds;
-  std::string nodesets;
-  std::string sources;
-  std::string seeding;
-  std::string outputs_last;
-  std::string step;
-  std::string stop;
-};
-
-ClockedFields clocked_fields(const cell::Cell& cell, const cell::State& state, cell::Mode mode, double vdd,
-                             const std::vector<std::string>& nodes, const ClockTiming& timing);
+// every field of a clocked deck for one stored state. Each source level and seed is a parameter, so that a loaded
+// circuit takes another state by alterparam and reset.
+std::map<std::string, std::string> clocked_deck_fields(const cell::Cell& cell, const CircuitText& circuit,
+                                                       const std::string& models, const std::string& section,
+                                                       const cell::State& state, const std::string& label,
+                                                       cell::Mode mode, double temperature, double vdd,
+                                                       const Attempt& attempt, const ClockTiming& timing,
+                                                       const std::string& analysis);
 
 // the deck's text from its option line up to the analysis: the circuit and clocking that a stored state needs
 std::string clocking_key(const std::string& deck);

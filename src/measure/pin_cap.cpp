@@ -80,33 +80,13 @@ std::string PinCapBench::deck(const std::string& pin, const cell::State& state, 
   if (cell_.sequential()) {
     if (!cell_.pin(pin) || cell_.pin(pin)->direction != "input")
       throw cell::CellError(cell_.name + ": " + pin + " of a sequential cell is not an input");
-    auto fields = clocked_fields(cell_, state, cell::Mode::powered, vdd, circuit_.nodes, limits_.clocking.timing);
     std::string reads;
     for (const auto& output : cell_.outputs()) reads += " v(" + lower(output) + ")";
-    const Attempt& settings = limits_.clocking.attempts.front();
+    std::string clocked = "option gmin=" + number(limits_.gmin) + "\nop\nprint" + reads + "\n" + analysis;
     return spice::render(template_text_,
-                         {{"cell", cell_.name},
-                          {"mode", cell::mode_name(cell::Mode::powered)},
-                          {"state", state.when + ", capacitance of " + pin},
-                          {"temperature", number(temperature)},
-                          {"vdd", number(vdd)},
-                          {"models", models_},
-                          {"section", section_},
-                          {"model_hashes", circuit_.model_hashes},
-                          {"netlist", circuit_.netlist},
-                          {"itl1", std::to_string(settings.itl1)},
-                          {"gminsteps", std::to_string(settings.gminsteps)},
-                          {"srcsteps", std::to_string(settings.srcsteps)},
-                          {"levels", fields.levels},
-                          {"seeds", fields.seeds},
-                          {"ports", circuit_.ports},
-                          {"nodesets", fields.nodesets},
-                          {"sources", fields.sources},
-                          {"step", fields.step},
-                          {"stop", fields.stop},
-                          {"outputs_last", fields.outputs_last},
-                          {"seeding", fields.seeding},
-                          {"analysis", "option gmin=" + number(limits_.gmin) + "\nop\nprint" + reads + "\n" + analysis}},
+                         clocked_deck_fields(cell_, circuit_, models_, section_, state,
+                                             state.when + ", capacitance of " + pin, cell::Mode::powered, temperature,
+                                             vdd, limits_.clocking.attempts.front(), limits_.clocking.timing, clocked),
                          template_);
   }
 

@@ -6,8 +6,13 @@ link_design top
 # each state's inputs by case analysis, then the instance's leakage column
 foreach state $states {
     lassign $state when levels
+    # a stored bit is set on the instance's output pin, since a case on the port does not reach the when string
     foreach {port level} $levels {
-        set_case_analysis $level [get_ports $port]
+        if {[get_property [get_ports $port] direction] == "output"} {
+            set_case_analysis $level [get_pins dut/$port]
+        } else {
+            set_case_analysis $level [get_ports $port]
+        }
     }
     with_output_to_variable report {
         report_power -instances [get_cells dut] -digits 9
