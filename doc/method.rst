@@ -375,6 +375,46 @@ G is 50%, the ceiling that the specification allows, and its reason is the chann
 
 The kit's schematic netlists, other supply definitions, a temperature offset and the older model set under ``libs.tech/ngspice`` were tried in the study of the first landing, and none of them closed the gap.
 
+Flip-flops and the library figure
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+dfxtp_1 and sdfxtp_1 went through the whole flow in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone of the branch ``flops`` at commit dc6e6f8, which adds them to the cell lists of ``urrail.toml`` and ``signoff/urrail.toml``. Every one of their states is n-well dominated at 25 C, and both miss G.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - states
+     - kit median, tt_025C_1v80
+     - ours and the kit's at 25 C (pW)
+     - kit median, tt_100C_1v80
+     - ours and the kit's at 100 C (pW)
+     - 100 C over 25 C, ours and the kit's
+     - worst unseen voltage
+     - worst candidate Liberty
+   * - dfxtp_1
+     - 8
+     - 83.4%
+     - 10.1 to 20.4, 8.0 to 9.2
+     - 96.3%
+     - 91 to 107, 2277 to 3280
+     - 5.2 to 10.2, 283 to 355
+     - 0.39
+     - 0.00
+   * - sdfxtp_1
+     - 32
+     - 67.7%
+     - 10.1 to 21.7, 8.4 to 11.1
+     - 96.0%
+     - 101 to 135, 2268 to 3992
+     - 5.8 to 11.4, 253 to 366
+     - 0.42
+     - 0.00
+
+Over the ten cells the library figure is 55.3% (pooled 70.2%), against G of 50%, and verify fails on it. The library figure is a gate that no row of ``signoff/pending`` may cover, G is at the ceiling that the specification allows, and the figure is taken over every characterised cell. The flip-flops are therefore held out of the flow's cell list, and stand on ``signoff/pending`` under ``unbuilt:`` with these figures, until the gate or the plan's cell list is decided again. Their benches, Liberty groups and mapping are built, and the unit tests run them on dfxtp_1 and on sdfxtp_1's description. The plan's eleventh cell would not bring the figure under G: a probe deck of decap_8's extraction at 25 C and 1.80 V gives under 0.02 fA on every pin, where the kit gives 3.24 pW.
+
+Two readings of the kit's tables bear on this. The flip-flops' kit values at 25 C hardly move with the state (8.0 to 9.2 pW for dfxtp_1), and grow 253 to 366 times to 100 C, as channel leakage does, while ours are n-well current that grows 5 to 11 times. And some of the kit's 25 C values hold a fixed conductance: decap_8 and conb_1 are given as the supply voltage squared times 1 pS (3.2400 pW at ``tt_025C_1v80``, 3.0976 pW at ``ff_n40C_1v76``), a current that ngspice's default gmin of 1e-12 would carry and that our extrapolation to zero gmin removes.
+
 Verify exits 1 on any miss that ``signoff/pending`` does not excuse. A cell's present rows (``urrail:liberty:CELL/CORNER/present`` at every candidate corner) excuse only its kit miss. No row may cover an accuracy check, and ``urrail pending`` fails when one does. ``urrail release`` copies only cells without a miss, and refuses to run on candidates that changed after verification.
 
 Mapping
@@ -396,7 +436,7 @@ Mapping
    * - outputs of the mapped netlist against the RTL, every cycle after reset, with an x or z on either side a mismatch
      - 0 mismatches in 500 cycles
 
-abc's default script ends in the ``&nf`` mapper, which crashed on libraries without a plain buffer cell (``ABC failed with status B``). No released library holds one, so ``map/map.tcl`` runs the same script ending in the classic ``map``. Yosys caches abc's reading of a Liberty file by its path, and a library written again at the same path was mapped by its old functions, with no mismatch. Any ``-liberty_args`` makes abc read the file afresh, so the script passes ``-M 0``, abc's default (``MappingRun.LibraryWrittenAgainIsReadAgain``). A library without a flip-flop fails (``no_flop.lib``), and one whose nand2_1 carries the function of an and gate fails by simulation (``wrong_function.lib``, 500 mismatches in 500 cycles). A miss is excused only by a row ``urrail:mapping:CORNER`` of ``signoff/pending``.
+abc's default script ends in the ``&nf`` mapper, which crashed on libraries without a plain buffer cell (``ABC failed with status B``). No released library holds one, so ``map/map.tcl`` runs the same script ending in the classic ``map``. Yosys caches abc's reading of a Liberty file by its path, and a library written again at the same path was mapped by its old functions, with no mismatch. Any ``-liberty_args`` makes abc read the file afresh, so the script passes ``-M 0``, abc's default (``MappingRun.LibraryWrittenAgainIsReadAgain``). A library without a flip-flop fails (``no_flop.lib``), and one whose nand2_1 carries the function of an and gate fails by simulation (``wrong_function.lib``, 500 mismatches in 500 cycles). A miss is excused only by a row ``mapping:CORNER`` of ``signoff/pending``, a key of the project's own, since signoff takes every key that begins with the configuration's name as one of its checks.
 
 The released libraries hold no flip-flop while dfxtp_1 and sdfxtp_1 stay out of the flow, so the check misses at every corner and stands on ``signoff/pending``. On the candidate libraries of the run with both flip-flops, where dfxtp_1 is present, Yosys maps small.v onto dfxtp_1 (5), inv_1 (11), nand2_1 (22) and nor2_1 (19), and the 500 cycles agree with the RTL at ``tt_085C_1v44`` and ``tt_085C_1v80``. abc never chose mux2i_2, and it leaves out fa_1 (two outputs) and ebufn_4 (three-state), so the check says nothing of those cells' functions. Signoff's logic check simulates every released cell's function against its transistors.
 

@@ -2,6 +2,7 @@
 #include "cell/settings.hpp"
 #include "liberty/liberty.hpp"
 #include "verify/mapping.hpp"
+#include "verify/pending.hpp"
 
 #include <gtest/gtest.h>
 
@@ -302,4 +303,11 @@ TEST(MappingRun, LibraryWrittenAgainIsReadAgain) {
   EXPECT_FALSE(result.pass());
   EXPECT_TRUE(names(result.failures, "vectors mismatch the RTL")) << joined(result.failures);
   fs::remove_all(folder);
+}
+
+TEST(MappingKey, RowOfTheProjectsOwn) {
+  EXPECT_EQ(verify::mapping_key("tt_085C_1v80"), "mapping:tt_085C_1v80");
+  std::vector<verify::PendingRow> rows = {{"mapping:*", "no flip-flop", 1}};
+  EXPECT_TRUE(verify::listed(rows, verify::mapping_key("tt_085C_1v44")));
+  EXPECT_FALSE(verify::listed({{"mapping:tt_085C_1v44", "one corner", 1}}, verify::mapping_key("tt_085C_1v80")));
 }

@@ -339,7 +339,7 @@ MappingResult map_library(const std::string& library, const std::string& run_fol
   return result;
 }
 
-std::string mapping_key(const std::string& corner) { return "urrail:mapping:" + corner; }
+std::string mapping_key(const std::string& corner) { return "mapping:" + corner; }
 
 int run_mapping(const cell::Settings& settings, const cell::Kit& kit, const MappingOptions& options) {
   auto rows = read_pending(options.pending);
