@@ -645,7 +645,7 @@ The library figure at ``tt_025C_1v80`` is 43.6% against G of 50%, over all eight
 CI stages
 ---------
 
-Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit 91a0050, with an empty HOME and ``CI=true``. ``.ci/run`` runs ``make setup`` and then ``make -j2 test``, which prints each stage's time.
+Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit b6494cb, with an empty HOME and ``CI=true``. ``.ci/run`` runs ``make setup`` and then ``make -j2 test``, which prints each stage's time.
 
 .. list-table::
    :header-rows: 1
@@ -654,40 +654,45 @@ Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone
      - time on 2 cores
      - budget
    * - install (``make setup``, packages already present)
-     - 6 s
+     - 4 s
      -
-   * - build and unit tests (``make unit``), of which ctest 146 s
-     - 316 s
+   * - build and unit tests (``make unit``), of which ctest 173 s
+     - 321 s
      - 6 min
    * - extraction of eight cells
      - 4 s
      - 1 min
    * - characterisation of eight cells, leakage and pin capacitance
-     - 184 s
+     - 72 s
      - 8 min
    * - writing
      - 1 s
      -
    * - verification, with eight fresh extractions and their direct runs
-     - 133 s
+     - 59 s
      - 4 min
    * - release
-     - 1 s
+     - 0 s
+     -
+   * - the mapping check on four libraries
+     - 2 s
      -
    * - OpenSTA on the written libraries (``make readers``)
-     - 3 s
+     - 5 s
      -
    * - the pending check
-     - 1 s
+     - 0 s
      -
    * - signoff without faults
-     - 25 s
+     - 29 s
      - 15 min
    * - the six faults, each a fresh build and a one-cell verify on a planted copy, and three clean copies
-     - 654 s
+     - 129 s
      - 20 min
    * - whole run
-     - 1328 s
+     - 626 s
      - 60 min
 
-Two characterise or verify processes side by side on the two cores each took about twice the CPU time that one alone takes, so the stages above are slower than the sum of single-process runs suggests. The unit stage also runs the 150 C case, which characterises and verifies inv_1, five extractions of inv_1, and eleven simulation tests, each with a model load of its own. Before the faults' builds went through the compiler cache, the same run took 1418 s for the faults (commit d68290a), since each of the nine builds compiled every file.
+The run at commit 91a0050 took 1328 s, with 184 s for characterisation, 133 s for verification and 654 s for the faults. The drop came with the setting of one OpenMP thread in ngspice (under Simulation sessions), after which two processes on two cores no longer share four threads. The test programs are compiled without optimisation, and the unit stage took 321 s against 355 s in the same run at commit e67e64e, before that change. The unit stage also runs the 150 C case, which characterises and verifies inv_1, five extractions of inv_1, and fourteen simulation tests, each with a model load of its own.
+
+With the flip-flops in the cell list (the run of the branch ``flops`` at commit dc6e6f8), characterisation took 389 s on 2 cores, within its 8 minutes, and verification 353 s, over its 4 minutes. sdfxtp_1 takes most of both stages, with 544 clocked states and 512 input sweeps on 128 clockings in characterisation and 576 clocked states in verification. Its characterisation alone, run by hand as one process on an idle core, took 265 s, about 0.45 s a clocked state. When the flip-flops join the flow, the verification stage must be cut by sampling cells in CI, or the clocked state made cheaper.
