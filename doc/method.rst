@@ -490,7 +490,7 @@ OpenSTA
 
 The ctest ``OpenSta.ReportPowerEqualsTheWrittenGroups`` runs after the release. For every cell at every corner it writes a Verilog netlist of one instance, reads it with the machine's ``sta`` (OpenSTA 3.1.0) and ``tests/sta/leakage.tcl``, sets every state by ``set_case_analysis`` and reads the leakage column of ``report_power -instances``. A released cell is read from its released file and a cell left out of the release from its candidate file. Any warning or error that ``sta`` prints fails the test. For a cell with a single power pin, OpenSTA's figure must equal the sum of the state's groups within 0.1%. It does for every state of every cell at the four corners, the released ones and a222oi_1 and nor2_1 on their candidate files.
 
-A flip-flop's stored bit is set by ``set_case_analysis`` on the instance's Q pin. A case on the design's Q port does not reach the cell's when strings, and OpenSTA then reports ``cell_leakage_power`` in every state. With the case on the pin, OpenSTA's figures for dfxtp_1 on its candidate file at ``tt_085C_1v80`` equal the written groups in the five states that were tried.
+A flip-flop's stored bit is set by ``set_case_analysis`` on the instance's Q pin. A case on the design's Q port does not reach the cell's when strings, and OpenSTA then reports ``cell_leakage_power`` in every state. With the case on the pin, OpenSTA's figure equals the written group in every state of dfxtp_1 and sdfxtp_1, on a file that the writer makes from a current of its own for each state (``OpenSta.StoredBitReachesTheWhenStrings``, which fails with the case on the port).
 
 lpflow_clkbufkapwr_1 has two power pins, and OpenSTA leaves its ``backup_power`` group out. It reads the VPWR group alone, which is 0 because no device of the cell connects to VPWR, so OpenSTA reports 0 W for the cell. The test holds OpenSTA's figure to the sum of the ``primary_power`` groups and records both in ``build/tests/readers/opensta_leakage.txt``. The figures below are from that record in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit d68290a.
 

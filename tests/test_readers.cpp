@@ -2,6 +2,8 @@
 #include "cell/settings.hpp"
 #include "liberty/liberty.hpp"
 #include "measure/characterise.hpp"
+#include "measure/results.hpp"
+#include "write/library.hpp"
 
 #include <gtest/gtest.h>
 
@@ -144,4 +146,56 @@ TEST(OpenSta, ReportPowerEqualsTheWrittenGroups) {
     }
   }
   EXPECT_GT(compared, 0);
+}
+
+TEST(OpenSta, StoredBitReachesTheWhenStrings) {
+  cell::Settings settings = cell::read_settings("urrail.toml");
+  cell::Kit kit(settings);
+  std::string folder = settings.build + "/tests/readers_stored";
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+
+  // the kit's flip-flops with a current of their own in every state, so that a state read for another shows
+  std::vector<cell::Cell> cells = {
+      cell::describe(kit, "sky130_fd_sc_hd__dfxtp_1", {"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"}),
+      cell::describe(kit, "sky130_fd_sc_hd__sdfxtp_1", {"CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"})};
+  std::vector<measure::PointResult> points(cells.size());
+  std::vector<write::CellPoint> entries;
+  for (size_t c = 0; c < cells.size(); ++c) {
+    measure::PointResult& point = points[c];
+    point.role = "ladder";
+    point.temperature = 85;
+    point.vdd = 1.8;
+    for (const auto& pg : cells[c].pg_pins) point.supplies[pg.name] = cells[c].pg_voltage(pg.name, cell::Mode::powered, 1.8);
+    for (size_t i = 0; i < cells[c].states.size(); ++i) {
+      measure::StateResult state;
+      state.when = cells[c].states[i].when;
+      state.ok = true;
+      state.current = {{"VPWR", (3.0 + i) * 1e-12}, {"VPB", 0.5e-12}, {"VGND", -(3.5 + i) * 1e-12}, {"VNB", 0.0}};
+      point.states.push_back(state);
+    }
+    for (const auto& input : cells[c].inputs()) point.capacitance.push_back({input, "", 0.0, true, "", 1.5e-15});
+    entries.push_back({&cells[c], &point});
+  }
+  cell::Corner corner{"tt_085C_1v80", 85, 1.8};
+  std::string path = folder + "/stored.lib";
+  std::ofstream(path) << write::library_text(write::library_group(kit, "stored", corner, entries), corner, "test", "test");
+
+  liberty::Group library = liberty::read_file(path);
+  for (const auto& described : cells) {
+    const liberty::Group* cell = library.child("cell", described.name);
+    ASSERT_NE(cell, nullptr);
+    std::vector<std::string> states;
+    std::map<std::string, double> written;
+    for (const liberty::Group* group : cell->children("leakage_power")) {
+      std::string when = group->simple("when").value_or("");
+      states.push_back(when);
+      written[when] = liberty::number(group->simple("value").value_or(""), when) *
+                      liberty::unit_scale(library.simple("leakage_power_unit").value_or(""), 'W');
+    }
+    Reading reading = read_with_opensta(folder + "/" + described.name, path, *cell, states);
+    ASSERT_EQ(reading.failure, "") << described.name;
+    for (const auto& when : states)
+      EXPECT_NEAR(reading.leakage.at(when), written[when], 1e-3 * written[when]) << described.name << " " << when;
+  }
 }
