@@ -508,6 +508,7 @@ TEST(InternalNodes, HandNetlist) {
   EXPECT_EQ(internal_nodes(netlist, "seq_cell"), (std::vector<std::string>{"net_a", "net_b", "net_c"}));
   std::string message = error_of<CellError>([&] { internal_nodes(netlist, "seq_unknown"); });
   EXPECT_NE(message.find("unknown kind"), std::string::npos) << message;
+  EXPECT_NE(error_of<CellError>([&] { internal_nodes(netlist, "seq_bare"); }).find("without nodes"), std::string::npos);
   EXPECT_THROW(internal_nodes(netlist, "seq_absent"), CellError);
   EXPECT_THROW(internal_nodes(sequential + "/absent.spice", "seq_cell"), CellError);
 }

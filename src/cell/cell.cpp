@@ -267,6 +267,7 @@ std::vector<std::string> internal_nodes(const std::string& netlist, const std::s
       // nodes run up to the subcircuit's name, which is followed by parameters or the end of the line
       size_t end = 1;
       while (end < tokens.size() && tokens[end].find('=') == std::string::npos) ++end;
+      if (end < 3) throw CellError(netlist + ": a subcircuit instance without nodes: " + device);
       count = end - 2;
     } else {
       throw CellError(netlist + ": " + cell + " holds a device of unknown kind: " + device);

@@ -11,3 +11,6 @@ R0 net_c net_b 12
 .subckt seq_unknown A Y
 Q0 Y A 0 npn
 .ends
+.subckt seq_bare A Y
+X0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
