@@ -1,10 +1,14 @@
 #include "fit/pwl.hpp"
+#include "fit/rc.hpp"
 #include "fit/stats.hpp"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <complex>
+#include <iostream>
 #include <limits>
+#include <string>
 
 using namespace urrail::fit;
 
@@ -262,4 +266,227 @@ TEST(LeakageBound, OnePicoampereFloor) {
   EXPECT_DOUBLE_EQ(leakage_bound(-1.98e-11), 1e-12);
   EXPECT_GT(1.01e-12, leakage_bound(1e-13));
   EXPECT_LT(0.99e-12, leakage_bound(1e-13));
+}
+
+namespace {
+
+using Sweep = std::vector<std::complex<double>>;
+
+// ac dec 10 1e7 3e8 as ngspice spreads it
+std::vector<double> rail_sweep() {
+  std::vector<double> frequencies;
+  for (int i = 0; i < 15; ++i) frequencies.push_back(1e7 * std::pow(30.0, i / 14.0));
+  return frequencies;
+}
+
+Sweep series_rc(double conductance, double resistance, double capacitance) {
+  Sweep admittance;
+  for (double frequency : rail_sweep())
+    admittance.push_back(rail_admittance(conductance, resistance, capacitance, frequency));
+  return admittance;
+}
+
+// 100 ohm with 10 fF beside 2000 ohm with 5 fF
+Sweep two_branches() {
+  Sweep admittance;
+  for (double frequency : rail_sweep())
+    admittance.push_back(rail_admittance(1e-12, 100, 10e-15, frequency) + rail_admittance(0, 2000, 5e-15, frequency));
+  return admittance;
+}
+
+template <typename Call>
+void expect_fit_error(Call call, const std::string& words) {
+  try {
+    call();
+    ADD_FAILURE() << "no FitError, expected one naming " << words;
+  } catch (const FitError& error) {
+    EXPECT_NE(std::string(error.what()).find(words), std::string::npos) << error.what();
+  }
+}
+
+}
+
+TEST(RailFit, SyntheticSeriesRcWithShunt) {
+  struct Case {
+    double conductance, resistance, capacitance;
+  };
+  for (auto [conductance, resistance, capacitance] : {Case{1e-12, 164, 15e-15}, Case{3e-11, 1900, 40e-15}}) {
+    auto fit = fit_rail(rail_sweep(), series_rc(conductance, resistance, capacitance), conductance);
+    double resistance_error = std::fabs(fit.resistance / resistance - 1);
+    double capacitance_error = std::fabs(fit.capacitance / capacitance - 1);
+    EXPECT_LT(resistance_error, 1e-3) << resistance;
+    EXPECT_LT(capacitance_error, 1e-3) << capacitance;
+    EXPECT_LT(fit.worst_relative, 1e-9) << resistance;
+    EXPECT_EQ(fit.conductance, conductance);
+    std::cout << "R " << resistance << " ohm, C " << capacitance << " F, G " << conductance << " S: R off by "
+              << resistance_error << ", C off by " << capacitance_error << ", worst relative " << fit.worst_relative
+              << ", " << fit.iterations << " iterations\n";
+  }
+}
+
+TEST(RailFit, TwoBranchesMoveTheFitFromItsStart) {
+  auto frequencies = rail_sweep();
+  auto admittance = two_branches();
+  size_t centre = band_centre(frequencies);
+  auto start = pointwise(admittance[centre], 1e-12, frequencies[centre]);
+  auto fit = fit_rail(frequencies, admittance, 1e-12);
+  auto again = fit_rail(frequencies, admittance, 1e-12);
+  auto single = fit_rail(frequencies, series_rc(1e-12, 164, 15e-15), 1e-12);
+
+  EXPECT_GT(fit.iterations, 1);
+  EXPECT_EQ(fit.resistance, again.resistance);
+  EXPECT_EQ(fit.capacitance, again.capacitance);
+  EXPECT_EQ(fit.worst_relative, again.worst_relative);
+  EXPECT_EQ(fit.iterations, again.iterations);
+  EXPECT_GT(std::fabs(start.resistance / fit.resistance - 1), 1e-6);
+  EXPECT_GT(fit.worst_relative, 0);
+  EXPECT_GT(fit.worst_relative, single.worst_relative);
+  EXPECT_LT(fit.worst_relative, worst_relative_error(frequencies, admittance, 1e-12, start.resistance,
+                                                     start.capacitance));
+  EXPECT_DOUBLE_EQ(fit.worst_relative,
+                   worst_relative_error(frequencies, admittance, 1e-12, fit.resistance, fit.capacitance));
+  std::cout << "start R " << start.resistance << " ohm, C " << start.capacitance << " F; fit R " << fit.resistance
+            << " ohm, C " << fit.capacitance << " F, worst relative " << fit.worst_relative << " against "
+            << single.worst_relative << " for one RC, " << fit.iterations << " iterations\n";
+}
+
+TEST(RailFit, WorstRelativeErrorInBothOrders) {
+  auto frequencies = rail_sweep();
+  for (auto [first, last] : {std::pair{0.03, 0.01}, std::pair{0.01, 0.03}}) {
+    auto admittance = series_rc(1e-12, 164, 15e-15);
+    admittance.front() *= 1 + first;
+    admittance.back() *= std::complex<double>(1, last);
+    expect_close(worst_relative_error(frequencies, admittance, 1e-12, 164, 15e-15),
+                 std::max(first / (1 + first), last / std::hypot(1, last)));
+  }
+}
+
+TEST(RailFit, WorstRelativeErrorOfGarbledInputThrows) {
+  auto frequencies = rail_sweep();
+  auto admittance = series_rc(1e-12, 164, 15e-15);
+  EXPECT_THROW(worst_relative_error(frequencies, admittance, 1e-12, 0, 15e-15), FitError);
+  EXPECT_THROW(worst_relative_error(frequencies, admittance, 1e-12, 164, not_a_number), FitError);
+  admittance.pop_back();
+  EXPECT_THROW(worst_relative_error(frequencies, admittance, 1e-12, 164, 15e-15), FitError);
+}
+
+TEST(RailFit, IterationLimitJustPast) {
+  auto frequencies = rail_sweep();
+  auto admittance = two_branches();
+  int needed = fit_rail(frequencies, admittance, 1e-12).iterations;
+  ASSERT_GT(needed, 1);
+  EXPECT_EQ(fit_rail(frequencies, admittance, 1e-12, {needed, 1e-10}).iterations, needed);
+  expect_fit_error([&] { fit_rail(frequencies, admittance, 1e-12, {needed - 1, 1e-10}); }, "iterations");
+  expect_fit_error([&] { fit_rail(frequencies, admittance, 1e-12, {0, 1e-10}); }, "iteration");
+  expect_fit_error([&] { fit_rail(frequencies, admittance, 1e-12, {50, 0}); }, "step limit");
+  std::cout << "two branches need " << needed << " iterations\n";
+}
+
+TEST(RailFit, MismatchedSizesThrow) {
+  auto admittance = series_rc(1e-12, 164, 15e-15);
+  admittance.pop_back();
+  expect_fit_error([&] { fit_rail(rail_sweep(), admittance, 1e-12); }, "15 frequencies and 14 admittances");
+}
+
+TEST(RailFit, TwoPointsThrow) {
+  std::vector<double> frequencies = {1e7, 1e8};
+  Sweep admittance = {rail_admittance(0, 164, 15e-15, 1e7), rail_admittance(0, 164, 15e-15, 1e8)};
+  expect_fit_error([&] { fit_rail(frequencies, admittance, 0); }, "3 points");
+}
+
+TEST(RailFit, FrequenciesThatDoNotRiseThrow) {
+  auto admittance = series_rc(1e-12, 164, 15e-15);
+  auto falling = rail_sweep();
+  std::swap(falling[4], falling[5]);
+  EXPECT_THROW(fit_rail(falling, admittance, 1e-12), FitError);
+  auto repeated = rail_sweep();
+  repeated[5] = repeated[4];
+  EXPECT_THROW(fit_rail(repeated, admittance, 1e-12), FitError);
+  auto negative = rail_sweep();
+  negative[0] = -1e7;
+  EXPECT_THROW(fit_rail(negative, admittance, 1e-12), FitError);
+}
+
+TEST(RailFit, NotANumberOrZeroAdmittanceThrows) {
+  auto admittance = series_rc(1e-12, 164, 15e-15);
+  admittance[3] = {not_a_number, 1e-6};
+  expect_fit_error([&] { fit_rail(rail_sweep(), admittance, 1e-12); }, "not finite");
+  admittance[3] = 0.0;
+  expect_fit_error([&] { fit_rail(rail_sweep(), admittance, 1e-12); }, "zero");
+}
+
+TEST(RailFit, NegativeOrNotFiniteConductanceThrows) {
+  auto admittance = series_rc(0, 164, 15e-15);
+  for (double conductance : {-1e-15, not_a_number, std::numeric_limits<double>::infinity()})
+    expect_fit_error([&] { fit_rail(rail_sweep(), admittance, conductance); }, "shunt conductance");
+  EXPECT_NO_THROW(fit_rail(rail_sweep(), admittance, 0));
+}
+
+TEST(RailFit, PureCapacitanceThrows) {
+  expect_fit_error([] { fit_rail(rail_sweep(), series_rc(1e-12, 0, 15e-15), 1e-12); }, "start R0 0 ohm");
+}
+
+TEST(RailFit, NegativeResistanceAtStartThrows) {
+  auto admittance = series_rc(0, 164, 15e-15);
+  for (auto& value : admittance) value = {-value.real(), value.imag()};
+  expect_fit_error([&] { fit_rail(rail_sweep(), admittance, 0); }, "start R0 -");
+}
+
+TEST(Pointwise, SyntheticPointExactly) {
+  for (double frequency : {1e7, 5.477226e7, 3e8}) {
+    auto point = pointwise(rail_admittance(3e-11, 1900, 40e-15, frequency), 3e-11, frequency);
+    expect_close(point.resistance, 1900);
+    expect_close(point.capacitance, 40e-15);
+  }
+}
+
+TEST(Pointwise, ConductanceAloneThrows) {
+  EXPECT_THROW(pointwise({1e-12, 0}, 1e-12, 5e7), FitError);
+  EXPECT_THROW(pointwise({1e-6, 0}, 1e-12, 5e7), FitError);
+  EXPECT_THROW(pointwise({1e-9, -1e-6}, 0, 5e7), FitError);
+  EXPECT_THROW(pointwise(rail_admittance(0, 164, 15e-15, 5e7), 0, 0), FitError);
+}
+
+TEST(BandCentre, FifteenPointSweep) {
+  EXPECT_EQ(band_centre(rail_sweep()), 7u);
+  EXPECT_NEAR(rail_sweep()[7], 5.477226e7, 1e1);
+}
+
+TEST(BandCentre, ThreePoints) {
+  EXPECT_EQ(band_centre({1e7, 2e7, 3e8}), 1u);
+}
+
+TEST(BandCentre, UnequalSpacingByLogDistance) {
+  // the geometric centre is 10 here, and the arithmetic one would pick the other point
+  EXPECT_EQ(band_centre({1, 4, 22, 100}), 2u);
+  EXPECT_EQ(band_centre({1, 100.0 / 22, 25, 100}), 1u);
+}
+
+TEST(BandCentre, GarbledFrequenciesThrow) {
+  EXPECT_THROW(band_centre({}), FitError);
+  EXPECT_THROW(band_centre({1e7, 1e8, 5e7}), FitError);
+  EXPECT_THROW(band_centre({0, 1e8, 3e8}), FitError);
+}
+
+TEST(MeanAdmittance, TwoStates) {
+  auto mean = mean_admittance({{{1e-9, 2e-6}, {3e-9, 4e-6}}, {{3e-9, 4e-6}, {5e-9, 8e-6}}});
+  ASSERT_EQ(mean.size(), 2u);
+  expect_close(mean[0].real(), 2e-9);
+  expect_close(mean[0].imag(), 3e-6);
+  expect_close(mean[1].real(), 4e-9);
+  expect_close(mean[1].imag(), 6e-6);
+}
+
+TEST(MeanAdmittance, UnequalLengthsThrow) {
+  expect_fit_error([] { mean_admittance({{{1e-9, 2e-6}, {3e-9, 4e-6}}, {{3e-9, 4e-6}}}); }, "state 1 has 1 points");
+  expect_fit_error([] { mean_admittance({{{1e-9, 2e-6}}, {{3e-9, 4e-6}, {5e-9, 8e-6}}}); }, "state 1 has 2 points");
+}
+
+TEST(MeanAdmittance, EmptyThrows) {
+  EXPECT_THROW(mean_admittance({}), FitError);
+  EXPECT_THROW(mean_admittance({{}, {}}), FitError);
+}
+
+TEST(MeanAdmittance, NotFiniteThrows) {
+  EXPECT_THROW(mean_admittance({{{1e-9, 2e-6}}, {{not_a_number, 4e-6}}}), FitError);
 }
