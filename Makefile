@@ -29,10 +29,11 @@ urrail: $(BUILD)/cmake/Makefile
 $(BUILD)/cmake/Makefile: CMakeLists.txt tests/CMakeLists.txt
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
 
-# one run folder and one process a cell
-$(BUILD)/netlists/%.spice: extract/extract.tcl
+# one run folder and one process a cell, writing both netlists
+$(BUILD)/netlists/%.spice $(BUILD)/netlists/rc/%.spice: extract/extract.tcl
 	@mkdir -p $(BUILD)/runs/extract/$*
-	URRAIL_CELL=$* URRAIL_LAYOUTS=$(LAYOUTS) URRAIL_RUN=$(BUILD)/runs/extract/$* URRAIL_NETLIST=$@ \
+	URRAIL_CELL=$* URRAIL_LAYOUTS=$(LAYOUTS) URRAIL_RUN=$(BUILD)/runs/extract/$* \
+	  URRAIL_NETLIST=$(BUILD)/netlists/$*.spice URRAIL_RC_NETLIST=$(BUILD)/netlists/rc/$*.spice \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) extract/extract.tcl > $(BUILD)/runs/extract/$*/magic.log 2>&1 < /dev/null
 
 $(BUILD)/results/%/$(PROCESS).json: $(BUILD)/netlists/%.spice decks/leakage.sp decks/pin_cap.sp decks/clocked_state.sp $(URRAIL) $(CONFIG)
@@ -42,7 +43,7 @@ $(BUILD)/results/%/$(PROCESS).json: $(BUILD)/netlists/%.spice decks/leakage.sp d
 	@cat $(BUILD)/runs/characterise/$*/out.txt
 
 netlists: urrail
-	@$(MAKE) --no-print-directory $(foreach cell,$(CELLS),$(BUILD)/netlists/$(cell).spice)
+	@$(MAKE) --no-print-directory $(foreach cell,$(CELLS),$(BUILD)/netlists/$(cell).spice $(BUILD)/netlists/rc/$(cell).spice)
 
 characterise: netlists
 	@$(MAKE) --no-print-directory $(STAMPS)/characterise

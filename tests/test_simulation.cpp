@@ -37,7 +37,7 @@ struct Fixture {
     folder = "build/tests/" + test;
     fs::remove_all(folder);
     netlist = folder + "/" + name + ".spice";
-    verify::extract_cell(kit, name, folder + "/extract", netlist);
+    verify::extract_cell(kit, name, folder + "/extract", netlist, "");
     described = cell::describe(kit, name, cell::subckt_ports(netlist, name));
   }
 

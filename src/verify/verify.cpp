@@ -66,7 +66,7 @@ DirectResult direct_in_process(const cell::Settings& settings, const cell::Kit& 
   try {
     RailTable rail = read_rail(rail_path);
     if (rail.cell != name) throw std::runtime_error(rail_path + " names cell " + rail.cell);
-    extract_cell(kit, name, build + "/verify/runs/" + name, netlist);
+    extract_cell(kit, name, build + "/verify/runs/" + name, netlist, build + "/verify/netlists/rc/" + name + ".spice");
     cell::Cell described = cell::describe(kit, name, cell::subckt_ports(netlist, name));
     direct = direct_checks(described, rail, candidates, {netlist, kit.models(), settings.process, measure::Decks{}.leakage_for(described)});
   } catch (const std::exception& error) {
@@ -115,17 +115,20 @@ bool excused(const std::string& miss_key, const std::string& cell, const std::ve
 }
 
 std::string extract_cell(const cell::Kit& kit, const std::string& cell, const std::string& run_folder,
-                         const std::string& netlist) {
+                         const std::string& netlist, const std::string& rc_netlist) {
   fs::create_directories(run_folder);
   std::string log = run_folder + "/magic.log";
   std::string command = "URRAIL_CELL=" + quote(cell) +
                         " URRAIL_LAYOUTS=" + quote(fs::path(kit.layout(cell)).parent_path().string()) +
                         " URRAIL_RUN=" + quote(run_folder) + " URRAIL_NETLIST=" + quote(netlist) +
+                        (rc_netlist.empty() ? "" : " URRAIL_RC_NETLIST=" + quote(rc_netlist)) +
                         " magic -dnull -noconsole -rcfile " + quote(kit.magicrc()) + " extract/extract.tcl > " +
                         quote(log) + " 2>&1 < /dev/null";
   fs::remove(netlist);
+  if (!rc_netlist.empty()) fs::remove(rc_netlist);
   int status = std::system(command.c_str());
-  if (status != 0 || !fs::exists(netlist)) throw std::runtime_error("extraction of " + cell + " failed, see " + log);
+  if (status != 0 || !fs::exists(netlist) || (!rc_netlist.empty() && !fs::exists(rc_netlist)))
+    throw std::runtime_error("extraction of " + cell + " failed, see " + log);
   return netlist;
 }
 

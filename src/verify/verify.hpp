@@ -41,6 +41,6 @@ std::optional<DirectResult> stored_direct(const std::string& build, const std::s
                                           const std::vector<CandidateLibrary>& candidates);
 
 std::string extract_cell(const cell::Kit& kit, const std::string& cell, const std::string& run_folder,
-                         const std::string& netlist);
+                         const std::string& netlist, const std::string& rc_netlist);
 
 }
