@@ -36,7 +36,8 @@ $(BUILD)/netlists/%.spice $(BUILD)/netlists/rc/%.spice: extract/extract.tcl
 	  URRAIL_NETLIST=$(BUILD)/netlists/$*.spice URRAIL_RC_NETLIST=$(BUILD)/netlists/rc/$*.spice \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) extract/extract.tcl > $(BUILD)/runs/extract/$*/magic.log 2>&1 < /dev/null
 
-$(BUILD)/results/%/$(PROCESS).json: $(BUILD)/netlists/%.spice decks/leakage.sp decks/pin_cap.sp decks/clocked_state.sp $(URRAIL) $(CONFIG)
+$(BUILD)/results/%/$(PROCESS).json: $(BUILD)/netlists/%.spice $(BUILD)/netlists/rc/%.spice decks/leakage.sp decks/pin_cap.sp \
+  decks/clocked_state.sp decks/rail_ac.sp $(URRAIL) $(CONFIG)
 	@mkdir -p $(BUILD)/runs/characterise/$*
 	@$(URRAIL) --config $(CONFIG) characterise --cell $* > $(BUILD)/runs/characterise/$*/out.txt 2>&1 || \
 	  { cat $(BUILD)/runs/characterise/$*/out.txt; exit 1; }

@@ -77,6 +77,10 @@ std::string netlist_path(const cell::Settings& settings, const std::string& name
   return settings.build + "/netlists/" + name + ".spice";
 }
 
+std::string rc_netlist_path(const cell::Settings& settings, const std::string& name) {
+  return settings.build + "/netlists/rc/" + name + ".spice";
+}
+
 std::string result_path(const cell::Settings& settings, const std::string& name) {
   return settings.build + "/results/" + name + "/" + settings.process + ".json";
 }
@@ -87,14 +91,15 @@ cell::Cell describe(const cell::Kit& kit, const cell::Settings& settings, const 
 
 void need_cell(const cell::Settings& settings, const std::string& name) {
   if (name.empty()) throw std::invalid_argument("--cell is needed");
-  if (std::find(settings.cells.begin(), settings.cells.end(), name) == settings.cells.end())
+  if (std::find(settings.all_cells().begin(), settings.all_cells().end(), name) == settings.all_cells().end())
     throw std::invalid_argument(name + " is not a cell of " + settings.path);
 }
 
 int characterise(const cell::Settings& settings, const cell::Kit& kit, const std::string& name) {
   cell::Cell described = describe(kit, settings, name);
   spice::Cache cache(settings.build + "/cache");
-  auto result = measure::characterise(described, kit, settings, netlist_path(settings, name), {}, &cache);
+  auto result = measure::characterise(described, kit, settings, netlist_path(settings, name),
+                                      rc_netlist_path(settings, name), {}, &cache);
   measure::write_result(result_path(settings, name), result);
   for (const auto& failure : result.failures) std::cerr << "FAILED " << failure << "\n";
   for (const auto& mode : result.modes) {
@@ -136,7 +141,7 @@ int write_command(const cell::Settings& settings, const cell::Kit& kit, const st
   std::vector<cell::Cell> cells;
   std::vector<measure::CellResult> results;
   int failed = 0;
-  for (const auto& name : settings.cells) {
+  for (const auto& name : settings.all_cells()) {
     cell::Cell described = describe(kit, settings, name);
     auto result = measure::read_result(result_path(settings, name));
     if (!result.ok()) {
@@ -192,7 +197,7 @@ int write_command(const cell::Settings& settings, const cell::Kit& kit, const st
 
 int pending_command(const cell::Settings& settings) {
   auto rows = verify::read_pending("signoff/pending");
-  auto covering = verify::rows_covering_accuracy(rows, settings.cells);
+  auto covering = verify::rows_covering_accuracy(rows, settings.all_cells());
   for (const auto& row : covering)
     std::cout << "signoff/pending:" << row.line << ": " << row.key << " covers an accuracy check\n";
   std::cout << rows.size() << " pending rows, " << covering.size() << " covering an accuracy check\n";
@@ -214,7 +219,7 @@ int main(int argc, char** argv) {
     cell::Settings settings = cell::read_settings(arguments.config);
     const std::string& command = arguments.command;
     if (command == "cells") {
-      for (const auto& name : settings.cells) std::cout << name << "\n";
+      for (const auto& name : settings.all_cells()) std::cout << name << "\n";
       return 0;
     }
     if (command == "pending") return pending_command(settings);

@@ -160,6 +160,20 @@ std::vector<LeakageGroup> leakage_groups(const std::string& cell, const std::vec
   return groups;
 }
 
+std::vector<PgArc> pg_arcs(const std::string& cell, const std::vector<PgPin>& pg_pins,
+                           const std::vector<LeakageGroup>& groups) {
+  std::string ground;
+  for (const auto& pin : pg_pins) {
+    if (pin.type != "primary_ground") continue;
+    if (!ground.empty()) throw CellError(cell + ": two primary_ground pins, " + ground + " and " + pin.name);
+    ground = pin.name;
+  }
+  if (ground.empty()) throw CellError(cell + ": no primary_ground pin for the pg arcs");
+  std::vector<PgArc> arcs;
+  for (const auto& group : groups) arcs.push_back({group.pin, ground, group.pins});
+  return arcs;
+}
+
 std::vector<State> input_states(const std::vector<std::string>& inputs) {
   std::vector<State> states;
   size_t count = size_t(1) << inputs.size();
@@ -221,9 +235,7 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
   return ports;
 }
 
-std::vector<std::string> internal_nodes(const std::string& netlist, const std::string& cell) {
-  auto ports = subckt_ports(netlist, cell);
-  std::set<std::string> port_set(ports.begin(), ports.end());
+std::vector<std::string> subckt_body(const std::string& netlist, const std::string& cell) {
   std::ifstream in(netlist);
   if (!in) throw CellError("cannot read netlist " + netlist);
 
@@ -251,6 +263,13 @@ std::vector<std::string> internal_nodes(const std::string& netlist, const std::s
     devices.push_back(line);
   }
   if (!inside) throw CellError(netlist + " has no .subckt " + cell);
+  return devices;
+}
+
+std::vector<std::string> internal_nodes(const std::string& netlist, const std::string& cell) {
+  auto ports = subckt_ports(netlist, cell);
+  std::set<std::string> port_set(ports.begin(), ports.end());
+  std::vector<std::string> devices = subckt_body(netlist, cell);
 
   std::set<std::string> nodes;
   for (const auto& device : devices) {
@@ -335,6 +354,7 @@ Cell describe(const Kit& kit, const std::string& cell_name, const std::vector<st
     if (!pg.related_bias_pin.empty() && !cell.pg_pin(pg.related_bias_pin))
       throw CellError(cell_name + ": pg_pin " + pg.name + " names a missing bias pin " + pg.related_bias_pin);
   cell.groups = leakage_groups(cell_name, cell.pg_pins);
+  cell.arcs = pg_arcs(cell_name, cell.pg_pins, cell.groups);
 
   for (const liberty::Group* group_pin : group.children("pin")) {
     if (group_pin->names.size() != 1) throw CellError(cell_name + ": pin without one name");

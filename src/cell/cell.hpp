@@ -33,6 +33,13 @@ struct LeakageGroup {
   std::vector<std::string> pins;
 };
 
+// a supply pair of the rail sweeps: the power pin with every pin that moves with it, against the ground pin
+struct PgArc {
+  std::string power;
+  std::string ground;
+  std::vector<std::string> moved;
+};
+
 struct Pin {
   std::string name;
   std::string direction;
@@ -98,6 +105,7 @@ struct Cell {
   std::vector<std::string> ports;
   std::vector<State> states;
   std::vector<LeakageGroup> groups;
+  std::vector<PgArc> arcs;
   std::optional<FlipFlop> ff;
   std::optional<TestCell> test_cell;
   // the output whose function is the stored bit, named in the when strings
@@ -123,6 +131,10 @@ struct Cell {
   Clocking clocking(const State& state) const;
 };
 
+// one arc for each leakage group, whose pins move together, against the cell's one primary ground
+std::vector<PgArc> pg_arcs(const std::string& cell, const std::vector<PgPin>& pg_pins,
+                           const std::vector<LeakageGroup>& groups);
+
 // one group for each primary or backup power pin, holding the n-well that the kit names as its related_bias_pin,
 // or, in a cell with a backup power pin, every n-well
 std::vector<LeakageGroup> leakage_groups(const std::string& cell, const std::vector<PgPin>& pg_pins);
@@ -135,6 +147,9 @@ std::vector<State> input_states(const std::vector<std::string>& inputs);
 
 // every combination of the inputs and the stored bit, the bit last and named by the output that shows it
 std::vector<State> stored_states(const std::vector<std::string>& inputs, const FlipFlop& ff, const std::string& pin);
+
+// the element lines of a netlist's subcircuit, continuation lines joined
+std::vector<std::string> subckt_body(const std::string& netlist, const std::string& cell);
 
 // the nodes of a netlist's subcircuit that are not its ports, in alphabetical order
 std::vector<std::string> internal_nodes(const std::string& netlist, const std::string& cell);

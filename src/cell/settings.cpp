@@ -42,6 +42,12 @@ std::vector<std::string> string_list(const toml::table& table, const std::string
 
 }
 
+std::vector<std::string> Settings::all_cells() const {
+  std::vector<std::string> out = cells;
+  out.insert(out.end(), decap_cells.begin(), decap_cells.end());
+  return out;
+}
+
 bool temperature_qualified(double celsius) { return celsius >= -40.0 && celsius <= 125.0; }
 
 Settings read_settings(const std::string& path) {
@@ -66,6 +72,10 @@ Settings read_settings(const std::string& path) {
   settings.decap_cells = string_list(table, "decap_cells", path, false);
   settings.build = table["build"].value_or(std::string("build"));
   if (settings.cells.empty()) throw SettingsError(path + ": 'cells' is empty");
+  auto all = settings.all_cells();
+  for (size_t i = 0; i < all.size(); ++i)
+    if (std::find(all.begin(), all.begin() + i, all[i]) != all.begin() + i)
+      throw SettingsError(path + ": " + all[i] + " is named twice in 'cells' and 'decap_cells'");
   if (settings.compare.empty() || settings.compare.front() != settings.reference)
     throw SettingsError(path + ": 'compare' must start with the reference corner " + settings.reference);
 

@@ -23,6 +23,9 @@ struct Settings {
   std::vector<std::string> cells;
   std::vector<std::string> decap_cells;
   std::string build;
+
+  // the logic cells, then the decap list
+  std::vector<std::string> all_cells() const;
 };
 
 Settings read_settings(const std::string& path);

@@ -20,6 +20,9 @@ struct Bound {
 // leakage per state and pg_pin: 5% or 1 pA
 inline const Bound leakage_bound{0.05, 1e-12};
 
+// decap and ESR of each pg arc: 5%, the playback's bound
+inline const Bound rail_bound{0.05, 0};
+
 struct Segment {
   double start = 0;
   double end = 0;

@@ -34,8 +34,8 @@ struct RailFit {
 };
 
 struct RailFitLimits {
-  int iterations = 50;
-  double step = 1e-10;
+  int iterations = 100;
+  double step = 1e-7;
 };
 
 RailFit fit_rail(const std::vector<double>& frequencies, const std::vector<std::complex<double>>& admittance,

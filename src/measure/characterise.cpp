@@ -4,6 +4,7 @@
 #include "measure/pin_cap.hpp"
 #include "spice/sha256.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <iostream>
 
@@ -26,6 +27,23 @@ PointResult point(const cell::Cell& cell, cell::Mode mode, const std::string& ro
   for (const auto& state : result.states)
     if (!state.ok) throw StateFailed(cell.name + ": " + state.failure);
   return result;
+}
+
+std::vector<StateResult> checked(const cell::Cell& cell, std::vector<StateResult> states) {
+  for (const auto& state : states)
+    if (!state.ok) throw StateFailed(cell.name + ": " + state.failure);
+  return states;
+}
+
+std::vector<double> joined(const std::vector<double>& first, const std::vector<double>& second) {
+  std::vector<double> knots = first;
+  for (double knot : second) {
+    bool known = false;
+    for (double other : knots) known = known || same_voltage(knot, other);
+    if (!known) knots.push_back(knot);
+  }
+  std::sort(knots.begin(), knots.end());
+  return knots;
 }
 
 bool on_ladder(double vdd, const std::vector<double>& ladder) {
@@ -56,18 +74,22 @@ std::vector<cell::Corner> compare_corners(const cell::Settings& settings, const 
 }
 
 CellResult characterise(const cell::Cell& cell, const cell::Kit& kit, const cell::Settings& settings,
-                        const std::string& netlist, const Decks& decks, const spice::Cache* cache) {
+                        const std::string& netlist, const std::string& rc_netlist, const Decks& decks,
+                        const spice::Cache* cache) {
   CellResult result;
   result.cell = cell.name;
   result.process = settings.process;
   result.netlist = netlist;
   result.netlist_sha256 = spice::sha256_file(netlist);
+  result.rc_netlist = rc_netlist;
+  result.rc_netlist_sha256 = spice::sha256_file(rc_netlist);
   result.models = kit.models();
   result.section = settings.process;
 
   Simulator simulator;
   LeakageBench bench(cell, netlist, kit.models(), settings.process, decks.leakage_for(cell), cache, {}, &simulator);
   PinCapBench pins(cell, netlist, kit.models(), settings.process, decks.pin_cap_for(cell), cache, simulator);
+  RailBench rail(cell, rc_netlist, kit.models(), settings.process, decks.rail_ac, cache, simulator);
   std::vector<double> ladder = ladder_voltages(settings, kit);
 
   try {
@@ -107,26 +129,63 @@ CellResult characterise(const cell::Cell& cell, const cell::Kit& kit, const cell
           point.capacitance.insert(point.capacitance.end(), measured.begin(), measured.end());
         }
       }
+
+    // the rail sweeps at every leakage knot and at their own halving's points
+    for (auto& mode : result.modes) {
+      auto sample = [&](double vdd) {
+        PointResult* known = nullptr;
+        for (auto& point : mode.points)
+          if (same_voltage(point.vdd, vdd)) known = &point;
+        if (!known) {
+          mode.points.push_back({});
+          known = &mode.points.back();
+          known->role = "rail";
+          known->temperature = settings.temperature;
+          known->vdd = vdd;
+          for (const auto& pg : cell.pg_pins) known->supplies[pg.name] = cell.pg_voltage(pg.name, mode.mode, vdd);
+        }
+        if (known->rail.empty()) known->rail = rail.measure(mode.mode, settings.temperature, vdd);
+        return rail_curves(cell, mode.mode, *known);
+      };
+      std::vector<double> knots = fit::refine_knots(ladder, settings.refine_depth, sample, fit::rail_bound);
+      for (double knot : mode.knots) sample(knot);
+      mode.knots = joined(mode.knots, knots);
+    }
+
+    // leakage where only the rail's halving went
+    for (auto& mode : result.modes)
+      for (auto& point : mode.points)
+        if (!point.has_leakage())
+          point.states = checked(cell, bench.measure(mode.mode, settings.temperature, point.vdd));
   } catch (const StateFailed& failure) {
     result.failures.push_back(failure.what());
+  } catch (const cell::CellError& failure) {
+    result.failures.push_back(failure.what());
+  } catch (const fit::FitError& failure) {
+    result.failures.push_back(cell.name + ": " + failure.what());
   }
 
   std::cerr << cell.name << ": " << bench.simulated() << " states simulated, " << bench.cached()
             << " from the cache; " << pins.simulated() << " pin sweeps simulated, " << pins.cached()
+            << " from the cache; " << rail.simulated() << " rail sweeps simulated, " << rail.cached()
             << " from the cache\n";
   return result;
 }
 
 std::vector<double> knots_from(const cell::Cell& cell, const ModeResult& mode, const std::vector<double>& ladder,
                                int depth) {
-  auto sample = [&](double vdd) {
+  auto stored = [&](double vdd) {
     const PointResult* known = mode.at(vdd);
     if (!known)
       throw fit::FitError(cell.name + " " + cell::mode_name(mode.mode) + ": no result at " + std::to_string(vdd) +
                           " V, which the halving needs");
-    return curves(cell, *known);
+    return known;
   };
-  return fit::refine_knots(ladder, depth, sample, fit::leakage_bound);
+  auto leakage = fit::refine_knots(ladder, depth, [&](double vdd) { return curves(cell, *stored(vdd)); },
+                                   fit::leakage_bound);
+  auto rail = fit::refine_knots(
+      ladder, depth, [&](double vdd) { return rail_curves(cell, mode.mode, *stored(vdd)); }, fit::rail_bound);
+  return joined(leakage, rail);
 }
 
 }

@@ -34,6 +34,23 @@ std::vector<double> curves(const cell::Cell& cell, const PointResult& point) {
   return values;
 }
 
+std::vector<double> rail_curves(const cell::Cell& cell, cell::Mode mode, const PointResult& point) {
+  std::vector<double> values;
+  for (const auto& arc : live_arcs(cell, mode)) {
+    const RailArc* found = rail_arc(point, arc.power);
+    if (!found) throw std::runtime_error(cell.name + ": no rail sweep of " + arc.power + " at " + std::to_string(point.vdd) + " V");
+    values.push_back(found->capacitance);
+    values.push_back(found->resistance);
+  }
+  return values;
+}
+
+const RailArc* rail_arc(const PointResult& point, const std::string& power) {
+  for (const auto& arc : point.rail)
+    if (arc.power == power) return &arc;
+  return nullptr;
+}
+
 namespace {
 
 nlohmann::json point_json(const PointResult& point) {
@@ -46,6 +63,11 @@ nlohmann::json point_json(const PointResult& point) {
     nlohmann::json capacitance = nlohmann::json::array();
     for (const auto& pin : point.capacitance) capacitance.push_back(to_json(pin));
     entry["capacitance"] = capacitance;
+  }
+  if (!point.rail.empty()) {
+    nlohmann::json rail = nlohmann::json::array();
+    for (const auto& arc : point.rail) rail.push_back(to_json(arc));
+    entry["rail"] = rail;
   }
   return entry;
 }
@@ -60,6 +82,8 @@ PointResult point_from(const nlohmann::json& entry) {
   for (const auto& state : entry.at("states")) point.states.push_back(state_from_json(state));
   if (entry.contains("capacitance"))
     for (const auto& pin : entry.at("capacitance")) point.capacitance.push_back(pin_cap_from_json(pin));
+  if (entry.contains("rail"))
+    for (const auto& arc : entry.at("rail")) point.rail.push_back(rail_arc_from_json(arc));
   return point;
 }
 
@@ -78,7 +102,8 @@ nlohmann::json to_json(const CellResult& result) {
   nlohmann::json compare = nlohmann::json::array();
   for (const auto& point : result.compare) compare.push_back(point_json(point));
   return {{"cell", result.cell},       {"process", result.process}, {"netlist", result.netlist},
-          {"netlist_sha256", result.netlist_sha256}, {"models", result.models},   {"section", result.section},
+          {"netlist_sha256", result.netlist_sha256}, {"rc_netlist", result.rc_netlist},
+          {"rc_netlist_sha256", result.rc_netlist_sha256}, {"models", result.models},   {"section", result.section},
           {"modes", modes},            {"compare", compare},        {"failures", result.failures}};
 }
 
@@ -90,6 +115,8 @@ CellResult read_result(const std::string& path) {
     result.process = entry.at("process").get<std::string>();
     result.netlist = entry.at("netlist").get<std::string>();
     result.netlist_sha256 = entry.at("netlist_sha256").get<std::string>();
+    result.rc_netlist = entry.at("rc_netlist").get<std::string>();
+    result.rc_netlist_sha256 = entry.at("rc_netlist_sha256").get<std::string>();
     result.models = entry.at("models").get<std::string>();
     result.section = entry.at("section").get<std::string>();
     result.failures = entry.at("failures").get<std::vector<std::string>>();
@@ -104,7 +131,7 @@ CellResult read_result(const std::string& path) {
     for (const auto& point : entry.at("compare")) result.compare.push_back(point_from(point));
   } catch (const nlohmann::json::exception& error) {
     throw std::runtime_error("garbled results " + path + ": " + error.what());
-  } catch (const spice::CacheError& error) {
+  } catch (const std::runtime_error& error) {
     throw std::runtime_error("garbled results " + path + ": " + error.what());
   }
   return result;

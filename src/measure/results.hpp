@@ -3,6 +3,7 @@
 #include "cell/cell.hpp"
 #include "measure/leakage.hpp"
 #include "measure/pin_cap.hpp"
+#include "measure/rail.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -20,6 +21,10 @@ struct PointResult {
   std::vector<StateResult> states;
   // at the ladder voltages of the powered mode
   std::vector<PinCapacitance> capacitance;
+  // every live pg arc, where the rail sweeps were run
+  std::vector<RailArc> rail;
+  // a point that only the rail's halving asked for holds no states until the leakage bench is run there
+  bool has_leakage() const { return !states.empty(); }
 };
 
 struct ModeResult {
@@ -36,6 +41,8 @@ struct CellResult {
   std::string process;
   std::string netlist;
   std::string netlist_sha256;
+  std::string rc_netlist;
+  std::string rc_netlist_sha256;
   std::string models;
   std::string section;
   std::vector<ModeResult> modes;
@@ -48,6 +55,12 @@ struct CellResult {
 
 // current of every state and pg_pin in the order of the cell's states and pg_pins
 std::vector<double> curves(const cell::Cell& cell, const PointResult& point);
+
+// C and R of every live arc in the order of the cell's arcs
+std::vector<double> rail_curves(const cell::Cell& cell, cell::Mode mode, const PointResult& point);
+
+// a point's arc by its power pin
+const RailArc* rail_arc(const PointResult& point, const std::string& power);
 
 nlohmann::json to_json(const CellResult& result);
 CellResult read_result(const std::string& path);

@@ -91,11 +91,13 @@ void liberty_checks(const cell::Cell& cell, const std::vector<CandidateLibrary>&
 
       std::map<std::pair<std::string, std::string>, double> groups;
       for (const liberty::Group* leakage : group->children("leakage_power")) {
+        // a group without when is the one state of a cell without inputs
         auto when = leakage->simple("when");
         auto pin = leakage->simple("related_pg_pin");
-        if (!when || !pin) throw std::runtime_error(where + ": a leakage_power group lacks when or related_pg_pin");
-        auto key = std::make_pair(*when, *pin);
-        if (groups.count(key)) throw std::runtime_error(where + ": two groups for " + *when + " on " + *pin);
+        if ((!when && !cell.inputs().empty()) || !pin)
+          throw std::runtime_error(where + ": a leakage_power group lacks when or related_pg_pin");
+        auto key = std::make_pair(when.value_or(""), *pin);
+        if (groups.count(key)) throw std::runtime_error(where + ": two groups for " + key.first + " on " + *pin);
         groups[key] = attribute_number(*leakage, "value", where);
       }
 
@@ -169,6 +171,18 @@ nlohmann::json to_json(const DirectResult& result) {
   };
   nlohmann::json voltages = nlohmann::json::array();
   for (const auto& [mode, list] : result.unseen_voltages) voltages.push_back({{"mode", mode}, {"voltages", list}});
+  nlohmann::json playback = nlohmann::json::array();
+  for (const auto& check : result.playback)
+    playback.push_back({{"mode", check.mode},
+                        {"arc", check.arc},
+                        {"vdd", check.vdd},
+                        {"admittance_error", check.admittance_error},
+                        {"admittance_frequency", check.admittance_frequency},
+                        {"decap_table", check.decap_table},
+                        {"decap_direct", check.decap_direct},
+                        {"esr_table", check.esr_table},
+                        {"esr_direct", check.esr_direct},
+                        {"ratio", check.ratio}});
   return {{"cell", result.cell},
           {"unseen_voltages", voltages},
           {"unseen", checks(result.unseen)},
@@ -176,6 +190,8 @@ nlohmann::json to_json(const DirectResult& result) {
           {"unseen_failures", result.unseen_failures},
           {"liberty_failures", result.liberty_failures},
           {"always_on_failures", result.always_on_failures},
+          {"playback", playback},
+          {"playback_failures", result.playback_failures},
           {"always_on", result.always_on},
           {"simulated", result.simulated}};
 }
@@ -199,6 +215,13 @@ DirectResult direct_from_json(const nlohmann::json& entry) {
   result.unseen_failures = entry.at("unseen_failures").get<std::vector<std::string>>();
   result.liberty_failures = entry.at("liberty_failures").get<std::vector<std::string>>();
   result.always_on_failures = entry.at("always_on_failures").get<std::vector<std::string>>();
+  for (const auto& check : entry.at("playback"))
+    result.playback.push_back({check.at("mode").get<std::string>(), check.at("arc").get<std::string>(),
+                               check.at("vdd").get<double>(), check.at("admittance_error").get<double>(),
+                               check.at("admittance_frequency").get<double>(), check.at("decap_table").get<double>(),
+                               check.at("decap_direct").get<double>(), check.at("esr_table").get<double>(),
+                               check.at("esr_direct").get<double>(), check.at("ratio").get<double>()});
+  result.playback_failures = entry.at("playback_failures").get<std::vector<std::string>>();
   result.always_on = entry.at("always_on").get<bool>();
   result.simulated = entry.at("simulated").get<int>();
   return result;

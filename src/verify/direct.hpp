@@ -25,6 +25,24 @@ struct CandidateLibrary {
   liberty::Group library;
 };
 
+// Y at every frequency of the band, and C and ESR at its centre
+inline constexpr double playback_bound = 0.05;
+
+// the rail table's RC of one arc at one unseen voltage, played back, against the fresh extraction's states
+struct PlaybackCheck {
+  std::string mode;
+  std::string arc;
+  double vdd = 0;
+  double admittance_error = 0;
+  double admittance_frequency = 0;
+  double decap_table = 0;
+  double decap_direct = 0;
+  double esr_table = 0;
+  double esr_direct = 0;
+  // the worst of the three errors over the bound
+  double ratio = 0;
+};
+
 struct DirectResult {
   std::string cell;
   std::vector<std::pair<std::string, std::vector<double>>> unseen_voltages;
@@ -33,6 +51,8 @@ struct DirectResult {
   std::vector<std::string> unseen_failures;
   std::vector<std::string> liberty_failures;
   std::vector<std::string> always_on_failures;
+  std::vector<PlaybackCheck> playback;
+  std::vector<std::string> playback_failures;
   bool always_on = false;
   int simulated = 0;
 };

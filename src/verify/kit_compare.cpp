@@ -96,12 +96,22 @@ std::map<std::string, SupplySplit> supply_split(const RailTable& table) {
 std::map<std::string, double> leakage_by_state(const liberty::Group& cell) {
   std::map<std::string, double> sums;
   std::string name = cell.names.empty() ? "?" : cell.names[0];
-  for (const liberty::Group* group : cell.children("leakage_power")) {
-    auto when = group->simple("when");
+  auto groups = cell.children("leakage_power");
+  size_t without_when = 0;
+  for (const liberty::Group* group : groups) {
+    // a group without when is the one state of a cell without inputs
+    std::string when = group->simple("when").value_or("");
     auto value = group->simple("value");
-    if (!when || !value) throw std::runtime_error(name + ": leakage_power without when or value");
-    sums[*when] += liberty::number(*value, name + " leakage_power " + *when);
+    if (!value) throw std::runtime_error(name + ": leakage_power without value");
+    if (when.empty()) ++without_when;
+    sums[when] += liberty::number(*value, name + " leakage_power " + when);
   }
+  if (without_when > 0 && without_when < groups.size())
+    throw std::runtime_error(name + ": leakage_power groups with and without when");
+
+  // a cell without groups gives its one state's leakage as cell_leakage_power alone
+  if (groups.empty())
+    if (auto total = cell.simple("cell_leakage_power")) sums[""] = liberty::number(*total, name + " cell_leakage_power");
   return sums;
 }
 

@@ -9,6 +9,7 @@
 #include "verify/direct.hpp"
 #include "verify/kit_compare.hpp"
 #include "verify/pending.hpp"
+#include "verify/playback.hpp"
 #include "verify/railread.hpp"
 
 #include <nlohmann/json.hpp>
@@ -56,6 +57,19 @@ std::string worst_text(const std::vector<PinCheck>& checks) {
 }
 
 
+std::string playback_text(const std::vector<PlaybackCheck>& checks) {
+  const PlaybackCheck* found = worst(checks);
+  if (!found) return "none";
+  char buffer[320];
+  std::snprintf(buffer, sizeof buffer,
+                "%s of the bound (%s %s at %.4g V: Y %.2f%% at %.4g MHz, C %.4g fF against %.4g fF, ESR %.5g ohm "
+                "against %.5g ohm)",
+                ratio_text(found->ratio).c_str(), found->mode.c_str(), found->arc.c_str(), found->vdd,
+                found->admittance_error * 100, found->admittance_frequency / 1e6, found->decap_table * 1e15,
+                found->decap_direct * 1e15, found->esr_table, found->esr_direct);
+  return buffer;
+}
+
 DirectResult direct_in_process(const cell::Settings& settings, const cell::Kit& kit, const std::string& name,
                                const std::vector<CandidateLibrary>& candidates) {
   std::string build = settings.build;
@@ -66,9 +80,18 @@ DirectResult direct_in_process(const cell::Settings& settings, const cell::Kit& 
   try {
     RailTable rail = read_rail(rail_path);
     if (rail.cell != name) throw std::runtime_error(rail_path + " names cell " + rail.cell);
-    extract_cell(kit, name, build + "/verify/runs/" + name, netlist, build + "/verify/netlists/rc/" + name + ".spice");
+    std::string rc_netlist = build + "/verify/netlists/rc/" + name + ".spice";
+    extract_cell(kit, name, build + "/verify/runs/" + name, netlist, rc_netlist);
     cell::Cell described = cell::describe(kit, name, cell::subckt_ports(netlist, name));
-    direct = direct_checks(described, rail, candidates, {netlist, kit.models(), settings.process, measure::Decks{}.leakage_for(described)});
+    measure::Decks decks;
+    direct = direct_checks(described, rail, candidates,
+                           {netlist, kit.models(), settings.process, decks.leakage_for(described)});
+    try {
+      playback_checks(described, rail, {rc_netlist, kit.models(), settings.process, decks.rail_ac},
+                      "decks/playback_rc.sp", direct);
+    } catch (const std::exception& error) {
+      direct.playback_failures.push_back(std::string("playback failed: ") + error.what());
+    }
   } catch (const std::exception& error) {
     direct.unseen_failures.push_back(std::string("verification failed: ") + error.what());
   }
@@ -133,7 +156,7 @@ std::string extract_cell(const cell::Kit& kit, const std::string& cell, const st
 }
 
 int run_verify(const cell::Settings& settings, const cell::Kit& kit, const VerifyOptions& options) {
-  std::vector<std::string> cells = settings.cells;
+  std::vector<std::string> cells = settings.all_cells();
   if (!options.cell.empty()) {
     if (std::find(cells.begin(), cells.end(), options.cell) == cells.end())
       throw std::runtime_error(options.cell + " is not a cell of " + settings.path);
@@ -145,7 +168,7 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
 
   // the list may not hold an accuracy check
   auto rows = read_pending(options.pending);
-  for (const auto& row : rows_covering_accuracy(rows, settings.cells))
+  for (const auto& row : rows_covering_accuracy(rows, settings.all_cells()))
     misses.push_back({row.key, "", options.pending + ":" + std::to_string(row.line) + ": row " + row.key +
                                        " covers an accuracy check, which never stands on the list"});
 
@@ -218,7 +241,7 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
     }
   }
 
-  std::ostringstream unseen_report, liberty_report, always_on_report;
+  std::ostringstream unseen_report, liberty_report, always_on_report, playback_report;
   unseen_report << "# Unseen voltages\n\nWritten by `" << options.provenance
                 << "`. Direct ngspice runs on a fresh extraction at one third and two thirds into every knot "
                    "interval, against the rail table's interpolation. Bound: "
@@ -228,8 +251,17 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
                  << "`. Every leakage_power group of each candidate file, as current, against a direct run at "
                     "that file's own corner on a fresh extraction, to the same bound.\n";
   always_on_report << "# Always-on buffers with the primary rail off\n\nWritten by `" << options.provenance << "`.\n";
+  playback_report << "# Rail playback\n\nWritten by `" << options.provenance
+                  << "`. Each pg arc's decap, ESR and g_leak, interpolated from the rail table at one third and two "
+                     "thirds into every knot interval, played back in ngspice as a shunt conductance beside a series "
+                     "R and C, against the mean admittance of every state of a fresh extraction with resistance. "
+                     "Bound: "
+                  << playback_bound * 100
+                  << "% on Y at every frequency of the band, and on C and ESR against the full netlist's pointwise "
+                     "values at the band's centre. A ratio is the worst of the three errors over the bound.\n";
   if (!range.empty())
-    for (auto* report : {&unseen_report, &liberty_report, &always_on_report}) *report << "\n" << range << "\n";
+    for (auto* report : {&unseen_report, &liberty_report, &always_on_report, &playback_report})
+      *report << "\n" << range << "\n";
 
   for (const auto& direct : directs) {
     const std::string& name = direct.cell;
@@ -263,6 +295,28 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
       if (!direct.always_on_failures.empty())
         misses.push_back({accuracy_key("always_on", name), name, "always-on: " + direct.always_on_failures.front()});
     }
+    playback_report << "\n## " << name << "\n\n";
+    if (!direct.playback.empty()) {
+      playback_report << "| mode | arc | V | Y error | at MHz | C table (fF) | C direct (fF) | ESR table (ohm) | "
+                         "ESR direct (ohm) | ratio |\n|---|---|---|---|---|---|---|---|---|---|\n";
+      for (const auto& check : direct.playback) {
+        char row[320];
+        std::snprintf(row, sizeof row,
+                      "| %s | %s | %.4g | %.2f%% | %.4g | %.4g | %.4g | %.5g | %.5g | %.2f |\n", check.mode.c_str(),
+                      check.arc.c_str(), check.vdd, check.admittance_error * 100, check.admittance_frequency / 1e6,
+                      check.decap_table * 1e15, check.decap_direct * 1e15, check.esr_table, check.esr_direct,
+                      check.ratio);
+        playback_report << row;
+      }
+    }
+    for (const auto& failure : direct.playback_failures) playback_report << "- failed: " << failure << "\n";
+    const PlaybackCheck* playback_worst = worst(direct.playback);
+    if (!direct.playback_failures.empty() || !playback_worst || !(playback_worst->ratio <= 1.0))
+      misses.push_back({accuracy_key("playback", name), name,
+                        direct.playback_failures.empty()
+                            ? "rail playback: worst " + playback_text(direct.playback)
+                            : "rail playback: " + direct.playback_failures.front()});
+    std::cout << name << ": rail playback worst " << playback_text(direct.playback) << "\n";
     std::cout << name << ": unseen voltages worst " << worst_text(direct.unseen) << "\n";
     std::cout << name << ": candidate Liberty worst " << worst_text(direct.liberty) << "\n";
   }
@@ -308,6 +362,7 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
   spice::write_atomic(reports + "/unseen_voltages.md", unseen_report.str());
   spice::write_atomic(reports + "/liberty_corners.md", liberty_report.str());
   spice::write_atomic(reports + "/always_on.md", always_on_report.str());
+  spice::write_atomic(reports + "/playback.md", playback_report.str());
   spice::write_atomic(reports + "/misses.txt", listing.str());
   spice::write_atomic(reports + "/verify.json", verdict.dump(1) + "\n");
 

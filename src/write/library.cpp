@@ -77,7 +77,7 @@ void cell_group(liberty::Group& library, const CellPoint& entry, double power_sc
       total += power;
       liberty::Group& leakage = group.add_group("leakage_power");
       leakage.set("related_pg_pin", folded.pin, true);
-      leakage.set("when", state.when, true);
+      if (!state.when.empty()) leakage.set("when", state.when, true);
       leakage.set("value", power);
     }
   }

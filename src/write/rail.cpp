@@ -3,6 +3,7 @@
 #include "fit/pwl.hpp"
 #include "liberty/liberty.hpp"
 #include "measure/leakage.hpp"
+#include "measure/rail.hpp"
 #include "write/library.hpp"
 
 #include <sstream>
@@ -12,6 +13,9 @@ namespace urrail::write {
 namespace {
 
 std::string number(double value) { return liberty::format_number(value); }
+
+// a cell without inputs has one state, whose when string is empty
+std::string state_token(const std::string& when) { return when.empty() ? "-" : when; }
 
 std::string supply_text(double volts, double vdd) {
   if (volts == 0.0) return "0";
@@ -23,7 +27,14 @@ struct Block {
   cell::Mode mode = cell::Mode::powered;
   std::vector<double> knots;
   std::vector<const measure::PointResult*> points;
+  bool rail = false;
 };
+
+const std::vector<std::string> rail_quantities = {"decap", "esr", "g_leak", "decap_min", "decap_max"};
+
+std::vector<double> rail_values(const measure::RailArc& arc) {
+  return {arc.capacitance, arc.resistance, arc.conductance, arc.capacitance_min, arc.capacitance_max};
+}
 
 void header(std::ostringstream& out, const cell::Cell& cell, const measure::CellResult& result, double temperature,
             const std::string& provenance) {
@@ -36,8 +47,9 @@ void header(std::ostringstream& out, const cell::Cell& cell, const measure::Cell
   std::string note = extrapolation_note(temperature);
   out << "range " << (note.empty() ? "qualified" : note) << "\n";
   out << "netlist " << result.netlist << " sha256 " << result.netlist_sha256 << "\n";
+  out << "netlist_rc " << result.rc_netlist << " sha256 " << result.rc_netlist_sha256 << "\n";
   out << "models " << result.models << " " << result.section << "\n";
-  out << "units V A\n";
+  out << "units V A F ohm S\n";
   for (const auto& group : cell.groups) {
     out << "group " << group.pin;
     for (const auto& pin : group.pins) out << " " << pin;
@@ -54,6 +66,31 @@ void header(std::ostringstream& out, const cell::Cell& cell, const measure::Cell
   out << "method checks sources sum to zero within " << number(limits.sum_relative * 100) << "% or "
       << number(limits.sum_floor) << " A, outputs within " << number(limits.output_fraction * 100)
       << "% of the rail that the function gives\n";
+}
+
+void rail_method(std::ostringstream& out) {
+  measure::RailLimits limits;
+  fit::RailFitLimits fit_limits;
+  out << "method rail analysis AC sweep of 1 V on each pg arc's power pin and on every pin listed after its ground "
+         "on the arc line, ac dec "
+      << limits.points_per_decade << " from " << number(limits.start / 1e6) << " to " << number(limits.stop / 1e6)
+      << " MHz, on the netlist with resistance, with every other pin held at its DC level, in every state\n";
+  out << "method rail admittance Y is the summed current of the moved pins over the power pin's voltage, averaged "
+         "over the states\n";
+  out << "method rail g_leak the small-signal conductance at " << number(limits.slope_frequency)
+      << " Hz, solved at gmin";
+  for (double gmin : limits.leakage.gmin) out << " " << number(gmin);
+  out << " and extrapolated to zero; the band is swept at the last gmin and its share of the real part taken off\n";
+  out << "method rail fit Y = g_leak + jwC/(1 + jwRC), R and C by Gauss-Newton on the relative error of Y over the "
+         "band, started from Z = 1/(Y - g_leak) at the sweep point nearest the band's geometric centre, to a step "
+         "under "
+      << number(fit_limits.step) << " within " << fit_limits.iterations << " iterations\n";
+  out << "method rail states decap_min and decap_max are the least and greatest C of the states' own fits\n";
+  out << "method rail models the kit's device models set acnqsmod = 0, which leaves the channel's charging "
+         "resistance out of AC; the sweeps set acnqsmod = 1 on every device, so the ESR holds the channel as well as "
+         "the extracted wiring, contacts and diffusion\n";
+  out << "method rail knots a midpoint becomes a knot where a chord misses its decap or ESR by more than half of "
+      << number(fit::rail_bound.relative * 100) << "%\n";
 }
 
 void tail(std::ostringstream& out) {
@@ -83,7 +120,7 @@ void block(std::ostringstream& out, const cell::Cell& cell, const Block& mode) {
     table.push_back(measure::curves(cell, *point));
     size_t column = 0;
     for (const auto& state : cell.states) {
-      out << "leakage " << number(mode.knots[knot]) << " " << state.when;
+      out << "leakage " << number(mode.knots[knot]) << " " << state_token(state.when);
       for (size_t pin = 0; pin < cell.pg_pins.size(); ++pin) out << " " << number(table.back()[column++]);
       out << "\n";
     }
@@ -98,10 +135,46 @@ void block(std::ostringstream& out, const cell::Cell& cell, const Block& mode) {
         std::vector<double> values;
         for (const auto& row : table) values.push_back(row[column]);
         for (const auto& segment : fit::segments(mode.knots, values))
-          out << "segment " << state.when << " " << pg.name << " " << number(segment.start) << " "
+          out << "segment " << state_token(state.when) << " " << pg.name << " " << number(segment.start) << " "
               << number(segment.end) << " " << number(segment.slope) << " " << number(segment.intercept) << "\n";
         ++column;
       }
+  }
+
+  if (mode.rail) {
+    auto arcs = measure::live_arcs(cell, mode.mode);
+    for (const auto& arc : arcs) {
+      out << "arc " << arc.power << " " << arc.ground;
+      for (const auto& pin : arc.moved) out << " " << pin;
+      out << "\n";
+    }
+    out << "columns vdd arc";
+    for (const auto& quantity : rail_quantities) out << " " << quantity;
+    out << "\n";
+    std::vector<std::vector<std::vector<double>>> values(arcs.size());
+    for (size_t knot = 0; knot < mode.knots.size(); ++knot)
+      for (size_t index = 0; index < arcs.size(); ++index) {
+        const measure::RailArc* found = measure::rail_arc(*mode.points[knot], arcs[index].power);
+        if (!found)
+          throw cell::CellError(cell.name + ": no rail sweep of " + arcs[index].power + " at knot " +
+                                number(mode.knots[knot]));
+        values[index].push_back(rail_values(*found));
+        out << "rail " << number(mode.knots[knot]) << " " << arcs[index].power;
+        for (double value : values[index].back()) out << " " << number(value);
+        out << "\n";
+      }
+    if (mode.knots.size() > 1) {
+      out << "columns arc quantity start end slope intercept\n";
+      for (size_t index = 0; index < arcs.size(); ++index)
+        for (size_t quantity = 0; quantity < rail_quantities.size(); ++quantity) {
+          std::vector<double> curve;
+          for (const auto& row : values[index]) curve.push_back(row[quantity]);
+          for (const auto& segment : fit::segments(mode.knots, curve))
+            out << "rail_segment " << arcs[index].power << " " << rail_quantities[quantity] << " "
+                << number(segment.start) << " " << number(segment.end) << " " << number(segment.slope) << " "
+                << number(segment.intercept) << "\n";
+        }
+    }
   }
   out << "end mode\n";
 }
@@ -117,10 +190,11 @@ std::string rail_text(const cell::Cell& cell, const measure::CellResult& result,
   out << " of " << number(nominal) << " V, a midpoint becomes a knot where a chord misses it by more than half of "
       << number(fit::leakage_bound.relative * 100) << "% or " << number(fit::leakage_bound.floor)
       << " A, to a depth of " << settings.refine_depth << " halvings\n";
+  rail_method(out);
   tail(out);
 
   for (const auto& mode : result.modes) {
-    Block entry{mode.mode, mode.knots, {}};
+    Block entry{mode.mode, mode.knots, {}, true};
     for (double knot : mode.knots) entry.points.push_back(mode.at(knot));
     block(out, cell, entry);
   }
@@ -133,7 +207,7 @@ std::string compare_rail_text(const cell::Cell& cell, const measure::CellResult&
   header(out, cell, result, point.temperature, provenance);
   out << "method knots the kit corner " << point.corner << " alone, for the comparison with the kit, never released\n";
   tail(out);
-  block(out, cell, {cell::Mode::powered, {point.vdd}, {&point}});
+  block(out, cell, {cell::Mode::powered, {point.vdd}, {&point}, false});
   return out.str();
 }
 

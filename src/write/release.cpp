@@ -29,7 +29,7 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
 
   // the verdict must be of these very candidates
   std::vector<std::string> released;
-  for (const auto& name : settings.cells) {
+  for (const auto& name : settings.all_cells()) {
     if (!verdict["cells"].contains(name)) throw std::runtime_error(verdict_path + " does not judge " + name);
     if (!verdict["cells"][name].get<bool>()) continue;
     std::string rail = build + "/candidate/rail/" + name + ".rail";
@@ -64,7 +64,7 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
   // nothing is written until every output is ready
   for (const auto& folder : {build + "/lib", build + "/rail"}) fs::remove_all(folder);
   for (const auto& [path, text] : outputs) spice::write_atomic(path, text);
-  std::cout << "released " << released.size() << " of " << settings.cells.size() << " cells:";
+  std::cout << "released " << released.size() << " of " << settings.all_cells().size() << " cells:";
   for (const auto& name : released) std::cout << " " << name;
   std::cout << "\n";
 }
