@@ -76,7 +76,11 @@ TEST(ReadSettings, ProjectFile) {
   EXPECT_EQ(settings.refine_depth, 3);
   ASSERT_EQ(settings.cells.size(), 8u);
   EXPECT_EQ(settings.cells[2], "sky130_fd_sc_hd__inv_1");
-  EXPECT_TRUE(settings.decap_cells.empty());
+  EXPECT_EQ(settings.decap_cells, std::vector<std::string>{"sky130_fd_sc_hd__decap_8"});
+  auto all = settings.all_cells();
+  ASSERT_EQ(all.size(), 9u);
+  EXPECT_EQ(all.front(), settings.cells.front());
+  EXPECT_EQ(all.back(), "sky130_fd_sc_hd__decap_8");
   EXPECT_EQ(settings.build, "build");
 }
 
@@ -92,6 +96,10 @@ TEST(ReadSettings, FallingLadderThrows) {
 }
 
 TEST(ReadSettings, DuplicateCellThrows) { expect_settings_error("duplicate_cell.toml", "sky130_fd_sc_hd__inv_1"); }
+
+TEST(ReadSettings, DecapCellThatIsAlsoACellThrows) {
+  expect_settings_error("decap_also_a_cell.toml", "sky130_fd_sc_hd__decap_8");
+}
 
 TEST(ReadSettings, RefineDepthLimit) {
   EXPECT_EQ(read_settings(cases + "/settings/depth_six.toml").refine_depth, 6);
@@ -501,6 +509,47 @@ TEST(Describe, SequentialGroupsThatAreNotHandledThrow) {
   EXPECT_NE(describe_error("seq_clock_data", flop_ports).find("next_state names CLK"), std::string::npos);
   EXPECT_NE(describe_error("seq_undeclared", {"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "X"}).find("function names EN"),
             std::string::npos);
+}
+
+TEST(PgArcs, EachPowerPinWithItsWellsAgainstTheGround) {
+  std::vector<PgPin> single = {{"VGND", "primary_ground", "VGND", "VNB", ""},
+                               {"VNB", "pwell", "VNB", "", "device_layer"},
+                               {"VPB", "nwell", "VPB", "", "device_layer"},
+                               {"VPWR", "primary_power", "VPWR", "VPB", ""}};
+  auto arcs = pg_arcs("single", single, leakage_groups("single", single));
+  ASSERT_EQ(arcs.size(), 1u);
+  EXPECT_EQ(arcs[0].power, "VPWR");
+  EXPECT_EQ(arcs[0].ground, "VGND");
+  EXPECT_EQ(arcs[0].moved, (std::vector<std::string>{"VPWR", "VPB"}));
+
+  // the keep-alive rail moves the well, and the primary rail moves alone
+  std::vector<PgPin> always_on = single;
+  always_on.push_back({"KAPWR", "backup_power", "KAPWR", "", ""});
+  arcs = pg_arcs("always_on", always_on, leakage_groups("always_on", always_on));
+  ASSERT_EQ(arcs.size(), 2u);
+  EXPECT_EQ(arcs[0].moved, std::vector<std::string>{"VPWR"});
+  EXPECT_EQ(arcs[1].power, "KAPWR");
+  EXPECT_EQ(arcs[1].moved, (std::vector<std::string>{"KAPWR", "VPB"}));
+
+  std::vector<PgPin> no_ground(single.begin() + 1, single.end());
+  EXPECT_NE(error_of<CellError>([&] { pg_arcs("no_ground", no_ground, leakage_groups("no_ground", no_ground)); })
+                .find("no primary_ground"),
+            std::string::npos);
+  std::vector<PgPin> two_grounds = single;
+  two_grounds.push_back({"VGND2", "primary_ground", "VGND", "VNB", ""});
+  EXPECT_NE(error_of<CellError>([&] { pg_arcs("two", two_grounds, leakage_groups("two", two_grounds)); })
+                .find("two primary_ground"),
+            std::string::npos);
+}
+
+TEST(Describe, DecapCellHasOneStateAndOneArc) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  Cell cell = describe(sky130(), "sky130_fd_sc_hd__decap_8", {"VGND", "VNB", "VPB", "VPWR"});
+  EXPECT_TRUE(cell.inputs().empty());
+  ASSERT_EQ(cell.states.size(), 1u);
+  EXPECT_EQ(cell.states[0].when, "");
+  ASSERT_EQ(cell.arcs.size(), 1u);
+  EXPECT_EQ(cell.arcs[0].moved, (std::vector<std::string>{"VPWR", "VPB"}));
 }
 
 TEST(InternalNodes, HandNetlist) {

@@ -5,6 +5,8 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <fstream>
+#include <sstream>
 #include <complex>
 #include <iostream>
 #include <limits>
@@ -375,9 +377,9 @@ TEST(RailFit, IterationLimitJustPast) {
   auto admittance = two_branches();
   int needed = fit_rail(frequencies, admittance, 1e-12).iterations;
   ASSERT_GT(needed, 1);
-  EXPECT_EQ(fit_rail(frequencies, admittance, 1e-12, {needed, 1e-10}).iterations, needed);
-  expect_fit_error([&] { fit_rail(frequencies, admittance, 1e-12, {needed - 1, 1e-10}); }, "iterations");
-  expect_fit_error([&] { fit_rail(frequencies, admittance, 1e-12, {0, 1e-10}); }, "iteration");
+  EXPECT_EQ(fit_rail(frequencies, admittance, 1e-12, {needed, RailFitLimits{}.step}).iterations, needed);
+  expect_fit_error([&] { fit_rail(frequencies, admittance, 1e-12, {needed - 1, RailFitLimits{}.step}); }, "iterations");
+  expect_fit_error([&] { fit_rail(frequencies, admittance, 1e-12, {0, RailFitLimits{}.step}); }, "iteration");
   expect_fit_error([&] { fit_rail(frequencies, admittance, 1e-12, {50, 0}); }, "step limit");
   std::cout << "two branches need " << needed << " iterations\n";
 }
@@ -489,4 +491,32 @@ TEST(MeanAdmittance, EmptyThrows) {
 
 TEST(MeanAdmittance, NotFiniteThrows) {
   EXPECT_THROW(mean_admittance({{{1e-9, 2e-6}}, {{not_a_number, 4e-6}}}), FitError);
+}
+
+// a rail of wiring alone, whose R sets Y to a few parts in a million, so that the sum stops falling within rounding
+TEST(RailFit, SumAtItsRoundingFloorEndsTheFit) {
+  std::ifstream in(URRAIL_TESTS "/cases/unit/rail/kapwr_vpwr_1v56.txt");
+  ASSERT_TRUE(in.good());
+  std::vector<Sweep> states;
+  std::vector<double> frequencies, conductances;
+  for (std::string line; std::getline(in, line);) {
+    if (line.rfind("VPWR ", 0) == 0) {
+      states.emplace_back();
+      frequencies.clear();
+      conductances.push_back(std::stod(line.substr(line.find(" G ") + 3)));
+      continue;
+    }
+    std::istringstream words(line);
+    double frequency = 0, real = 0, imaginary = 0;
+    if (line[0] != '#' && words >> frequency >> real >> imaginary) {
+      frequencies.push_back(frequency);
+      states.back().emplace_back(real, imaginary);
+    }
+  }
+  ASSERT_EQ(states.size(), 2u);
+  ASSERT_EQ(frequencies.size(), 15u);
+  RailFit fit = fit_rail(frequencies, mean_admittance(states), 0.5 * (conductances[0] + conductances[1]));
+  EXPECT_NEAR(fit.resistance, 50.605, 0.01);
+  EXPECT_NEAR(fit.capacitance, 4.48560e-16, 1e-21);
+  EXPECT_LE(fit.iterations, 5);
 }

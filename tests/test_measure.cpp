@@ -3,6 +3,7 @@
 #include "cell/settings.hpp"
 #include "measure/leakage.hpp"
 #include "measure/pin_cap.hpp"
+#include "measure/rail.hpp"
 #include "measure/results.hpp"
 
 #include <gtest/gtest.h>
@@ -306,4 +307,129 @@ TEST(PinCapFromJson, RoundTripAndGarbled) {
   EXPECT_DOUBLE_EQ(read.farads, 3.5e-15);
   EXPECT_TRUE(read.ok);
   EXPECT_THROW(pin_cap_from_json(nlohmann::json{{"pin", "A"}, {"when", "A"}}), spice::CacheError);
+}
+
+namespace {
+
+const std::vector<double> band = {1e7, 2e7, 5e7, 1e8, 3e8};
+
+RailState rail_state(const std::string& when, double conductance, double resistance, double capacitance) {
+  RailState state;
+  state.arc = "VPWR";
+  state.when = when;
+  state.ok = true;
+  state.conductance = conductance;
+  state.frequencies = band;
+  for (double frequency : band) state.admittance.push_back(fit::rail_admittance(conductance, resistance, capacitance, frequency));
+  return state;
+}
+
+const cell::PgArc vpwr_arc{"VPWR", "VGND", {"VPWR", "VPB"}};
+
+}
+
+TEST(RailCombine, MeanOfTheStatesAndTheirLeastAndGreatestC) {
+  std::vector<RailState> states = {rail_state("!A", 2e-12, 1200, 2.6e-15), rail_state("A", 4e-11, 400, 1.7e-15)};
+  for (bool swapped : {false, true}) {
+    if (swapped) std::swap(states[0], states[1]);
+    RailArc arc = combine(vpwr_arc, states);
+    EXPECT_EQ(arc.power, "VPWR");
+    EXPECT_EQ(arc.ground, "VGND");
+    EXPECT_EQ(arc.moved, vpwr_arc.moved);
+    EXPECT_EQ(arc.states, 2);
+    EXPECT_NEAR(arc.conductance, 2.1e-11, 1e-24);
+    for (size_t i = 0; i < band.size(); ++i)
+      EXPECT_NEAR(std::abs(arc.admittance[i] - 0.5 * (states[0].admittance[i] + states[1].admittance[i])), 0.0,
+                  1e-12 * std::abs(arc.admittance[i]));
+
+    // each state's own fit gives its C back, and the mean lies between them
+    EXPECT_NEAR(arc.capacitance_min, 1.7e-15, 1.7e-21);
+    EXPECT_EQ(arc.state_min, "A");
+    EXPECT_NEAR(arc.capacitance_max, 2.6e-15, 2.6e-21);
+    EXPECT_EQ(arc.state_max, "!A");
+    EXPECT_GT(arc.capacitance, 1.7e-15);
+    EXPECT_LT(arc.capacitance, 2.6e-15);
+  }
+}
+
+TEST(RailCombine, OneStateGivesItsOwnFit) {
+  RailArc arc = combine(vpwr_arc, {rail_state("", 0.0, 2100, 34.6e-15)});
+  EXPECT_NEAR(arc.resistance, 2100, 2100e-6);
+  EXPECT_NEAR(arc.capacitance, 34.6e-15, 34.6e-21);
+  EXPECT_LT(arc.worst_relative, 1e-9);
+}
+
+TEST(RailCombine, FailedOrUnlikeStatesThrow) {
+  EXPECT_THROW(combine(vpwr_arc, {}), cell::CellError);
+  RailState failed = rail_state("A", 1e-12, 400, 1.7e-15);
+  failed.ok = false;
+  failed.failure = "at gmin 1e-13: output Y at 1.8 V where 0 is expected";
+  EXPECT_THROW(combine(vpwr_arc, {rail_state("!A", 1e-12, 400, 1.7e-15), failed}), cell::CellError);
+  RailState other_band = rail_state("A", 1e-12, 400, 1.7e-15);
+  other_band.frequencies[2] = 6e7;
+  EXPECT_THROW(combine(vpwr_arc, {rail_state("!A", 1e-12, 400, 1.7e-15), other_band}), cell::CellError);
+  RailState other_arc = rail_state("A", 1e-12, 400, 1.7e-15);
+  other_arc.arc = "KAPWR";
+  EXPECT_THROW(combine(vpwr_arc, {other_arc}), cell::CellError);
+
+  // a rail that is no series RC
+  RailState pure = rail_state("A", 0.0, 400, 1.7e-15);
+  for (size_t i = 0; i < band.size(); ++i) pure.admittance[i] = {0.0, 2 * M_PI * band[i] * 1.7e-15};
+  EXPECT_THROW(combine(vpwr_arc, {pure}), fit::FitError);
+}
+
+TEST(RailState, JsonRoundTripAndGarbled) {
+  RailState state = rail_state("!A&B", 3e-12, 900, 2.2e-15);
+  state.attempt = 2;
+  RailState back = rail_state_from_json(to_json(state));
+  EXPECT_EQ(back.arc, state.arc);
+  EXPECT_EQ(back.when, state.when);
+  EXPECT_EQ(back.attempt, 2);
+  EXPECT_EQ(back.conductance, state.conductance);
+  EXPECT_EQ(back.frequencies, state.frequencies);
+  EXPECT_EQ(back.admittance, state.admittance);
+
+  auto entry = to_json(state);
+  entry["admittance"]["real"].erase(0);
+  EXPECT_THROW(rail_state_from_json(entry), spice::CacheError);
+  entry = to_json(state);
+  entry["frequencies"].erase(0);
+  EXPECT_THROW(rail_state_from_json(entry), spice::CacheError);
+  entry = to_json(state);
+  entry.erase("conductance");
+  EXPECT_THROW(rail_state_from_json(entry), spice::CacheError);
+}
+
+TEST(RailArc, JsonRoundTripAndGarbled) {
+  RailArc arc = combine(vpwr_arc, {rail_state("!A", 2e-12, 1200, 2.6e-15), rail_state("A", 4e-11, 400, 1.7e-15)});
+  RailArc back = rail_arc_from_json(to_json(arc));
+  EXPECT_EQ(back.moved, arc.moved);
+  EXPECT_EQ(back.resistance, arc.resistance);
+  EXPECT_EQ(back.capacitance_max, arc.capacitance_max);
+  EXPECT_EQ(back.state_min, arc.state_min);
+  EXPECT_EQ(back.admittance, arc.admittance);
+  auto entry = to_json(arc);
+  entry.erase("resistance");
+  EXPECT_THROW(rail_arc_from_json(entry), std::runtime_error);
+}
+
+TEST(DevicePaths, EveryMosfetUnderTheBenchInstance) {
+  std::string netlist = cases + "/rail/hand.spice";
+  EXPECT_EQ(device_paths(netlist, "rail_cell"),
+            (std::vector<std::string>{"m.xdut.x0.msky130_fd_pr__nfet_01v8", "m.xdut.x1.msky130_fd_pr__pfet_01v8_hvt"}));
+  EXPECT_THROW(device_paths(netlist, "rail_diode"), cell::CellError);
+  EXPECT_THROW(device_paths(netlist, "rail_resistor"), cell::CellError);
+  EXPECT_THROW(device_paths(netlist, "rail_empty"), cell::CellError);
+  EXPECT_THROW(device_paths(netlist, "rail_absent"), cell::CellError);
+}
+
+TEST(LiveArcs, PrimaryOffLeavesTheKeepAliveRail) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell buffer = cell::describe(sky130(), "sky130_fd_sc_hd__lpflow_clkbufkapwr_1",
+                                     {"A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "X"});
+  EXPECT_EQ(live_arcs(buffer, cell::Mode::powered).size(), 2u);
+  auto off = live_arcs(buffer, cell::Mode::primary_off);
+  ASSERT_EQ(off.size(), 1u);
+  EXPECT_EQ(off[0].power, "KAPWR");
+  EXPECT_EQ(off[0].moved, (std::vector<std::string>{"KAPWR", "VPB"}));
 }

@@ -436,7 +436,12 @@ TEST(Mechanism, MoreThanHalfInTheWellsIsNwell) {
 
 TEST(Mechanism, SupplyNotPositiveOrNotANumberThrows) {
   double not_a_number = std::numeric_limits<double>::quiet_NaN();
-  EXPECT_THROW(mechanism(0.0, 0.0), std::runtime_error);
+  EXPECT_EQ(mechanism(0.0, 0.0), floor_tag);
+  EXPECT_EQ(mechanism(-1.6e-17, -1.6e-17), floor_tag);
+  EXPECT_EQ(mechanism(0.0, 9.9e-15), floor_tag);
+  EXPECT_EQ(mechanism(0.0, -9.9e-15), floor_tag);
+  EXPECT_EQ(mechanism(0.0, 10.1e-15), channel_tag);
+  EXPECT_THROW(mechanism(0.0, -10.1e-15), std::runtime_error);
   EXPECT_THROW(mechanism(-1e-12, -2e-12), std::runtime_error);
   EXPECT_THROW(mechanism(not_a_number, 1e-12), std::runtime_error);
   EXPECT_THROW(mechanism(1e-12, not_a_number), std::runtime_error);

@@ -37,6 +37,31 @@ double current(const std::string& when, const std::string& pin, double vdd) {
   return pins.at(pin) * (when == "A" ? 7.0 : 1.0) * vdd * vdd;
 }
 
+// distinct rail values, none of them linear in vdd
+measure::RailArc rail_arc(const cell::PgArc& arc, double vdd) {
+  measure::RailArc out;
+  out.power = arc.power;
+  out.ground = arc.ground;
+  out.moved = arc.moved;
+  out.states = 2;
+  out.capacitance = 2.2e-15 + 0.1e-15 * vdd * vdd;
+  out.resistance = 1400 - 150 * vdd * vdd;
+  out.conductance = 1e-11 * vdd * vdd * vdd;
+  out.capacitance_min = 1.7e-15 + 0.02e-15 * vdd * vdd;
+  out.capacitance_max = 2.7e-15 + 0.3e-15 / vdd;
+  return out;
+}
+
+double rail_value(const std::string& quantity, double vdd) {
+  measure::RailArc arc = rail_arc({"VPWR", "VGND", {"VPWR", "VPB"}}, vdd);
+  std::map<std::string, double> values = {{"decap", arc.capacitance},
+                                          {"esr", arc.resistance},
+                                          {"g_leak", arc.conductance},
+                                          {"decap_min", arc.capacitance_min},
+                                          {"decap_max", arc.capacitance_max}};
+  return values.at(quantity);
+}
+
 measure::PointResult point(const cell::Cell& cell, cell::Mode mode, double vdd) {
   measure::PointResult result;
   result.role = "ladder";
@@ -53,6 +78,7 @@ measure::PointResult point(const cell::Cell& cell, cell::Mode mode, double vdd) 
   }
   // 2.2 fF with A low and 1.9 fF with A high
   result.capacitance = {{"A", "!A", 0.0, true, "", 2.2e-15}, {"A", "A", vdd, true, "", 1.9e-15}};
+  for (const auto& arc : measure::live_arcs(cell, mode)) result.rail.push_back(rail_arc(arc, vdd));
   return result;
 }
 
@@ -266,6 +292,64 @@ TEST(RailText, ReadsBackTheSameTable) {
       ASSERT_EQ(values.size(), mode.knots.size());
       for (size_t i = 0; i < values.size(); ++i) expect_close(values[i], current(state.when, pg.name, mode.knots[i]));
     }
+
+  // the rail columns at every knot, and between them in every interval, the last one too
+  ASSERT_EQ(read.arcs.size(), 1u);
+  EXPECT_EQ(read.arcs[0].power, "VPWR");
+  EXPECT_EQ(read.arcs[0].ground, "VGND");
+  EXPECT_EQ(read.arcs[0].moved, (std::vector<std::string>{"VPWR", "VPB"}));
+  for (const std::string quantity : {"decap", "esr", "g_leak", "decap_min", "decap_max"}) {
+    const auto& values = read.arcs[0].values.at(quantity);
+    ASSERT_EQ(values.size(), mode.knots.size());
+    for (size_t i = 0; i < values.size(); ++i) expect_close(values[i], rail_value(quantity, mode.knots[i]));
+    for (size_t i = 1; i < mode.knots.size(); ++i) {
+      double at = mode.knots[i - 1] + 0.3 * (mode.knots[i] - mode.knots[i - 1]);
+      double expected =
+          0.7 * rail_value(quantity, mode.knots[i - 1]) + 0.3 * rail_value(quantity, mode.knots[i]);
+      expect_close(verify::table_rail(read, "VPWR", quantity, at), expected);
+    }
+  }
+  EXPECT_THROW(verify::table_rail(read, "KAPWR", "decap", 1.5), verify::RailError);
+  EXPECT_THROW(verify::table_rail(read, "VPWR", "capacitance", 1.5), verify::RailError);
+  EXPECT_THROW(verify::table_rail(read, "VPWR", "decap", 2.0), verify::RailError);
+
+  // each rail column's segments, as the leakage columns give theirs
+  EXPECT_NE(text.find("rail_segment VPWR esr 1.44 1.53 "), std::string::npos);
+  EXPECT_NE(text.find("method rail models "), std::string::npos);
+}
+
+TEST(RailText, PointWithoutItsRailSweepThrows) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  cell::Settings settings = cell::read_settings(settings_file);
+  measure::CellResult result = inverter_result();
+  measure::ModeResult mode;
+  mode.knots = {1.44, 1.62};
+  for (double knot : mode.knots) mode.points.push_back(point(cell, cell::Mode::powered, knot));
+  mode.points[1].rail.clear();
+  result.modes.push_back(mode);
+  EXPECT_THROW(write::rail_text(cell, result, settings, 1.8, "unit test"), cell::CellError);
+}
+
+TEST(LibraryGroup, CellWithoutInputsHasOneGroupWithoutWhen) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell decap = cell::describe(sky130(), "sky130_fd_sc_hd__decap_8", {"VGND", "VNB", "VPB", "VPWR"});
+  ASSERT_EQ(decap.states.size(), 1u);
+  EXPECT_EQ(decap.states[0].when, "");
+  measure::PointResult at = point(decap, cell::Mode::powered, 1.8);
+  ASSERT_EQ(at.states.size(), 1u);
+  cell::Corner corner{"tt_085C_1v80", 85, 1.8};
+  liberty::Group library = write::library_group(sky130(), "sky130_fd_sc_hd__tt_085C_1v80", corner, {{&decap, &at}});
+  const liberty::Group* found = library.child("cell", decap.name);
+  ASSERT_NE(found, nullptr);
+  const liberty::Group& group = *found;
+  auto groups = group.children("leakage_power");
+  ASSERT_EQ(groups.size(), 1u);
+  EXPECT_FALSE(groups[0]->simple("when").has_value());
+  EXPECT_EQ(groups[0]->simple("related_pg_pin").value_or(""), "VPWR");
+
+  // read back as the one state, with the kit's cell_leakage_power standing for a cell without groups
+  EXPECT_EQ(verify::leakage_by_state(group).count(""), 1u);
 }
 
 TEST(RailText, FailedCellOrMissingKnotThrows) {

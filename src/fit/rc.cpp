@@ -177,7 +177,9 @@ RailFit fit_rail(const std::vector<double>& frequencies, const std::vector<std::
       if (++halved > halvings)
         throw FitError("no step from R " + number(resistance) + " ohm and C " + number(capacitance) +
                        " F lowers the sum of squares");
+      // near the optimum the sum stops falling within rounding, and a halved step under the limit ends the fit
       step *= 0.5;
+      change = std::max(std::fabs(std::expm1(step(0))), std::fabs(std::expm1(step(1))));
       trial = parameters + step;
       trial_sum = sum_of_squares(frequencies, admittance, conductance, std::exp(trial(0)), std::exp(trial(1)));
     }

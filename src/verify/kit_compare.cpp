@@ -66,6 +66,7 @@ const StateError* find_state(const std::vector<Comparison>& comparisons, size_t 
 }
 
 std::string mechanism(double well, double supply) {
+  if (std::isfinite(well) && std::isfinite(supply) && std::fabs(supply) < floor_current) return floor_tag;
   if (!std::isfinite(well) || !std::isfinite(supply) || !(supply > 0))
     throw std::runtime_error("a summed supply current of " + liberty::format_number(supply) + " A with " +
                              liberty::format_number(well) + " A in the wells has no mechanism");
@@ -206,9 +207,11 @@ std::string comparison_report(const std::vector<Comparison>& comparisons, const 
   out << "Each state's leakage is the sum of our `leakage_power` groups over every power pin, against the kit's "
       << "single value for that `when`. The relative error is |ours - kit| / kit. A state is tagged " << nwell_tag
       << " when the wells folded into the power pins' groups carry more than half of its summed supply current, "
-      << "as the rail table of the compared corner gives it, and " << channel_tag << " otherwise.\n\n";
+      << "as the rail table of the compared corner gives it, " << floor_tag << " when that current lies under "
+      << liberty::format_number(floor_current) << " A, the floor of the gmin line, and " << channel_tag
+      << " otherwise.\n\n";
   if (!note.empty()) out << note << "\n\n";
-  const std::vector<std::string> tags = {nwell_tag, channel_tag};
+  const std::vector<std::string> tags = {nwell_tag, channel_tag, floor_tag};
 
   for (const auto& comparison : comparisons) {
     bool gated = comparison.corner == gated_corner;

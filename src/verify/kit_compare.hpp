@@ -13,6 +13,10 @@ namespace urrail::verify {
 inline const std::string nwell_tag = "n-well";
 inline const std::string channel_tag = "channel";
 
+// a state whose summed supply current lies under the gmin line's 10 fA floor carries no current to tag
+inline const std::string floor_tag = "floor";
+inline constexpr double floor_current = 10e-15;
+
 struct StateError {
   std::string when;
   // watts
