@@ -198,3 +198,43 @@ These findings came from building the clocked state, the flip-flops' Liberty and
      - low
      - Each waveform starts at the state's own levels, which are the DC values, and moves to the load levels at 1 ns.
      - ``decks/clocked_state.sp``; ``Simulation.EveryStoredStateThroughTheFlipFlopsOwnClock``.
+
+Decap and ESR
+-------------
+
+These findings came from building the extraction with resistance, the rail benches, their fit and the playback check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 24
+     - Magic's resistive netlist moves every device terminal onto a subnode and, for an internal net that it splits, renames the net without its ``#`` and drops all of its coupling capacitors. Matching devices by their nets failed 9 of 11 cells, and taking the capacitance-only netlist's capacitors as they are would have hung them on nodes that nothing connects to.
+     - high
+     - A device terminal's parent net is the name before its ``.t`` or ``.n`` suffix, with a trailing ``#`` allowed. For a split net, its first subnode in sorted order takes the net's name back, so the capacitance-only lines stay equal and connected. All of Magic's own capacitors are dropped, and every device's areas come from the capacitance-only netlist.
+     - ctest ``extraction_with_resistance``; all eleven cells of the plan composed.
+   * - 25
+     - ``ext2sim`` wrote empty ``.sim`` and ``.nodes`` files into the folder that Magic was started in, which is the project's root.
+     - low
+     - The script makes every path absolute and changes into its run folder before ``ext2sim``.
+     - ctest ``extraction_leaves_kit_alone``, which now also runs the resistive extraction and looks for stray files.
+   * - 26
+     - A DC slope of the rail current from two operating points on the resistive netlist: decap_8's sources summed to -14 fA in every attempt, past the 10 fA floor. The netlist's 0.023 ohm rail resistors turn one unit in the last place of a 1.43 V node into 14 fA, whatever ``abstol`` says (1e-15, 1e-17 and 1e-18 gave the same sum).
+     - medium
+     - G_leak is the small-signal conductance at 1 Hz, which the AC solve gives without subtracting two large node voltages, at the three gmin values of the leakage bench and extrapolated to zero. The band is swept at the smallest gmin, and the real part that gmin adds is taken off.
+     - decap_8's rail at every knot; ``RailSimulation.StandaloneDeckEqualsTheSession``.
+   * - 27
+     - The Gauss-Newton fit of the VPWR arc of lpflow_clkbufkapwr_1 at 1.56 V ran out of its 100 steps. R sets that arc's Y to a few parts in a million, so near the optimum no step lowered the sum of squares within rounding, each step was halved, and the next step asked for the rest again.
+     - medium
+     - A halved step whose change lies under the limit ends the fit.
+     - ``RailFit.SumAtItsRoundingFloorEndsTheFit``, on the sweeps of that run in ``tests/cases/unit/rail/``, which fails without the fix.
+   * - 28
+     - decap_8's one state at 25 C sums to -1.6e-17 A, and the mechanism tag refused a current that is not positive, so the kit comparison failed the cell and the library figure with it.
+     - low
+     - A state whose summed supply current lies under the gmin line's 10 fA floor is tagged ``floor``. The kit gives decap_8 no ``leakage_power`` group, and its ``cell_leakage_power`` stands for the one state.
+     - ``Mechanism`` unit tests just past the floor on either side; ``LibraryGroup.CellWithoutInputsHasOneGroupWithoutWhen``.

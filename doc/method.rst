@@ -1,9 +1,9 @@
 urrail method
 =============
 
-urrail characterises the leakage and pin capacitance of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, its leakage is measured with libngspice in every input and stored state on every pg_pin, fitted piecewise-linearly against supply voltage, and written as Liberty for the new corners and as a plain-text rail table. Its pins' capacitance is measured at each corner and written in the Liberty files. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
+urrail characterises the leakage, pin capacitance and rail decoupling of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, once with capacitance alone and once with resistance. Its leakage is measured with libngspice in every input and stored state on every pg_pin, and its intrinsic decap, ESR and shunt conductance at every pg arc. Each quantity is fitted piecewise-linearly against supply voltage and written as Liberty for the new corners and as a plain-text rail table. Its pins' capacitance is measured at each corner and written in the Liberty files. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
 
-This manual describes the method as built. The flow's cells are mux2i_2, fa_1, inv_1, nand2_1, lpflow_clkbufkapwr_1, a222oi_1, ebufn_4 and nor2_1. The flip-flops dfxtp_1 and sdfxtp_1 are measured through their own clock, and are held out of the flow's cell list because with them the library figure of the kit comparison misses G (under Flip-flops and the library figure). Decap and ESR are not built yet. Both stand on ``signoff/pending``.
+This manual describes the method as built. The flow's cells are mux2i_2, fa_1, inv_1, nand2_1, lpflow_clkbufkapwr_1, a222oi_1, ebufn_4 and nor2_1, and its decap list holds decap_8. The flip-flops dfxtp_1 and sdfxtp_1 are measured through their own clock, and are held out of the flow's cell list because with them the library figure of the kit comparison misses G (under Flip-flops and the library figure). The rail sweeps of a stored state are not built. Both stand on ``signoff/pending``.
 
 Flow
 ----
@@ -16,7 +16,7 @@ Flow
      - writes
    * - extract
      - Magic 8.3 with ``extract/extract.tcl``
-     - ``build/netlists/CELL.spice``
+     - ``build/netlists/CELL.spice`` (capacitance only) and ``build/netlists/rc/CELL.spice`` (with resistance), in one Magic run
    * - characterise
      - ``urrail characterise --cell CELL``, one process a cell
      - ``build/results/CELL/tt.json``, cache entries in ``build/cache/``
@@ -41,7 +41,7 @@ The Makefile runs the steps, and ``make -j`` is the only job control. Every char
 Settings
 --------
 
-``urrail.toml`` names the kit, the library, the process section, the reference corner, the compared kit corners, the temperature, the supply ladder as fractions of the nominal supply, the halving depth and the cells. The nominal supply (1.80 V), the units, the operating-condition values and the pg_pin names are read from the kit's ``tt_025C_1v80`` Liberty. A setting file with an unknown key, a kit folder that does not exist (such as ``nokit``), a cell that the kit's Liberty lacks, or a netlist port that is not a Liberty pin is refused with a message naming the file and the item, and nothing is written.
+``urrail.toml`` names the kit, the library, the process section, the reference corner, the compared kit corners, the temperature, the supply ladder as fractions of the nominal supply, the halving depth, the cells and the decap list. The decap list runs through the same benches as the cells, and a cell named in both lists is refused. The nominal supply (1.80 V), the units, the operating-condition values and the pg_pin names are read from the kit's ``tt_025C_1v80`` Liberty. A setting file with an unknown key, a kit folder that does not exist (such as ``nokit``), a cell that the kit's Liberty lacks, or a netlist port that is not a Liberty pin is refused with a message naming the file and the item, and nothing is written.
 
 .. list-table::
    :header-rows: 1
@@ -56,6 +56,8 @@ Settings
      - ``tt_025C_1v80`` (gated) and ``tt_100C_1v80`` (reported)
    * - halving depth
      - 3
+   * - decap list
+     - decap_8
 
 A corner whose temperature lies outside -40 to 125 C is accepted and marked as extrapolated in the Liberty header comment, in the rail table's ``range`` line and in every report. ``tests/cases/hot.toml`` runs inv_1 at 150 C to hold that.
 
@@ -65,6 +67,13 @@ Extraction
 ``extract/extract.tcl`` loads one layout from the kit's ``mag/`` folder with the kit's magicrc, sets ``extract path`` to its run folder so that no ``.ext`` file is written beside the layout, and writes the netlist with ``ext2spice lvs`` and ``cthresh 0``, which keeps every coupling capacitance. A missing layout fails before Magic would make an empty cell. Decks connect the cell by the port names of its ``.subckt`` line.
 
 Magic lists a cell's capacitors in a different order from one run to the next and names them by position (C0, C1), so three extractions of inv_1 gave two different files. The script drops those names, sorts the capacitor lines by node pair and then by value, and numbers them again from C0. The devices and the rest of the file are left as Magic writes them. Two extractions of a cell then give the same file, the same SHA-256 in the rail table and the same cache keys. The ctest ``extraction_repeats`` extracts inv_1 five times and requires five equal files, and ``Simulation.CacheHitAfterASecondExtraction`` shows that a second extraction hits every cache entry that the first made.
+
+The same Magic run extracts the cell again with resistance (``extract do resistance``, ``ext2sim``, ``extresist tolerance 10``, ``extresist all``, ``ext2spice extresist on``) for the rail benches. The leakage and pin benches keep the capacitance-only netlist. Magic's resistive netlist puts every device terminal on a subnode of its net (``Y.t0``, ``VPWR.n3``), and it has two faults that the script mends when it composes ``build/netlists/rc/CELL.spice``.
+
+* It adds every net's capacitance to VNB a second time, spread over the subnodes, and it drops the coupling capacitors of every internal net that it splits. The composed netlist drops all of Magic's capacitors and takes the capacitance-only netlist's lines instead. An internal net that Magic split loses its own name, so its first subnode in sorted order takes the net's name back, and the net's capacitance hangs on that one point.
+* Where a device's source and drain lie on one net, it halves the diffusion. decap_8's devices came out with ``as=0 ps=0`` and half the drain area. The composed netlist takes every device's ``ad``, ``as``, ``pd`` and ``ps`` from the capacitance-only netlist.
+
+Devices are matched by name, and their model, sizes and the parent net of each terminal must agree. A subnode on a device that no resistor reaches, a net without a node, or a port list that differs fails the extraction with a message, and no netlist is written. The resistors are sorted by node pair and value and numbered again, as the capacitors are, and five extractions of inv_1 give the same file (``extraction_repeats``). ``extraction_with_resistance`` checks decap_8 and inv_1: equal capacitor lines, equal device areas, and a planted width that differs between the two netlists failing with no file left.
 
 Simulation sessions
 -------------------
@@ -270,6 +279,153 @@ A hand calculation for A of inv_1 at 85 C and 1.80 V, from the device sizes in t
 
 The hand figures lie 11% and 17% under the measurement, since they leave out the off device's depletion capacitance and the fringe fields. A factor of two in either would show.
 
+Decap and ESR
+-------------
+
+For every pg arc and every state, ``decks/rail_ac.sp`` sweeps 1 V of AC on the arc's power pin and on every pin that moves with it, on the netlist with resistance, with every other pin held at its DC level. The pins that move with a power pin are those of its leakage group, so the n-well moves with VPWR, because the row's taps tie the well to its rail. In lpflow_clkbufkapwr_1 the well moves with KAPWR, and VPWR moves alone. The rail admittance Y is the summed current of the moving pins over the power pin's voltage, so the current of the pfets' drain-to-well junctions counts. The states' admittances are averaged point by point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pg arc
+     - moves
+     - held
+   * - VPWR to VGND
+     - VPWR, VPB
+     - VGND, VNB at 0 V, inputs at their state's level
+   * - KAPWR to VGND (lpflow_clkbufkapwr_1)
+     - KAPWR, VPB
+     - VPWR at the mode's level, VGND, VNB, A
+   * - VPWR to VGND (lpflow_clkbufkapwr_1)
+     - VPWR
+     - KAPWR, VPB, VGND, VNB, A
+
+The band is ``ac dec 10 1e7 3e8``, 15 points from 10 MHz to 300 MHz. The kit's device models set ``acnqsmod = 0``, which leaves the channel's charging resistance out of AC, so a decap cell's ESR would be that of its wiring alone. Every sweep alters ``acnqsmod`` to 1 on every MOSFET instance of the cell (``m.xdut.x0.msky130_fd_pr__pfet_01v8_hvt`` and the like, from the netlist's device lines), and the reported ESR holds the channel as well as the extracted wiring, contacts and diffusion. The alteration changes no DC solution.
+
+A deck first solves the state's operating point at gmin 1e-13 and checks every output against its rail, as the leakage bench does. The shunt conductance G_leak is the DC slope of the rail current, taken as the small-signal conductance at 1 Hz, at gmin 1e-13, 3e-14 and 1e-14, extrapolated to zero along the outer two with the middle on that line within 1% or 1e-14 S. The band is then swept at gmin 1e-14, and the real part that the 1e-14 gmin adds, which the 1 Hz solve gives, is taken off every point. A DC slope from two operating points on the resistive netlist does not serve. Its 0.023 ohm rail resistors turn one unit in the last place of a 1.43 V node voltage into 14 fA, so the sources of decap_8 summed to -14 fA in every attempt.
+
+The mean admittance is fitted with G_leak in parallel with a series R and C,
+
+Y(f) = G_leak + j w C / (1 + j w R C),
+
+by Gauss-Newton on the relative error of Y over the band, in log R and log C, from R = Re(Z) and C = -1/(w Im(Z)) of Z = 1/(Y - G_leak) at 54.77 MHz, the sweep point nearest the band's geometric centre. The fit ends when a step changes R and C by under 1e-7, within 100 steps. A step that raises the sum of squares is halved, and near the optimum the sum stops falling within rounding, so a halved step under the limit also ends the fit. The VPWR arc of lpflow_clkbufkapwr_1 needed that: R sets its Y to a few parts in a million, and at 1.56 V the plain limit ran out of steps (``RailFit.SumAtItsRoundingFloorEndsTheFit``). A negative G_leak is fitted as none and reported as measured. Each state's own sweep is fitted the same way, and the least and greatest C over the states are kept beside the mean. A state that fails, a sweep at other frequencies or a fit that fails fails the cell.
+
+Decap, ESR and G_leak are simulated at every knot of the leakage's halving and at every point of their own halving, in which a midpoint becomes a knot where a chord misses the decap or ESR of any arc by more than half of 5%, the playback's bound. The knots of the rail table are those of both halvings. No cell's rail added a knot. Where one does, the leakage bench runs at it too. The rail benches load their circuit after the leakage and pin benches, so a characterise process loads the models twice.
+
+The rail benches of a sequential cell are not built, since they would need the clocking transient on the resistive netlist (``unbuilt:sequential_ac``), and ``RailBench`` refuses a sequential cell.
+
+Figures at 85 C and 1.80 V, from ``make -j6 release`` at commit 76a5a4e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - decap (fF)
+     - states' decap (fF)
+     - ESR (ohm)
+     - G_leak (S)
+     - fit's worst error on Y
+   * - mux2i_2
+     - VPWR
+     - 13.41
+     - 10.57 to 16.77
+     - 1303
+     - 8.67e-11
+     - 0.19%
+   * - fa_1
+     - VPWR
+     - 14.18
+     - 11.44 to 16.53
+     - 2174
+     - 4.44e-11
+     - 0.79%
+   * - inv_1
+     - VPWR
+     - 2.190
+     - 1.705 to 2.675
+     - 1129
+     - 2.49e-11
+     - 0.005%
+   * - nand2_1
+     - VPWR
+     - 3.414
+     - 2.477 to 4.223
+     - 897
+     - 2.42e-11
+     - 0.007%
+   * - lpflow_clkbufkapwr_1
+     - KAPWR
+     - 3.549
+     - 3.215 to 3.884
+     - 2152
+     - 3.18e-11
+     - 0.02%
+   * - lpflow_clkbufkapwr_1
+     - VPWR
+     - 0.4486
+     - 0.4486
+     - 44
+     - 3.5e-28
+     - 0.0001%
+   * - a222oi_1
+     - VPWR
+     - 8.046
+     - 5.118 to 11.54
+     - 2186
+     - 3.57e-11
+     - 0.32%
+   * - ebufn_4
+     - VPWR
+     - 16.76
+     - 10.30 to 22.74
+     - 1192
+     - 6.77e-11
+     - 0.11%
+   * - nor2_1
+     - VPWR
+     - 2.967
+     - 2.109 to 4.385
+     - 1705
+     - 2.36e-11
+     - 0.03%
+   * - decap_8
+     - VPWR
+     - 34.65
+     - 34.65
+     - 2103
+     - -7.1e-15
+     - 0.61%
+
+The primary-off mode of lpflow_clkbufkapwr_1 gives its KAPWR arc the same figures as the powered mode, since VPWR reaches no device of the cell.
+
+Decap list
+^^^^^^^^^^
+
+decap_8 has no signal pin and one state. Its leakage, with one ``leakage_power`` group without ``when`` in each candidate file, is measured and verified like any cell's. The kit gives decap_8 no ``leakage_power`` group, only ``cell_leakage_power``, which the kit comparison takes as the one state's value. That value, 3.24 pW at ``tt_025C_1v80``, is V^2 x 1 pS, while our extraction leaks -1.6e-17 A at 25 C, under the gmin line's floor. The comparison tags such a state ``floor``, decap_8 misses G at 100%, and it stands on the pending list and is left out of the release (under Flip-flops and the library figure, for the 1 pS values).
+
+decap_8's rail at 85 C and 1.80 V, against the independent numbers of the plan. The ESR rows are the pointwise values at 54.77 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - decap, fitted (rail table)
+     - 34.65 fF
+   * - ESR, fitted (rail table)
+     - 2103 ohm
+   * - ESR, netlist with resistance, ``acnqsmod = 1``
+     - 2111 ohm
+   * - ESR, netlist with resistance, ``acnqsmod = 0``
+     - 179.2 ohm
+   * - ESR, capacitance-only netlist, ``acnqsmod = 1``
+     - 1990 ohm
+   * - ESR, capacitance-only netlist, ``acnqsmod = 0``
+     - 57.8 ohm
+
+The capacitance-only netlist gives 58 ohm with the kit's models as they are, which is the figure that the plan's review first found. The contacts and diffusion of the resistive netlist add 121 ohm, and the channel adds about 1.9 kohm. The channel is 2.89 um long and 0.87 and 0.55 um wide, so its sheet of inversion charge, fed from both ends, dominates the ESR.
+
 Outputs
 -------
 
@@ -290,20 +446,30 @@ Rail table
      - holds
    * - ``cell``, ``process``, ``temperature``, ``range``
      - the corner, and whether the temperature is extrapolated
-   * - ``netlist``, ``models``
-     - the netlist's path and SHA-256, the model library and section
+   * - ``netlist``, ``netlist_rc``, ``models``
+     - the two netlists' paths and SHA-256, the model library and section
+   * - ``units``
+     - V, A, F, ohm and S
    * - ``group``
      - a power pin's ``leakage_power`` group and the pg_pins whose currents it holds, the power pin first
    * - ``method``
-     - the analysis, gmin, checks, knots, bias, sign convention and the make-up of the Liberty groups
+     - the analysis, gmin, checks, knots, bias, sign convention and the make-up of the Liberty groups, and for the rail the sweep, the moved pins, G_leak, the fit, the states' range, ``acnqsmod`` and the rail's knots
    * - ``mode``, ``supply``
      - each mode, with each pg_pin at ``vdd`` or ``0``
    * - ``knots``, ``leakage``
      - a row for every knot and state, one column per pg_pin, in amperes
    * - ``segment``
      - state, pin, start and end voltage, slope and intercept
+   * - ``arc``
+     - a pg arc's power pin, its ground, and the pins that its sweep moves, the power pin first
+   * - ``rail``
+     - a row for every knot and arc: ``decap`` (F), ``esr`` (ohm), ``g_leak`` (S), ``decap_min`` and ``decap_max`` (F)
+   * - ``rail_segment``
+     - arc, quantity, start and end voltage, slope and intercept
 
-``urrail write`` also writes a rail table for every cell at each comparison corner, ``build/compare/rail/CORNER/CELL.rail``, beside the comparison library. It holds the corner's one point with every pg_pin apart and no segments, and the kit comparison reads the split of each state's current from it.
+A cell without inputs, such as decap_8, has one state with an empty when string, which the table writes as ``-``.
+
+``urrail write`` also writes a rail table for every cell at each comparison corner, ``build/compare/rail/CORNER/CELL.rail``, beside the comparison library. It holds the corner's one point with every pg_pin apart and no segments or rail columns, and the kit comparison reads the split of each state's current from it.
 
 Verification
 ------------
@@ -331,8 +497,15 @@ Verification
    * - always-on
      - direct runs with VPWR off at the unseen voltages
      - output follows input, VPWR under 1 pA, KAPWR and VPB within the leakage bound
+   * - rail playback
+     - each arc's decap, ESR and G_leak from the rail table at the unseen voltages, played back in ngspice, against the mean admittance of every state of a fresh extraction with resistance
+     - Y within 5% at every point of the band, and decap and ESR each within 5% of the full netlist's pointwise values at 54.77 MHz
 
 The comparison at ``tt_100C_1v80`` is reported and not gated, because that shipped table is not self-consistent.
+
+The playback takes the rail table's values at each unseen voltage of every mode and arc, and ``decks/playback_rc.sp`` sweeps them as a VCCS of G_leak beside a resistor and a capacitor in series, over the same band. The reference runs ``RailBench`` on ``build/verify/netlists/rc/CELL.spice`` in every state and averages the states, with no cache. The played-back Y is held to the reference at each of the 15 points, and the reference's pointwise R and C at the band's centre, from the same Z = 1/(Y - G_leak) as the fit's start, are held to the table's ESR and decap. Y alone cannot see the ESR, which moves Y by under 2% over the band, so ESR is judged apart. The verify process loads the models a second time for the resistive netlist, and all the reference sweeps run before the played-back circuits are loaded in their place. The report is ``build/reports/playback.md``.
+
+The playback holds the written table to the fresh extraction. It does not hold the rail bench itself, since the reference is the same bench. The independent numbers for the bench are under Independent numbers: decap_8 and inv_1 against the charge of a rail step, decap_8 against its gate oxide and against a channel split into series segments, and the fit against a synthetic RC.
 
 Kit comparison by mechanism
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -556,6 +729,10 @@ Each fault is a ``[[fault]]`` entry of ``signoff/urrail.toml``, which signoff pl
      - ``tests/faults/broken_verify.patch``: ``urrail verify`` fails before it checks anything
      - inv_1
      - the command's failure, which shows that the copy builds its own urrail
+   * - ``decap_column``
+     - ``tests/faults/decap_column.patch``: the rail table writer prints the greatest of the states' decap in the decap column
+     - inv_1
+     - the rail playback (4.46 times the bound: 2.673 fF written against 2.186 fF at 1.92 V, Y 22% off)
 
 Doubling nfet X0 moves no figure past the bound. The largest changes are 0.61 pA on VPWR's group in !A1&A2&!B1&B2&!C1&C2 at ``tt_085C_1v98`` (0.61 of the bound) and 0.56 pA on VGND in !A1&!A2&!B1&B2&!C1&!C2 at 1.95 V (0.56 of the bound), under the 1 pA floor. Each patch says in its first lines that it is a deliberate test bug.
 

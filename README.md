@@ -1,6 +1,6 @@
 # urrail
 
-urrail characterises the rails of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. It extracts each cell from the kit's layout with Magic, measures leakage in every input and stored state on every pg_pin and the capacitance of every input and three-state output with libngspice, fits the leakage piecewise-linearly against supply voltage, and writes Liberty files for the new corners and a plain-text rail table for each cell. The method is described in `doc/method.rst`, and the project's review of its design in `doc/design_review.rst`.
+urrail characterises the rails of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. It extracts each cell from the kit's layout with Magic, with capacitance alone and with resistance. With libngspice it measures leakage in every input and stored state on every pg_pin, the capacitance of every input and three-state output, and the intrinsic decap, ESR and shunt conductance of every pg arc. It fits each quantity piecewise-linearly against supply voltage, and writes Liberty files for the new corners and a plain-text rail table for each cell. decap_8 runs as a decap list of its own through the same benches. The method is described in `doc/method.rst`, and the project's review of its design in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -34,11 +34,11 @@ The kit is found through `$PDK_ROOT/sky130A`.
 
 | command | does |
 |---|---|
-| `urrail cells` | lists the cells of `urrail.toml` |
-| `urrail characterise --cell CELL` | measures one cell's leakage and pin capacitance, one process and one ngspice session, into `build/results/CELL/tt.json` |
+| `urrail cells` | lists the cells of `urrail.toml`, then its decap list |
+| `urrail characterise --cell CELL` | measures one cell's leakage, pin capacitance and rail admittance, one process and one ngspice session, into `build/results/CELL/tt.json` |
 | `urrail fit --cell CELL` | derives the knots from the stored points again and prints them |
 | `urrail write` | writes every candidate file and rail table, and the comparison libraries with their rail tables |
-| `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, and exits 1 on a miss that `signoff/pending` does not list |
+| `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, plays each rail table's RC back against a fresh extraction with resistance, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail release` | copies the cells that passed every check into `build/lib/` and `build/rail/` |
 | `urrail map` | maps `tests/cases/map/small.v` onto each released library with Yosys and simulates the result beside the RTL, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail pending` | fails when a row of `signoff/pending` covers an accuracy check |
@@ -47,4 +47,4 @@ Each takes `--config FILE` (default `urrail.toml`). The Makefile runs them in or
 
 ## Committed results
 
-`lib/` holds a released Liberty file and `reports/` the kit comparison, each naming in its first lines the command and commit that made it.
+`lib/` holds a released Liberty file and a released rail table, and `reports/` the kit comparison and the rail playback, each naming in its first lines the command and commit that made it.
