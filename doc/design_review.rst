@@ -87,11 +87,11 @@ Each case was run at one corner, tt and 85 C at 1.80 V, by the shortest simulati
    * - 1
      - The rail admittance counts only the power pin's own source and drops the n-well current.
      - inv_1, capacitance-only netlist, 10 to 300 MHz: with A high, I(VPWR) alone gives 0.50 fF and I(VPWR) + I(VPB) gives 1.71 fF, so 70% is lost. With A low 15% is lost. The case holds.
-     - Not built yet. The rule is in the ``unbuilt:decap_esr`` row: Y is the summed current of P and of every pin moved with it, and G_leak and the playback take the same sum.
+     - Fixed. Y is the summed current of the power pin and of every pin moved with it, over the power pin's voltage, and G_leak and the playback's reference take the same sum. inv_1 with A high: a 10 mV step of VPWR and VPB draws 1.704 fF of charge against the bench's 1.705 fF, and VPWR alone 0.503 fF. ``RailSimulation.LogicCellChargeCountsTheWell``.
    * - 2
      - The ESR leaves out the channel resistance of a decap cell.
      - decap_8: acnqsmod = 1 set on both devices raises the ESR at 55 MHz from 179 to 2111 ohms (resistance from extresist, capacitors from the capacitance-only netlist). The channels are 2.89 um long, and a hand estimate of R/12 per channel gives 1.6 to 2.3 kohm. The case holds.
-     - Not built yet. The rule is in the ``unbuilt:channel_resistance`` row.
+     - Fixed. The rail sweeps and the playback's reference alter ``acnqsmod`` to 1 on every device. decap_8 at 85 C and 1.80 V gives 2103 ohm, and split into 8 series segments per device on the quasi-static models 2254 ohm. ``RailSimulation.ChannelAsSeriesSegments``.
    * - 3
      - No check compares the written Liberty values with a direct run, so exchanged when strings pass.
      - The case held for the plan.
@@ -105,7 +105,7 @@ Each case was run at one corner, tt and 85 C at 1.80 V, by the shortest simulati
      - The case held for the plan.
      - Fixed. A cell's present rows, at every candidate corner, excuse only its kit-comparison miss in verify's exit code. ``Excused.PresentRowsExcuseOnlyTheKitMiss``.
 
-The probe runs of the second review also showed that Magic's extresist netlist adds each net's coupling capacitance to VNB a second time. That is listed as ``unbuilt:extresist_capacitance`` for the rail benches.
+The probe runs of the second review also showed that Magic's extresist netlist adds each net's coupling capacitance to VNB a second time. The composed resistive netlist takes its capacitors from the capacitance-only extraction (row 24).
 
 Review of the first landing
 ---------------------------

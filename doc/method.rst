@@ -505,7 +505,7 @@ The comparison at ``tt_100C_1v80`` is reported and not gated, because that shipp
 
 The playback takes the rail table's values at each unseen voltage of every mode and arc, and ``decks/playback_rc.sp`` sweeps them as a VCCS of G_leak beside a resistor and a capacitor in series, over the same band. The reference runs ``RailBench`` on ``build/verify/netlists/rc/CELL.spice`` in every state and averages the states, with no cache. The played-back Y is held to the reference at each of the 15 points, and the reference's pointwise R and C at the band's centre, from the same Z = 1/(Y - G_leak) as the fit's start, are held to the table's ESR and decap. Y alone cannot see the ESR, which moves Y by under 2% over the band, so ESR is judged apart. The verify process loads the models a second time for the resistive netlist, and all the reference sweeps run before the played-back circuits are loaded in their place. The report is ``build/reports/playback.md``.
 
-The playback holds the written table to the fresh extraction. It does not hold the rail bench itself, since the reference is the same bench. The independent numbers for the bench are under Independent numbers: decap_8 and inv_1 against the charge of a rail step, decap_8 against its gate oxide and against a channel split into series segments, and the fit against a synthetic RC.
+The playback holds the written table to the fresh extraction. It does not hold the rail bench itself, since the reference is the same bench. The independent numbers for the bench are under Independent numbers: decap_8 and inv_1 against the charge of a rail step, decap_8 against its gate oxide and against a channel split into series segments, and the fit against a synthetic RC. A step on decap_8 cannot tell its two rails apart (34.69 fF from VGND and VNB against 34.70 fF from VPWR and VPB), while the step on inv_1 from the exchanged rails gives 2.38 fF against 1.70 fF, so the inv_1 case is the one that catches an exchanged rail.
 
 Kit comparison by mechanism
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -655,6 +655,21 @@ Independent numbers
    * - the functions and ``ff`` groups of a written library
      - Yosys's mapping of a small design onto it, simulated on the kit's Verilog models against the RTL
      - ``urrail map``; ``MappingRun`` unit tests
+   * - decap of decap_8
+     - the charge that a 10 mV step of VPWR and VPB draws, 34.70 fF against the bench's 34.65 fF, within 2%; and the gate oxide, eps_ox W L / toxe over both devices with toxe from the model bins that their sizes select (4.23 nm for the pfet, 4.148 nm for the nfet), 33.76 fF, within 20%
+     - ``RailSimulation.DecapAgainstTheChargeOfARailStep``, ``RailSimulation.DecapAgainstTheGateOxide``
+   * - decap of a logic cell, with the n-well
+     - the charge of the same step on inv_1 with A high, 1.704 fF against the state's fit of 1.705 fF, within 2%; through VPWR alone the step gives 0.503 fF, which must miss
+     - ``RailSimulation.LogicCellChargeCountsTheWell``
+   * - ESR with the channel
+     - decap_8 with each device split into 8 series segments of L/8 on the models' own ``acnqsmod = 0``: 2254 ohm and 37.25 fF at 54.77 MHz against the bench's 2103 ohm and 34.65 fF, within 25%, since the segments take the bins of a shorter device and add overlap capacitance at every joint
+     - ``RailSimulation.ChannelAsSeriesSegments``
+   * - the rail fit
+     - synthetic series RC with a shunt conductance (164 ohm, 15 fF, 1 pS and 1900 ohm, 40 fF, 30 pS), returned within 0.1% (found within 5e-16)
+     - ``RailFit.SyntheticSeriesRcWithShunt``
+   * - rail admittance in a session
+     - the rendered deck of inv_1 with A high run by the ngspice program, within 0.1% at every frequency (2.6e-9 found), and the same G_leak
+     - ``RailSimulation.StandaloneDeckEqualsTheSession``
 
 Signoff's leakage items simulate three states of each released cell again and agree with the written values within 0.2% at gmin 1e-15.
 
