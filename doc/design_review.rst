@@ -34,7 +34,7 @@ First review
      - decap_8's ESR from the capacitance-only extraction is 2.8 times low.
      - high
      - The rail benches and the playback reference use extresist netlists.
-     - Not built yet: decap and ESR (issue "Decap and ESR at every pg arc").
+     - decap_8 at 85 C and 1.80 V on the models' own ``acnqsmod = 0``: 57.8 ohm from the capacitance-only netlist and 179.2 ohm from the resistive one; the rail table, with the channel, gives 2103 ohm (``doc/method.rst``, under Decap list). ctest ``extraction_with_resistance``; the playback on ``build/verify/netlists/rc/``.
    * - 5
      - A library figure taken over the released cells always passes.
      - high
@@ -59,7 +59,7 @@ First review
      - One RC misses fa_1's admittance at 1 GHz, and a Y check cannot see ESR.
      - high
      - Band 10 to 300 MHz, and C and ESR judged on their own at the band's centre.
-     - Not built yet: issue "Decap and ESR at every pg arc".
+     - The playback check. fa_1's single RC misses its mean Y by 1.36% at 1.44 V, the largest of any cell, and its playback's worst is 0.49 of the bound at 1.50 V, on its ESR (2671 ohm written against 2738 ohm pointwise). ``RailFit`` tests on a synthetic RC.
    * - 10
      - The stage estimate overran 60 minutes on 2 cores, and a copied CMake folder built nothing.
      - high
@@ -99,7 +99,7 @@ Each case was run at one corner, tt and 85 C at 1.80 V, by the shortest simulati
    * - 4
      - An AC sweep of a flip-flop solves its own operating point, which need not hold the stored bit.
      - dfxtp_1 with CLK low and D high: a plain operating point lands on Q = 0 every time. A transient storing Q = 1 followed by an operating point seeded by ``.nodeset`` gives Q = 1.8 V. The case holds.
-     - Not built yet. The rule is in the ``unbuilt:sequential_ac`` row.
+     - Fixed. A sequential cell's rail sweeps and the playback's reference take the clocked deck on the resistive netlist, seed every node from the clocking transient, and fail a state whose operating point does not show its stored bit. ``RailSimulation.EveryStoredStateOfTheFlipFlopThroughItsClock``, ``RailSimulation.FlipFlopSweepWithoutTheSeedsLosesTheStoredBit``.
    * - 5
      - A cell's present row either excuses every miss of the cell, so a fault survives, or none, so the clean copy fails.
      - The case held for the plan.

@@ -3,7 +3,7 @@ urrail method
 
 urrail characterises the leakage, pin capacitance and rail decoupling of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, once with capacitance alone and once with resistance. Its leakage is measured with libngspice in every input and stored state on every pg_pin, and its intrinsic decap, ESR and shunt conductance at every pg arc. Each quantity is fitted piecewise-linearly against supply voltage and written as Liberty for the new corners and as a plain-text rail table. Its pins' capacitance is measured at each corner and written in the Liberty files. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
 
-This manual describes the method as built. The flow's cells are mux2i_2, fa_1, inv_1, nand2_1, lpflow_clkbufkapwr_1, a222oi_1, ebufn_4 and nor2_1, and its decap list holds decap_8. The flip-flops dfxtp_1 and sdfxtp_1 are measured through their own clock, and are held out of the flow's cell list because with them the library figure of the kit comparison misses G (under Flip-flops and the library figure). The rail sweeps of a stored state are not built. Both stand on ``signoff/pending``.
+This manual describes the method as built. The flow's cells are mux2i_2, fa_1, inv_1, nand2_1, lpflow_clkbufkapwr_1, a222oi_1, ebufn_4 and nor2_1, and its decap list holds decap_8. The flip-flops dfxtp_1 and sdfxtp_1 are measured through their own clock, and are held out of the flow's cell list because with them the library figure of the kit comparison misses G (under Flip-flops and the library figure). They stand on ``signoff/pending``.
 
 Flow
 ----
@@ -312,7 +312,7 @@ by Gauss-Newton on the relative error of Y over the band, in log R and log C, fr
 
 Decap, ESR and G_leak are simulated at every knot of the leakage's halving and at every point of their own halving, in which a midpoint becomes a knot where a chord misses the decap or ESR of any arc by more than half of 5%, the playback's bound. The knots of the rail table are those of both halvings. No cell's rail added a knot. Where one does, the leakage bench runs at it too. The rail benches load their circuit after the leakage and pin benches, so a characterise process loads the models twice.
 
-The rail benches of a sequential cell are not built, since they would need the clocking transient on the resistive netlist (``unbuilt:sequential_ac``), and ``RailBench`` refuses a sequential cell.
+A sequential cell's rail sweeps take ``decks/clocked_state.sp`` on the resistive netlist, as its leakage and pin benches do on the capacitance-only one. The clocking transient stores the state's bit, every internal node and subnode is seeded by ``.nodeset`` from its end, and the operating point before the sweeps must show Q at the state's level, or the state fails. dfxtp_1 at 85 C and 1.80 V gives all eight states, and the stored bit moves the decap with the inputs held, 17.29 fF with Q low and 17.69 fF with Q high at !CLK&!D (``RailSimulation.EveryStoredStateOfTheFlipFlopThroughItsClock``). The same deck without its nodesets loses the bit of !CLK&D&Q, and the operating point's check fails it (``RailSimulation.FlipFlopSweepWithoutTheSeedsLosesTheStoredBit``). The flip-flops stay out of the flow's cell list for the kit comparison's sake, so no flow run has used this.
 
 Figures at 85 C and 1.80 V, from ``make -j6 release`` at commit 76a5a4e.
 

@@ -2,8 +2,10 @@
 #include "cell/kit.hpp"
 #include "cell/settings.hpp"
 #include "fit/rc.hpp"
+#include "measure/characterise.hpp"
 #include "measure/leakage.hpp"
 #include "measure/rail.hpp"
+#include "spice/deck.hpp"
 #include "spice/models.hpp"
 #include "verify/verify.hpp"
 
@@ -455,4 +457,57 @@ TEST(RailSimulation, StandaloneDeckEqualsTheSession) {
               session.conductance, extrapolated.at("conductance"), worst);
   EXPECT_TRUE(close(session.conductance, extrapolated.at("conductance"), 0.001, 1e-15))
       << "session " << session.conductance << " S, deck " << extrapolated.at("conductance") << " S";
+}
+
+// review case: an AC sweep of a flip-flop solves its own operating point, which need not hold the stored bit
+TEST(RailSimulation, EveryStoredStateOfTheFlipFlopThroughItsClock) {
+  Fixture fixture("sky130_fd_sc_hd__dfxtp_1", "flip_flop");
+  measure::Simulator simulator;
+  measure::RailBench bench(fixture.described, fixture.rc_netlist, fixture.kit.models(), "tt",
+                           measure::Decks{}.rail_for(fixture.described), nullptr, simulator);
+  auto states = bench.states(fixture.arc("VPWR"), cell::Mode::powered, temperature, vdd);
+  ASSERT_EQ(states.size(), 8u);
+  std::map<std::string, double> capacitance;
+  for (const auto& state : states) {
+    ASSERT_TRUE(state.ok) << state.failure;
+    capacitance[state.when] =
+        fit::fit_rail(state.frequencies, state.admittance, std::max(state.conductance, 0.0)).capacitance;
+  }
+
+  // the stored bit moves the rail's decap with the inputs held
+  for (const std::string inputs : {"!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D"}) {
+    double low = capacitance.at(inputs + "&!Q"), high = capacitance.at(inputs + "&Q");
+    std::printf("dfxtp_1 %s: decap %.5g fF with Q low, %.5g fF with Q high\n", inputs.c_str(), low * 1e15,
+                high * 1e15);
+  }
+  EXPECT_FALSE(close(capacitance.at("!CLK&!D&!Q"), capacitance.at("!CLK&!D&Q"), 0.005, 0.0));
+  auto arc = measure::combine(fixture.arc("VPWR"), states);
+  EXPECT_GT(arc.capacitance_max, arc.capacitance_min);
+}
+
+TEST(RailSimulation, FlipFlopSweepWithoutTheSeedsLosesTheStoredBit) {
+  Fixture fixture("sky130_fd_sc_hd__dfxtp_1", "flip_flop_no_seeds");
+
+  // the clocked deck with its .nodeset line left a comment
+  std::string text = spice::read_text_file(measure::Decks{}.clocked_state);
+  size_t at = text.find(".nodeset {nodesets}");
+  ASSERT_NE(at, std::string::npos);
+  text.replace(at, 1, "* ");
+  std::string unseeded = fixture.folder + "/unseeded.sp";
+  std::ofstream(unseeded) << text;
+
+  measure::RailLimits limits;
+  limits.leakage.attempts.resize(1);
+  measure::Simulator simulator;
+  measure::RailBench bench(fixture.described, fixture.rc_netlist, fixture.kit.models(), "tt", unseeded, nullptr,
+                           simulator, limits);
+  auto states = bench.states(fixture.arc("VPWR"), cell::Mode::powered, temperature, vdd);
+  bool held = true;
+  for (const auto& state : states) {
+    if (state.ok) continue;
+    EXPECT_NE(state.failure.find("output Q"), std::string::npos) << state.failure;
+    EXPECT_EQ(state.failure.find("clocking transient"), std::string::npos) << state.failure;
+    if (state.when == "!CLK&D&Q") held = false;
+  }
+  EXPECT_FALSE(held);
 }

@@ -89,7 +89,7 @@ CellResult characterise(const cell::Cell& cell, const cell::Kit& kit, const cell
   Simulator simulator;
   LeakageBench bench(cell, netlist, kit.models(), settings.process, decks.leakage_for(cell), cache, {}, &simulator);
   PinCapBench pins(cell, netlist, kit.models(), settings.process, decks.pin_cap_for(cell), cache, simulator);
-  RailBench rail(cell, rc_netlist, kit.models(), settings.process, decks.rail_ac, cache, simulator);
+  RailBench rail(cell, rc_netlist, kit.models(), settings.process, decks.rail_for(cell), cache, simulator);
   std::vector<double> ladder = ladder_voltages(settings, kit);
 
   try {

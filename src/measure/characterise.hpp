@@ -20,9 +20,10 @@ struct Decks {
   std::string clocked_state = "decks/clocked_state.sp";
   std::string rail_ac = "decks/rail_ac.sp";
 
-  // a sequential cell takes the clocked deck on both benches
+  // a sequential cell takes the clocked deck on every bench
   const std::string& leakage_for(const cell::Cell& cell) const { return cell.sequential() ? clocked_state : leakage; }
   const std::string& pin_cap_for(const cell::Cell& cell) const { return cell.sequential() ? clocked_state : pin_cap; }
+  const std::string& rail_for(const cell::Cell& cell) const { return cell.sequential() ? clocked_state : rail_ac; }
 };
 
 // leakage at the compared corners and on the ladder in every mode, pin capacitance at each ladder voltage, and the

@@ -116,7 +116,8 @@ spice::Session& Simulator::circuit(const std::string& name, const std::string& d
 
 std::string Simulator::clock(const cell::Cell& cell, const cell::State& state, cell::Mode mode, double vdd,
                              const std::string& deck, const std::string& source, const LeakageLimits& limits) {
-  if (!session_ || loaded_ != clocked_circuit) throw spice::SpiceError("no clocked circuit is loaded for " + source);
+  if (!session_ || loaded_.rfind(clocked_circuit, 0) != 0)
+    throw spice::SpiceError("no clocked circuit is loaded for " + source);
   std::string key = clocking_key(deck);
   if (key == clocked_) return "";
   clocked_.clear();

@@ -131,7 +131,7 @@ class Simulator {
 // the circuit of the leakage and input benches: sources on the inputs and pg_pins only
 inline const std::string input_circuit = "inputs";
 
-// the same for a sequential cell, whose sources clock the stored bit in
+// the same for a sequential cell, whose sources clock the stored bit in; every clocked circuit's name starts so
 inline const std::string clocked_circuit = "clocked";
 
 class LeakageBench {

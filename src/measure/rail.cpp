@@ -106,8 +106,6 @@ RailBench::RailBench(const cell::Cell& cell, std::string netlist, std::string mo
       cache_(cache),
       simulator_(simulator),
       limits_(std::move(limits)) {
-  if (cell_.sequential())
-    throw cell::CellError(cell_.name + ": the rail sweeps of a sequential cell do not clock its stored state in");
   template_text_ = spice::read_text_file(template_);
   circuit_ = circuit_text(cell_, netlist, models_, section_);
   devices_ = device_paths(netlist, cell_.name);
@@ -141,6 +139,13 @@ std::string RailBench::deck(const cell::PgArc& arc, const cell::State& state, ce
   analysis.pop_back();
 
   const Attempt& settings = limits_.leakage.attempts.at(attempt_number);
+  if (cell_.sequential())
+    return spice::render(template_text_,
+                         clocked_deck_fields(cell_, circuit_, models_, section_, state,
+                                             state.when + ", rail " + arc.power + " to " + arc.ground, mode,
+                                             temperature, vdd, settings, limits_.leakage.timing, analysis),
+                         template_);
+
   return spice::render(template_text_,
                        {{"cell", cell_.name},
                         {"mode", cell::mode_name(mode)},
@@ -173,7 +178,8 @@ RailState RailBench::attempt(const cell::PgArc& arc, const cell::State& state, c
   std::map<std::string, double> voltage;
   std::vector<Solve> slopes;
   std::vector<std::complex<double>> sweep_admittance;
-  spice::Session& ngspice = simulator_.circuit(rail_circuit, text);
+  bool clocked = cell_.sequential();
+  spice::Session& ngspice = simulator_.circuit(clocked ? rail_clocked_circuit : rail_circuit, text);
 
   // the current into the cell is the negative of the sources' branch currents
   auto admittance = [&]() {
@@ -188,15 +194,22 @@ RailState RailBench::attempt(const cell::PgArc& arc, const cell::State& state, c
   };
 
   try {
-    if (attempt_number > 0) ngspice.command("reset");
-    replay_options(ngspice, text, template_);
-    for (const auto& [pin, volts] : levels) {
-      ngspice.command("alter " + lower(source_name(pin)) + " dc = " + number(volts));
-      ngspice.command("alter @" + lower(source_name(pin)) + "[acmag]=0");
+    // a stored state is clocked in, and the sweep's operating point takes the nodesets that the clocking left
+    if (clocked) {
+      std::string failure = simulator_.clock(cell_, state, mode, vdd, text, template_, limits_.leakage);
+      if (!failure.empty()) throw spice::SpiceError(failure);
+      replay_options(ngspice, text, template_);
+    } else {
+      if (attempt_number > 0) ngspice.command("reset");
+      replay_options(ngspice, text, template_);
+      for (const auto& [pin, volts] : levels) {
+        ngspice.command("alter " + lower(source_name(pin)) + " dc = " + number(volts));
+        ngspice.command("alter @" + lower(source_name(pin)) + "[acmag]=0");
+      }
     }
 
     double gmin = 0;
-    for (const auto& line : analysis_lines(text, false)) {
+    for (const auto& line : analysis_lines(text, clocked)) {
       ngspice.command(line);
       if (line.rfind("option gmin=", 0) == 0) gmin = std::stod(line.substr(12));
       if (line == "op")

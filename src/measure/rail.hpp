@@ -65,11 +65,13 @@ RailArc combine(const cell::PgArc& arc, const std::vector<RailState>& states);
 // the instance path of every MOSFET of the cell's subcircuit, as ngspice names it under Xdut
 std::vector<std::string> device_paths(const std::string& netlist, const std::string& cell);
 
-// the circuit of the rail benches, on the netlist with resistance
+// the circuit of the rail benches, on the netlist with resistance, and a sequential cell's clocked one
 inline const std::string rail_circuit = "rail";
+inline const std::string rail_clocked_circuit = clocked_circuit + " rail";
 
 class RailBench {
  public:
+  // a sequential cell takes the clocked deck, whose transient stores each state's bit before the sweep
   RailBench(const cell::Cell& cell, std::string netlist, std::string models, std::string section,
             std::string deck_template, const spice::Cache* cache, Simulator& simulator, RailLimits limits = {});
 

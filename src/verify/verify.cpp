@@ -87,7 +87,7 @@ DirectResult direct_in_process(const cell::Settings& settings, const cell::Kit& 
     direct = direct_checks(described, rail, candidates,
                            {netlist, kit.models(), settings.process, decks.leakage_for(described)});
     try {
-      playback_checks(described, rail, {rc_netlist, kit.models(), settings.process, decks.rail_ac},
+      playback_checks(described, rail, {rc_netlist, kit.models(), settings.process, decks.rail_for(described)},
                       "decks/playback_rc.sp", direct);
     } catch (const std::exception& error) {
       direct.playback_failures.push_back(std::string("playback failed: ") + error.what());
