@@ -26,6 +26,16 @@ void check_conductance(double conductance) {
     throw FitError("shunt conductance " + number(conductance) + " S is not a finite number of 0 or more");
 }
 
+void check_frequencies(const std::vector<double>& frequencies) {
+  for (size_t i = 0; i < frequencies.size(); ++i) {
+    if (!(std::isfinite(frequencies[i]) && frequencies[i] > 0))
+      throw FitError("frequency " + number(frequencies[i]) + " Hz is not a finite positive number");
+    if (i > 0 && !(frequencies[i] > frequencies[i - 1]))
+      throw FitError("frequency " + number(frequencies[i]) + " Hz does not rise from " + number(frequencies[i - 1]) +
+                     " Hz");
+  }
+}
+
 void check_sweep(const std::vector<double>& frequencies, const std::vector<std::complex<double>>& admittance,
                  double conductance) {
   if (frequencies.size() != admittance.size())
@@ -33,12 +43,8 @@ void check_sweep(const std::vector<double>& frequencies, const std::vector<std::
                    std::to_string(admittance.size()) + " admittances");
   if (frequencies.size() < 3)
     throw FitError("a rail fit needs 3 points or more, not " + std::to_string(frequencies.size()));
+  check_frequencies(frequencies);
   for (size_t i = 0; i < frequencies.size(); ++i) {
-    if (!(std::isfinite(frequencies[i]) && frequencies[i] > 0))
-      throw FitError("frequency " + number(frequencies[i]) + " Hz is not a finite positive number");
-    if (i > 0 && !(frequencies[i] > frequencies[i - 1]))
-      throw FitError("frequency " + number(frequencies[i]) + " Hz does not rise from " + number(frequencies[i - 1]) +
-                     " Hz");
     if (!(std::isfinite(admittance[i].real()) && std::isfinite(admittance[i].imag())))
       throw FitError("admittance at " + number(frequencies[i]) + " Hz is not finite");
     if (admittance[i] == 0.0) throw FitError("admittance at " + number(frequencies[i]) + " Hz is zero");
@@ -118,13 +124,7 @@ Pointwise pointwise(std::complex<double> admittance, double conductance, double 
 
 size_t band_centre(const std::vector<double>& frequencies) {
   if (frequencies.empty()) throw FitError("a band needs one frequency or more");
-  for (size_t i = 0; i < frequencies.size(); ++i) {
-    if (!(std::isfinite(frequencies[i]) && frequencies[i] > 0))
-      throw FitError("frequency " + number(frequencies[i]) + " Hz is not a finite positive number");
-    if (i > 0 && !(frequencies[i] > frequencies[i - 1]))
-      throw FitError("frequency " + number(frequencies[i]) + " Hz does not rise from " + number(frequencies[i - 1]) +
-                     " Hz");
-  }
+  check_frequencies(frequencies);
   double centre = 0.5 * (std::log(frequencies.front()) + std::log(frequencies.back()));
   size_t nearest = 0;
   for (size_t i = 1; i < frequencies.size(); ++i)

@@ -236,6 +236,28 @@ std::map<std::string, std::string> clocked_deck_fields(const cell::Cell& cell, c
           {"analysis", analysis}};
 }
 
+std::map<std::string, std::string> plain_deck_fields(const cell::Cell& cell, const CircuitText& circuit,
+                                                     const std::string& models, const std::string& section,
+                                                     const std::string& label, cell::Mode mode, double temperature,
+                                                     double vdd, const Attempt& attempt, const std::string& sources,
+                                                     const std::string& analysis) {
+  return {{"cell", cell.name},
+          {"mode", cell::mode_name(mode)},
+          {"state", label},
+          {"temperature", number(temperature)},
+          {"vdd", number(vdd)},
+          {"models", models},
+          {"section", section},
+          {"model_hashes", circuit.model_hashes},
+          {"netlist", circuit.netlist},
+          {"itl1", std::to_string(attempt.itl1)},
+          {"gminsteps", std::to_string(attempt.gminsteps)},
+          {"srcsteps", std::to_string(attempt.srcsteps)},
+          {"ports", circuit.ports},
+          {"sources", sources},
+          {"analysis", analysis}};
+}
+
 std::string source_lines(const std::map<std::string, double>& sources) {
   std::string lines;
   for (const auto& [pin, volts] : sources) lines += source_name(pin) + " " + pin + " 0 dc " + number(volts) + "\n";
@@ -320,21 +342,8 @@ std::string LeakageBench::deck(const cell::State& state, cell::Mode mode, double
                          template_);
 
   return spice::render(template_text_,
-                       {{"cell", cell_.name},
-                        {"mode", cell::mode_name(mode)},
-                        {"state", state.when},
-                        {"temperature", number(temperature)},
-                        {"vdd", number(vdd)},
-                        {"models", models_},
-                        {"section", section_},
-                        {"model_hashes", circuit_.model_hashes},
-                        {"netlist", circuit_.netlist},
-                        {"itl1", std::to_string(settings.itl1)},
-                        {"gminsteps", std::to_string(settings.gminsteps)},
-                        {"srcsteps", std::to_string(settings.srcsteps)},
-                        {"ports", circuit_.ports},
-                        {"sources", sources},
-                        {"analysis", analysis}},
+                       plain_deck_fields(cell_, circuit_, models_, section_, state.when, mode, temperature, vdd,
+                                         settings, sources, analysis),
                        template_);
 }
 

@@ -95,6 +95,13 @@ std::vector<std::string> analysis_lines(const std::string& deck, bool clocked);
 // the current of a leakage_power group: its power pin's and that of every well folded into it
 double group_current(const cell::LeakageGroup& group, const std::map<std::string, double>& current);
 
+// every field of a plain deck: the circuit, the corner, the solver's attempt, the sources and the analysis
+std::map<std::string, std::string> plain_deck_fields(const cell::Cell& cell, const CircuitText& circuit,
+                                                     const std::string& models, const std::string& section,
+                                                     const std::string& label, cell::Mode mode, double temperature,
+                                                     double vdd, const Attempt& attempt, const std::string& sources,
+                                                     const std::string& analysis);
+
 // every field of a clocked deck for one stored state. Each source level and seed is a parameter, so that a loaded
 // circuit takes another state by alterparam and reset.
 std::map<std::string, std::string> clocked_deck_fields(const cell::Cell& cell, const CircuitText& circuit,

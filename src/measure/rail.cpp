@@ -146,24 +146,10 @@ std::string RailBench::deck(const cell::PgArc& arc, const cell::State& state, ce
                                              temperature, vdd, settings, limits_.leakage.timing, analysis),
                          template_);
 
-  return spice::render(template_text_,
-                       {{"cell", cell_.name},
-                        {"mode", cell::mode_name(mode)},
-                        {"arc", arc.power + " to " + arc.ground},
-                        {"state", state_label(state)},
-                        {"temperature", number(temperature)},
-                        {"vdd", number(vdd)},
-                        {"models", models_},
-                        {"section", section_},
-                        {"model_hashes", circuit_.model_hashes},
-                        {"netlist", circuit_.netlist},
-                        {"itl1", std::to_string(settings.itl1)},
-                        {"gminsteps", std::to_string(settings.gminsteps)},
-                        {"srcsteps", std::to_string(settings.srcsteps)},
-                        {"ports", circuit_.ports},
-                        {"sources", source_lines(levels)},
-                        {"analysis", analysis}},
-                       template_);
+  auto fields = plain_deck_fields(cell_, circuit_, models_, section_, state_label(state), mode, temperature, vdd,
+                                  settings, source_lines(levels), analysis);
+  fields["arc"] = arc.power + " to " + arc.ground;
+  return spice::render(template_text_, fields, template_);
 }
 
 RailState RailBench::attempt(const cell::PgArc& arc, const cell::State& state, cell::Mode mode, double temperature,
