@@ -185,6 +185,7 @@ RailState RailBench::attempt(const cell::PgArc& arc, const cell::State& state, c
       std::string failure = simulator_.clock(cell_, state, mode, vdd, text, template_, limits_.leakage);
       if (!failure.empty()) throw spice::SpiceError(failure);
       replay_options(ngspice, text, template_);
+      for (const auto& [pin, volts] : levels) ngspice.command("alter @" + lower(source_name(pin)) + "[acmag]=0");
     } else {
       if (attempt_number > 0) ngspice.command("reset");
       replay_options(ngspice, text, template_);
