@@ -754,7 +754,7 @@ Doubling nfet X0 moves no figure past the bound. The largest changes are 0.61 pA
 Figures
 -------
 
-The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit d68290a, and the committed ``lib/`` sample and ``reports/kit_leakage.md`` come from the same run. The fold of the n-well into VPWR's group moves no state's sum, so the kit medians of the first five cells are those of the first landing.
+The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit 27a861e, and the committed ``lib/`` samples, ``reports/kit_leakage.md`` and ``reports/playback.md`` come from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -766,6 +766,7 @@ The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 
      - kit median, tt_100C_1v80 (not gated)
      - worst unseen voltage, share of the bound
      - worst candidate Liberty, share of the bound
+     - worst rail playback, share of the bound
      - released
    * - mux2i_2
      - 44.7%
@@ -774,6 +775,7 @@ The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 
      - 95.1%
      - 0.32
      - 0.00
+     - 0.09
      - yes
    * - fa_1
      - 28.5%
@@ -782,6 +784,7 @@ The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 
      - 97.2%
      - 0.45
      - 0.00
+     - 0.49
      - yes
    * - inv_1
      - 39.4%
@@ -790,6 +793,7 @@ The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 
      - 53.1%
      - 0.32
      - 0.00
+     - 0.19
      - yes
    * - nand2_1
      - 30.1%
@@ -798,6 +802,7 @@ The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 
      - 16.6%
      - 0.28
      - 0.00
+     - 0.18
      - yes
    * - lpflow_clkbufkapwr_1
      - 132.9%
@@ -806,6 +811,7 @@ The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 
      - 81.7%
      - 0.31
      - 0.00
+     - 0.18
      - no, listed
    * - a222oi_1
      - 74.9%
@@ -814,6 +820,7 @@ The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 
      - 91.9%
      - 0.28
      - 0.00
+     - 0.18
      - no, listed
    * - ebufn_4
      - 42.5%
@@ -822,6 +829,7 @@ The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 
      - 95.5%
      - 0.37
      - 0.00
+     - 0.12
      - yes
    * - nor2_1
      - 66.0%
@@ -830,14 +838,26 @@ The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 
      - 97.5%
      - 0.32
      - 0.00
+     - 0.18
+     - no, listed
+   * - decap_8
+     - 100.0%
+     - 0
+     - 0
+     - 100.0%
+     - 0.00
+     - 0.00
+     - 0.25
      - no, listed
 
-The library figure at ``tt_025C_1v80`` is 43.6% against G of 50%, over all eight characterised cells, and the median pooled over all 96 states is 71.0%. By tag, the library figure is 40.7% over the eight cells with n-well states and 28.3% over the five with channel states. At ``tt_100C_1v80`` the library figure is 93.5% and the pooled median 93.5%. With VPWR off, lpflow_clkbufkapwr_1's output follows its input in both states at every unseen voltage and VPWR carries under 1 pA.
+decap_8's one state is tagged ``floor``. The library figure at ``tt_025C_1v80`` is 44.7% against G of 50%, over all nine characterised cells, and the median pooled over all 97 states is 72.1%. By tag, the library figure is 40.7% over the eight cells with n-well states and 28.3% over the five with channel states. At ``tt_100C_1v80`` the library figure is 95.1% and the pooled median 93.9%. With VPWR off, lpflow_clkbufkapwr_1's output follows its input in both states at every unseen voltage and VPWR carries under 1 pA.
+
+In the rail playback, Y agrees within 1.23% at every point of the band for every cell and arc, and the worst share of the bound falls on the ESR in every cell. The largest is fa_1's at 1.50 V, 2671 ohm written against 2738 ohm pointwise (2.5%), where the ESR's curve between the knots at 1.44 and 1.62 V is not straight. decap_8's worst is 0.25 of the bound at 1.50 V (ESR 2985 ohm against 2962 ohm, and Y 1.23% at 300 MHz, where its distributed channel leaves one RC). The VPWR arc of lpflow_clkbufkapwr_1, which reaches wiring alone, has an ESR of 42 to 54 ohm and plays back within 0.18 of the bound.
 
 CI stages
 ---------
 
-Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit b6494cb, with an empty HOME and ``CI=true``. ``.ci/run`` runs ``make setup`` and then ``make -j2 test``, which prints each stage's time.
+Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit 27a861e, with an empty HOME and ``CI=true``. ``.ci/run`` runs ``make setup`` and then ``make -j2 test``, which prints each stage's time.
 
 .. list-table::
    :header-rows: 1
@@ -848,20 +868,20 @@ Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone
    * - install (``make setup``, packages already present)
      - 4 s
      -
-   * - build and unit tests (``make unit``), of which ctest 173 s
-     - 321 s
+   * - build and unit tests (``make unit``), of which ctest 184 s
+     - 296 s
      - 6 min
-   * - extraction of eight cells
-     - 4 s
+   * - extraction of nine cells, each with and without resistance
+     - 3 s
      - 1 min
-   * - characterisation of eight cells, leakage and pin capacitance
-     - 72 s
+   * - characterisation of nine cells: leakage, pin capacitance and the rail sweeps
+     - 130 s
      - 8 min
    * - writing
-     - 1 s
+     - 0 s
      -
-   * - verification, with eight fresh extractions and their direct runs
-     - 59 s
+   * - verification, with nine fresh extractions of each kind, their direct runs and the rail playback
+     - 134 s
      - 4 min
    * - release
      - 0 s
@@ -870,21 +890,23 @@ Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone
      - 2 s
      -
    * - OpenSTA on the written libraries (``make readers``)
-     - 5 s
+     - 2 s
      -
    * - the pending check
-     - 0 s
+     - 1 s
      -
    * - signoff without faults
-     - 29 s
+     - 16 s
      - 15 min
-   * - the six faults, each a fresh build and a one-cell verify on a planted copy, and three clean copies
-     - 129 s
+   * - the seven faults, each a fresh build and a one-cell verify on a planted copy, and the clean copies
+     - 150 s
      - 20 min
    * - whole run
-     - 626 s
+     - 738 s
      - 60 min
 
-The run at commit 91a0050 took 1328 s, with 184 s for characterisation, 133 s for verification and 654 s for the faults. The drop came with the setting of one OpenMP thread in ngspice (under Simulation sessions), after which two processes on two cores no longer share four threads. The test programs are compiled without optimisation, and the unit stage took 321 s against 355 s in the same run at commit e67e64e, before that change. The unit stage also runs the 150 C case, which characterises and verifies inv_1, five extractions of inv_1, and fourteen simulation tests, each with a model load of its own.
+The run at commit b6494cb took 626 s, with 72 s for characterisation and 59 s for verification. The rail sweeps and the playback add a second model load to every characterise and verify process, about 12 s each, and the rail tests and the 150 C case, which now plays its rail back too, add about 25 s to the unit stage.
+
+The run at commit 91a0050 took 1328 s, with 184 s for characterisation, 133 s for verification and 654 s for the faults. The drop came with the setting of one OpenMP thread in ngspice (under Simulation sessions), after which two processes on two cores no longer share four threads. The test programs are compiled without optimisation, and the unit stage took 321 s against 355 s in the same run at commit e67e64e, before that change. The unit stage also runs the 150 C case, which characterises and verifies inv_1, the extraction tests, and twenty-one simulation tests (fourteen of the leakage, pin and clocked benches and seven of the rail benches), each with a model load of its own.
 
 With the flip-flops in the cell list (the run of the branch ``flops`` at commit dc6e6f8), characterisation took 389 s on 2 cores, within its 8 minutes, and verification 353 s, over its 4 minutes. sdfxtp_1 takes most of both stages, with 544 clocked states and 512 input sweeps on 128 clockings in characterisation and 576 clocked states in verification. Its characterisation alone, run by hand as one process on an idle core, took 265 s, about 0.45 s a clocked state. When the flip-flops join the flow, the verification stage must be cut by sampling cells in CI, or the clocked state made cheaper.

@@ -319,7 +319,7 @@ std::string comparison_report(const std::vector<Comparison>& comparisons, const 
   out << table_head(columns);
   for (const auto& cell : comparisons[base].cells)
     for (const auto& state : cell.states) {
-      std::vector<std::string> cells = {short_name(cell.cell), state.when};
+      std::vector<std::string> cells = {short_name(cell.cell), state.when.empty() ? "-" : state.when};
       for (size_t i = 0; i < comparisons.size(); ++i) {
         const StateError* found = find_state(comparisons, i, cell.cell, state.when);
         if (!found) {

@@ -51,7 +51,9 @@ std::string worst_text(const std::vector<PinCheck>& checks) {
   const PinCheck* found = worst(checks);
   if (!found) return "none";
   std::ostringstream out;
-  out << ratio_text(found->ratio) << " of the bound (" << found->where << ", " << found->state << ", " << found->pin
+  // a cell without inputs has one state, whose when string is empty
+  out << ratio_text(found->ratio) << " of the bound (" << found->where << ", "
+      << (found->state.empty() ? "-" : found->state) << ", " << found->pin
       << ": direct " << found->direct << " A, written " << found->table << " A)";
   return out.str();
 }

@@ -1,25 +1,26 @@
-Written by `urrail --config urrail.toml verify at commit d68290aa55ad`.
+Written by `urrail --config urrail.toml verify at commit 27a861e1f1ec`.
 
 # Leakage against the kit's tables
 
-Each state's leakage is the sum of our `leakage_power` groups over every power pin, against the kit's single value for that `when`. The relative error is |ours - kit| / kit. A state is tagged n-well when the wells folded into the power pins' groups carry more than half of its summed supply current, as the rail table of the compared corner gives it, and channel otherwise.
+Each state's leakage is the sum of our `leakage_power` groups over every power pin, against the kit's single value for that `when`. The relative error is |ours - kit| / kit. A state is tagged n-well when the wells folded into the power pins' groups carry more than half of its summed supply current, as the rail table of the compared corner gives it, floor when that current lies under 1e-14 A, the floor of the gmin line, and channel otherwise.
 
 ## tt_025C_1v80
 
 Gate G is 50.0% on each cell's median and on the library figure.
 
-| cell | states | median error | least | greatest | n-well states | n-well median | channel states | channel median | gate |
-|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__mux2i_2 | 8 | 44.7% | 6.4% | 183.0% | 6 | 38.9% | 2 | 47.6% | pass |
-| sky130_fd_sc_hd__fa_1 | 8 | 28.5% | 1.5% | 700.2% | 8 | 28.5% | 0 | none | pass |
-| sky130_fd_sc_hd__inv_1 | 2 | 39.4% | 4.6% | 74.1% | 1 | 74.1% | 1 | 4.6% | pass |
-| sky130_fd_sc_hd__nand2_1 | 4 | 30.1% | 26.7% | 39.8% | 1 | 31.8% | 3 | 28.3% | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 2 | 132.9% | 132.9% | 132.9% | 2 | 132.9% | 0 | none | miss |
-| sky130_fd_sc_hd__a222oi_1 | 64 | 74.9% | 9.8% | 2208.8% | 37 | 37.2% | 27 | 75.2% | miss |
-| sky130_fd_sc_hd__ebufn_4 | 4 | 42.5% | 26.6% | 155.1% | 4 | 42.5% | 0 | none | pass |
-| sky130_fd_sc_hd__nor2_1 | 4 | 66.0% | 26.3% | 790.4% | 3 | 95.6% | 1 | 26.3% | miss |
+| cell | states | median error | least | greatest | n-well states | n-well median | channel states | channel median | floor states | floor median | gate |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__mux2i_2 | 8 | 44.7% | 6.4% | 183.0% | 6 | 38.9% | 2 | 47.6% | 0 | none | pass |
+| sky130_fd_sc_hd__fa_1 | 8 | 28.5% | 1.5% | 700.2% | 8 | 28.5% | 0 | none | 0 | none | pass |
+| sky130_fd_sc_hd__inv_1 | 2 | 39.4% | 4.6% | 74.1% | 1 | 74.1% | 1 | 4.6% | 0 | none | pass |
+| sky130_fd_sc_hd__nand2_1 | 4 | 30.1% | 26.7% | 39.8% | 1 | 31.8% | 3 | 28.3% | 0 | none | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 2 | 132.9% | 132.9% | 132.9% | 2 | 132.9% | 0 | none | 0 | none | miss |
+| sky130_fd_sc_hd__a222oi_1 | 64 | 74.9% | 9.8% | 2208.8% | 37 | 37.2% | 27 | 75.2% | 0 | none | miss |
+| sky130_fd_sc_hd__ebufn_4 | 4 | 42.5% | 26.6% | 155.1% | 4 | 42.5% | 0 | none | 0 | none | pass |
+| sky130_fd_sc_hd__nor2_1 | 4 | 66.0% | 26.3% | 790.4% | 3 | 95.6% | 1 | 26.3% | 0 | none | miss |
+| sky130_fd_sc_hd__decap_8 | 1 | 100.0% | 100.0% | 100.0% | 0 | none | 0 | none | 1 | 100.0% | miss |
 
-Library figure (median of the cells' medians, each cell once): 43.6%, pass. Median pooled over every state: 71.0%.
+Library figure (median of the cells' medians, each cell once): 44.7%, pass. Median pooled over every state: 72.1%.
 
 By mechanism, the median of the cells' medians, each cell with states of that tag once, and the median pooled over the states of that tag:
 
@@ -27,39 +28,41 @@ By mechanism, the median of the cells' medians, each cell with states of that ta
 |---|---|---|---|---|
 | n-well | 8 | 40.7% | 62 | 39.4% |
 | channel | 5 | 28.3% | 34 | 74.9% |
+| floor | 1 | 100.0% | 1 | 100.0% |
 
 Error histogram, states per bin:
 
-| bin | mux2i_2 | fa_1 | inv_1 | nand2_1 | lpflow_clkbufkapwr_1 | a222oi_1 | ebufn_4 | nor2_1 | library |
-|---|---|---|---|---|---|---|---|---|---|
-| 0% to 10% | 1 | 4 | 1 | 0 | 0 | 1 | 0 | 0 | 7 |
-| 10% to 20% | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
-| 20% to 30% | 0 | 0 | 0 | 2 | 0 | 6 | 1 | 1 | 10 |
-| 30% to 40% | 1 | 0 | 0 | 2 | 0 | 13 | 1 | 1 | 18 |
-| 40% to 50% | 3 | 0 | 0 | 0 | 0 | 2 | 1 | 0 | 6 |
-| 50% to 60% | 0 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 3 |
-| 60% to 70% | 0 | 0 | 0 | 0 | 0 | 3 | 0 | 0 | 3 |
-| 70% to 80% | 0 | 0 | 1 | 0 | 0 | 24 | 0 | 0 | 25 |
-| 80% to 90% | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 0 | 2 |
-| 90% to 100% | 0 | 0 | 0 | 0 | 0 | 4 | 0 | 1 | 5 |
-| 100% to 200% | 2 | 0 | 0 | 0 | 2 | 0 | 1 | 0 | 5 |
-| 200% to 500% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 500% to up | 0 | 1 | 0 | 0 | 0 | 9 | 0 | 1 | 11 |
+| bin | mux2i_2 | fa_1 | inv_1 | nand2_1 | lpflow_clkbufkapwr_1 | a222oi_1 | ebufn_4 | nor2_1 | decap_8 | library |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0% to 10% | 1 | 4 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 7 |
+| 10% to 20% | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
+| 20% to 30% | 0 | 0 | 0 | 2 | 0 | 6 | 1 | 1 | 0 | 10 |
+| 30% to 40% | 1 | 0 | 0 | 2 | 0 | 13 | 1 | 1 | 0 | 18 |
+| 40% to 50% | 3 | 0 | 0 | 0 | 0 | 2 | 1 | 0 | 0 | 6 |
+| 50% to 60% | 0 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 |
+| 60% to 70% | 0 | 0 | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 3 |
+| 70% to 80% | 0 | 0 | 1 | 0 | 0 | 24 | 0 | 0 | 0 | 25 |
+| 80% to 90% | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 2 |
+| 90% to 100% | 0 | 0 | 0 | 0 | 0 | 4 | 0 | 1 | 0 | 5 |
+| 100% to 200% | 2 | 0 | 0 | 0 | 2 | 0 | 1 | 0 | 1 | 6 |
+| 200% to 500% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 500% to up | 0 | 1 | 0 | 0 | 0 | 9 | 0 | 1 | 0 | 11 |
 
 ## tt_100C_1v80 (reported, not gated)
 
-| cell | states | median error | least | greatest | n-well states | n-well median | channel states | channel median |
-|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__mux2i_2 | 8 | 95.0% | 32.2% | 97.4% | 0 | none | 8 | 95.0% |
-| sky130_fd_sc_hd__fa_1 | 8 | 97.2% | 94.1% | 98.3% | 0 | none | 8 | 97.2% |
-| sky130_fd_sc_hd__inv_1 | 2 | 53.1% | 6.9% | 99.3% | 0 | none | 2 | 53.1% |
-| sky130_fd_sc_hd__nand2_1 | 4 | 16.6% | 15.5% | 98.9% | 0 | none | 4 | 16.6% |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 2 | 81.7% | 81.7% | 81.7% | 0 | none | 2 | 81.7% |
-| sky130_fd_sc_hd__a222oi_1 | 64 | 91.9% | 26.0% | 98.7% | 19 | 93.1% | 45 | 42.4% |
-| sky130_fd_sc_hd__ebufn_4 | 4 | 95.5% | 92.6% | 98.0% | 0 | none | 4 | 95.5% |
-| sky130_fd_sc_hd__nor2_1 | 4 | 97.5% | 17.6% | 98.8% | 1 | 96.2% | 3 | 98.7% |
+| cell | states | median error | least | greatest | n-well states | n-well median | channel states | channel median | floor states | floor median |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__mux2i_2 | 8 | 95.0% | 32.2% | 97.4% | 0 | none | 8 | 95.0% | 0 | none |
+| sky130_fd_sc_hd__fa_1 | 8 | 97.2% | 94.1% | 98.3% | 0 | none | 8 | 97.2% | 0 | none |
+| sky130_fd_sc_hd__inv_1 | 2 | 53.1% | 6.9% | 99.3% | 0 | none | 2 | 53.1% | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | 4 | 16.6% | 15.5% | 98.9% | 0 | none | 4 | 16.6% | 0 | none |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 2 | 81.7% | 81.7% | 81.7% | 0 | none | 2 | 81.7% | 0 | none |
+| sky130_fd_sc_hd__a222oi_1 | 64 | 91.9% | 26.0% | 98.7% | 19 | 93.1% | 45 | 42.4% | 0 | none |
+| sky130_fd_sc_hd__ebufn_4 | 4 | 95.5% | 92.6% | 98.0% | 0 | none | 4 | 95.5% | 0 | none |
+| sky130_fd_sc_hd__nor2_1 | 4 | 97.5% | 17.6% | 98.8% | 1 | 96.2% | 3 | 98.7% | 0 | none |
+| sky130_fd_sc_hd__decap_8 | 1 | 100.0% | 100.0% | 100.0% | 0 | none | 0 | none | 1 | 100.0% |
 
-Library figure (median of the cells' medians, each cell once): 93.5%. Median pooled over every state: 93.5%.
+Library figure (median of the cells' medians, each cell once): 95.0%. Median pooled over every state: 93.9%.
 
 By mechanism, the median of the cells' medians, each cell with states of that tag once, and the median pooled over the states of that tag:
 
@@ -67,24 +70,25 @@ By mechanism, the median of the cells' medians, each cell with states of that ta
 |---|---|---|---|---|
 | n-well | 2 | 94.6% | 20 | 94.6% |
 | channel | 8 | 88.4% | 76 | 93.2% |
+| floor | 1 | 100.0% | 1 | 100.0% |
 
 Error histogram, states per bin:
 
-| bin | mux2i_2 | fa_1 | inv_1 | nand2_1 | lpflow_clkbufkapwr_1 | a222oi_1 | ebufn_4 | nor2_1 | library |
-|---|---|---|---|---|---|---|---|---|---|
-| 0% to 10% | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
-| 10% to 20% | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 1 | 4 |
-| 20% to 30% | 0 | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 4 |
-| 30% to 40% | 2 | 0 | 0 | 0 | 0 | 13 | 0 | 0 | 15 |
-| 40% to 50% | 0 | 0 | 0 | 0 | 0 | 10 | 0 | 0 | 10 |
-| 50% to 60% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 60% to 70% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 70% to 80% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 80% to 90% | 0 | 0 | 0 | 0 | 2 | 1 | 0 | 0 | 3 |
-| 90% to 100% | 6 | 8 | 1 | 1 | 0 | 36 | 4 | 3 | 59 |
-| 100% to 200% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 200% to 500% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 500% to up | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bin | mux2i_2 | fa_1 | inv_1 | nand2_1 | lpflow_clkbufkapwr_1 | a222oi_1 | ebufn_4 | nor2_1 | decap_8 | library |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0% to 10% | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
+| 10% to 20% | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 1 | 0 | 4 |
+| 20% to 30% | 0 | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 | 4 |
+| 30% to 40% | 2 | 0 | 0 | 0 | 0 | 13 | 0 | 0 | 0 | 15 |
+| 40% to 50% | 0 | 0 | 0 | 0 | 0 | 10 | 0 | 0 | 0 | 10 |
+| 50% to 60% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 60% to 70% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 70% to 80% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 80% to 90% | 0 | 0 | 0 | 0 | 2 | 1 | 0 | 0 | 0 | 3 |
+| 90% to 100% | 6 | 8 | 1 | 1 | 0 | 36 | 4 | 3 | 0 | 59 |
+| 100% to 200% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
+| 200% to 500% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 500% to up | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## States
 
@@ -188,6 +192,7 @@ Leakage in pW, summed over the groups. Each ratio is a state's value at the name
 | nor2_1 | !A&B | n-well | 2.708 | 4.253 | 36.3% | channel | 15.92 | 1297 | 98.8% | 5.88 | 305 |
 | nor2_1 | A&!B | n-well | 0.1214 | 2.769 | 95.6% | channel | 12.06 | 954.8 | 98.7% | 99.3 | 345 |
 | nor2_1 | A&B | n-well | 2.701 | 0.3034 | 790.4% | n-well | 7.713 | 202.6 | 96.2% | 2.86 | 668 |
+| decap_8 |  | floor | -2.932e-05 | 3.24 | 100.0% | floor | -1.926e-05 | 4.223 | 100.0% | 0.657 | 1.3 |
 
 By the mechanism at tt_025C_1v80:
 
@@ -195,4 +200,5 @@ By the mechanism at tt_025C_1v80:
 |---|---|---|---|---|---|
 | n-well | 62 | 39.4% | 97.1% | 2.8 to 162 | 128 to 847 |
 | channel | 34 | 74.9% | 36.3% | 78.4 to 281 | 34.5 to 200 |
+| floor | 1 | 100.0% | 100.0% | 0.657 to 0.657 | 1.3 to 1.3 |
 
