@@ -1,7 +1,10 @@
+#include "fit/rc.hpp"
 #include "liberty/liberty.hpp"
+#include "spice/deck.hpp"
 #include "verify/direct.hpp"
 #include "verify/kit_compare.hpp"
 #include "verify/pending.hpp"
+#include "verify/playback.hpp"
 #include "verify/railread.hpp"
 #include "verify/verify.hpp"
 
@@ -265,7 +268,7 @@ TEST(Worst, GreatestRatioInEitherOrder) {
   EXPECT_DOUBLE_EQ(worst(falling)->ratio, 2.0);
   EXPECT_DOUBLE_EQ(worst(middle)->ratio, 2.0);
   EXPECT_EQ(worst(middle), &middle[1]);
-  EXPECT_EQ(worst({}), nullptr);
+  EXPECT_EQ(worst(std::vector<PinCheck>{}), nullptr);
 }
 
 TEST(Worst, NotANumberRatioIsNotHidden) {
@@ -588,4 +591,178 @@ TEST(StoredDirect, StaleRecordIsRunAgainAndEqualOneRead) {
   EXPECT_FALSE(stored_direct(build, "sky130_fd_sc_hd__nand2_1", candidates).has_value());
   std::ofstream(build + "/verify/" + inv + ".json") << "{\"inputs\": ";
   EXPECT_THROW(stored_direct(build, inv, candidates), std::runtime_error);
+}
+
+namespace {
+
+const double not_a_number = std::numeric_limits<double>::quiet_NaN();
+
+std::vector<double> rail_band() {
+  std::vector<double> frequencies;
+  for (int point = 0; point < 15; ++point) frequencies.push_back(1e7 * std::pow(30.0, point / 14.0));
+  return frequencies;
+}
+
+std::vector<std::complex<double>> rail_sweep(double conductance, double resistance, double capacitance) {
+  std::vector<std::complex<double>> sweep;
+  for (double frequency : rail_band()) sweep.push_back(fit::rail_admittance(conductance, resistance, capacitance, frequency));
+  return sweep;
+}
+
+measure::RailArc reference_arc(double conductance, double resistance, double capacitance) {
+  measure::RailArc arc;
+  arc.power = "VPWR";
+  arc.ground = "VGND";
+  arc.moved = {"VPWR", "VPB"};
+  arc.frequencies = rail_band();
+  arc.admittance = rail_sweep(conductance, resistance, capacitance);
+  arc.conductance = conductance;
+  return arc;
+}
+
+PlaybackCheck played_back(double decap, double esr) {
+  return judge_playback("powered", "VPWR", 1.5, decap, esr, rail_sweep(1e-11, esr, decap),
+                        reference_arc(1e-11, 1000, 2e-15));
+}
+
+}
+
+TEST(Playback, WorstAdmittanceErrorInBothOrders) {
+  std::vector<double> frequencies = {1e7, 5e7, 3e8};
+  std::vector<std::complex<double>> reference = {{1, 2}, {2, 3}, {3, 4}};
+  std::vector<std::complex<double>> played = {reference[0] * 1.01, reference[1], reference[2] * 1.03};
+  auto [error, at] = worst_admittance_error(frequencies, played, reference);
+  EXPECT_NEAR(error, 0.03, 1e-12);
+  EXPECT_EQ(at, 3e8);
+  played = {reference[0] * 1.03, reference[1], reference[2] * 1.01};
+  std::tie(error, at) = worst_admittance_error(frequencies, played, reference);
+  EXPECT_NEAR(error, 0.03, 1e-12);
+  EXPECT_EQ(at, 1e7);
+
+  // a point that is not a number is the worst of all
+  played[1] = {not_a_number, 0};
+  EXPECT_TRUE(std::isnan(worst_admittance_error(frequencies, played, reference).first));
+  played.pop_back();
+  EXPECT_THROW(worst_admittance_error(frequencies, played, reference), std::runtime_error);
+  EXPECT_THROW(worst_admittance_error({}, {}, {}), std::runtime_error);
+}
+
+TEST(Playback, DecapJustPastTheBound) {
+  PlaybackCheck inside = played_back(2e-15 * 1.049, 1000);
+  EXPECT_NEAR(inside.decap_direct, 2e-15, 2e-21);
+  EXPECT_NEAR(inside.esr_direct, 1000, 1e-6);
+  EXPECT_LT(inside.ratio, 1.0);
+  EXPECT_GT(inside.ratio, 0.95);
+  EXPECT_GT(played_back(2e-15 * 1.051, 1000).ratio, 1.0);
+  EXPECT_GT(played_back(2e-15 * 0.949, 1000).ratio, 1.0);
+  EXPECT_LT(played_back(2e-15, 1000).ratio, 1e-9);
+}
+
+TEST(Playback, EsrJustPastTheBoundThoughYHardlyMoves) {
+  PlaybackCheck inside = played_back(2e-15, 1049);
+  EXPECT_LT(inside.admittance_error, 0.001);
+  EXPECT_LT(inside.ratio, 1.0);
+  EXPECT_GT(inside.ratio, 0.95);
+  PlaybackCheck outside = played_back(2e-15, 1051);
+  EXPECT_LT(outside.admittance_error, 0.001);
+  EXPECT_GT(outside.ratio, 1.0);
+  EXPECT_GT(played_back(2e-15, 949).ratio, 1.0);
+}
+
+TEST(Playback, NegativeSlopeCountsAsNoneAndGarbledReferenceFails) {
+  measure::RailArc negative = reference_arc(0, 1000, 2e-15);
+  negative.conductance = -7e-15;
+  PlaybackCheck check = judge_playback("powered", "VPWR", 1.5, 2e-15, 1000, rail_sweep(0, 1000, 2e-15), negative);
+  EXPECT_NEAR(check.esr_direct, 1000, 1e-6);
+
+  measure::RailArc short_sweep = reference_arc(1e-11, 1000, 2e-15);
+  short_sweep.admittance.pop_back();
+  EXPECT_THROW(judge_playback("powered", "VPWR", 1.5, 2e-15, 1000, rail_sweep(1e-11, 1000, 2e-15), short_sweep),
+               std::runtime_error);
+}
+
+TEST(Playback, WorstCheckInBothOrders) {
+  PlaybackCheck low = played_back(2e-15 * 1.01, 1000), high = played_back(2e-15 * 1.04, 1000);
+  ASSERT_LT(low.ratio, high.ratio);
+  EXPECT_EQ(worst({low, high})->ratio, high.ratio);
+  EXPECT_EQ(worst({high, low})->ratio, high.ratio);
+  PlaybackCheck broken = low;
+  broken.ratio = not_a_number;
+  EXPECT_TRUE(std::isnan(worst({high, broken})->ratio));
+  EXPECT_EQ(worst(std::vector<PlaybackCheck>{}), nullptr);
+}
+
+TEST(Playback, DeckHoldsTheTablesValues) {
+  std::string deck = playback_deck(spice::read_text_file(URRAIL_TESTS "/../decks/playback_rc.sp"), "playback_rc.sp",
+                                   "sky130_fd_sc_hd__inv_1", "powered", "VPWR", 85, 1.5, 1.5e-11, 1380.6, 2.2e-15, {});
+  EXPECT_EQ(deck.rfind("* urrail playback sky130_fd_sc_hd__inv_1 powered VPWR at 85 C and 1.5 V", 0), 0u);
+  EXPECT_NE(deck.find("G_LEAK rail 0 rail 0 1.5e-11\n"), std::string::npos);
+  EXPECT_NE(deck.find("R_ESR rail decap 1380.6\n"), std::string::npos);
+  EXPECT_NE(deck.find("C_DECAP decap 0 2.2e-15\n"), std::string::npos);
+  EXPECT_NE(deck.find("\nac dec 10 "), std::string::npos);
+}
+
+namespace {
+
+const std::string rail_columns =
+    "arc VPWR VGND VPWR\n"
+    "columns vdd arc decap esr g_leak decap_min decap_max\n"
+    "rail 1.44 VPWR 2.2e-15 1400 1e-11 1.7e-15 2.7e-15\n"
+    "rail 1.62 VPWR 2.1e-15 1200 2e-11 1.6e-15 2.6e-15\n"
+    "rail 1.8 VPWR 2.05e-15 1100 3e-11 1.5e-15 2.5e-15\n"
+    "columns arc quantity start end slope intercept\n"
+    "rail_segment VPWR decap 1.44 1.62 -5.555555556e-16 3e-15\n"
+    "end mode\n";
+
+std::string with_rail(const std::string& columns) { return edited(rail, "end mode\n", columns); }
+
+}
+
+TEST(ParseRail, RailColumnsOfEachArc) {
+  RailTable table = parse_rail(with_rail(rail_columns), "case.rail");
+  const RailMode& mode = table.modes[0];
+  ASSERT_EQ(mode.arcs.size(), 1u);
+  EXPECT_EQ(mode.arcs[0].ground, "VGND");
+  EXPECT_EQ(mode.arcs[0].values.at("esr"), (std::vector<double>{1400, 1200, 1100}));
+  EXPECT_NEAR(table_rail(mode, "VPWR", "esr", 1.71), 1150, 1e-9);
+  EXPECT_NEAR(table_rail(mode, "VPWR", "decap", 1.5), 2.2e-15 - 0.1e-15 / 3, 1e-27);
+
+  // a cell without inputs writes its one state as a dash
+  std::string one_state = edited(edited(edited(rail, "leakage 1.44 !A", "leakage 1.44 -"), "leakage 1.62 !A",
+                                        "leakage 1.62 -"),
+                                 "leakage 1.8 !A", "leakage 1.8 -");
+  EXPECT_EQ(parse_rail(one_state, "case.rail").modes[0].leakage.count(""), 1u);
+}
+
+TEST(ParseRail, GarbledRailColumnsThrow) {
+  expect_rail_error(with_rail(edited(rail_columns, "arc VPWR VGND VPWR", "arc VPWR VGND VPB")), "own pin first");
+  expect_rail_error(with_rail(edited(rail_columns, "rail 1.62 VPWR", "rail 1.62 KAPWR")), "no arc line");
+  expect_rail_error(with_rail(edited(rail_columns, "rail 1.62 VPWR", "rail 1.8 VPWR")), "next knot");
+  expect_rail_error(with_rail(edited(rail_columns, "rail 1.8 VPWR 2.05e-15 1100 3e-11 1.5e-15 2.5e-15\n", "")),
+                    "lacks rail rows");
+  expect_rail_error(with_rail(edited(rail_columns, "rail 1.44 VPWR 2.2e-15 1400", "rail 1.44 VPWR 2.2e-15 many")),
+                    "case.rail");
+  expect_rail_error(with_rail(edited(rail_columns, "arc VPWR VGND VPWR\n", "")), "before any arc");
+  expect_rail_error(with_rail("arc VPWR VGND VPWR\narc VPWR VGND VPWR\n" + rail_columns.substr(19)), "twice");
+}
+
+TEST(LeakageByState, CellWithoutInputs) {
+  auto read = [](const std::string& body) {
+    return liberty::read_text("cell (\"decap\") {\n" + body + "}\n", "case.lib");
+  };
+  auto one = leakage_by_state(read("  leakage_power () {\n    related_pg_pin : \"VPWR\" ;\n    value : 0.25 ;\n  }\n"));
+  ASSERT_EQ(one.size(), 1u);
+  EXPECT_DOUBLE_EQ(one.at(""), 0.25);
+
+  // the kit's decap cells give cell_leakage_power alone
+  auto total = leakage_by_state(read("  cell_leakage_power : 0.0032400690 ;\n"));
+  ASSERT_EQ(total.size(), 1u);
+  EXPECT_DOUBLE_EQ(total.at(""), 0.0032400690);
+
+  EXPECT_TRUE(leakage_by_state(read("  area : 10 ;\n")).empty());
+  EXPECT_NE(error_of([&] {
+              leakage_by_state(read("  leakage_power () {\n    value : 0.25 ;\n  }\n"
+                                    "  leakage_power () {\n    when : \"A\" ;\n    value : 0.5 ;\n  }\n"));
+            }).find("with and without when"),
+            std::string::npos);
 }
