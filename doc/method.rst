@@ -754,7 +754,7 @@ Doubling nfet X0 moves no figure past the bound. The largest changes are 0.61 pA
 Figures
 -------
 
-The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit 27a861e, and the committed ``lib/`` samples, ``reports/kit_leakage.md`` and ``reports/playback.md`` come from the same run.
+The figures below were printed by ``urrail verify`` in the run ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit 27a861e, and again, equal, at commit 54a6c81. The committed ``lib/`` samples, ``reports/kit_leakage.md`` and ``reports/playback.md`` come from the run at 54a6c81.
 
 .. list-table::
    :header-rows: 1
@@ -857,7 +857,7 @@ In the rail playback, Y agrees within 1.23% at every point of the band for every
 CI stages
 ---------
 
-Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit 27a861e, with an empty HOME and ``CI=true``. ``.ci/run`` runs ``make setup`` and then ``make -j2 test``, which prints each stage's time.
+Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit 54a6c81, with an empty HOME and ``CI=true``. ``.ci/run`` runs ``make setup`` and then ``make -j2 test``, which prints each stage's time.
 
 .. list-table::
    :header-rows: 1
@@ -866,46 +866,46 @@ Each stage's time is taken from ``taskset -c 0,1 bash .ci/run`` on a fresh clone
      - time on 2 cores
      - budget
    * - install (``make setup``, packages already present)
-     - 4 s
+     - 3 s
      -
-   * - build and unit tests (``make unit``), of which ctest 184 s
-     - 296 s
+   * - build and unit tests (``make unit``), of which ctest 170 s
+     - 262 s
      - 6 min
    * - extraction of nine cells, each with and without resistance
      - 3 s
      - 1 min
    * - characterisation of nine cells: leakage, pin capacitance and the rail sweeps
-     - 130 s
+     - 145 s
      - 8 min
    * - writing
-     - 0 s
-     -
-   * - verification, with nine fresh extractions of each kind, their direct runs and the rail playback
-     - 134 s
-     - 4 min
-   * - release
-     - 0 s
-     -
-   * - the mapping check on four libraries
-     - 2 s
-     -
-   * - OpenSTA on the written libraries (``make readers``)
-     - 2 s
-     -
-   * - the pending check
      - 1 s
      -
+   * - verification, with nine fresh extractions of each kind, their direct runs and the rail playback
+     - 135 s
+     - 4 min
+   * - release
+     - 1 s
+     -
+   * - the mapping check on four libraries
+     - 1 s
+     -
+   * - OpenSTA on the written libraries (``make readers``)
+     - 3 s
+     -
+   * - the pending check
+     - 0 s
+     -
    * - signoff without faults
-     - 16 s
+     - 18 s
      - 15 min
    * - the seven faults, each a fresh build and a one-cell verify on a planted copy, and the clean copies
-     - 150 s
+     - 169 s
      - 20 min
    * - whole run
-     - 738 s
+     - 740 s
      - 60 min
 
-The run at commit b6494cb took 626 s, with 72 s for characterisation and 59 s for verification. The rail sweeps and the playback add a second model load to every characterise and verify process, about 12 s each, and the rail tests and the 150 C case, which now plays its rail back too, add about 25 s to the unit stage.
+The run at commit 27a861e took 738 s, with 296 s for the unit stage, 130 s for characterisation, 134 s for verification and 150 s for the faults. The run at commit b6494cb, before the rail benches, took 626 s, with 72 s for characterisation and 59 s for verification. The rail sweeps and the playback add a second model load to every characterise and verify process, which took 12 to 15 s against 5 s for the first in a run of the ngspice program, and the rail tests and the 150 C case, which now plays its rail back too, add about 25 s to the unit stage.
 
 The run at commit 91a0050 took 1328 s, with 184 s for characterisation, 133 s for verification and 654 s for the faults. The drop came with the setting of one OpenMP thread in ngspice (under Simulation sessions), after which two processes on two cores no longer share four threads. The test programs are compiled without optimisation, and the unit stage took 321 s against 355 s in the same run at commit e67e64e, before that change. The unit stage also runs the 150 C case, which characterises and verifies inv_1, the extraction tests, and twenty-one simulation tests (fourteen of the leakage, pin and clocked benches and seven of the rail benches), each with a model load of its own.
 

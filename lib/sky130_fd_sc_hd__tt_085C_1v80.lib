@@ -1,4 +1,4 @@
-/* Released by urrail (urrail --config urrail.toml release at commit 27a861e1f1ec) from build/candidate/sky130_fd_sc_hd__tt_085C_1v80.lib: the cells that passed every check of urrail verify.
+/* Released by urrail (urrail --config urrail.toml release at commit 54a6c810f283) from build/candidate/sky130_fd_sc_hd__tt_085C_1v80.lib: the cells that passed every check of urrail verify.
  */
 library ("sky130_fd_sc_hd__tt_085C_1v80") {
     technology ("cmos") ;

@@ -1,4 +1,4 @@
-Written by `urrail --config urrail.toml verify at commit 27a861e1f1ec`.
+Written by `urrail --config urrail.toml verify at commit 54a6c810f283`.
 
 # Leakage against the kit's tables
 
@@ -192,7 +192,7 @@ Leakage in pW, summed over the groups. Each ratio is a state's value at the name
 | nor2_1 | !A&B | n-well | 2.708 | 4.253 | 36.3% | channel | 15.92 | 1297 | 98.8% | 5.88 | 305 |
 | nor2_1 | A&!B | n-well | 0.1214 | 2.769 | 95.6% | channel | 12.06 | 954.8 | 98.7% | 99.3 | 345 |
 | nor2_1 | A&B | n-well | 2.701 | 0.3034 | 790.4% | n-well | 7.713 | 202.6 | 96.2% | 2.86 | 668 |
-| decap_8 |  | floor | -2.932e-05 | 3.24 | 100.0% | floor | -1.926e-05 | 4.223 | 100.0% | 0.657 | 1.3 |
+| decap_8 | - | floor | -2.932e-05 | 3.24 | 100.0% | floor | -1.926e-05 | 4.223 | 100.0% | 0.657 | 1.3 |
 
 By the mechanism at tt_025C_1v80:
 

@@ -1,6 +1,6 @@
 # Rail playback
 
-Written by `urrail --config urrail.toml verify at commit 27a861e1f1ec`. Each pg arc's decap, ESR and g_leak, interpolated from the rail table at one third and two thirds into every knot interval, played back in ngspice as a shunt conductance beside a series R and C, against the mean admittance of every state of a fresh extraction with resistance. Bound: 5% on Y at every frequency of the band, and on C and ESR against the full netlist's pointwise values at the band's centre. A ratio is the worst of the three errors over the bound.
+Written by `urrail --config urrail.toml verify at commit 54a6c810f283`. Each pg arc's decap, ESR and g_leak, interpolated from the rail table at one third and two thirds into every knot interval, played back in ngspice as a shunt conductance beside a series R and C, against the mean admittance of every state of a fresh extraction with resistance. Bound: 5% on Y at every frequency of the band, and on C and ESR against the full netlist's pointwise values at the band's centre. A ratio is the worst of the three errors over the bound.
 
 ## sky130_fd_sc_hd__mux2i_2
 
