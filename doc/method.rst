@@ -78,7 +78,7 @@ Devices are matched by name, and their model, sizes and the parent net of each t
 Simulation sessions
 -------------------
 
-``src/spice/`` wraps libngspice. The session is initialised with ``ngSpice_Init``, sets ``ngbehavior=hsa`` and ``ng_nomodcheck`` as the kit's ``spinit`` does, and collects every output line through ``SendChar``. Every line on stderr fails the command that produced it, apart from ngspice's ``Note:`` lines, and any line that reports an error or a failed gmin or source stepping fails it too. ``ControlledExit`` is recorded and raised as an error when the command returns. A characterise process loads the models once through ``libs.tech/combined/sky130.lib.spice``, section ``tt``, and loops temperatures, voltages and states with ``option temp`` and ``alter``. A second model load in the same process takes several times as long as the first, so every process loads one circuit.
+``src/spice/`` wraps libngspice. The session is initialised with ``ngSpice_Init``, sets ``ngbehavior=hsa`` and ``ng_nomodcheck`` as the kit's ``spinit`` does, and collects every output line through ``SendChar``. Every line on stderr fails the command that produced it, apart from ngspice's ``Note:`` lines, and any line that reports an error or a failed gmin or source stepping fails it too. ``ControlledExit`` is recorded and raised as an error when the command returns. A characterise process loads the models through ``libs.tech/combined/sky130.lib.spice``, section ``tt``, once for each circuit that it needs, and loops temperatures, voltages and states on it with ``option temp`` and ``alter``. A second model load in the same process takes two to three times as long as the first, so the benches of one circuit run together: the leakage and input benches on the capacitance-only circuit, the three-state outputs on a circuit of their own, and the rail benches last on the resistive circuit. The full verification runs one process a cell for the same reason.
 
 ngspice starts two OpenMP threads for the device models unless its variable ``num_threads`` says otherwise, and it takes no notice of ``OMP_NUM_THREADS``. The session sets ``num_threads=1`` before any circuit is loaded, and so do the ``.spiceinit`` files of the tests' standalone runs. Before that, a characterise process kept a second thread busy at about half a core while it took no less wall time, and two processes side by side on two cores each took about twice the CPU time of one alone.
 
