@@ -38,8 +38,8 @@ First review
    * - 5
      - A library figure taken over the released cells always passes.
      - high
-     - The library figure is the median of every characterised cell's median, each cell once, with the pooled median beside it. A cell over G is left out and listed.
-     - ``CompareLibrary.FigurePastGateWhenMostCellsMiss`` (the one released cell passes and the library figure fails) and ``CompareLibrary.EachCellCountsOnce``.
+     - The library figure is the median of every characterised cell's median, each cell once, with the pooled median beside it. A cell over G is left out and listed. Finding 29 made the library figure a report rather than a gate.
+     - ``KitVerdict.LibraryFigurePastGIsReportedAndNoMiss`` (the one cell inside G is the only one without a miss, and the library figure lies past G) and ``CompareLibrary.EachCellCountsOnce``.
    * - 6
      - A single solve at gmin 1e-14 carries the gmin current, and a tight agreement between two solves fails most states at 25 C.
      - high
@@ -238,3 +238,50 @@ These findings came from building the extraction with resistance, the rail bench
      - low
      - A state whose summed supply current lies under the gmin line's 10 fA floor is tagged ``floor``. The kit gives decap_8 no ``leakage_power`` group, and its ``cell_leakage_power`` stands for the one state.
      - ``Mechanism`` unit tests just past the floor on either side; ``LibraryGroup.CellWithoutInputsHasOneGroupWithoutWhen``.
+
+Review of the third landing
+---------------------------
+
+The flow at commit d966128 was run on a clean clone with an empty HOME on 2 cores, held against decks written apart from it, read by OpenSTA and Yosys, and compared with the kit over the whole library. Its code was put through a draw of compiled mutants with seed 20261220. Findings 29 to 34 come from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 29
+     - With dfxtp_1 and sdfxtp_1 in the flow the library figure was 66.0% against G of 50%, so they had been held out of the flow to keep verify passing, and the figure measured the choice of cells. A probe of 322 combinational single-supply cells of the library on Magic extractions gave a median of the cells' medians of 70.6%, with 99 cells within 50%, against 44.7% for the plan's nine.
+     - high
+     - Release is decided cell by cell against G. The library figure over every characterised cell and the pooled figure are reported in ``kit_leakage.md`` and gate nothing. Every cell of the plan is in the flow, dfxtp_1, sdfxtp_1, buf_1 and buf_2 included, and a cell past G stands on ``signoff/pending`` by name with its error.
+     - ``KitVerdict.MostCellsMissEachListedPassesAndOneUnlistedFails`` (three of four cells miss, each listed, and verify's verdict fails once one row is taken away); ``KitVerdict.LibraryFigurePastGIsReportedAndNoMiss``, which replaces the test of the library gate; the present rows of dfxtp_1, sdfxtp_1 and buf_1.
+   * - 30
+     - The manual rested G on the channel states agreeing with the kit within 44.8% at 100 C. Over the library the channel states at 100 C lie 55% to 97% below the kit's values. The kit's 25 C table gives the output-low state of inv_1 to inv_16 as 6.3 to 10.7 pW with no trend in width, where its ``ff_n40C_1v95`` table grows 6.2 pW a unit of drive.
+     - medium
+     - G rests on the mechanism, on the kit table's own scatter and on the library probe. G stays at the specification's ceiling of 50%.
+     - The reason in ``doc/method.rst``, under Kit comparison, with the kit's figures read from its ``tt_025C_1v80`` and ``ff_n40C_1v95`` files.
+   * - 31
+     - Yosys's ``synth`` followed by ``abc -liberty FILE`` failed on every released file with "ABC failed with status B", because no released library held a buffer and abc's ``&nf`` mapper crashes without one.
+     - medium
+     - buf_1 and buf_2 join the flow. The mapping check adds a run of abc's default script on a combinational design, under its own key, on every released library. A library without a buffer fails that run with a message that names the missing buffer.
+     - ``MappingRun.LogicRunPassesWithABuffer``, ``MappingRun.LogicRunWithoutBufferFails``, ``MappingRun.LogicRunOfWrongFunctionFailsBySimulation``, ``MappingRun.LogicLibraryWrittenAgainIsReadAgain``; the ``logic`` rows of ``build/reports/mapping.md``.
+   * - 32
+     - The rail table named its units on one line without saying which column had which, gave a segment's intercept at 0 V, named no corner, printed g_leak, the small-signal slope (24.9 pS for inv_1 at 1.80 V), where a reader takes I/V (2.0 to 2.5 pS), and printed currents far under the gmin line's floor to ten digits.
+     - medium
+     - Every column names its pg_pin or pg arc and its unit, a segment gives its value at its start voltage, the ``corners`` line names the Liberty corners, the method block defines g_leak as the slope and tells it from I/V, and a current or g_leak under its floor is written ``floor``. The reader checks every unit and every segment against its rows.
+     - ``RailText.HeaderAndOneSegmentByHand``, ``RailText.UnderTheFloorIsWrittenFloorAndReadAsZero``, ``ParseRail.ColumnWithWrongUnitThrowsAtItsLine``, ``ParseRail.SegmentThatMissesItsKnotsThrowsAtItsLine``, ``ParseRail.GarbledFloorThrowsAtItsLine``; the rail playback, which reads the written tables.
+   * - 33
+     - The method manual was a record of work: a third of it runs, commits, stage histories and dropped approaches, with figures such as 2103 ohm and 3.24 pW given up to five times.
+     - low
+     - The manual describes the method as built, each rule and figure once with the run that made it. Run records are under ``reports/``.
+     - Reading.
+   * - 34
+     - The committed ``lib/`` sample was held to nothing, since no ``[[rebuilt]]`` entry named it. In the mutant draw, inverting the pass test of ``urrail release`` survived every unit test and was caught only at the end of the full flow.
+     - medium
+     - A ``[[rebuilt]]`` entry of ``signoff/urrail.toml`` holds ``lib/*.lib`` to the library just released. Unit tests hold which cells release copies.
+     - Signoff's ``rebuilt`` check; ``Release.OnlyThePassingCellIsCopied``, ``Release.EveryCellButTheFailingOneIsCopied``, ``Release.GarbledOrPartialVerdictFailsAndWritesNothing``.
+
+The same review found that the shared simulation layer (``Simulator``, the clocking and the deck fields) lives in ``src/measure/leakage.cpp``, where the rail and pin benches reach into it. It moves to a file of its own with the transient arc bench, before that bench uses it. A second mutant of the draw let the function parser look one character past the end of its text, and survived. ``std::string`` gives its terminating null at that index, which the parser already takes as the end, so the mutant is equal to the code and no test can tell them apart.

@@ -1,4 +1,4 @@
-/* Released by urrail (urrail --config urrail.toml release at commit 54a6c810f283) from build/candidate/sky130_fd_sc_hd__tt_085C_1v80.lib: the cells that passed every check of urrail verify.
+/* Released by urrail (urrail --config urrail.toml release at commit d966128e9d31 with local changes) from build/candidate/sky130_fd_sc_hd__tt_085C_1v80.lib: the cells that passed every check of urrail verify.
  */
 library ("sky130_fd_sc_hd__tt_085C_1v80") {
     technology ("cmos") ;
@@ -409,6 +409,55 @@ library ("sky130_fd_sc_hd__tt_085C_1v80") {
             capacitance : 0.009057434499 ;
             function : "(A)" ;
             three_state : "(TE_B)" ;
+            power_down_function : "(!VPWR + VGND)" ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+    }
+    cell ("sky130_fd_sc_hd__buf_2") {
+        area : 5.0048 ;
+        cell_footprint : "sky130_fd_sc_hd__buf" ;
+        cell_leakage_power : 0.01828714272 ;
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "!A" ;
+            value : 0.0149602131 ;
+        }
+        leakage_power () {
+            related_pg_pin : "VPWR" ;
+            when : "A" ;
+            value : 0.02161407234 ;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground" ;
+            related_bias_pin : "VNB" ;
+            voltage_name : "VGND" ;
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VNB" ;
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell" ;
+            physical_connection : "device_layer" ;
+            voltage_name : "VPB" ;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power" ;
+            related_bias_pin : "VPB" ;
+            voltage_name : "VPWR" ;
+        }
+        pin ("A") {
+            direction : input ;
+            clock : "false" ;
+            capacitance : 0.001551745854 ;
+            related_ground_pin : "VGND" ;
+            related_power_pin : "VPWR" ;
+        }
+        pin ("X") {
+            direction : output ;
+            function : "(A)" ;
             power_down_function : "(!VPWR + VGND)" ;
             related_ground_pin : "VGND" ;
             related_power_pin : "VPWR" ;

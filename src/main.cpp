@@ -155,7 +155,6 @@ int write_command(const cell::Settings& settings, const cell::Kit& kit, const st
   }
 
   std::map<std::string, std::string> outputs;
-  double nominal = kit.nominal_voltage();
   for (double vdd : measure::ladder_voltages(settings, kit)) {
     cell::Corner corner{cell::corner_name(settings.process, settings.temperature, vdd), settings.temperature, vdd};
     std::vector<write::CellPoint> points;
@@ -187,7 +186,7 @@ int write_command(const cell::Settings& settings, const cell::Kit& kit, const st
   }
   for (size_t i = 0; i < cells.size(); ++i)
     outputs[settings.build + "/candidate/rail/" + cells[i].name + ".rail"] =
-        write::rail_text(cells[i], results[i], settings, nominal, line);
+        write::rail_text(cells[i], results[i], settings, kit, line);
 
   // every text is made before the first file is written
   for (const auto& [path, text] : outputs) spice::write_atomic(path, text);

@@ -74,11 +74,11 @@ TEST(ReadSettings, ProjectFile) {
   EXPECT_DOUBLE_EQ(settings.temperature, 85.0);
   EXPECT_EQ(settings.ladder, (std::vector<double>{0.8, 0.9, 1.0, 1.1}));
   EXPECT_EQ(settings.refine_depth, 3);
-  ASSERT_EQ(settings.cells.size(), 8u);
+  ASSERT_EQ(settings.cells.size(), 12u);
   EXPECT_EQ(settings.cells[2], "sky130_fd_sc_hd__inv_1");
   EXPECT_EQ(settings.decap_cells, std::vector<std::string>{"sky130_fd_sc_hd__decap_8"});
   auto all = settings.all_cells();
-  ASSERT_EQ(all.size(), 9u);
+  ASSERT_EQ(all.size(), 13u);
   EXPECT_EQ(all.front(), settings.cells.front());
   EXPECT_EQ(all.back(), "sky130_fd_sc_hd__decap_8");
   EXPECT_EQ(settings.build, "build");

@@ -1,6 +1,8 @@
 #include "cell/kit.hpp"
 #include "cell/settings.hpp"
 #include "liberty/liberty.hpp"
+#include "spice/cache.hpp"
+#include "spice/deck.hpp"
 #include "verify/mapping.hpp"
 #include "verify/pending.hpp"
 
@@ -8,6 +10,7 @@
 
 #include <unistd.h>
 
+#include <algorithm>
 #include <filesystem>
 #include <functional>
 
@@ -21,6 +24,7 @@ const std::string map_cases = URRAIL_TESTS "/cases/map";
 const std::string inv = "sky130_fd_sc_hd__inv_1";
 const std::string nand2 = "sky130_fd_sc_hd__nand2_1";
 const std::string flop = "sky130_fd_sc_hd__dfxtp_1";
+const std::string buffer = "sky130_fd_sc_hd__buf_1";
 
 std::string error_of(const std::function<void()>& action) {
   try {
@@ -86,14 +90,32 @@ const std::string first_mismatch = "first mismatch at cycle 3: rtl 101001, mappe
 
 const std::string settings_file = URRAIL_TESTS "/../urrail.toml";
 
-// the project's script, design and testbench, and the kit's models
-MappingInputs inputs() {
+// the project's script, designs and testbenches, and the kit's models
+MappingInputs register_run() {
   cell::Settings settings = cell::read_settings(settings_file);
-  MappingInputs inputs = mapping_inputs(settings, cell::Kit(settings));
+  MappingInputs inputs = register_inputs(settings, cell::Kit(settings));
   inputs.script = URRAIL_TESTS "/../map/map.tcl";
   inputs.design = map_cases + "/small.v";
   inputs.testbench = map_cases + "/small_tb.v";
   return inputs;
+}
+
+MappingInputs logic_run() {
+  cell::Settings settings = cell::read_settings(settings_file);
+  MappingInputs inputs = logic_inputs(settings, cell::Kit(settings));
+  inputs.script = URRAIL_TESTS "/../map/map.tcl";
+  inputs.design = map_cases + "/logic.v";
+  inputs.testbench = map_cases + "/logic_tb.v";
+  return inputs;
+}
+
+std::string cell_text(const std::string& name, const std::string& pins, const std::string& extra = "") {
+  return "  cell (\"" + name + "\") {\n" + extra + pins + "  }\n";
+}
+
+std::string pin_text(const std::string& name, const std::string& direction, const std::string& function = "") {
+  return "    pin (\"" + name + "\") {\n      direction : " + direction + " ;\n" +
+         (function.empty() ? "" : "      function : \"" + function + "\" ;\n") + "    }\n";
 }
 
 std::string run_folder(const std::string& name) {
@@ -107,6 +129,26 @@ TEST(MappingCells, FlipFlopsAreCellsWithAnFfGroup) {
   EXPECT_EQ(cells.cells, (std::set<std::string>{inv, nand2, "sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__mux2i_2",
                                                 flop}));
   EXPECT_EQ(cells.flip_flops, std::set<std::string>{flop});
+  EXPECT_TRUE(cells.buffers.empty());
+}
+
+TEST(MappingCells, BufferLibraryHoldsBuf1) {
+  LibraryCells cells = library_cells(liberty::read_file(map_cases + "/buffer.lib"));
+  EXPECT_EQ(cells.buffers, std::set<std::string>{buffer});
+  EXPECT_TRUE(cells.cells.count(buffer));
+}
+
+TEST(MappingCells, BufferIsAUsableCellWhoseOneOutputIsItsOneInput) {
+  auto library = liberty::read_text(
+      "library (\"case\") {\n" +
+          cell_text("bare", pin_text("A", "input") + pin_text("X", "output", "A")) +
+          cell_text("kept_out", pin_text("A", "input") + pin_text("X", "output", "(A)"), "    dont_use : true ;\n") +
+          cell_text("one_of_two", pin_text("A", "input") + pin_text("B", "input") + pin_text("X", "output", "(A)")) +
+          cell_text("inverter", pin_text("A", "input") + pin_text("Y", "output", "(!A)")) +
+          cell_text("double_inverter", pin_text("A", "input") + pin_text("X", "output", "!(!A)")) +
+          cell_text("tie", pin_text("A", "input") + pin_text("X", "output", "1")) + "}\n",
+      "case.lib");
+  EXPECT_EQ(library_cells(library).buffers, (std::set<std::string>{"bare", "double_inverter"}));
 }
 
 TEST(MappingCells, AnFfInsideATestCellIsNoFlipFlop) {
@@ -158,22 +200,30 @@ TEST(MappingNetlist, InstanceWithoutEndThrows) {
 
 TEST(MappingJudgeCells, LibraryCellsWithAFlipFlopPass) {
   MappedNetlist netlist = parse_mapped_netlist(netlist_head + netlist_cells + netlist_flop + netlist_tail, "case.v");
-  EXPECT_TRUE(judge_cells(netlist, good_cells(), "good.lib").empty());
+  EXPECT_TRUE(judge_cells(netlist, good_cells(), "good.lib", true).empty());
 }
 
 TEST(MappingJudgeCells, TypeOutsideTheLibraryFails) {
   MappedNetlist netlist = parse_mapped_netlist(netlist_head + netlist_cells + netlist_flop + netlist_tail, "case.v");
   netlist.instances["sky130_fd_sc_hd__xor2_1"] = 2;
-  auto failures = judge_cells(netlist, good_cells(), "good.lib");
+  auto failures = judge_cells(netlist, good_cells(), "good.lib", true);
   ASSERT_EQ(failures.size(), 1u) << joined(failures);
   EXPECT_TRUE(names(failures, "sky130_fd_sc_hd__xor2_1 (2 instances) is not a cell of good.lib")) << joined(failures);
 }
 
 TEST(MappingJudgeCells, NetlistWithoutFlipFlopFails) {
   MappedNetlist netlist = parse_mapped_netlist(netlist_head + netlist_cells + netlist_tail, "case.v");
-  auto failures = judge_cells(netlist, good_cells(), "good.lib");
+  auto failures = judge_cells(netlist, good_cells(), "good.lib", true);
   ASSERT_EQ(failures.size(), 1u) << joined(failures);
   EXPECT_TRUE(names(failures, "no flip-flop")) << joined(failures);
+}
+
+TEST(MappingJudgeCells, NetlistWithoutFlipFlopPassesWhereNoneIsNeeded) {
+  MappedNetlist netlist = parse_mapped_netlist(netlist_head + netlist_cells + netlist_tail, "case.v");
+  EXPECT_TRUE(judge_cells(netlist, good_cells(), "good.lib", false).empty());
+  netlist.instances["sky130_fd_sc_hd__xor2_1"] = 1;
+  EXPECT_TRUE(names(judge_cells(netlist, good_cells(), "good.lib", false), "is not a cell of good.lib"));
+  EXPECT_TRUE(names(judge_cells(MappedNetlist{"case", {}}, good_cells(), "good.lib", false), "holds no cell"));
 }
 
 TEST(MappingVerdict, NoMismatchPasses) {
@@ -235,7 +285,7 @@ TEST(MappingVerdict, MismatchesWithoutTheFirstThrow) {
 
 TEST(MappingRun, GoodLibraryPasses) {
   std::string folder = run_folder("good");
-  MappingResult result = map_library(map_cases + "/good.lib", folder, inputs());
+  MappingResult result = map_library(map_cases + "/good.lib", folder, register_run());
   EXPECT_TRUE(result.pass()) << joined(result.failures);
   ASSERT_TRUE(result.verdict.has_value());
   EXPECT_EQ(result.verdict->vectors, mapping_vectors);
@@ -249,7 +299,7 @@ TEST(MappingRun, GoodLibraryPasses) {
 
 TEST(MappingRun, LibraryWithoutFlipFlopFails) {
   std::string folder = run_folder("no_flop");
-  MappingResult result = map_library(map_cases + "/no_flop.lib", folder, inputs());
+  MappingResult result = map_library(map_cases + "/no_flop.lib", folder, register_run());
   EXPECT_FALSE(result.pass());
   EXPECT_TRUE(names(result.failures, "holds no flip-flop")) << joined(result.failures);
   EXPECT_TRUE(names(result.failures, "yosys exited with status 1")) << joined(result.failures);
@@ -259,7 +309,7 @@ TEST(MappingRun, LibraryWithoutFlipFlopFails) {
 
 TEST(MappingRun, WrongFunctionFailsBySimulation) {
   std::string folder = run_folder("wrong_function");
-  MappingResult result = map_library(map_cases + "/wrong_function.lib", folder, inputs());
+  MappingResult result = map_library(map_cases + "/wrong_function.lib", folder, register_run());
   EXPECT_FALSE(result.pass());
   ASSERT_TRUE(result.verdict.has_value()) << joined(result.failures);
   EXPECT_EQ(result.verdict->vectors, mapping_vectors);
@@ -272,7 +322,7 @@ TEST(MappingRun, WrongFunctionFailsBySimulation) {
 TEST(MappingRun, MissingLibraryFails) {
   std::string folder = run_folder("missing");
   std::string library = map_cases + "/absent.lib";
-  MappingResult result = map_library(library, folder, inputs());
+  MappingResult result = map_library(library, folder, register_run());
   EXPECT_FALSE(result.pass());
   EXPECT_TRUE(names(result.failures, "missing file " + library)) << joined(result.failures);
   EXPECT_FALSE(result.verdict.has_value());
@@ -281,7 +331,7 @@ TEST(MappingRun, MissingLibraryFails) {
 
 TEST(MappingRun, MissingModelsFail) {
   std::string folder = run_folder("no_models");
-  MappingInputs without = inputs();
+  MappingInputs without = register_run();
   without.models = {map_cases + "/nokit.v"};
   MappingResult result = map_library(map_cases + "/good.lib", folder, without);
   EXPECT_FALSE(result.pass());
@@ -295,19 +345,117 @@ TEST(MappingRun, LibraryWrittenAgainIsReadAgain) {
   std::string library = folder + "/released.lib";
   fs::copy_file(map_cases + "/good.lib", library);
   auto written = fs::last_write_time(library);
-  EXPECT_TRUE(map_library(library, folder + "/first", inputs()).pass());
+  EXPECT_TRUE(map_library(library, folder + "/first", register_run()).pass());
 
   fs::copy_file(map_cases + "/wrong_function.lib", library, fs::copy_options::overwrite_existing);
   fs::last_write_time(library, written);
-  MappingResult result = map_library(library, folder + "/second", inputs());
+  MappingResult result = map_library(library, folder + "/second", register_run());
+  EXPECT_FALSE(result.pass());
+  EXPECT_TRUE(names(result.failures, "vectors mismatch the RTL")) << joined(result.failures);
+  fs::remove_all(folder);
+}
+
+TEST(MappingRun, RegisterRunPassesWithABuffer) {
+  std::string folder = run_folder("registers_buffer");
+  MappingResult result = map_library(map_cases + "/buffer.lib", folder, register_run());
+  EXPECT_TRUE(result.pass()) << joined(result.failures);
+  EXPECT_EQ(result.run, "registers");
+  EXPECT_GT(result.cells[flop], 0);
+  fs::remove_all(folder);
+}
+
+TEST(MappingRun, LogicRunPassesWithABuffer) {
+  std::string folder = run_folder("logic_buffer");
+  MappingResult result = map_library(map_cases + "/buffer.lib", folder, logic_run());
+  EXPECT_TRUE(result.pass()) << joined(result.failures);
+  EXPECT_EQ(result.run, "logic");
+  ASSERT_TRUE(result.verdict.has_value());
+  EXPECT_EQ(result.verdict->vectors, mapping_vectors);
+  EXPECT_EQ(result.verdict->mismatches, 0);
+  EXPECT_EQ(result.cells[flop], 0);
+  LibraryCells cells = library_cells(liberty::read_file(map_cases + "/buffer.lib"));
+  for (const auto& [type, count] : result.cells) EXPECT_TRUE(cells.cells.count(type)) << type;
+  ASSERT_FALSE(result.commands.empty());
+  EXPECT_NE(result.commands.front().find("URRAIL_RUN='logic'"), std::string::npos) << result.commands.front();
+  EXPECT_NE(spice::read_text_file(folder + "/yosys.log").find("&nf"), std::string::npos);
+  fs::remove_all(folder);
+}
+
+TEST(MappingRun, LogicRunNeedsNoFlipFlop) {
+  std::string folder = run_folder("logic_no_flop");
+  fs::create_directories(folder);
+  liberty::Group library = liberty::read_file(map_cases + "/buffer.lib");
+  auto& groups = library.groups;
+  groups.erase(std::remove_if(groups.begin(), groups.end(),
+                              [](const liberty::Group& group) {
+                                return group.type == "cell" && group.names.front() == flop;
+                              }),
+               groups.end());
+  std::string path = folder + "/buffer_no_flop.lib";
+  spice::write_atomic(path, liberty::print(library));
+  ASSERT_TRUE(library_cells(liberty::read_file(path)).flip_flops.empty());
+
+  MappingResult result = map_library(path, folder + "/run", logic_run());
+  EXPECT_TRUE(result.pass()) << joined(result.failures);
+  fs::remove_all(folder);
+}
+
+TEST(MappingRun, LogicRunWithoutBufferFails) {
+  std::string folder = run_folder("logic_no_buffer");
+  MappingResult result = map_library(map_cases + "/good.lib", folder, logic_run());
+  EXPECT_FALSE(result.pass());
+  EXPECT_TRUE(names(result.failures, "holds no buffer")) << joined(result.failures);
+  EXPECT_TRUE(names(result.failures, "yosys exited with status 1 (ERROR: ABC failed")) << joined(result.failures);
+  EXPECT_FALSE(result.verdict.has_value());
+  fs::remove_all(folder);
+}
+
+TEST(MappingRun, LogicRunOfWrongFunctionFailsBySimulation) {
+  std::string folder = run_folder("logic_wrong_function");
+  MappingResult result = map_library(map_cases + "/buffer_wrong_function.lib", folder, logic_run());
+  EXPECT_FALSE(result.pass());
+  ASSERT_TRUE(result.verdict.has_value()) << joined(result.failures);
+  EXPECT_EQ(result.verdict->vectors, mapping_vectors);
+  EXPECT_GT(result.verdict->mismatches, 0);
+  EXPECT_GT(result.cells[nand2], 0);
+  ASSERT_EQ(result.failures.size(), 1u) << joined(result.failures);
+  EXPECT_TRUE(names(result.failures, "vectors mismatch the RTL")) << joined(result.failures);
+  fs::remove_all(folder);
+}
+
+TEST(MappingRun, LogicLibraryWrittenAgainIsReadAgain) {
+  std::string folder = run_folder("logic_again");
+  fs::create_directories(folder);
+  std::string library = folder + "/released.lib";
+  fs::copy_file(map_cases + "/buffer.lib", library);
+  auto written = fs::last_write_time(library);
+  EXPECT_TRUE(map_library(library, folder + "/first", logic_run()).pass());
+
+  fs::copy_file(map_cases + "/buffer_wrong_function.lib", library, fs::copy_options::overwrite_existing);
+  fs::last_write_time(library, written);
+  MappingResult result = map_library(library, folder + "/second", logic_run());
   EXPECT_FALSE(result.pass());
   EXPECT_TRUE(names(result.failures, "vectors mismatch the RTL")) << joined(result.failures);
   fs::remove_all(folder);
 }
 
 TEST(MappingKey, RowOfTheProjectsOwn) {
-  EXPECT_EQ(verify::mapping_key("tt_085C_1v80"), "mapping:tt_085C_1v80");
+  EXPECT_EQ(verify::mapping_key("registers", "tt_085C_1v80"), "mapping:registers/tt_085C_1v80");
+  EXPECT_EQ(verify::mapping_key("logic", "tt_085C_1v80"), "mapping:logic/tt_085C_1v80");
+  EXPECT_EQ(register_run().run, "registers");
+  EXPECT_EQ(logic_run().run, "logic");
+
+  std::vector<verify::PendingRow> rows = {{"mapping:registers/*", "no flip-flop", 1}};
+  EXPECT_TRUE(verify::listed(rows, verify::mapping_key("registers", "tt_085C_1v44")));
+  EXPECT_FALSE(verify::listed(rows, verify::mapping_key("logic", "tt_085C_1v44")));
+  EXPECT_FALSE(verify::listed({{"mapping:registers/tt_085C_1v44", "one corner", 1}},
+                              verify::mapping_key("registers", "tt_085C_1v80")));
+  EXPECT_FALSE(verify::listed({{"mapping:tt_085C_1v44", "an old key", 1}},
+                              verify::mapping_key("registers", "tt_085C_1v44")));
+}
+
+TEST(MappingKey, WildcardRowCoversBothRuns) {
   std::vector<verify::PendingRow> rows = {{"mapping:*", "no flip-flop", 1}};
-  EXPECT_TRUE(verify::listed(rows, verify::mapping_key("tt_085C_1v44")));
-  EXPECT_FALSE(verify::listed({{"mapping:tt_085C_1v44", "one corner", 1}}, verify::mapping_key("tt_085C_1v80")));
+  EXPECT_TRUE(verify::listed(rows, verify::mapping_key("registers", "tt_085C_1v44")));
+  EXPECT_TRUE(verify::listed(rows, verify::mapping_key("logic", "tt_085C_1v44")));
 }

@@ -42,22 +42,29 @@ const std::string rail =
     "process tt\n"
     "temperature 85\n"
     "range qualified\n"
-    "units V A\n"
+    "corners tt_085C_1v44 tt_085C_1v62 tt_085C_1v80\n"
     "group VPWR VPWR\n"
     "\n"
     "mode powered\n"
     "supply VGND 0\n"
     "supply VPWR vdd\n"
     "knots 1.44 1.62 1.8\n"
-    "columns vdd state VGND VPWR\n"
+    "columns vdd[V] state VGND:current[A] VPWR:current[A]\n"
     "leakage 1.44 !A -1.1e-12 1.2e-12\n"
     "leakage 1.44 A -2.1e-12 2.2e-12\n"
     "leakage 1.62 !A -1.3e-12 1.4e-12\n"
     "leakage 1.62 A -2.3e-12 2.4e-12\n"
     "leakage 1.8 !A -1.5e-12 1.6e-12\n"
     "leakage 1.8 A -2.5e-12 2.6e-12\n"
-    "columns state pin start end slope intercept\n"
-    "segment !A VGND 1.44 1.62 -1.111111111e-12 4.888888889e-13\n"
+    "columns state column start[V] end[V] slope[A/V] at_start[A]\n"
+    "segment !A VGND:current[A] 1.44 1.62 -1.111111111e-12 -1.1e-12\n"
+    "segment !A VGND:current[A] 1.62 1.8 -1.111111111e-12 -1.3e-12\n"
+    "segment !A VPWR:current[A] 1.44 1.62 1.111111111e-12 1.2e-12\n"
+    "segment !A VPWR:current[A] 1.62 1.8 1.111111111e-12 1.4e-12\n"
+    "segment A VGND:current[A] 1.44 1.62 -1.111111111e-12 -2.1e-12\n"
+    "segment A VGND:current[A] 1.62 1.8 -1.111111111e-12 -2.3e-12\n"
+    "segment A VPWR:current[A] 1.44 1.62 1.111111111e-12 2.2e-12\n"
+    "segment A VPWR:current[A] 1.62 1.8 1.111111111e-12 2.4e-12\n"
     "end mode\n";
 
 std::string edited(std::string text, const std::string& from, const std::string& to) {
@@ -67,15 +74,35 @@ std::string edited(std::string text, const std::string& from, const std::string&
   return text;
 }
 
-void expect_rail_error(const std::string& text, const std::string& words) {
-  std::string message;
+std::string edited_everywhere(std::string text, const std::string& from, const std::string& to) {
+  EXPECT_NE(text.find(from), std::string::npos) << from;
+  for (size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
+    text.replace(at, from.size(), to);
+  return text;
+}
+
+std::string rail_error(const std::string& text) {
   try {
     parse_rail(text, "case.rail");
-    message = "no error";
   } catch (const RailError& error) {
-    message = error.what();
+    return error.what();
   }
+  return "no error";
+}
+
+void expect_rail_error(const std::string& text, const std::string& words) {
+  std::string message = rail_error(text);
   EXPECT_NE(message.find("case.rail"), std::string::npos) << message;
+  EXPECT_NE(message.find(words), std::string::npos) << message;
+}
+
+// the error names the file and the first line that holds the fragment
+void expect_error_at(const std::string& text, const std::string& fragment, const std::string& words) {
+  size_t at = text.find(fragment);
+  ASSERT_NE(at, std::string::npos) << fragment;
+  std::string line = std::to_string(std::count(text.begin(), text.begin() + at, '\n') + 1);
+  std::string message = rail_error(text);
+  EXPECT_NE(message.find("case.rail:" + line + ":"), std::string::npos) << message;
   EXPECT_NE(message.find(words), std::string::npos) << message;
 }
 
@@ -175,7 +202,7 @@ TEST(GlobMatch, Patterns) {
 }
 
 TEST(RowsCoveringAccuracy, CatchesRowsThatExcuseAccuracy) {
-  std::vector<std::string> keys = {"urrail:verify:unseen/*",   "urrail:*", "*", "urrail:verify:kit_library",
+  std::vector<std::string> keys = {"urrail:verify:unseen/*",   "urrail:*", "*", "urrail:verify:kit",
                                    "urrail:verify:*/" + inv,   "urrail:verify:kit/" + inv,
                                    "urrail:verify:always_on/*"};
   for (const auto& key : keys) {
@@ -206,12 +233,24 @@ TEST(ParseRail, HandTable) {
   EXPECT_EQ(table.cell, inv);
   EXPECT_DOUBLE_EQ(table.temperature, 85.0);
   EXPECT_EQ(table.range, "qualified");
+  EXPECT_EQ(table.corners, (std::vector<std::string>{"tt_085C_1v44", "tt_085C_1v62", "tt_085C_1v80"}));
   ASSERT_EQ(table.modes.size(), 1u);
   ASSERT_NE(table.mode("powered"), nullptr);
   EXPECT_EQ(table.mode("primary_off"), nullptr);
   const RailMode& mode = table.modes[0];
   EXPECT_EQ(mode.knots, (std::vector<double>{1.44, 1.62, 1.8}));
   EXPECT_EQ(mode.pins, (std::vector<std::string>{"VGND", "VPWR"}));
+  ASSERT_EQ(mode.columns.size(), 2u);
+  EXPECT_EQ(mode.columns[1].owner, "VPWR");
+  EXPECT_EQ(mode.columns[1].quantity, "current");
+  EXPECT_EQ(mode.columns[1].unit, "A");
+  ASSERT_EQ(mode.segments.size(), 8u);
+  EXPECT_EQ(mode.segments[1].state, "!A");
+  EXPECT_EQ(mode.segments[1].column.owner, "VGND");
+  EXPECT_DOUBLE_EQ(mode.segments[1].start, 1.62);
+  EXPECT_DOUBLE_EQ(mode.segments[1].end, 1.8);
+  EXPECT_DOUBLE_EQ(mode.segments[1].slope, -1.111111111e-12);
+  EXPECT_DOUBLE_EQ(mode.segments[1].at_start, -1.3e-12);
   EXPECT_EQ(mode.supplies.at("VPWR"), "vdd");
   EXPECT_EQ(mode.leakage.at("A").at("VPWR"), (std::vector<double>{2.2e-12, 2.4e-12, 2.6e-12}));
   EXPECT_EQ(mode.leakage.at("!A").at("VGND"), (std::vector<double>{-1.1e-12, -1.3e-12, -1.5e-12}));
@@ -250,13 +289,15 @@ TEST(ParseRail, ModeWithoutEndThrows) {
 }
 
 TEST(ParseRail, UnknownLineThrows) {
-  expect_rail_error(edited(rail, "units V A\n", "units V A\ncorner tt_085C_1v44\n"), "corner tt_085C_1v44");
+  expect_rail_error(edited(rail, "range qualified\n", "range qualified\ncorner tt_085C_1v44\n"), "corner tt_085C_1v44");
+  expect_rail_error(edited(rail, "range qualified\n", "range qualified\nunits V A\n"), "units V A");
   expect_rail_error(edited(rail, "leakage 1.44 A -2.1e-12 2.2e-12\n", "leakage 1.44 A -2.1e-12\n"), "leakage 1.44 A");
 }
 
 TEST(ParseRail, MissingCellThrows) {
   expect_rail_error(edited(rail, "cell sky130_fd_sc_hd__inv_1\n", ""), "cell");
   expect_rail_error(edited(rail, "temperature 85\n", ""), "temperature");
+  expect_rail_error(edited(rail, "corners tt_085C_1v44 tt_085C_1v62 tt_085C_1v80\n", ""), "corners");
   expect_rail_error("cell " + inv + "\ntemperature 85\n", "modes");
 }
 
@@ -358,7 +399,8 @@ TEST(CompareLibrary, EachCellCountsOnce) {
   EXPECT_NEAR(reordered.pooled, 230, 1e-6);
 }
 
-TEST(CompareLibrary, FigurePastGateWhenMostCellsMiss) {
+// the library figure was a gate; it is now reported beside the pooled figure, and release is decided cell by cell
+TEST(KitVerdict, LibraryFigurePastGIsReportedAndNoMiss) {
   Comparison comparison = compare({{"sky130_fd_sc_hd__inv_1", {5, 15}},
                                    {"sky130_fd_sc_hd__fa_1", {300, 310, 290}},
                                    {"sky130_fd_sc_hd__nand2_1", {60, 100}}});
@@ -366,6 +408,56 @@ TEST(CompareLibrary, FigurePastGateWhenMostCellsMiss) {
   EXPECT_NEAR(comparison.library, 80, 1e-6);
   EXPECT_GT(comparison.library, kit_gate_percent);
   EXPECT_NEAR(comparison.pooled, 100, 1e-6);
+
+  std::vector<Miss> misses = kit_misses(comparison, kit_gate_percent);
+  ASSERT_EQ(misses.size(), 2u);
+  EXPECT_EQ(misses[0].key, accuracy_key("kit", "sky130_fd_sc_hd__fa_1"));
+  EXPECT_EQ(misses[1].key, accuracy_key("kit", "sky130_fd_sc_hd__nand2_1"));
+}
+
+TEST(KitVerdict, MostCellsMissEachListedPassesAndOneUnlistedFails) {
+  std::vector<std::string> corners = {"tt_085C_1v44", "tt_085C_1v98"};
+  std::string inv_1 = "sky130_fd_sc_hd__inv_1", fa_1 = "sky130_fd_sc_hd__fa_1", nor2_1 = "sky130_fd_sc_hd__nor2_1",
+              nand2_1 = "sky130_fd_sc_hd__nand2_1";
+  Comparison comparison =
+      compare({{inv_1, {5, 15}}, {fa_1, {300, 310, 290}}, {nor2_1, {70, 90}}, {nand2_1, {60, 100}}});
+  ASSERT_EQ(comparison.failure, "");
+  std::vector<PendingRow> rows;
+  for (const auto& cell : {fa_1, nor2_1, nand2_1})
+    rows.push_back({"urrail:liberty:" + cell + "/*/present", "kit median past G", 1});
+
+  std::vector<Miss> misses = kit_misses(comparison, kit_gate_percent);
+  ASSERT_EQ(misses.size(), 3u);
+  EXPECT_EQ(judge_misses(misses, rows, corners), 0);
+  for (const auto& miss : misses) EXPECT_TRUE(miss.excused) << miss.key;
+
+  rows.erase(rows.begin() + 1);
+  misses = kit_misses(comparison, kit_gate_percent);
+  EXPECT_EQ(judge_misses(misses, rows, corners), 1);
+  EXPECT_FALSE(misses[1].excused);
+  EXPECT_EQ(misses[1].cell, nor2_1);
+}
+
+TEST(KitVerdict, MedianJustPastGIsAMissAndJustInsideIsNot) {
+  Comparison at = compare({{"sky130_fd_sc_hd__inv_1", {49.99, 49.99}}});
+  ASSERT_EQ(at.failure, "");
+  EXPECT_TRUE(kit_misses(at, kit_gate_percent).empty());
+  Comparison past = compare({{"sky130_fd_sc_hd__inv_1", {50.01, 50.01}}});
+  EXPECT_EQ(kit_misses(past, kit_gate_percent).size(), 1u);
+}
+
+TEST(KitVerdict, ComparisonThatCannotBeMadeIsAMiss) {
+  auto [ours, kit] = cell_pair(inv, {10, 20});
+  Comparison garbled = compare_library(library(ours), library(kit), {inv, "sky130_fd_sc_hd__nand2_1"}, "tt_025C_1v80");
+  std::vector<Miss> misses = kit_misses(garbled, kit_gate_percent);
+  ASSERT_EQ(misses.size(), 1u);
+  EXPECT_EQ(misses[0].cell, "sky130_fd_sc_hd__nand2_1");
+
+  Comparison empty = compare_library(library(ours), library(kit), {}, "tt_025C_1v80");
+  misses = kit_misses(empty, kit_gate_percent);
+  ASSERT_EQ(misses.size(), 1u);
+  EXPECT_EQ(misses[0].key, accuracy_key("kit", ""));
+  EXPECT_EQ(judge_misses(misses, {{"urrail:liberty:*/*/present", "reason", 1}}, {"tt_085C_1v44"}), 1);
 }
 
 TEST(CompareLibrary, FailedCellFailsLibrary) {
@@ -386,7 +478,7 @@ TEST(Excused, PresentRowsExcuseOnlyTheKitMiss) {
   EXPECT_TRUE(excused(accuracy_key("kit", cell), cell, all, corners));
   EXPECT_FALSE(excused(accuracy_key("unseen", cell), cell, all, corners));
   EXPECT_FALSE(excused(accuracy_key("liberty", cell), cell, all, corners));
-  EXPECT_FALSE(excused(accuracy_key("kit_library", ""), "", all, corners));
+  EXPECT_FALSE(excused(accuracy_key("kit", ""), "", all, corners));
   EXPECT_FALSE(excused(accuracy_key("kit", "sky130_fd_sc_hd__inv_1"), "sky130_fd_sc_hd__inv_1", all, corners));
 
   // one corner's row alone is not enough
@@ -400,11 +492,12 @@ namespace {
 const std::string compared =
     "cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1\n"
     "temperature 25\n"
+    "corners tt_025C_1v80\n"
     "group KAPWR KAPWR VPB\n"
     "group VPWR VPWR\n"
     "mode powered\n"
     "knots 1.8\n"
-    "columns vdd state KAPWR VGND VNB VPB VPWR\n"
+    "columns vdd[V] state KAPWR:current[A] VGND:current[A] VNB:current[A] VPB:current[A] VPWR:current[A]\n"
     "leakage 1.8 !A 1e-12 -3.4e-12 -0.1e-12 2e-12 0.5e-12\n"
     "leakage 1.8 A 3e-12 -4.1e-12 -0.2e-12 1e-12 0.3e-12\n"
     "end mode\n";
@@ -412,8 +505,9 @@ const std::string compared =
 Comparison tagged(const std::string& corner, double scale) {
   // S0 and S2 carry most of their current in the n-well
   auto split = [&](const std::string& cell) {
-    std::string text = "cell " + cell + "\ntemperature 25\ngroup VPWR VPWR VPB\nmode powered\nknots 1.8\n"
-                       "columns vdd state VPB VPWR\n";
+    std::string text = "cell " + cell + "\ntemperature 25\ncorners " + corner +
+                       "\ngroup VPWR VPWR VPB\nmode powered\nknots 1.8\ncolumns vdd[V] state VPB:current[A] "
+                       "VPWR:current[A]\n";
     for (int i = 0; i < (cell == inv ? 2 : 4); ++i)
       text += "leakage 1.8 S" + std::to_string(i) + (i % 2 ? " 1e-12 3e-12\n" : " 3e-12 1e-12\n");
     return parse_rail(text + "end mode\n", cell + ".rail");
@@ -705,13 +799,23 @@ TEST(Playback, DeckHoldsTheTablesValues) {
 namespace {
 
 const std::string rail_columns =
-    "arc VPWR VGND VPWR\n"
-    "columns vdd arc decap esr g_leak decap_min decap_max\n"
-    "rail 1.44 VPWR 2.2e-15 1400 1e-11 1.7e-15 2.7e-15\n"
-    "rail 1.62 VPWR 2.1e-15 1200 2e-11 1.6e-15 2.6e-15\n"
-    "rail 1.8 VPWR 2.05e-15 1100 3e-11 1.5e-15 2.5e-15\n"
-    "columns arc quantity start end slope intercept\n"
-    "rail_segment VPWR decap 1.44 1.62 -5.555555556e-16 3e-15\n"
+    "arc VPWR/VGND moves VPWR\n"
+    "columns vdd[V] VPWR/VGND:decap[F] VPWR/VGND:esr[ohm] VPWR/VGND:g_leak[S] VPWR/VGND:decap_min[F] "
+    "VPWR/VGND:decap_max[F]\n"
+    "rail 1.44 2.2e-15 1400 1e-11 1.7e-15 2.7e-15\n"
+    "rail 1.62 2.1e-15 1200 2e-11 1.6e-15 2.6e-15\n"
+    "rail 1.8 2.05e-15 1100 3e-11 1.5e-15 2.5e-15\n"
+    "columns column start[V] end[V] slope[unit/V] at_start[unit]\n"
+    "rail_segment VPWR/VGND:decap[F] 1.44 1.62 -5.555555556e-16 2.2e-15\n"
+    "rail_segment VPWR/VGND:decap[F] 1.62 1.8 -2.777777778e-16 2.1e-15\n"
+    "rail_segment VPWR/VGND:esr[ohm] 1.44 1.62 -1111.111111 1400\n"
+    "rail_segment VPWR/VGND:esr[ohm] 1.62 1.8 -555.5555556 1200\n"
+    "rail_segment VPWR/VGND:g_leak[S] 1.44 1.62 5.555555556e-11 1e-11\n"
+    "rail_segment VPWR/VGND:g_leak[S] 1.62 1.8 5.555555556e-11 2e-11\n"
+    "rail_segment VPWR/VGND:decap_min[F] 1.44 1.62 -5.555555556e-16 1.7e-15\n"
+    "rail_segment VPWR/VGND:decap_min[F] 1.62 1.8 -5.555555556e-16 1.6e-15\n"
+    "rail_segment VPWR/VGND:decap_max[F] 1.44 1.62 -5.555555556e-16 2.7e-15\n"
+    "rail_segment VPWR/VGND:decap_max[F] 1.62 1.8 -5.555555556e-16 2.6e-15\n"
     "end mode\n";
 
 std::string with_rail(const std::string& columns) { return edited(rail, "end mode\n", columns); }
@@ -722,28 +826,122 @@ TEST(ParseRail, RailColumnsOfEachArc) {
   RailTable table = parse_rail(with_rail(rail_columns), "case.rail");
   const RailMode& mode = table.modes[0];
   ASSERT_EQ(mode.arcs.size(), 1u);
+  EXPECT_EQ(mode.arcs[0].power, "VPWR");
   EXPECT_EQ(mode.arcs[0].ground, "VGND");
+  EXPECT_EQ(mode.arcs[0].moved, std::vector<std::string>{"VPWR"});
   EXPECT_EQ(mode.arcs[0].values.at("esr"), (std::vector<double>{1400, 1200, 1100}));
   EXPECT_NEAR(table_rail(mode, "VPWR", "esr", 1.71), 1150, 1e-9);
   EXPECT_NEAR(table_rail(mode, "VPWR", "decap", 1.5), 2.2e-15 - 0.1e-15 / 3, 1e-27);
+  ASSERT_EQ(mode.rail_columns.size(), 5u);
+  EXPECT_EQ(mode.rail_columns[1].owner, "VPWR/VGND");
+  EXPECT_EQ(mode.rail_columns[1].quantity, "esr");
+  EXPECT_EQ(mode.rail_columns[1].unit, "ohm");
+  EXPECT_EQ(mode.rail_segments.size(), 10u);
 
   // a cell without inputs writes its one state as a dash
-  std::string one_state = edited(edited(edited(rail, "leakage 1.44 !A", "leakage 1.44 -"), "leakage 1.62 !A",
-                                        "leakage 1.62 -"),
-                                 "leakage 1.8 !A", "leakage 1.8 -");
+  std::string one_state = edited_everywhere(rail, " !A ", " - ");
   EXPECT_EQ(parse_rail(one_state, "case.rail").modes[0].leakage.count(""), 1u);
+  EXPECT_EQ(parse_rail(one_state, "case.rail").modes[0].segments[0].state, "");
 }
 
 TEST(ParseRail, GarbledRailColumnsThrow) {
-  expect_rail_error(with_rail(edited(rail_columns, "arc VPWR VGND VPWR", "arc VPWR VGND VPB")), "own pin first");
-  expect_rail_error(with_rail(edited(rail_columns, "rail 1.62 VPWR", "rail 1.62 KAPWR")), "no arc line");
-  expect_rail_error(with_rail(edited(rail_columns, "rail 1.62 VPWR", "rail 1.8 VPWR")), "next knot");
-  expect_rail_error(with_rail(edited(rail_columns, "rail 1.8 VPWR 2.05e-15 1100 3e-11 1.5e-15 2.5e-15\n", "")),
+  expect_rail_error(with_rail(edited(rail_columns, "arc VPWR/VGND moves VPWR", "arc VPWR/VGND moves VPB")),
+                    "own pin first");
+  expect_rail_error(with_rail(edited(rail_columns, "arc VPWR/VGND moves", "arc VPWR moves")), "POWER/GROUND");
+  expect_rail_error(with_rail(edited(rail_columns, " VPWR/VGND:esr[ohm]", " KAPWR/VGND:esr[ohm]")), "unknown arc");
+  expect_rail_error(with_rail(edited(rail_columns, " VPWR/VGND:esr[ohm]", " VPWR/VGND:resistance[ohm]")),
+                    "unknown column");
+  expect_rail_error(with_rail(edited(rail_columns, " VPWR/VGND:esr[ohm]", " VPWR/VGND:decap[F]")), "twice");
+  expect_rail_error(with_rail(edited(rail_columns, "rail 1.62 ", "rail 1.8 ")), "next knot");
+  expect_rail_error(with_rail(edited(rail_columns, "rail 1.8 2.05e-15 1100 3e-11 1.5e-15 2.5e-15\n", "")),
                     "lacks rail rows");
-  expect_rail_error(with_rail(edited(rail_columns, "rail 1.44 VPWR 2.2e-15 1400", "rail 1.44 VPWR 2.2e-15 many")),
-                    "case.rail");
-  expect_rail_error(with_rail(edited(rail_columns, "arc VPWR VGND VPWR\n", "")), "before any arc");
-  expect_rail_error(with_rail("arc VPWR VGND VPWR\narc VPWR VGND VPWR\n" + rail_columns.substr(19)), "twice");
+  expect_rail_error(with_rail(edited(rail_columns, "rail 1.44 2.2e-15 1400", "rail 1.44 2.2e-15 many")), "many");
+  expect_rail_error(with_rail(edited(rail_columns, "arc VPWR/VGND moves VPWR\n", "")), "before any arc");
+  expect_rail_error(with_rail("arc VPWR/VGND moves VPWR\n" + rail_columns), "twice");
+}
+
+TEST(ParseRail, ColumnWithWrongUnitThrowsAtItsLine) {
+  expect_error_at(edited(rail, "VPWR:current[A]\n", "VPWR:current[mA]\n"), "columns vdd[V] state", "current is in A");
+  expect_error_at(edited(rail, "columns vdd[V] state", "columns vdd[mV] state"), "columns vdd[mV]", "vdd is in V");
+  expect_error_at(edited(rail, "state VGND:current[A]", "state VGND:current"), "columns vdd[V] state", "no unit");
+  expect_error_at(edited(rail, "state VGND:current[A]", "state VGND:decap[F]"), "columns vdd[V] state",
+                  "VGND:decap[F]");
+  expect_error_at(edited(rail, "slope[A/V]", "slope[A]"), "columns state column", "slope[A/V]");
+  expect_error_at(edited(rail, "segment A VPWR:current[A] 1.62", "segment A VPWR:current[V] 1.62"),
+                  "segment A VPWR:current[V]", "current is in A");
+
+  std::string arc_columns = "columns vdd[V] VPWR/VGND";
+  expect_error_at(with_rail(edited(rail_columns, "VPWR/VGND:g_leak[S]", "VPWR/VGND:g_leak[A]")), arc_columns,
+                  "g_leak is in S");
+  expect_error_at(with_rail(edited(rail_columns, "VPWR/VGND:esr[ohm] ", "VPWR/VGND:esr[kohm] ")), arc_columns,
+                  "esr is in ohm");
+  expect_error_at(with_rail(edited(rail_columns, "VPWR/VGND:decap[F]", "VPWR/VGND:decap[pF]")), arc_columns,
+                  "decap is in F");
+  expect_error_at(with_rail(edited(rail_columns, "VPWR/VGND:decap_min[F]", "VPWR/VGND:decap_min[S]")), arc_columns,
+                  "decap_min is in F");
+  expect_error_at(with_rail(edited(rail_columns, "VPWR/VGND:decap_max[F]", "VPWR/VGND:decap_max[]")), arc_columns,
+                  "no unit");
+  expect_error_at(with_rail(edited(rail_columns, "slope[unit/V]", "slope[F/V]")), "columns column", "slope[unit/V]");
+}
+
+TEST(ParseRail, SegmentThatMissesItsKnotsThrowsAtItsLine) {
+  // at its start, at its end through its slope, and in a rail column
+  expect_error_at(edited(rail, "1.62 1.8 -1.111111111e-12 -1.3e-12", "1.62 1.8 -1.111111111e-12 -1.35e-12"),
+                  "-1.35e-12", "segment of !A VGND:current[A]");
+  expect_error_at(edited(rail, "1.44 1.62 1.111111111e-12 2.2e-12", "1.44 1.62 2e-12 2.2e-12"), "1.44 1.62 2e-12",
+                  "segment of A VPWR:current[A]");
+  expect_error_at(with_rail(edited(rail_columns, "-555.5555556 1200", "-555.5 1200")), "-555.5 1200",
+                  "segment of VPWR/VGND:esr[ohm]");
+
+  // one segment in every interval of every column, none across a knot and none in a table of one knot
+  expect_error_at(edited(rail, "segment A VGND:current[A] 1.62 1.8 -1.111111111e-12 -2.3e-12\n", ""), "end mode",
+                  "A VGND:current[A] has no segment from 1.62 to 1.8 V");
+  expect_error_at(with_rail(edited(rail_columns, "rail_segment VPWR/VGND:g_leak[S] 1.44 1.62 5.555555556e-11 1e-11\n",
+                                   "")),
+                  "end mode", "VPWR/VGND:g_leak[S] has no segment from 1.44 to 1.62 V");
+  expect_error_at(edited(rail, "segment A VGND:current[A] 1.62 1.8 -1.111111111e-12 -2.3e-12\n",
+                         "segment A VGND:current[A] 1.62 1.8 -1.111111111e-12 -2.3e-12\n"
+                         "segment A VGND:current[A] 1.62 1.80 -1.111111111e-12 -2.3e-12\n"),
+                  "1.62 1.80", "a second segment");
+  expect_error_at(edited(rail, "segment !A VPWR:current[A] 1.62 1.8 1.111111111e-12 1.4e-12",
+                         "segment !A VPWR:current[A] 1.44 1.8 1.111111111e-12 1.2e-12"),
+                  "1.44 1.8", "does not join two neighbouring knots");
+  expect_error_at(edited(compared, "end mode\n",
+                         "columns state column start[V] end[V] slope[A/V] at_start[A]\n"
+                         "segment !A VPWR:current[A] 1.8 1.98 1e-12 5e-13\nend mode\n"),
+                  "segment !A", "does not join two neighbouring knots");
+  expect_error_at(edited(rail, "segment A VPWR:current[A] 1.44", "segment B VPWR:current[A] 1.44"), "segment B",
+                  "unknown state B");
+  expect_error_at(edited(rail, "segment A VPWR:current[A] 1.44", "segment A VPB:current[A] 1.44"), "segment A VPB",
+                  "unknown column VPB:current[A]");
+}
+
+TEST(ParseRail, GarbledFloorThrowsAtItsLine) {
+  expect_error_at(edited(rail, "leakage 1.62 A -2.3e-12", "leakage 1.62 A flor"), "leakage 1.62 A flor",
+                  "'flor' is not a number");
+  expect_error_at(edited(rail, "1.44 1.62 -1.111111111e-12 -1.1e-12", "1.44 1.62 -1.111111111e-12 Floor"),
+                  "1.44 1.62 -1.111111111e-12 Floor", "'Floor' is not a number");
+
+  // floor stands for a current or a g_leak, never for a slope, a voltage, a decap or an ESR
+  expect_error_at(edited(rail, "1.44 1.62 -1.111111111e-12 -1.1e-12", "1.44 1.62 floor -1.1e-12"),
+                  "1.44 1.62 floor", "'floor' is not a number");
+  expect_error_at(edited(rail, "leakage 1.62 A", "leakage floor A"), "leakage floor A", "'floor' is not a number");
+  expect_error_at(with_rail(edited(rail_columns, "rail 1.62 2.1e-15 1200", "rail 1.62 2.1e-15 floor")),
+                  "rail 1.62 2.1e-15 floor", "VPWR/VGND:esr[ohm] is never written floor");
+}
+
+TEST(ParseRail, FloorReadsAsZero) {
+  std::string text = edited(rail, "leakage 1.44 !A -1.1e-12", "leakage 1.44 !A floor");
+  text = edited(text, "1.44 1.62 -1.111111111e-12 -1.1e-12", "1.44 1.62 -7.222222222e-12 floor");
+  text = edited(text, "end mode\n", rail_columns);
+  text = edited(text, "rail 1.44 2.2e-15 1400 1e-11", "rail 1.44 2.2e-15 1400 floor");
+  text = edited(text, "1.44 1.62 5.555555556e-11 1e-11", "1.44 1.62 1.111111111e-10 floor");
+  const RailMode mode = parse_rail(text, "case.rail").modes[0];
+  EXPECT_EQ(mode.leakage.at("!A").at("VGND"), (std::vector<double>{0.0, -1.3e-12, -1.5e-12}));
+  EXPECT_EQ(mode.segments[0].at_start, 0.0);
+  EXPECT_NEAR(table_current(mode, "!A", "VGND", 1.53), -0.65e-12, 1e-24);
+  EXPECT_EQ(mode.arcs[0].values.at("g_leak"), (std::vector<double>{0.0, 2e-11, 3e-11}));
+  EXPECT_NEAR(table_rail(mode, "VPWR", "g_leak", 1.53), 1e-11, 1e-22);
 }
 
 TEST(LeakageByState, CellWithoutInputs) {

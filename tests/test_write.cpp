@@ -103,6 +103,25 @@ void expect_close(double actual, double expected) {
   EXPECT_NEAR(actual, expected, 1e-9 * std::fabs(expected)) << "expected " << expected;
 }
 
+measure::CellResult inverter_at(const std::vector<double>& knots) {
+  measure::CellResult result = inverter_result();
+  measure::ModeResult mode;
+  mode.mode = cell::Mode::powered;
+  mode.temperature = 85;
+  mode.knots = knots;
+  for (double knot : knots) mode.points.push_back(point(inverter(), cell::Mode::powered, knot));
+  result.modes.push_back(mode);
+  return result;
+}
+
+const verify::RailSegment* segment_of(const std::vector<verify::RailSegment>& segments, const std::string& state,
+                                      const std::string& owner, const std::string& quantity) {
+  for (const auto& segment : segments)
+    if (segment.state == state && segment.column.owner == owner && segment.column.quantity == quantity)
+      return &segment;
+  return nullptr;
+}
+
 }
 
 TEST(LibraryGroup, OneGroupPerStateAndPowerPinWithItsWell) {
@@ -269,7 +288,7 @@ TEST(RailText, ReadsBackTheSameTable) {
   for (double knot : mode.knots) mode.points.push_back(point(cell, cell::Mode::powered, knot));
   result.modes.push_back(mode);
 
-  std::string text = write::rail_text(cell, result, settings, 1.8, "unit test");
+  std::string text = write::rail_text(cell, result, settings, sky130(), "unit test");
   verify::RailTable table = verify::parse_rail(text, "inv_1.rail");
 
   EXPECT_EQ(table.cell, "sky130_fd_sc_hd__inv_1");
@@ -314,7 +333,9 @@ TEST(RailText, ReadsBackTheSameTable) {
   EXPECT_THROW(verify::table_rail(read, "VPWR", "decap", 2.0), verify::RailError);
 
   // each rail column's segments, as the leakage columns give theirs
-  EXPECT_NE(text.find("rail_segment VPWR esr 1.44 1.53 "), std::string::npos);
+  EXPECT_NE(text.find("rail_segment VPWR/VGND:esr[ohm] 1.44 1.53 "), std::string::npos);
+  EXPECT_EQ(read.rail_segments.size(), 5 * (mode.knots.size() - 1));
+  EXPECT_EQ(read.segments.size(), 2 * 4 * (mode.knots.size() - 1));
   EXPECT_NE(text.find("method rail models "), std::string::npos);
 }
 
@@ -328,7 +349,7 @@ TEST(RailText, PointWithoutItsRailSweepThrows) {
   for (double knot : mode.knots) mode.points.push_back(point(cell, cell::Mode::powered, knot));
   mode.points[1].rail.clear();
   result.modes.push_back(mode);
-  EXPECT_THROW(write::rail_text(cell, result, settings, 1.8, "unit test"), cell::CellError);
+  EXPECT_THROW(write::rail_text(cell, result, settings, sky130(), "unit test"), cell::CellError);
 }
 
 TEST(LibraryGroup, CellWithoutInputsHasOneGroupWithoutWhen) {
@@ -362,11 +383,11 @@ TEST(RailText, FailedCellOrMissingKnotThrows) {
   mode.knots = {1.44, 1.62};
   mode.points.push_back(point(cell, cell::Mode::powered, 1.44));
   result.modes.push_back(mode);
-  EXPECT_THROW(write::rail_text(cell, result, settings, 1.8, "unit test"), cell::CellError);
+  EXPECT_THROW(write::rail_text(cell, result, settings, sky130(), "unit test"), cell::CellError);
 
   result.failures.push_back("state A failed every attempt");
   result.modes[0].points.push_back(point(cell, cell::Mode::powered, 1.62));
-  EXPECT_THROW(write::rail_text(cell, result, settings, 1.8, "unit test"), cell::CellError);
+  EXPECT_THROW(write::rail_text(cell, result, settings, sky130(), "unit test"), cell::CellError);
 }
 
 TEST(RailText, ComparedCornerIsOnePointWithItsSplit) {
@@ -382,6 +403,7 @@ TEST(RailText, ComparedCornerIsOnePointWithItsSplit) {
   EXPECT_EQ(text.find("segment "), std::string::npos);
   verify::RailTable table = verify::parse_rail(text, "compare.rail");
   EXPECT_DOUBLE_EQ(table.temperature, 25.0);
+  EXPECT_EQ(table.corners, std::vector<std::string>{"tt_025C_1v80"});
   ASSERT_EQ(table.modes.size(), 1u);
   EXPECT_EQ(table.modes[0].knots, std::vector<double>{1.8});
 
@@ -392,6 +414,107 @@ TEST(RailText, ComparedCornerIsOnePointWithItsSplit) {
     expect_close(split.at(when).supply, current(when, "VPWR", 1.8) + current(when, "VPB", 1.8));
     expect_close(split.at(when).well, current(when, "VPB", 1.8));
   }
+}
+
+TEST(RailText, HeaderAndOneSegmentByHand) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Settings settings = cell::read_settings(settings_file);
+  std::string text = write::rail_text(inverter(), inverter_at({1.44, 1.8}), settings, sky130(), "unit test");
+  verify::RailTable table = verify::parse_rail(text, "inv_1.rail");
+
+  EXPECT_EQ(table.cell, "sky130_fd_sc_hd__inv_1");
+  EXPECT_EQ(table.corners,
+            (std::vector<std::string>{"tt_085C_1v44", "tt_085C_1v62", "tt_085C_1v80", "tt_085C_1v98"}));
+  EXPECT_NE(text.find("\ncorners tt_085C_1v44 tt_085C_1v62 tt_085C_1v80 tt_085C_1v98\n"), std::string::npos);
+  EXPECT_EQ(text.find("\nunits "), std::string::npos);
+  ASSERT_EQ(table.modes.size(), 1u);
+  const verify::RailMode& read = table.modes[0];
+
+  // each column's pg_pin or arc and its unit
+  EXPECT_NE(text.find("\ncolumns vdd[V] state VGND:current[A] VNB:current[A] VPB:current[A] VPWR:current[A]\n"),
+            std::string::npos);
+  std::vector<std::string> pins = {"VGND", "VNB", "VPB", "VPWR"};
+  ASSERT_EQ(read.columns.size(), pins.size());
+  for (size_t i = 0; i < pins.size(); ++i) {
+    EXPECT_EQ(read.columns[i].owner, pins[i]);
+    EXPECT_EQ(read.columns[i].quantity, "current");
+    EXPECT_EQ(read.columns[i].unit, "A");
+  }
+  EXPECT_NE(text.find("\narc VPWR/VGND moves VPWR VPB\n"), std::string::npos);
+  std::vector<std::pair<std::string, std::string>> units = {
+      {"decap", "F"}, {"esr", "ohm"}, {"g_leak", "S"}, {"decap_min", "F"}, {"decap_max", "F"}};
+  ASSERT_EQ(read.rail_columns.size(), units.size());
+  for (size_t i = 0; i < units.size(); ++i) {
+    EXPECT_EQ(read.rail_columns[i].owner, "VPWR/VGND");
+    EXPECT_EQ(read.rail_columns[i].quantity, units[i].first);
+    EXPECT_EQ(read.rail_columns[i].unit, units[i].second);
+  }
+
+  // A on VPB: 4.9 pA times vdd squared is 10.16064 pA at 1.44 V and 15.876 pA at 1.8 V, 5.71536 pA up in 0.36 V
+  const verify::RailSegment* leakage = segment_of(read.segments, "A", "VPB", "current");
+  ASSERT_NE(leakage, nullptr);
+  EXPECT_DOUBLE_EQ(leakage->start, 1.44);
+  EXPECT_DOUBLE_EQ(leakage->end, 1.8);
+  expect_close(leakage->slope, 15.876e-12);
+  expect_close(leakage->at_start, 10.16064e-12);
+  EXPECT_NE(text.find("\nsegment A VPB:current[A] 1.44 1.8 1.5876e-11 1.016064e-11\n"), std::string::npos);
+
+  // esr: 1400 ohm less 150 times vdd squared is 1088.96 ohm at 1.44 V and 914 ohm at 1.8 V, 174.96 ohm down in 0.36 V
+  const verify::RailSegment* esr = segment_of(read.rail_segments, "", "VPWR/VGND", "esr");
+  ASSERT_NE(esr, nullptr);
+  expect_close(esr->slope, -486);
+  expect_close(esr->at_start, 1088.96);
+  EXPECT_NE(text.find("\nrail_segment VPWR/VGND:esr[ohm] 1.44 1.8 -486 1088.96\n"), std::string::npos);
+}
+
+TEST(RailText, UnderTheFloorIsWrittenFloorAndReadAsZero) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Settings settings = cell::read_settings(settings_file);
+  measure::CellResult result = inverter_at({1.44, 1.8});
+
+  // just under the gmin line's 10 fA floor with A low, just over it with A high, of both signs
+  measure::PointResult& low = result.modes[0].points[0];
+  for (auto& state : low.states) {
+    bool under = state.when == "!A";
+    state.current["VNB"] = under ? -0.999e-14 : -1.001e-14;
+    state.current["VPB"] = under ? 0.999e-14 : 1.001e-14;
+  }
+  low.rail[0].conductance = 0.999e-14;
+  result.modes[0].points[1].rail[0].conductance = -1.001e-14;
+  std::string text = write::rail_text(inverter(), result, settings, sky130(), "unit test");
+
+  auto written = [](double value) { return liberty::format_number(value); };
+  EXPECT_NE(text.find("\nleakage 1.44 !A " + written(current("!A", "VGND", 1.44)) + " floor floor " +
+                      written(current("!A", "VPWR", 1.44)) + "\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("\nleakage 1.44 A " + written(current("A", "VGND", 1.44)) + " -1.001e-14 1.001e-14 " +
+                      written(current("A", "VPWR", 1.44)) + "\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("\nrail 1.44 " + written(rail_value("decap", 1.44)) + " " + written(rail_value("esr", 1.44)) +
+                      " floor "),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("\nrail 1.8 " + written(rail_value("decap", 1.8)) + " " + written(rail_value("esr", 1.8)) +
+                      " -1.001e-14 "),
+            std::string::npos)
+      << text;
+
+  // floor reads as zero, and the segment from it runs through zero
+  verify::RailTable table = verify::parse_rail(text, "inv_1.rail");
+  const verify::RailMode& read = table.modes[0];
+  EXPECT_EQ(read.leakage.at("!A").at("VNB")[0], 0.0);
+  EXPECT_EQ(read.leakage.at("!A").at("VPB")[0], 0.0);
+  EXPECT_EQ(read.leakage.at("A").at("VNB")[0], -1.001e-14);
+  EXPECT_EQ(read.leakage.at("A").at("VPB")[0], 1.001e-14);
+  EXPECT_EQ(read.arcs[0].values.at("g_leak"), (std::vector<double>{0.0, -1.001e-14}));
+  const verify::RailSegment* from_floor = segment_of(read.segments, "!A", "VPB", "current");
+  ASSERT_NE(from_floor, nullptr);
+  EXPECT_EQ(from_floor->at_start, 0.0);
+  expect_close(from_floor->slope, current("!A", "VPB", 1.8) / 0.36);
+  EXPECT_NE(text.find("\nsegment !A VPB:current[A] 1.44 1.8 " + written(from_floor->slope) + " floor\n"),
+            std::string::npos);
 }
 
 TEST(LibraryGroup, FlipFlopAsTheKitDescribesIt) {

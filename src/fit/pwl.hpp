@@ -27,7 +27,9 @@ struct Segment {
   double start = 0;
   double end = 0;
   double slope = 0;
+  // the value at 0 V, and at the start voltage
   double intercept = 0;
+  double at_start = 0;
 };
 
 double interpolate(const std::vector<double>& knots, const std::vector<double>& values, double at);

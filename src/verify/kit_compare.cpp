@@ -216,7 +216,9 @@ std::string comparison_report(const std::vector<Comparison>& comparisons, const 
   for (const auto& comparison : comparisons) {
     bool gated = comparison.corner == gated_corner;
     out << "## " << comparison.corner << (gated ? "" : " (reported, not gated)") << "\n\n";
-    if (gated) out << "Gate G is " << percent(gate_percent) << " on each cell's median and on the library figure.\n\n";
+    if (gated)
+      out << "Gate G is " << percent(gate_percent) << " on each cell's median. A cell past it is left out of every "
+          << "released file and listed by name with its error. The library and pooled figures are reported, not gated.\n\n";
 
     std::vector<std::string> columns = {"cell", "states", "median error", "least", "greatest"};
     for (const auto& tag : tags) {
@@ -254,9 +256,8 @@ std::string comparison_report(const std::vector<Comparison>& comparisons, const 
     }
     out << "\n";
     if (comparison.failure.empty()) {
-      out << "Library figure (median of the cells' medians, each cell once): " << percent(comparison.library);
-      if (gated) out << (comparison.library <= gate_percent ? ", pass" : ", miss");
-      out << ". Median pooled over every state: " << percent(comparison.pooled) << ".\n\n";
+      out << "Library figure (median of the cells' medians, each cell once, released or not): "
+          << percent(comparison.library) << ". Median pooled over every state: " << percent(comparison.pooled) << ".\n\n";
       out << "By mechanism, the median of the cells' medians, each cell with states of that tag once, and the "
           << "median pooled over the states of that tag:\n\n";
       out << table_head({"mechanism", "cells", "library figure", "states", "pooled"});

@@ -1,5 +1,6 @@
 #include "verify/mapping.hpp"
 
+#include "cell/function.hpp"
 #include "measure/characterise.hpp"
 #include "spice/cache.hpp"
 #include "spice/deck.hpp"
@@ -18,9 +19,6 @@ namespace fs = std::filesystem;
 namespace urrail::verify {
 
 namespace {
-
-const std::string mapped_module = "small_mapped";
-const std::string testbench_top = "small_tb";
 
 std::string quote(const std::string& text) {
   std::string out = "'";
@@ -66,8 +64,29 @@ std::string verdict_text(const MappingResult& result) {
          std::to_string(result.verdict->mismatches);
 }
 
+bool is_buffer(const liberty::Group& cell) {
+  if (cell.simple("dont_use") == "true") return false;
+  std::vector<std::string> inputs;
+  std::vector<const liberty::Group*> outputs;
+  for (const auto* pin : cell.children("pin")) {
+    auto direction = pin->simple("direction");
+    for (size_t i = 0; i < pin->names.size(); ++i) {
+      if (direction == "input") inputs.push_back(pin->names[i]);
+      else outputs.push_back(pin);
+    }
+  }
+  if (inputs.size() != 1 || outputs.size() != 1 || !cell.children("bus").empty()) return false;
+  auto text = outputs.front()->simple("function");
+  if (!text) return false;
+  auto function = cell::Function::parse(*text);
+  const std::string& input = inputs.front();
+  return function.variables() == std::set<std::string>{input} && !function.eval({{input, false}}) &&
+         function.eval({{input, true}});
+}
+
 void simulate(MappingResult& result, const std::string& folder, const std::string& netlist,
               const MappingInputs& inputs) {
+  std::string testbench_top = inputs.top + "_tb";
   std::string program = folder + "/" + testbench_top + ".vvp";
   std::string compile_log = folder + "/iverilog.log";
   std::string compile = "iverilog -g2005 -DFUNCTIONAL '-DUNIT_DELAY=#1' -s " + testbench_top + " -o " + quote(program);
@@ -122,8 +141,11 @@ void map_into(MappingResult& result, const std::string& library, const std::stri
     result.failures.push_back("cannot read " + library + ": " + error.what());
     return;
   }
-  if (cells.flip_flops.empty())
+  if (inputs.needs_flip_flop && cells.flip_flops.empty())
     result.failures.push_back(library + " holds no flip-flop: none of its cells has an ff group of its own");
+  if (inputs.needs_buffer && cells.buffers.empty())
+    result.failures.push_back(library + " holds no buffer, a usable cell whose one output is its one input, and abc's "
+                              "default script crashes in its &nf mapper without one");
 
   // a fresh run folder, so that no earlier output is judged
   fs::remove_all(run_folder);
@@ -133,9 +155,11 @@ void map_into(MappingResult& result, const std::string& library, const std::stri
 
   // synthesis and mapping
   std::string yosys_log = folder + "/yosys.log";
-  std::string yosys = "TMPDIR=/tmp TERM=dumb URRAIL_LIBERTY=" + quote(fs::absolute(library).string()) +
+  std::string yosys = "TMPDIR=/tmp TERM=dumb URRAIL_RUN=" + quote(inputs.run) +
+                      " URRAIL_LIBERTY=" + quote(fs::absolute(library).string()) +
                       " URRAIL_DESIGN=" + quote(fs::absolute(inputs.design).string()) +
-                      " URRAIL_NETLIST=" + quote(netlist) + " yosys -c " + quote(fs::absolute(inputs.script).string());
+                      " URRAIL_TOP=" + quote(inputs.top) + " URRAIL_NETLIST=" + quote(netlist) + " yosys -c " +
+                      quote(fs::absolute(inputs.script).string());
   result.commands.push_back(yosys);
   int status = run(yosys, folder, yosys_log);
   if (status != 0) {
@@ -155,9 +179,11 @@ void map_into(MappingResult& result, const std::string& library, const std::stri
     return;
   }
   result.cells = mapped.instances;
+  std::string mapped_module = inputs.top + "_mapped";
   if (mapped.module != mapped_module)
     result.failures.push_back(netlist + " holds module " + mapped.module + " where " + mapped_module + " is expected");
-  for (const auto& failure : judge_cells(mapped, cells, library)) result.failures.push_back(failure);
+  for (const auto& failure : judge_cells(mapped, cells, library, inputs.needs_flip_flop))
+    result.failures.push_back(failure);
 
   simulate(result, folder, netlist, inputs);
 }
@@ -165,21 +191,27 @@ void map_into(MappingResult& result, const std::string& library, const std::stri
 std::string report_text(const std::vector<MappingResult>& results, const std::vector<bool>& listed_misses,
                         const std::string& provenance, int vectors) {
   std::ostringstream out;
-  out << "# Mapping\n\nWritten by `" << provenance << "`. Yosys maps `tests/cases/map/small.v` onto each released "
-      << "library with `dfflibmap` and `abc`, and Icarus Verilog simulates the mapped netlist on the kit's functional "
-      << "models beside the RTL. A corner passes when every cell of the netlist is a cell of its library, at least one "
-      << "of them is a flip-flop, and all " << vectors << " vectors after reset give equal outputs.\n\n";
-  out << "| corner | library | vectors | mismatches | verdict |\n|---|---|---|---|---|\n";
+  out << "# Mapping\n\nWritten by `" << provenance << "`. Yosys maps two designs onto each released library, and "
+      << "Icarus Verilog simulates each mapped netlist on the kit's functional models beside its RTL. The registers "
+      << "run maps `tests/cases/map/small.v` with `dfflibmap` and `abc` ending in the classic `map`, and needs at least "
+      << "one flip-flop in the netlist. The logic run maps the combinational `tests/cases/map/logic.v` with `abc "
+      << "-liberty` and abc's default script, which needs a buffer in the library. A run passes when every cell of its "
+      << "netlist is a cell of its library and all " << vectors << " vectors give equal outputs.\n\n";
+  out << "| corner | run | library | vectors | mismatches | verdict |\n|---|---|---|---|---|---|\n";
   for (size_t i = 0; i < results.size(); ++i) {
     const auto& result = results[i];
-    out << "| " << result.corner << " | `" << result.library << "` | "
+    out << "| " << result.corner << " | " << result.run << " | `" << result.library << "` | "
         << (result.verdict ? std::to_string(result.verdict->vectors) : "none") << " | "
         << (result.verdict ? std::to_string(result.verdict->mismatches) : "none") << " | "
         << (result.pass() ? "pass" : listed_misses[i] ? "miss, listed" : "miss") << " |\n";
   }
+  std::string corner;
   for (const auto& result : results) {
-    out << "\n## " << result.corner << "\n\nLibrary `" << result.library << "`, run folder `" << result.run_folder
-        << "`.\n";
+    if (result.corner != corner) {
+      corner = result.corner;
+      out << "\n## " << corner << "\n\nLibrary `" << result.library << "`.\n";
+    }
+    out << "\n### " << result.run << "\n\nRun folder `" << result.run_folder << "`.\n";
     if (!result.cells.empty()) {
       out << "\n| cell | count |\n|---|---|\n";
       for (const auto& [name, count] : result.cells) out << "| " << name << " | " << count << " |\n";
@@ -201,10 +233,26 @@ std::string report_text(const std::vector<MappingResult>& results, const std::ve
 
 }
 
-MappingInputs mapping_inputs(const cell::Settings& settings, const cell::Kit& kit) {
+MappingInputs register_inputs(const cell::Settings& settings, const cell::Kit& kit) {
   MappingInputs inputs;
+  inputs.run = "registers";
+  inputs.top = "small";
+  inputs.design = "tests/cases/map/small.v";
+  inputs.testbench = "tests/cases/map/small_tb.v";
+  inputs.needs_flip_flop = true;
   std::string models = kit.root() + "/libs.ref/" + settings.library + "/verilog/";
   inputs.models = {models + "primitives.v", models + settings.library + ".v"};
+  return inputs;
+}
+
+MappingInputs logic_inputs(const cell::Settings& settings, const cell::Kit& kit) {
+  MappingInputs inputs = register_inputs(settings, kit);
+  inputs.run = "logic";
+  inputs.top = "logic";
+  inputs.design = "tests/cases/map/logic.v";
+  inputs.testbench = "tests/cases/map/logic_tb.v";
+  inputs.needs_flip_flop = false;
+  inputs.needs_buffer = true;
   return inputs;
 }
 
@@ -214,6 +262,7 @@ LibraryCells library_cells(const liberty::Group& library) {
     if (cell->names.empty()) continue;
     cells.cells.insert(cell->names.front());
     if (!cell->children("ff").empty()) cells.flip_flops.insert(cell->names.front());
+    if (is_buffer(*cell)) cells.buffers.insert(cell->names.front());
   }
   return cells;
 }
@@ -273,7 +322,7 @@ MappedNetlist parse_mapped_netlist(const std::string& text, const std::string& s
 }
 
 std::vector<std::string> judge_cells(const MappedNetlist& netlist, const LibraryCells& library,
-                                     const std::string& library_path) {
+                                     const std::string& library_path, bool needs_flip_flop) {
   std::vector<std::string> failures;
   int flip_flops = 0;
   for (const auto& [type, count] : netlist.instances) {
@@ -282,7 +331,7 @@ std::vector<std::string> judge_cells(const MappedNetlist& netlist, const Library
     if (library.flip_flops.count(type)) flip_flops += count;
   }
   if (netlist.instances.empty()) failures.push_back("the mapped netlist holds no cell");
-  if (flip_flops == 0)
+  if (needs_flip_flop && flip_flops == 0)
     failures.push_back("the mapped netlist holds no flip-flop: none of its cells has an ff group in " + library_path);
   return failures;
 }
@@ -329,6 +378,7 @@ std::vector<std::string> judge_verdict(const SimulationVerdict& verdict, int vec
 
 MappingResult map_library(const std::string& library, const std::string& run_folder, const MappingInputs& inputs) {
   MappingResult result;
+  result.run = inputs.run;
   result.library = library;
   result.run_folder = run_folder;
   try {
@@ -339,39 +389,44 @@ MappingResult map_library(const std::string& library, const std::string& run_fol
   return result;
 }
 
-std::string mapping_key(const std::string& corner) { return "mapping:" + corner; }
+std::string mapping_key(const std::string& run, const std::string& corner) {
+  return "mapping:" + run + "/" + corner;
+}
 
 int run_mapping(const cell::Settings& settings, const cell::Kit& kit, const MappingOptions& options) {
   auto rows = read_pending(options.pending);
-  MappingInputs inputs = mapping_inputs(settings, kit);
+  std::vector<MappingInputs> runs = {register_inputs(settings, kit), logic_inputs(settings, kit)};
 
   std::vector<MappingResult> results;
   for (double vdd : measure::ladder_voltages(settings, kit)) {
     std::string corner = cell::corner_name(settings.process, settings.temperature, vdd);
     std::string library = settings.build + "/lib/" + settings.library + "__" + corner + ".lib";
-    MappingResult result = map_library(library, settings.build + "/runs/map/" + corner, inputs);
-    result.corner = corner;
-    results.push_back(result);
+    for (const auto& inputs : runs) {
+      MappingResult result = map_library(library, settings.build + "/runs/map/" + inputs.run + "/" + corner, inputs);
+      result.corner = corner;
+      results.push_back(result);
+    }
   }
 
   std::vector<bool> listed_misses;
   std::ostringstream listing;
   int misses = 0, unexcused = 0;
   for (const auto& result : results) {
-    std::cout << result.corner << ": cells " << cell_list(result.cells) << ", " << verdict_text(result) << "\n";
-    bool excused = !result.pass() && listed(rows, mapping_key(result.corner));
+    std::string key = mapping_key(result.run, result.corner);
+    std::cout << result.corner << " " << result.run << ": cells " << cell_list(result.cells) << ", "
+              << verdict_text(result) << "\n";
+    bool excused = !result.pass() && listed(rows, key);
     listed_misses.push_back(excused);
     if (result.pass()) continue;
     ++misses;
     if (!excused) ++unexcused;
-    for (const auto& failure : result.failures)
-      listing << (excused ? "listed " : "miss ") << mapping_key(result.corner) << " " << failure << "\n";
+    for (const auto& failure : result.failures) listing << (excused ? "listed " : "miss ") << key << " " << failure << "\n";
   }
 
   spice::write_atomic(settings.build + "/reports/mapping.md",
-                      report_text(results, listed_misses, options.provenance, inputs.vectors));
+                      report_text(results, listed_misses, options.provenance, mapping_vectors));
   std::cout << listing.str();
-  std::cout << "map: " << misses << " of " << results.size() << " corners miss, " << unexcused << " not listed\n";
+  std::cout << "map: " << misses << " of " << results.size() << " runs miss, " << unexcused << " not listed\n";
   return unexcused == 0 ? 0 : 1;
 }
 

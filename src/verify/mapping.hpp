@@ -21,9 +21,14 @@ struct MappingError : std::runtime_error {
 inline constexpr int mapping_vectors = 500;
 
 struct MappingInputs {
+  // the run's part of its key, and the script's choice of steps
+  std::string run;
   std::string script = "map/map.tcl";
-  std::string design = "tests/cases/map/small.v";
-  std::string testbench = "tests/cases/map/small_tb.v";
+  std::string top;
+  std::string design;
+  std::string testbench;
+  bool needs_flip_flop = false;
+  bool needs_buffer = false;
   // the kit's functional models, read in place
   std::vector<std::string> models;
   int vectors = mapping_vectors;
@@ -33,6 +38,8 @@ struct LibraryCells {
   std::set<std::string> cells;
   // cells with an ff group of their own
   std::set<std::string> flip_flops;
+  // usable cells whose one output is their one input, which abc's default script needs
+  std::set<std::string> buffers;
 };
 
 struct MappedNetlist {
@@ -48,6 +55,7 @@ struct SimulationVerdict {
 
 struct MappingResult {
   std::string corner;
+  std::string run;
   std::string library;
   std::string run_folder;
   std::map<std::string, int> cells;
@@ -63,7 +71,11 @@ struct MappingOptions {
   std::string provenance;
 };
 
-MappingInputs mapping_inputs(const cell::Settings& settings, const cell::Kit& kit);
+// small.v's registers by dfflibmap and the classic map
+MappingInputs register_inputs(const cell::Settings& settings, const cell::Kit& kit);
+
+// logic.v by abc's default script
+MappingInputs logic_inputs(const cell::Settings& settings, const cell::Kit& kit);
 
 LibraryCells library_cells(const liberty::Group& library);
 
@@ -72,7 +84,7 @@ MappedNetlist parse_mapped_netlist(const std::string& text, const std::string& s
 
 // the failures of a mapped netlist against its library
 std::vector<std::string> judge_cells(const MappedNetlist& netlist, const LibraryCells& library,
-                                     const std::string& library_path);
+                                     const std::string& library_path, bool needs_flip_flop);
 
 // the simulation's output, which holds one verdict line, at most one first mismatch and the $finish note
 SimulationVerdict parse_simulation(const std::string& text, const std::string& source);
@@ -81,7 +93,7 @@ std::vector<std::string> judge_verdict(const SimulationVerdict& verdict, int vec
 
 MappingResult map_library(const std::string& library, const std::string& run_folder, const MappingInputs& inputs);
 
-std::string mapping_key(const std::string& corner);
+std::string mapping_key(const std::string& run, const std::string& corner);
 
 int run_mapping(const cell::Settings& settings, const cell::Kit& kit, const MappingOptions& options);
 

@@ -57,8 +57,7 @@ bool listed(const std::vector<PendingRow>& rows, const std::string& key) {
 }
 
 const std::vector<std::string>& accuracy_checks() {
-  static const std::vector<std::string> checks = {"kit", "kit_library", "unseen", "liberty", "always_on",
-                                                  "playback"};
+  static const std::vector<std::string> checks = {"kit", "unseen", "liberty", "always_on", "playback"};
   return checks;
 }
 
@@ -70,7 +69,7 @@ std::vector<PendingRow> rows_covering_accuracy(const std::vector<PendingRow>& ro
                                                const std::vector<std::string>& cells) {
   std::vector<PendingRow> covering;
   for (const auto& row : rows) {
-    bool covers = glob_match(row.key, accuracy_key("kit_library", ""));
+    bool covers = glob_match(row.key, accuracy_key("kit", ""));
     for (const auto& check : accuracy_checks())
       for (const auto& cell : cells) covers = covers || glob_match(row.key, accuracy_key(check, cell));
     if (covers) covering.push_back(row);

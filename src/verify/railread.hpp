@@ -11,6 +11,23 @@ struct RailError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// a column as its header names it: the pg_pin, or the pg arc as POWER/GROUND, its quantity and its unit
+struct RailColumn {
+  std::string owner;
+  std::string quantity;
+  std::string unit;
+};
+
+// a segment as written; a rail segment has no state
+struct RailSegment {
+  std::string state;
+  RailColumn column;
+  double start = 0;
+  double end = 0;
+  double slope = 0;
+  double at_start = 0;
+};
+
 // a pg arc's rail columns: each quantity, one value per knot
 struct RailArcTable {
   std::string power;
@@ -24,10 +41,13 @@ struct RailMode {
   std::map<std::string, std::string> supplies;
   std::vector<double> knots;
   std::vector<std::string> pins;
+  std::vector<RailColumn> columns;
   // state, then pin, then one value per knot
   std::map<std::string, std::map<std::string, std::vector<double>>> leakage;
-  std::vector<std::string> rail_columns;
+  std::vector<RailSegment> segments;
+  std::vector<RailColumn> rail_columns;
   std::vector<RailArcTable> arcs;
+  std::vector<RailSegment> rail_segments;
 
   const RailArcTable* arc(const std::string& power) const;
 };
@@ -41,12 +61,14 @@ struct RailTable {
   std::string cell;
   double temperature = 0;
   std::string range;
+  std::vector<std::string> corners;
   std::vector<RailGroup> groups;
   std::vector<RailMode> modes;
 
   const RailMode* mode(const std::string& name) const;
 };
 
+// a value written as floor reads as zero
 RailTable read_rail(const std::string& path);
 RailTable parse_rail(const std::string& text, const std::string& source);
 

@@ -28,13 +28,6 @@ namespace urrail::verify {
 
 namespace {
 
-struct Miss {
-  std::string key;
-  std::string cell;
-  std::string text;
-  bool excused = false;
-};
-
 std::string ratio_text(double ratio) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%.2f", ratio);
@@ -139,6 +132,35 @@ bool excused(const std::string& miss_key, const std::string& cell, const std::ve
   return true;
 }
 
+std::vector<Miss> kit_misses(const Comparison& gated, double gate_percent) {
+  std::vector<Miss> misses;
+  bool cell_failed = false;
+  for (const auto& result : gated.cells) {
+    if (!result.failure.empty()) {
+      cell_failed = true;
+      misses.push_back({accuracy_key("kit", result.cell), result.cell, "kit comparison failed: " + result.failure});
+    } else if (!(result.median <= gate_percent)) {
+      misses.push_back({accuracy_key("kit", result.cell), result.cell,
+                        "median error " + ratio_text(result.median) + "% against the kit exceeds G of " +
+                            ratio_text(gate_percent) + "%"});
+    }
+  }
+  if (!gated.failure.empty() && !cell_failed)
+    misses.push_back({accuracy_key("kit", ""), "", "kit comparison at " + gated.corner + ": " + gated.failure});
+  return misses;
+}
+
+int judge_misses(std::vector<Miss>& misses, const std::vector<PendingRow>& rows,
+                 const std::vector<std::string>& corners) {
+  int unexcused = 0;
+  for (auto& miss : misses) {
+    // a cell's present rows excuse only its kit miss
+    miss.excused = excused(miss.key, miss.cell, rows, corners);
+    if (!miss.excused) ++unexcused;
+  }
+  return unexcused;
+}
+
 std::string extract_cell(const cell::Kit& kit, const std::string& cell, const std::string& run_folder,
                          const std::string& netlist, const std::string& rc_netlist) {
   fs::create_directories(run_folder);
@@ -194,20 +216,7 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
     comparisons.push_back(compare_library(ours, theirs, cells, corner.name,
                                           [&](const std::string& cell) { return read_rail(rails + cell + ".rail"); }));
   }
-  const Comparison& gated = comparisons.front();
-  for (const auto& result : gated.cells) {
-    if (!result.failure.empty())
-      misses.push_back({accuracy_key("kit", result.cell), result.cell, "kit comparison failed: " + result.failure});
-    else if (result.median > kit_gate_percent)
-      misses.push_back({accuracy_key("kit", result.cell), result.cell,
-                        "median error " + ratio_text(result.median) + "% against the kit exceeds G of " +
-                            ratio_text(kit_gate_percent) + "%"});
-  }
-  if (options.cell.empty() && (!gated.failure.empty() || gated.library > kit_gate_percent))
-    misses.push_back({accuracy_key("kit_library", ""), "",
-                      gated.failure.empty() ? "library figure " + ratio_text(gated.library) + "% exceeds G of " +
-                                                  ratio_text(kit_gate_percent) + "%"
-                                            : "library figure: " + gated.failure});
+  for (const auto& miss : kit_misses(comparisons.front(), kit_gate_percent)) misses.push_back(miss);
 
   std::string range = cell::temperature_qualified(settings.temperature)
                           ? ""
@@ -323,8 +332,7 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
     std::cout << name << ": candidate Liberty worst " << worst_text(direct.liberty) << "\n";
   }
 
-  // a cell's present rows excuse only its kit miss
-  for (auto& miss : misses) miss.excused = excused(miss.key, miss.cell, rows, corner_names);
+  int unexcused = judge_misses(misses, rows, corner_names);
 
   for (const auto& comparison : comparisons) {
     for (const auto& result : comparison.cells) {
@@ -344,11 +352,7 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
   }
 
   std::ostringstream listing;
-  int unexcused = 0;
-  for (const auto& miss : misses) {
-    listing << (miss.excused ? "listed " : "miss ") << miss.key << " " << miss.text << "\n";
-    if (!miss.excused) ++unexcused;
-  }
+  for (const auto& miss : misses) listing << (miss.excused ? "listed " : "miss ") << miss.key << " " << miss.text << "\n";
 
   nlohmann::json verdict = {{"provenance", options.provenance}, {"full", options.cell.empty()}, {"unexcused", unexcused}};
   for (const auto& candidate : candidates) verdict["candidates"][candidate.path] = spice::sha256_file(candidate.path);

@@ -3,6 +3,7 @@
 #include "cell/kit.hpp"
 #include "cell/settings.hpp"
 #include "verify/direct.hpp"
+#include "verify/kit_compare.hpp"
 #include "verify/pending.hpp"
 
 #include <nlohmann/json.hpp>
@@ -13,8 +14,15 @@
 
 namespace urrail::verify {
 
-// gate G on each cell's median error against the kit, and on the library figure
+// gate G on each cell's median error against the kit; the library figure is reported beside it
 inline constexpr double kit_gate_percent = 50.0;
+
+struct Miss {
+  std::string key;
+  std::string cell;
+  std::string text;
+  bool excused = false;
+};
 
 struct VerifyOptions {
   std::string cell;
@@ -32,6 +40,13 @@ std::vector<std::string> present_keys(const std::string& cell, const std::vector
 // a cell's present rows excuse its kit miss and nothing else
 bool excused(const std::string& miss_key, const std::string& cell, const std::vector<PendingRow>& rows,
              const std::vector<std::string>& corners);
+
+// a miss for each cell past G or whose comparison failed, and for a comparison that could not be made
+std::vector<Miss> kit_misses(const Comparison& gated, double gate_percent);
+
+// marks the misses that the list excuses and counts the rest
+int judge_misses(std::vector<Miss>& misses, const std::vector<PendingRow>& rows,
+                 const std::vector<std::string>& corners);
 
 // what a cell's direct record was made from, so that a stale record is never read
 nlohmann::json inputs_of(const std::string& rail_path, const std::vector<CandidateLibrary>& candidates);

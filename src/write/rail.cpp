@@ -2,13 +2,41 @@
 
 #include "fit/pwl.hpp"
 #include "liberty/liberty.hpp"
+#include "measure/characterise.hpp"
 #include "measure/leakage.hpp"
 #include "measure/rail.hpp"
 #include "write/library.hpp"
 
+#include <cmath>
 #include <sstream>
 
 namespace urrail::write {
+
+const RailQuantity& current_quantity() {
+  static const RailQuantity current{"current", "A", measure::LeakageLimits{}.line_floor};
+  return current;
+}
+
+const std::vector<RailQuantity>& rail_quantities() {
+  static const std::vector<RailQuantity> quantities = {{"decap", "F", 0},
+                                                       {"esr", "ohm", 0},
+                                                       {"g_leak", "S", measure::RailLimits{}.line_floor},
+                                                       {"decap_min", "F", 0},
+                                                       {"decap_max", "F", 0}};
+  return quantities;
+}
+
+const RailQuantity& rail_quantity(const std::string& name) {
+  for (const auto& quantity : rail_quantities())
+    if (quantity.name == name) return quantity;
+  throw cell::CellError("the rail table has no quantity " + name);
+}
+
+std::string arc_name(const std::string& power, const std::string& ground) { return power + "/" + ground; }
+
+std::string column_name(const std::string& owner, const RailQuantity& quantity) {
+  return owner + ":" + quantity.name + "[" + quantity.unit + "]";
+}
 
 namespace {
 
@@ -23,6 +51,29 @@ std::string supply_text(double volts, double vdd) {
   return number(volts);
 }
 
+bool under_floor(double value, const RailQuantity& quantity) { return std::fabs(value) < quantity.floor; }
+
+std::string written_text(double value, const RailQuantity& quantity) {
+  return under_floor(value, quantity) ? floor_token : number(value);
+}
+
+// the value that the reader takes back from the text, so that segments run through the rows as written
+double written_value(double value, const RailQuantity& quantity) {
+  return under_floor(value, quantity) ? 0.0 : liberty::number(number(value), "rail table value");
+}
+
+// one column's values at every knot, as written
+struct Column {
+  std::string name;
+  const RailQuantity* quantity = nullptr;
+  std::vector<double> values;
+};
+
+std::string segment_text(const fit::Segment& segment, const RailQuantity& quantity) {
+  return number(segment.start) + " " + number(segment.end) + " " + number(segment.slope) + " " +
+         written_text(segment.at_start, quantity);
+}
+
 struct Block {
   cell::Mode mode = cell::Mode::powered;
   std::vector<double> knots;
@@ -30,14 +81,12 @@ struct Block {
   bool rail = false;
 };
 
-const std::vector<std::string> rail_quantities = {"decap", "esr", "g_leak", "decap_min", "decap_max"};
-
 std::vector<double> rail_values(const measure::RailArc& arc) {
   return {arc.capacitance, arc.resistance, arc.conductance, arc.capacitance_min, arc.capacitance_max};
 }
 
 void header(std::ostringstream& out, const cell::Cell& cell, const measure::CellResult& result, double temperature,
-            const std::string& provenance) {
+            const std::vector<std::string>& corners, const std::string& provenance) {
   if (!result.ok()) throw cell::CellError(cell.name + " failed characterisation and has no rail table");
   measure::LeakageLimits limits;
   out << "# rail table written by urrail (" << provenance << ")\n";
@@ -46,10 +95,12 @@ void header(std::ostringstream& out, const cell::Cell& cell, const measure::Cell
   out << "temperature " << number(temperature) << "\n";
   std::string note = extrapolation_note(temperature);
   out << "range " << (note.empty() ? "qualified" : note) << "\n";
+  out << "corners";
+  for (const auto& corner : corners) out << " " << corner;
+  out << "\n";
   out << "netlist " << result.netlist << " sha256 " << result.netlist_sha256 << "\n";
   out << "netlist_rc " << result.rc_netlist << " sha256 " << result.rc_netlist_sha256 << "\n";
   out << "models " << result.models << " " << result.section << "\n";
-  out << "units V A F ohm S\n";
   for (const auto& group : cell.groups) {
     out << "group " << group.pin;
     for (const auto& pin : group.pins) out << " " << pin;
@@ -71,8 +122,8 @@ void header(std::ostringstream& out, const cell::Cell& cell, const measure::Cell
 void rail_method(std::ostringstream& out) {
   measure::RailLimits limits;
   fit::RailFitLimits fit_limits;
-  out << "method rail analysis AC sweep of 1 V on each pg arc's power pin and on every pin listed after its ground "
-         "on the arc line, ac dec "
+  out << "method rail analysis AC sweep of 1 V on every pin that a pg arc's line lists after moves, its power pin "
+         "first, ac dec "
       << limits.points_per_decade << " from " << number(limits.start / 1e6) << " to " << number(limits.stop / 1e6)
       << " MHz, on the netlist with resistance, with every other pin held at its DC level, in every state\n";
   out << "method rail admittance Y is the summed current of the moved pins over the power pin's voltage, averaged "
@@ -81,6 +132,10 @@ void rail_method(std::ostringstream& out) {
       << " Hz, solved at gmin";
   for (double gmin : limits.leakage.gmin) out << " " << number(gmin);
   out << " and extrapolated to zero; the band is swept at the last gmin and its share of the real part taken off\n";
+  out << "method rail slope g_leak is the small-signal slope dI/dV of the moved pins' current at the knot, with every "
+         "other pin, the inputs too, held at its DC level; it is neither the leakage over the voltage I/V nor the "
+         "slope of the current columns, whose high inputs move with their rail, and the current that the cell draws "
+         "is in the current columns\n";
   out << "method rail fit Y = g_leak + jwC/(1 + jwRC), R and C by Gauss-Newton on the relative error of Y over the "
          "band, started from Z = 1/(Y - g_leak) at the sweep point nearest the band's geometric centre, to a step "
          "under "
@@ -91,6 +146,8 @@ void rail_method(std::ostringstream& out) {
          "the extracted wiring, contacts and diffusion\n";
   out << "method rail knots a midpoint becomes a knot where a chord misses its decap or ESR by more than half of "
       << number(fit::rail_bound.relative * 100) << "%\n";
+  out << "method segments a segment runs from its start to its end voltage; at_start is its value at the start "
+         "voltage and its slope is in its column's unit per volt, so at v it gives at_start + slope x (v - start)\n";
 }
 
 void tail(std::ostringstream& out) {
@@ -99,6 +156,16 @@ void tail(std::ostringstream& out) {
          "current\n";
   out << "method liberty each group line names a power pin's leakage_power group and the pg_pins whose currents "
          "it holds, times the power pin's voltage\n";
+  out << "method columns a column names its pg_pin, or its pg arc as POWER/GROUND, then its quantity and its unit "
+         "in brackets\n";
+  out << "method floor a current under " << number(current_quantity().floor) << " A or a g_leak under "
+      << number(rail_quantity("g_leak").floor)
+      << " S in magnitude, the gmin line's floor, is written floor and read as zero; segments run through the "
+         "values as written\n";
+}
+
+std::string segment_columns(const std::string& unit) {
+  return "start[V] end[V] slope[" + unit + "/V] at_start[" + unit + "]";
 }
 
 void block(std::ostringstream& out, const cell::Cell& cell, const Block& mode) {
@@ -109,71 +176,79 @@ void block(std::ostringstream& out, const cell::Cell& cell, const Block& mode) {
   out << "knots";
   for (double knot : mode.knots) out << " " << number(knot);
   out << "\n";
-  out << "columns vdd state";
-  for (const auto& pg : cell.pg_pins) out << " " << pg.name;
+
+  const RailQuantity& current = current_quantity();
+  std::vector<std::string> pins;
+  for (const auto& pg : cell.pg_pins) pins.push_back(column_name(pg.name, current));
+  out << "columns vdd[V] state";
+  for (const auto& pin : pins) out << " " << pin;
   out << "\n";
 
-  std::vector<std::vector<double>> table;
+  // state, then pin
+  std::vector<std::vector<Column>> leakage(cell.states.size());
+  for (auto& state : leakage)
+    for (const auto& pin : pins) state.push_back({pin, &current, {}});
   for (size_t knot = 0; knot < mode.knots.size(); ++knot) {
     const measure::PointResult* point = mode.points[knot];
     if (!point) throw cell::CellError(cell.name + ": no result at knot " + number(mode.knots[knot]));
-    table.push_back(measure::curves(cell, *point));
+    std::vector<double> currents = measure::curves(cell, *point);
     size_t column = 0;
-    for (const auto& state : cell.states) {
-      out << "leakage " << number(mode.knots[knot]) << " " << state_token(state.when);
-      for (size_t pin = 0; pin < cell.pg_pins.size(); ++pin) out << " " << number(table.back()[column++]);
+    for (size_t state = 0; state < cell.states.size(); ++state) {
+      out << "leakage " << number(mode.knots[knot]) << " " << state_token(cell.states[state].when);
+      for (auto& pin : leakage[state]) {
+        out << " " << written_text(currents[column], current);
+        pin.values.push_back(written_value(currents[column++], current));
+      }
       out << "\n";
     }
   }
 
   // a single point has no segments
   if (mode.knots.size() > 1) {
-    out << "columns state pin start end slope intercept\n";
-    size_t column = 0;
-    for (const auto& state : cell.states)
-      for (const auto& pg : cell.pg_pins) {
-        std::vector<double> values;
-        for (const auto& row : table) values.push_back(row[column]);
-        for (const auto& segment : fit::segments(mode.knots, values))
-          out << "segment " << state_token(state.when) << " " << pg.name << " " << number(segment.start) << " "
-              << number(segment.end) << " " << number(segment.slope) << " " << number(segment.intercept) << "\n";
-        ++column;
-      }
+    out << "columns state column " << segment_columns(current.unit) << "\n";
+    for (size_t state = 0; state < cell.states.size(); ++state)
+      for (const auto& pin : leakage[state])
+        for (const auto& segment : fit::segments(mode.knots, pin.values))
+          out << "segment " << state_token(cell.states[state].when) << " " << pin.name << " "
+              << segment_text(segment, current) << "\n";
   }
 
   if (mode.rail) {
     auto arcs = measure::live_arcs(cell, mode.mode);
+    std::vector<Column> columns;
     for (const auto& arc : arcs) {
-      out << "arc " << arc.power << " " << arc.ground;
+      out << "arc " << arc_name(arc.power, arc.ground) << " moves";
       for (const auto& pin : arc.moved) out << " " << pin;
       out << "\n";
+      for (const auto& quantity : rail_quantities())
+        columns.push_back({column_name(arc_name(arc.power, arc.ground), quantity), &quantity, {}});
     }
-    out << "columns vdd arc";
-    for (const auto& quantity : rail_quantities) out << " " << quantity;
+    out << "columns vdd[V]";
+    for (const auto& column : columns) out << " " << column.name;
     out << "\n";
-    std::vector<std::vector<std::vector<double>>> values(arcs.size());
-    for (size_t knot = 0; knot < mode.knots.size(); ++knot)
-      for (size_t index = 0; index < arcs.size(); ++index) {
-        const measure::RailArc* found = measure::rail_arc(*mode.points[knot], arcs[index].power);
+
+    for (size_t knot = 0; knot < mode.knots.size(); ++knot) {
+      out << "rail " << number(mode.knots[knot]);
+      size_t column = 0;
+      for (const auto& arc : arcs) {
+        const measure::RailArc* found = measure::rail_arc(*mode.points[knot], arc.power);
         if (!found)
-          throw cell::CellError(cell.name + ": no rail sweep of " + arcs[index].power + " at knot " +
+          throw cell::CellError(cell.name + ": no rail sweep of " + arc.power + " at knot " +
                                 number(mode.knots[knot]));
-        values[index].push_back(rail_values(*found));
-        out << "rail " << number(mode.knots[knot]) << " " << arcs[index].power;
-        for (double value : values[index].back()) out << " " << number(value);
-        out << "\n";
-      }
-    if (mode.knots.size() > 1) {
-      out << "columns arc quantity start end slope intercept\n";
-      for (size_t index = 0; index < arcs.size(); ++index)
-        for (size_t quantity = 0; quantity < rail_quantities.size(); ++quantity) {
-          std::vector<double> curve;
-          for (const auto& row : values[index]) curve.push_back(row[quantity]);
-          for (const auto& segment : fit::segments(mode.knots, curve))
-            out << "rail_segment " << arcs[index].power << " " << rail_quantities[quantity] << " "
-                << number(segment.start) << " " << number(segment.end) << " " << number(segment.slope) << " "
-                << number(segment.intercept) << "\n";
+        for (double value : rail_values(*found)) {
+          Column& entry = columns[column++];
+          out << " " << written_text(value, *entry.quantity);
+          entry.values.push_back(written_value(value, *entry.quantity));
         }
+      }
+      out << "\n";
+    }
+
+    if (mode.knots.size() > 1) {
+      out << "columns column " << segment_columns("unit") << "\n";
+      for (const auto& column : columns)
+        for (const auto& segment : fit::segments(mode.knots, column.values))
+          out << "rail_segment " << column.name << " " << segment_text(segment, *column.quantity) << "\n";
     }
   }
   out << "end mode\n";
@@ -182,12 +257,17 @@ void block(std::ostringstream& out, const cell::Cell& cell, const Block& mode) {
 }
 
 std::string rail_text(const cell::Cell& cell, const measure::CellResult& result, const cell::Settings& settings,
-                      double nominal, const std::string& provenance) {
+                      const cell::Kit& kit, const std::string& provenance) {
+  std::vector<std::string> corners;
+  for (double vdd : measure::ladder_voltages(settings, kit))
+    corners.push_back(cell::corner_name(settings.process, settings.temperature, vdd));
+
   std::ostringstream out;
-  header(out, cell, result, settings.temperature, provenance);
+  header(out, cell, result, settings.temperature, corners, provenance);
   out << "method knots ladder";
   for (double fraction : settings.ladder) out << " " << number(fraction);
-  out << " of " << number(nominal) << " V, a midpoint becomes a knot where a chord misses it by more than half of "
+  out << " of " << number(kit.nominal_voltage())
+      << " V, a midpoint becomes a knot where a chord misses it by more than half of "
       << number(fit::leakage_bound.relative * 100) << "% or " << number(fit::leakage_bound.floor)
       << " A, to a depth of " << settings.refine_depth << " halvings\n";
   rail_method(out);
@@ -204,7 +284,7 @@ std::string rail_text(const cell::Cell& cell, const measure::CellResult& result,
 std::string compare_rail_text(const cell::Cell& cell, const measure::CellResult& result,
                               const measure::PointResult& point, const std::string& provenance) {
   std::ostringstream out;
-  header(out, cell, result, point.temperature, provenance);
+  header(out, cell, result, point.temperature, {point.corner}, provenance);
   out << "method knots the kit corner " << point.corner << " alone, for the comparison with the kit, never released\n";
   tail(out);
   block(out, cell, {cell::Mode::powered, {point.vdd}, {&point}, false});

@@ -40,11 +40,31 @@ The kit is found through `$PDK_ROOT/sky130A`.
 | `urrail write` | writes every candidate file and rail table, and the comparison libraries with their rail tables |
 | `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, plays each rail table's RC back against a fresh extraction with resistance, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail release` | copies the cells that passed every check into `build/lib/` and `build/rail/` |
-| `urrail map` | maps `tests/cases/map/small.v` onto each released library with Yosys and simulates the result beside the RTL, and exits 1 on a miss that `signoff/pending` does not list |
+| `urrail map` | maps `tests/cases/map/small.v` (registers, by `dfflibmap` and abc) and `tests/cases/map/logic.v` (logic, by abc's default script) onto each released library with Yosys, simulates each result beside its RTL, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail pending` | fails when a row of `signoff/pending` covers an accuracy check |
 
 Each takes `--config FILE` (default `urrail.toml`). The Makefile runs them in order, and `make -j` is the only job control.
 
+## Mapping a design onto a released library
+
+A released library maps with Yosys's usual commands. For a top module `top` in `design.v` at `tt_085C_1v80`, put these lines in a script `map.ys`:
+
+```
+read_liberty -lib build/lib/sky130_fd_sc_hd__tt_085C_1v80.lib
+read_verilog design.v
+synth -top top -flatten
+dfflibmap -liberty build/lib/sky130_fd_sc_hd__tt_085C_1v80.lib
+abc -liberty build/lib/sky130_fd_sc_hd__tt_085C_1v80.lib -liberty_args "-M 0"
+opt_clean
+select -assert-none t:$*
+stat -liberty build/lib/sky130_fd_sc_hd__tt_085C_1v80.lib
+write_verilog -noattr top_mapped.v
+```
+
+and run `TMPDIR=/tmp TERM=dumb yosys -s map.ys`. abc hangs when `TERM` is unset. `select -assert-none t:$*` stops the script if any cell of the netlist is not a library cell, and `stat -liberty` gives the cell counts and the area. The mapped netlist simulates on the kit's functional models, `libs.ref/sky130_fd_sc_hd/verilog/primitives.v` and `sky130_fd_sc_hd.v`, with `iverilog -DFUNCTIONAL -DUNIT_DELAY=#1`.
+
+abc's default script needs a buffer in the library, and crashes with "ABC failed with status B" without one. Every released library holds buf_2 while it passes its checks. `dfflibmap` needs a flip-flop only where the design has registers, and no released library holds one yet (`signoff/pending`). Yosys keeps abc's reading of a library in `$TMPDIR`, named by the library's path, and a library written again at the same path within the same second is mapped by its old functions. `-liberty_args "-M 0"`, abc's default, makes abc read the file itself.
+
 ## Committed results
 
-`lib/` holds a released Liberty file and a released rail table, and `reports/` the kit comparison and the rail playback, each naming in its first lines the command and commit that made it.
+`lib/` holds a released Liberty file and a released rail table, and `reports/` the kit comparison, the rail playback and the run records, each naming in its first lines the command and commit that made it. Signoff's `rebuilt` check holds `lib/*.lib` to the library just released.
