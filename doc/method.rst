@@ -3,7 +3,7 @@ urrail method
 
 urrail characterises the leakage, pin capacitance and rail decoupling of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, once with capacitance alone and once with resistance. Its leakage is measured with libngspice in every input and stored state on every pg_pin, and its intrinsic decap, ESR and shunt conductance at every pg arc. Each quantity is fitted piecewise-linearly against supply voltage and written as Liberty for the new corners and as a plain-text rail table. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
 
-The flow's cells are mux2i_2, fa_1, inv_1, nand2_1, lpflow_clkbufkapwr_1, a222oi_1, ebufn_4, nor2_1, dfxtp_1, sdfxtp_1, buf_1 and buf_2, and its decap list holds decap_8. Every cell is written to the candidate files and verified, and only the cells that pass every check are released. The figures of this manual come from the run ``CI=true bash .ci/run`` on a fresh clone at commit RUNCOMMIT, on 2 cores with an empty HOME, unless a figure names another run. Records of earlier runs are under ``reports/``.
+The flow's cells are mux2i_2, fa_1, inv_1, nand2_1, lpflow_clkbufkapwr_1, a222oi_1, ebufn_4, nor2_1, dfxtp_1, sdfxtp_1, buf_1 and buf_2, and its decap list holds decap_8. Every cell is written to the candidate files and verified, and only the cells that pass every check are released. The figures of this manual come from the run ``CI=true bash .ci/run`` on a fresh clone at commit 120e56a, on 2 cores with an empty HOME, unless a figure names another run. Records of earlier runs are under ``reports/``.
 
 Flow
 ----
@@ -142,7 +142,7 @@ Pin capacitance
 
 ``decks/pin_cap.sp`` holds the leakage deck's circuit, turns on a 1 V AC source on the pin under test, sweeps 1, 10 and 100 MHz and prints the pin's source current. The capacitance is the imaginary part of the current into the cell over the angular frequency. The figure is the one at 10 MHz, and a pin whose three figures do not lie within 1% of it fails, since it is then no plain capacitance. Every input is swept in every input state at each ladder voltage at 85 C, and the pin's ``capacitance`` is the mean over its states. The output of a three-state cell (Z of ebufn_4) is swept with its driver off, in every state whose ``three_state`` function is true, held once at 0 V and once at its rail by a source of its own on a circuit loaded after the inputs. A flip-flop's inputs are swept in its stored states on the clocked deck, one after another on one clocking.
 
-No ``rise_capacitance`` or ``fall_capacitance`` is written, because a small-signal sweep at the rails gives no basis for them. An edge each way between the same two states moves the same charge. The mean of the rails tends to read low against the charge of a whole edge, since it misses what the gate-drain capacitance takes while the output swings. Signoff's charge over the swing lies between 0.82 and 1.36 times the written figure on every input of the released cells, within its factor of 1.35 on each. For Z of ebufn_4, which signoff does not judge, ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge`` holds the mean of the rails to the charge of a 20 ns ramp within 10%.
+No ``rise_capacitance`` or ``fall_capacitance`` is written, because a small-signal sweep at the rails gives no basis for them. An edge each way between the same two states moves the same charge. The mean of the rails tends to read low against the charge of a whole edge, since it misses what the gate-drain capacitance takes while the output swings. Signoff's charge over the swing, in each side state, lies between 0.82 and 1.36 times the written figure over the 48 input pin and corner pairs of the released cells, and every pair passes its check. For Z of ebufn_4, which signoff does not judge, ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge`` holds the mean of the rails to the charge of a 20 ns ramp within 10%.
 
 =========================  ============  ==================  ===================
 pin, at 85 C and 1.80 V    written (fF)  states' range (fF)  kit, 25 C (fF)
@@ -354,7 +354,7 @@ Independent numbers
      - the slope and the value at the start, worked out from two knots' values and written into the test as numbers
      - ``RailText.HeaderAndOneSegmentByHand``
 
-A step on decap_8 cannot tell its two rails apart, while the step on inv_1 from the exchanged rails gives 2.38 fF against 1.70 fF, so the inv_1 case is the one that catches an exchanged rail. The gate-oxide estimate takes eps_ox W L / toxe over both devices, with toxe from the model bins that their sizes select (4.23 nm for the pfet, 4.148 nm for the nfet). The channel split into segments takes the bins of a shorter device and adds overlap capacitance at every joint, hence its wider bound. Signoff's leakage items simulate three states of each released cell again and agree with the written values within 0.2%.
+A step on decap_8 cannot tell its two rails apart, while the step on inv_1 from the exchanged rails gives 2.38 fF against 1.70 fF, so the inv_1 case is the one that catches an exchanged rail. The gate-oxide estimate takes eps_ox W L / toxe over both devices, with toxe from the model bins that their sizes select (4.23 nm for the pfet, 4.148 nm for the nfet). The channel split into segments takes the bins of a shorter device and adds overlap capacitance at every joint, hence its wider bound. Signoff's leakage items simulate three states of each released cell again and agree with the written values within 0.23% at gmin 1e-15.
 
 Planted faults
 --------------
@@ -425,6 +425,6 @@ decap_8               100.0%  none           none           100.0%  0.00    0.00
 
 decap_8's one state is tagged ``floor``. Over all thirteen cells the library figure at ``tt_025C_1v80`` is 66.0% and the median pooled over all 141 states 70.5%. By tag, the library figure is 55.1% over the twelve cells with n-well states and 28.3% over the five with channel states. At ``tt_100C_1v80`` the library figure is 95.5% and the pooled median 96.0%. buf_1 and lpflow_clkbufkapwr_1 give equal figures, ours 2.75 pW and the kit's 1.181 pW in both states. The flip-flops' kit values hardly move with the state (8.0 to 9.2 pW for dfxtp_1) and grow 283 to 355 times to 100 C, while ours, n-well current, grow 5.2 to 10.2 times.
 
-In the rail playback, Y agrees within 1.23% at every point of the band for every cell and arc, and the worst share of the bound falls on the ESR. The largest is fa_1's at 1.50 V, 2671 ohm written against 2738 ohm pointwise, where the ESR's curve between 1.44 and 1.62 V is not straight. With VPWR off, lpflow_clkbufkapwr_1's output follows its input in both states at every unseen voltage and VPWR carries under 1 pA.
+In the rail playback, Y agrees within 1.23% at every point of the band for every cell and arc, and the worst share of the bound falls on the ESR in every cell but decap_8 and dfxtp_1, whose worst is Y at 300 MHz, where decap_8's distributed channel leaves one RC. The largest is fa_1's at 1.50 V, 2671 ohm written against 2738 ohm pointwise, where the ESR's curve between 1.44 and 1.62 V is not straight. With VPWR off, lpflow_clkbufkapwr_1's output follows its input in both states at every unseen voltage and VPWR carries under 1 pA.
 
-The released libraries hold mux2i_2, fa_1, inv_1, nand2_1, ebufn_4 and buf_2. abc's default script maps ``logic.v`` onto each of them and the 500 cycles agree with the RTL, while the ``registers`` run misses at every corner for want of a flip-flop and stands on ``signoff/pending``. The stage times of the run are in ``reports/ci_stages.md``.
+The released libraries hold mux2i_2, fa_1, inv_1, nand2_1, ebufn_4 and buf_2. abc's default script maps ``logic.v`` onto each of them with 9 inv_1 and 42 nand2_1 and no other cell, and the 500 cycles agree with the RTL, so the check says nothing of the other cells' functions, which signoff's logic check simulates against their transistors. The ``registers`` run misses at every corner for want of a flip-flop and stands on ``signoff/pending``. The stage times of the run are in ``reports/ci_stages.md``.

@@ -1,4 +1,4 @@
-/* Released by urrail (urrail --config urrail.toml release at commit d966128e9d31 with local changes) from build/candidate/sky130_fd_sc_hd__tt_085C_1v98.lib: the cells that passed every check of urrail verify.
+/* Released by urrail (urrail --config urrail.toml release at commit 120e56ac4692) from build/candidate/sky130_fd_sc_hd__tt_085C_1v98.lib: the cells that passed every check of urrail verify.
  */
 library ("sky130_fd_sc_hd__tt_085C_1v98") {
     technology ("cmos") ;

@@ -916,6 +916,18 @@ TEST(ParseRail, SegmentThatMissesItsKnotsThrowsAtItsLine) {
                   "unknown column VPB:current[A]");
 }
 
+TEST(ParseRail, SegmentJustPastItsToleranceThrows) {
+  // a current segment may miss its rows by the 10 fA floor, a rail segment by a part in a million
+  EXPECT_NO_THROW(parse_rail(edited(rail, "1.62 1.8 -1.111111111e-12 -1.3e-12", "1.62 1.8 -1.111111111e-12 -1.309e-12"),
+                             "case.rail"));
+  expect_error_at(edited(rail, "1.62 1.8 -1.111111111e-12 -1.3e-12", "1.62 1.8 -1.111111111e-12 -1.311e-12"),
+                  "-1.311e-12", "segment of !A VGND:current[A]");
+  EXPECT_NO_THROW(parse_rail(with_rail(edited(rail_columns, "-555.5555556 1200", "-555.5555556 1200.0010")),
+                             "case.rail"));
+  expect_error_at(with_rail(edited(rail_columns, "-555.5555556 1200", "-555.5555556 1200.0013")), "1200.0013",
+                  "segment of VPWR/VGND:esr[ohm]");
+}
+
 TEST(ParseRail, GarbledFloorThrowsAtItsLine) {
   expect_error_at(edited(rail, "leakage 1.62 A -2.3e-12", "leakage 1.62 A flor"), "leakage 1.62 A flor",
                   "'flor' is not a number");

@@ -67,4 +67,4 @@ abc's default script needs a buffer in the library, and crashes with "ABC failed
 
 ## Committed results
 
-`lib/` holds a released Liberty file and a released rail table, and `reports/` the kit comparison, the rail playback and the run records, each naming in its first lines the command and commit that made it. Signoff's `rebuilt` check holds `lib/*.lib` to the library just released.
+`lib/` holds the released Liberty files of the four corners and the released rail table of inv_1, and `reports/` the kit comparison, the rail playback and the run records, each naming in its first lines the command and commit that made it. Signoff's `rebuilt` check holds `lib/*.lib` to the library just released.

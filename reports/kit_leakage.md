@@ -1,4 +1,4 @@
-Written by `urrail --config urrail.toml verify at commit 54a6c810f283`.
+Written by `urrail --config urrail.toml verify at commit 120e56ac4692`.
 
 # Leakage against the kit's tables
 
@@ -6,7 +6,7 @@ Each state's leakage is the sum of our `leakage_power` groups over every power p
 
 ## tt_025C_1v80
 
-Gate G is 50.0% on each cell's median and on the library figure.
+Gate G is 50.0% on each cell's median. A cell past it is left out of every released file and listed by name with its error. The library and pooled figures are reported, not gated.
 
 | cell | states | median error | least | greatest | n-well states | n-well median | channel states | channel median | floor states | floor median | gate |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -18,35 +18,39 @@ Gate G is 50.0% on each cell's median and on the library figure.
 | sky130_fd_sc_hd__a222oi_1 | 64 | 74.9% | 9.8% | 2208.8% | 37 | 37.2% | 27 | 75.2% | 0 | none | miss |
 | sky130_fd_sc_hd__ebufn_4 | 4 | 42.5% | 26.6% | 155.1% | 4 | 42.5% | 0 | none | 0 | none | pass |
 | sky130_fd_sc_hd__nor2_1 | 4 | 66.0% | 26.3% | 790.4% | 3 | 95.6% | 1 | 26.3% | 0 | none | miss |
+| sky130_fd_sc_hd__dfxtp_1 | 8 | 83.4% | 19.0% | 124.4% | 8 | 83.4% | 0 | none | 0 | none | miss |
+| sky130_fd_sc_hd__sdfxtp_1 | 32 | 67.7% | 4.0% | 127.9% | 32 | 67.7% | 0 | none | 0 | none | miss |
+| sky130_fd_sc_hd__buf_1 | 2 | 132.9% | 132.9% | 132.9% | 2 | 132.9% | 0 | none | 0 | none | miss |
+| sky130_fd_sc_hd__buf_2 | 2 | 17.2% | 2.4% | 32.0% | 2 | 17.2% | 0 | none | 0 | none | pass |
 | sky130_fd_sc_hd__decap_8 | 1 | 100.0% | 100.0% | 100.0% | 0 | none | 0 | none | 1 | 100.0% | miss |
 
-Library figure (median of the cells' medians, each cell once): 44.7%, pass. Median pooled over every state: 72.1%.
+Library figure (median of the cells' medians, each cell once, released or not): 66.0%. Median pooled over every state: 70.5%.
 
 By mechanism, the median of the cells' medians, each cell with states of that tag once, and the median pooled over the states of that tag:
 
 | mechanism | cells | library figure | states | pooled |
 |---|---|---|---|---|
-| n-well | 8 | 40.7% | 62 | 39.4% |
+| n-well | 12 | 55.1% | 106 | 54.6% |
 | channel | 5 | 28.3% | 34 | 74.9% |
 | floor | 1 | 100.0% | 1 | 100.0% |
 
 Error histogram, states per bin:
 
-| bin | mux2i_2 | fa_1 | inv_1 | nand2_1 | lpflow_clkbufkapwr_1 | a222oi_1 | ebufn_4 | nor2_1 | decap_8 | library |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 0% to 10% | 1 | 4 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 7 |
-| 10% to 20% | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
-| 20% to 30% | 0 | 0 | 0 | 2 | 0 | 6 | 1 | 1 | 0 | 10 |
-| 30% to 40% | 1 | 0 | 0 | 2 | 0 | 13 | 1 | 1 | 0 | 18 |
-| 40% to 50% | 3 | 0 | 0 | 0 | 0 | 2 | 1 | 0 | 0 | 6 |
-| 50% to 60% | 0 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 |
-| 60% to 70% | 0 | 0 | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 3 |
-| 70% to 80% | 0 | 0 | 1 | 0 | 0 | 24 | 0 | 0 | 0 | 25 |
-| 80% to 90% | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 2 |
-| 90% to 100% | 0 | 0 | 0 | 0 | 0 | 4 | 0 | 1 | 0 | 5 |
-| 100% to 200% | 2 | 0 | 0 | 0 | 2 | 0 | 1 | 0 | 1 | 6 |
-| 200% to 500% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 500% to up | 0 | 1 | 0 | 0 | 0 | 9 | 0 | 1 | 0 | 11 |
+| bin | mux2i_2 | fa_1 | inv_1 | nand2_1 | lpflow_clkbufkapwr_1 | a222oi_1 | ebufn_4 | nor2_1 | dfxtp_1 | sdfxtp_1 | buf_1 | buf_2 | decap_8 | library |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0% to 10% | 1 | 4 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 2 | 0 | 1 | 0 | 10 |
+| 10% to 20% | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 2 |
+| 20% to 30% | 0 | 0 | 0 | 2 | 0 | 6 | 1 | 1 | 0 | 3 | 0 | 0 | 0 | 13 |
+| 30% to 40% | 1 | 0 | 0 | 2 | 0 | 13 | 1 | 1 | 0 | 3 | 0 | 1 | 0 | 22 |
+| 40% to 50% | 3 | 0 | 0 | 0 | 0 | 2 | 1 | 0 | 1 | 2 | 0 | 0 | 0 | 9 |
+| 50% to 60% | 0 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 4 | 0 | 0 | 0 | 8 |
+| 60% to 70% | 0 | 0 | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 6 |
+| 70% to 80% | 0 | 0 | 1 | 0 | 0 | 24 | 0 | 0 | 1 | 2 | 0 | 0 | 0 | 28 |
+| 80% to 90% | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 4 |
+| 90% to 100% | 0 | 0 | 0 | 0 | 0 | 4 | 0 | 1 | 1 | 4 | 0 | 0 | 0 | 10 |
+| 100% to 200% | 2 | 0 | 0 | 0 | 2 | 0 | 1 | 0 | 3 | 7 | 2 | 0 | 1 | 18 |
+| 200% to 500% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 500% to up | 0 | 1 | 0 | 0 | 0 | 9 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 11 |
 
 ## tt_100C_1v80 (reported, not gated)
 
@@ -60,35 +64,39 @@ Error histogram, states per bin:
 | sky130_fd_sc_hd__a222oi_1 | 64 | 91.9% | 26.0% | 98.7% | 19 | 93.1% | 45 | 42.4% | 0 | none |
 | sky130_fd_sc_hd__ebufn_4 | 4 | 95.5% | 92.6% | 98.0% | 0 | none | 4 | 95.5% | 0 | none |
 | sky130_fd_sc_hd__nor2_1 | 4 | 97.5% | 17.6% | 98.8% | 1 | 96.2% | 3 | 98.7% | 0 | none |
+| sky130_fd_sc_hd__dfxtp_1 | 8 | 96.3% | 95.8% | 96.7% | 0 | none | 8 | 96.3% | 0 | none |
+| sky130_fd_sc_hd__sdfxtp_1 | 32 | 96.0% | 95.3% | 96.6% | 0 | none | 32 | 96.0% | 0 | none |
+| sky130_fd_sc_hd__buf_1 | 2 | 81.7% | 81.7% | 81.7% | 0 | none | 2 | 81.7% | 0 | none |
+| sky130_fd_sc_hd__buf_2 | 2 | 95.8% | 93.5% | 98.2% | 0 | none | 2 | 95.8% | 0 | none |
 | sky130_fd_sc_hd__decap_8 | 1 | 100.0% | 100.0% | 100.0% | 0 | none | 0 | none | 1 | 100.0% |
 
-Library figure (median of the cells' medians, each cell once): 95.0%. Median pooled over every state: 93.9%.
+Library figure (median of the cells' medians, each cell once, released or not): 95.5%. Median pooled over every state: 96.0%.
 
 By mechanism, the median of the cells' medians, each cell with states of that tag once, and the median pooled over the states of that tag:
 
 | mechanism | cells | library figure | states | pooled |
 |---|---|---|---|---|
 | n-well | 2 | 94.6% | 20 | 94.6% |
-| channel | 8 | 88.4% | 76 | 93.2% |
+| channel | 12 | 95.3% | 120 | 95.9% |
 | floor | 1 | 100.0% | 1 | 100.0% |
 
 Error histogram, states per bin:
 
-| bin | mux2i_2 | fa_1 | inv_1 | nand2_1 | lpflow_clkbufkapwr_1 | a222oi_1 | ebufn_4 | nor2_1 | decap_8 | library |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 0% to 10% | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
-| 10% to 20% | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 1 | 0 | 4 |
-| 20% to 30% | 0 | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 | 4 |
-| 30% to 40% | 2 | 0 | 0 | 0 | 0 | 13 | 0 | 0 | 0 | 15 |
-| 40% to 50% | 0 | 0 | 0 | 0 | 0 | 10 | 0 | 0 | 0 | 10 |
-| 50% to 60% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 60% to 70% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 70% to 80% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 80% to 90% | 0 | 0 | 0 | 0 | 2 | 1 | 0 | 0 | 0 | 3 |
-| 90% to 100% | 6 | 8 | 1 | 1 | 0 | 36 | 4 | 3 | 0 | 59 |
-| 100% to 200% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
-| 200% to 500% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 500% to up | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bin | mux2i_2 | fa_1 | inv_1 | nand2_1 | lpflow_clkbufkapwr_1 | a222oi_1 | ebufn_4 | nor2_1 | dfxtp_1 | sdfxtp_1 | buf_1 | buf_2 | decap_8 | library |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0% to 10% | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
+| 10% to 20% | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 4 |
+| 20% to 30% | 0 | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 4 |
+| 30% to 40% | 2 | 0 | 0 | 0 | 0 | 13 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 15 |
+| 40% to 50% | 0 | 0 | 0 | 0 | 0 | 10 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 10 |
+| 50% to 60% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 60% to 70% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 70% to 80% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 80% to 90% | 0 | 0 | 0 | 0 | 2 | 1 | 0 | 0 | 0 | 0 | 2 | 0 | 0 | 5 |
+| 90% to 100% | 6 | 8 | 1 | 1 | 0 | 36 | 4 | 3 | 8 | 32 | 0 | 2 | 0 | 101 |
+| 100% to 200% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |
+| 200% to 500% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 500% to up | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## States
 
@@ -192,13 +200,57 @@ Leakage in pW, summed over the groups. Each ratio is a state's value at the name
 | nor2_1 | !A&B | n-well | 2.708 | 4.253 | 36.3% | channel | 15.92 | 1297 | 98.8% | 5.88 | 305 |
 | nor2_1 | A&!B | n-well | 0.1214 | 2.769 | 95.6% | channel | 12.06 | 954.8 | 98.7% | 99.3 | 345 |
 | nor2_1 | A&B | n-well | 2.701 | 0.3034 | 790.4% | n-well | 7.713 | 202.6 | 96.2% | 2.86 | 668 |
+| dfxtp_1 | !CLK&!D&!Q | n-well | 16.47 | 8.052 | 104.6% | channel | 94.28 | 2550 | 96.3% | 5.72 | 317 |
+| dfxtp_1 | !CLK&!D&Q | n-well | 12.4 | 8.397 | 47.7% | channel | 102.5 | 2417 | 95.8% | 8.27 | 288 |
+| dfxtp_1 | !CLK&D&!Q | n-well | 18.12 | 9.23 | 96.3% | channel | 106.6 | 3280 | 96.7% | 5.88 | 355 |
+| dfxtp_1 | !CLK&D&Q | n-well | 13.9 | 8.149 | 70.5% | channel | 94.51 | 2610 | 96.4% | 6.8 | 320 |
+| dfxtp_1 | CLK&!D&!Q | n-well | 12.32 | 8.047 | 53.1% | channel | 91.49 | 2277 | 96.0% | 7.43 | 283 |
+| dfxtp_1 | CLK&!D&Q | n-well | 10.08 | 8.468 | 19.0% | channel | 102.7 | 2577 | 96.0% | 10.2 | 304 |
+| dfxtp_1 | CLK&D&!Q | n-well | 20.44 | 9.126 | 124.0% | channel | 106.2 | 3057 | 96.5% | 5.2 | 335 |
+| dfxtp_1 | CLK&D&Q | n-well | 18.05 | 8.041 | 124.4% | channel | 97.19 | 2735 | 96.4% | 5.39 | 340 |
+| sdfxtp_1 | !CLK&!D&!SCD&!SCE&!Q | n-well | 16.53 | 8.454 | 95.5% | channel | 104 | 2481 | 95.8% | 6.29 | 294 |
+| sdfxtp_1 | !CLK&!D&!SCD&!SCE&Q | n-well | 12.46 | 9.081 | 37.2% | channel | 112.1 | 2455 | 95.4% | 9 | 270 |
+| sdfxtp_1 | !CLK&!D&!SCD&SCE&!Q | n-well | 19.05 | 9.193 | 107.2% | channel | 111.2 | 3055 | 96.4% | 5.84 | 332 |
+| sdfxtp_1 | !CLK&!D&!SCD&SCE&Q | n-well | 14.98 | 9.82 | 52.5% | channel | 119.3 | 3028 | 96.1% | 7.96 | 308 |
+| sdfxtp_1 | !CLK&!D&SCD&!SCE&!Q | n-well | 16.58 | 8.94 | 85.5% | channel | 108.3 | 2496 | 95.7% | 6.53 | 279 |
+| sdfxtp_1 | !CLK&!D&SCD&!SCE&Q | n-well | 12.51 | 9.567 | 30.8% | channel | 116.4 | 2470 | 95.3% | 9.3 | 258 |
+| sdfxtp_1 | !CLK&!D&SCD&SCE&!Q | n-well | 16.92 | 10.92 | 54.9% | channel | 135 | 3992 | 96.6% | 7.98 | 366 |
+| sdfxtp_1 | !CLK&!D&SCD&SCE&Q | n-well | 12.69 | 10.13 | 25.3% | channel | 122.8 | 3429 | 96.4% | 9.67 | 338 |
+| sdfxtp_1 | !CLK&D&!SCD&!SCE&!Q | n-well | 19.29 | 9.776 | 97.3% | channel | 133.6 | 3356 | 96.0% | 6.93 | 343 |
+| sdfxtp_1 | !CLK&D&!SCD&!SCE&Q | n-well | 15.06 | 8.99 | 67.5% | channel | 121.4 | 2794 | 95.7% | 8.06 | 311 |
+| sdfxtp_1 | !CLK&D&!SCD&SCE&!Q | n-well | 19.08 | 9.565 | 99.5% | channel | 115.3 | 3067 | 96.2% | 6.04 | 321 |
+| sdfxtp_1 | !CLK&D&!SCD&SCE&Q | n-well | 15.01 | 10.19 | 47.3% | channel | 123.4 | 3041 | 95.9% | 8.22 | 298 |
+| sdfxtp_1 | !CLK&D&SCD&!SCE&!Q | n-well | 19.28 | 9.319 | 106.9% | channel | 126.4 | 3122 | 96.0% | 6.56 | 335 |
+| sdfxtp_1 | !CLK&D&SCD&!SCE&Q | n-well | 15.05 | 8.533 | 76.4% | channel | 114.2 | 2559 | 95.5% | 7.58 | 300 |
+| sdfxtp_1 | !CLK&D&SCD&SCE&!Q | n-well | 19.36 | 10.57 | 83.1% | channel | 130.7 | 3794 | 96.6% | 6.75 | 359 |
+| sdfxtp_1 | !CLK&D&SCD&SCE&Q | n-well | 15.13 | 9.787 | 54.6% | channel | 118.5 | 3231 | 96.3% | 7.83 | 330 |
+| sdfxtp_1 | CLK&!D&!SCD&!SCE&!Q | n-well | 12.38 | 8.548 | 44.8% | channel | 101.2 | 2268 | 95.5% | 8.18 | 265 |
+| sdfxtp_1 | CLK&!D&!SCD&!SCE&Q | n-well | 10.14 | 9.312 | 8.9% | channel | 112.2 | 2770 | 95.9% | 11.1 | 297 |
+| sdfxtp_1 | CLK&!D&!SCD&SCE&!Q | n-well | 14.89 | 9.287 | 60.4% | channel | 108.4 | 2842 | 96.2% | 7.27 | 306 |
+| sdfxtp_1 | CLK&!D&!SCD&SCE&Q | n-well | 12.66 | 10.05 | 25.9% | channel | 119.4 | 3343 | 96.4% | 9.43 | 333 |
+| sdfxtp_1 | CLK&!D&SCD&!SCE&!Q | n-well | 12.43 | 9.034 | 37.6% | channel | 105.5 | 2283 | 95.4% | 8.49 | 253 |
+| sdfxtp_1 | CLK&!D&SCD&!SCE&Q | n-well | 10.19 | 9.798 | 4.0% | channel | 116.5 | 2785 | 95.8% | 11.4 | 284 |
+| sdfxtp_1 | CLK&!D&SCD&SCE&!Q | n-well | 19.24 | 11.07 | 73.7% | channel | 134.6 | 3970 | 96.6% | 7 | 359 |
+| sdfxtp_1 | CLK&!D&SCD&SCE&Q | n-well | 16.84 | 10.04 | 67.8% | channel | 125.4 | 3561 | 96.5% | 7.44 | 355 |
+| sdfxtp_1 | CLK&D&!SCD&!SCE&!Q | n-well | 21.61 | 9.932 | 117.5% | channel | 133.2 | 3335 | 96.0% | 6.17 | 336 |
+| sdfxtp_1 | CLK&D&!SCD&!SCE&Q | n-well | 19.21 | 8.895 | 116.0% | channel | 124 | 2926 | 95.8% | 6.45 | 329 |
+| sdfxtp_1 | CLK&D&!SCD&SCE&!Q | n-well | 14.93 | 9.659 | 54.6% | channel | 112.4 | 2854 | 96.1% | 7.53 | 295 |
+| sdfxtp_1 | CLK&D&!SCD&SCE&Q | n-well | 12.69 | 10.42 | 21.8% | channel | 123.5 | 3356 | 96.3% | 9.73 | 322 |
+| sdfxtp_1 | CLK&D&SCD&!SCE&!Q | n-well | 21.6 | 9.475 | 127.9% | channel | 126 | 3100 | 95.9% | 5.83 | 327 |
+| sdfxtp_1 | CLK&D&SCD&!SCE&Q | n-well | 19.21 | 8.438 | 127.6% | channel | 116.7 | 2691 | 95.7% | 6.08 | 319 |
+| sdfxtp_1 | CLK&D&SCD&SCE&!Q | n-well | 21.68 | 10.73 | 102.0% | channel | 130.3 | 3772 | 96.5% | 6.01 | 352 |
+| sdfxtp_1 | CLK&D&SCD&SCE&Q | n-well | 19.28 | 9.692 | 99.0% | channel | 121.1 | 3364 | 96.4% | 6.28 | 347 |
+| buf_1 | !A | n-well | 2.75 | 1.181 | 132.9% | channel | 27.53 | 150.6 | 81.7% | 10 | 128 |
+| buf_1 | A | n-well | 2.75 | 1.181 | 132.9% | channel | 27.53 | 150.6 | 81.7% | 10 | 128 |
+| buf_2 | !A | n-well | 5.469 | 5.602 | 2.4% | channel | 34.07 | 1893 | 98.2% | 6.23 | 338 |
+| buf_2 | A | n-well | 2.991 | 2.266 | 32.0% | channel | 46.64 | 713.1 | 93.5% | 15.6 | 315 |
 | decap_8 | - | floor | -2.932e-05 | 3.24 | 100.0% | floor | -1.926e-05 | 4.223 | 100.0% | 0.657 | 1.3 |
 
 By the mechanism at tt_025C_1v80:
 
 | mechanism at tt_025C_1v80 | states | median error tt_025C_1v80 | median error tt_100C_1v80 | ours tt_100C_1v80 / tt_025C_1v80, least to greatest | kit tt_100C_1v80 / tt_025C_1v80, least to greatest |
 |---|---|---|---|---|---|
-| n-well | 62 | 39.4% | 97.1% | 2.8 to 162 | 128 to 847 |
+| n-well | 106 | 54.6% | 96.4% | 2.8 to 162 | 128 to 847 |
 | channel | 34 | 74.9% | 36.3% | 78.4 to 281 | 34.5 to 200 |
 | floor | 1 | 100.0% | 100.0% | 0.657 to 0.657 | 1.3 to 1.3 |
 

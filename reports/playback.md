@@ -1,6 +1,6 @@
 # Rail playback
 
-Written by `urrail --config urrail.toml verify at commit 54a6c810f283`. Each pg arc's decap, ESR and g_leak, interpolated from the rail table at one third and two thirds into every knot interval, played back in ngspice as a shunt conductance beside a series R and C, against the mean admittance of every state of a fresh extraction with resistance. Bound: 5% on Y at every frequency of the band, and on C and ESR against the full netlist's pointwise values at the band's centre. A ratio is the worst of the three errors over the bound.
+Written by `urrail --config urrail.toml verify at commit 120e56ac4692`. Each pg arc's decap, ESR and g_leak, interpolated from the rail table at one third and two thirds into every knot interval, played back in ngspice as a shunt conductance beside a series R and C, against the mean admittance of every state of a fresh extraction with resistance. Bound: 5% on Y at every frequency of the band, and on C and ESR against the full netlist's pointwise values at the band's centre. A ratio is the worst of the three errors over the bound.
 
 ## sky130_fd_sc_hd__mux2i_2
 
@@ -119,6 +119,68 @@ Written by `urrail --config urrail.toml verify at commit 54a6c810f283`. Each pg 
 | powered | VPWR | 1.74 | 0.03% | 300 | 2.97 | 2.97 | 1769.3 | 1759.7 | 0.11 |
 | powered | VPWR | 1.86 | 0.03% | 300 | 2.964 | 2.964 | 1668.4 | 1662.7 | 0.07 |
 | powered | VPWR | 1.92 | 0.03% | 300 | 2.961 | 2.961 | 1631.5 | 1626.4 | 0.06 |
+
+## sky130_fd_sc_hd__dfxtp_1
+
+| mode | arc | V | Y error | at MHz | C table (fF) | C direct (fF) | ESR table (ohm) | ESR direct (ohm) | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| powered | VPWR | 1.5 | 0.36% | 300 | 17.4 | 17.41 | 1841.5 | 1835.7 | 0.07 |
+| powered | VPWR | 1.56 | 0.33% | 300 | 17.39 | 17.4 | 1751.5 | 1745.2 | 0.07 |
+| powered | VPWR | 1.65 | 0.28% | 300 | 17.37 | 17.38 | 1631.6 | 1636.7 | 0.06 |
+| powered | VPWR | 1.68 | 0.27% | 300 | 17.36 | 17.37 | 1601.7 | 1606.4 | 0.06 |
+| powered | VPWR | 1.74 | 0.25% | 300 | 17.35 | 17.36 | 1548.7 | 1553.2 | 0.06 |
+| powered | VPWR | 1.77 | 0.24% | 300 | 17.35 | 17.35 | 1525.5 | 1529.8 | 0.06 |
+| powered | VPWR | 1.815 | 0.23% | 300 | 17.34 | 17.34 | 1492.9 | 1498.3 | 0.07 |
+| powered | VPWR | 1.83 | 0.23% | 300 | 17.33 | 17.34 | 1483.4 | 1488.7 | 0.07 |
+| powered | VPWR | 1.86 | 0.22% | 300 | 17.33 | 17.33 | 1465.5 | 1470.6 | 0.07 |
+| powered | VPWR | 1.875 | 0.22% | 300 | 17.32 | 17.33 | 1457.1 | 1462.1 | 0.07 |
+| powered | VPWR | 1.905 | 0.21% | 300 | 17.32 | 17.32 | 1441.3 | 1446.3 | 0.07 |
+| powered | VPWR | 1.92 | 0.21% | 300 | 17.31 | 17.32 | 1434 | 1438.8 | 0.07 |
+| powered | VPWR | 1.95 | 0.21% | 300 | 17.31 | 17.31 | 1420.2 | 1425 | 0.07 |
+| powered | VPWR | 1.965 | 0.21% | 300 | 17.3 | 17.31 | 1413.8 | 1418.5 | 0.07 |
+
+## sky130_fd_sc_hd__sdfxtp_1
+
+| mode | arc | V | Y error | at MHz | C table (fF) | C direct (fF) | ESR table (ohm) | ESR direct (ohm) | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| powered | VPWR | 1.5 | 0.47% | 300 | 22.14 | 22.16 | 1450.8 | 1454.8 | 0.09 |
+| powered | VPWR | 1.56 | 0.43% | 300 | 22.13 | 22.14 | 1381.5 | 1383.9 | 0.09 |
+| powered | VPWR | 1.65 | 0.37% | 300 | 22.11 | 22.12 | 1289 | 1298.7 | 0.15 |
+| powered | VPWR | 1.68 | 0.36% | 300 | 22.1 | 22.12 | 1265.8 | 1274.9 | 0.14 |
+| powered | VPWR | 1.74 | 0.33% | 300 | 22.09 | 22.1 | 1224.6 | 1233 | 0.14 |
+| powered | VPWR | 1.77 | 0.32% | 300 | 22.08 | 22.09 | 1206.6 | 1214.6 | 0.13 |
+| powered | VPWR | 1.815 | 0.31% | 300 | 22.07 | 22.08 | 1181.2 | 1189.7 | 0.14 |
+| powered | VPWR | 1.83 | 0.30% | 300 | 22.07 | 22.08 | 1173.7 | 1182.1 | 0.14 |
+| powered | VPWR | 1.86 | 0.30% | 300 | 22.06 | 22.07 | 1159.8 | 1167.9 | 0.14 |
+| powered | VPWR | 1.875 | 0.29% | 300 | 22.05 | 22.07 | 1153.2 | 1161.2 | 0.14 |
+| powered | VPWR | 1.905 | 0.29% | 300 | 22.05 | 22.06 | 1140.9 | 1148.6 | 0.13 |
+| powered | VPWR | 1.92 | 0.28% | 300 | 22.04 | 22.05 | 1135.2 | 1142.8 | 0.13 |
+| powered | VPWR | 1.95 | 0.28% | 300 | 22.04 | 22.05 | 1124.4 | 1131.8 | 0.13 |
+| powered | VPWR | 1.965 | 0.27% | 300 | 22.03 | 22.04 | 1119.3 | 1126.6 | 0.13 |
+
+## sky130_fd_sc_hd__buf_1
+
+| mode | arc | V | Y error | at MHz | C table (fF) | C direct (fF) | ESR table (ohm) | ESR direct (ohm) | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| powered | VPWR | 1.5 | 0.03% | 300 | 3.505 | 3.506 | 2688 | 2663.8 | 0.18 |
+| powered | VPWR | 1.56 | 0.03% | 300 | 3.503 | 3.503 | 2556.7 | 2534.2 | 0.18 |
+| powered | VPWR | 1.68 | 0.03% | 300 | 3.497 | 3.497 | 2348.9 | 2335.9 | 0.11 |
+| powered | VPWR | 1.74 | 0.02% | 300 | 3.494 | 3.495 | 2272.4 | 2260.1 | 0.11 |
+| powered | VPWR | 1.86 | 0.02% | 300 | 3.489 | 3.489 | 2150.6 | 2142.8 | 0.07 |
+| powered | VPWR | 1.92 | 0.02% | 300 | 3.486 | 3.486 | 2105.3 | 2098 | 0.07 |
+
+## sky130_fd_sc_hd__buf_2
+
+| mode | arc | V | Y error | at MHz | C table (fF) | C direct (fF) | ESR table (ohm) | ESR direct (ohm) | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| powered | VPWR | 1.5 | 0.10% | 300 | 5.282 | 5.284 | 3414 | 3388.2 | 0.15 |
+| powered | VPWR | 1.56 | 0.09% | 300 | 5.281 | 5.282 | 3255 | 3230.5 | 0.15 |
+| powered | VPWR | 1.68 | 0.08% | 300 | 5.277 | 5.278 | 3002.7 | 2989 | 0.09 |
+| powered | VPWR | 1.74 | 0.08% | 300 | 5.275 | 5.276 | 2909.6 | 2896.5 | 0.09 |
+| powered | VPWR | 1.83 | 0.07% | 300 | 5.271 | 5.272 | 2785.2 | 2784.6 | 0.01 |
+| powered | VPWR | 1.86 | 0.07% | 300 | 5.27 | 5.271 | 2753.9 | 2753.3 | 0.01 |
+| powered | VPWR | 1.92 | 0.07% | 300 | 5.267 | 5.268 | 2698.7 | 2698.5 | 0.01 |
+| powered | VPWR | 1.95 | 0.06% | 300 | 5.266 | 5.266 | 2674.8 | 2674.5 | 0.01 |
 
 ## sky130_fd_sc_hd__decap_8
 
