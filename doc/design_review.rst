@@ -254,7 +254,7 @@ The flow at commit d966128 was run on a clean clone with an empty HOME on 2 core
      - fix
      - covered by
    * - 29
-     - With dfxtp_1 and sdfxtp_1 in the flow the library figure was 66.0% against G of 50%, so they had been held out of the flow to keep verify passing, and the figure measured the choice of cells. A probe of 322 combinational single-supply cells of the library on Magic extractions gave a median of the cells' medians of 70.6%, with 99 cells within 50%, against 44.7% for the plan's nine.
+     - With dfxtp_1 and sdfxtp_1 in the flow the library figure was 66.0% against G of 50%, so they had been left out of the flow to keep verify passing, and the figure measured the choice of cells. A probe of 322 combinational single-supply cells of the library on Magic extractions gave a median of the cells' medians of 70.6%, with 99 cells within 50%, against 44.7% for the plan's nine.
      - high
      - Release is decided cell by cell against G. The library figure over every characterised cell and the pooled figure are reported in ``kit_leakage.md`` and gate nothing. Every cell of the plan is in the flow, dfxtp_1, sdfxtp_1, buf_1 and buf_2 included, and a cell past G stands on ``signoff/pending`` by name with its error.
      - ``KitVerdict.MostCellsMissEachListedPassesAndOneUnlistedFails`` (three of four cells miss, each listed, and verify's verdict fails once one row is taken away); ``KitVerdict.LibraryFigurePastGIsReportedAndNoMiss``, which replaces the test of the library gate; the present rows of dfxtp_1, sdfxtp_1 and buf_1.

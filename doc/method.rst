@@ -3,7 +3,7 @@ urrail method
 
 urrail characterises the leakage, pin capacitance and rail decoupling of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, once with capacitance alone and once with resistance. Its leakage is measured with libngspice in every input and stored state on every pg_pin, and its intrinsic decap, ESR and shunt conductance at every pg arc. Each quantity is fitted piecewise-linearly against supply voltage and written as Liberty for the new corners and as a plain-text rail table. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
 
-The flow's cells are mux2i_2, fa_1, inv_1, nand2_1, lpflow_clkbufkapwr_1, a222oi_1, ebufn_4, nor2_1, dfxtp_1, sdfxtp_1, buf_1 and buf_2, and its decap list holds decap_8. Every cell is written to the candidate files and verified, and only the cells that pass every check are released. The figures of this manual come from the run ``CI=true bash .ci/run`` on a fresh clone at commit 120e56a, on 2 cores with an empty HOME, unless a figure names another run. Records of earlier runs are under ``reports/``.
+The flow's cells are mux2i_2, fa_1, inv_1, nand2_1, lpflow_clkbufkapwr_1, a222oi_1, ebufn_4, nor2_1, dfxtp_1, sdfxtp_1, buf_1 and buf_2, and its decap list holds decap_8. Every cell is written to the candidate files and judged by ``urrail verify``, and only the cells that pass every check are released. The figures of this manual come from the run ``CI=true bash .ci/run`` on a fresh clone at commit 120e56a, on 2 cores with an empty HOME, unless a figure names another run. Records of earlier runs are under ``reports/``.
 
 Flow
 ----

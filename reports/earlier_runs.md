@@ -16,7 +16,7 @@ The rail sweeps and the playback add a second model load to every characterise a
 
 ## The flip-flops on branch `flops`
 
-The run of the branch `flops` at dc6e6f8 added dfxtp_1 and sdfxtp_1 to the cell lists while the library figure was still a gate. Characterisation took 389 s and verification 353 s on 2 cores. sdfxtp_1 took most of both, with 544 clocked states and 512 input sweeps on 128 clockings in characterisation and 576 clocked states in verification, about 0.45 s a clocked state on an idle core. Its kit figures were those of the flow now: dfxtp_1 83.4% and sdfxtp_1 67.7% at `tt_025C_1v80`, every state n-well. The library figure over ten cells was 55.3% against G of 50%, so verify failed and the flip-flops were held out of the flow until the gate was dropped.
+The run of the branch `flops` at dc6e6f8 added dfxtp_1 and sdfxtp_1 to the cell lists while the library figure was still a gate. Characterisation took 389 s and verification 353 s on 2 cores. sdfxtp_1 took most of both, with 544 clocked states and 512 input sweeps on 128 clockings in characterisation and 576 clocked states in verification, about 0.45 s a clocked state on an idle core. Its kit figures were those of the flow now: dfxtp_1 83.4% and sdfxtp_1 67.7% at `tt_025C_1v80`, every state n-well. The library figure over ten cells was 55.3% against G of 50%, so verify failed and the flip-flops were left out of the flow until the gate was dropped.
 
 ## OpenSTA on the always-on buffer
 
