@@ -86,8 +86,8 @@ TEST(Segments, ReproduceValues) {
   for (size_t i = 0; i < pieces.size(); ++i) {
     EXPECT_DOUBLE_EQ(pieces[i].start, ladder[i]);
     EXPECT_DOUBLE_EQ(pieces[i].end, ladder[i + 1]);
-    expect_close(pieces[i].slope * ladder[i] + pieces[i].intercept, leakage[i]);
-    expect_close(pieces[i].slope * ladder[i + 1] + pieces[i].intercept, leakage[i + 1]);
+    expect_close(pieces[i].at_start, leakage[i]);
+    expect_close(pieces[i].at_start + pieces[i].slope * (ladder[i + 1] - ladder[i]), leakage[i + 1]);
   }
   expect_close(pieces[3].slope, 18.0e-12 / 0.18);
 }

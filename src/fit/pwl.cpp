@@ -38,7 +38,6 @@ std::vector<Segment> segments(const std::vector<double>& knots, const std::vecto
     segment.start = knots[i - 1];
     segment.end = knots[i];
     segment.slope = (values[i] - values[i - 1]) / (knots[i] - knots[i - 1]);
-    segment.intercept = values[i - 1] - segment.slope * knots[i - 1];
     segment.at_start = values[i - 1];
     out.push_back(segment);
   }

@@ -27,8 +27,7 @@ struct Segment {
   double start = 0;
   double end = 0;
   double slope = 0;
-  // the value at 0 V, and at the start voltage
-  double intercept = 0;
+  // the value at the start voltage
   double at_start = 0;
 };
 

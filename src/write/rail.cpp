@@ -12,6 +12,17 @@
 
 namespace urrail::write {
 
+namespace {
+
+// a magnitude under the floor is written as the floor token and read as zero
+struct RailQuantity {
+  std::string name;
+  std::string unit;
+  double floor = 0;
+};
+
+const std::string floor_token = "floor";
+
 const RailQuantity& current_quantity() {
   static const RailQuantity current{"current", "A", measure::LeakageLimits{}.line_floor};
   return current;
@@ -37,8 +48,6 @@ std::string arc_name(const std::string& power, const std::string& ground) { retu
 std::string column_name(const std::string& owner, const RailQuantity& quantity) {
   return owner + ":" + quantity.name + "[" + quantity.unit + "]";
 }
-
-namespace {
 
 std::string number(double value) { return liberty::format_number(value); }
 
