@@ -129,7 +129,7 @@ PinCapacitance PinCapBench::run(const std::string& pin, const cell::State& state
     spice::Session& ngspice = simulator_.circuit(clocked ? clocked_circuit : input ? input_circuit : output_circuit, text);
     if (clocked) {
       std::string failure =
-          simulator_.clock(cell_, state, cell::Mode::powered, vdd, text, template_, limits_.clocking);
+          simulator_.clock(cell_, state, cell::Mode::powered, vdd, text, template_, limits_.clocking.output_fraction);
       if (!failure.empty()) throw spice::SpiceError(failure);
       replay_options(ngspice, text, template_);
     } else {

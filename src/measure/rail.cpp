@@ -182,7 +182,7 @@ RailState RailBench::attempt(const cell::PgArc& arc, const cell::State& state, c
   try {
     // a stored state is clocked in, and the sweep's operating point takes the nodesets that the clocking left
     if (clocked) {
-      std::string failure = simulator_.clock(cell_, state, mode, vdd, text, template_, limits_.leakage);
+      std::string failure = simulator_.clock(cell_, state, mode, vdd, text, template_, limits_.leakage.output_fraction);
       if (!failure.empty()) throw spice::SpiceError(failure);
       replay_options(ngspice, text, template_);
       for (const auto& [pin, volts] : levels) ngspice.command("alter @" + lower(source_name(pin)) + "[acmag]=0");
