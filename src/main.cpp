@@ -3,6 +3,7 @@
 #include "cell/settings.hpp"
 #include "fit/pwl.hpp"
 #include "liberty/liberty.hpp"
+#include "measure/arcs.hpp"
 #include "measure/characterise.hpp"
 #include "measure/results.hpp"
 #include "spice/cache.hpp"
@@ -26,12 +27,14 @@ namespace {
 
 const char* usage =
     "usage: urrail [--config FILE] COMMAND [--cell CELL]\n"
-    "commands: cells, characterise --cell CELL, fit --cell CELL, write, verify [--cell CELL], release, map, pending\n";
+    "commands: cells, characterise --cell CELL [--bench arcs], fit --cell CELL, write, verify [--cell CELL], release,\n"
+    "  map, pending\n";
 
 struct Arguments {
   std::string config = "urrail.toml";
   std::string command;
   std::string cell;
+  std::string bench;
   std::string line;
 };
 
@@ -41,10 +44,10 @@ Arguments parse(int argc, char** argv) {
   for (int i = 1; i < argc; ++i) {
     std::string word = argv[i];
     arguments.line += " " + word;
-    if ((word == "--config" || word == "--cell") && i + 1 < argc) {
+    if ((word == "--config" || word == "--cell" || word == "--bench") && i + 1 < argc) {
       std::string value = argv[++i];
       arguments.line += " " + value;
-      (word == "--config" ? arguments.config : arguments.cell) = value;
+      (word == "--config" ? arguments.config : word == "--cell" ? arguments.cell : arguments.bench) = value;
     } else if (arguments.command.empty() && word.rfind("--", 0) != 0) {
       arguments.command = word;
     } else {
@@ -107,6 +110,34 @@ int characterise(const cell::Settings& settings, const cell::Kit& kit, const std
     for (double knot : mode.knots) std::cout << " " << liberty::format_number(knot);
     std::cout << "\n";
   }
+  return 0;
+}
+
+std::string arcs_path(const cell::Settings& settings, const std::string& name) {
+  return settings.build + "/results/" + name + "/arcs.json";
+}
+
+std::vector<std::tuple<std::string, double, double>> arc_corners(const cell::Settings& settings, const cell::Kit& kit) {
+  std::vector<std::tuple<std::string, double, double>> corners;
+  for (double vdd : measure::ladder_voltages(settings, kit))
+    corners.emplace_back(cell::corner_name(settings.process, settings.temperature, vdd), settings.temperature, vdd);
+  return corners;
+}
+
+int characterise_arcs(const cell::Settings& settings, const cell::Kit& kit, const std::string& name) {
+  cell::Cell described = describe(kit, settings, name);
+  if (described.timing.empty()) throw std::invalid_argument(name + " has no timing group in the kit's Liberty");
+  spice::Cache cache(settings.build + "/cache");
+  auto result = measure::characterise_arcs(described, measure::thresholds(kit.reference()), arc_corners(settings, kit),
+                                           netlist_path(settings, name), kit.models(), settings.process,
+                                           "decks/arc_tran.sp", &cache);
+  measure::write_arcs(arcs_path(settings, name), result);
+  for (const auto& failure : result.failures) std::cerr << "FAILED " << failure << "\n";
+  for (const auto& corner : result.corners)
+    for (const auto& arc : corner.arcs)
+      std::cout << name << " " << corner.corner << " " << arc.arc.label() << ": " << arc.index_1.size() << " x "
+                << arc.index_2.size() << ", largest load " << liberty::format_number(corner.max_load * 1e15)
+                << " fF, worst centre " << liberty::format_number(arc.centre_ratio) << " of half the bound\n";
   return 0;
 }
 
@@ -227,6 +258,8 @@ int main(int argc, char** argv) {
     std::string line = provenance(arguments);
     if (command == "characterise") {
       need_cell(settings, arguments.cell);
+      if (arguments.bench == "arcs") return characterise_arcs(settings, kit, arguments.cell);
+      if (!arguments.bench.empty()) throw std::invalid_argument("no bench '" + arguments.bench + "'; the one bench is arcs");
       return characterise(settings, kit, arguments.cell);
     }
     if (command == "fit") {

@@ -418,6 +418,20 @@ Cell describe(const Kit& kit, const std::string& cell_name, const std::vector<st
     cell.test_cell = test_cell;
   }
 
+  for (const auto& output : cell.outputs()) {
+    const liberty::Group* group_pin = group.child("pin", output);
+    for (const liberty::Group* timing : group_pin->children("timing")) {
+      TimingArc arc{output, attribute(*timing, "related_pin"), attribute(*timing, "timing_sense"),
+                    attribute(*timing, "timing_type"), attribute(*timing, "when")};
+      if (arc.type.empty()) arc.type = "combinational";
+      const Pin* related = cell.pin(arc.related_pin);
+      if (!related || related->direction != "input")
+        throw CellError(cell_name + " pin " + output + ": a timing group related to " + arc.related_pin +
+                        ", which is not an input");
+      cell.timing.push_back(arc);
+    }
+  }
+
   auto inputs = cell.inputs();
   std::sort(inputs.begin(), inputs.end());
   cell.states = cell.ff ? stored_states(inputs, *cell.ff, cell.stored_pin) : input_states(inputs);
@@ -430,6 +444,67 @@ Cell describe(const Kit& kit, const std::string& cell_name, const std::vector<st
                         ", which is neither an input nor the stored bit");
   }
   return cell;
+}
+
+std::string TimingArc::label() const {
+  return pin + "<" + related_pin + (type == "combinational" ? "" : " " + type) + (when.empty() ? "" : " when " + when);
+}
+
+std::vector<ArcEdge> arc_edges(const Cell& cell, const TimingArc& arc) {
+  const Pin* output = cell.pin(arc.pin);
+  if (!output || !output->function) throw CellError(cell.name + ": arc " + arc.label() + " has no output function");
+  if (cell.sequential() || !(arc.combinational() || arc.enable() || arc.disable()))
+    throw CellError(cell.name + ": arc " + arc.label() + " is sequential, which the arc bench does not take yet");
+  if (!arc.combinational() && !output->three_state)
+    throw CellError(cell.name + ": arc " + arc.label() + " is a three-state arc of an output with no three_state");
+  std::optional<Function> when;
+  if (!arc.when.empty()) when = Function::parse(arc.when);
+
+  std::vector<std::string> others;
+  for (const auto& input : cell.inputs())
+    if (input != arc.related_pin) others.push_back(input);
+
+  std::vector<ArcEdge> edges;
+  for (size_t code = 0; code < (size_t{1} << others.size()); ++code) {
+    ArcEdge edge;
+    std::map<std::string, bool> low, high;
+    for (size_t i = 0; i < others.size(); ++i) {
+      bool level = (code >> (others.size() - 1 - i)) & 1;
+      edge.side.emplace_back(others[i], level);
+      edge.side_label += (edge.side_label.empty() ? "" : "&") + std::string(level ? "" : "!") + others[i];
+      low[others[i]] = high[others[i]] = level;
+    }
+    low[arc.related_pin] = false;
+    high[arc.related_pin] = true;
+    if (when && !(when->eval(low) || when->eval(high))) continue;
+    bool off_low = output->three_state && output->three_state->eval(low);
+    bool off_high = output->three_state && output->three_state->eval(high);
+    if (arc.combinational()) {
+      bool before = output->function->eval(low), after = output->function->eval(high);
+      if (off_low || off_high || before == after) continue;
+      edges.push_back({edge.side, edge.side_label, true, after});
+      edges.push_back({edge.side, edge.side_label, false, before});
+      continue;
+    }
+    if (off_low == off_high) continue;
+    // the enabling edge leaves the level at which the output is off
+    bool enabling_rise = off_low;
+    bool level = output->function->eval(off_low ? high : low);
+    if (arc.enable()) edges.push_back({edge.side, edge.side_label, enabling_rise, level});
+    else edges.push_back({edge.side, edge.side_label, !enabling_rise, !level});
+  }
+  if (edges.empty()) throw CellError(cell.name + ": arc " + arc.label() + " has no edge under which it is seen");
+
+  // the kit's sense must hold for the edges that the function gives
+  for (const auto& edge : edges) {
+    bool follows = arc.combinational() ? edge.input_rise == edge.output_rise : edge.input_rise;
+    if ((arc.sense == "positive_unate" && !follows) || (arc.sense == "negative_unate" && follows))
+      throw CellError(cell.name + ": arc " + arc.label() + " is " + arc.sense + " in the kit, but the function " +
+                      "gives an edge against it under " + edge.side_label);
+    if (arc.sense != "positive_unate" && arc.sense != "negative_unate" && arc.sense != "non_unate")
+      throw CellError(cell.name + ": arc " + arc.label() + " has timing_sense '" + arc.sense + "'");
+  }
+  return edges;
 }
 
 }

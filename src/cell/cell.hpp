@@ -89,6 +89,30 @@ struct Clocking {
   std::map<std::string, bool> load;
 };
 
+// a timing group of the kit's Liberty, by its structure alone: no value of it is read
+struct TimingArc {
+  std::string pin;
+  std::string related_pin;
+  std::string sense;
+  std::string type;
+  std::string when;
+
+  bool combinational() const { return type == "combinational"; }
+  bool enable() const { return type == "three_state_enable"; }
+  bool disable() const { return type == "three_state_disable"; }
+  // the group's name in reports: Y<A, with its when where it has one
+  std::string label() const;
+};
+
+// one simulated edge of an arc: the other inputs held, the related pin's edge and the output's. A disable arc's
+// output rises when it leaves 0 for Z; an enable arc's output starts at the rail it leaves.
+struct ArcEdge {
+  std::vector<std::pair<std::string, bool>> side;
+  std::string side_label;
+  bool input_rise = false;
+  bool output_rise = false;
+};
+
 // powered: every power pin at the corner voltage; primary_off: primary power at 0 V, the backup rail kept
 enum class Mode { powered, primary_off };
 
@@ -106,6 +130,7 @@ struct Cell {
   std::vector<State> states;
   std::vector<LeakageGroup> groups;
   std::vector<PgArc> arcs;
+  std::vector<TimingArc> timing;
   std::optional<FlipFlop> ff;
   std::optional<TestCell> test_cell;
   // the output whose function is the stored bit, named in the when strings
@@ -130,6 +155,11 @@ struct Cell {
   // alphabetical order before the later ones
   Clocking clocking(const State& state) const;
 };
+
+// every edge under which an arc is simulated: each assignment of the other inputs that the group's when allows and
+// under which the output follows the related pin (the Boolean difference), with the output enabled on both sides of
+// a combinational edge; a three-state arc takes its enabling or disabling edge in every allowed assignment
+std::vector<ArcEdge> arc_edges(const Cell& cell, const TimingArc& arc);
 
 // one arc for each leakage group, whose pins move together, against the cell's one primary ground
 std::vector<PgArc> pg_arcs(const std::string& cell, const std::vector<PgPin>& pg_pins,

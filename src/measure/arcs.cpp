@@ -1,0 +1,869 @@
+#include "measure/arcs.hpp"
+
+#include "spice/deck.hpp"
+#include "spice/sha256.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <sstream>
+#include <tuple>
+
+namespace urrail::measure {
+
+namespace {
+
+std::string number(double value) { return liberty::format_number(value); }
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+double header_fraction(const liberty::Group& library, const std::string& name) {
+  auto value = library.simple(name);
+  if (!value) throw liberty::ParseError("the library header has no " + name);
+  return liberty::number(*value, name) / 100.0;
+}
+
+std::string circuit_name(const cell::TimingArc& arc) {
+  if (arc.enable()) return "arc_enable";
+  if (arc.disable()) return "arc_disable";
+  return "arc";
+}
+
+std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
+
+// the value of a straight ramp from start to start + duration between two levels, held outside it
+double ramp_value(double time, double start, double duration, double from, double to) {
+  if (time <= start) return from;
+  if (time >= start + duration) return to;
+  return from + (to - from) * (time - start) / duration;
+}
+
+}
+
+Thresholds thresholds(const liberty::Group& library) {
+  Thresholds out;
+  out.input_rise = header_fraction(library, "input_threshold_pct_rise");
+  out.input_fall = header_fraction(library, "input_threshold_pct_fall");
+  out.output_rise = header_fraction(library, "output_threshold_pct_rise");
+  out.output_fall = header_fraction(library, "output_threshold_pct_fall");
+  out.lower_rise = header_fraction(library, "slew_lower_threshold_pct_rise");
+  out.upper_rise = header_fraction(library, "slew_upper_threshold_pct_rise");
+  out.lower_fall = header_fraction(library, "slew_lower_threshold_pct_fall");
+  out.upper_fall = header_fraction(library, "slew_upper_threshold_pct_fall");
+  auto derate = library.simple("slew_derate_from_library");
+  out.derate = derate ? liberty::number(*derate, "slew_derate_from_library") : 1.0;
+  auto max_transition = library.simple("default_max_transition");
+  if (!max_transition) throw liberty::ParseError("the library header has no default_max_transition");
+  auto time_unit = library.simple("time_unit");
+  if (!time_unit) throw liberty::ParseError("the library header has no time_unit");
+  out.max_transition = liberty::number(*max_transition, "default_max_transition") * liberty::unit_scale(*time_unit, 's');
+  for (bool rise : {true, false})
+    if (!(out.lower(rise) > 0 && out.lower(rise) < out.upper(rise) && out.upper(rise) < 1))
+      throw liberty::ParseError("the library's slew thresholds do not lie in order between 0 and 100%");
+  if (!(out.derate > 0) || !(out.max_transition > 0))
+    throw liberty::ParseError("the library's slew derate and default_max_transition must be positive");
+  return out;
+}
+
+const ArcPoint* ArcResult::point(double transition, double load) const {
+  for (const auto& entry : points)
+    if (entry.transition == transition && entry.load == load) return &entry;
+  return nullptr;
+}
+
+bool ArcResult::has(bool output_rise) const {
+  for (const auto& edge : edges)
+    if (edge.output_rise == output_rise) return true;
+  return false;
+}
+
+const ArcCorner* ArcsResult::corner(const std::string& name) const {
+  for (const auto& entry : corners)
+    if (entry.corner == name) return &entry;
+  return nullptr;
+}
+
+std::optional<size_t> slowest(const ArcResult& arc, const ArcPoint& point, bool output_rise) {
+  std::optional<size_t> found;
+  for (size_t i = 0; i < arc.edges.size(); ++i) {
+    if (arc.edges[i].output_rise != output_rise) continue;
+    if (i >= point.runs.size() || !point.runs[i].ok)
+      throw std::runtime_error(arc.arc.label() + ": a point without its run of " + arc.edges[i].side_label);
+    if (!found || point.runs[i].delay > point.runs[*found].delay) found = i;
+  }
+  return found;
+}
+
+ArcTable arc_table(const ArcResult& arc, bool output_rise) {
+  ArcTable table;
+  for (double transition : arc.index_1) {
+    table.delay.emplace_back();
+    table.transition.emplace_back();
+    table.side.emplace_back();
+    for (double load : arc.index_2) {
+      const ArcPoint* point = arc.point(transition, load);
+      if (!point)
+        throw std::runtime_error(arc.arc.label() + ": no point at " + number(transition) + " s and " + number(load) +
+                                 " F");
+      auto index = slowest(arc, *point, output_rise);
+      if (!index) throw std::runtime_error(arc.arc.label() + " has no " + edge_name(output_rise) + " edge");
+      table.delay.back().push_back(point->runs[*index].delay);
+      table.transition.back().push_back(point->runs[*index].transition);
+      table.side.back().push_back(arc.edges[*index].side_label);
+    }
+  }
+  return table;
+}
+
+std::vector<double> geometric(double first, double last, int count) {
+  if (!(first > 0) || !(last > first) || count < 2)
+    throw std::invalid_argument("a geometric index needs 0 < first < last and two steps");
+  std::vector<double> values;
+  for (int i = 0; i < count; ++i) values.push_back(first * std::pow(last / first, double(i) / (count - 1)));
+  values.back() = last;
+  return values;
+}
+
+double interpolate(const std::vector<double>& index_1, const std::vector<double>& index_2,
+                   const std::vector<std::vector<double>>& values, double x, double y) {
+  if (index_1.size() < 2 || index_2.size() < 2 || values.size() != index_1.size())
+    throw std::invalid_argument("a table to interpolate needs two points in each index and a row for each");
+  auto interval = [](const std::vector<double>& index, double at) {
+    size_t i = 0;
+    while (i + 2 < index.size() && at > index[i + 1]) ++i;
+    return i;
+  };
+  size_t i = interval(index_1, x), j = interval(index_2, y);
+  for (const auto& row : values)
+    if (row.size() != index_2.size()) throw std::invalid_argument("a table row of the wrong length");
+  double u = (x - index_1[i]) / (index_1[i + 1] - index_1[i]);
+  double v = (y - index_2[j]) / (index_2[j + 1] - index_2[j]);
+  return (1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j] + (1 - u) * v * values[i][j + 1] +
+         u * v * values[i + 1][j + 1];
+}
+
+std::optional<double> last_crossing(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                    bool rising) {
+  for (size_t k = value.size(); k-- > 1;) {
+    double a = value[k - 1], b = value[k];
+    bool crosses = rising ? (a < level && b >= level) : (a > level && b <= level);
+    if (crosses) return time[k - 1] + (level - a) / (b - a) * (time[k] - time[k - 1]);
+  }
+  return std::nullopt;
+}
+
+std::optional<double> first_crossing(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                     bool rising) {
+  for (size_t k = 1; k < value.size(); ++k) {
+    double a = value[k - 1], b = value[k];
+    bool crosses = rising ? (a < level && b >= level) : (a > level && b <= level);
+    if (crosses) return time[k - 1] + (level - a) / (b - a) * (time[k] - time[k - 1]);
+  }
+  return std::nullopt;
+}
+
+double integral(const std::vector<double>& time, const std::vector<double>& value, double end) {
+  if (time.size() != value.size() || time.size() < 2) throw std::invalid_argument("a waveform of unequal vectors");
+  if (end > time.back() * (1 + 1e-12)) throw std::invalid_argument("a window past the end of its transient");
+  double sum = 0;
+  for (size_t k = 1; k < time.size() && time[k - 1] < end; ++k) {
+    double t1 = std::min(time[k], end);
+    double v1 = value[k - 1] + (value[k] - value[k - 1]) * (t1 - time[k - 1]) / (time[k] - time[k - 1]);
+    sum += 0.5 * (value[k - 1] + v1) * (t1 - time[k - 1]);
+  }
+  return sum;
+}
+
+double largest_step(const std::vector<double>& time, double from, double to) {
+  // a step that only touches the span at its end, as the one that lands on a breakpoint does, is not in it
+  double touch = 1e-6 * (to - from);
+  double largest = 0;
+  for (size_t k = 1; k < time.size(); ++k)
+    if (time[k] > from + touch && time[k - 1] < to - touch) largest = std::max(largest, time[k] - time[k - 1]);
+  return largest;
+}
+
+double quiet_time(const Transient& transient, double fraction) {
+  double peak = 0;
+  for (const auto& pin : transient.pg) {
+    auto found = transient.current.find(pin);
+    if (found == transient.current.end()) throw std::invalid_argument("no current of pg_pin " + pin);
+    for (double value : found->second) peak = std::max(peak, std::fabs(value));
+  }
+  double quiet = 0;
+  for (const auto& pin : transient.pg) {
+    const auto& current = transient.current.at(pin);
+    for (size_t k = current.size(); k-- > 0;)
+      if (std::fabs(current[k]) > fraction * peak) {
+        quiet = std::max(quiet, transient.time[std::min(k + 1, current.size() - 1)]);
+        break;
+      }
+  }
+  return quiet;
+}
+
+std::string balance_failure(const std::map<std::string, double>& charge, double fraction) {
+  double sum = 0, largest = 0;
+  for (const auto& [source, value] : charge) {
+    if (!std::isfinite(value)) return "the charge of " + source + " is not a number";
+    sum += value;
+    largest = std::max(largest, std::fabs(value));
+  }
+  if (charge.empty() || !(largest > 0)) return "no charge was drawn from any source";
+  if (!(std::fabs(sum) <= fraction * largest))
+    return "the sources' charges sum to " + number(sum) + " C against a largest of " + number(largest) + " C";
+  return "";
+}
+
+Measured measure_transient(const Transient& transient, const cell::TimingArc& arc, const cell::ArcEdge& edge,
+                           const Thresholds& thresholds, double vdd, double transition, double stop,
+                           const ArcLimits& limits) {
+  Measured measured;
+  EdgeRun& run = measured.run;
+  const auto& time = transient.time;
+  if (time.size() < 3 || transient.input.size() != time.size() || transient.output.size() != time.size()) {
+    run.failure = "a transient without its time, input and output";
+    return measured;
+  }
+  for (const auto& [source, current] : transient.current)
+    if (current.size() != time.size()) {
+      run.failure = "a transient whose current of " + source + " is not as long as its time";
+      return measured;
+    }
+
+  auto input_at = first_crossing(time, transient.input, thresholds.input(edge.input_rise) * vdd, edge.input_rise);
+  if (!input_at) {
+    run.failure = "the input never crosses its threshold";
+    return measured;
+  }
+  run.edge = *input_at;
+  bool rise = edge.output_rise;
+  double end = 0;
+
+  if (arc.disable()) {
+    std::vector<double> driven(time.size(), 0.0);
+    for (const auto& source : transient.load_sources) {
+      auto found = transient.current.find(source);
+      if (found == transient.current.end()) {
+        run.failure = "no current of the load's return " + source;
+        return measured;
+      }
+      for (size_t k = 0; k < time.size(); ++k) driven[k] -= found->second[k];
+    }
+    for (auto& value : driven) value = std::fabs(value);
+    double peak = *std::max_element(driven.begin(), driven.end());
+    auto off = last_crossing(time, driven, limits.disable_fraction * peak, false);
+    if (!(peak > 0) || !off || *off <= run.edge || driven.back() > limits.disable_fraction * peak) {
+      measured.window_short = peak > 0 && driven.back() > limits.disable_fraction * peak;
+      run.failure = "the output's current never falls below " + number(limits.disable_fraction * 100) +
+                    "% of its peak after the edge";
+      if (!measured.window_short) return measured;
+      measured.interval_start = run.edge;
+      measured.interval_end = time.back();
+      return measured;
+    }
+    run.delay = *off - run.edge;
+    measured.interval_start = run.edge;
+    measured.interval_end = *off;
+    end = *off + limits.settle_transitions * run.delay;
+  } else {
+    double low = thresholds.lower(rise) * vdd, high = thresholds.upper(rise) * vdd;
+    auto at_delay = last_crossing(time, transient.output, thresholds.output(rise) * vdd, rise);
+    auto at_low = last_crossing(time, transient.output, low, rise);
+    auto at_high = last_crossing(time, transient.output, high, rise);
+    double final_level = transient.output.back();
+    bool settled = rise ? final_level >= (1 - limits.level_fraction) * vdd : final_level <= limits.level_fraction * vdd;
+    if (!at_delay || !at_low || !at_high || !settled) {
+      // an output still on its way at the end asks for a longer window
+      measured.window_short = (rise ? final_level > transient.output.front() : final_level < transient.output.front());
+      run.failure = "the output does not cross its thresholds to the " + std::string(rise ? "high" : "low") +
+                    " rail (at " + number(final_level) + " V at the end)";
+      if (measured.window_short) {
+        measured.interval_start = run.edge;
+        measured.interval_end = time.back();
+      }
+      return measured;
+    }
+    run.delay = *at_delay - run.edge;
+    run.transition = std::fabs(*at_high - *at_low) / thresholds.derate;
+    measured.interval_start = std::min(*at_low, *at_high);
+    measured.interval_end = std::max({*at_low, *at_high, *at_delay});
+    end = measured.interval_end + limits.settle_transitions * run.transition * thresholds.derate;
+  }
+
+  run.window = std::max(end, quiet_time(transient, limits.quiet_fraction));
+  if (run.window > stop) {
+    measured.window_short = true;
+    run.failure = "the window ends at " + number(run.window) + " s, past the transient's end at " + number(stop) + " s";
+    return measured;
+  }
+
+  // the step bound over the ramp and the output's own span
+  double ramp_start = limits.start;
+  double ramp = transition * thresholds.derate / (thresholds.upper(edge.input_rise) - thresholds.lower(edge.input_rise));
+  double ramp_step = largest_step(time, ramp_start, ramp_start + ramp);
+  double span = measured.interval_end - measured.interval_start;
+  double span_step = largest_step(time, measured.interval_start, measured.interval_end);
+  if (ramp_step > limits.step_fraction * transition * thresholds.derate * (1 + 1e-9) ||
+      span_step > limits.step_fraction * span) {
+    measured.steps_long = true;
+    run.failure = "a time step of " + number(std::max(ramp_step, span_step)) + " s passes a tenth of the ramp or of the output's span of " + number(span) + " s";
+    return measured;
+  }
+
+  for (const auto& [source, current] : transient.current) {
+    run.charge[source] = integral(time, current, run.window);
+    run.leakage[source] = current.front();
+  }
+  for (const auto& pin : transient.pg)
+    for (double value : transient.current.at(pin)) run.peak = std::max(run.peak, std::fabs(value));
+  std::string failure = balance_failure(run.charge, limits.balance);
+  if (!failure.empty()) {
+    run.failure = failure;
+    return measured;
+  }
+  run.ok = true;
+  return measured;
+}
+
+ArcBench::ArcBench(const cell::Cell& cell, std::string netlist, std::string models, std::string section,
+                   std::string deck_template, Thresholds thresholds, const spice::Cache* cache, Simulator& simulator,
+                   ArcLimits limits)
+    : cell_(cell),
+      models_(std::move(models)),
+      section_(std::move(section)),
+      template_(std::move(deck_template)),
+      thresholds_(thresholds),
+      cache_(cache),
+      simulator_(simulator),
+      limits_(limits) {
+  template_text_ = spice::read_text_file(template_);
+  circuit_ = circuit_text(cell_, netlist, models_, section_);
+}
+
+double ArcBench::ramp(double transition, bool rise) const {
+  return transition * thresholds_.derate / (thresholds_.upper(rise) - thresholds_.lower(rise));
+}
+
+std::string ArcBench::deck(const cell::TimingArc& arc, const cell::ArcEdge& edge, double temperature, double vdd,
+                           double transition, double load, double pull, double stop, double window_start,
+                           double window_end) const {
+  const cell::Pin* related = cell_.pin(arc.related_pin);
+  const cell::Pin* output = cell_.pin(arc.pin);
+  double rail = cell_.pg_voltage(related->related_power_pin, cell::Mode::powered, vdd);
+  double out_rail = cell_.pg_voltage(output->related_power_pin, cell::Mode::powered, vdd);
+
+  // the ramp in segments of a tenth of the transition, and a source of breakpoints over the output's span, which
+  // hold the step bound; every value is a parameter, so that the loaded circuit takes each point by alterparam
+  double duration = ramp(transition, edge.input_rise);
+  int segments = static_cast<int>(std::ceil(1.0 / (limits_.step_fraction * (thresholds_.upper(edge.input_rise) -
+                                                                             thresholds_.lower(edge.input_rise)))));
+  std::string wave = "0 {from}";
+  for (int k = 0; k <= segments; ++k)
+    wave += " {start+" + std::to_string(k) + "*duration/" + std::to_string(segments) + "} {from+(to-from)*" +
+            std::to_string(k) + "/" + std::to_string(segments) + "}";
+  std::string steps;
+  for (int k = 0; k < limits_.window_points; ++k)
+    steps += (k ? " " : "") + std::string("{window_start+") + number((k + 0.5) / limits_.window_points) +
+             "*(window_end-window_start)} 0";
+
+  std::vector<std::pair<std::string, double>> parameters;
+  std::string sources;
+  for (const auto& pg : cell_.pg_pins) {
+    parameters.emplace_back("level_" + lower(pg.name), cell_.pg_voltage(pg.name, cell::Mode::powered, vdd));
+    sources += source_name(pg.name) + " " + pg.name + " 0 dc {level_" + lower(pg.name) + "}\n";
+  }
+  for (const auto& [input, level] : edge.side) {
+    parameters.emplace_back("level_" + lower(input),
+                            level ? cell_.pg_voltage(cell_.pin(input)->related_power_pin, cell::Mode::powered, vdd) : 0.0);
+    sources += source_name(input) + " " + input + " 0 dc {level_" + lower(input) + "}\n";
+  }
+  sources += source_name(arc.related_pin) + " " + arc.related_pin + " 0 pwl(" + wave + ")\nV_STEPS steps 0 pwl(" + steps + ")";
+  parameters.emplace_back("start", limits_.start);
+  parameters.emplace_back("duration", duration);
+  parameters.emplace_back("from", edge.input_rise ? 0.0 : rail);
+  parameters.emplace_back("to", edge.input_rise ? rail : 0.0);
+  parameters.emplace_back("window_start", window_start);
+  parameters.emplace_back("window_end", window_end);
+  parameters.emplace_back("load", load);
+
+  std::string load_lines = "C_LOAD " + arc.pin + " load_return {load}\nV_LOAD load_return 0 dc 0";
+  if (arc.disable()) {
+    load_lines += "\nR_PULL " + arc.pin + " pull_rail {pull}\nV_PULL pull_rail 0 dc {pull_level}";
+    parameters.emplace_back("pull", pull);
+    parameters.emplace_back("pull_level", edge.output_rise ? out_rail : 0.0);
+  }
+  if (arc.enable()) {
+    load_lines += "\n.ic v(" + arc.pin + ")={initial}";
+    parameters.emplace_back("initial", edge.output_rise ? 0.0 : out_rail);
+  }
+  std::string parameter_line = ".param";
+  for (const auto& [name, value] : parameters) parameter_line += " " + name + "=" + number(value);
+
+  std::string analysis = "tran " + number(stop / 100) + " " + number(stop);
+  double delay_threshold = thresholds_.output(edge.output_rise);
+  return spice::render(template_text_,
+                       {{"cell", cell_.name},
+                        {"arc", arc.label()},
+                        {"side", edge.side_label.empty() ? "alone" : edge.side_label},
+                        {"input_edge", edge_name(edge.input_rise)},
+                        {"temperature", number(temperature)},
+                        {"vdd", number(vdd)},
+                        {"transition", number(transition)},
+                        {"capacitance", number(load)},
+                        {"models", models_},
+                        {"section", section_},
+                        {"model_hashes", circuit_.model_hashes},
+                        {"netlist", circuit_.netlist},
+                        {"delay_threshold", number(delay_threshold)},
+                        {"slew_lower", number(thresholds_.lower(edge.output_rise))},
+                        {"slew_upper", number(thresholds_.upper(edge.output_rise))},
+                        {"slew_derate", number(thresholds_.derate)},
+                        {"ports", circuit_.ports},
+                        {"parameters", parameter_line},
+                        {"sources", sources},
+                        {"load", load_lines},
+                        {"analysis", analysis}},
+                       template_);
+}
+
+EdgeRun ArcBench::simulate(const cell::TimingArc& arc, const cell::ArcEdge& edge, double temperature, double vdd,
+                           double transition, double load, double pull) {
+  double duration = ramp(transition, edge.input_rise);
+  double ramp_end = limits_.start + duration;
+  // the window that the last run of this edge needed, for the load, sets where the first pass ends; it moves only
+  // the number of passes, never the result
+  std::string hint_key = arc.label() + "/" + edge.side_label + "/" + edge_name(edge.input_rise);
+  double stop = ramp_end + limits_.first_stop;
+  auto hint = hints_.find(hint_key);
+  if (hint != hints_.end())
+    stop = std::max(stop, ramp_end + 1.2 * hint->second.second * std::max(1.0, load / hint->second.first));
+  double window_start = ramp_end, window_end = stop;
+  int window_attempts = 0, step_attempts = 0;
+  Measured measured;
+  std::string failures;
+  for (int pass = 1;; ++pass) {
+    std::string text = deck(arc, edge, temperature, vdd, transition, load, pull, stop, window_start, window_end);
+    spice::Session& ngspice = simulator_.circuit(circuit_name(arc), text);
+
+    // the deck's own values given to the loaded circuit, which a reset takes in
+    Transient transient;
+    try {
+      size_t found = text.find("\n.param ");
+      if (found == std::string::npos) throw spice::SpiceError(template_ + ": a deck without its .param line");
+      std::istringstream words(text.substr(found + 8, text.find('\n', found + 1) - found - 8));
+      for (std::string word; words >> word;) {
+        size_t equals = word.find('=');
+        ngspice.command("alterparam " + word.substr(0, equals) + " = " + word.substr(equals + 1));
+      }
+      ngspice.command("reset");
+      replay_options(ngspice, text, template_);
+      for (const auto& line : control_lines(text)) ngspice.command(line);
+
+      transient.time = ngspice.real_vector("time");
+      transient.input = ngspice.real_vector(lower(arc.related_pin));
+      transient.output = ngspice.real_vector(lower(arc.pin));
+      std::istringstream sources(text);
+      for (std::string line; std::getline(sources, line);) {
+        if (line.rfind("V_", 0) != 0) continue;
+        std::string name = line.substr(0, line.find(' '));
+        auto branch = ngspice.real_vector(lower(name) + "#branch");
+        for (auto& value : branch) value = -value;
+        transient.current[name] = branch;
+      }
+      ngspice.command("destroy all");
+    } catch (const spice::SpiceError& error) {
+      EdgeRun failed;
+      failed.failure = error.what();
+      return failed;
+    }
+    double rail = cell_.pg_voltage(cell_.pin(arc.related_pin)->related_power_pin, cell::Mode::powered, vdd);
+    for (size_t k = 0; k < transient.time.size(); ++k) {
+      double expected = ramp_value(transient.time[k], limits_.start, duration, edge.input_rise ? 0.0 : rail,
+                                   edge.input_rise ? rail : 0.0);
+      if (std::fabs(transient.input[k] - expected) > 1e-6 * rail) {
+        EdgeRun failed;
+        failed.failure = "the input left its ramp: " + number(transient.input[k]) + " V at " +
+                         number(transient.time[k]) + " s where " + number(expected) + " V was given";
+        return failed;
+      }
+    }
+    for (const auto& pg : cell_.pg_pins) transient.pg.push_back(source_name(pg.name));
+    transient.load_sources = {"V_LOAD"};
+    if (arc.disable()) transient.load_sources.push_back("V_PULL");
+    ++simulated_;
+
+    measured = measure_transient(transient, arc, edge, thresholds_, vdd, transition, stop, limits_);
+    measured.run.passes = pass;
+    if (measured.run.ok) {
+      hints_[hint_key] = {load, measured.run.window - ramp_end};
+      return measured.run;
+    }
+    failures += "\n  pass " + std::to_string(pass) + ": " + measured.run.failure;
+    if (measured.window_short && ++window_attempts <= limits_.window_attempts) {
+      stop = ramp_end + 2 * (stop - ramp_end);
+      if (measured.interval_end > measured.interval_start) {
+        window_start = measured.interval_start;
+        window_end = std::min(stop, measured.interval_end);
+      }
+      continue;
+    }
+    if (measured.steps_long && ++step_attempts <= limits_.step_attempts) {
+      double span = measured.interval_end - measured.interval_start;
+      window_start = std::max(0.0, measured.interval_start - span);
+      window_end = measured.interval_end + span;
+      stop = std::max(stop, std::max(window_end, measured.run.window) * 1.1);
+      continue;
+    }
+    measured.run.failure = failures.substr(3);
+    return measured.run;
+  }
+}
+
+EdgeRun ArcBench::run(const cell::TimingArc& arc, const cell::ArcEdge& edge, double temperature, double vdd,
+                      double transition, double load, double pull) {
+  // the first pass's deck names the point; every later pass follows from it
+  double ramp_end = limits_.start + ramp(transition, edge.input_rise);
+  std::string key;
+  if (cache_) {
+    key = spice::Cache::key(deck(arc, edge, temperature, vdd, transition, load, pull, ramp_end + limits_.first_stop,
+                                 ramp_end, ramp_end + limits_.first_stop));
+    if (auto hit = cache_->get(key)) {
+      ++cached_;
+      EdgeRun cached = edge_run_from_json(*hit);
+      if (!cached.ok) throw spice::CacheError("garbled cache entry " + cache_->path(key) + ": a failed run");
+      return cached;
+    }
+  }
+  EdgeRun result = simulate(arc, edge, temperature, vdd, transition, load, pull);
+  if (!result.ok)
+    throw std::runtime_error(cell_.name + " arc " + arc.label() + " under " +
+                             (edge.side_label.empty() ? std::string("no side input") : edge.side_label) + ", input " +
+                             edge_name(edge.input_rise) + ", at " + number(temperature) + " C and " + number(vdd) +
+                             " V, " + number(transition) + " s into " + number(load) + " F: " + result.failure);
+  if (cache_) cache_->put(key, to_json(result));
+  return result;
+}
+
+ArcPoint ArcBench::point(const cell::TimingArc& arc, const std::vector<cell::ArcEdge>& edges, double temperature,
+                         double vdd, double transition, double load, double pull_rise, double pull_fall) {
+  ArcPoint point{transition, load, {}};
+  for (const auto& edge : edges)
+    point.runs.push_back(run(arc, edge, temperature, vdd, transition, load, edge.output_rise ? pull_rise : pull_fall));
+  return point;
+}
+
+double ArcBench::max_load(double temperature, double vdd, const std::vector<cell::TimingArc>& arcs) {
+  double transition = thresholds_.max_transition;
+  auto slowest_transition = [&](double load) {
+    double largest = 0;
+    for (const auto& arc : arcs)
+      for (const auto& edge : cell::arc_edges(cell_, arc))
+        largest = std::max(largest, run(arc, edge, temperature, vdd, transition, load, 0).transition);
+    return largest;
+  };
+  double low = limits_.first_load;
+  if (slowest_transition(low) >= thresholds_.max_transition)
+    throw std::runtime_error(cell_.name + ": the output transition passes default_max_transition at the first load");
+  double high = low;
+  int count = 0;
+  do {
+    low = high;
+    high *= 4;
+    if (++count > limits_.bisections) throw std::runtime_error(cell_.name + ": no load reaches default_max_transition");
+  } while (slowest_transition(high) < thresholds_.max_transition);
+  while (high / low > limits_.load_ratio) {
+    if (++count > limits_.bisections) throw std::runtime_error(cell_.name + ": the largest load's bisection did not end");
+    double middle = std::sqrt(low * high);
+    (slowest_transition(middle) < thresholds_.max_transition ? low : high) = middle;
+  }
+  return low;
+}
+
+ArcResult ArcBench::grid(const cell::TimingArc& arc, double temperature, double vdd, std::vector<double> index_1,
+                         std::vector<double> index_2, double pull_rise, double pull_fall) {
+  ArcResult result;
+  result.arc = arc;
+  result.edges = cell::arc_edges(cell_, arc);
+  result.pull_rise = pull_rise;
+  result.pull_fall = pull_fall;
+  auto simulate_at = [&](double transition, double load) -> const ArcPoint& {
+    if (const ArcPoint* known = result.point(transition, load)) return *known;
+    result.points.push_back(point(arc, result.edges, temperature, vdd, transition, load, pull_rise, pull_fall));
+    return result.points.back();
+  };
+
+  std::vector<bool> edges_present;
+  for (bool rise : {true, false}) edges_present.push_back(result.has(rise));
+  while (true) {
+    result.index_1 = index_1;
+    result.index_2 = index_2;
+    for (double transition : index_1)
+      for (double load : index_2) simulate_at(transition, load);
+
+    // each cell's centre against the interpolation of its corners
+    std::vector<std::tuple<double, size_t, size_t>> misses;
+    result.centre_ratio = 0;
+    std::vector<ArcTable> tables;
+    for (bool rise : {true, false})
+      if (result.has(rise)) tables.push_back(arc_table(result, rise));
+    for (size_t i = 0; i + 1 < index_1.size(); ++i)
+      for (size_t j = 0; j + 1 < index_2.size(); ++j) {
+        double x = 0.5 * (index_1[i] + index_1[i + 1]), y = 0.5 * (index_2[j] + index_2[j + 1]);
+        ArcPoint centre = simulate_at(x, y);
+        double worst = 0;
+        size_t table_number = 0;
+        for (bool rise : {true, false}) {
+          if (!result.has(rise)) continue;
+          const ArcTable& table = tables[table_number++];
+          auto index = slowest(result, centre, rise);
+          const EdgeRun& run = centre.runs[*index];
+          std::vector<std::pair<const std::vector<std::vector<double>>*, double>> compared = {{&table.delay, run.delay}};
+          if (!arc.disable()) compared.push_back({&table.transition, run.transition});
+          for (const auto& [values, simulated] : compared) {
+            double miss = std::fabs(interpolate(index_1, index_2, *values, x, y) - simulated);
+            double bound = std::max(limits_.refine_relative * std::fabs(simulated), limits_.refine_floor);
+            worst = std::max(worst, miss / bound);
+          }
+        }
+        if (worst > result.centre_ratio) {
+          result.centre_ratio = worst;
+          result.centre_where = number(x) + " s, " + number(y) + " F";
+        }
+        if (worst > 1) misses.emplace_back(worst, i, j);
+      }
+    if (misses.empty()) break;
+
+    // rows and columns through the worst centres first, within the allowance of each axis
+    std::sort(misses.begin(), misses.end(), [](const auto& a, const auto& b) { return std::get<0>(a) > std::get<0>(b); });
+    std::vector<size_t> split_1, split_2;
+    for (const auto& [worst, i, j] : misses) {
+      if (result.splits_1 + static_cast<int>(split_1.size()) < limits_.refinements &&
+          std::find(split_1.begin(), split_1.end(), i) == split_1.end())
+        split_1.push_back(i);
+      if (result.splits_2 + static_cast<int>(split_2.size()) < limits_.refinements &&
+          std::find(split_2.begin(), split_2.end(), j) == split_2.end())
+        split_2.push_back(j);
+    }
+    if (split_1.empty() && split_2.empty()) break;
+    std::vector<double> centres_1, centres_2;
+    for (size_t i : split_1) centres_1.push_back(0.5 * (index_1[i] + index_1[i + 1]));
+    for (size_t j : split_2) centres_2.push_back(0.5 * (index_2[j] + index_2[j + 1]));
+    index_1.insert(index_1.end(), centres_1.begin(), centres_1.end());
+    index_2.insert(index_2.end(), centres_2.begin(), centres_2.end());
+    std::sort(index_1.begin(), index_1.end());
+    std::sort(index_2.begin(), index_2.end());
+    result.splits_1 += static_cast<int>(split_1.size());
+    result.splits_2 += static_cast<int>(split_2.size());
+  }
+  return result;
+}
+
+ArcsResult characterise_arcs(const cell::Cell& cell, const Thresholds& thresholds,
+                             const std::vector<std::tuple<std::string, double, double>>& corners,
+                             const std::string& netlist, const std::string& models, const std::string& section,
+                             const std::string& deck_template, const spice::Cache* cache, ArcLimits limits) {
+  ArcsResult result;
+  result.cell = cell.name;
+  result.netlist = netlist;
+  result.netlist_sha256 = spice::sha256_file(netlist);
+  result.models = models;
+  result.section = section;
+  result.thresholds = thresholds;
+  Simulator simulator;
+  ArcBench bench(cell, netlist, models, section, deck_template, thresholds, cache, simulator, limits);
+
+  std::vector<cell::TimingArc> combinational, enable, disable;
+  for (const auto& arc : cell.timing)
+    (arc.combinational() ? combinational : arc.enable() ? enable : disable).push_back(arc);
+  const auto& sizing = combinational.empty() ? enable : combinational;
+  if (sizing.empty()) throw std::runtime_error(cell.name + " has no combinational or enable arc to size its loads");
+
+  try {
+    // the largest load of every corner, then each kind of arc over every corner, so that each circuit loads once
+    for (const auto& [name, temperature, vdd] : corners)
+      result.corners.push_back({name, temperature, vdd, bench.max_load(temperature, vdd, sizing), {}});
+    std::map<std::pair<size_t, std::string>, ArcResult> done;
+    for (const auto* kind : {&combinational, &enable, &disable})
+      for (size_t c = 0; c < result.corners.size(); ++c) {
+        const ArcCorner& corner = result.corners[c];
+        auto index_1 = geometric(limits.first_transition, thresholds.max_transition, limits.steps);
+        auto index_2 = geometric(limits.first_load, corner.max_load, limits.steps);
+        for (const auto& arc : *kind) {
+          double pull_rise = 0, pull_fall = 0;
+          if (arc.disable()) {
+            // ten times the driver's on-resistance, from the enable arc's transition at the first input transition
+            // and the largest load, taken as that of an RC
+            const ArcResult* enabling = nullptr;
+            for (const auto& [key, other] : done)
+              if (key.first == c && other.arc.enable() && other.arc.pin == arc.pin) enabling = &other;
+            if (!enabling) throw std::runtime_error(cell.name + ": disable arc " + arc.label() + " without an enable arc");
+            for (bool rise : {true, false}) {
+              const ArcPoint* point = enabling->point(enabling->index_1.front(), enabling->index_2.back());
+              auto index = slowest(*enabling, *point, !rise);
+              double swing = std::log((1 - thresholds.lower(!rise)) / (1 - thresholds.upper(!rise)));
+              double resistance = point->runs[*index].transition * thresholds.derate / (enabling->index_2.back() * swing);
+              (rise ? pull_rise : pull_fall) = limits.pull_factor * resistance;
+            }
+          }
+          done[{c, arc.label()}] =
+              bench.grid(arc, corner.temperature, corner.vdd, index_1, index_2, pull_rise, pull_fall);
+        }
+      }
+    for (size_t c = 0; c < result.corners.size(); ++c)
+      for (const auto& arc : cell.timing) result.corners[c].arcs.push_back(done.at({c, arc.label()}));
+  } catch (const std::exception& error) {
+    result.failures.push_back(error.what());
+  }
+  std::cout << cell.name << ": " << bench.simulated() << " transients simulated, " << bench.cached()
+            << " edges from the cache\n";
+  return result;
+}
+
+nlohmann::json to_json(const EdgeRun& run) {
+  nlohmann::json entry = {{"ok", run.ok},         {"delay", run.delay},   {"transition", run.transition},
+                          {"edge", run.edge},     {"window", run.window}, {"peak", run.peak},
+                          {"passes", run.passes}, {"charge", run.charge}, {"leakage", run.leakage}};
+  if (!run.ok) entry["failure"] = run.failure;
+  return entry;
+}
+
+EdgeRun edge_run_from_json(const nlohmann::json& entry) {
+  EdgeRun run;
+  try {
+    run.ok = entry.at("ok").get<bool>();
+    run.delay = entry.at("delay").get<double>();
+    run.transition = entry.at("transition").get<double>();
+    run.edge = entry.at("edge").get<double>();
+    run.window = entry.at("window").get<double>();
+    run.peak = entry.at("peak").get<double>();
+    run.passes = entry.at("passes").get<int>();
+    run.charge = entry.at("charge").get<std::map<std::string, double>>();
+    run.leakage = entry.at("leakage").get<std::map<std::string, double>>();
+    if (entry.contains("failure")) run.failure = entry.at("failure").get<std::string>();
+  } catch (const nlohmann::json::exception& error) {
+    throw spice::CacheError(std::string("garbled edge result: ") + error.what());
+  }
+  return run;
+}
+
+nlohmann::json to_json(const ArcsResult& result) {
+  const Thresholds& t = result.thresholds;
+  nlohmann::json out = {{"cell", result.cell},
+                        {"netlist", result.netlist},
+                        {"netlist_sha256", result.netlist_sha256},
+                        {"models", result.models},
+                        {"section", result.section},
+                        {"thresholds",
+                         {{"input_rise", t.input_rise}, {"input_fall", t.input_fall}, {"output_rise", t.output_rise},
+                          {"output_fall", t.output_fall}, {"lower_rise", t.lower_rise}, {"upper_rise", t.upper_rise},
+                          {"lower_fall", t.lower_fall}, {"upper_fall", t.upper_fall}, {"derate", t.derate},
+                          {"max_transition", t.max_transition}}},
+                        {"failures", result.failures},
+                        {"corners", nlohmann::json::array()}};
+  for (const auto& corner : result.corners) {
+    nlohmann::json entry = {{"corner", corner.corner}, {"temperature", corner.temperature}, {"vdd", corner.vdd},
+                            {"max_load", corner.max_load}, {"arcs", nlohmann::json::array()}};
+    for (const auto& arc : corner.arcs) {
+      nlohmann::json arc_entry = {{"pin", arc.arc.pin},
+                                  {"related_pin", arc.arc.related_pin},
+                                  {"timing_sense", arc.arc.sense},
+                                  {"timing_type", arc.arc.type},
+                                  {"when", arc.arc.when},
+                                  {"index_1", arc.index_1},
+                                  {"index_2", arc.index_2},
+                                  {"splits", {arc.splits_1, arc.splits_2}},
+                                  {"centre_ratio", arc.centre_ratio},
+                                  {"centre_where", arc.centre_where},
+                                  {"pull", {arc.pull_rise, arc.pull_fall}},
+                                  {"edges", nlohmann::json::array()},
+                                  {"points", nlohmann::json::array()}};
+      for (const auto& edge : arc.edges) {
+        nlohmann::json side = nlohmann::json::array();
+        for (const auto& [pin, level] : edge.side) side.push_back({pin, level});
+        arc_entry["edges"].push_back({{"side", side},
+                                      {"side_label", edge.side_label},
+                                      {"input_rise", edge.input_rise},
+                                      {"output_rise", edge.output_rise}});
+      }
+      for (const auto& point : arc.points) {
+        nlohmann::json runs = nlohmann::json::array();
+        for (const auto& run : point.runs) runs.push_back(to_json(run));
+        arc_entry["points"].push_back({{"transition", point.transition}, {"load", point.load}, {"runs", runs}});
+      }
+      entry["arcs"].push_back(arc_entry);
+    }
+    out["corners"].push_back(entry);
+  }
+  return out;
+}
+
+ArcsResult arcs_from_json(const nlohmann::json& entry) {
+  ArcsResult result;
+  const auto& t = entry.at("thresholds");
+  result.cell = entry.at("cell").get<std::string>();
+  result.netlist = entry.at("netlist").get<std::string>();
+  result.netlist_sha256 = entry.at("netlist_sha256").get<std::string>();
+  result.models = entry.at("models").get<std::string>();
+  result.section = entry.at("section").get<std::string>();
+  result.thresholds = {t.at("input_rise").get<double>(),  t.at("input_fall").get<double>(),
+                       t.at("output_rise").get<double>(), t.at("output_fall").get<double>(),
+                       t.at("lower_rise").get<double>(),  t.at("upper_rise").get<double>(),
+                       t.at("lower_fall").get<double>(),  t.at("upper_fall").get<double>(),
+                       t.at("derate").get<double>(),      t.at("max_transition").get<double>()};
+  result.failures = entry.at("failures").get<std::vector<std::string>>();
+  for (const auto& corner_entry : entry.at("corners")) {
+    ArcCorner corner{corner_entry.at("corner").get<std::string>(), corner_entry.at("temperature").get<double>(),
+                     corner_entry.at("vdd").get<double>(), corner_entry.at("max_load").get<double>(), {}};
+    for (const auto& arc_entry : corner_entry.at("arcs")) {
+      ArcResult arc;
+      arc.arc = {arc_entry.at("pin").get<std::string>(), arc_entry.at("related_pin").get<std::string>(),
+                 arc_entry.at("timing_sense").get<std::string>(), arc_entry.at("timing_type").get<std::string>(),
+                 arc_entry.at("when").get<std::string>()};
+      arc.index_1 = arc_entry.at("index_1").get<std::vector<double>>();
+      arc.index_2 = arc_entry.at("index_2").get<std::vector<double>>();
+      arc.splits_1 = arc_entry.at("splits").at(0).get<int>();
+      arc.splits_2 = arc_entry.at("splits").at(1).get<int>();
+      arc.centre_ratio = arc_entry.at("centre_ratio").get<double>();
+      arc.centre_where = arc_entry.at("centre_where").get<std::string>();
+      arc.pull_rise = arc_entry.at("pull").at(0).get<double>();
+      arc.pull_fall = arc_entry.at("pull").at(1).get<double>();
+      for (const auto& edge_entry : arc_entry.at("edges")) {
+        cell::ArcEdge edge;
+        for (const auto& side : edge_entry.at("side"))
+          edge.side.emplace_back(side.at(0).get<std::string>(), side.at(1).get<bool>());
+        edge.side_label = edge_entry.at("side_label").get<std::string>();
+        edge.input_rise = edge_entry.at("input_rise").get<bool>();
+        edge.output_rise = edge_entry.at("output_rise").get<bool>();
+        arc.edges.push_back(edge);
+      }
+      for (const auto& point_entry : arc_entry.at("points")) {
+        ArcPoint point{point_entry.at("transition").get<double>(), point_entry.at("load").get<double>(), {}};
+        for (const auto& run : point_entry.at("runs")) point.runs.push_back(edge_run_from_json(run));
+        if (point.runs.size() != arc.edges.size())
+          throw std::runtime_error("a point of " + arc.arc.label() + " without a run of every edge");
+        arc.points.push_back(point);
+      }
+      corner.arcs.push_back(arc);
+    }
+    result.corners.push_back(corner);
+  }
+  return result;
+}
+
+ArcsResult read_arcs(const std::string& path) {
+  try {
+    return arcs_from_json(nlohmann::json::parse(spice::read_text_file(path)));
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error("garbled arc results " + path + ": " + error.what());
+  }
+}
+
+void write_arcs(const std::string& path, const ArcsResult& result) {
+  spice::write_atomic(path, to_json(result).dump(1) + "\n");
+}
+
+}
