@@ -4,8 +4,11 @@ CONFIG := urrail.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 CELLS = $(shell $(URRAIL) --config $(CONFIG) cells)
+# the cells whose arcs are characterised: all (the main job) or CI's sample (make test)
+ARCS := all
+ARC_CELLS = $(shell $(URRAIL) --config $(CONFIG) --arcs $(ARCS) arc-cells)
 PROCESS := tt
-STAMPS := $(BUILD)/stamps
+STAMPS := $(BUILD)/stamps/$(ARCS)
 
 export OMP_NUM_THREADS := 1
 
@@ -13,7 +16,7 @@ export OMP_NUM_THREADS := 1
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := true
 
-.PHONY: all setup urrail netlists characterise write verify release mapping readers pending signoff unit test clean
+.PHONY: all setup urrail netlists characterise arcs write verify release mapping readers pending signoff unit test clean
 .DELETE_ON_ERROR:
 
 all: release
@@ -52,11 +55,24 @@ characterise: netlists
 $(STAMPS)/characterise: $(foreach cell,$(CELLS),$(BUILD)/results/$(cell)/$(PROCESS).json)
 	@mkdir -p $(STAMPS) && touch $@
 
-write: characterise
+# the arc bench, a stage of its own that no leakage fault runs
+$(BUILD)/results/%/arcs.json: $(BUILD)/netlists/%.spice decks/arc_tran.sp $(URRAIL) $(CONFIG)
+	@mkdir -p $(BUILD)/runs/arcs/$*
+	@$(URRAIL) --config $(CONFIG) characterise --cell $* --bench arcs > $(BUILD)/runs/arcs/$*/out.txt 2>&1 || \
+	  { cat $(BUILD)/runs/arcs/$*/out.txt; exit 1; }
+	@cat $(BUILD)/runs/arcs/$*/out.txt
+
+arcs: characterise
+	@$(MAKE) --no-print-directory $(STAMPS)/arcs
+
+$(STAMPS)/arcs: $(foreach cell,$(ARC_CELLS),$(BUILD)/results/$(cell)/arcs.json)
+	@mkdir -p $(STAMPS) && touch $@
+
+write: arcs
 	@$(MAKE) --no-print-directory $(STAMPS)/write
 
-$(STAMPS)/write: $(STAMPS)/characterise
-	$(URRAIL) --config $(CONFIG) write
+$(STAMPS)/write: $(STAMPS)/characterise $(STAMPS)/arcs
+	$(URRAIL) --config $(CONFIG) --arcs $(ARCS) write
 	@touch $@
 
 # one process a cell, since a second model load in one libngspice process is several times slower
@@ -66,11 +82,11 @@ verify: write
 $(STAMPS)/verify: $(STAMPS)/write signoff/pending
 	@mkdir -p $(BUILD)/verify
 	@$(MAKE) --no-print-directory $(foreach cell,$(CELLS),verify-$(cell))
-	$(URRAIL) --config $(CONFIG) verify
+	$(URRAIL) --config $(CONFIG) --arcs $(ARCS) verify
 	@touch $@
 
 verify-%:
-	-@$(URRAIL) --config $(CONFIG) verify --cell $* > $(BUILD)/verify/$*.out 2>&1
+	-@$(URRAIL) --config $(CONFIG) --arcs $(ARCS) verify --cell $* > $(BUILD)/verify/$*.out 2>&1
 
 release: verify
 	@$(MAKE) --no-print-directory $(STAMPS)/release
@@ -100,9 +116,9 @@ readers: release
 
 # stage by stage, each timed
 test:
-	@for stage in unit netlists characterise write verify release mapping readers pending signoff; do \
+	@for stage in unit netlists characterise arcs write verify release mapping readers pending signoff; do \
 	  start=$$(date +%s); \
-	  $(MAKE) --no-print-directory $$stage || exit 1; \
+	  $(MAKE) --no-print-directory $$stage ARCS=sample || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
 	done
 

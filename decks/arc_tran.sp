@@ -3,7 +3,7 @@
 {model_hashes}
 {netlist}
 .option temp={temperature}
-* delay at {delay_threshold} of the swing, transition from {slew_lower} to {slew_upper} derated by {slew_derate}
+* {measurement}
 {parameters}
 Xdut {ports} {cell}
 {sources}

@@ -284,4 +284,74 @@ The flow at commit d966128 was run on a clean clone with an empty HOME on 2 core
      - A ``[[rebuilt]]`` entry of ``signoff/urrail.toml`` holds ``lib/*.lib`` to the library just released. Unit tests hold which cells release copies.
      - Signoff's ``rebuilt`` check; ``Release.OnlyThePassingCellIsCopied``, ``Release.EveryCellButTheFailingOneIsCopied``, ``Release.GarbledOrPartialVerdictFailsAndWritesNothing``.
 
-The same review found that the shared simulation layer (``Simulator``, the clocking and the deck fields) lives in ``src/measure/leakage.cpp``, where the rail and pin benches reach into it. It moves to a file of its own with the transient arc bench, before that bench uses it. A second mutant of the draw let the function parser look one character past the end of its text, and survived. ``std::string`` gives its terminating null at that index, which the parser already takes as the end, so the mutant is equal to the code and no test can tell them apart.
+A second mutant of the third landing's draw let the function parser look one character past the end of its text, and survived. ``std::string`` gives its terminating null at that index, which the parser already takes as the end, so the mutant is equal to the code and no test can tell them apart.
+
+The arc bench
+-------------
+
+Rows 23 to 26 and 28 of the plan's review come with the transient arc bench, the bench's own runs found rows 40 to 44, and signoff's ``arcs`` check found row 45. Row 27 of the plan's review comes with the timed paths and the kit timing comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 35
+     - The shared simulation layer (``Simulator``, the clocking and the deck fields) lived in ``src/measure/leakage.cpp``, and the rail and pin benches reached into it.
+     - low
+     - It moved to ``src/measure/simulator.cpp`` before the arc bench used it, with every deck rendered as before.
+     - ``urrail characterise`` of all thirteen cells at commit 7d0cf13 against the cache of the commit before: 1839 states, 2448 pin sweeps and 1103 rail sweeps from the cache, none simulated.
+   * - 36
+     - inv_1 at 85 C and 1.44 V, A rising into 0.5 fF: VPWR with VPB take back 0.16 fC, VGND with VNB return 3.25 fC, and the input delivers 3.41 fC. A balance of supply against ground alone fails every point.
+     - high
+     - Every source's charge is balanced within 1% of the largest: the pg_pins, every input, the load's return, the pull's return and the breakpoint source.
+     - ``ArcBalance.InputChargeClosesTheSupplyAgainstGround``, ``ArcBalance.JustInsideOnePercentPasses``, ``ArcBalance.JustPastOnePercentFails``.
+   * - 37
+     - a222oi_1 at 85 C and 1.44 V, A1 rising with A2, B2 and C2 high: the pull-up stack node floats and relaxes by leakage, so a window that waits for the leakage never ends.
+     - high
+     - The window ends five output transitions after the last crossing, or where the supplies' current stays under 1% of its peak. The leakage is the run's own operating point before the edge, and the step bound holds over the ramp and the output's span only.
+     - ``Simulation.ArcWindowDoesNotWaitForTheFloatingStackNode``: the window ends at 0.71 ns and the charges balance.
+   * - 38
+     - 85 transients of one a222oi_1 arc took 3.0 s after the model load, so the cell alone would need about 27 minutes at five corners, and the length faults would run it again.
+     - high
+     - The arc bench is a stage of its own that no leakage fault runs, and CI runs it on inv_1, nand2_1, mux2i_2 and ebufn_4.
+     - The stage times of the clean-clone run on 2 cores in ``reports/ci_stages.md``.
+   * - 39
+     - Signoff skips every arc whose timing type is a three-state disable, so ebufn_4's disable tables would ship with no check off the grid.
+     - medium
+     - ``urrail verify`` holds each disable arc of every candidate file to direct runs of the bench's definition at the middle grid point and at the centre of the grid cell below it, within 5% or 2 ps.
+     - ``build/reports/disable_arcs.md``; ``DisableCheck.JustPastFivePercentOrTwoPicosecondsFails``, ``DisableCheck.WorstIsPickedInBothOrders``, ``DisableCheck.GarbledTableThrows``.
+   * - 40
+     - ngspice 45 spoils a source's ``pwl`` vector set by ``alter`` when another ``alter`` follows it: inv_1's input read 2.93 V on a 1.44 V supply from the second sample on, and a falling deck failed that way even with the vector altered last.
+     - high
+     - Every value of a point is a ``.param``, taken by ``alterparam`` and ``reset`` (23 ms a point on inv_1 against 8 ms for ``alter``), and the bench holds the related input to its ramp at every sample of every run.
+     - The ramp check in ``ArcBench::simulate``, which fails the run.
+   * - 41
+     - The kit describes mux2i_2's select pin by two groups without ``when``, one ``positive_unate`` and one ``negative_unate``. Taking each group's sense as a property of all its edges refused both.
+     - medium
+     - A unate group of a combinational arc keeps the edges of its own sense. A three-state group's one edge must have its sense.
+     - ``ArcEdges.MuxSelectUnderBothSideStates``, ``ArcEdges.SenseAgainstTheFunctionThrows``.
+   * - 42
+     - ebufn_4's disable delay, as the output pin's current falling under 10% of its peak, jumped with the load: from Z high at 85 C and 1.80 V with a 10 ps input, 610 to 685 ps up to 12 fF and 18 to 19 ps from 34.6 fF. Its tables missed their centres by 79 to 102 times half the bound. The pin's current carries the cell's own output capacitance as the pulled load moves it, and the edge couples a current of the other sign into the output once the driver is off.
+     - high
+     - The output is held by a source at the level at which the pull would hold it, so that the cell's own capacitance carries no current, and the delay is taken on that source's current in its held direction against its value at the operating point. The rail that held the output was tried first: the cell's inner stages draw from it as the input ramps, and a 282 ps input put the crossing 40 ps early.
+     - ``MeasureTransient.DisableEndsWhenTheHeldOutputsCurrentFallsUnderATenthOfItsHeldValue``; the disable rows of ``build/reports/disable_arcs.md``.
+   * - 43
+     - fa_1's COUT from B at 85 C and 1.44 V, 1.5 ns into 2 fF, never ended its window: the trapezoidal rule rang VNB's current to 0.43 uA at the last points of every run, 1.04% of the peak, and the window doubled six times and failed.
+     - high
+     - The supplies' summed current is judged by the mean of each step, which the ringing does not move.
+     - ``QuietTime.RingingFromStepToStepIsAveragedAway``, ``QuietTime.SumOfTheSuppliesEndsWhenItsStepMeanFallsUnderTheFraction``.
+   * - 44
+     - A cell's verification record was keyed by the whole candidate files, so a fault that changed one cell's tables verified all thirteen cells again, the whole verify stage (492 s on 2 cores in the run at 120e56a) for each arc fault.
+     - medium
+     - The record is keyed by the library's own attributes and the cell's group in each file, and by the rail table's lines without its comments, which name the command that wrote it and differ in a fault's copy.
+     - ``StoredDirect.StaleRecordIsRunAgainAndEqualOneRead``, which changes another cell's group and keeps the record.
+   * - 45
+     - ebufn_4's enable arc started from ``.ic`` on the output at the operating point, which leaves the tri-state stack's floating node where leakage would settle it. Signoff's ``arcs`` check reached the same output level by the cell's own switching, and six of its items failed: at 85 C and 1.80 V, 1075 ps into 0.5 fF, the table gave 148.3 ps against ngspice's 127.7 ps.
+     - high
+     - An enable edge follows a history of the cell's own: the side inputs come from their other levels with the driver off, the output is pulled to the rail that it leaves and let go, and the ramp starts at 2 ns. The same point gives 125.6 ps.
+     - ``SecondSimulation.EnableRiseOfTheThreeStateBufferAtOneGridPointWithinOnePercent``, whose own deck follows the same history; signoff's ``arcs`` items on ebufn_4.

@@ -1,7 +1,7 @@
 urrail method
 =============
 
-urrail characterises the leakage, pin capacitance and rail decoupling of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, once with capacitance alone and once with resistance. Its leakage is measured with libngspice in every input and stored state on every pg_pin, and its intrinsic decap, ESR and shunt conductance at every pg arc. Each quantity is fitted piecewise-linearly against supply voltage and written as Liberty for the new corners and as a plain-text rail table. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
+urrail characterises the leakage, pin capacitance, rail decoupling and timing of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, once with capacitance alone and once with resistance. Its leakage is measured with libngspice in every input and stored state on every pg_pin, and its intrinsic decap, ESR and shunt conductance at every pg arc. A transient bench on every combinational and three-state arc gives its delay and transition tables. Each rail quantity is fitted piecewise-linearly against supply voltage and written as Liberty for the new corners and as a plain-text rail table. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
 
 The flow's cells are mux2i_2, fa_1, inv_1, nand2_1, lpflow_clkbufkapwr_1, a222oi_1, ebufn_4, nor2_1, dfxtp_1, sdfxtp_1, buf_1 and buf_2, and its decap list holds decap_8. Every cell is written to the candidate files and judged by ``urrail verify``, and only the cells that pass every check are released. The figures of this manual come from the run ``CI=true bash .ci/run`` on a fresh clone at commit 120e56a, on 2 cores with an empty HOME, unless a figure names another run. Records of earlier runs are under ``reports/``.
 
@@ -20,6 +20,9 @@ Flow
    * - characterise
      - ``urrail characterise --cell CELL``, one process a cell
      - ``build/results/CELL/tt.json``, cache entries in ``build/cache/``
+   * - arcs
+     - ``urrail characterise --cell CELL --bench arcs``, one process a cell
+     - ``build/results/CELL/arcs.json``, cache entries in ``build/cache/``
    * - fit and write
      - ``urrail write``
      - ``build/candidate/`` (four corners and the rail tables), ``build/compare/``
@@ -203,13 +206,80 @@ decap_8                     VPWR   34.65       34.65              2103       flo
 
 decap_8 has no signal pin and one state, and runs through the same benches as the cells. Its ESR comes mostly from the channel, 2.89 um long and fed from both ends. At 54.77 MHz the netlist with resistance gives 2111 ohm with ``acnqsmod = 1`` and 179.2 ohm without, and the capacitance-only netlist 1990 and 57.8 ohm. Magic's contacts and diffusion thus add 121 ohm, and the channel about 1.9 kohm.
 
+Switching
+---------
+
+The arc bench, ``urrail characterise --cell CELL --bench arcs``, is a stage of its own and writes ``build/results/CELL/arcs.json``. It runs on the capacitance-only netlist in a process and libngspice session of its own, and no leakage fault runs it. ``make test`` runs it on CI's sample (inv_1, nand2_1, mux2i_2 and ebufn_4, the setting ``arc_sample``), and ``make`` on every combinational cell of the list. The flip-flops' arcs wait until a flip-flop is released, and a cell outside the set is written without timing groups.
+
+Arcs
+^^^^
+
+The arcs are the ``timing`` groups of the kit's ``tt_025C_1v80`` Liberty, by their related pin, ``timing_sense``, ``timing_type`` and ``when``. No value of them is read. A combinational arc is simulated in every side state, that is every level of the other inputs under which the output follows the related pin and that the group's ``when`` allows, both edges in each. The kit gives mux2i_2's select pin two groups without ``when``, one ``positive_unate`` and one ``negative_unate``, and each keeps the edges of its own sense. A three-state enable arc takes the enabling edge in every side state after a history of the cell's own: with the driver off, the side inputs come from their other levels at 0.2 ns, the output is pulled to the rail that it leaves through 100 ohm from 0.4 to 1.4 ns and let go, and the enabling ramp starts at 2 ns. The output must stand within 10% of that rail before the ramp. A disable arc takes the disabling edge in every side state. Its output is held by a source, ``V_HOLD``, at the level at which a pull to the other rail through ten times the driver's on-resistance would hold it, a tenth of the way from its rail, so that the driver carries its on-state current while the cell's own output capacitance carries none. A disable arc's ``cell_rise`` is the edge from 0 to Z. Each table point takes the slowest side state's delay, with that side state's transition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - groups
+     - side states
+   * - inv_1
+     - Y from A, negative
+     - none
+   * - nand2_1
+     - Y from A and from B, negative
+     - the other input high
+   * - mux2i_2
+     - Y from A0 and from A1, negative; Y from S, negative and positive
+     - S at the data input's side with either level of the other data input; for S, A0 and A1 unequal
+   * - ebufn_4
+     - Z from A, positive; Z from TE_B, enable and disable
+     - TE_B low for A; A at either level for TE_B
+
+Grid and refinement
+^^^^^^^^^^^^^^^^^^^
+
+Input transitions run from 10 ps to the kit header's ``default_max_transition`` (1.5 ns) in seven geometric steps. Loads run from 0.5 fF to the cell's own largest load in seven geometric steps. The largest load is the last load at which the slowest transition of any combinational edge (or enable edge, where a cell has none) at 1.5 ns stays under 1.5 ns. It is found from 0.5 fF by steps of four and then by halving the ratio of the bracket until it is under 1.02, at most 40 runs of the cell's edges.
+
+Every cell of the grid is simulated at its centre, the arithmetic mean of its neighbouring indices. Where bilinear interpolation from its corners misses the centre's delay or transition by more than half of 5% or 2 ps (2.5% or 1 ps), a row or column is added through the worst centres first, at most three in each axis, and the new cells are tested the same way. The axis is the one along which a parabola through three neighbouring grid points of the cell's bounding lines lies further from the chord at the middle, and the other axis is split too where its own share passes the bound. ebufn_4's disable tables hardly move with the load, so their rows are mostly added in transition. Each arc keeps its own indices and its own ``lu_table_template``.
+
+Transient
+^^^^^^^^^
+
+``decks/arc_tran.sp`` drives every input through a piecewise-linear source on the same breakpoints. The related pin ramps between the rails in a straight line that passes the library's 20% and 80% thresholds in the table's input transition times ``slew_derate_from_library``, and each side input is held at its level. The load is ``C_LOAD`` to a 0 V source, ``V_LOAD``, so that its return current is measured. Every value of a point is a ``.param``, and the loaded circuit takes each point by ``alterparam`` and ``reset``. ngspice 45 spoils a source's ``pwl`` vector that ``alter`` has set when another ``alter`` follows it (the input read 2.93 V on a 1.44 V supply), so the bench does not alter vectors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - value
+   * - delay
+     - from the input's 50% crossing to the output's last 50% crossing
+   * - transition
+     - between the output's last 20% and 80% crossings, over ``slew_derate_from_library``
+   * - disable delay
+     - to the last time at which the held output's current, taken in its own direction, falls under 10% of its value at the operating point before the edge, which may come before the input's own crossing on a slow input; its fall from 90% stands for the output's transition
+   * - step bound
+     - a tenth of the input transition over the ramp, which is cut into that many segments, and a tenth of the output's span (between its last 20% and 80% crossings) over that span, from the 36 breakpoints of ``V_STEPS`` spread over it and one span either side
+   * - window
+     - ends five output transitions after the output's last crossing, or at the end of the last step whose mean supply current (the summed current of the pg_pins above 0 V) lies over 1% of the largest such mean, whichever is later
+   * - leakage
+     - every source's current at the last sample before the ramp starts, which is the operating point that the transient solves where nothing moves before the ramp
+   * - balance
+     - the charges of every source from the ramp's start to the window's end (the pg_pins, every input, ``V_LOAD``, ``V_HOLD``, ``V_PULL`` and ``V_STEPS``) sum to zero within 1% of the largest
+   * - passes
+     - a run whose step bound fails is run again with the breakpoints over the span it measured, at most three times, and a run whose window ends past its stop is run with twice the time after the ramp, at most six times
+
+A point that does not cross its thresholds, settle at the rail, meet the step bound or balance fails its arc, and a failed arc fails the cell, which is then left out of every written file. A result is cached under the SHA-256 of its first pass's deck, whose comment line states the measurement's definition. The first pass's stop and breakpoints are guessed from the last run of the same edge at another load, scaled by the ratio of the loads. A guess moves the number of passes and not the result: inv_1's four corners with and without the guesses agreed within 0.83 of 1% or 0.1 ps at every point. A result read from the cache leaves the guesses where its simulation left them, so a run from a partly filled cache writes the same file, as inv_1 did with two of its entries taken out.
+
+The window does not wait for a floating stack node. ``Simulation.ArcWindowDoesNotWaitForTheFloatingStackNode`` runs a222oi_1 at 85 C and 1.44 V with A1 rising under A2, B2 and C2 high into 0.5 fF. Its window ends at 0.71 ns, and its charges balance. The supplies' current is judged by the mean of each step, because the trapezoidal rule rings on a capacitor's current from one step to the next. fa_1's COUT from B at 1.44 V, 1.5 ns into 2 fF, showed VNB's current swinging to 0.43 uA near the end of every run, 1.04% of the peak, and the window doubled without end while each pg_pin's own samples were judged.
+
 Outputs
 -------
 
 Liberty
 ^^^^^^^
 
-Each file holds one corner. Its header carries the kit's ``technology``, ``delay_model``, units, threshold attributes and ``voltage_map`` names, the power names at the corner's voltage and the grounds at 0 V, and one ``operating_conditions`` group named after the corner, which is also the default. Each cell has ``area`` from the LEF ``SIZE``, ``cell_footprint`` and ``always_on`` as the kit gives them, its pg_pins with ``pg_type``, ``related_bias_pin`` and ``voltage_name``, its pins with direction, function, ``power_down_function``, related pins and ``capacitance``, one ``leakage_power`` group with ``when`` and ``related_pg_pin`` for every state and every power pin, and ``cell_leakage_power``, the mean over states of the summed groups. A flip-flop carries the kit's ``ff`` group, each input's ``clock`` and ``nextstate_type``, Q's function ``IQ``, and the kit's ``test_cell`` group. A cell without inputs has one group without ``when``. A file is written whole to a temporary name and renamed, and every file of a run is composed before the first is written.
+Each file holds one corner. Its header carries the kit's ``technology``, ``delay_model``, units, threshold attributes and ``voltage_map`` names, the power names at the corner's voltage and the grounds at 0 V, and one ``operating_conditions`` group named after the corner, which is also the default. Each cell has ``area`` from the LEF ``SIZE``, ``cell_footprint`` and ``always_on`` as the kit gives them, its pg_pins with ``pg_type``, ``related_bias_pin`` and ``voltage_name``, its pins with direction, function, ``power_down_function``, related pins and ``capacitance``, one ``leakage_power`` group with ``when`` and ``related_pg_pin`` for every state and every power pin, and ``cell_leakage_power``, the mean over states of the summed groups. A flip-flop carries the kit's ``ff`` group, each input's ``clock`` and ``nextstate_type``, Q's function ``IQ``, and the kit's ``test_cell`` group. A cell without inputs has one group without ``when``. A cell whose arcs were characterised carries on each output ``max_capacitance`` and ``max_transition``, the largest load and input transition of its grid, and one ``timing`` group for each of the kit's, with its ``related_pin``, ``timing_sense``, ``timing_type`` and ``when``, holding ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` for the edges that it has. A disable arc's transition tables hold the driver's turn-off, from 90% to 10% of its held current. Each set of indices has one ``lu_table_template`` (``delay_N_ROWS_COLUMNS``) with ``input_net_transition`` and ``total_output_net_capacitance``, and a file with timing carries the kit's ``default_max_transition``. OpenSTA reads every file with no warning. A file is written whole to a temporary name and renamed, and every file of a run is composed before the first is written.
 
 Rail table
 ^^^^^^^^^^
@@ -263,6 +333,9 @@ Verification
    * - rail playback
      - decap, ESR and G_leak of the rail table at the unseen voltages, played back in ngspice, against the mean admittance of every state of a fresh extraction with resistance
      - Y within 5% at every point of the band, decap and ESR within 5% of the pointwise values at 54.77 MHz
+   * - disable arcs
+     - ``cell_rise``, ``cell_fall`` and their transitions of every three-state disable arc of each candidate file at its middle grid point and the centre of the grid cell below it, against direct runs of the bench's definition on a fresh extraction
+     - 5% or 2 ps
    * - mapping
      - Yosys's mapping of two designs onto each released library, simulated on the kit's Verilog models against the RTL
      - no mismatch in 500 cycles
@@ -311,6 +384,12 @@ Independent numbers
    * - one state's split over pg_pins
      - the rendered deck run by the ngspice program at gmin 1e-15, and the supplied current against the return current in the grounds
      - ``Simulation.PgPinSplitMatchesStandaloneDeck``
+   * - delay and transition of one arc
+     - ``tests/cases/arcs/second.sp``, a deck of its own with ngspice's ``meas`` and a fixed step of a two-hundredth of the smaller transition, at the grid point (3, 3) of inv_1's ``cell_fall`` and of ebufn_4's enable ``cell_rise`` at ``tt_085C_1v80``, within 1%
+     - ``SecondSimulation`` tests
+   * - charge balance of a transient
+     - inv_1 at 85 C and 1.44 V, A rising into 0.5 fF: VPWR with VPB take back 0.16 fC and VGND with VNB return 3.25 fC, which the input's 3.41 fC closes; the supply against the ground alone fails
+     - ``ArcBalance`` tests
    * - gmin extrapolation
      - a direct solve at 1e-15 on fa_1's all-low state at 25 C
      - ``Simulation.GminExtrapolationMatchesSolveAtOneFemtoSiemens``
@@ -398,6 +477,24 @@ Each fault is a ``[[fault]]`` entry of ``signoff/urrail.toml``, which signoff pl
      - the rail playback
 
 Doubling nfet X0 moves no figure past the bound. The largest changes are 0.61 pA on VPWR's group in !A1&A2&!B1&B2&!C1&C2 at ``tt_085C_1v98`` and 0.56 pA on VGND in !A1&!A2&!B1&B2&!C1&!C2 at 1.95 V, under the 1 pA floor.
+
+The arc faults are caught by signoff's own ``arcs`` check. Their build, ``tests/faults/release_arcs.sh``, builds ``build/fault``, runs the arc bench again on the cells that it names, writes every candidate file, verifies and releases, so that the check reads the planted library. A cell's verification record is keyed by the library's own attributes and that cell's group, and by its rail table without the comment that names the command, so only the cells whose groups the fault changes are verified again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - planted
+     - caught by
+   * - ``rise_fall_swap``
+     - the writer puts each arc's rise tables under ``cell_fall`` and ``fall_transition``, and its fall tables under ``cell_rise`` and ``rise_transition``
+     - signoff's ``arcs`` items
+   * - ``load_unit_1000``
+     - the writer gives every load index in the library's unit times 1000
+     - signoff's ``arcs`` items
+   * - ``delay_20``
+     - the bench takes delay at the 20% threshold, and inv_1's arcs are run again
+     - signoff's ``arcs`` items
 
 Figures
 -------

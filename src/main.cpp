@@ -19,6 +19,7 @@
 #include <iostream>
 #include <map>
 #include <memory>
+#include <sstream>
 
 namespace fs = std::filesystem;
 using namespace urrail;
@@ -26,8 +27,8 @@ using namespace urrail;
 namespace {
 
 const char* usage =
-    "usage: urrail [--config FILE] COMMAND [--cell CELL]\n"
-    "commands: cells, characterise --cell CELL [--bench arcs], fit --cell CELL, write, verify [--cell CELL], release,\n"
+    "usage: urrail [--config FILE] [--arcs all|sample] COMMAND [--cell CELL]\n"
+    "commands: cells, arc-cells, characterise --cell CELL [--bench arcs], fit --cell CELL, write, verify [--cell CELL], release,\n"
     "  map, pending\n";
 
 struct Arguments {
@@ -35,6 +36,7 @@ struct Arguments {
   std::string command;
   std::string cell;
   std::string bench;
+  std::string arcs = "all";
   std::string line;
 };
 
@@ -44,10 +46,13 @@ Arguments parse(int argc, char** argv) {
   for (int i = 1; i < argc; ++i) {
     std::string word = argv[i];
     arguments.line += " " + word;
-    if ((word == "--config" || word == "--cell" || word == "--bench") && i + 1 < argc) {
+    if ((word == "--config" || word == "--cell" || word == "--bench" || word == "--arcs") && i + 1 < argc) {
       std::string value = argv[++i];
       arguments.line += " " + value;
-      (word == "--config" ? arguments.config : word == "--cell" ? arguments.cell : arguments.bench) = value;
+      (word == "--config" ? arguments.config
+       : word == "--cell" ? arguments.cell
+       : word == "--bench" ? arguments.bench
+                           : arguments.arcs) = value;
     } else if (arguments.command.empty() && word.rfind("--", 0) != 0) {
       arguments.command = word;
     } else {
@@ -55,6 +60,8 @@ Arguments parse(int argc, char** argv) {
     }
   }
   if (arguments.command.empty()) throw std::invalid_argument("no command");
+  if (arguments.arcs != "all" && arguments.arcs != "sample")
+    throw std::invalid_argument("--arcs takes all or sample, not '" + arguments.arcs + "'");
   return arguments;
 }
 
@@ -124,6 +131,17 @@ std::vector<std::tuple<std::string, double, double>> arc_corners(const cell::Set
   return corners;
 }
 
+// every combinational cell of the list, or CI's sample; sequential arcs wait for a released flip-flop
+std::vector<std::string> arc_cells(const cell::Settings& settings, const cell::Kit& kit, const std::string& set) {
+  if (set == "sample") return settings.arc_sample;
+  std::vector<std::string> names;
+  for (const auto& name : settings.cells) {
+    cell::Cell described = describe(kit, settings, name);
+    if (!described.timing.empty() && !described.sequential()) names.push_back(name);
+  }
+  return names;
+}
+
 int characterise_arcs(const cell::Settings& settings, const cell::Kit& kit, const std::string& name) {
   cell::Cell described = describe(kit, settings, name);
   if (described.timing.empty()) throw std::invalid_argument(name + " has no timing group in the kit's Liberty");
@@ -168,9 +186,36 @@ int fit_command(const cell::Settings& settings, const cell::Kit& kit, const std:
   return 0;
 }
 
-int write_command(const cell::Settings& settings, const cell::Kit& kit, const std::string& line) {
+// each arc's grid at each corner, as the bench left it
+std::string arcs_report(const std::map<std::string, measure::ArcsResult>& arcs, const std::string& line) {
+  std::ostringstream report;
+  report << "# Arc grids\n\nWritten by `" << line
+         << "`. For each arc and corner: the grid's rows and columns, the rows and columns that the refinement "
+            "added, the largest load, the worst centre's miss over half of 5% or 2 ps after the refinement, and "
+            "the transients of the grid's points.\n";
+  for (const auto& [name, result] : arcs) {
+    report << "\n## " << name << "\n\n| corner | arc | grid | added | largest load (fF) | worst centre | "
+              "transients |\n|---|---|---|---|---|---|---|\n";
+    for (const auto& corner : result.corners)
+      for (const auto& arc : corner.arcs) {
+        int transients = 0;
+        for (const auto& point : arc.points)
+          for (const auto& run : point.runs) transients += run.passes;
+        char row[400];
+        std::snprintf(row, sizeof row, "| %s | %s | %zu x %zu | %d, %d | %.4g | %.2f | %d |\n",
+                      corner.corner.c_str(), arc.arc.label().c_str(), arc.index_1.size(), arc.index_2.size(),
+                      arc.splits_1, arc.splits_2, corner.max_load * 1e15, arc.centre_ratio, transients);
+        report << row;
+      }
+  }
+  return report.str();
+}
+
+int write_command(const cell::Settings& settings, const cell::Kit& kit, const std::string& line,
+                  const std::vector<std::string>& timed) {
   std::vector<cell::Cell> cells;
   std::vector<measure::CellResult> results;
+  std::map<std::string, measure::ArcsResult> arcs;
   int failed = 0;
   for (const auto& name : settings.all_cells()) {
     cell::Cell described = describe(kit, settings, name);
@@ -179,6 +224,16 @@ int write_command(const cell::Settings& settings, const cell::Kit& kit, const st
       std::cerr << "FAILED " << name << " is left out of every written file: " << result.failures.front() << "\n";
       ++failed;
       continue;
+    }
+    if (std::find(timed.begin(), timed.end(), name) != timed.end()) {
+      auto arc_result = measure::read_arcs(arcs_path(settings, name));
+      if (!arc_result.ok() || arc_result.cell != name) {
+        std::cerr << "FAILED " << name << " is left out of every written file: its arcs failed: "
+                  << (arc_result.failures.empty() ? "another cell's results" : arc_result.failures.front()) << "\n";
+        ++failed;
+        continue;
+      }
+      arcs[name] = arc_result;
     }
     fitted(described, result, settings, kit);
     cells.push_back(described);
@@ -193,7 +248,13 @@ int write_command(const cell::Settings& settings, const cell::Kit& kit, const st
       const measure::ModeResult* powered = results[i].mode(cell::Mode::powered);
       const measure::PointResult* point = powered ? powered->at(vdd) : nullptr;
       if (!point) throw std::runtime_error(cells[i].name + ": no result at " + corner.name);
-      points.push_back({&cells[i], point});
+      const measure::ArcCorner* timing = nullptr;
+      auto found = arcs.find(cells[i].name);
+      if (found != arcs.end()) {
+        timing = found->second.corner(corner.name);
+        if (!timing) throw std::runtime_error(cells[i].name + ": no arcs at " + corner.name);
+      }
+      points.push_back({&cells[i], point, timing});
     }
     std::string library_name = settings.library + "__" + corner.name;
     outputs[settings.build + "/candidate/" + library_name + ".lib"] =
@@ -218,6 +279,8 @@ int write_command(const cell::Settings& settings, const cell::Kit& kit, const st
   for (size_t i = 0; i < cells.size(); ++i)
     outputs[settings.build + "/candidate/rail/" + cells[i].name + ".rail"] =
         write::rail_text(cells[i], results[i], settings, kit, line);
+
+  if (!arcs.empty()) outputs[settings.build + "/reports/arcs.md"] = arcs_report(arcs, line);
 
   // every text is made before the first file is written
   for (const auto& [path, text] : outputs) spice::write_atomic(path, text);
@@ -266,12 +329,16 @@ int main(int argc, char** argv) {
       need_cell(settings, arguments.cell);
       return fit_command(settings, kit, arguments.cell);
     }
-    if (command == "write") return write_command(settings, kit, line);
+    if (command == "write") return write_command(settings, kit, line, arc_cells(settings, kit, arguments.arcs));
+    if (command == "arc-cells") {
+      for (const auto& name : arc_cells(settings, kit, arguments.arcs)) std::cout << name << "\n";
+      return 0;
+    }
     if (command == "verify") {
       if (!arguments.cell.empty()) need_cell(settings, arguments.cell);
       std::string self = fs::canonical("/proc/self/exe").string();
       return verify::run_verify(settings, kit,
-                                {arguments.cell, "signoff/pending", line, self + " --config " + arguments.config + " verify"});
+                                {arguments.cell, "signoff/pending", line, self + " --config " + arguments.config + " --arcs " + arguments.arcs + " verify"});
     }
     if (command == "release") {
       write::release(settings, kit, line);

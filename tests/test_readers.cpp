@@ -3,6 +3,7 @@
 #include "liberty/liberty.hpp"
 #include "measure/characterise.hpp"
 #include "measure/results.hpp"
+#include "spice/deck.hpp"
 #include "write/library.hpp"
 
 #include <gtest/gtest.h>
@@ -198,4 +199,151 @@ TEST(OpenSta, StoredBitReachesTheWhenStrings) {
     for (const auto& when : states)
       EXPECT_NEAR(reading.leakage.at(when), written[when], 1e-3 * written[when]) << described.name << " " << when;
   }
+}
+
+namespace {
+
+struct Measured {
+  double delay = 0;
+  double transition = 0;
+  double written_delay = 0;
+  double written_transition = 0;
+  std::string failure;
+};
+
+const liberty::Group* timing_group(const liberty::Group& cell, const std::string& output, const std::string& related,
+                                   const std::string& type) {
+  const liberty::Group* pin = cell.child("pin", output);
+  if (!pin) return nullptr;
+  for (const liberty::Group* timing : pin->children("timing"))
+    if (timing->simple("related_pin").value_or("") == related && timing->simple("timing_type").value_or("") == type)
+      return timing;
+  return nullptr;
+}
+
+std::vector<double> table_numbers(const liberty::Attribute& attribute, size_t row) {
+  std::vector<double> out;
+  std::istringstream items(attribute.values.at(row).text);
+  for (std::string item; std::getline(items, item, ',');) out.push_back(liberty::number(item, attribute.name));
+  return out;
+}
+
+// tests/cases/arcs/second.sp, a deck of its own with ngspice's measure and a fixed step of a two-hundredth of the
+// smaller transition, at the grid point (3, 3) of one arc's released tables at tt_085C_1v80
+Measured second_simulation(const std::string& folder, const std::string& cell_name, const std::string& output,
+                           const std::string& related, const std::string& type, bool output_rise,
+                           const std::map<std::string, bool>& side, bool enable) {
+  Measured measured;
+  const double vdd = 1.8, temperature = 85;
+  cell::Settings settings = cell::read_settings("urrail.toml");
+  cell::Kit kit(settings);
+  std::string library_path = "build/lib/sky130_fd_sc_hd__tt_085C_1v80.lib";
+  liberty::Group library = liberty::read_file(library_path);
+  const liberty::Group* cell = library.child("cell", cell_name);
+  const liberty::Group* timing = cell ? timing_group(*cell, output, related, type) : nullptr;
+  if (!timing) {
+    measured.failure = library_path + " has no " + type + " arc " + output + "<" + related + " of " + cell_name;
+    return measured;
+  }
+  auto table = [&](const std::string& name) -> const liberty::Group* {
+    auto found = timing->children(name);
+    return found.empty() ? nullptr : found.front();
+  };
+  const liberty::Group* delays = table(output_rise ? "cell_rise" : "cell_fall");
+  const liberty::Group* transitions = table(output_rise ? "rise_transition" : "fall_transition");
+  if (!delays || !transitions) {
+    measured.failure = "the arc has no delay or transition table of that edge";
+    return measured;
+  }
+  double transition = table_numbers(*delays->attribute("index_1"), 0).at(3) * 1e-9;
+  double load = table_numbers(*delays->attribute("index_2"), 0).at(3) * 1e-12;
+  measured.written_delay = table_numbers(*delays->attribute("values"), 3).at(3) * 1e-9;
+  measured.written_transition = table_numbers(*transitions->attribute("values"), 3).at(3) * 1e-9;
+
+  // a straight ramp through 20% and 80% in the transition, starting at 100 ps
+  bool input_rise = enable ? false : (type == "combinational" && timing->simple("timing_sense") == "negative_unate"
+                                          ? !output_rise
+                                          : output_rise);
+  double ramp = transition / 0.6, start = enable ? 2e-9 : 100e-12;
+  std::string netlist = fs::absolute("build/netlists/" + cell_name + ".spice").string();
+  std::string ports;
+  for (const auto& port : cell::subckt_ports(netlist, cell_name)) ports += (ports.empty() ? "" : " ") + port;
+  std::ostringstream sources;
+  for (const char* pg : {"VPWR", "VPB"}) sources << "V_" << pg << " " << pg << " 0 " << vdd << "\n";
+  for (const char* pg : {"VGND", "VNB"}) sources << "V_" << pg << " " << pg << " 0 0\n";
+  // before an enable edge the side input comes from its other level and the output is pulled to the rail that it
+  // leaves, as the bench does
+  for (const auto& [pin, level] : side) {
+    double to = level ? vdd : 0.0, from = enable ? vdd - to : to;
+    sources << "V_" << pin << " " << pin << " 0 pwl(0 " << from << " 2e-10 " << from << " 2.2e-10 " << to << ")\n";
+  }
+  if (enable)
+    sources << "V_PULL pull_rail 0 " << (output_rise ? 0.0 : vdd) << "\nV_PULL_GATE pull_gate 0 pwl(0 0 4e-10 0 "
+            << "4.2e-10 0.01 1.4e-9 0.01 1.42e-9 0)\nB_PULL " << output << " pull_rail i=v(pull_gate)*(v(" << output
+            << ")-v(pull_rail))\n";
+  sources << "V_" << related << " " << related << " 0 pwl(0 " << (input_rise ? 0.0 : vdd) << " " << start << " "
+          << (input_rise ? 0.0 : vdd) << " " << start + ramp << " " << (input_rise ? vdd : 0.0) << ")";
+  double step = std::min(transition, measured.written_transition) / 200;
+  double stop = start + ramp + 3 * std::fabs(measured.written_delay) + 8 * measured.written_transition;
+  std::string edge_of_output = output_rise ? "rise" : "fall";
+  auto text = [](double value) { return liberty::format_number(value); };
+  std::string deck = spice::render(spice::read_text_file(URRAIL_TESTS "/cases/arcs/second.sp"),
+                                   {{"cell", cell_name},
+                                    {"arc", output + "<" + related + " " + type},
+                                    {"vdd", text(vdd)},
+                                    {"transition", text(transition)},
+                                    {"load", text(load)},
+                                    {"models", kit.models()},
+                                    {"netlist", netlist},
+                                    {"temperature", text(temperature)},
+                                    {"ports", ports},
+                                    {"sources", sources.str()},
+                                    {"output", output},
+
+                                    {"step", text(step)},
+                                    {"stop", text(stop)},
+                                    {"input", related},
+                                    {"input_level", text(0.5 * vdd)},
+                                    {"input_edge", input_rise ? "rise" : "fall"},
+                                    {"output_level", text(0.5 * vdd)},
+                                    {"output_edge", edge_of_output},
+                                    {"lower_level", text(0.2 * vdd)},
+                                    {"upper_level", text(0.8 * vdd)}},
+                                   "second.sp");
+  fs::create_directories(folder);
+  std::ofstream(folder + "/second.sp") << deck;
+  std::string command = "cd '" + folder + "' && ngspice -b second.sp > ngspice.log 2>&1";
+  if (std::system(command.c_str()) != 0) {
+    measured.failure = "ngspice failed, see " + folder + "/ngspice.log";
+    return measured;
+  }
+  std::ifstream log(folder + "/ngspice.log");
+  bool delay_read = false, transition_read = false;
+  for (std::string line; std::getline(log, line);) {
+    std::istringstream words(line);
+    std::string name, equals, value;
+    if (!(words >> name >> equals >> value) || equals != "=") continue;
+    if (name == "delay") measured.delay = liberty::number(value, "delay"), delay_read = true;
+    if (name == "transition") measured.transition = liberty::number(value, "transition"), transition_read = true;
+  }
+  if (!delay_read || !transition_read) measured.failure = folder + "/ngspice.log gives no delay and transition";
+  return measured;
+}
+
+}
+
+TEST(SecondSimulation, InverterFallAtOneGridPointWithinOnePercent) {
+  Measured measured = second_simulation("build/tests/second_inv_1", "sky130_fd_sc_hd__inv_1", "Y", "A",
+                                        "combinational", false, {}, false);
+  ASSERT_EQ(measured.failure, "");
+  EXPECT_NEAR(measured.written_delay, measured.delay, 0.01 * measured.delay);
+  EXPECT_NEAR(measured.written_transition, measured.transition, 0.01 * measured.transition);
+}
+
+TEST(SecondSimulation, EnableRiseOfTheThreeStateBufferAtOneGridPointWithinOnePercent) {
+  Measured measured = second_simulation("build/tests/second_ebufn_4", "sky130_fd_sc_hd__ebufn_4", "Z", "TE_B",
+                                        "three_state_enable", true, {{"A", true}}, true);
+  ASSERT_EQ(measured.failure, "");
+  EXPECT_NEAR(measured.written_delay, measured.delay, 0.01 * measured.delay);
+  EXPECT_NEAR(measured.written_transition, measured.transition, 0.01 * measured.transition);
 }

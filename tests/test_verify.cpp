@@ -2,6 +2,7 @@
 #include "liberty/liberty.hpp"
 #include "spice/deck.hpp"
 #include "verify/direct.hpp"
+#include "verify/disable.hpp"
 #include "verify/kit_compare.hpp"
 #include "verify/pending.hpp"
 #include "verify/playback.hpp"
@@ -660,13 +661,15 @@ TEST(StoredDirect, StaleRecordIsRunAgainAndEqualOneRead) {
   std::string rail_path = build + "/candidate/rail/" + inv + ".rail";
   std::string candidate_path = build + "/candidate/case.lib";
   std::ofstream(rail_path) << rail;
-  std::ofstream(candidate_path) << "library (\"case\") {\n}\n";
+  std::string candidate_text = "library (\"case\") {\n  cell (\"" + inv + "\") {\n    area : 1;\n  }\n"
+                               "  cell (\"other\") {\n    area : 2;\n  }\n}\n";
+  std::ofstream(candidate_path) << candidate_text;
   std::vector<CandidateLibrary> candidates = {{candidate_path, liberty::read_file(candidate_path)}};
 
   DirectResult direct;
   direct.cell = inv;
   direct.unseen.push_back(check(0.25));
-  nlohmann::json record = {{"inputs", inputs_of(rail_path, candidates)}, {"result", to_json(direct)}};
+  nlohmann::json record = {{"inputs", inputs_of(inv, rail_path, candidates)}, {"result", to_json(direct)}};
   std::ofstream(build + "/verify/" + inv + ".json") << record.dump();
 
   auto equal = stored_direct(build, inv, candidates);
@@ -674,13 +677,21 @@ TEST(StoredDirect, StaleRecordIsRunAgainAndEqualOneRead) {
   ASSERT_EQ(equal->unseen.size(), 1u);
   EXPECT_DOUBLE_EQ(equal->unseen[0].ratio, 0.25);
 
-  // a changed rail table or candidate file makes the record stale
-  std::ofstream(rail_path, std::ios::app) << "# changed\n";
+  // a changed rail table, cell group or library attribute makes the record stale, another cell's group does not
+  std::ofstream(rail_path, std::ios::app) << "# written by another command\n";
+  EXPECT_TRUE(stored_direct(build, inv, candidates).has_value());
+  std::ofstream(rail_path, std::ios::app) << "floor_note changed\n";
   EXPECT_FALSE(stored_direct(build, inv, candidates).has_value());
   std::ofstream(rail_path) << rail;
   ASSERT_TRUE(stored_direct(build, inv, candidates).has_value());
-  std::ofstream(candidate_path, std::ios::app) << "\n";
-  EXPECT_FALSE(stored_direct(build, inv, candidates).has_value());
+  auto with = [&](const std::string& from, const std::string& to) {
+    std::string text = candidate_text;
+    text.replace(text.find(from), from.size(), to);
+    return std::vector<CandidateLibrary>{{candidate_path, liberty::read_text(text, "case.lib")}};
+  };
+  EXPECT_FALSE(stored_direct(build, inv, with("area : 1", "area : 1.5")).has_value());
+  EXPECT_FALSE(stored_direct(build, inv, with("library (\"case\") {\n", "library (\"case\") {\n  time_unit : \"1ps\";\n")).has_value());
+  EXPECT_TRUE(stored_direct(build, inv, with("area : 2", "area : 3")).has_value());
 
   EXPECT_FALSE(stored_direct(build, "sky130_fd_sc_hd__nand2_1", candidates).has_value());
   std::ofstream(build + "/verify/" + inv + ".json") << "{\"inputs\": ";
@@ -975,4 +986,53 @@ TEST(LeakageByState, CellWithoutInputs) {
                                     "  leakage_power () {\n    when : \"A\" ;\n    value : 0.5 ;\n  }\n"));
             }).find("with and without when"),
             std::string::npos);
+}
+
+TEST(DisableCheck, JustPastFivePercentOrTwoPicosecondsFails) {
+  EXPECT_LE(timing_ratio(104.9e-12, 100e-12), 1.0);
+  EXPECT_GT(timing_ratio(105.1e-12, 100e-12), 1.0);
+  EXPECT_LE(timing_ratio(94.9e-12 + 0.2e-12, 100e-12), 1.0);
+  EXPECT_GT(timing_ratio(94.9e-12, 100e-12), 1.0);
+  EXPECT_LE(timing_ratio(11.9e-12, 10e-12), 1.0);
+  EXPECT_GT(timing_ratio(12.1e-12, 10e-12), 1.0);
+  EXPECT_GT(timing_ratio(std::numeric_limits<double>::quiet_NaN(), 10e-12), 1.0);
+}
+
+TEST(DisableCheck, WorstIsPickedInBothOrders) {
+  TimingCheck small{"c", "Z<TE_B", "cell_rise", "grid", 0, 0, 0, 0, 0.4};
+  TimingCheck large{"c", "Z<TE_B", "cell_fall", "centre", 0, 0, 0, 0, 1.2};
+  EXPECT_EQ(worst({small, large})->table, "cell_fall");
+  EXPECT_EQ(worst({large, small})->table, "cell_fall");
+  TimingCheck broken = small;
+  broken.ratio = std::numeric_limits<double>::quiet_NaN();
+  EXPECT_TRUE(std::isnan(worst({large, broken})->ratio));
+  EXPECT_TRUE(std::isnan(worst({broken, large})->ratio));
+  EXPECT_EQ(worst(std::vector<TimingCheck>{}), nullptr);
+}
+
+TEST(DisableCheck, TableIsReadInSecondsAndFarads) {
+  auto library = liberty::read_text(
+      "library (x) { cell_rise (t) { index_1 (\"0.01, 0.1\") ; index_2 (\"0.001, 0.01\") ; "
+      "values (\"0.02, 0.03\", \"0.04, 0.05\") ; } }",
+      "case.lib");
+  TimingTable table = read_table(library.groups.at(0), 1e-9, 1e-12, "case");
+  EXPECT_DOUBLE_EQ(table.index_1[1], 0.1e-9);
+  EXPECT_DOUBLE_EQ(table.index_2[0], 0.001e-12);
+  EXPECT_DOUBLE_EQ(table.values[1][0], 0.04e-9);
+}
+
+TEST(DisableCheck, GarbledTableThrows) {
+  auto read = [](const std::string& body) {
+    auto library = liberty::read_text("library (x) { cell_rise (t) { " + body + " } }", "case.lib");
+    return read_table(library.groups.at(0), 1e-9, 1e-12, "case");
+  };
+  EXPECT_THROW(read("index_1 (\"0.01, 0.1\") ; values (\"0.02, 0.03\", \"0.04, 0.05\") ;"), std::runtime_error);
+  EXPECT_THROW(read("index_1 (\"0.01, 0.1\") ; index_2 (\"0.001, 0.01\") ; values (\"0.02, 0.03\") ;"),
+               std::runtime_error);
+  EXPECT_THROW(read("index_1 (\"0.01, 0.1\") ; index_2 (\"0.001, 0.01\") ; values (\"0.02\", \"0.04, 0.05\") ;"),
+               std::runtime_error);
+  EXPECT_THROW(read("index_1 (\"0.01, x\") ; index_2 (\"0.001, 0.01\") ; values (\"0.02, 0.03\", \"0.04, 0.05\") ;"),
+               std::exception);
+  EXPECT_THROW(read("index_1 (\"0.1, 0.01\") ; index_2 (\"0.001, 0.01\") ; values (\"0.02, 0.03\", \"0.04, 0.05\") ;"),
+               std::runtime_error);
 }

@@ -447,7 +447,8 @@ Cell describe(const Kit& kit, const std::string& cell_name, const std::vector<st
 }
 
 std::string TimingArc::label() const {
-  return pin + "<" + related_pin + (type == "combinational" ? "" : " " + type) + (when.empty() ? "" : " when " + when);
+  return pin + "<" + related_pin + " " + sense + (type == "combinational" ? "" : " " + type) +
+         (when.empty() ? "" : " when " + when);
 }
 
 std::vector<ArcEdge> arc_edges(const Cell& cell, const TimingArc& arc) {
@@ -495,16 +496,22 @@ std::vector<ArcEdge> arc_edges(const Cell& cell, const TimingArc& arc) {
   }
   if (edges.empty()) throw CellError(cell.name + ": arc " + arc.label() + " has no edge under which it is seen");
 
-  // the kit's sense must hold for the edges that the function gives
+  // a unate group of a combinational arc holds the edges of its sense, as the kit splits a non-unate pin in two; a
+  // three-state group's sense must hold for its one edge
+  if (arc.sense != "positive_unate" && arc.sense != "negative_unate" && arc.sense != "non_unate")
+    throw CellError(cell.name + ": arc " + arc.label() + " has timing_sense '" + arc.sense + "'");
+  std::vector<ArcEdge> kept;
   for (const auto& edge : edges) {
     bool follows = arc.combinational() ? edge.input_rise == edge.output_rise : edge.input_rise;
-    if ((arc.sense == "positive_unate" && !follows) || (arc.sense == "negative_unate" && follows))
+    bool against = (arc.sense == "positive_unate" && !follows) || (arc.sense == "negative_unate" && follows);
+    if (against && !arc.combinational())
       throw CellError(cell.name + ": arc " + arc.label() + " is " + arc.sense + " in the kit, but the function " +
                       "gives an edge against it under " + edge.side_label);
-    if (arc.sense != "positive_unate" && arc.sense != "negative_unate" && arc.sense != "non_unate")
-      throw CellError(cell.name + ": arc " + arc.label() + " has timing_sense '" + arc.sense + "'");
+    if (!against) kept.push_back(edge);
   }
-  return edges;
+  if (kept.empty())
+    throw CellError(cell.name + ": arc " + arc.label() + " has no edge of its sense under which it is seen");
+  return kept;
 }
 
 }

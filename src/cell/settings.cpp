@@ -12,7 +12,7 @@ namespace {
 
 const std::set<std::string> known_keys = {"kit",    "library", "process", "reference",    "compare",
                                           "temperature", "ladder",  "refine_depth", "cells", "decap_cells",
-                                          "build"};
+                                          "arc_sample", "build"};
 
 std::string need_string(const toml::table& table, const std::string& key, const std::string& path) {
   auto value = table[key].value<std::string>();
@@ -70,12 +70,16 @@ Settings read_settings(const std::string& path) {
   settings.compare = string_list(table, "compare", path, true);
   settings.cells = string_list(table, "cells", path, true);
   settings.decap_cells = string_list(table, "decap_cells", path, false);
+  settings.arc_sample = string_list(table, "arc_sample", path, false);
   settings.build = table["build"].value_or(std::string("build"));
   if (settings.cells.empty()) throw SettingsError(path + ": 'cells' is empty");
   auto all = settings.all_cells();
   for (size_t i = 0; i < all.size(); ++i)
     if (std::find(all.begin(), all.begin() + i, all[i]) != all.begin() + i)
       throw SettingsError(path + ": " + all[i] + " is named twice in 'cells' and 'decap_cells'");
+  for (const auto& name : settings.arc_sample)
+    if (std::find(settings.cells.begin(), settings.cells.end(), name) == settings.cells.end())
+      throw SettingsError(path + ": 'arc_sample' names " + name + ", which is not in 'cells'");
   if (settings.compare.empty() || settings.compare.front() != settings.reference)
     throw SettingsError(path + ": 'compare' must start with the reference corner " + settings.reference);
 

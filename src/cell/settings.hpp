@@ -22,6 +22,8 @@ struct Settings {
   int refine_depth = 0;
   std::vector<std::string> cells;
   std::vector<std::string> decap_cells;
+  // the cells whose arcs CI's run characterises
+  std::vector<std::string> arc_sample;
   std::string build;
 
   // the logic cells, then the decap list

@@ -15,11 +15,6 @@ namespace {
 
 std::string number(double value) { return liberty::format_number(value); }
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
 double header_fraction(const liberty::Group& library, const std::string& name) {
   auto value = library.simple(name);
   if (!value) throw liberty::ParseError("the library header has no " + name);
@@ -145,6 +140,22 @@ double interpolate(const std::vector<double>& index_1, const std::vector<double>
          u * v * values[i + 1][j + 1];
 }
 
+double curvature_miss(const std::vector<double>& index, const std::vector<double>& line, size_t k) {
+  if (index.size() < 3 || line.size() != index.size() || k + 1 >= index.size())
+    throw std::invalid_argument("a line of three points or more, and an interval inside it, are needed");
+  size_t first = k > 0 ? k - 1 : 0;
+  if (first + 2 >= index.size()) first = index.size() - 3;
+  double mid = 0.5 * (index[k] + index[k + 1]);
+  double parabola = 0;
+  for (size_t a = first; a < first + 3; ++a) {
+    double weight = 1;
+    for (size_t b = first; b < first + 3; ++b)
+      if (b != a) weight *= (mid - index[b]) / (index[a] - index[b]);
+    parabola += weight * line[a];
+  }
+  return std::fabs(parabola - 0.5 * (line[k] + line[k + 1]));
+}
+
 std::optional<double> last_crossing(const std::vector<double>& time, const std::vector<double>& value, double level,
                                     bool rising) {
   for (size_t k = value.size(); k-- > 1;) {
@@ -186,23 +197,26 @@ double largest_step(const std::vector<double>& time, double from, double to) {
   return largest;
 }
 
-double quiet_time(const Transient& transient, double fraction) {
-  double peak = 0;
-  for (const auto& pin : transient.pg) {
+std::vector<double> supply_current(const Transient& transient) {
+  std::vector<double> sum(transient.time.size(), 0.0);
+  for (const auto& pin : transient.supply) {
     auto found = transient.current.find(pin);
-    if (found == transient.current.end()) throw std::invalid_argument("no current of pg_pin " + pin);
-    for (double value : found->second) peak = std::max(peak, std::fabs(value));
+    if (found == transient.current.end() || found->second.size() != sum.size())
+      throw std::invalid_argument("no current of supply " + pin);
+    for (size_t k = 0; k < sum.size(); ++k) sum[k] += found->second[k];
   }
-  double quiet = 0;
-  for (const auto& pin : transient.pg) {
-    const auto& current = transient.current.at(pin);
-    for (size_t k = current.size(); k-- > 0;)
-      if (std::fabs(current[k]) > fraction * peak) {
-        quiet = std::max(quiet, transient.time[std::min(k + 1, current.size() - 1)]);
-        break;
-      }
-  }
-  return quiet;
+  return sum;
+}
+
+double quiet_time(const Transient& transient, double fraction) {
+  // each step's mean, since the trapezoidal rule rings on a capacitor's current from one step to the next
+  auto sum = supply_current(transient);
+  std::vector<double> mean;
+  for (size_t k = 1; k < sum.size(); ++k) mean.push_back(std::fabs(0.5 * (sum[k - 1] + sum[k])));
+  double peak = mean.empty() ? 0 : *std::max_element(mean.begin(), mean.end());
+  for (size_t k = mean.size(); k-- > 0;)
+    if (mean[k] > fraction * peak) return transient.time[k + 1];
+  return transient.time.empty() ? 0 : transient.time.front();
 }
 
 std::string balance_failure(const std::map<std::string, double>& charge, double fraction) {
@@ -241,34 +255,57 @@ Measured measure_transient(const Transient& transient, const cell::TimingArc& ar
   }
   run.edge = *input_at;
   bool rise = edge.output_rise;
+
+  // an enabled output must start at the rail that it leaves
+  if (arc.enable()) {
+    size_t before = 0;
+    while (before + 1 < time.size() && time[before + 1] <= transient.edge_start) ++before;
+    double level = transient.output[before];
+    if (rise ? level > limits.level_fraction * vdd : level < (1 - limits.level_fraction) * vdd) {
+      run.failure = "the output stands at " + number(level) + " V before the enabling edge, off the rail that it leaves";
+      return measured;
+    }
+  }
   double end = 0;
 
   if (arc.disable()) {
-    std::vector<double> driven(time.size(), 0.0);
-    for (const auto& source : transient.load_sources) {
-      auto found = transient.current.find(source);
-      if (found == transient.current.end()) {
-        run.failure = "no current of the load's return " + source;
-        return measured;
-      }
-      for (size_t k = 0; k < time.size(); ++k) driven[k] -= found->second[k];
+    // the driver's current is the current into the held output
+    auto found = transient.current.find("V_HOLD");
+    if (found == transient.current.end()) {
+      run.failure = "no current of the source that holds the output";
+      return measured;
     }
-    for (auto& value : driven) value = std::fabs(value);
-    double peak = *std::max_element(driven.begin(), driven.end());
+    // taken in the held current's own direction, since the edge couples a current of the other sign into the
+    // output once the driver is off
+    std::vector<double> driven;
+    double direction = found->second.front() < 0 ? -1.0 : 1.0;
+    for (double value : found->second) driven.push_back(direction * value);
+    // the held current is that of the operating point; the delay may be negative where a slow input turns the
+    // driver off before its own 50% crossing, as a combinational delay may
+    double peak = driven.front();
     auto off = last_crossing(time, driven, limits.disable_fraction * peak, false);
-    if (!(peak > 0) || !off || *off <= run.edge || driven.back() > limits.disable_fraction * peak) {
+    if (!(peak > 0) || !off || driven.back() > limits.disable_fraction * peak) {
       measured.window_short = peak > 0 && driven.back() > limits.disable_fraction * peak;
-      run.failure = "the output's current never falls below " + number(limits.disable_fraction * 100) +
-                    "% of its peak after the edge";
+      run.failure = "the driver's current never falls below " + number(limits.disable_fraction * 100) +
+                    "% of its current at the operating point";
       if (!measured.window_short) return measured;
       measured.interval_start = run.edge;
       measured.interval_end = time.back();
       return measured;
     }
+    // the driver's turn-off runs from 90% to 10% of its held current, and stands for the output's transition
+    auto turning = last_crossing(time, driven, (1 - limits.disable_fraction) * peak, false);
+    if (!turning || *turning > *off) {
+      run.failure = "the driver's current does not fall through " + number((1 - limits.disable_fraction) * 100) +
+                    "% of its current at the operating point before it falls under " +
+                    number(limits.disable_fraction * 100) + "%";
+      return measured;
+    }
     run.delay = *off - run.edge;
-    measured.interval_start = run.edge;
+    run.transition = *off - *turning;
+    measured.interval_start = *turning;
     measured.interval_end = *off;
-    end = *off + limits.settle_transitions * run.delay;
+    end = *off + limits.settle_transitions * (*off - *turning);
   } else {
     double low = thresholds.lower(rise) * vdd, high = thresholds.upper(rise) * vdd;
     auto at_delay = last_crossing(time, transient.output, thresholds.output(rise) * vdd, rise);
@@ -302,7 +339,7 @@ Measured measure_transient(const Transient& transient, const cell::TimingArc& ar
   }
 
   // the step bound over the ramp and the output's own span
-  double ramp_start = limits.start;
+  double ramp_start = transient.edge_start;
   double ramp = transition * thresholds.derate / (thresholds.upper(edge.input_rise) - thresholds.lower(edge.input_rise));
   double ramp_step = largest_step(time, ramp_start, ramp_start + ramp);
   double span = measured.interval_end - measured.interval_start;
@@ -314,17 +351,21 @@ Measured measure_transient(const Transient& transient, const cell::TimingArc& ar
     return measured;
   }
 
+  // the charges from the ramp's start, and the currents of the last sample before it
+  size_t before = 0;
+  while (before + 1 < time.size() && time[before + 1] <= transient.edge_start) ++before;
   for (const auto& [source, current] : transient.current) {
-    run.charge[source] = integral(time, current, run.window);
-    run.leakage[source] = current.front();
+    run.charge[source] = integral(time, current, run.window) - integral(time, current, time[before]);
+    run.leakage[source] = current[before];
   }
-  for (const auto& pin : transient.pg)
-    for (double value : transient.current.at(pin)) run.peak = std::max(run.peak, std::fabs(value));
+  for (double value : supply_current(transient)) run.peak = std::max(run.peak, std::fabs(value));
   std::string failure = balance_failure(run.charge, limits.balance);
   if (!failure.empty()) {
     run.failure = failure;
     return measured;
   }
+  run.span_start = measured.interval_start;
+  run.span_end = measured.interval_end;
   run.ok = true;
   return measured;
 }
@@ -344,16 +385,18 @@ ArcBench::ArcBench(const cell::Cell& cell, std::string netlist, std::string mode
   circuit_ = circuit_text(cell_, netlist, models_, section_);
 }
 
+double ArcBench::start_of(const cell::TimingArc& arc) const {
+  return arc.enable() ? limits_.enable_start : limits_.start;
+}
+
 double ArcBench::ramp(double transition, bool rise) const {
   return transition * thresholds_.derate / (thresholds_.upper(rise) - thresholds_.lower(rise));
 }
 
 std::string ArcBench::deck(const cell::TimingArc& arc, const cell::ArcEdge& edge, double temperature, double vdd,
-                           double transition, double load, double pull, double stop, double window_start,
+                           double transition, double load, double stop, double window_start,
                            double window_end) const {
-  const cell::Pin* related = cell_.pin(arc.related_pin);
   const cell::Pin* output = cell_.pin(arc.pin);
-  double rail = cell_.pg_voltage(related->related_power_pin, cell::Mode::powered, vdd);
   double out_rail = cell_.pg_voltage(output->related_power_pin, cell::Mode::powered, vdd);
 
   // the ramp in segments of a tenth of the transition, and a source of breakpoints over the output's span, which
@@ -361,50 +404,97 @@ std::string ArcBench::deck(const cell::TimingArc& arc, const cell::ArcEdge& edge
   double duration = ramp(transition, edge.input_rise);
   int segments = static_cast<int>(std::ceil(1.0 / (limits_.step_fraction * (thresholds_.upper(edge.input_rise) -
                                                                              thresholds_.lower(edge.input_rise)))));
-  std::string wave = "0 {from}";
-  for (int k = 0; k <= segments; ++k)
-    wave += " {start+" + std::to_string(k) + "*duration/" + std::to_string(segments) + "} {from+(to-from)*" +
-            std::to_string(k) + "/" + std::to_string(segments) + "}";
+  // every input is a ramp of the same breakpoints, a side input's from one level to the same, so that one loaded
+  // circuit serves every arc of its kind
+  auto wave = [&](const std::string& pin) {
+    std::string from = "{from_" + lower(pin) + "}", to = "{to_" + lower(pin) + "}";
+    std::string text = "0 " + from;
+    for (int k = 0; k <= segments; ++k)
+      text += " {start+" + std::to_string(k) + "*duration/" + std::to_string(segments) + "} {" + from.substr(1, from.size() - 2) +
+              "+(" + to.substr(1, to.size() - 2) + "-" + from.substr(1, from.size() - 2) + ")*" + std::to_string(k) + "/" +
+              std::to_string(segments) + "}";
+    return text;
+  };
   std::string steps;
   for (int k = 0; k < limits_.window_points; ++k)
     steps += (k ? " " : "") + std::string("{window_start+") + number((k + 0.5) / limits_.window_points) +
              "*(window_end-window_start)} 0";
 
+  if (!(window_end > window_start))
+    throw std::invalid_argument(cell_.name + ": a window of breakpoints from " + number(window_start) + " to " +
+                                number(window_end) + " s");
   std::vector<std::pair<std::string, double>> parameters;
   std::string sources;
   for (const auto& pg : cell_.pg_pins) {
     parameters.emplace_back("level_" + lower(pg.name), cell_.pg_voltage(pg.name, cell::Mode::powered, vdd));
     sources += source_name(pg.name) + " " + pg.name + " 0 dc {level_" + lower(pg.name) + "}\n";
   }
-  for (const auto& [input, level] : edge.side) {
-    parameters.emplace_back("level_" + lower(input),
-                            level ? cell_.pg_voltage(cell_.pin(input)->related_power_pin, cell::Mode::powered, vdd) : 0.0);
-    sources += source_name(input) + " " + input + " 0 dc {level_" + lower(input) + "}\n";
+  std::map<std::string, bool> side(edge.side.begin(), edge.side.end());
+  for (const auto& input : cell_.inputs()) {
+    double high = cell_.pg_voltage(cell_.pin(input)->related_power_pin, cell::Mode::powered, vdd);
+    double from = 0, to = 0;
+    if (input == arc.related_pin) {
+      from = edge.input_rise ? 0.0 : high;
+      to = edge.input_rise ? high : 0.0;
+    } else {
+      auto level = side.find(input);
+      if (level == side.end()) throw cell::CellError(cell_.name + ": no side level for " + input);
+      from = to = level->second ? high : 0.0;
+      // before an enable edge a side input comes from its other level with the driver off
+      if (arc.enable()) from = level->second ? 0.0 : high;
+    }
+    parameters.emplace_back("from_" + lower(input), from);
+    parameters.emplace_back("to_" + lower(input), to);
+    std::string shape = input != arc.related_pin && arc.enable()
+                            ? "0 {from_" + lower(input) + "} {side_move} {from_" + lower(input) + "} {side_move+" +
+                                  number(limits_.history_edge) + "} {to_" + lower(input) + "}"
+                            : wave(input);
+    sources += source_name(input) + " " + input + " 0 pwl(" + shape + ")\n";
   }
-  sources += source_name(arc.related_pin) + " " + arc.related_pin + " 0 pwl(" + wave + ")\nV_STEPS steps 0 pwl(" + steps + ")";
-  parameters.emplace_back("start", limits_.start);
+  sources += "V_STEPS steps 0 pwl(" + steps + ")";
+  parameters.emplace_back("start", start_of(arc));
   parameters.emplace_back("duration", duration);
-  parameters.emplace_back("from", edge.input_rise ? 0.0 : rail);
-  parameters.emplace_back("to", edge.input_rise ? rail : 0.0);
   parameters.emplace_back("window_start", window_start);
   parameters.emplace_back("window_end", window_end);
   parameters.emplace_back("load", load);
 
   std::string load_lines = "C_LOAD " + arc.pin + " load_return {load}\nV_LOAD load_return 0 dc 0";
   if (arc.disable()) {
-    load_lines += "\nR_PULL " + arc.pin + " pull_rail {pull}\nV_PULL pull_rail 0 dc {pull_level}";
-    parameters.emplace_back("pull", pull);
-    parameters.emplace_back("pull_level", edge.output_rise ? out_rail : 0.0);
+    // the level at which a pull to the other rail through ten times the driver's on-resistance would hold the
+    // output, held by a source so that the cell's own output capacitance carries no current as the driver turns off
+    load_lines += "\nV_HOLD " + arc.pin + " 0 dc {hold}";
+    double share = 1 / (limits_.pull_factor + 1);
+    parameters.emplace_back("hold", edge.output_rise ? share * out_rail : (1 - share) * out_rail);
   }
   if (arc.enable()) {
-    load_lines += "\n.ic v(" + arc.pin + ")={initial}";
-    parameters.emplace_back("initial", edge.output_rise ? 0.0 : out_rail);
+    // the output pulled to the rail that it leaves while the driver is off, and let go before the edge, so that
+    // the cell's floating nodes hold what its own switching left in them
+    load_lines += "\nV_PULL pull_rail 0 dc {pull_level}\nV_PULL_GATE pull_gate 0 pwl(0 0 {pull_on} 0 {pull_on+" +
+                  number(limits_.history_edge) + "} {pull_conductance} {pull_off} {pull_conductance} {pull_off+" +
+                  number(limits_.history_edge) + "} 0)\nB_PULL " + arc.pin + " pull_rail i=v(pull_gate)*(v(" +
+                  arc.pin + ")-v(pull_rail))";
+    parameters.emplace_back("side_move", limits_.side_move);
+    parameters.emplace_back("pull_level", edge.output_rise ? 0.0 : out_rail);
+    parameters.emplace_back("pull_on", limits_.pull_on);
+    parameters.emplace_back("pull_off", limits_.pull_off);
+    parameters.emplace_back("pull_conductance", limits_.pull_conductance);
   }
   std::string parameter_line = ".param";
   for (const auto& [name, value] : parameters) parameter_line += " " + name + "=" + number(value);
 
   std::string analysis = "tran " + number(stop / 100) + " " + number(stop);
-  double delay_threshold = thresholds_.output(edge.output_rise);
+  // the measurement's definition, so that the deck that keys the cache changes with it
+  std::string measurement =
+      arc.disable()
+          ? "delay to " + number(limits_.disable_fraction) + " of the held output's current at the operating " +
+                "point in its own direction, its fall from " + number(1 - limits_.disable_fraction) + " to " +
+                number(limits_.disable_fraction) + " as the output's transition"
+          : "delay at " + number(thresholds_.output(edge.output_rise)) + " of the swing, transition from " +
+                number(thresholds_.lower(edge.output_rise)) + " to " + number(thresholds_.upper(edge.output_rise)) +
+                " derated by " + number(thresholds_.derate);
+  measurement += "; the window ends " + number(limits_.settle_transitions) +
+                 " transitions after the last crossing or where the supplies' current stays under " +
+                 number(limits_.quiet_fraction) + " of its peak";
   return spice::render(template_text_,
                        {{"cell", cell_.name},
                         {"arc", arc.label()},
@@ -418,10 +508,7 @@ std::string ArcBench::deck(const cell::TimingArc& arc, const cell::ArcEdge& edge
                         {"section", section_},
                         {"model_hashes", circuit_.model_hashes},
                         {"netlist", circuit_.netlist},
-                        {"delay_threshold", number(delay_threshold)},
-                        {"slew_lower", number(thresholds_.lower(edge.output_rise))},
-                        {"slew_upper", number(thresholds_.upper(edge.output_rise))},
-                        {"slew_derate", number(thresholds_.derate)},
+                        {"measurement", measurement},
                         {"ports", circuit_.ports},
                         {"parameters", parameter_line},
                         {"sources", sources},
@@ -431,22 +518,30 @@ std::string ArcBench::deck(const cell::TimingArc& arc, const cell::ArcEdge& edge
 }
 
 EdgeRun ArcBench::simulate(const cell::TimingArc& arc, const cell::ArcEdge& edge, double temperature, double vdd,
-                           double transition, double load, double pull) {
+                           double transition, double load) {
   double duration = ramp(transition, edge.input_rise);
-  double ramp_end = limits_.start + duration;
-  // the window that the last run of this edge needed, for the load, sets where the first pass ends; it moves only
-  // the number of passes, never the result
-  std::string hint_key = arc.label() + "/" + edge.side_label + "/" + edge_name(edge.input_rise);
+  double ramp_end = start_of(arc) + duration;
+  // the last run of this edge at another load sets the first pass's end and breakpoints, each scaled by the ratio of
+  // the loads and taken from the input's own crossing; a guess moves only the number of passes, never the result
+  std::string hint_key = hint_name(arc, edge);
+  double crossing = start_of(arc) + duration * (edge.input_rise ? thresholds_.input(true) : 1 - thresholds_.input(false));
   double stop = ramp_end + limits_.first_stop;
-  auto hint = hints_.find(hint_key);
-  if (hint != hints_.end())
-    stop = std::max(stop, ramp_end + 1.2 * hint->second.second * std::max(1.0, load / hint->second.first));
   double window_start = ramp_end, window_end = stop;
+  auto hint = hints_.find(hint_key);
+  if (hint != hints_.end()) {
+    double scale = std::clamp(load / hint->second.load, 0.25, 4.0);
+    stop = std::max(stop, crossing + 1.2 * hint->second.window * std::max(1.0, scale));
+    double start = crossing + hint->second.interval_start * scale, end = crossing + hint->second.interval_end * scale;
+    if (end > start) {
+      window_start = std::max(0.0, start - (end - start));
+      window_end = std::min(stop, end + (end - start));
+    }
+  }
   int window_attempts = 0, step_attempts = 0;
   Measured measured;
   std::string failures;
   for (int pass = 1;; ++pass) {
-    std::string text = deck(arc, edge, temperature, vdd, transition, load, pull, stop, window_start, window_end);
+    std::string text = deck(arc, edge, temperature, vdd, transition, load, stop, window_start, window_end);
     spice::Session& ngspice = simulator_.circuit(circuit_name(arc), text);
 
     // the deck's own values given to the loaded circuit, which a reset takes in
@@ -482,7 +577,7 @@ EdgeRun ArcBench::simulate(const cell::TimingArc& arc, const cell::ArcEdge& edge
     }
     double rail = cell_.pg_voltage(cell_.pin(arc.related_pin)->related_power_pin, cell::Mode::powered, vdd);
     for (size_t k = 0; k < transient.time.size(); ++k) {
-      double expected = ramp_value(transient.time[k], limits_.start, duration, edge.input_rise ? 0.0 : rail,
+      double expected = ramp_value(transient.time[k], start_of(arc), duration, edge.input_rise ? 0.0 : rail,
                                    edge.input_rise ? rail : 0.0);
       if (std::fabs(transient.input[k] - expected) > 1e-6 * rail) {
         EdgeRun failed;
@@ -491,15 +586,15 @@ EdgeRun ArcBench::simulate(const cell::TimingArc& arc, const cell::ArcEdge& edge
         return failed;
       }
     }
-    for (const auto& pg : cell_.pg_pins) transient.pg.push_back(source_name(pg.name));
-    transient.load_sources = {"V_LOAD"};
-    if (arc.disable()) transient.load_sources.push_back("V_PULL");
+    for (const auto& pg : cell_.pg_pins)
+      if (cell_.pg_voltage(pg.name, cell::Mode::powered, vdd) != 0.0) transient.supply.push_back(source_name(pg.name));
+    transient.edge_start = start_of(arc);
     ++simulated_;
 
     measured = measure_transient(transient, arc, edge, thresholds_, vdd, transition, stop, limits_);
     measured.run.passes = pass;
     if (measured.run.ok) {
-      hints_[hint_key] = {load, measured.run.window - ramp_end};
+      remember(arc, edge, load, measured.run);
       return measured.run;
     }
     failures += "\n  pass " + std::to_string(pass) + ": " + measured.run.failure;
@@ -512,7 +607,7 @@ EdgeRun ArcBench::simulate(const cell::TimingArc& arc, const cell::ArcEdge& edge
       continue;
     }
     if (measured.steps_long && ++step_attempts <= limits_.step_attempts) {
-      double span = measured.interval_end - measured.interval_start;
+      double span = std::max(measured.interval_end - measured.interval_start, limits_.refine_floor);
       window_start = std::max(0.0, measured.interval_start - span);
       window_end = measured.interval_end + span;
       stop = std::max(stop, std::max(window_end, measured.run.window) * 1.1);
@@ -523,22 +618,33 @@ EdgeRun ArcBench::simulate(const cell::TimingArc& arc, const cell::ArcEdge& edge
   }
 }
 
+std::string ArcBench::hint_name(const cell::TimingArc& arc, const cell::ArcEdge& edge) {
+  return arc.label() + "/" + edge.side_label + "/" + edge_name(edge.input_rise);
+}
+
+// a result read from the cache leaves the guesses where its simulation left them, so that the runs after it are
+// the same whatever the cache held
+void ArcBench::remember(const cell::TimingArc& arc, const cell::ArcEdge& edge, double load, const EdgeRun& run) {
+  hints_[hint_name(arc, edge)] = {load, run.window - run.edge, run.span_start - run.edge, run.span_end - run.edge};
+}
+
 EdgeRun ArcBench::run(const cell::TimingArc& arc, const cell::ArcEdge& edge, double temperature, double vdd,
-                      double transition, double load, double pull) {
+                      double transition, double load) {
   // the first pass's deck names the point; every later pass follows from it
-  double ramp_end = limits_.start + ramp(transition, edge.input_rise);
+  double ramp_end = start_of(arc) + ramp(transition, edge.input_rise);
   std::string key;
   if (cache_) {
-    key = spice::Cache::key(deck(arc, edge, temperature, vdd, transition, load, pull, ramp_end + limits_.first_stop,
+    key = spice::Cache::key(deck(arc, edge, temperature, vdd, transition, load, ramp_end + limits_.first_stop,
                                  ramp_end, ramp_end + limits_.first_stop));
     if (auto hit = cache_->get(key)) {
       ++cached_;
       EdgeRun cached = edge_run_from_json(*hit);
       if (!cached.ok) throw spice::CacheError("garbled cache entry " + cache_->path(key) + ": a failed run");
+      remember(arc, edge, load, cached);
       return cached;
     }
   }
-  EdgeRun result = simulate(arc, edge, temperature, vdd, transition, load, pull);
+  EdgeRun result = simulate(arc, edge, temperature, vdd, transition, load);
   if (!result.ok)
     throw std::runtime_error(cell_.name + " arc " + arc.label() + " under " +
                              (edge.side_label.empty() ? std::string("no side input") : edge.side_label) + ", input " +
@@ -549,10 +655,10 @@ EdgeRun ArcBench::run(const cell::TimingArc& arc, const cell::ArcEdge& edge, dou
 }
 
 ArcPoint ArcBench::point(const cell::TimingArc& arc, const std::vector<cell::ArcEdge>& edges, double temperature,
-                         double vdd, double transition, double load, double pull_rise, double pull_fall) {
+                         double vdd, double transition, double load) {
   ArcPoint point{transition, load, {}};
   for (const auto& edge : edges)
-    point.runs.push_back(run(arc, edge, temperature, vdd, transition, load, edge.output_rise ? pull_rise : pull_fall));
+    point.runs.push_back(run(arc, edge, temperature, vdd, transition, load));
   return point;
 }
 
@@ -562,7 +668,7 @@ double ArcBench::max_load(double temperature, double vdd, const std::vector<cell
     double largest = 0;
     for (const auto& arc : arcs)
       for (const auto& edge : cell::arc_edges(cell_, arc))
-        largest = std::max(largest, run(arc, edge, temperature, vdd, transition, load, 0).transition);
+        largest = std::max(largest, run(arc, edge, temperature, vdd, transition, load).transition);
     return largest;
   };
   double low = limits_.first_load;
@@ -584,15 +690,13 @@ double ArcBench::max_load(double temperature, double vdd, const std::vector<cell
 }
 
 ArcResult ArcBench::grid(const cell::TimingArc& arc, double temperature, double vdd, std::vector<double> index_1,
-                         std::vector<double> index_2, double pull_rise, double pull_fall) {
+                         std::vector<double> index_2) {
   ArcResult result;
   result.arc = arc;
   result.edges = cell::arc_edges(cell_, arc);
-  result.pull_rise = pull_rise;
-  result.pull_fall = pull_fall;
   auto simulate_at = [&](double transition, double load) -> const ArcPoint& {
     if (const ArcPoint* known = result.point(transition, load)) return *known;
-    result.points.push_back(point(arc, result.edges, temperature, vdd, transition, load, pull_rise, pull_fall));
+    result.points.push_back(point(arc, result.edges, temperature, vdd, transition, load));
     return result.points.back();
   };
 
@@ -605,7 +709,14 @@ ArcResult ArcBench::grid(const cell::TimingArc& arc, double temperature, double 
       for (double load : index_2) simulate_at(transition, load);
 
     // each cell's centre against the interpolation of its corners
-    std::vector<std::tuple<double, size_t, size_t>> misses;
+    struct Miss {
+      double worst;
+      size_t i;
+      size_t j;
+      bool split_1;
+      bool split_2;
+    };
+    std::vector<Miss> misses;
     result.centre_ratio = 0;
     std::vector<ArcTable> tables;
     for (bool rise : {true, false})
@@ -614,7 +725,7 @@ ArcResult ArcBench::grid(const cell::TimingArc& arc, double temperature, double 
       for (size_t j = 0; j + 1 < index_2.size(); ++j) {
         double x = 0.5 * (index_1[i] + index_1[i + 1]), y = 0.5 * (index_2[j] + index_2[j + 1]);
         ArcPoint centre = simulate_at(x, y);
-        double worst = 0;
+        double worst = 0, along_1 = 0, along_2 = 0;
         size_t table_number = 0;
         for (bool rise : {true, false}) {
           if (!result.has(rise)) continue;
@@ -622,31 +733,40 @@ ArcResult ArcBench::grid(const cell::TimingArc& arc, double temperature, double 
           auto index = slowest(result, centre, rise);
           const EdgeRun& run = centre.runs[*index];
           std::vector<std::pair<const std::vector<std::vector<double>>*, double>> compared = {{&table.delay, run.delay}};
-          if (!arc.disable()) compared.push_back({&table.transition, run.transition});
+          compared.push_back({&table.transition, run.transition});
           for (const auto& [values, simulated] : compared) {
             double miss = std::fabs(interpolate(index_1, index_2, *values, x, y) - simulated);
             double bound = std::max(limits_.refine_relative * std::fabs(simulated), limits_.refine_floor);
             worst = std::max(worst, miss / bound);
+
+            // each axis's share, from the curvature of the grid's own lines through the cell
+            for (size_t line : {j, j + 1}) {
+              std::vector<double> column;
+              for (const auto& row : *values) column.push_back(row[line]);
+              along_1 = std::max(along_1, curvature_miss(index_1, column, i) / bound);
+            }
+            for (size_t line : {i, i + 1}) along_2 = std::max(along_2, curvature_miss(index_2, (*values)[line], j) / bound);
           }
         }
         if (worst > result.centre_ratio) {
           result.centre_ratio = worst;
           result.centre_where = number(x) + " s, " + number(y) + " F";
         }
-        if (worst > 1) misses.emplace_back(worst, i, j);
+        // the axis whose curvature gives the larger share is split, and the other where its own share passes
+        if (worst > 1) misses.push_back({worst, i, j, along_1 >= along_2 || along_1 > 1, along_2 > along_1 || along_2 > 1});
       }
     if (misses.empty()) break;
 
     // rows and columns through the worst centres first, within the allowance of each axis
-    std::sort(misses.begin(), misses.end(), [](const auto& a, const auto& b) { return std::get<0>(a) > std::get<0>(b); });
+    std::sort(misses.begin(), misses.end(), [](const Miss& a, const Miss& b) { return a.worst > b.worst; });
     std::vector<size_t> split_1, split_2;
-    for (const auto& [worst, i, j] : misses) {
-      if (result.splits_1 + static_cast<int>(split_1.size()) < limits_.refinements &&
-          std::find(split_1.begin(), split_1.end(), i) == split_1.end())
-        split_1.push_back(i);
-      if (result.splits_2 + static_cast<int>(split_2.size()) < limits_.refinements &&
-          std::find(split_2.begin(), split_2.end(), j) == split_2.end())
-        split_2.push_back(j);
+    for (const auto& miss : misses) {
+      if (miss.split_1 && result.splits_1 + static_cast<int>(split_1.size()) < limits_.refinements &&
+          std::find(split_1.begin(), split_1.end(), miss.i) == split_1.end())
+        split_1.push_back(miss.i);
+      if (miss.split_2 && result.splits_2 + static_cast<int>(split_2.size()) < limits_.refinements &&
+          std::find(split_2.begin(), split_2.end(), miss.j) == split_2.end())
+        split_2.push_back(miss.j);
     }
     if (split_1.empty() && split_2.empty()) break;
     std::vector<double> centres_1, centres_2;
@@ -693,24 +813,8 @@ ArcsResult characterise_arcs(const cell::Cell& cell, const Thresholds& threshold
         auto index_1 = geometric(limits.first_transition, thresholds.max_transition, limits.steps);
         auto index_2 = geometric(limits.first_load, corner.max_load, limits.steps);
         for (const auto& arc : *kind) {
-          double pull_rise = 0, pull_fall = 0;
-          if (arc.disable()) {
-            // ten times the driver's on-resistance, from the enable arc's transition at the first input transition
-            // and the largest load, taken as that of an RC
-            const ArcResult* enabling = nullptr;
-            for (const auto& [key, other] : done)
-              if (key.first == c && other.arc.enable() && other.arc.pin == arc.pin) enabling = &other;
-            if (!enabling) throw std::runtime_error(cell.name + ": disable arc " + arc.label() + " without an enable arc");
-            for (bool rise : {true, false}) {
-              const ArcPoint* point = enabling->point(enabling->index_1.front(), enabling->index_2.back());
-              auto index = slowest(*enabling, *point, !rise);
-              double swing = std::log((1 - thresholds.lower(!rise)) / (1 - thresholds.upper(!rise)));
-              double resistance = point->runs[*index].transition * thresholds.derate / (enabling->index_2.back() * swing);
-              (rise ? pull_rise : pull_fall) = limits.pull_factor * resistance;
-            }
-          }
           done[{c, arc.label()}] =
-              bench.grid(arc, corner.temperature, corner.vdd, index_1, index_2, pull_rise, pull_fall);
+              bench.grid(arc, corner.temperature, corner.vdd, index_1, index_2);
         }
       }
     for (size_t c = 0; c < result.corners.size(); ++c)
@@ -724,9 +828,16 @@ ArcsResult characterise_arcs(const cell::Cell& cell, const Thresholds& threshold
 }
 
 nlohmann::json to_json(const EdgeRun& run) {
-  nlohmann::json entry = {{"ok", run.ok},         {"delay", run.delay},   {"transition", run.transition},
-                          {"edge", run.edge},     {"window", run.window}, {"peak", run.peak},
-                          {"passes", run.passes}, {"charge", run.charge}, {"leakage", run.leakage}};
+  nlohmann::json entry = {{"ok", run.ok},
+                          {"delay", run.delay},
+                          {"transition", run.transition},
+                          {"edge", run.edge},
+                          {"span", {run.span_start, run.span_end}},
+                          {"window", run.window},
+                          {"peak", run.peak},
+                          {"passes", run.passes},
+                          {"charge", run.charge},
+                          {"leakage", run.leakage}};
   if (!run.ok) entry["failure"] = run.failure;
   return entry;
 }
@@ -738,6 +849,8 @@ EdgeRun edge_run_from_json(const nlohmann::json& entry) {
     run.delay = entry.at("delay").get<double>();
     run.transition = entry.at("transition").get<double>();
     run.edge = entry.at("edge").get<double>();
+    run.span_start = entry.at("span").at(0).get<double>();
+    run.span_end = entry.at("span").at(1).get<double>();
     run.window = entry.at("window").get<double>();
     run.peak = entry.at("peak").get<double>();
     run.passes = entry.at("passes").get<int>();
@@ -778,7 +891,6 @@ nlohmann::json to_json(const ArcsResult& result) {
                                   {"splits", {arc.splits_1, arc.splits_2}},
                                   {"centre_ratio", arc.centre_ratio},
                                   {"centre_where", arc.centre_where},
-                                  {"pull", {arc.pull_rise, arc.pull_fall}},
                                   {"edges", nlohmann::json::array()},
                                   {"points", nlohmann::json::array()}};
       for (const auto& edge : arc.edges) {
@@ -829,8 +941,6 @@ ArcsResult arcs_from_json(const nlohmann::json& entry) {
       arc.splits_2 = arc_entry.at("splits").at(1).get<int>();
       arc.centre_ratio = arc_entry.at("centre_ratio").get<double>();
       arc.centre_where = arc_entry.at("centre_where").get<std::string>();
-      arc.pull_rise = arc_entry.at("pull").at(0).get<double>();
-      arc.pull_fall = arc_entry.at("pull").at(1).get<double>();
       for (const auto& edge_entry : arc_entry.at("edges")) {
         cell::ArcEdge edge;
         for (const auto& side : edge_entry.at("side"))

@@ -49,9 +49,19 @@ struct ArcLimits {
   double settle_transitions = 5;
   double quiet_fraction = 0.01;
   double disable_fraction = 0.1;
+  // a disable edge holds its output where a pull to the other rail through this many times the driver's
+  // on-resistance would
   double pull_factor = 10;
   double level_fraction = 0.1;
   double start = 20e-12;
+  // an enable edge's history: its side inputs move, its output is pulled to the rail that it leaves and let go,
+  // and its ramp starts late enough for the pull to be gone
+  double enable_start = 2e-9;
+  double side_move = 0.2e-9;
+  double pull_on = 0.4e-9;
+  double pull_off = 1.4e-9;
+  double pull_conductance = 1e-2;
+  double history_edge = 20e-12;
   double first_stop = 0.5e-9;
   int window_attempts = 6;
   int step_attempts = 3;
@@ -64,10 +74,14 @@ struct EdgeRun {
   bool ok = false;
   std::string failure;
   double delay = 0;
-  // zero on a disable edge, whose output has no transition of its own
+  // on a disable edge, the driver's turn-off from 90% to 10% of its held current
   double transition = 0;
   double edge = 0;
+  // the output's span between its transition thresholds, or a disable edge's turn-off
+  double span_start = 0;
+  double span_end = 0;
   double window = 0;
+  // the largest summed supply current
   double peak = 0;
   int passes = 0;
   // into the cell from each source over the window, and at the operating point before the edge
@@ -92,9 +106,6 @@ struct ArcResult {
   // the largest miss of a centre over its bound that the refinement left, and where
   double centre_ratio = 0;
   std::string centre_where;
-  // a disable arc's pull-down and pull-up resistance, from the enable arc of the same output
-  double pull_rise = 0;
-  double pull_fall = 0;
   std::vector<ArcPoint> points;
 
   const ArcPoint* point(double transition, double load) const;
@@ -142,16 +153,20 @@ std::vector<double> geometric(double first, double last, int count);
 double interpolate(const std::vector<double>& index_1, const std::vector<double>& index_2,
                    const std::vector<std::vector<double>>& values, double x, double y);
 
+// how far the parabola through three neighbouring points of a line, those around the interval from index k to
+// k + 1, lies from the chord at the interval's middle
+double curvature_miss(const std::vector<double>& index, const std::vector<double>& line, size_t k);
+
 // the measurement of one transient, apart from the simulator
 struct Transient {
   std::vector<double> time;
   std::vector<double> input;
   std::vector<double> output;
-  // into the cell from each source, the pg_pins among them named in pg
+  // the start of the related pin's ramp
+  double edge_start = 0;
+  // into the cell from each source, the supplies among them (the pg_pins at a voltage above 0) named in supply
   std::map<std::string, std::vector<double>> current;
-  std::vector<std::string> pg;
-  // the load's return sources, whose sum is the driver's current on a disable edge
-  std::vector<std::string> load_sources;
+  std::vector<std::string> supply;
 };
 
 // the time at which the value last crosses the level in the direction given
@@ -161,7 +176,10 @@ std::optional<double> first_crossing(const std::vector<double>& time, const std:
                                      bool rising);
 double integral(const std::vector<double>& time, const std::vector<double>& value, double end);
 double largest_step(const std::vector<double>& time, double from, double to);
-// the last time at which a pg_pin's current is above the fraction of the largest pg_pin current
+// the sum of the supplies' currents
+std::vector<double> supply_current(const Transient& transient);
+
+// the end of the last step whose mean summed supply current is above the fraction of the largest such mean
 double quiet_time(const Transient& transient, double fraction);
 
 // empty when every source's charge sums to zero within the fraction of the largest, else what failed
@@ -188,28 +206,30 @@ class ArcBench {
 
   // the deck of one pass: the window's breakpoints span window_start to window_end
   std::string deck(const cell::TimingArc& arc, const cell::ArcEdge& edge, double temperature, double vdd,
-                   double transition, double load, double pull, double stop, double window_start,
-                   double window_end) const;
+                   double transition, double load, double stop, double window_start, double window_end) const;
 
   EdgeRun run(const cell::TimingArc& arc, const cell::ArcEdge& edge, double temperature, double vdd,
-              double transition, double load, double pull);
+              double transition, double load);
 
   // the largest load at which no edge's transition passes default_max_transition at that input transition
   double max_load(double temperature, double vdd, const std::vector<cell::TimingArc>& arcs);
 
   // one arc on a grid, refined
   ArcResult grid(const cell::TimingArc& arc, double temperature, double vdd, std::vector<double> index_1,
-                 std::vector<double> index_2, double pull_rise, double pull_fall);
+                 std::vector<double> index_2);
 
   double ramp(double transition, bool rise) const;
+  double start_of(const cell::TimingArc& arc) const;
   int simulated() const { return simulated_; }
   int cached() const { return cached_; }
 
  private:
   EdgeRun simulate(const cell::TimingArc& arc, const cell::ArcEdge& edge, double temperature, double vdd,
-                   double transition, double load, double pull);
+                   double transition, double load);
+  static std::string hint_name(const cell::TimingArc& arc, const cell::ArcEdge& edge);
+  void remember(const cell::TimingArc& arc, const cell::ArcEdge& edge, double load, const EdgeRun& run);
   ArcPoint point(const cell::TimingArc& arc, const std::vector<cell::ArcEdge>& edges, double temperature,
-                 double vdd, double transition, double load, double pull_rise, double pull_fall);
+                 double vdd, double transition, double load);
 
   const cell::Cell& cell_;
   std::string models_;
@@ -223,8 +243,14 @@ class ArcBench {
   ArcLimits limits_;
   int simulated_ = 0;
   int cached_ = 0;
-  // by edge: the load of its last run and the window that it needed after the ramp
-  std::map<std::string, std::pair<double, double>> hints_;
+  // by edge: the load of its last run, and its window and measured span from the input's crossing
+  struct Hint {
+    double load = 0;
+    double window = 0;
+    double interval_start = 0;
+    double interval_end = 0;
+  };
+  std::map<std::string, Hint> hints_;
 };
 
 // every arc of the cell at every corner of the ladder, each kind of circuit loaded once

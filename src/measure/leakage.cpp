@@ -14,11 +14,6 @@ namespace {
 
 std::string number(double value) { return liberty::format_number(value); }
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
 double bound(double reference, double relative, double floor) {
   return std::max(relative * std::fabs(reference), floor);
 }

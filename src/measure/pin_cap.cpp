@@ -12,11 +12,6 @@ namespace {
 
 std::string number(double value) { return liberty::format_number(value); }
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
 std::string sweep(const PinCapLimits& limits) {
   return "ac dec 1 " + number(limits.frequencies.front()) + " " + number(limits.frequencies.back());
 }

@@ -13,11 +13,6 @@ namespace {
 
 std::string number(double value) { return liberty::format_number(value); }
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
 std::string state_label(const cell::State& state) { return state.when.empty() ? "its one state" : state.when; }
 
 std::string sweep(const RailLimits& limits) {

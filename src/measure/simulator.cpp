@@ -13,11 +13,11 @@ namespace {
 
 std::string number(double value) { return liberty::format_number(value); }
 
+}
+
 std::string lower(std::string text) {
   std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
   return text;
-}
-
 }
 
 std::string source_name(const std::string& pin) { return "V_" + pin; }
@@ -158,28 +158,16 @@ std::map<std::string, std::string> clocked_deck_fields(const cell::Cell& cell, c
   std::string outputs_last;
   for (const auto& output : cell.outputs()) outputs_last += " v(" + lower(output) + ")[last]";
 
-  return {{"cell", cell.name},
-          {"mode", cell::mode_name(mode)},
-          {"state", label},
-          {"temperature", number(temperature)},
-          {"vdd", number(vdd)},
-          {"models", models},
-          {"section", section},
-          {"model_hashes", circuit.model_hashes},
-          {"netlist", circuit.netlist},
-          {"itl1", std::to_string(attempt.itl1)},
-          {"gminsteps", std::to_string(attempt.gminsteps)},
-          {"srcsteps", std::to_string(attempt.srcsteps)},
-          {"levels", parameters},
-          {"seeds", seeds},
-          {"ports", circuit.ports},
-          {"nodesets", nodesets},
-          {"sources", sources},
-          {"step", number(timing.step)},
-          {"stop", number(timing.move + timing.hold)},
-          {"outputs_last", outputs_last},
-          {"seeding", seeding},
-          {"analysis", analysis}};
+  auto fields = plain_deck_fields(cell, circuit, models, section, label, mode, temperature, vdd, attempt, sources,
+                                  analysis);
+  fields.insert({{"levels", parameters},
+                 {"seeds", seeds},
+                 {"nodesets", nodesets},
+                 {"step", number(timing.step)},
+                 {"stop", number(timing.move + timing.hold)},
+                 {"outputs_last", outputs_last},
+                 {"seeding", seeding}});
+  return fields;
 }
 
 std::map<std::string, std::string> plain_deck_fields(const cell::Cell& cell, const CircuitText& circuit,

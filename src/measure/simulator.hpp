@@ -30,6 +30,9 @@ struct ClockTiming {
   double step = 1e-9;
 };
 
+// a name as ngspice gives its vectors and devices
+std::string lower(std::string text);
+
 std::string source_name(const std::string& pin);
 
 // a deck's voltage sources, one line each

@@ -139,13 +139,7 @@ void liberty_checks(const cell::Cell& cell, const std::vector<CandidateLibrary>&
 
 }
 
-const PinCheck* worst(const std::vector<PinCheck>& checks) {
-  const PinCheck* found = nullptr;
-  // a ratio that is not a number is the worst of all
-  for (const auto& check : checks)
-    if (!found || std::isnan(check.ratio) || (!std::isnan(found->ratio) && check.ratio > found->ratio)) found = &check;
-  return found;
-}
+const PinCheck* worst(const std::vector<PinCheck>& checks) { return worst_of(checks); }
 
 DirectResult direct_checks(const cell::Cell& cell, const RailTable& rail, const std::vector<CandidateLibrary>& libraries,
                            const BenchSetup& setup) {
@@ -183,7 +177,14 @@ nlohmann::json to_json(const DirectResult& result) {
                         {"esr_table", check.esr_table},
                         {"esr_direct", check.esr_direct},
                         {"ratio", check.ratio}});
+  nlohmann::json disable = nlohmann::json::array();
+  for (const auto& check : result.disable)
+    disable.push_back({{"corner", check.corner}, {"arc", check.arc}, {"table", check.table}, {"where", check.where},
+                       {"transition", check.transition}, {"load", check.load}, {"written", check.written},
+                       {"direct", check.direct}, {"ratio", check.ratio}});
   return {{"cell", result.cell},
+          {"disable", disable},
+          {"disable_failures", result.disable_failures},
           {"unseen_voltages", voltages},
           {"unseen", checks(result.unseen)},
           {"liberty", checks(result.liberty)},
@@ -222,6 +223,13 @@ DirectResult direct_from_json(const nlohmann::json& entry) {
                                check.at("decap_direct").get<double>(), check.at("esr_table").get<double>(),
                                check.at("esr_direct").get<double>(), check.at("ratio").get<double>()});
   result.playback_failures = entry.at("playback_failures").get<std::vector<std::string>>();
+  for (const auto& check : entry.at("disable"))
+    result.disable.push_back({check.at("corner").get<std::string>(), check.at("arc").get<std::string>(),
+                              check.at("table").get<std::string>(), check.at("where").get<std::string>(),
+                              check.at("transition").get<double>(), check.at("load").get<double>(),
+                              check.at("written").get<double>(), check.at("direct").get<double>(),
+                              check.at("ratio").get<double>()});
+  result.disable_failures = entry.at("disable_failures").get<std::vector<std::string>>();
   result.always_on = entry.at("always_on").get<bool>();
   result.simulated = entry.at("simulated").get<int>();
   return result;

@@ -6,6 +6,8 @@
 
 #include <nlohmann/json.hpp>
 
+#include <cmath>
+
 #include <string>
 #include <vector>
 
@@ -43,6 +45,19 @@ struct PlaybackCheck {
   double ratio = 0;
 };
 
+// a delay of the table at one point against a direct run there
+struct TimingCheck {
+  std::string corner;
+  std::string arc;
+  std::string table;
+  std::string where;
+  double transition = 0;
+  double load = 0;
+  double written = 0;
+  double direct = 0;
+  double ratio = 0;
+};
+
 struct DirectResult {
   std::string cell;
   std::vector<std::pair<std::string, std::vector<double>>> unseen_voltages;
@@ -53,6 +68,8 @@ struct DirectResult {
   std::vector<std::string> always_on_failures;
   std::vector<PlaybackCheck> playback;
   std::vector<std::string> playback_failures;
+  std::vector<TimingCheck> disable;
+  std::vector<std::string> disable_failures;
   bool always_on = false;
   int simulated = 0;
 };
@@ -67,6 +84,15 @@ struct BenchSetup {
 // the rail table and each candidate Liberty file against fresh runs that no fit used
 DirectResult direct_checks(const cell::Cell& cell, const RailTable& rail, const std::vector<CandidateLibrary>& libraries,
                            const BenchSetup& setup);
+
+// the check with the largest ratio, where a ratio that is not a number is the worst of all
+template <typename Check>
+const Check* worst_of(const std::vector<Check>& checks) {
+  const Check* found = nullptr;
+  for (const auto& check : checks)
+    if (!found || std::isnan(check.ratio) || (!std::isnan(found->ratio) && check.ratio > found->ratio)) found = &check;
+  return found;
+}
 
 const PinCheck* worst(const std::vector<PinCheck>& checks);
 

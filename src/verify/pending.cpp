@@ -57,7 +57,7 @@ bool listed(const std::vector<PendingRow>& rows, const std::string& key) {
 }
 
 const std::vector<std::string>& accuracy_checks() {
-  static const std::vector<std::string> checks = {"kit", "unseen", "liberty", "always_on", "playback"};
+  static const std::vector<std::string> checks = {"kit", "unseen", "liberty", "always_on", "playback", "disable"};
   return checks;
 }
 

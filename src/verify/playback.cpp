@@ -96,12 +96,7 @@ std::string playback_deck(const std::string& template_text, const std::string& s
                        source);
 }
 
-const PlaybackCheck* worst(const std::vector<PlaybackCheck>& checks) {
-  const PlaybackCheck* found = nullptr;
-  for (const auto& check : checks)
-    if (!found || std::isnan(check.ratio) || (!std::isnan(found->ratio) && check.ratio > found->ratio)) found = &check;
-  return found;
-}
+const PlaybackCheck* worst(const std::vector<PlaybackCheck>& checks) { return worst_of(checks); }
 
 void playback_checks(const cell::Cell& cell, const RailTable& rail, const BenchSetup& setup,
                      const std::string& playback_template, DirectResult& result) {

@@ -7,6 +7,7 @@
 #include "spice/deck.hpp"
 #include "spice/sha256.hpp"
 #include "verify/direct.hpp"
+#include "verify/disable.hpp"
 #include "verify/kit_compare.hpp"
 #include "verify/pending.hpp"
 #include "verify/playback.hpp"
@@ -87,20 +88,40 @@ DirectResult direct_in_process(const cell::Settings& settings, const cell::Kit& 
     } catch (const std::exception& error) {
       direct.playback_failures.push_back(std::string("playback failed: ") + error.what());
     }
+    disable_checks(described, candidates, {netlist, kit.models(), settings.process, "decks/arc_tran.sp"},
+                   direct.disable, direct.disable_failures);
   } catch (const std::exception& error) {
     direct.unseen_failures.push_back(std::string("verification failed: ") + error.what());
   }
-  nlohmann::json record = {{"inputs", inputs_of(rail_path, candidates)}, {"result", to_json(direct)}};
+  nlohmann::json record = {{"inputs", inputs_of(name, rail_path, candidates)}, {"result", to_json(direct)}};
   spice::write_atomic(build + "/verify/" + name + ".json", record.dump(1) + "\n");
   return direct;
 }
 
 }
 
-nlohmann::json inputs_of(const std::string& rail_path, const std::vector<CandidateLibrary>& candidates) {
+std::string cell_digest(const liberty::Group& library, const std::string& cell) {
+  liberty::Group kept = library;
+  kept.groups.clear();
+  for (const auto& group : library.groups)
+    if (group.type == "cell" && !group.names.empty() && group.names[0] == cell) kept.groups.push_back(group);
+  return spice::sha256_hex(liberty::print(kept));
+}
+
+std::string rail_digest(const std::string& rail_path) {
+  std::istringstream text(spice::read_text_file(rail_path));
+  std::string kept;
+  for (std::string line; std::getline(text, line);)
+    if (line.rfind("#", 0) != 0) kept += line + "\n";
+  return spice::sha256_hex(kept);
+}
+
+nlohmann::json inputs_of(const std::string& cell, const std::string& rail_path,
+                         const std::vector<CandidateLibrary>& candidates) {
   nlohmann::json inputs;
-  inputs["rail"] = fs::exists(rail_path) ? spice::sha256_file(rail_path) : "";
-  for (const auto& candidate : candidates) inputs["candidates"][candidate.path] = spice::sha256_file(candidate.path);
+  // the comment lines name the command that wrote the table, which a fault's copy runs under another name
+  inputs["rail"] = fs::exists(rail_path) ? rail_digest(rail_path) : "";
+  for (const auto& candidate : candidates) inputs["candidates"][candidate.path] = cell_digest(candidate.library, cell);
   return inputs;
 }
 
@@ -111,7 +132,8 @@ std::optional<DirectResult> stored_direct(const std::string& build, const std::s
   nlohmann::json record;
   try {
     record = nlohmann::json::parse(spice::read_text_file(path));
-    if (record.at("inputs") != inputs_of(build + "/candidate/rail/" + name + ".rail", candidates)) return std::nullopt;
+    if (record.at("inputs") != inputs_of(name, build + "/candidate/rail/" + name + ".rail", candidates))
+      return std::nullopt;
     return direct_from_json(record.at("result"));
   } catch (const nlohmann::json::exception& error) {
     throw std::runtime_error("garbled verification record " + path + ": " + error.what());
@@ -252,7 +274,13 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
     }
   }
 
-  std::ostringstream unseen_report, liberty_report, always_on_report, playback_report;
+  std::ostringstream unseen_report, liberty_report, always_on_report, playback_report, disable_report;
+  disable_report << "# Three-state disable arcs\n\nWritten by `" << options.provenance
+                 << "`. Each disable arc's cell_rise and cell_fall at the middle grid point and at the centre of the "
+                    "grid cell below it, against direct runs of the arc bench's definition on a fresh extraction. "
+                    "Bound: "
+                 << timing_relative * 100 << "% or " << timing_floor * 1e12
+                 << " ps, whichever is larger. A ratio is the error over the bound.\n";
   unseen_report << "# Unseen voltages\n\nWritten by `" << options.provenance
                 << "`. Direct ngspice runs on a fresh extraction at one third and two thirds into every knot "
                    "interval, against the rail table's interpolation. Bound: "
@@ -327,6 +355,29 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
                         direct.playback_failures.empty()
                             ? "rail playback: worst " + playback_text(direct.playback)
                             : "rail playback: " + direct.playback_failures.front()});
+    if (!direct.disable.empty() || !direct.disable_failures.empty()) {
+      disable_report << "\n## " << name << "\n\n| corner | arc | table | point | transition (ps) | load (fF) | "
+                        "written (ps) | direct (ps) | ratio |\n|---|---|---|---|---|---|---|---|---|\n";
+      for (const auto& check : direct.disable) {
+        char row[400];
+        std::snprintf(row, sizeof row, "| %s | %s | %s | %s | %.4g | %.4g | %.4g | %.4g | %.2f |\n",
+                      check.corner.c_str(), check.arc.c_str(), check.table.c_str(), check.where.c_str(),
+                      check.transition * 1e12, check.load * 1e15, check.written * 1e12, check.direct * 1e12,
+                      check.ratio);
+        disable_report << row;
+      }
+      for (const auto& failure : direct.disable_failures) disable_report << "- failed: " << failure << "\n";
+      const TimingCheck* disable_worst = worst(direct.disable);
+      if (!direct.disable_failures.empty() || !disable_worst || !(disable_worst->ratio <= 1.0))
+        misses.push_back({accuracy_key("disable", name), name,
+                          direct.disable_failures.empty()
+                              ? "disable arcs: worst ratio " + ratio_text(disable_worst->ratio) + " at " +
+                                    disable_worst->corner + " " + disable_worst->table + " " + disable_worst->where
+                              : "disable arcs: " + direct.disable_failures.front()});
+      if (disable_worst)
+        std::cout << name << ": disable arcs worst ratio " << ratio_text(disable_worst->ratio) << " ("
+                  << disable_worst->corner << " " << disable_worst->table << " " << disable_worst->where << ")\n";
+    }
     std::cout << name << ": rail playback worst " << playback_text(direct.playback) << "\n";
     std::cout << name << ": unseen voltages worst " << worst_text(direct.unseen) << "\n";
     std::cout << name << ": candidate Liberty worst " << worst_text(direct.liberty) << "\n";
@@ -369,6 +420,7 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
   spice::write_atomic(reports + "/liberty_corners.md", liberty_report.str());
   spice::write_atomic(reports + "/always_on.md", always_on_report.str());
   spice::write_atomic(reports + "/playback.md", playback_report.str());
+  spice::write_atomic(reports + "/disable_arcs.md", disable_report.str());
   spice::write_atomic(reports + "/misses.txt", listing.str());
   spice::write_atomic(reports + "/verify.json", verdict.dump(1) + "\n");
 

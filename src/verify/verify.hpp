@@ -48,8 +48,16 @@ std::vector<Miss> kit_misses(const Comparison& gated, double gate_percent);
 int judge_misses(std::vector<Miss>& misses, const std::vector<PendingRow>& rows,
                  const std::vector<std::string>& corners);
 
-// what a cell's direct record was made from, so that a stale record is never read
-nlohmann::json inputs_of(const std::string& rail_path, const std::vector<CandidateLibrary>& candidates);
+// the digest of a library's own attributes and one cell's group: what that cell's checks read of the file
+std::string cell_digest(const liberty::Group& library, const std::string& cell);
+
+// the digest of a rail table's lines without its comments
+std::string rail_digest(const std::string& rail_path);
+
+// what a cell's direct record was made from, so that a stale record is never read; a change to another cell's
+// group leaves it fresh
+nlohmann::json inputs_of(const std::string& cell, const std::string& rail_path,
+                         const std::vector<CandidateLibrary>& candidates);
 
 // a cell's stored direct record, or nothing where its inputs differ from the files now written
 std::optional<DirectResult> stored_direct(const std::string& build, const std::string& name,

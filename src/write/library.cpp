@@ -2,6 +2,7 @@
 
 #include "cell/settings.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 
@@ -48,7 +49,78 @@ void copy_complex(const liberty::Group& from, liberty::Group& to, const std::str
   to.add_complex(name, attribute->values);
 }
 
-void cell_group(liberty::Group& library, const CellPoint& entry, double power_scale, double capacitance_scale) {
+struct Scales {
+  double power = 1;
+  double capacitance = 1;
+  double time = 1;
+};
+
+std::string joined(const std::vector<double>& values, double scale) {
+  std::string text;
+  for (double value : values) text += (text.empty() ? "" : ", ") + liberty::format_number(value / scale);
+  return text;
+}
+
+// one template a set of indices, named by its place and size as the kit names its own
+std::string template_name(const liberty::Group& library, const measure::ArcResult& arc, const Scales& scales) {
+  std::string index_1 = joined(arc.index_1, scales.time), index_2 = joined(arc.index_2, scales.capacitance);
+  int count = 0;
+  for (const liberty::Group* group : library.children("lu_table_template")) {
+    ++count;
+    const liberty::Attribute* first = group->attribute("index_1");
+    const liberty::Attribute* second = group->attribute("index_2");
+    if (first && second && first->values.at(0).text == index_1 && second->values.at(0).text == index_2)
+      return group->names.at(0);
+  }
+  return "delay_" + std::to_string(count + 1) + "_" + std::to_string(arc.index_1.size()) + "_" +
+         std::to_string(arc.index_2.size());
+}
+
+void add_template(liberty::Group& library, const measure::ArcResult& arc, const Scales& scales) {
+  std::string name = template_name(library, arc, scales);
+  if (library.child("lu_table_template", name)) return;
+  liberty::Group group;
+  group.type = "lu_table_template";
+  group.names = {name};
+  group.set("variable_1", "input_net_transition", false);
+  group.set("variable_2", "total_output_net_capacitance", false);
+  group.add_complex("index_1", {{joined(arc.index_1, scales.time), true}});
+  group.add_complex("index_2", {{joined(arc.index_2, scales.capacitance), true}});
+  // templates stand before the first cell
+  auto first_cell = std::find_if(library.groups.begin(), library.groups.end(),
+                                 [](const liberty::Group& entry) { return entry.type == "cell"; });
+  library.groups.insert(first_cell, group);
+}
+
+void timing_groups(liberty::Group& pin, const measure::ArcCorner& corner, const std::string& output,
+                   const Scales& scales, const liberty::Group& library) {
+  for (const auto& arc : corner.arcs) {
+    if (arc.arc.pin != output) continue;
+    liberty::Group& timing = pin.add_group("timing");
+    timing.set("related_pin", arc.arc.related_pin, true);
+    timing.set("timing_sense", arc.arc.sense, true);
+    timing.set("timing_type", arc.arc.type, true);
+    if (!arc.arc.when.empty()) timing.set("when", arc.arc.when, true);
+    std::string name = template_name(library, arc, scales);
+    for (bool rise : {true, false}) {
+      if (!arc.has(rise)) continue;
+      measure::ArcTable table = measure::arc_table(arc, rise);
+      auto add_table = [&](const std::string& type, const std::vector<std::vector<double>>& values) {
+        liberty::Group& group = timing.add_group(type, {name});
+        group.add_complex("index_1", {{joined(arc.index_1, scales.time), true}});
+        group.add_complex("index_2", {{joined(arc.index_2, scales.capacitance), true}});
+        std::vector<liberty::Value> rows;
+        for (const auto& row : values) rows.push_back({joined(row, scales.time), true});
+        group.add_complex("values", rows);
+      };
+      add_table(rise ? "cell_rise" : "cell_fall", table.delay);
+      add_table(rise ? "rise_transition" : "fall_transition", table.transition);
+    }
+  }
+}
+
+void cell_group(liberty::Group& library, const CellPoint& entry, const Scales& scales) {
+  double power_scale = scales.power, capacitance_scale = scales.capacitance;
   const cell::Cell& described = *entry.cell;
   const measure::PointResult& point = *entry.point;
 
@@ -116,6 +188,20 @@ void cell_group(liberty::Group& library, const CellPoint& entry, double power_sc
       pin.set("power_down_function", described_pin.power_down_function, true);
     pin.set("related_ground_pin", described_pin.related_ground_pin, true);
     pin.set("related_power_pin", described_pin.related_power_pin, true);
+    if (entry.timing && described_pin.direction == "output") {
+      double largest_load = 0, largest_transition = 0;
+      for (const auto& arc : entry.timing->arcs) {
+        if (arc.arc.pin != described_pin.name) continue;
+        largest_load = std::max(largest_load, arc.index_2.back());
+        largest_transition = std::max(largest_transition, arc.index_1.back());
+      }
+      if (!(largest_load > 0))
+        throw cell::CellError(described.name + ": no arc of output " + described_pin.name + " at " +
+                              entry.timing->corner);
+      pin.set("max_capacitance", largest_load / capacitance_scale);
+      pin.set("max_transition", largest_transition / scales.time);
+      timing_groups(pin, *entry.timing, described_pin.name, scales, library);
+    }
   }
 
   if (described.test_cell) {
@@ -164,9 +250,18 @@ liberty::Group library_group(const cell::Kit& kit, const std::string& library_na
   conditions.set("voltage", corner.voltage);
   library.set("default_operating_conditions", corner.name, true);
 
-  double power_scale = liberty::unit_scale(reference.simple("leakage_power_unit").value_or(""), 'W');
-  double capacitance_scale = liberty::capacitance_unit(library);
-  for (const auto& entry : cells) cell_group(library, entry, power_scale, capacitance_scale);
+  Scales scales;
+  scales.power = liberty::unit_scale(reference.simple("leakage_power_unit").value_or(""), 'W');
+  scales.capacitance = liberty::capacitance_unit(library);
+  scales.time = liberty::unit_scale(reference.simple("time_unit").value_or(""), 's');
+  bool timed = false;
+  for (const auto& entry : cells)
+    if (entry.timing) {
+      timed = true;
+      for (const auto& arc : entry.timing->arcs) add_template(library, arc, scales);
+    }
+  if (timed) copy_simple(reference, library, "default_max_transition");
+  for (const auto& entry : cells) cell_group(library, entry, scales);
   return library;
 }
 
@@ -174,7 +269,7 @@ std::string library_text(const liberty::Group& library, const cell::Corner& corn
                          const std::string& provenance) {
   std::ostringstream comment;
   comment << "Written by urrail (" << provenance << "), " << role << " library at " << corner.name << ".\n";
-  comment << "Leakage from urrail's own ngspice runs on Magic extractions of the kit's layouts.";
+  comment << "Leakage and timing from urrail's own ngspice runs on Magic extractions of the kit's layouts.";
   std::string note = extrapolation_note(corner.temperature);
   if (!note.empty()) comment << "\n" << note << ".";
   return liberty::print(library, comment.str());

@@ -3,6 +3,7 @@
 #include "cell/cell.hpp"
 #include "cell/kit.hpp"
 #include "liberty/liberty.hpp"
+#include "measure/arcs.hpp"
 #include "measure/results.hpp"
 
 #include <string>
@@ -13,6 +14,8 @@ namespace urrail::write {
 struct CellPoint {
   const cell::Cell* cell = nullptr;
   const measure::PointResult* point = nullptr;
+  // the cell's arcs at the corner, where its arc bench was run
+  const measure::ArcCorner* timing = nullptr;
 };
 
 liberty::Group library_group(const cell::Kit& kit, const std::string& library_name, const cell::Corner& corner,

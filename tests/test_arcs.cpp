@@ -1,0 +1,658 @@
+#include "cell/cell.hpp"
+#include "cell/kit.hpp"
+#include "cell/settings.hpp"
+#include "measure/arcs.hpp"
+#include "measure/simulator.hpp"
+#include "verify/verify.hpp"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <limits>
+#include <set>
+#include <unistd.h>
+
+namespace fs = std::filesystem;
+using namespace urrail;
+using namespace urrail::measure;
+
+namespace {
+
+const double not_a_number = std::numeric_limits<double>::quiet_NaN();
+
+const cell::Kit& sky130() {
+  static const cell::Kit kit(cell::read_settings(URRAIL_TESTS "/../urrail.toml"));
+  return kit;
+}
+
+cell::Cell described(const std::string& name, const std::vector<std::string>& ports) {
+  return cell::describe(sky130(), "sky130_fd_sc_hd__" + name, ports);
+}
+
+const cell::TimingArc& timing(const cell::Cell& cell, const std::string& related_pin, const std::string& type) {
+  for (const auto& arc : cell.timing)
+    if (arc.related_pin == related_pin && arc.type == type) return arc;
+  throw std::runtime_error(cell.name + " has no " + type + " arc from " + related_pin);
+}
+
+const cell::ArcEdge* find_edge(const std::vector<cell::ArcEdge>& edges, const std::string& side_label,
+                               bool input_rise) {
+  for (const auto& edge : edges)
+    if (edge.side_label == side_label && edge.input_rise == input_rise) return &edge;
+  return nullptr;
+}
+
+struct ScratchFolder {
+  fs::path path = fs::temp_directory_path() / ("urrail_arcs_" + std::to_string(getpid()));
+  ScratchFolder() {
+    fs::remove_all(path);
+    fs::create_directories(path);
+  }
+  ~ScratchFolder() { fs::remove_all(path); }
+};
+
+// synthetic transients of an inverter's falling output
+const double vdd = 1.8;
+const double transition = 10e-12;
+const double ramp_start = ArcLimits{}.start;
+const double ramp_duration = transition / 0.6;
+const double fall_start = 40e-12;
+const double fall_duration = 50e-12;
+
+double ramp(double time, double start, double duration, double from, double to) {
+  if (time <= start) return from;
+  if (time >= start + duration) return to;
+  return from + (to - from) * (time - start) / duration;
+}
+
+double triangle(double time, double start, double width, double height) {
+  double middle = start + 0.5 * width;
+  if (time <= start || time >= start + width) return 0;
+  return height * (time <= middle ? (time - start) : (start + width - time)) / (0.5 * width);
+}
+
+// a sample every half picosecond to 1 ns, and every span_stride of them from 50 to 80 ps
+std::vector<double> samples(int span_stride = 1) {
+  std::vector<double> time;
+  for (int k = 0; k <= 2000; k += (k >= 100 && k < 160) ? span_stride : 1) time.push_back(k * 0.5e-12);
+  return time;
+}
+
+Transient falling(const std::vector<double>& time, double output_floor = 0, double ground_scale = 1) {
+  Transient transient;
+  transient.time = time;
+  for (auto& name : {"V_A", "V_VGND", "V_VNB", "V_VPB", "V_VPWR", "V_LOAD"}) transient.current[name] = {};
+  for (double t : time) {
+    transient.input.push_back(ramp(t, ramp_start, ramp_duration, 0, vdd));
+    transient.output.push_back(ramp(t, fall_start, fall_duration, vdd, output_floor));
+    double input = triangle(t, ramp_start, ramp_duration, 5e-6);
+    double crowbar = triangle(t, 30e-12, 30e-12, 3e-6);
+    double load = triangle(t, fall_start, fall_duration, 20e-6);
+    transient.current["V_A"].push_back(input);
+    transient.current["V_VPWR"].push_back(crowbar);
+    transient.current["V_LOAD"].push_back(load);
+    transient.current["V_VGND"].push_back(-ground_scale * (input + crowbar + load));
+    transient.current["V_VPB"].push_back(0);
+    transient.current["V_VNB"].push_back(0);
+  }
+  transient.supply = {"V_VPB", "V_VPWR"};
+  return transient;
+}
+
+const cell::TimingArc inverting{"Y", "A", "negative_unate", "combinational", ""};
+const cell::ArcEdge input_rise{{}, "", true, false};
+
+Measured measured_fall(const Transient& transient, const Thresholds& thresholds = {}) {
+  return measure_transient(transient, inverting, input_rise, thresholds, vdd, transition, transient.time.back(),
+                           ArcLimits{});
+}
+
+ArcsResult small_result() {
+  ArcsResult result;
+  result.cell = "sky130_fd_sc_hd__nand2_1";
+  result.netlist = "build/netlists/sky130_fd_sc_hd__nand2_1.spice";
+  result.netlist_sha256 = "3f1c9a0e5b7d2c4e6f8a1b3c5d7e9f0a2b4c6d8e0f1a3b5c7d9e1f2a4b6c8d0e";
+  result.models = "/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice";
+  result.section = "tt";
+  result.thresholds.input_rise = 0.45;
+  result.thresholds.output_fall = 0.55;
+  result.thresholds.lower_rise = 0.1;
+  result.thresholds.upper_rise = 0.9;
+  result.thresholds.derate = 0.6;
+  result.thresholds.max_transition = 1.5e-9;
+
+  ArcResult arc;
+  arc.arc = {"Y", "A", "negative_unate", "combinational", ""};
+  arc.edges = {{{{"B", true}}, "B", true, false}, {{{"B", true}}, "B", false, true}};
+  arc.index_1 = {10e-12, 0.755e-9, 1.5e-9};
+  arc.index_2 = {0.5e-15, 17.25e-15};
+  arc.splits_1 = 1;
+  arc.centre_ratio = 0.83;
+  arc.centre_where = "3.825e-10 s, 8.875e-15 F";
+
+  EdgeRun fall;
+  fall.ok = true;
+  fall.delay = 21.7e-12;
+  fall.transition = 18.4e-12;
+  fall.edge = 28.3e-12;
+  fall.window = 0.213e-9;
+  fall.peak = 41.2e-6;
+  fall.passes = 1;
+  fall.charge = {{"V_A", 3.41e-15}, {"V_VGND", -3.25e-15}, {"V_VPWR", -0.16e-15}};
+  fall.leakage = {{"V_A", 0}, {"V_VGND", -1.3e-12}, {"V_VPWR", 1.1e-12}};
+  EdgeRun rise = fall;
+  rise.delay = 27.9e-12;
+  rise.transition = 35.2e-12;
+  rise.passes = 2;
+  rise.charge = {{"V_A", -0.72e-15}, {"V_LOAD", -0.5e-15}, {"V_VGND", 0.04e-15}, {"V_VPWR", 1.18e-15}};
+  arc.points = {{10e-12, 0.5e-15, {fall, rise}}, {1.5e-9, 17.25e-15, {fall, rise}}};
+
+  result.corners = {{"tt_085C_1v44", 85, 1.44, 17.25e-15, {arc}}};
+  return result;
+}
+
+}
+
+TEST(ArcBalance, InputChargeClosesTheSupplyAgainstGround) {
+  // inv_1 at 85 C and 1.44 V, A rising into 0.5 fF
+  std::map<std::string, double> charge = {{"V_VPWR", -0.16e-15}, {"V_VGND", -3.25e-15}, {"V_A", 3.41e-15}};
+  EXPECT_EQ(balance_failure(charge, ArcLimits{}.balance), "");
+
+  charge.erase("V_A");
+  EXPECT_NE(balance_failure(charge, ArcLimits{}.balance), "");
+}
+
+TEST(ArcBalance, JustInsideOnePercentPasses) {
+  for (double sign : {1.0, -1.0}) {
+    std::map<std::string, double> first = {{"V_A", sign * 1e-15}, {"V_VGND", sign * -0.6e-15},
+                                           {"V_VPWR", sign * (-0.4e-15 + 0.0099e-15)}};
+    std::map<std::string, double> last = {{"V_A", sign * (-0.4e-15 + 0.0099e-15)}, {"V_VGND", sign * -0.6e-15},
+                                          {"V_VPWR", sign * 1e-15}};
+    EXPECT_EQ(balance_failure(first, 0.01), "") << sign;
+    EXPECT_EQ(balance_failure(last, 0.01), "") << sign;
+  }
+}
+
+TEST(ArcBalance, JustPastOnePercentFails) {
+  for (double sign : {1.0, -1.0}) {
+    std::map<std::string, double> first = {{"V_A", sign * 1e-15}, {"V_VGND", sign * -0.6e-15},
+                                           {"V_VPWR", sign * (-0.4e-15 + 0.0101e-15)}};
+    std::map<std::string, double> last = {{"V_A", sign * (-0.4e-15 + 0.0101e-15)}, {"V_VGND", sign * -0.6e-15},
+                                          {"V_VPWR", sign * 1e-15}};
+    EXPECT_NE(balance_failure(first, 0.01), "") << sign;
+    EXPECT_NE(balance_failure(last, 0.01), "") << sign;
+  }
+}
+
+TEST(ArcBalance, NotANumberFails) {
+  std::map<std::string, double> charge = {{"V_VPWR", -0.16e-15}, {"V_VGND", -3.25e-15}, {"V_A", 3.41e-15}};
+  for (const auto& entry : charge) {
+    auto broken = charge;
+    broken[entry.first] = not_a_number;
+    EXPECT_NE(balance_failure(broken, 0.01).find(entry.first), std::string::npos) << entry.first;
+  }
+}
+
+TEST(ArcBalance, EmptyMapFails) { EXPECT_NE(balance_failure({}, 0.01), ""); }
+
+TEST(ArcCrossing, FirstAndLastInEachDirection) {
+  std::vector<double> time = {0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12, 6e-12, 7e-12};
+  std::vector<double> value = {0, 0.4, 1.0, 0.2, 0, 0.8, 1.0, 0.3};
+
+  auto first_rise = first_crossing(time, value, 0.5, true);
+  auto last_rise = last_crossing(time, value, 0.5, true);
+  auto first_fall = first_crossing(time, value, 0.5, false);
+  auto last_fall = last_crossing(time, value, 0.5, false);
+  ASSERT_TRUE(first_rise && last_rise && first_fall && last_fall);
+  EXPECT_NEAR(*first_rise, (1 + 0.1 / 0.6) * 1e-12, 1e-24);
+  EXPECT_NEAR(*last_rise, (4 + 0.5 / 0.8) * 1e-12, 1e-24);
+  EXPECT_NEAR(*first_fall, (2 + 0.5 / 0.8) * 1e-12, 1e-24);
+  EXPECT_NEAR(*last_fall, (6 + 0.5 / 0.7) * 1e-12, 1e-24);
+}
+
+TEST(ArcCrossing, NoneWhereTheLevelIsNeverCrossed) {
+  std::vector<double> time = {0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12, 6e-12, 7e-12};
+  std::vector<double> value = {0, 0.4, 1.0, 0.2, 0, 0.8, 1.0, 0.3};
+  for (double level : {1.5, -0.1})
+    for (bool rising : {true, false}) {
+      EXPECT_FALSE(first_crossing(time, value, level, rising)) << level << " " << rising;
+      EXPECT_FALSE(last_crossing(time, value, level, rising)) << level << " " << rising;
+    }
+}
+
+TEST(ArcIntegral, TrapezoidsOverARamp) {
+  // one microampere a picosecond, on uneven steps
+  std::vector<double> time = {0, 1e-12, 2e-12, 4e-12};
+  std::vector<double> value = {0, 1e-6, 2e-6, 4e-6};
+  EXPECT_NEAR(integral(time, value, 4e-12), 8e-18, 1e-30);
+  EXPECT_NEAR(integral(time, value, 2e-12), 2e-18, 1e-30);
+}
+
+TEST(ArcIntegral, EndInsideAnIntervalIsInterpolated) {
+  std::vector<double> time = {0, 1e-12, 2e-12, 4e-12};
+  std::vector<double> value = {0, 1e-6, 2e-6, 4e-6};
+  EXPECT_NEAR(integral(time, value, 3e-12), 4.5e-18, 1e-30);
+  EXPECT_NEAR(integral(time, value, 0.5e-12), 0.125e-18, 1e-30);
+}
+
+TEST(ArcIntegral, EndPastTheLastTimeThrows) {
+  std::vector<double> time = {0, 1e-12, 2e-12, 4e-12};
+  std::vector<double> value = {0, 1e-6, 2e-6, 4e-6};
+  EXPECT_THROW(integral(time, value, 4.1e-12), std::invalid_argument);
+}
+
+TEST(LargestStep, StepEndingAtTheSpansStartIsNotCounted) {
+  std::vector<double> time = {0, 10e-12, 11e-12, 12e-12, 13e-12, 20e-12};
+  EXPECT_NEAR(largest_step(time, 10e-12, 13e-12), 1e-12, 1e-24);
+}
+
+TEST(LargestStep, StepInsideTheSpanIsCounted) {
+  std::vector<double> time = {0, 10e-12, 11e-12, 12.5e-12, 13e-12, 20e-12};
+  EXPECT_NEAR(largest_step(time, 10e-12, 13e-12), 1.5e-12, 1e-24);
+}
+
+TEST(QuietTime, SumOfTheSuppliesEndsWhenItsStepMeanFallsUnderTheFraction) {
+  Transient transient;
+  for (int k = 0; k <= 10; ++k) transient.time.push_back(k * 1e-12);
+  std::vector<double> early = {0, 1e-3, 5e-4, 2e-5, 5e-6, 0, 0, 0, 0, 0, 0};
+  std::vector<double> late = {0, 2e-4, 1e-4, 5e-5, 3e-5, 2e-5, 1.5e-5, 1.1e-5, 5e-6, 0, 0};
+  std::vector<double> ground = {0, -1.2e-3, -6e-4, -7e-5, -3.5e-5, -2e-5, -1.5e-5, -1.1e-5, -5e-6, 0, 0};
+  std::vector<double> input = {0, 0, 0, 0, 0, 0, 0, 0, 0, 5e-4, 5e-4};
+
+  // the step means of the sum peak at 9e-4 and are 1.3e-5 over the step to 7 ps and 8e-6 over the next; the
+  // ground's and the input's currents are no supply's
+  transient.current = {{"V_VPWR", early}, {"V_VPB", late}, {"V_VGND", ground}, {"V_A", input}};
+  transient.supply = {"V_VPWR", "V_VPB"};
+  EXPECT_DOUBLE_EQ(quiet_time(transient, 0.01), transient.time[7]);
+  transient.supply = {"V_VPB", "V_VPWR"};
+  EXPECT_DOUBLE_EQ(quiet_time(transient, 0.01), transient.time[7]);
+}
+
+TEST(QuietTime, RingingFromStepToStepIsAveragedAway) {
+  Transient transient;
+  for (int k = 0; k <= 8; ++k) transient.time.push_back(k * 1e-12);
+  transient.current = {{"V_VPWR", {0, 1e-3, 1e-3, 0, 4e-5, -4e-5, 4e-5, -4e-5, 4e-5}}};
+  transient.supply = {"V_VPWR"};
+  EXPECT_DOUBLE_EQ(quiet_time(transient, 0.01), transient.time[4]);
+}
+
+TEST(QuietTime, MissingSupplyThrows) {
+  Transient transient;
+  for (int k = 0; k <= 3; ++k) transient.time.push_back(k * 1e-12);
+  transient.current = {{"V_VPWR", {0, 1e-3, 0, 0}}, {"V_VGND", {0, -1e-3, 0, 0}}};
+  transient.supply = {"V_VPWR", "V_VPB"};
+  EXPECT_THROW(quiet_time(transient, 0.01), std::invalid_argument);
+}
+
+TEST(ArcInterpolate, BilinearOffTheGrid) {
+  std::vector<double> index_1 = {1, 2, 4}, index_2 = {10, 20, 50};
+  std::vector<std::vector<double>> values = {{1, 2, 4}, {3, 7, 5}, {6, 11, 17}};
+
+  for (size_t i = 0; i < 3; ++i)
+    for (size_t j = 0; j < 3; ++j)
+      EXPECT_DOUBLE_EQ(interpolate(index_1, index_2, values, index_1[i], index_2[j]), values[i][j]) << i << " " << j;
+  EXPECT_NEAR(interpolate(index_1, index_2, values, 1.5, 30), 4.5, 1e-12);
+  EXPECT_NEAR(interpolate(index_1, index_2, values, 1.25, 18), 2.9, 1e-12);
+}
+
+TEST(CurvatureMiss, ParabolaAgainstItsChordInTheFirstAndLastInterval) {
+  std::vector<double> index = {0, 1, 3, 4};
+  std::vector<double> square = {0, 1, 9, 16};
+  EXPECT_NEAR(curvature_miss(index, square, 0), 0.25, 1e-12);
+  EXPECT_NEAR(curvature_miss(index, square, 1), 1.0, 1e-12);
+  EXPECT_NEAR(curvature_miss(index, square, 2), 0.25, 1e-12);
+  EXPECT_NEAR(curvature_miss(index, {2, 4, 8, 10}, 1), 0.0, 1e-12);
+}
+
+TEST(CurvatureMiss, ShortLineOrIntervalPastItsEndThrows) {
+  EXPECT_THROW(curvature_miss({0, 1}, {0, 1}, 0), std::invalid_argument);
+  EXPECT_THROW(curvature_miss({0, 1, 2}, {0, 1}, 0), std::invalid_argument);
+  EXPECT_THROW(curvature_miss({0, 1, 2}, {0, 1, 4}, 2), std::invalid_argument);
+}
+
+TEST(ArcInterpolate, LastInterval) {
+  std::vector<double> index_1 = {1, 2, 4}, index_2 = {10, 20, 50};
+  std::vector<std::vector<double>> values = {{1, 2, 4}, {3, 7, 5}, {6, 11, 17}};
+  EXPECT_NEAR(interpolate(index_1, index_2, values, 2.5, 26), 8.0, 1e-12);
+}
+
+TEST(ArcInterpolate, CellCentreIsTheMeanOfItsCorners) {
+  std::vector<double> index_1 = {1, 2, 4}, index_2 = {10, 20, 50};
+  std::vector<std::vector<double>> values = {{1, 2, 4}, {3, 7, 5}, {6, 11, 17}};
+  EXPECT_NEAR(interpolate(index_1, index_2, values, 1.5, 15), (1 + 3 + 2 + 7) / 4.0, 1e-12);
+  EXPECT_NEAR(interpolate(index_1, index_2, values, 3, 35), (7 + 11 + 5 + 17) / 4.0, 1e-12);
+  EXPECT_NEAR(interpolate(index_1, index_2, values, 3, 15), (3 + 6 + 7 + 11) / 4.0, 1e-12);
+}
+
+TEST(ArcIndex, GeometricStepsInEqualRatios) {
+  auto index = geometric(10e-12, 1.5e-9, 7);
+  ASSERT_EQ(index.size(), 7u);
+  EXPECT_EQ(index.front(), 10e-12);
+  EXPECT_EQ(index.back(), 1.5e-9);
+  double ratio = std::pow(150.0, 1.0 / 6);
+  for (size_t i = 1; i < index.size(); ++i) EXPECT_NEAR(index[i] / index[i - 1], ratio, 1e-12 * ratio) << i;
+
+  // the kit's own index_1 for these ends, which it cuts to six figures
+  std::vector<double> kit = {0.01e-9, 0.0230506e-9, 0.0531329e-9, 0.122474e-9, 0.282311e-9, 0.650743e-9, 1.5e-9};
+  for (size_t i = 0; i < kit.size(); ++i) EXPECT_NEAR(index[i], kit[i], 1e-5 * kit[i]) << i;
+}
+
+TEST(ArcIndex, BadGeometricInputThrows) {
+  EXPECT_THROW(geometric(0, 1.5e-9, 7), std::invalid_argument);
+  EXPECT_THROW(geometric(-10e-12, 1.5e-9, 7), std::invalid_argument);
+  EXPECT_THROW(geometric(1.5e-9, 10e-12, 7), std::invalid_argument);
+  EXPECT_THROW(geometric(10e-12, 10e-12, 7), std::invalid_argument);
+  EXPECT_THROW(geometric(10e-12, 1.5e-9, 1), std::invalid_argument);
+  EXPECT_THROW(geometric(not_a_number, 1.5e-9, 7), std::invalid_argument);
+  EXPECT_THROW(geometric(10e-12, not_a_number, 7), std::invalid_argument);
+}
+
+TEST(MeasureTransient, DelayAndTransitionAsConstructed) {
+  Measured measured = measured_fall(falling(samples()));
+  const EdgeRun& run = measured.run;
+  ASSERT_TRUE(run.ok) << run.failure;
+  double edge = ramp_start + 0.5 * ramp_duration;
+  EXPECT_NEAR(run.edge, edge, 1e-16);
+  EXPECT_NEAR(run.delay, fall_start + 0.5 * fall_duration - edge, 1e-16);
+  EXPECT_NEAR(run.transition, 0.6 * fall_duration, 1e-16);
+  EXPECT_NEAR(run.window, fall_start + 0.8 * fall_duration + 5 * 0.6 * fall_duration, 1e-16);
+  EXPECT_FALSE(measured.steps_long);
+  EXPECT_FALSE(measured.window_short);
+
+  double sum = 0;
+  for (const auto& [source, charge] : run.charge) sum += charge;
+  EXPECT_EQ(run.charge.size(), 6u);
+  EXPECT_EQ(run.leakage.size(), 6u);
+  EXPECT_NEAR(sum, 0, 1e-6 * run.charge.at("V_LOAD"));
+  EXPECT_NEAR(run.charge.at("V_LOAD"), 0.5 * 20e-6 * fall_duration, 1e-6 * 0.5 * 20e-6 * fall_duration);
+  EXPECT_NEAR(run.peak, 3e-6, 1e-12);
+}
+
+TEST(MeasureTransient, DisableEndsWhenTheHeldOutputsCurrentFallsUnderATenthOfItsHeldValue) {
+  const cell::TimingArc disable{"Z", "TE_B", "positive_unate", "three_state_disable", ""};
+  const cell::ArcEdge high_to_off{{{"A", true}}, "A", true, false};
+  Transient transient;
+  transient.time = samples();
+  transient.supply = {"V_VPWR"};
+  for (double t : transient.time) {
+    transient.input.push_back(ramp(t, ramp_start, ramp_duration, 0, vdd));
+    transient.output.push_back(vdd);
+    // 40 uA held, a bump of 60 uA from 30 to 60 ps after the edge, then a fall to zero from 60 to 100 ps
+    double held = t < 60e-12 ? 40e-6 : (t < 100e-12 ? 40e-6 * (100e-12 - t) / 40e-12 : 0.0);
+    double bump = triangle(t, 30e-12, 30e-12, 60e-6);
+    transient.current["V_VPWR"].push_back(held + bump);
+    transient.current["V_HOLD"].push_back(-(held + bump));
+  }
+  auto measured = measure_transient(transient, disable, high_to_off, Thresholds{}, vdd, transition,
+                                    transient.time.back(), ArcLimits{});
+  ASSERT_TRUE(measured.run.ok) << measured.run.failure;
+  // a tenth of the 40 uA held at the operating point is reached at 96 ps, where a tenth of the bump's 100 uA would be
+  // at 90 ps
+  double edge = ramp_start + 0.5 * ramp_duration;
+  EXPECT_NEAR(measured.run.delay, 96e-12 - edge, 1e-15);
+  // the turn-off from 36 uA at 64 ps to 4 uA at 96 ps
+  EXPECT_NEAR(measured.run.transition, 32e-12, 1e-15);
+
+  transient.current.erase("V_HOLD");
+  EXPECT_FALSE(measure_transient(transient, disable, high_to_off, Thresholds{}, vdd, transition,
+                                 transient.time.back(), ArcLimits{}).run.ok);
+}
+
+TEST(MeasureTransient, OutputThatNeverCrossesFails) {
+  Measured flat = measured_fall(falling(samples(), vdd));
+  EXPECT_FALSE(flat.run.ok);
+  EXPECT_NE(flat.run.failure, "");
+  EXPECT_FALSE(flat.window_short);
+
+  // still on its way down at the end, which asks for a longer window
+  Measured halfway = measured_fall(falling(samples(), 0.6 * vdd));
+  EXPECT_FALSE(halfway.run.ok);
+  EXPECT_NE(halfway.run.failure, "");
+  EXPECT_TRUE(halfway.window_short);
+}
+
+TEST(MeasureTransient, DelayThresholdAtTwentyPercent) {
+  double edge = ramp_start + 0.5 * ramp_duration;
+  double early_edge = ramp_start + 0.2 * ramp_duration;
+
+  Thresholds output;
+  output.output_fall = 0.2;
+  Measured measured = measured_fall(falling(samples()), output);
+  ASSERT_TRUE(measured.run.ok) << measured.run.failure;
+  EXPECT_NEAR(measured.run.delay, fall_start + 0.8 * fall_duration - edge, 1e-16);
+  EXPECT_NEAR(measured.run.transition, 0.6 * fall_duration, 1e-16);
+
+  // the rising output's threshold leaves a falling output alone
+  Thresholds other;
+  other.output_rise = 0.2;
+  measured = measured_fall(falling(samples()), other);
+  ASSERT_TRUE(measured.run.ok) << measured.run.failure;
+  EXPECT_NEAR(measured.run.delay, fall_start + 0.5 * fall_duration - edge, 1e-16);
+
+  Thresholds input;
+  input.input_rise = 0.2;
+  measured = measured_fall(falling(samples()), input);
+  ASSERT_TRUE(measured.run.ok) << measured.run.failure;
+  EXPECT_NEAR(measured.run.edge, early_edge, 1e-16);
+  EXPECT_NEAR(measured.run.delay, fall_start + 0.5 * fall_duration - early_edge, 1e-16);
+
+  Thresholds both = output;
+  both.input_rise = 0.2;
+  measured = measured_fall(falling(samples()), both);
+  ASSERT_TRUE(measured.run.ok) << measured.run.failure;
+  EXPECT_NEAR(measured.run.delay, fall_start + 0.8 * fall_duration - early_edge, 1e-16);
+}
+
+TEST(MeasureTransient, SourcesThatDoNotBalanceFail) {
+  Measured measured = measured_fall(falling(samples(), 0, 0.9));
+  EXPECT_FALSE(measured.run.ok);
+  EXPECT_NE(measured.run.failure.find("sum"), std::string::npos) << measured.run.failure;
+  EXPECT_FALSE(measured.steps_long);
+}
+
+TEST(MeasureTransient, StepPastATenthOfTheOutputSpanIsLong) {
+  // the output's span is 30 ps, from 50 to 80 ps
+  Measured fine = measured_fall(falling(samples(5)));
+  EXPECT_TRUE(fine.run.ok) << fine.run.failure;
+  EXPECT_FALSE(fine.steps_long);
+
+  Measured coarse = measured_fall(falling(samples(10)));
+  EXPECT_FALSE(coarse.run.ok);
+  EXPECT_TRUE(coarse.steps_long);
+  EXPECT_NEAR(coarse.interval_start, fall_start + 0.2 * fall_duration, 1e-16);
+  EXPECT_NEAR(coarse.interval_end, fall_start + 0.8 * fall_duration, 1e-16);
+}
+
+TEST(ArcEdges, InverterRiseGivesFall) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell inv = described("inv_1", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  auto edges = cell::arc_edges(inv, timing(inv, "A", "combinational"));
+  ASSERT_EQ(edges.size(), 2u);
+  for (const auto& edge : edges) {
+    EXPECT_TRUE(edge.side.empty());
+    EXPECT_EQ(edge.side_label, "");
+    EXPECT_NE(edge.input_rise, edge.output_rise);
+  }
+  EXPECT_NE(edges[0].input_rise, edges[1].input_rise);
+}
+
+TEST(ArcEdges, NandTakesTheOtherInputHigh) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell nand = described("nand2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  auto edges = cell::arc_edges(nand, timing(nand, "A", "combinational"));
+  ASSERT_EQ(edges.size(), 2u);
+  for (const auto& edge : edges) {
+    EXPECT_EQ(edge.side, (std::vector<std::pair<std::string, bool>>{{"B", true}}));
+    EXPECT_EQ(edge.side_label, "B");
+    EXPECT_NE(edge.input_rise, edge.output_rise);
+  }
+  EXPECT_NE(edges[0].input_rise, edges[1].input_rise);
+}
+
+TEST(ArcEdges, MuxSelectUnderBothSideStates) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell mux = described("mux2i_2", {"A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "Y"});
+
+  // the edges of every S arc of the kit, which are seen only where A0 and A1 differ
+  std::vector<cell::ArcEdge> edges;
+  for (const auto& arc : mux.timing) {
+    if (arc.related_pin != "S") continue;
+    try {
+      auto found = cell::arc_edges(mux, arc);
+      edges.insert(edges.end(), found.begin(), found.end());
+    } catch (const cell::CellError& error) {
+      ADD_FAILURE() << arc.sense << " arc " << arc.label() << ": " << error.what();
+    }
+  }
+  std::set<std::string> sides;
+  for (const auto& edge : edges) {
+    sides.insert(edge.side_label);
+    ASSERT_EQ(edge.side.size(), 2u);
+    EXPECT_NE(edge.side[0].second, edge.side[1].second) << edge.side_label;
+  }
+  EXPECT_EQ(sides, (std::set<std::string>{"!A0&A1", "A0&!A1"}));
+
+  // S rising lets Y follow A1 in place of A0
+  const cell::ArcEdge* falls = find_edge(edges, "!A0&A1", true);
+  const cell::ArcEdge* rises = find_edge(edges, "A0&!A1", true);
+  ASSERT_TRUE(falls && rises);
+  EXPECT_FALSE(falls->output_rise);
+  EXPECT_TRUE(rises->output_rise);
+  ASSERT_TRUE(find_edge(edges, "!A0&A1", false) && find_edge(edges, "A0&!A1", false));
+  EXPECT_TRUE(find_edge(edges, "!A0&A1", false)->output_rise);
+  EXPECT_FALSE(find_edge(edges, "A0&!A1", false)->output_rise);
+}
+
+TEST(ArcEdges, ThreeStateEnableAndDisable) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell ebufn = described("ebufn_4", {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"});
+
+  auto enabling = cell::arc_edges(ebufn, timing(ebufn, "TE_B", "three_state_enable"));
+  ASSERT_EQ(enabling.size(), 2u);
+  const cell::ArcEdge* enable_low = find_edge(enabling, "!A", false);
+  const cell::ArcEdge* enable_high = find_edge(enabling, "A", false);
+  ASSERT_TRUE(enable_low && enable_high);
+  EXPECT_FALSE(enable_low->output_rise);
+  EXPECT_TRUE(enable_high->output_rise);
+
+  // a disable arc's output rises when it leaves 0 for Z
+  auto disabling = cell::arc_edges(ebufn, timing(ebufn, "TE_B", "three_state_disable"));
+  ASSERT_EQ(disabling.size(), 2u);
+  const cell::ArcEdge* disable_low = find_edge(disabling, "!A", true);
+  const cell::ArcEdge* disable_high = find_edge(disabling, "A", true);
+  ASSERT_TRUE(disable_low && disable_high);
+  EXPECT_TRUE(disable_low->output_rise);
+  EXPECT_FALSE(disable_high->output_rise);
+}
+
+TEST(ArcEdges, SenseAgainstTheFunctionThrows) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell inv = described("inv_1", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  cell::TimingArc arc = timing(inv, "A", "combinational");
+  arc.sense = "positive_unate";
+  EXPECT_THROW(cell::arc_edges(inv, arc), cell::CellError);
+}
+
+TEST(ArcsJson, ReadBackEqualsWritten) {
+  ArcsResult result = small_result();
+  ArcsResult back = arcs_from_json(nlohmann::json::parse(to_json(result).dump(1)));
+  EXPECT_EQ(to_json(back), to_json(result));
+
+  EXPECT_EQ(back.cell, result.cell);
+  EXPECT_EQ(back.thresholds.input_rise, 0.45);
+  EXPECT_EQ(back.thresholds.derate, 0.6);
+  ASSERT_EQ(back.corners.size(), 1u);
+  EXPECT_EQ(back.corners[0].max_load, 17.25e-15);
+  ASSERT_EQ(back.corners[0].arcs.size(), 1u);
+  const ArcResult& arc = back.corners[0].arcs[0];
+  EXPECT_EQ(arc.arc.label(), result.corners[0].arcs[0].arc.label());
+  EXPECT_EQ(arc.arc.sense, "negative_unate");
+  EXPECT_EQ(arc.arc.type, "combinational");
+  EXPECT_EQ(arc.index_1, result.corners[0].arcs[0].index_1);
+  ASSERT_EQ(arc.edges.size(), 2u);
+  EXPECT_EQ(arc.edges[1].side, (std::vector<std::pair<std::string, bool>>{{"B", true}}));
+  EXPECT_TRUE(arc.edges[1].output_rise);
+  ASSERT_EQ(arc.points.size(), 2u);
+  EXPECT_EQ(arc.points[1].runs[1].charge, result.corners[0].arcs[0].points[1].runs[1].charge);
+  EXPECT_EQ(arc.points[0].runs[0].leakage.at("V_VGND"), -1.3e-12);
+
+  ScratchFolder scratch;
+  std::string path = (scratch.path / "arcs.json").string();
+  write_arcs(path, result);
+  EXPECT_EQ(to_json(read_arcs(path)), to_json(result));
+}
+
+TEST(ArcsJson, PointWithFewerRunsThanEdgesThrows) {
+  nlohmann::json entry = to_json(small_result());
+  entry["corners"][0]["arcs"][0]["points"][1]["runs"].erase(1);
+  EXPECT_THROW(arcs_from_json(entry), std::runtime_error);
+}
+
+TEST(ArcsJson, GarbledFileThrows) {
+  ScratchFolder scratch;
+  std::string cut = (scratch.path / "cut.json").string();
+  std::string dump = to_json(small_result()).dump(1);
+  std::ofstream(cut) << dump.substr(0, dump.size() / 2);
+  EXPECT_THROW(read_arcs(cut), std::runtime_error);
+
+  std::string keyless = (scratch.path / "keyless.json").string();
+  std::ofstream(keyless) << "{\"cell\": \"sky130_fd_sc_hd__nand2_1\"}\n";
+  EXPECT_THROW(read_arcs(keyless), std::runtime_error);
+}
+
+TEST(Simulation, ArcWindowDoesNotWaitForTheFloatingStackNode) {
+  cell::Settings settings = cell::read_settings("urrail.toml");
+  cell::Kit kit{settings};
+  std::string name = "sky130_fd_sc_hd__a222oi_1";
+  std::string folder = "build/tests/arc_stack_node";
+  fs::remove_all(folder);
+  std::string netlist = folder + "/" + name + ".spice";
+  verify::extract_cell(kit, name, folder + "/extract", netlist, "");
+  cell::Cell a222oi = cell::describe(kit, name, cell::subckt_ports(netlist, name));
+
+  // A1 rising with A2, B2 and C2 high: the node between B1 and B2, and that between C1 and C2, float
+  const cell::TimingArc& arc = timing(a222oi, "A1", "combinational");
+  auto edges = cell::arc_edges(a222oi, arc);
+  const cell::ArcEdge* edge = find_edge(edges, "A2&!B1&B2&!C1&C2", true);
+  ASSERT_TRUE(edge);
+  EXPECT_FALSE(edge->output_rise);
+
+  Simulator simulator;
+  ArcLimits limits;
+  ArcBench bench(a222oi, netlist, kit.models(), "tt", "decks/arc_tran.sp", thresholds(kit.reference()), nullptr,
+                 simulator, limits);
+  auto start = std::chrono::steady_clock::now();
+  EdgeRun run;
+  try {
+    run = bench.run(arc, *edge, 85, 1.44, limits.first_transition, limits.first_load);
+  } catch (const std::exception& error) {
+    FAIL() << error.what();
+  }
+  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  std::cout << name << " " << arc.label() << " under " << edge->side_label << ": " << seconds << " s, "
+            << run.passes << " passes, window " << run.window << " s, delay " << run.delay << " s, transition "
+            << run.transition << " s\n";
+
+  ASSERT_TRUE(run.ok) << run.failure;
+  EXPECT_GT(run.window, run.edge);
+  EXPECT_LE(run.window, 20e-9);
+
+  // the operating point before the edge, of every source, far below the edge's own current
+  std::set<std::string> sources = {"V_LOAD"};
+  for (const auto& pg : a222oi.pg_pins) sources.insert(source_name(pg.name));
+  for (const auto& input : a222oi.inputs()) sources.insert(source_name(input));
+  for (const auto& source : sources) {
+    ASSERT_TRUE(run.leakage.count(source)) << source;
+    EXPECT_TRUE(std::isfinite(run.leakage.at(source))) << source;
+    EXPECT_LT(std::fabs(run.leakage.at(source)), 0.01 * run.peak) << source;
+  }
+  for (const auto& [source, charge] : run.charge) EXPECT_TRUE(run.leakage.count(source)) << source;
+  EXPECT_EQ(run.leakage.size(), run.charge.size());
+  EXPECT_EQ(balance_failure(run.charge, limits.balance), "");
+}

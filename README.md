@@ -1,6 +1,6 @@
 # urrail
 
-urrail characterises the rails of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. It extracts each cell from the kit's layout with Magic, with capacitance alone and with resistance. With libngspice it measures leakage in every input and stored state on every pg_pin, the capacitance of every input and three-state output, and the intrinsic decap, ESR and shunt conductance of every pg arc. It fits each quantity piecewise-linearly against supply voltage, and writes Liberty files for the new corners and a plain-text rail table for each cell. decap_8 runs as a decap list of its own through the same benches. The method is described in `doc/method.rst`, and the project's review of its design in `doc/design_review.rst`.
+urrail characterises the rails of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. It extracts each cell from the kit's layout with Magic, with capacitance alone and with resistance. With libngspice it measures leakage in every input and stored state on every pg_pin, the capacitance of every input and three-state output, and the intrinsic decap, ESR and shunt conductance of every pg arc. A transient bench on every combinational and three-state arc gives the delay and transition tables. It fits each rail quantity piecewise-linearly against supply voltage, and writes Liberty files for the new corners and a plain-text rail table for each cell. decap_8 runs as a decap list of its own through the same benches. The method is described in `doc/method.rst`, and the project's review of its design in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -8,8 +8,8 @@ On a fresh machine, from the repository's root, as root:
 
 | purpose | command |
 |---|---|
-| the main job on the default cells and corners | `make setup && make -j2` |
-| the tests: unit tests, the flow, `urrail verify`, the mapping check, OpenSTA on the written libraries and `signoff run` | `make setup && make -j2 test` |
+| the main job on the default cells and corners, with the arcs of every combinational cell | `make setup && make -j2` |
+| the tests: unit tests, the flow with the arcs of CI's sample, `urrail verify`, the mapping check, OpenSTA on the written libraries and `signoff run` | `make setup && make -j2 test` |
 
 `make setup` installs the Debian packages that the build uses. The tools named below must already be on the machine.
 
@@ -36,14 +36,16 @@ The kit is found through `$PDK_ROOT/sky130A`.
 |---|---|
 | `urrail cells` | lists the cells of `urrail.toml`, then its decap list |
 | `urrail characterise --cell CELL` | measures one cell's leakage, pin capacitance and rail admittance, one process and one ngspice session, into `build/results/CELL/tt.json` |
+| `urrail characterise --cell CELL --bench arcs` | runs the transient arc bench on one cell at every corner, one process and one ngspice session, into `build/results/CELL/arcs.json` |
+| `urrail arc-cells` | lists the cells whose arcs are characterised |
 | `urrail fit --cell CELL` | derives the knots from the stored points again and prints them |
 | `urrail write` | writes every candidate file and rail table, and the comparison libraries with their rail tables |
-| `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, plays each rail table's RC back against a fresh extraction with resistance, and exits 1 on a miss that `signoff/pending` does not list |
+| `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, plays each rail table's RC back against a fresh extraction with resistance, holds each three-state disable arc to direct runs, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail release` | copies the cells that passed every check into `build/lib/` and `build/rail/` |
 | `urrail map` | maps `tests/cases/map/small.v` (registers, by `dfflibmap` and abc) and `tests/cases/map/logic.v` (logic, by abc's default script) onto each released library with Yosys, simulates each result beside its RTL, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail pending` | fails when a row of `signoff/pending` covers an accuracy check |
 
-Each takes `--config FILE` (default `urrail.toml`). The Makefile runs them in order, and `make -j` is the only job control.
+Each takes `--config FILE` (default `urrail.toml`) and `--arcs all|sample` (default `all`). `all` takes every combinational cell of the list, and `sample` the list's `arc_sample` (inv_1, nand2_1, mux2i_2 and ebufn_4), which `make test` uses. A cell outside the set is written with its leakage, capacitance and rail figures and no timing groups. The flip-flops' arcs wait until a flip-flop is released. The Makefile runs the commands in order, and `make -j` is the only job control.
 
 ## Mapping a design onto a released library
 
@@ -67,4 +69,4 @@ abc's default script needs a buffer in the library, and crashes with "ABC failed
 
 ## Committed results
 
-`lib/` holds the released Liberty files of the four corners and the released rail table of inv_1, and `reports/` the kit comparison, the rail playback and the run records, each naming in its first lines the command and commit that made it. Signoff's `rebuilt` check holds `lib/*.lib` to the library just released.
+`lib/` holds the released Liberty files of the four corners, with the timing of CI's sample, and the released rail table of inv_1, and `reports/` the kit comparison, the rail playback and the run records, each naming in its first lines the command and commit that made it. Signoff's `rebuilt` check holds `lib/*.lib` to the library just released.
