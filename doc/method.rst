@@ -273,6 +273,37 @@ A point that does not cross its thresholds, settle at the rail, meet the step bo
 
 The window does not wait for a floating stack node. ``Simulation.ArcWindowDoesNotWaitForTheFloatingStackNode`` runs a222oi_1 at 85 C and 1.44 V with A1 rising under A2, B2 and C2 high into 0.5 fF. Its window ends at 0.71 ns, and its charges balance. The supplies' current is judged by the mean of each step, because the trapezoidal rule rings on a capacitor's current from one step to the next. fa_1's COUT from B at 1.44 V, 1.5 ns into 2 fF, showed VNB's current swinging to 0.43 uA near the end of every run, 1.04% of the peak, and the window doubled without end while each pg_pin's own samples were judged.
 
+Figures of the arc bench
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+From the run ``CI=true bash .ci/run`` on a fresh clone at commit d640c3c, on 2 cores with an empty HOME. ``reports/arcs.md`` gives every arc's grid, and ``reports/disable_arcs.md`` the disable check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - largest load at 1.80 V (fF)
+     - grids at 1.80 V
+     - transients, four corners
+   * - inv_1
+     - 147.4
+     - 10 x 10
+     - 1835
+   * - nand2_1
+     - 145.8
+     - 10 x 10
+     - 3610
+   * - mux2i_2
+     - 139.6
+     - 10 x 9 (A0, A1), 9 x 9 and 7 x 7 (S)
+     - 9168
+   * - ebufn_4
+     - 288.4
+     - 8 x 7 (A), 9 x 10 (enable), 10 x 7 (disable)
+     - 5560
+
+After the refinement ebufn_4's disable tables miss their worst centres by 2.52, 2.00, 1.60 and 3.41 times half the bound at 1.44, 1.62, 1.80 and 1.98 V, and every other arc of the sample by at most 1.70 times. Signoff's ``arcs`` check passed all 415 of its items on the four cells at the four corners, delays and transitions at a grid point and between points among them. The disable check's worst ratio was 0.71, ebufn_4's ``rise_transition`` at the centre at 1.62 V. The arc bench took 759 s of the run, against 12 minutes that the plan gives to all of characterisation with the 491 s of the leakage, capacitance and rail benches, so the stage overruns its share by about ten minutes while the whole run ends in 2655 s.
+
 Outputs
 -------
 

@@ -1,7 +1,7 @@
 # Arc bench against one ngspice process a transient
 
-Written from a run of `tests/bench/arc_speed` (built as `build/cmake/tests/arc_speed`) at commit COMMIT, on an 8-core
-Xeon host with each command pinned to one processor. Each command was timed as a whole process, three counted runs
+Written from a run of `tests/bench/arc_speed` built from the working tree on 2026-12-20 before commit d640c3c, whose
+bench runs combinational arcs as that build did, on an 8-core Xeon host with each command pinned to one processor. Each command was timed as a whole process, three counted runs
 after one warm-up, in turn with its pair, and the medians are quoted. The points are each edge of each combinational
 arc at the first points of a 7 x 7 grid from 10 ps and 0.5 fF to 1.5 ns and 50 fF, at 85 C and 1.80 V. `session`
 runs them through `ArcBench` in one libngspice session that loads the models once, with its own passes. `processes`
