@@ -8,7 +8,7 @@ From the run `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh 
 | build and unit tests (`make unit`) | 236 s | 6 min |
 | extraction of thirteen cells, each with and without resistance | 3 s | 1 min |
 | characterisation of thirteen cells: leakage, pin capacitance and the rail sweeps | 491 s | 12 min, with the arcs |
-| the arc bench on inv_1, nand2_1, mux2i_2 and ebufn_4 at four corners (18173 transients) | 759 s | |
+| the arc bench on inv_1, nand2_1, mux2i_2 and ebufn_4 at four corners (20173 transients) | 759 s | |
 | writing | 1 s | |
 | verification, with thirteen fresh extractions of each kind, their direct runs, the rail playback and the disable check | 687 s | 8 min |
 | release | 1 s | |
