@@ -16,7 +16,7 @@ export OMP_NUM_THREADS := 1
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := true
 
-.PHONY: all setup urrail netlists characterise arcs write verify release mapping readers pending signoff unit test clean
+.PHONY: all setup urrail netlists characterise arcs write verify compare release mapping paths readers pending signoff unit test clean
 .DELETE_ON_ERROR:
 
 all: release
@@ -88,16 +88,28 @@ $(STAMPS)/verify: $(STAMPS)/write signoff/pending
 verify-%:
 	-@$(URRAIL) --config $(CONFIG) --arcs $(ARCS) verify --cell $* > $(BUILD)/verify/$*.out 2>&1
 
-release: verify
+# signoff judges the comparison library against the kit's timing tables, and release reads its figures
+compare: write
+	@$(MAKE) --no-print-directory $(STAMPS)/compare
+
+$(STAMPS)/compare: $(STAMPS)/write
+	signoff run signoff/compare.toml
+	@touch $@
+
+release: verify compare
 	@$(MAKE) --no-print-directory $(STAMPS)/release
 
-$(STAMPS)/release: $(STAMPS)/verify
+$(STAMPS)/release: $(STAMPS)/verify $(STAMPS)/compare signoff/pending
 	$(URRAIL) --config $(CONFIG) release
 	@touch $@
 
 # Yosys and Icarus Verilog on every released library
 mapping: release
 	$(URRAIL) --config $(CONFIG) map
+
+# OpenSTA's arrivals along each chain of tests/cases/paths against ngspice, on every released library
+paths: release
+	$(URRAIL) --config $(CONFIG) paths
 
 pending: urrail
 	@echo "signoff/pending:"
@@ -116,7 +128,7 @@ readers: release
 
 # stage by stage, each timed
 test:
-	@for stage in unit netlists characterise arcs write verify release mapping readers pending signoff; do \
+	@for stage in unit netlists characterise arcs write verify compare release mapping paths readers pending signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage ARCS=sample || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -355,3 +355,43 @@ Rows 23 to 26 and 28 of the plan's review come with the transient arc bench, the
      - high
      - An enable edge follows a history of the cell's own: the side inputs come from their other levels with the driver off, the output is pulled to the rail that it leaves and let go, and the ramp starts at 2 ns. The same point gives 125.6 ps.
      - ``SecondSimulation.EnableRiseOfTheThreeStateBufferAtOneGridPointWithinOnePercent``, whose own deck follows the same history; signoff's ``arcs`` items on ebufn_4.
+
+Timed paths and the kit timing
+------------------------------
+
+Row 27 of the plan's review comes with the kit timing comparison (row 46). The timed paths found rows 47 and 48, the first release on signoff's figures row 49, and the arc faults under the new gate row 50.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 46
+     - The kit timing comparison, as first planned, dropped only the comparison corner on a miss, while the released corners come from the same netlists. Signoff's ``arcs`` check simulates again the netlist that was characterised, so the kit median is the only timing check that reaches the extraction.
+     - high
+     - The comparison library at ``tt_025C_1v80`` carries timing from the same bench, ``signoff/compare.toml`` judges it before release, and ``urrail release`` leaves out every cell whose median in signoff's ``models/reference.tt_025C_1v80.csv`` exceeds 10%. Release refuses a report of another comparison library, a missing or garbled file, a timed cell without rows, and a cell left out without its present rows.
+     - ``Release.TimedCellJustPastTheKitBoundIsLeftOutOnlyWhenListed``, ``Release.KitTimingThatCannotBeReadFailsAndWritesNothing``, ``KitTiming.EachCellsMedianAndTablesFromTheRows``, ``KitTiming.MissingOrGarbledFileFails``; the ``compare`` stage of CI.
+   * - 47
+     - With the AC sweep's mean over states as each input's capacitance, OpenSTA's arrivals ran early at the inner stages of every chain, by up to 11.3% (nand_a_mux_a0 from a rise at ``tt_085C_1v44``, u5/Y at 341.4 ps against 384.8 ps), and a chain of inv_1, nand2_1 and mux2i_2 missed by 10.1% at 1.44 V. The charge that A of inv_1 takes over its own edge at 85 C and 1.80 V is 2.47 fF of swing against 2.06 fF written, and A0 of mux2i_2 4.92 fF against 3.74 fF. The sweep at the rails misses the gate-drain charge while the output swings.
+     - high
+     - An input of a timed arc is written with ``rise_capacitance`` and ``fall_capacitance``, the charge that its source delivers over the arc bench's window over the swing, the median over an arc's points and the largest over its arcs and side states, and with ``capacitance`` their mean, as the kit writes them. A pin of no timed arc keeps the AC figure.
+     - ``SwitchingCapacitance.MedianOverPointsOfEachEdgeOverTheSwing``, ``SwitchingCapacitance.LargestOverArcsInBothOrders``, ``SwitchingCapacitance.MissingChargeOrEdgeThrows``, ``LibraryGroup.TimedInputTakesTheChargeOfItsEdges``; the input charge of ``SecondSimulation.InverterFallAtOneGridPointWithinOnePercent``; the timed paths.
+   * - 48
+     - OpenSTA adds a driver's own pin capacitance to the load at which it reads the driver's tables. ebufn_4 into 10 fF at ``tt_085C_1v80`` read a load of 19.1 fF and a delay of 202.3 ps, against 184.1 ps with Z's capacitance taken out of a copy of the file, and in a chain its Z slew came out 46.0 ps against ngspice's 29.4 ps. The tables hold the external load, as signoff simulates it, and the cell's own output capacitance lies inside the extraction.
+     - high
+     - A three-state output of a timed cell carries no ``capacitance``. An untimed one keeps its figure with the driver off. The figure is lost to a bus where a disabled ebufn_4 loads another driver.
+     - ``LibraryGroup.TimedThreeStateOutputCarriesNoCapacitance``; the timed paths through ebufn_4.
+   * - 49
+     - The first release on signoff's figures failed with ``no column kit_ps``, since signoff ends the lines of its CSV with CR LF.
+     - low
+     - The reader drops a carriage return at the end of a line.
+     - ``KitTiming.EachCellsMedianAndTablesFromTheRows``, which reads a file with CR LF.
+   * - 50
+     - With the kit gate before release, a planted timing fault leaves its cells out of the release or fails it, so signoff's ``arcs`` check on the released library never sees the planted tables. Exchanged rise and fall tables put the sample's medians at 34.11% to 70.38%, a delay taken at 20% puts inv_1's at 18.27%, and loads written 1000 times too large leave signoff no row of mux2i_2 to compare.
+     - medium
+     - Each arc fault is a command, ``tests/faults/release_arcs.sh``, that writes, verifies, runs ``signoff run signoff/compare.toml`` and releases in its copy, and is caught by the release's refusal.
+     - Signoff's ``faults`` items ``rise_fall_swap``, ``load_unit_1000`` and ``delay_20``.

@@ -29,12 +29,18 @@ Flow
    * - verify
      - ``urrail verify``, with one process a cell for the direct runs
      - ``build/reports/``, ``build/verify/``
+   * - compare
+     - ``signoff run signoff/compare.toml``
+     - ``build/signoff/compare/``, with ``models/reference.tt_025C_1v80.csv``
    * - release
      - ``urrail release``
-     - ``build/lib/``, ``build/rail/``
+     - ``build/lib/``, ``build/rail/``, ``build/reports/kit_timing.md``
    * - map
      - ``urrail map``, Yosys and Icarus Verilog
      - ``build/reports/mapping.md``, ``build/runs/map/``
+   * - paths
+     - ``urrail paths``, OpenSTA and libngspice
+     - ``build/reports/timed_paths.md``, ``build/runs/paths/``
    * - sign off
      - ``signoff run signoff/urrail.toml``
      - ``build/signoff/urrail/``
@@ -145,16 +151,16 @@ Pin capacitance
 
 ``decks/pin_cap.sp`` holds the leakage deck's circuit, turns on a 1 V AC source on the pin under test, sweeps 1, 10 and 100 MHz and prints the pin's source current. The capacitance is the imaginary part of the current into the cell over the angular frequency. The figure is the one at 10 MHz, and a pin whose three figures do not lie within 1% of it fails, since it is then no plain capacitance. Every input is swept in every input state at each ladder voltage at 85 C, and the pin's ``capacitance`` is the mean over its states. The output of a three-state cell (Z of ebufn_4) is swept with its driver off, in every state whose ``three_state`` function is true, held once at 0 V and once at its rail by a source of its own on a circuit loaded after the inputs. A flip-flop's inputs are swept in its stored states on the clocked deck, one after another on one clocking.
 
-No ``rise_capacitance`` or ``fall_capacitance`` is written, because a small-signal sweep at the rails gives no basis for them. An edge each way between the same two states moves the same charge. The mean of the rails tends to read low against the charge of a whole edge, since it misses what the gate-drain capacitance takes while the output swings. Signoff's charge over the swing, in each side state, lies between 0.82 and 1.36 times the written figure over the 48 input pin and corner pairs of the released cells, and every pair passes its check. For Z of ebufn_4, which signoff does not judge, ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge`` holds the mean of the rails to the charge of a 20 ns ramp within 10%.
+The mean of the rails reads low against the charge of a whole edge, since it misses what the gate-drain capacitance takes while the output swings, and OpenSTA's arrivals along a chain ran early by up to 11.3% on it. An input that is the related pin of a timed arc is therefore written from the arc bench. Its ``rise_capacitance`` and ``fall_capacitance`` are the charge that its source delivers over the window of each of its edges, over the swing, the median over an arc's points and the largest over its arcs and side states. Its ``capacitance`` is their mean, as the kit writes its own. The charge is a property of the two states and not of the edge's speed, and it varies by under 0.5% over an arc's grid. A pin of no timed arc keeps the AC figure. A three-state output of a timed cell carries no ``capacitance``, because OpenSTA adds a driver's own pin capacitance to the load at which it reads the driver's tables, and those tables hold the external load with the cell's own output capacitance inside the extraction. The figure with the driver off is then missing where a disabled ebufn_4 loads another driver on a bus. For Z of ebufn_4, ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge`` holds the mean of the rails to the charge of a 20 ns ramp within 10%.
 
-=========================  ============  ==================  ===================
-pin, at 85 C and 1.80 V    written (fF)  states' range (fF)  kit, 25 C (fF)
-=========================  ============  ==================  ===================
-inv_1 A                    2.06          1.89 to 2.23        2.30
-ebufn_4 A                  2.21          2.04 to 2.38        2.49
-ebufn_4 TE_B               6.37          4.78 to 7.96        6.87
-ebufn_4 Z, driver off      9.06          4.40 to 15.04       5.20
-=========================  ============  ==================  ===================
+=========================  ===========  ==================  ===================  ===================
+pin, at 85 C and 1.80 V    AC (fF)      states' range (fF)  written, rise/fall   kit, 25 C (fF)
+=========================  ===========  ==================  ===================  ===================
+inv_1 A                    2.06         1.89 to 2.23        2.47 / 2.47          2.30
+ebufn_4 A                  2.21         2.04 to 2.38        2.70 / 2.70          2.49
+ebufn_4 TE_B               6.37         4.78 to 7.96        7.22 / 7.54          6.87
+ebufn_4 Z, driver off      9.06         4.40 to 15.04       none                 5.20
+=========================  ===========  ==================  ===================  ===================
 
 Z's figure depends on A. With A at Z's level, the off stack's data transistor is on and adds the stack's inner node to Z.
 
@@ -209,7 +215,7 @@ decap_8 has no signal pin and one state, and runs through the same benches as th
 Switching
 ---------
 
-The arc bench, ``urrail characterise --cell CELL --bench arcs``, is a stage of its own and writes ``build/results/CELL/arcs.json``. It runs on the capacitance-only netlist in a process and libngspice session of its own, and no leakage fault runs it. ``make test`` runs it on CI's sample (inv_1, nand2_1, mux2i_2 and ebufn_4, the setting ``arc_sample``), and ``make`` on every combinational cell of the list. The flip-flops' arcs wait until a flip-flop is released, and a cell outside the set is written without timing groups.
+The arc bench, ``urrail characterise --cell CELL --bench arcs``, is a stage of its own and writes ``build/results/CELL/arcs.json``. It runs at the four corners of the ladder and then at the reference corner ``tt_025C_1v80``, whose comparison library carries the timing for the kit timing comparison, and whose pin capacitance the leakage bench measures for it. It runs on the capacitance-only netlist in a process and libngspice session of its own, and no leakage fault runs it. ``make test`` runs it on CI's sample (inv_1, nand2_1, mux2i_2 and ebufn_4, the setting ``arc_sample``), and ``make`` on every combinational cell of the list. The flip-flops' arcs wait until a flip-flop is released, and a cell outside the set is written without timing groups.
 
 Arcs
 ^^^^
@@ -310,7 +316,7 @@ Outputs
 Liberty
 ^^^^^^^
 
-Each file holds one corner. Its header carries the kit's ``technology``, ``delay_model``, units, threshold attributes and ``voltage_map`` names, the power names at the corner's voltage and the grounds at 0 V, and one ``operating_conditions`` group named after the corner, which is also the default. Each cell has ``area`` from the LEF ``SIZE``, ``cell_footprint`` and ``always_on`` as the kit gives them, its pg_pins with ``pg_type``, ``related_bias_pin`` and ``voltage_name``, its pins with direction, function, ``power_down_function``, related pins and ``capacitance``, one ``leakage_power`` group with ``when`` and ``related_pg_pin`` for every state and every power pin, and ``cell_leakage_power``, the mean over states of the summed groups. A flip-flop carries the kit's ``ff`` group, each input's ``clock`` and ``nextstate_type``, Q's function ``IQ``, and the kit's ``test_cell`` group. A cell without inputs has one group without ``when``. A cell whose arcs were characterised carries on each output ``max_capacitance`` and ``max_transition``, the largest load and input transition of its grid, and one ``timing`` group for each of the kit's, with its ``related_pin``, ``timing_sense``, ``timing_type`` and ``when``, holding ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` for the edges that it has. A disable arc's transition tables hold the driver's turn-off, from 90% to 10% of its held current. Each set of indices has one ``lu_table_template`` (``delay_N_ROWS_COLUMNS``) with ``input_net_transition`` and ``total_output_net_capacitance``, and a file with timing carries the kit's ``default_max_transition``. OpenSTA reads every file with no warning. A file is written whole to a temporary name and renamed, and every file of a run is composed before the first is written.
+Each file holds one corner. Its header carries the kit's ``technology``, ``delay_model``, units, threshold attributes and ``voltage_map`` names, the power names at the corner's voltage and the grounds at 0 V, and one ``operating_conditions`` group named after the corner, which is also the default. Each cell has ``area`` from the LEF ``SIZE``, ``cell_footprint`` and ``always_on`` as the kit gives them, its pg_pins with ``pg_type``, ``related_bias_pin`` and ``voltage_name``, its pins with direction, function, ``power_down_function``, related pins and ``capacitance`` (with ``rise_capacitance`` and ``fall_capacitance`` on the inputs of timed arcs), one ``leakage_power`` group with ``when`` and ``related_pg_pin`` for every state and every power pin, and ``cell_leakage_power``, the mean over states of the summed groups. A flip-flop carries the kit's ``ff`` group, each input's ``clock`` and ``nextstate_type``, Q's function ``IQ``, and the kit's ``test_cell`` group. A cell without inputs has one group without ``when``. A cell whose arcs were characterised carries on each output ``max_capacitance`` and ``max_transition``, the largest load and input transition of its grid, and one ``timing`` group for each of the kit's, with its ``related_pin``, ``timing_sense``, ``timing_type`` and ``when``, holding ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` for the edges that it has. A disable arc's transition tables hold the driver's turn-off, from 90% to 10% of its held current. Each set of indices has one ``lu_table_template`` (``delay_N_ROWS_COLUMNS``) with ``input_net_transition`` and ``total_output_net_capacitance``, and a file with timing carries the kit's ``default_max_transition``. OpenSTA reads every file with no warning. A file is written whole to a temporary name and renamed, and every file of a run is composed before the first is written.
 
 Rail table
 ^^^^^^^^^^
@@ -341,7 +347,7 @@ The reader in ``src/verify/railread.cpp`` checks every column's unit and every s
 Verification
 ------------
 
-``urrail verify`` reads back the written files, never the in-memory results and never the cache. The direct runs use fresh extractions in ``build/verify/netlists/`` and their own session, in one process a cell. Verify exits 1 on any miss that ``signoff/pending`` does not excuse. A cell's present rows (``urrail:liberty:CELL/CORNER/present`` at every candidate corner) excuse only its kit miss, no row may cover an accuracy check, and ``urrail pending`` fails when one does. ``urrail release`` copies only the cells without a miss and refuses candidates that changed after verification (``Release`` tests).
+``urrail verify`` reads back the written files, never the in-memory results and never the cache. The direct runs use fresh extractions in ``build/verify/netlists/`` and their own session, in one process a cell. Verify exits 1 on any miss that ``signoff/pending`` does not excuse. A cell's present rows (``urrail:liberty:CELL/CORNER/present`` at every candidate corner) excuse only its kit miss, no row may cover an accuracy check, and ``urrail pending`` fails when one does. ``urrail release`` copies only the cells without a miss and within the kit timing bound, and refuses candidates that changed after verification (``Release`` tests).
 
 .. list-table::
    :header-rows: 1
@@ -367,6 +373,12 @@ Verification
    * - disable arcs
      - ``cell_rise``, ``cell_fall`` and their transitions of every three-state disable arc of each candidate file at its middle grid point and the centre of the grid cell below it, against direct runs of the bench's definition on a fresh extraction
      - 5% or 2 ps
+   * - kit timing, per cell
+     - signoff's comparison of the comparison library's delays and transitions at ``tt_025C_1v80`` with the kit's tables, read by ``urrail release``
+     - the cell's median relative error at most 10%
+   * - timed paths
+     - OpenSTA's arrival at the end of each chain of ``tests/cases/paths/`` on each released library, against a transient of the same chain of extractions, from a rise and a fall at its input
+     - 10%
    * - mapping
      - Yosys's mapping of two designs onto each released library, simulated on the kit's Verilog models against the RTL
      - no mismatch in 500 cycles
@@ -386,6 +398,52 @@ G is 50%, the ceiling that the specification allows, and it decides release cell
 
 A cell whose median exceeds G is left out of every released file and listed by name with its error. No tighter G is supported by measurement, and the specification allows none looser.
 
+Kit timing
+^^^^^^^^^^
+
+``make compare`` runs ``signoff run signoff/compare.toml`` whole before release. That configuration judges the comparison library at ``tt_025C_1v80`` as a corner of its own with signoff's ``reference``, ``arcs``, ``liberty`` and ``logic`` checks, on the same netlists. Its ``reference`` check writes ``build/signoff/compare/models/reference.tt_025C_1v80.csv``, a row for each entry of the kit's tables that lies within our grid, with our value interpolated there. ``urrail release`` reads that file only if signoff's ``report.json`` names the SHA-256 of the comparison library now in ``build/compare/``. A cell's kit timing median is the median of \|ours - kit's\| / kit's over all its rows, delays and transitions together. A cell over 10% is left out of every released corner, and release fails unless ``signoff/pending`` lists it at every corner as ``urrail:liberty:CELL/CORNER/present``. A timed cell without a row, a file that is missing or garbled and a report of another library fail the release, and nothing is written (``Release.TimedCellJustPastTheKitBoundIsLeftOutOnlyWhenListed``, ``Release.KitTimingThatCannotBeReadFailsAndWritesNothing``, ``KitTiming`` tests). ``build/reports/kit_timing.md`` gives each cell's median and its median by table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - entries
+     - median
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - inv_1
+     - 400
+     - 9.35%
+     - 25.82%
+     - 3.77%
+     - 12.61%
+     - 3.44%
+   * - nand2_1
+     - 800
+     - 8.44%
+     - 17.56%
+     - 5.11%
+     - 14.48%
+     - 6.47%
+   * - mux2i_2
+     - 1176
+     - 9.32%
+     - 11.52%
+     - 5.13%
+     - 16.63%
+     - 8.35%
+   * - ebufn_4
+     - 276
+     - 8.49%
+     - 6.63%
+     - 8.36%
+     - 13.00%
+     - 8.52%
+
+Every cell of CI's sample is within the bound and released. The falling edges agree with the kit's within 9%, and the rising edges read slower, as the plan's probe found for the open models' hvt pfet. signoff's median over all 2652 entries is 9.01%. ebufn_4's rows cover its ``A`` and enable arcs, since signoff does not compare a disable arc.
+
 Rail playback
 ^^^^^^^^^^^^^
 
@@ -397,6 +455,37 @@ Mapping
 ``urrail map`` holds each released library to what Yosys 0.69 makes of it (``map/map.tcl``), in two runs. The ``registers`` run synthesises ``tests/cases/map/small.v`` (five registers with a synchronous reset, fed by muxes, xor, and, or and inversion), maps the registers with ``dfflibmap`` and the logic with abc's default script ended in the classic ``map``, and needs a flip-flop in the library. The ``logic`` run synthesises ``tests/cases/map/logic.v`` (muxes, xor, and, or, inversion, a fanout and a feedthrough) and maps it with abc's default script as a user types it, which needs a buffer, a cell whose one output is its one input. Icarus Verilog simulates each mapped netlist on the kit's functional models beside its RTL over 500 cycles from a fixed seed. Every log line must be understood, every instance must be a library cell, and no cycle may mismatch.
 
 abc's ``&nf`` mapper crashes on a library without a buffer ("ABC failed with status B"), and the ``logic`` run fails such a library with a message that names the missing buffer (``MappingRun.LogicRunWithoutBufferFails``). Yosys keeps abc's reading of a library in ``$TMPDIR``, named by its path, and trusts it while the file is no newer in whole seconds, so both runs pass ``-liberty_args {-M 0}``, abc's default, which makes abc read the file itself (``MappingRun.LogicLibraryWrittenAgainIsReadAgain``). A library whose nand2_1 carries an and function fails by simulation in both runs. A miss is excused only by a row ``mapping:RUN/CORNER`` of ``signoff/pending``.
+
+Timed paths
+^^^^^^^^^^^
+
+``urrail paths`` runs after release and holds what OpenSTA computes from the released files to ngspice. Each ``[[path]]`` of ``tests/cases/paths/paths.toml`` names a structural Verilog chain of released cells, with every side input tied to a constant so that the path is sensitised, its input transition and its output load. OpenSTA 3.1.0 reads each released library and the chain with ``src/verify/paths.tcl``, sets a virtual clock with zero input and output delays, ``set_input_transition`` and ``set_load``, and prints the arrival and slew of every point of the path from a rise and from a fall at the input (``find_timing_paths``). ``decks/path_tran.sp`` runs the same chain of capacitance-only extractions in one libngspice session, with each pg_pin at its rail, the tied inputs at their rails, the straight input ramp of the arc bench and a capacitor for the load, at a step of a tenth of the smaller of the input transition and 5 ps. A point's arrival is the last crossing of half the supply in OpenSTA's direction less the input's crossing. The chain end must agree within 10% of ngspice's arrival on every path, corner and input edge, and the key ``urrail:verify:paths/PATH`` may never stand on the pending list. ``build/reports/timed_paths.md`` prints every stage beside it. A cell the library lacks, a netlist or OpenSTA report that cannot be read, and a missing library fail the check (``PathVerilog``, ``PathStaOutput``, ``PathBound`` and ``PathWorst`` tests).
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - stages
+     - input transition, load
+     - chain end, worst of 8 runs
+   * - nand_a_mux_a0
+     - inv_1, nand2_1 (A), mux2i_2 (A0), inv_1, nand2_1, ebufn_4
+     - 30 ps, 3 fF
+     - -3.5% (1.44 V, rise)
+   * - nand_b_mux_a1
+     - nand2_1 (B), inv_1, mux2i_2 (A1), ebufn_4, inv_1, nand2_1, inv_1
+     - 120 ps, 10 fF
+     - -3.3% (1.44 V, rise)
+   * - mux_select
+     - inv_1, mux2i_2 (S), nand2_1, mux2i_2 (S), ebufn_4
+     - 300 ps, 20 fF
+     - +1.2% (1.98 V, rise)
+   * - no_driver_cap
+     - inv_1, nand2_1 (A), mux2i_2 (A0), inv_1, nand2_1 (B), inv_1
+     - 60 ps, 5 fF
+     - +5.7% (1.98 V, fall)
+
+All 32 runs pass, the worst at +5.7%. The worst stage is +13.9%, mux2i_2's output rise in nand_b_mux_a1 at 1.98 V, where the table holds the slower side state (A0 high, 85.2 ps at 38 ps and 2.4 fF) and the chain ties A0 low (67.4 ps). The whole check took 51 s on one core. Before the inputs of timed arcs took their edges' charge and the timed three-state output lost its capacitance, the same chains ran early at inner stages by up to 11.3%, and no_driver_cap missed by -10.1% at 1.44 V (review rows 47 and 48).
 
 OpenSTA
 ^^^^^^^
@@ -418,6 +507,9 @@ Independent numbers
    * - delay and transition of one arc
      - ``tests/cases/arcs/second.sp``, a deck of its own with ngspice's ``meas`` and a fixed step of a two-hundredth of the smaller transition, at the grid point (3, 3) of inv_1's ``cell_fall`` and of ebufn_4's enable ``cell_rise`` at ``tt_085C_1v80``, within 1%
      - ``SecondSimulation`` tests
+   * - an input's charge over its edge
+     - the integral of the input source's current in the same deck of inv_1, against the written ``rise_capacitance`` times the swing, within 1%
+     - ``SecondSimulation.InverterFallAtOneGridPointWithinOnePercent``
    * - charge balance of a transient
      - inv_1 at 85 C and 1.44 V, A rising into 0.5 fF: VPWR with VPB take back 0.16 fC and VGND with VNB return 3.25 fC, which the input's 3.41 fC closes; the supply against the ground alone fails
      - ``ArcBalance`` tests
@@ -509,7 +601,7 @@ Each fault is a ``[[fault]]`` entry of ``signoff/urrail.toml``, which signoff pl
 
 Doubling nfet X0 moves no figure past the bound. The largest changes are 0.61 pA on VPWR's group in !A1&A2&!B1&B2&!C1&C2 at ``tt_085C_1v98`` and 0.56 pA on VGND in !A1&!A2&!B1&B2&!C1&!C2 at 1.95 V, under the 1 pA floor.
 
-The arc faults are caught by signoff's own ``arcs`` check. Their build, ``tests/faults/release_arcs.sh``, builds ``build/fault``, runs the arc bench again on the cells that it names, writes every candidate file, verifies and releases, so that the check reads the planted library. A cell's verification record is keyed by the library's own attributes and that cell's group, and by its rail table without the comment that names the command, so only the cells whose groups the fault changes are verified again.
+The arc faults are caught by the release's kit timing gate, which stands before signoff's own ``arcs`` check sees a released table. Their command, ``tests/faults/release_arcs.sh``, builds ``build/fault``, runs the arc bench again on the cells that it names, writes every candidate file, verifies, runs ``signoff run signoff/compare.toml`` and releases, and signoff runs it on a clean copy too, where it must pass. A cell's verification record is keyed by the library's own attributes and that cell's group, and by its rail table without the comment that names the command, so only the cells whose groups the fault changes are verified again.
 
 .. list-table::
    :header-rows: 1
@@ -519,13 +611,13 @@ The arc faults are caught by signoff's own ``arcs`` check. Their build, ``tests/
      - caught by
    * - ``rise_fall_swap``
      - the writer puts each arc's rise tables under ``cell_fall`` and ``fall_transition``, and its fall tables under ``cell_rise`` and ``rise_transition``
-     - signoff's ``arcs`` items
+     - the kit timing gate, with medians of 34.11% (nand2_1) to 70.38% (mux2i_2)
    * - ``load_unit_1000``
      - the writer gives every load index in the library's unit times 1000
-     - signoff's ``arcs`` items
+     - the kit timing gate, which finds no compared row of a timed cell
    * - ``delay_20``
      - the bench takes delay at the 20% threshold, and inv_1's arcs are run again
-     - signoff's ``arcs`` items
+     - the kit timing gate, with inv_1's median at 18.27%
 
 Figures
 -------

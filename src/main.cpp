@@ -8,6 +8,7 @@
 #include "measure/results.hpp"
 #include "spice/cache.hpp"
 #include "verify/mapping.hpp"
+#include "verify/paths.hpp"
 #include "verify/pending.hpp"
 #include "verify/verify.hpp"
 #include "write/library.hpp"
@@ -29,7 +30,7 @@ namespace {
 const char* usage =
     "usage: urrail [--config FILE] [--arcs all|sample] COMMAND [--cell CELL]\n"
     "commands: cells, arc-cells, characterise --cell CELL [--bench arcs], fit --cell CELL, write, verify [--cell CELL], release,\n"
-    "  map, pending\n";
+    "  map, paths, pending\n";
 
 struct Arguments {
   std::string config = "urrail.toml";
@@ -128,6 +129,9 @@ std::vector<std::tuple<std::string, double, double>> arc_corners(const cell::Set
   std::vector<std::tuple<std::string, double, double>> corners;
   for (double vdd : measure::ladder_voltages(settings, kit))
     corners.emplace_back(cell::corner_name(settings.process, settings.temperature, vdd), settings.temperature, vdd);
+  // last, so that the ladder's passes keep their window guesses
+  cell::Corner reference = kit.corner(kit.reference());
+  corners.emplace_back(reference.name, reference.temperature, reference.voltage);
   return corners;
 }
 
@@ -267,7 +271,13 @@ int write_command(const cell::Settings& settings, const cell::Kit& kit, const st
       for (const auto& compared : results[i].compare)
         if (compared.corner == corner.name) point = &compared;
       if (!point) throw std::runtime_error(cells[i].name + ": no result at " + corner.name);
-      points.push_back({&cells[i], point});
+      const measure::ArcCorner* timing = nullptr;
+      auto found = arcs.find(cells[i].name);
+      if (found != arcs.end() && corner.name == settings.reference) {
+        timing = found->second.corner(corner.name);
+        if (!timing) throw std::runtime_error(cells[i].name + ": no arcs at " + corner.name);
+      }
+      points.push_back({&cells[i], point, timing});
     }
     std::string library_name = settings.library + "__" + corner.name;
     outputs[settings.build + "/compare/" + library_name + ".lib"] =
@@ -341,10 +351,16 @@ int main(int argc, char** argv) {
                                 {arguments.cell, "signoff/pending", line, self + " --config " + arguments.config + " --arcs " + arguments.arcs + " verify"});
     }
     if (command == "release") {
-      write::release(settings, kit, line);
+      auto rows = verify::read_pending("signoff/pending");
+      write::release(settings, kit, line, [&](const std::string& key) { return verify::listed(rows, key); });
       return 0;
     }
     if (command == "map") return verify::run_mapping(settings, kit, {"signoff/pending", line});
+    if (command == "paths") {
+      verify::PathsOptions options;
+      options.provenance = line;
+      return verify::run_paths(settings, kit, options);
+    }
     std::cerr << "urrail: unknown command '" << command << "'\n" << usage;
     return 2;
   } catch (const std::exception& error) {

@@ -656,3 +656,62 @@ TEST(Simulation, ArcWindowDoesNotWaitForTheFloatingStackNode) {
   EXPECT_EQ(run.leakage.size(), run.charge.size());
   EXPECT_EQ(balance_failure(run.charge, limits.balance), "");
 }
+
+namespace {
+
+// one arc of nand2_1's A at 1.44 V whose rise and fall edges take the charges given, one point each
+ArcResult charged_arc(const std::string& related, const std::vector<double>& rise, const std::vector<double>& fall) {
+  ArcResult arc;
+  arc.arc = {"Y", related, "negative_unate", "combinational", ""};
+  std::string side = related == "A" ? "B" : "A";
+  arc.edges = {{{{side, true}}, side, true, false}, {{{side, true}}, side, false, true}};
+  for (size_t i = 0; i < rise.size(); ++i) {
+    EdgeRun up, down;
+    up.ok = down.ok = true;
+    up.charge = {{"V_" + related, rise[i]}};
+    down.charge = {{"V_" + related, fall[i]}};
+    arc.points.push_back({10e-12 * (i + 1), 0.5e-15, {up, down}});
+  }
+  return arc;
+}
+
+}
+
+TEST(SwitchingCapacitance, MedianOverPointsOfEachEdgeOverTheSwing) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell nand = described("nand2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  ArcCorner corner{"tt_085C_1v44", 85, 1.44, 17e-15, {charged_arc("A", {2.88e-15, 3.6e-15, 2.16e-15}, {-1.44e-15, -2.88e-15, -4.32e-15})}};
+  auto capacitance = switching_capacitance(nand, corner, "A");
+  ASSERT_TRUE(capacitance);
+  EXPECT_NEAR(capacitance->rise, 2e-15, 1e-21);
+  EXPECT_NEAR(capacitance->fall, 2e-15, 1e-21);
+  EXPECT_FALSE(switching_capacitance(nand, corner, "B"));
+}
+
+TEST(SwitchingCapacitance, LargestOverArcsInBothOrders) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell nand = described("nand2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  ArcResult small = charged_arc("A", {1.44e-15}, {-2.88e-15});
+  ArcResult large = charged_arc("A", {2.88e-15}, {-1.44e-15});
+  for (bool swapped : {false, true}) {
+    ArcCorner corner{"tt_085C_1v44", 85, 1.44, 17e-15, {swapped ? large : small, swapped ? small : large}};
+    auto capacitance = switching_capacitance(nand, corner, "A");
+    ASSERT_TRUE(capacitance);
+    EXPECT_NEAR(capacitance->rise, 2e-15, 1e-21) << swapped;
+    EXPECT_NEAR(capacitance->fall, 2e-15, 1e-21) << swapped;
+  }
+}
+
+TEST(SwitchingCapacitance, MissingChargeOrEdgeThrows) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell nand = described("nand2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  ArcResult arc = charged_arc("A", {2.88e-15}, {-2.88e-15});
+  arc.points[0].runs[1].charge.clear();
+  EXPECT_ANY_THROW(switching_capacitance(nand, {"tt_085C_1v44", 85, 1.44, 17e-15, {arc}}, "A"));
+
+  ArcResult one_edge = charged_arc("A", {2.88e-15}, {-2.88e-15});
+  one_edge.edges.pop_back();
+  for (auto& point : one_edge.points) point.runs.pop_back();
+  EXPECT_ANY_THROW(switching_capacitance(nand, {"tt_085C_1v44", 85, 1.44, 17e-15, {one_edge}}, "A"));
+  EXPECT_ANY_THROW(switching_capacitance(nand, {"tt_085C_1v44", 85, 1.44, 17e-15, {arc}}, "C"));
+}

@@ -4,6 +4,7 @@
 #include "measure/characterise.hpp"
 
 #include <gtest/gtest.h>
+#include <unistd.h>
 
 #include <cstdlib>
 #include <filesystem>
@@ -367,7 +368,8 @@ const std::vector<std::string> flop_ports = {"CLK", "D", "VGND", "VNB", "VPB", "
 // the project's kit tree with the sequential test cells in its Liberty and LEF
 const Kit& sequential_kit() {
   static const Kit kit = [] {
-    std::string root = "build/tests/sequential_kit";
+    // one tree a process, since ctest runs the tests that share it side by side
+    std::string root = "build/tests/sequential_kit_" + std::to_string(getpid());
     fs::remove_all(root);
     fs::create_directories(root);
     fs::copy(cases + "/kit", root, fs::copy_options::recursive);

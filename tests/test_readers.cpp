@@ -208,6 +208,9 @@ struct Measured {
   double transition = 0;
   double written_delay = 0;
   double written_transition = 0;
+  // the related pin's charge over its edge, and its written rise_capacitance or fall_capacitance times the swing
+  double input_charge = 0;
+  double written_charge = 0;
   std::string failure;
 };
 
@@ -265,6 +268,14 @@ Measured second_simulation(const std::string& folder, const std::string& cell_na
                                           ? !output_rise
                                           : output_rise);
   double ramp = transition / 0.6, start = enable ? 2e-9 : 100e-12;
+  const liberty::Group* related_pin = cell->child("pin", related);
+  auto written_capacitance = related_pin ? related_pin->simple(input_rise ? "rise_capacitance" : "fall_capacitance")
+                                         : std::nullopt;
+  if (!written_capacitance) {
+    measured.failure = library_path + " gives " + related + " of " + cell_name + " no edge capacitance";
+    return measured;
+  }
+  measured.written_charge = (input_rise ? 1 : -1) * liberty::number(*written_capacitance, "capacitance") * 1e-12 * vdd;
   std::string netlist = fs::absolute("build/netlists/" + cell_name + ".spice").string();
   std::string ports;
   for (const auto& port : cell::subckt_ports(netlist, cell_name)) ports += (ports.empty() ? "" : " ") + port;
@@ -318,15 +329,17 @@ Measured second_simulation(const std::string& folder, const std::string& cell_na
     return measured;
   }
   std::ifstream log(folder + "/ngspice.log");
-  bool delay_read = false, transition_read = false;
+  bool delay_read = false, transition_read = false, charge_read = false;
   for (std::string line; std::getline(log, line);) {
     std::istringstream words(line);
     std::string name, equals, value;
     if (!(words >> name >> equals >> value) || equals != "=") continue;
     if (name == "delay") measured.delay = liberty::number(value, "delay"), delay_read = true;
     if (name == "transition") measured.transition = liberty::number(value, "transition"), transition_read = true;
+    if (name == "input_charge") measured.input_charge = liberty::number(value, "input_charge"), charge_read = true;
   }
-  if (!delay_read || !transition_read) measured.failure = folder + "/ngspice.log gives no delay and transition";
+  if (!delay_read || !transition_read || !charge_read)
+    measured.failure = folder + "/ngspice.log gives no delay, transition and input charge";
   return measured;
 }
 
@@ -338,6 +351,7 @@ TEST(SecondSimulation, InverterFallAtOneGridPointWithinOnePercent) {
   ASSERT_EQ(measured.failure, "");
   EXPECT_NEAR(measured.written_delay, measured.delay, 0.01 * measured.delay);
   EXPECT_NEAR(measured.written_transition, measured.transition, 0.01 * measured.transition);
+  EXPECT_NEAR(measured.written_charge, measured.input_charge, 0.01 * std::fabs(measured.input_charge));
 }
 
 TEST(SecondSimulation, EnableRiseOfTheThreeStateBufferAtOneGridPointWithinOnePercent) {

@@ -6,12 +6,15 @@
 #include "spice/cache.hpp"
 #include "spice/deck.hpp"
 #include "spice/sha256.hpp"
+#include "write/kit_timing.hpp"
 #include "write/release.hpp"
 
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
 #include <filesystem>
+#include <functional>
+#include <set>
 
 namespace fs = std::filesystem;
 using namespace urrail;
@@ -38,6 +41,34 @@ struct Candidates {
       spice::write_atomic(candidate(corner), text + "}\n");
     }
     for (const auto& name : settings.all_cells()) spice::write_atomic(rail(name), "cell " + name + "\n");
+    write_compare({});
+  }
+
+  // the reference corner's comparison library, timing the cells named
+  void write_compare(const std::set<std::string>& timed) const {
+    std::string text = "library (\"" + settings.library + "__" + settings.reference + "\") {\n";
+    for (const auto& name : settings.all_cells()) {
+      text += "  cell (\"" + name + "\") {\n    cell_leakage_power : 0.004 ;\n";
+      if (timed.count(name)) text += "    pin (\"Y\") {\n      direction : output ;\n      timing () {\n        related_pin : \"A\" ;\n      }\n    }\n";
+      text += "  }\n";
+    }
+    spice::write_atomic(compare(), text + "}\n");
+  }
+
+  std::string compare() const { return settings.build + "/compare/" + settings.library + "__" + settings.reference + ".lib"; }
+  std::string report_path() const { return settings.build + "/signoff/compare/report.json"; }
+
+  // signoff's run on the comparison library as it now stands, with one entry a cell at each relative error
+  void write_kit_timing(const std::map<std::string, std::vector<double>>& errors) const {
+    nlohmann::json report = {{"verdict", "PASS"}};
+    report["inputs"][compare()] = spice::sha256_file(compare());
+    spice::write_atomic(report_path(), report.dump(1) + "\n");
+    std::string csv = "cell,arc,timing_type,table,index,own_ps,kit_ps\n";
+    for (const auto& [name, values] : errors)
+      for (size_t i = 0; i < values.size(); ++i)
+        csv += name + ",A-Y,combinational,cell_rise,0 " + std::to_string(i) + "," +
+               std::to_string(100.0 * (1 + values[i])) + ",100\n";
+    spice::write_atomic(write::kit_timing_path(settings), csv);
   }
 
   static cell::Settings with_build(const std::string& folder) {
@@ -76,6 +107,8 @@ struct Candidates {
   }
 };
 
+const std::function<bool(const std::string&)> nothing_listed = [](const std::string&) { return false; };
+
 }
 
 TEST(Release, OnlyThePassingCellIsCopied) {
@@ -84,7 +117,7 @@ TEST(Release, OnlyThePassingCellIsCopied) {
   for (const auto& name : build.settings.all_cells()) verdict["cells"][name] = name == passing;
   build.write_verdict(verdict);
 
-  write::release(build.settings, build.kit, "unit test");
+  write::release(build.settings, build.kit, "unit test", nothing_listed);
   for (const auto& corner : build.corners)
     EXPECT_EQ(build.released_cells(corner), std::vector<std::string>{passing}) << corner;
   EXPECT_TRUE(fs::exists(build.settings.build + "/rail/" + passing + ".rail"));
@@ -96,7 +129,7 @@ TEST(Release, EveryCellButTheFailingOneIsCopied) {
   Candidates build(fs::temp_directory_path() / "urrail_release_one_fails");
   build.write_verdict(build.verdict());
 
-  write::release(build.settings, build.kit, "unit test");
+  write::release(build.settings, build.kit, "unit test", nothing_listed);
   std::vector<std::string> expected;
   for (const auto& name : build.settings.all_cells())
     if (name != failing) expected.push_back(name);
@@ -126,11 +159,111 @@ TEST(Release, GarbledOrPartialVerdictFailsAndWritesNothing) {
 
   for (const auto& text : verdicts) {
     spice::write_atomic(build.verdict_path(), text);
-    EXPECT_ANY_THROW(write::release(build.settings, build.kit, "unit test")) << text;
+    EXPECT_ANY_THROW(write::release(build.settings, build.kit, "unit test", nothing_listed)) << text;
     EXPECT_FALSE(fs::exists(build.settings.build + "/lib")) << text;
     EXPECT_FALSE(fs::exists(build.settings.build + "/rail")) << text;
   }
 
   fs::remove(build.verdict_path());
-  EXPECT_ANY_THROW(write::release(build.settings, build.kit, "unit test"));
+  EXPECT_ANY_THROW(write::release(build.settings, build.kit, "unit test", nothing_listed));
+}
+
+TEST(KitTiming, MedianOfOddAndEvenCounts) {
+  EXPECT_DOUBLE_EQ(write::median({3, 1, 2}), 2);
+  EXPECT_DOUBLE_EQ(write::median({4, 1, 3, 2}), 2.5);
+  EXPECT_ANY_THROW(write::median({}));
+}
+
+TEST(KitTiming, EachCellsMedianAndTablesFromTheRows) {
+  std::string path = fs::temp_directory_path() / "urrail_kit_timing.csv";
+  spice::write_atomic(path,
+                      "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                      "first,A-Y,combinational,cell_rise,0 0,110,100\n"
+                      "first,A-Y,combinational,cell_rise,0 1,80,100\n"
+                      "first,A-Y,combinational,cell_fall,0 0,101,100\n"
+                      "second,A-Y,combinational,rise_transition,0 0,50,40\n");
+  auto medians = write::read_kit_timing(path);
+  ASSERT_EQ(medians.size(), 2u);
+  EXPECT_NEAR(medians.at("first").median, 0.10, 1e-12);
+  EXPECT_EQ(medians.at("first").entries, 3u);
+  EXPECT_NEAR(medians.at("first").tables.at("cell_rise"), 0.15, 1e-12);
+  EXPECT_NEAR(medians.at("first").tables.at("cell_fall"), 0.01, 1e-12);
+  EXPECT_NEAR(medians.at("second").median, 0.25, 1e-12);
+
+  spice::write_atomic(path, "cell,arc,timing_type,table,index,own_ps,kit_ps\r\nfirst,A-Y,combinational,cell_rise,0 0,110,100\r\n");
+  EXPECT_NEAR(write::read_kit_timing(path).at("first").median, 0.10, 1e-12);
+}
+
+TEST(KitTiming, MissingOrGarbledFileFails) {
+  std::string path = fs::temp_directory_path() / "urrail_kit_timing_garbled.csv";
+  fs::remove(path);
+  EXPECT_ANY_THROW(write::read_kit_timing(path));
+  std::string header = "cell,arc,timing_type,table,index,own_ps,kit_ps\n";
+  for (const std::string& text :
+       {std::string(""), std::string("cell,arc,table,index,own_ps\n"), header + "first,A-Y,combinational,cell_rise,0 0,1x0,100\n",
+        header + "first,A-Y,combinational,cell_rise,0 0,110\n", header + "first,A-Y,combinational,cell_rise,0 0,110,0\n",
+        header + "first,A-Y,combinational,cell_rise,0 0,110,100,7\n", header + "first,A-Y,combinational,cell_rise,0 0,nan,100\n",
+        header + "\nfirst,A-Y,combinational,cell_rise,0 0,110,100\n"}) {
+    spice::write_atomic(path, text);
+    EXPECT_ANY_THROW(write::read_kit_timing(path)) << text;
+  }
+}
+
+TEST(Release, TimedCellJustPastTheKitBoundIsLeftOutOnlyWhenListed) {
+  Candidates build(fs::temp_directory_path() / "urrail_release_kit_timing");
+  build.write_verdict(build.verdict());
+  build.write_compare({passing, failing});
+  // both orders of the two cells' errors, the passing cell just past the bound
+  for (bool swapped : {false, true}) {
+    double past = write::kit_timing_bound + 1e-4, within = write::kit_timing_bound - 1e-4;
+    build.write_kit_timing({{passing, {swapped ? within : past}}, {failing, {swapped ? past : within}}});
+    fs::remove_all(build.settings.build + "/lib");
+    EXPECT_ANY_THROW(write::release(build.settings, build.kit, "unit test", nothing_listed));
+    EXPECT_FALSE(fs::exists(build.settings.build + "/lib"));
+
+    std::string missed = swapped ? failing : passing;
+    auto listed = [&](const std::string& key) { return key.rfind("urrail:liberty:" + missed + "/", 0) == 0; };
+    write::release(build.settings, build.kit, "unit test", listed);
+    for (const auto& corner : build.corners) {
+      auto released = build.released_cells(corner);
+      EXPECT_EQ(std::count(released.begin(), released.end(), passing), swapped ? 1 : 0) << corner;
+      EXPECT_EQ(std::count(released.begin(), released.end(), failing), 0) << corner;
+      EXPECT_EQ(released.size(), build.settings.all_cells().size() - 2 + (swapped ? 1 : 0)) << corner;
+    }
+    std::string report = spice::read_text_file(build.settings.build + "/reports/kit_timing.md");
+    EXPECT_NE(report.find("| " + passing + " | 1 | " + (swapped ? "9.99%" : "10.01%")), std::string::npos) << report;
+  }
+}
+
+TEST(Release, KitTimingThatCannotBeReadFailsAndWritesNothing) {
+  Candidates build(fs::temp_directory_path() / "urrail_release_kit_timing_unread");
+  build.write_verdict(build.verdict());
+  build.write_compare({passing});
+  auto attempt = [&](const std::string& what) {
+    fs::remove_all(build.settings.build + "/lib");
+    EXPECT_ANY_THROW(write::release(build.settings, build.kit, "unit test", nothing_listed)) << what;
+    EXPECT_FALSE(fs::exists(build.settings.build + "/lib")) << what;
+  };
+
+  build.write_kit_timing({{passing, {0.01}}});
+  fs::remove(write::kit_timing_path(build.settings));
+  attempt("no CSV");
+
+  build.write_kit_timing({{passing, {0.01}}});
+  spice::write_atomic(write::kit_timing_path(build.settings), "cell,arc,timing_type,table,index,own_ps,kit_ps\n" + passing + ",A-Y\n");
+  attempt("garbled CSV");
+
+  build.write_kit_timing({{failing, {0.01}}});
+  attempt("no row of the timed cell");
+
+  build.write_kit_timing({{passing, {0.01}}});
+  build.write_compare({passing, failing});
+  attempt("a report of another comparison library");
+
+  fs::remove(build.report_path());
+  attempt("no report");
+
+  build.write_kit_timing({{passing, {0.01}}, {failing, {0.01}}});
+  write::release(build.settings, build.kit, "unit test", nothing_listed);
+  EXPECT_TRUE(fs::exists(build.settings.build + "/lib"));
 }

@@ -212,6 +212,28 @@ TEST(RowsCoveringAccuracy, CatchesRowsThatExcuseAccuracy) {
   }
 }
 
+TEST(RowsCoveringAccuracy, CatchesRowsThatExcuseAPath) {
+  // a path's name is no cell, so these rows are caught whatever cells are given
+  std::vector<std::string> keys = {"urrail:verify:paths/mux_select", "urrail:verify:paths/*", "urrail:verify:pa*",
+                                   "urrail:verify:paths*select",     "urrail:*:paths/nand_b_mux_a1",
+                                   "*/nand_a_mux_a0",                 "urrail:verify:*_a0"};
+  for (const auto& key : keys) {
+    std::vector<PendingRow> rows = {{key, "reason", 1}};
+    EXPECT_EQ(rows_covering_accuracy(rows, {}).size(), 1u) << key;
+    EXPECT_EQ(rows_covering_accuracy(rows, {inv}).size(), 1u) << key;
+  }
+}
+
+TEST(RowsCoveringAccuracy, LeavesRowsThatNoPathKeyMatches) {
+  std::vector<std::string> keys = {"unbuilt:check/timed_paths", "urrail:verify:paths", "urrail:verify:paths/",
+                                   "urrail:verify:paths/a/b",   "urrail:*/tt_085C_1v44/present",
+                                   "mapping:registers/*"};
+  for (const auto& key : keys) {
+    std::vector<PendingRow> rows = {{key, "reason", 1}};
+    EXPECT_TRUE(rows_covering_accuracy(rows, {}).empty()) << key;
+  }
+}
+
 TEST(RowsCoveringAccuracy, LeavesOtherRows) {
   std::vector<std::string> keys = {"urrail:liberty:" + inv + "/*/present", "urrail:liberty:*/tt_085C_1v44/present",
                                    "unbuilt:cell/sky130_fd_sc_hd__nor2_1", "unbuilt:*",

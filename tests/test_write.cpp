@@ -553,3 +553,94 @@ TEST(LibraryGroup, FlipFlopAsTheKitDescribesIt) {
   EXPECT_EQ(tests[0]->child("pin", "SCD")->simple("signal_type"), "test_scan_in");
   EXPECT_EQ(tests[0]->child("pin", "CLK")->simple("direction"), "input");
 }
+
+TEST(LibraryGroup, TimedInputTakesTheChargeOfItsEdges) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  cell::Corner corner{"tt_085C_1v80", 85, 1.8};
+  measure::PointResult measured = point(cell, cell::Mode::powered, 1.8);
+
+  // every point of A's arc takes 4.5 fC on its rise and gives back 4.14 fC on its fall
+  measure::ArcResult arc;
+  arc.arc = {"Y", "A", "negative_unate", "combinational", ""};
+  arc.edges = {{{}, "", true, false}, {{}, "", false, true}};
+  arc.index_1 = {10e-12, 20e-12};
+  arc.index_2 = {1e-15, 2e-15};
+  for (double transition : arc.index_1)
+    for (double load : arc.index_2) {
+      measure::EdgeRun up, down;
+      up.ok = down.ok = true;
+      up.delay = down.delay = 20e-12;
+      up.transition = down.transition = 30e-12;
+      up.charge = {{"V_A", 4.5e-15}};
+      down.charge = {{"V_A", -4.14e-15}};
+      arc.points.push_back({transition, load, {up, down}});
+    }
+  measure::ArcCorner timing{corner.name, 85, 1.8, 2e-15, {arc}};
+  liberty::Group library = write::library_group(sky130(), "x", corner, {{&cell, &measured, &timing}});
+  const liberty::Group* a = library.child("cell", cell.name)->child("pin", "A");
+  ASSERT_NE(a, nullptr);
+  expect_close(number(*a, "rise_capacitance"), 0.0025);
+  expect_close(number(*a, "fall_capacitance"), 0.0023);
+  expect_close(number(*a, "capacitance"), 0.0024);
+}
+
+TEST(LibraryGroup, TimedThreeStateOutputCarriesNoCapacitance) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell cell = cell::describe(sky130(), "sky130_fd_sc_hd__ebufn_4", {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"});
+  cell::Corner corner{"tt_085C_1v80", 85, 1.8};
+  measure::PointResult measured;
+  measured.role = "ladder";
+  measured.vdd = 1.8;
+  for (const auto& pg : cell.pg_pins) measured.supplies[pg.name] = cell.pg_voltage(pg.name, cell::Mode::powered, 1.8);
+  for (const auto& state : cell.states) {
+    measure::StateResult result;
+    result.when = state.when;
+    result.ok = true;
+    result.current = {{"VPWR", 1e-12}, {"VPB", 1e-12}, {"VGND", -2e-12}, {"VNB", 0.0}};
+    measured.states.push_back(result);
+  }
+  measured.capacitance = {{"A", "!A&!TE_B", 0.0, true, "", 2e-15}, {"TE_B", "!A&!TE_B", 0.0, true, "", 3e-15},
+                          {"Z", "TE_B", 0.0, true, "", 9e-15}};
+
+  // untimed, Z keeps its capacitance with the driver off
+  liberty::Group untimed = write::library_group(sky130(), "x", corner, {{&cell, &measured}});
+  const liberty::Group* z = untimed.child("cell", cell.name)->child("pin", "Z");
+  ASSERT_NE(z, nullptr);
+  expect_close(number(*z, "capacitance"), 0.009);
+
+  // timed, OpenSTA would add it to the load that the tables hold already
+  measure::ArcResult arc;
+  arc.arc = {"Z", "A", "positive_unate", "combinational", ""};
+  arc.edges = {{{{"TE_B", false}}, "!TE_B", true, true}, {{{"TE_B", false}}, "!TE_B", false, false}};
+  arc.index_1 = {10e-12, 20e-12};
+  arc.index_2 = {1e-15, 2e-15};
+  for (double transition : arc.index_1)
+    for (double load : arc.index_2) {
+      measure::EdgeRun up, down;
+      up.ok = down.ok = true;
+      up.delay = down.delay = 40e-12;
+      up.transition = down.transition = 30e-12;
+      up.charge = {{"V_A", 3.6e-15}};
+      down.charge = {{"V_A", -3.6e-15}};
+      arc.points.push_back({transition, load, {up, down}});
+    }
+  measure::ArcResult enable = arc;
+  enable.arc = {"Z", "TE_B", "negative_unate", "three_state_enable", ""};
+  enable.edges = {{{{"A", true}}, "A", false, true}, {{{"A", false}}, "!A", false, false}};
+  for (auto& point : enable.points)
+    for (auto& run : point.runs) run.charge = {{"V_TE_B", -5.4e-15}};
+  measure::ArcResult disable = enable;
+  disable.arc.type = "three_state_disable";
+  disable.edges = {{{{"A", true}}, "A", true, true}, {{{"A", false}}, "!A", true, false}};
+  for (auto& point : disable.points)
+    for (auto& run : point.runs) run.charge = {{"V_TE_B", 5.4e-15}};
+  measure::ArcCorner timing{corner.name, 85, 1.8, 2e-15, {arc, enable, disable}};
+  liberty::Group timed = write::library_group(sky130(), "x", corner, {{&cell, &measured, &timing}});
+  z = timed.child("cell", cell.name)->child("pin", "Z");
+  ASSERT_NE(z, nullptr);
+  EXPECT_FALSE(z->simple("capacitance").has_value());
+  EXPECT_FALSE(z->children("timing").empty());
+  expect_close(number(*timed.child("cell", cell.name)->child("pin", "TE_B"), "rise_capacitance"), 0.003);
+  expect_close(number(*timed.child("cell", cell.name)->child("pin", "A"), "fall_capacitance"), 0.002);
+}

@@ -113,6 +113,40 @@ ArcTable arc_table(const ArcResult& arc, bool output_rise) {
   return table;
 }
 
+std::optional<SwitchingCapacitance> switching_capacitance(const cell::Cell& cell, const ArcCorner& corner,
+                                                          const std::string& pin) {
+  const cell::Pin* input = cell.pin(pin);
+  if (!input) throw std::runtime_error(cell.name + " has no pin " + pin);
+  double swing = cell.pg_voltage(input->related_power_pin, cell::Mode::powered, corner.vdd);
+  if (!(swing > 0)) throw std::runtime_error(cell.name + ": pin " + pin + " has no swing at " + corner.corner);
+
+  std::optional<double> rise, fall;
+  std::string source = source_name(pin);
+  for (const auto& arc : corner.arcs) {
+    if (arc.arc.related_pin != pin) continue;
+    for (size_t e = 0; e < arc.edges.size(); ++e) {
+      bool input_rise = arc.edges[e].input_rise;
+      std::vector<double> values;
+      for (const auto& point : arc.points) {
+        if (e >= point.runs.size()) throw std::runtime_error(arc.arc.label() + ": a point without its edges");
+        auto found = point.runs[e].charge.find(source);
+        if (found == point.runs[e].charge.end())
+          throw std::runtime_error(arc.arc.label() + ": a run without the charge of " + source);
+        values.push_back((input_rise ? 1 : -1) * found->second / swing);
+      }
+      if (values.empty()) throw std::runtime_error(arc.arc.label() + ": no points");
+      std::sort(values.begin(), values.end());
+      size_t middle = values.size() / 2;
+      double median = values.size() % 2 ? values[middle] : (values[middle - 1] + values[middle]) / 2;
+      std::optional<double>& edge = input_rise ? rise : fall;
+      edge = std::max(edge.value_or(median), median);
+    }
+  }
+  if (!rise && !fall) return std::nullopt;
+  if (!rise || !fall) throw std::runtime_error(cell.name + ": pin " + pin + " has arcs of one input edge only");
+  return SwitchingCapacitance{*rise, *fall};
+}
+
 std::vector<double> geometric(double first, double last, int count) {
   if (!(first > 0) || !(last > first) || count < 2)
     throw std::invalid_argument("a geometric index needs 0 < first < last and two steps");

@@ -143,6 +143,15 @@ struct ArcTable {
 
 ArcTable arc_table(const ArcResult& arc, bool output_rise);
 
+// the charge that an input takes over its rising and its falling edges, over its swing: the median over an arc's
+// points, and the largest over the arcs and side states of which it is the related pin
+struct SwitchingCapacitance {
+  double rise = 0;
+  double fall = 0;
+};
+std::optional<SwitchingCapacitance> switching_capacitance(const cell::Cell& cell, const ArcCorner& corner,
+                                                          const std::string& pin);
+
 // the slowest run of one output edge at a point, or none where the arc has no such edge
 std::optional<size_t> slowest(const ArcResult& arc, const ArcPoint& point, bool output_rise);
 

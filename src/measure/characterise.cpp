@@ -117,7 +117,16 @@ CellResult characterise(const cell::Cell& cell, const cell::Kit& kit, const cell
 
     // pin capacitance at each corner that is written: the inputs on the leakage circuit, then the three-state
     // outputs on a circuit of their own, so that the models load at most twice
-    for (bool outputs : {false, true})
+    for (bool outputs : {false, true}) {
+      // and at the reference corner, whose comparison library carries timing
+      for (auto& compared : result.compare) {
+        if (compared.corner != settings.reference) continue;
+        auto measured = outputs ? pins.outputs(compared.temperature, compared.vdd)
+                                : pins.inputs(compared.temperature, compared.vdd);
+        for (const auto& pin : measured)
+          if (!pin.ok) throw StateFailed(cell.name + ": " + pin.failure);
+        compared.capacitance.insert(compared.capacitance.end(), measured.begin(), measured.end());
+      }
       for (auto& mode : result.modes) {
         if (mode.mode != cell::Mode::powered) continue;
         for (auto& point : mode.points) {
@@ -129,6 +138,7 @@ CellResult characterise(const cell::Cell& cell, const cell::Kit& kit, const cell
           point.capacitance.insert(point.capacitance.end(), measured.begin(), measured.end());
         }
       }
+    }
 
     // the rail sweeps at every leakage knot and at their own halving's points
     for (auto& mode : result.modes) {

@@ -1,6 +1,8 @@
 #include "verify/pending.hpp"
 
+#include <cctype>
 #include <fstream>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 
@@ -57,7 +59,8 @@ bool listed(const std::vector<PendingRow>& rows, const std::string& key) {
 }
 
 const std::vector<std::string>& accuracy_checks() {
-  static const std::vector<std::string> checks = {"kit", "unseen", "liberty", "always_on", "playback", "disable"};
+  static const std::vector<std::string> checks = {"kit",      "unseen",  "liberty", "always_on",
+                                                  "playback", "disable", "paths"};
   return checks;
 }
 
@@ -65,11 +68,44 @@ std::string accuracy_key(const std::string& check, const std::string& cell) {
   return cell.empty() ? "urrail:verify:" + check : "urrail:verify:" + check + "/" + cell;
 }
 
+bool covers_any_item(const std::string& pattern, const std::string& check) {
+  // a search over pairs of a place in the pattern and a place in the key: each character of the key's prefix, the
+  // end of the prefix, and the item once it holds a word character
+  std::string prefix = accuracy_key(check, "") + "/";
+  size_t item = prefix.size() + 1;
+  auto next = [&](size_t place, char c) -> std::optional<size_t> {
+    if (place < prefix.size()) return c == prefix[place] ? std::optional<size_t>(place + 1) : std::nullopt;
+    if (std::isalnum(static_cast<unsigned char>(c)) || c == '_') return item;
+    return std::nullopt;
+  };
+  std::vector<std::vector<bool>> seen(pattern.size() + 1, std::vector<bool>(item + 1, false));
+  std::vector<std::pair<size_t, size_t>> open;
+  auto visit = [&](size_t at, std::optional<size_t> place) {
+    if (!place || seen[at][*place]) return;
+    seen[at][*place] = true;
+    open.emplace_back(at, *place);
+  };
+  visit(0, size_t{0});
+  while (!open.empty()) {
+    auto [at, place] = open.back();
+    open.pop_back();
+    if (at == pattern.size()) continue;
+    if (pattern[at] != '*') {
+      visit(at + 1, next(place, pattern[at]));
+      continue;
+    }
+    // the star takes nothing, or one more character of the key
+    visit(at + 1, place);
+    visit(at, place < prefix.size() ? next(place, prefix[place]) : item);
+  }
+  return seen[pattern.size()][item];
+}
+
 std::vector<PendingRow> rows_covering_accuracy(const std::vector<PendingRow>& rows,
                                                const std::vector<std::string>& cells) {
   std::vector<PendingRow> covering;
   for (const auto& row : rows) {
-    bool covers = glob_match(row.key, accuracy_key("kit", ""));
+    bool covers = glob_match(row.key, accuracy_key("kit", "")) || covers_any_item(row.key, "paths");
     for (const auto& check : accuracy_checks())
       for (const auto& cell : cells) covers = covers || glob_match(row.key, accuracy_key(check, cell));
     if (covers) covering.push_back(row);

@@ -20,7 +20,11 @@ bool listed(const std::vector<PendingRow>& rows, const std::string& key);
 const std::vector<std::string>& accuracy_checks();
 std::string accuracy_key(const std::string& check, const std::string& cell);
 
-// rows that would cover an accuracy check of any of the cells
+// whether the pattern matches a key of the check whose item, such as a path's name, is a word of letters, digits and
+// underscores
+bool covers_any_item(const std::string& pattern, const std::string& check);
+
+// rows that would cover an accuracy check of any of the cells, or of any path
 std::vector<PendingRow> rows_covering_accuracy(const std::vector<PendingRow>& rows,
                                                const std::vector<std::string>& cells);
 

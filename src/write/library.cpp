@@ -124,8 +124,8 @@ void cell_group(liberty::Group& library, const CellPoint& entry, const Scales& s
   const cell::Cell& described = *entry.cell;
   const measure::PointResult& point = *entry.point;
 
-  // the comparison corners carry leakage alone
-  bool with_capacitance = point.role != "compare";
+  // the comparison corners carry leakage alone, but for the reference corner's capacitance and timing
+  bool with_capacitance = point.role != "compare" || !point.capacitance.empty();
   std::map<std::string, double> capacitance;
   if (with_capacitance) capacitance = measure::mean_capacitance(point.capacitance);
   liberty::Group& group = library.add_group("cell", {described.name});
@@ -174,7 +174,18 @@ void cell_group(liberty::Group& library, const CellPoint& entry, const Scales& s
     liberty::Group& pin = group.add_group("pin", {described_pin.name});
     pin.set("direction", described_pin.direction, false);
     if (described_pin.direction == "input") pin.set("clock", described_pin.clock ? "true" : "false", true);
-    if (with_capacitance && (described_pin.direction == "input" || described_pin.three_state)) {
+    // an input of a timed arc takes the charge of its own edges, as a load in timing does, and any other pin the AC
+    // sweep's. A timed three-state output gets none, since OpenSTA adds a driver's own pin capacitance to the load
+    // of its tables, which hold that capacitance already.
+    auto switching = entry.timing && described_pin.direction == "input"
+                         ? measure::switching_capacitance(described, *entry.timing, described_pin.name)
+                         : std::nullopt;
+    if (switching) {
+      pin.set("capacitance", (switching->rise + switching->fall) / 2 / capacitance_scale);
+      pin.set("fall_capacitance", switching->fall / capacitance_scale);
+      pin.set("rise_capacitance", switching->rise / capacitance_scale);
+    } else if (with_capacitance &&
+               (described_pin.direction == "input" || (described_pin.three_state && !entry.timing))) {
       auto found = capacitance.find(described_pin.name);
       if (found == capacitance.end())
         throw cell::CellError(described.name + ": no capacitance for pin " + described_pin.name + " at " +

@@ -1,6 +1,7 @@
 #include "write/release.hpp"
 
 #include "liberty/liberty.hpp"
+#include "write/kit_timing.hpp"
 #include "measure/characterise.hpp"
 #include "spice/cache.hpp"
 #include "spice/deck.hpp"
@@ -10,13 +11,89 @@
 
 #include <algorithm>
 #include <filesystem>
+#include <cstdio>
 #include <iostream>
+#include <sstream>
 
 namespace fs = std::filesystem;
 
 namespace urrail::write {
 
-void release(const cell::Settings& settings, const cell::Kit& kit, const std::string& provenance) {
+namespace {
+
+bool has_timing(const liberty::Group& group) {
+  if (group.type == "timing") return true;
+  for (const auto& child : group.groups)
+    if (has_timing(child)) return true;
+  return false;
+}
+
+std::string percent(double fraction) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.2f%%", 100 * fraction);
+  return text;
+}
+
+}
+
+std::string kit_timing_path(const cell::Settings& settings) {
+  return settings.build + "/signoff/compare/models/reference." + settings.reference + ".csv";
+}
+
+std::map<std::string, KitTiming> judged_kit_timing(const cell::Settings& settings) {
+  std::string library = settings.build + "/compare/" + settings.library + "__" + settings.reference + ".lib";
+  std::vector<std::string> timed;
+  for (const auto& group : liberty::read_file(library).groups)
+    if (group.type == "cell" && has_timing(group)) timed.push_back(group.names.at(0));
+  if (timed.empty()) return {};
+
+  // signoff's run must have judged this very comparison library
+  std::string report_path = settings.build + "/signoff/compare/report.json";
+  nlohmann::json report;
+  try {
+    report = nlohmann::json::parse(spice::read_text_file(report_path));
+  } catch (const std::exception& error) {
+    throw std::runtime_error("release needs signoff run signoff/compare.toml first: " + report_path + ": " +
+                             error.what());
+  }
+  if (!report.contains("inputs") || !report["inputs"].contains(library) ||
+      report["inputs"][library] != spice::sha256_file(library))
+    throw std::runtime_error(report_path + " judged another " + library + "; run signoff run signoff/compare.toml again");
+
+  auto medians = read_kit_timing(kit_timing_path(settings));
+  std::map<std::string, KitTiming> judged;
+  for (const auto& name : timed) {
+    auto found = medians.find(name);
+    if (found == medians.end())
+      throw std::runtime_error(kit_timing_path(settings) + " compares no table of " + name +
+                               ", whose comparison library holds timing");
+    judged[name] = found->second;
+  }
+  return judged;
+}
+
+std::string kit_timing_report(const cell::Settings& settings, const std::map<std::string, KitTiming>& judged,
+                              const std::string& provenance) {
+  std::ostringstream report;
+  report << "# Kit timing\n\nWritten by `" << provenance << "` from signoff's `" << kit_timing_path(settings)
+         << "`. Each cell's median relative error of its delays and transitions against the kit's tables at "
+         << settings.reference << ", over every entry that signoff compared, and by table. A cell over "
+         << percent(kit_timing_bound) << " is left out of every released corner.\n\n"
+         << "| cell | entries | median | cell_rise | cell_fall | rise_transition | fall_transition | released |\n"
+         << "|---|---|---|---|---|---|---|---|\n";
+  for (const auto& [name, entry] : judged) {
+    report << "| " << name << " | " << entry.entries << " | " << percent(entry.median);
+    for (const char* table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+      auto found = entry.tables.find(table);
+      report << " | " << (found == entry.tables.end() ? "none" : percent(found->second));
+    }
+    report << " | " << (entry.median <= kit_timing_bound ? "yes" : "no") << " |\n";
+  }
+  return report.str();
+}
+
+void release(const cell::Settings& settings, const cell::Kit& kit, const std::string& provenance,
+             const std::function<bool(const std::string&)>& listed) {
   std::string build = settings.build;
   std::string verdict_path = build + "/reports/verify.json";
   nlohmann::json verdict;
@@ -38,6 +115,27 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
     released.push_back(name);
   }
 
+  // a cell whose timing misses the kit's is left out, and must stand on the pending list
+  auto judged = judged_kit_timing(settings);
+  std::vector<std::string> unlisted;
+  std::vector<std::string> corners;
+  for (double vdd : measure::ladder_voltages(settings, kit))
+    corners.push_back(cell::corner_name(settings.process, settings.temperature, vdd));
+  for (const auto& [name, entry] : judged) {
+    if (entry.median <= kit_timing_bound) continue;
+    released.erase(std::remove(released.begin(), released.end(), name), released.end());
+    for (const auto& corner : corners)
+      if (!listed("urrail:liberty:" + name + "/" + corner + "/present")) {
+        unlisted.push_back(name + " (kit timing median " + percent(entry.median) + " at " + settings.reference + ")");
+        break;
+      }
+  }
+  if (!unlisted.empty()) {
+    std::string names;
+    for (const auto& item : unlisted) names += (names.empty() ? "" : ", ") + item;
+    throw std::runtime_error("left out by the kit timing gate and not listed in signoff/pending: " + names);
+  }
+
   std::vector<std::pair<std::string, std::string>> outputs;
   for (double vdd : measure::ladder_voltages(settings, kit)) {
     std::string corner = cell::corner_name(settings.process, settings.temperature, vdd);
@@ -52,11 +150,13 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
         kept.push_back(group);
     library.groups = kept;
     std::string comment = "Released by urrail (" + provenance + ") from " + candidate +
-                          ": the cells that passed every check of urrail verify.";
+                          ": the cells that passed every check of urrail verify, and whose kit timing median at " +
+                          settings.reference + " is within " + percent(kit_timing_bound) + ".";
     if (!cell::temperature_qualified(settings.temperature))
       comment += "\nextrapolated: the temperature lies outside the -40 to 125 C over which the device models are qualified.";
     outputs.emplace_back(build + "/lib/" + settings.library + "__" + corner + ".lib", liberty::print(library, comment));
   }
+  if (!judged.empty()) outputs.emplace_back(build + "/reports/kit_timing.md", kit_timing_report(settings, judged, provenance));
   for (const auto& name : released)
     outputs.emplace_back(build + "/rail/" + name + ".rail",
                          spice::read_text_file(build + "/candidate/rail/" + name + ".rail"));
@@ -67,6 +167,9 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
   std::cout << "released " << released.size() << " of " << settings.all_cells().size() << " cells:";
   for (const auto& name : released) std::cout << " " << name;
   std::cout << "\n";
+  for (const auto& [name, entry] : judged)
+    std::cout << name << ": kit timing median " << percent(entry.median) << " over " << entry.entries
+              << " entries at " << settings.reference << (entry.median <= kit_timing_bound ? "" : ", left out") << "\n";
 }
 
 }

@@ -1,7 +1,7 @@
 set -eu
 
-# the arc bench again for each cell named, every candidate file again, a whole verify and a release, so that
-# signoff's arcs check reads the planted library
+# the arc bench again for each cell named, every candidate file again, a whole verify, signoff's comparison with the
+# kit's timing tables and a release
 bash tests/faults/build.sh
 export OMP_NUM_THREADS=1
 for cell in "$@"; do
@@ -10,4 +10,5 @@ for cell in "$@"; do
 done
 build/fault/urrail --arcs sample write
 build/fault/urrail --arcs sample verify > build/fault_verify.log 2>&1 || tail -n 20 build/fault_verify.log
+signoff run signoff/compare.toml > build/fault_compare.log 2>&1 || tail -n 20 build/fault_compare.log
 build/fault/urrail --arcs sample release

@@ -11,8 +11,10 @@ meas tran input_at when v({input})={input_level} {input_edge}=1
 meas tran output_at when v({output})={output_level} {output_edge}=last
 meas tran lower_at when v({output})={lower_level} {output_edge}=last
 meas tran upper_at when v({output})={upper_level} {output_edge}=last
+meas tran input_current integ i(V_{input}) from=0 to={stop}
 let delay = output_at - input_at
 let transition = abs(upper_at - lower_at)
-print delay transition
+let input_charge = -input_current
+print delay transition input_charge
 .endc
 .end

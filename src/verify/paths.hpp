@@ -1,0 +1,187 @@
+#pragma once
+
+#include "cell/cell.hpp"
+#include "cell/kit.hpp"
+#include "cell/settings.hpp"
+#include "measure/arcs.hpp"
+
+#include <map>
+#include <optional>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace urrail::verify {
+
+struct PathsError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// the largest miss of OpenSTA's arrival at a chain's end, as a fraction of ngspice's
+inline constexpr double path_bound = 0.10;
+
+// one [[path]] table of the cases, in seconds and farads
+struct PathCase {
+  std::string name;
+  std::string netlist;
+  std::string input;
+  std::string output;
+  double transition = 0;
+  double load = 0;
+};
+
+std::vector<PathCase> read_path_cases(const std::string& path);
+
+struct Connection {
+  std::string pin;
+  std::string net;
+  // a pin tied to a constant names no net
+  std::optional<bool> tie;
+};
+
+struct Instance {
+  std::string cell;
+  std::string name;
+  std::vector<Connection> connections;
+  int line = 0;
+
+  const Connection* connection(const std::string& pin) const;
+};
+
+struct Netlist {
+  std::string module;
+  std::vector<std::string> inputs;
+  std::vector<std::string> outputs;
+  std::vector<std::string> wires;
+  std::vector<Instance> instances;
+};
+
+// one structural module of scalar nets, named connections and the constants 1'b0 and 1'b1; anything else is an
+// error naming its line
+Netlist parse_verilog(const std::string& text, const std::string& source);
+
+// a failure for each cell of the netlist that the library lacks
+std::vector<std::string> missing_cells(const Netlist& netlist, const std::set<std::string>& library_cells,
+                                       const std::string& library_path);
+
+struct Stage {
+  std::string instance;
+  std::string cell;
+  std::string input_pin;
+  std::string output_pin;
+  std::string input_net;
+  std::string output_net;
+  bool inverting = false;
+};
+
+// the chain from the input port to the output port: each net on it feeds one cell input, every other input is tied,
+// and each cell passes its path input to its output under the ties
+std::vector<Stage> trace_chain(const Netlist& netlist, const std::string& input, const std::string& output,
+                               const std::map<std::string, cell::Cell>& cells);
+
+// a point of a timed path as OpenSTA names it; driven is set on a cell's output and on the output port
+struct Point {
+  std::string pin;
+  std::string net;
+  bool rise = false;
+  bool driven = false;
+};
+
+// the input port, each stage's input and output pin, and the output port, with their edges
+std::vector<Point> chain_points(const std::vector<Stage>& stages, const std::string& input, const std::string& output,
+                                bool input_rise);
+
+// OpenSTA's points, in seconds
+struct TimedPoint {
+  std::string pin;
+  bool rise = false;
+  double arrival = 0;
+  double slew = 0;
+};
+
+struct TimedPaths {
+  double time_unit = 0;
+  std::vector<TimedPoint> rise;
+  std::vector<TimedPoint> fall;
+};
+
+// the script's output: its time unit, then each input edge's path and its points; any other line is an error
+TimedPaths parse_sta_output(const std::string& text, const std::string& source);
+
+// where OpenSTA's points leave the chain's, or an empty string
+std::string point_mismatch(const std::vector<Point>& expected, const std::vector<TimedPoint>& timed);
+
+// the input's full ramp, whose span between the slew thresholds over the derate is the transition
+double ramp_duration(double transition, const measure::Thresholds& thresholds, bool rise);
+
+// the transient's node voltages, by ngspice's lower-case node names
+struct Waveforms {
+  std::vector<double> time;
+  std::map<std::string, std::vector<double>> voltage;
+};
+
+struct SimulatedPoint {
+  double arrival = 0;
+  double slew = 0;
+};
+
+// each point's last crossing in its own direction, less the input's first crossing, and its slew
+std::vector<SimulatedPoint> measure_points(const Waveforms& waveforms, const std::vector<Point>& points, double vdd,
+                                           const measure::Thresholds& thresholds);
+
+// whether every point's node ends within the fraction of the supply of the rail that its edge goes to
+bool settled(const Waveforms& waveforms, const std::vector<Point>& points, double vdd, double fraction);
+
+// the X line of an instance: the subcircuit's ports in order, pg_pins on rails of their own names and tied inputs
+// on the rails of their related pg_pins
+std::string instance_line(const Instance& instance, const cell::Cell& cell);
+
+struct PointTiming {
+  std::string pin;
+  bool rise = false;
+  bool driven = false;
+  double sta_arrival = 0;
+  double sta_slew = 0;
+  double spice_arrival = 0;
+  double spice_slew = 0;
+};
+
+// one path at one corner from one edge at its input
+struct PathRun {
+  std::string path;
+  std::string corner;
+  bool input_rise = false;
+  std::vector<PointTiming> points;
+  std::string failure;
+
+  // the chain end's relative error, infinite where the run failed
+  double error() const;
+  bool pass() const;
+};
+
+double relative_error(double sta, double spice);
+bool within_bound(double error);
+
+// the run with the larger chain-end error, a failed run above every other
+const PathRun& worse(const PathRun& a, const PathRun& b);
+
+std::string paths_key(const std::string& path);
+
+struct PathsOptions {
+  std::string pending = "signoff/pending";
+  std::string provenance;
+  std::string cases = "tests/cases/paths/paths.toml";
+  std::string script = "src/verify/paths.tcl";
+  std::string deck = "decks/path_tran.sp";
+  // the build's reports and runs folders when empty
+  std::string report;
+  std::string runs;
+  // every path and corner when empty
+  std::vector<std::string> paths;
+  std::vector<std::string> corners;
+};
+
+int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsOptions& options);
+
+}

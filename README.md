@@ -9,11 +9,11 @@ On a fresh machine, from the repository's root, as root:
 | purpose | command |
 |---|---|
 | the main job on the default cells and corners, with the arcs of every combinational cell | `make setup && make -j2` |
-| the tests: unit tests, the flow with the arcs of CI's sample, `urrail verify`, the mapping check, OpenSTA on the written libraries and `signoff run` | `make setup && make -j2 test` |
+| the tests: unit tests, the flow with the arcs of CI's sample, `urrail verify`, signoff's kit timing comparison, the mapping check, the timed paths, OpenSTA on the written libraries and `signoff run` | `make setup && make -j2 test` |
 
 `make setup` installs the Debian packages that the build uses. The tools named below must already be on the machine.
 
-The main job writes the candidate libraries to `build/candidate/`, the comparison libraries to `build/compare/`, the reports to `build/reports/`, and the released libraries and rail tables, holding only the cells that passed every check, to `build/lib/` and `build/rail/`.
+The main job writes the candidate libraries to `build/candidate/`, the comparison libraries to `build/compare/`, the reports to `build/reports/`, and the released libraries and rail tables, holding only the cells that passed every check, to `build/lib/` and `build/rail/`. Before release it runs `signoff run signoff/compare.toml` on the comparison library at `tt_025C_1v80`, which carries timing, and a cell whose delays and transitions there have a median error over 10% against the kit's tables is left out of every released corner.
 
 ## Tools
 
@@ -21,9 +21,9 @@ The main job writes the candidate libraries to `build/candidate/`, the compariso
 |---|---|
 | Magic 8.3 | extraction with the kit's magicrc |
 | ngspice 45 and its libngspice | every simulation |
-| OpenSTA (`sta`) | reads the written libraries in the tests |
+| OpenSTA (`sta`) | reads the written libraries in the tests, and times the chains of `urrail paths` |
 | Yosys, Icarus Verilog (`iverilog`, `vvp`) | the mapping check on the released libraries, with the kit's functional Verilog models |
-| `signoff` | the project's sign-off, `signoff run signoff/urrail.toml` |
+| `signoff` | the project's sign-off, `signoff run signoff/urrail.toml`, and the kit timing comparison before release, `signoff run signoff/compare.toml` |
 | CMake, g++, Eigen 3.4, OpenSSL, toml++, nlohmann-json, GoogleTest | the build |
 
 The kit is found through `$PDK_ROOT/sky130A`.
@@ -36,13 +36,14 @@ The kit is found through `$PDK_ROOT/sky130A`.
 |---|---|
 | `urrail cells` | lists the cells of `urrail.toml`, then its decap list |
 | `urrail characterise --cell CELL` | measures one cell's leakage, pin capacitance and rail admittance, one process and one ngspice session, into `build/results/CELL/tt.json` |
-| `urrail characterise --cell CELL --bench arcs` | runs the transient arc bench on one cell at every corner, one process and one ngspice session, into `build/results/CELL/arcs.json` |
+| `urrail characterise --cell CELL --bench arcs` | runs the transient arc bench on one cell at every corner and at the comparison corner `tt_025C_1v80`, one process and one ngspice session, into `build/results/CELL/arcs.json` |
 | `urrail arc-cells` | lists the cells whose arcs are characterised |
 | `urrail fit --cell CELL` | derives the knots from the stored points again and prints them |
 | `urrail write` | writes every candidate file and rail table, and the comparison libraries with their rail tables |
 | `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, plays each rail table's RC back against a fresh extraction with resistance, holds each three-state disable arc to direct runs, and exits 1 on a miss that `signoff/pending` does not list |
-| `urrail release` | copies the cells that passed every check into `build/lib/` and `build/rail/` |
+| `urrail release` | copies the cells that passed every check, and whose kit timing median in signoff's `build/signoff/compare/models/reference.tt_025C_1v80.csv` is within 10%, into `build/lib/` and `build/rail/`, and writes `build/reports/kit_timing.md` |
 | `urrail map` | maps `tests/cases/map/small.v` (registers, by `dfflibmap` and abc) and `tests/cases/map/logic.v` (logic, by abc's default script) onto each released library with Yosys, simulates each result beside its RTL, and exits 1 on a miss that `signoff/pending` does not list |
+| `urrail paths` | times each chain of `tests/cases/paths/` with OpenSTA on every released library and with ngspice on the extracted netlists, writes `build/reports/timed_paths.md`, and exits 1 when a chain's arrival differs by more than 10% |
 | `urrail pending` | fails when a row of `signoff/pending` covers an accuracy check |
 
 Each takes `--config FILE` (default `urrail.toml`) and `--arcs all|sample` (default `all`). `all` takes every combinational cell of the list, and `sample` the list's `arc_sample` (inv_1, nand2_1, mux2i_2 and ebufn_4), which `make test` uses. A cell outside the set is written with its leakage, capacitance and rail figures and no timing groups. The flip-flops' arcs wait until a flip-flop is released. The Makefile runs the commands in order, and `make -j` is the only job control.
