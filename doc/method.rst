@@ -308,7 +308,7 @@ From the run ``CI=true bash .ci/run`` on a fresh clone at commit d640c3c, on 2 c
      - 8 x 7 (A), 9 x 10 (enable), 10 x 7 (disable)
      - 5560
 
-After the refinement ebufn_4's disable tables miss their worst centres by 2.52, 2.00, 1.60 and 3.41 times half the bound at 1.44, 1.62, 1.80 and 1.98 V, and every other arc of the sample by at most 1.70 times. Signoff's ``arcs`` check passed all 415 of its items on the four cells at the four corners, delays and transitions at a grid point and between points among them. The disable check's worst ratio was 0.71, ebufn_4's ``rise_transition`` at the centre at 1.62 V. The arc bench took 759 s of the run, against 12 minutes that the plan gives to all of characterisation with the 491 s of the leakage, capacitance and rail benches, so the stage overruns its share by about ten minutes while the whole run ends in 2655 s.
+After the refinement ebufn_4's disable tables miss their worst centres by 2.52, 2.00, 1.60 and 3.41 times half the bound at 1.44, 1.62, 1.80 and 1.98 V, and every other arc of the sample by at most 1.70 times. Signoff's ``arcs`` check passed all 415 of its items on the four cells at the four corners, delays and transitions at a grid point and between points among them. The disable check's worst ratio was 0.71, ebufn_4's ``rise_transition`` at the centre at 1.62 V. The arc bench took 759 s of the run, against 12 minutes that the plan gives to all of characterisation with the 491 s of the leakage, capacitance and rail benches, so the stage overruns its share by about ten minutes while the whole run ends in 2655 s. The reference corner ``tt_025C_1v80`` adds 4908 grid transients (inv_1 433, nand2_1 861, mux2i_2 2299 and ebufn_4 1315), its largest loads at 25 C are 139.6, 138.1, 133.7 and 273.2 fF, and the stage took 849 s in the run at commit 27a4c11.
 
 Outputs
 -------
@@ -442,7 +442,7 @@ Kit timing
      - 13.00%
      - 8.52%
 
-Every cell of CI's sample is within the bound and released. The falling edges agree with the kit's within 9%, and the rising edges read slower, as the plan's probe found for the open models' hvt pfet. signoff's median over all 2652 entries is 9.01%. ebufn_4's rows cover its ``A`` and enable arcs, since signoff does not compare a disable arc.
+The figures are from the run at commit 27a4c11, where signoff's run of ``signoff/compare.toml`` passed every item of ``reference``, ``arcs`` (142), ``liberty`` (42) and ``logic`` (13) in 14 s. Every cell of CI's sample is within the bound and released. The falling edges agree with the kit's within 9%, and the rising edges read slower, as the plan's probe found for the open models' hvt pfet. signoff's median over all 2652 entries is 9.01%. ebufn_4's rows cover its ``A`` and enable arcs, since signoff does not compare a disable arc.
 
 Rail playback
 ^^^^^^^^^^^^^
@@ -485,7 +485,7 @@ Timed paths
      - 60 ps, 5 fF
      - +5.7% (1.98 V, fall)
 
-All 32 runs pass, the worst at +5.7%. The worst stage is +13.9%, mux2i_2's output rise in nand_b_mux_a1 at 1.98 V, where the table holds the slower side state (A0 high, 85.2 ps at 38 ps and 2.4 fF) and the chain ties A0 low (67.4 ps). The whole check took 51 s on one core. Before the inputs of timed arcs took their edges' charge and the timed three-state output lost its capacitance, the same chains ran early at inner stages by up to 11.3%, and no_driver_cap missed by -10.1% at 1.44 V (review rows 47 and 48).
+All 32 runs pass, the worst at +5.7%. The worst stage is +13.9%, mux2i_2's output rise in nand_b_mux_a1 at 1.98 V, where the table holds the slower side state (A0 high, 85.2 ps at 38 ps and 2.4 fF) and the chain ties A0 low (67.4 ps). The figures are from the run ``CI=true bash .ci/run`` on a fresh clone at commit 27a4c11, on 2 cores with an empty HOME, where the check took 95 s. Before the inputs of timed arcs took their edges' charge and the timed three-state output lost its capacitance, the same chains ran early at inner stages by up to 11.3%, and no_driver_cap missed by -10.1% at 1.44 V (review rows 47 and 48).
 
 OpenSTA
 ^^^^^^^

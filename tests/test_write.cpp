@@ -554,6 +554,31 @@ TEST(LibraryGroup, FlipFlopAsTheKitDescribesIt) {
   EXPECT_EQ(tests[0]->child("pin", "CLK")->simple("direction"), "input");
 }
 
+namespace {
+
+// an arc on a 2 x 2 grid whose every point gives its two edges the input charges given
+measure::ArcResult charged_arc(const cell::TimingArc& timing, const std::vector<cell::ArcEdge>& edges,
+                               const std::string& input, double first_charge, double second_charge) {
+  measure::ArcResult arc;
+  arc.arc = timing;
+  arc.edges = edges;
+  arc.index_1 = {10e-12, 20e-12};
+  arc.index_2 = {1e-15, 2e-15};
+  for (double transition : arc.index_1)
+    for (double load : arc.index_2) {
+      measure::EdgeRun first, second;
+      first.ok = second.ok = true;
+      first.delay = second.delay = 20e-12;
+      first.transition = second.transition = 30e-12;
+      first.charge = {{"V_" + input, first_charge}};
+      second.charge = {{"V_" + input, second_charge}};
+      arc.points.push_back({transition, load, {first, second}});
+    }
+  return arc;
+}
+
+}
+
 TEST(LibraryGroup, TimedInputTakesTheChargeOfItsEdges) {
   if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
   const cell::Cell& cell = inverter();
@@ -561,21 +586,8 @@ TEST(LibraryGroup, TimedInputTakesTheChargeOfItsEdges) {
   measure::PointResult measured = point(cell, cell::Mode::powered, 1.8);
 
   // every point of A's arc takes 4.5 fC on its rise and gives back 4.14 fC on its fall
-  measure::ArcResult arc;
-  arc.arc = {"Y", "A", "negative_unate", "combinational", ""};
-  arc.edges = {{{}, "", true, false}, {{}, "", false, true}};
-  arc.index_1 = {10e-12, 20e-12};
-  arc.index_2 = {1e-15, 2e-15};
-  for (double transition : arc.index_1)
-    for (double load : arc.index_2) {
-      measure::EdgeRun up, down;
-      up.ok = down.ok = true;
-      up.delay = down.delay = 20e-12;
-      up.transition = down.transition = 30e-12;
-      up.charge = {{"V_A", 4.5e-15}};
-      down.charge = {{"V_A", -4.14e-15}};
-      arc.points.push_back({transition, load, {up, down}});
-    }
+  measure::ArcResult arc = charged_arc({"Y", "A", "negative_unate", "combinational", ""},
+                                       {{{}, "", true, false}, {{}, "", false, true}}, "A", 4.5e-15, -4.14e-15);
   measure::ArcCorner timing{corner.name, 85, 1.8, 2e-15, {arc}};
   liberty::Group library = write::library_group(sky130(), "x", corner, {{&cell, &measured, &timing}});
   const liberty::Group* a = library.child("cell", cell.name)->child("pin", "A");
@@ -610,31 +622,15 @@ TEST(LibraryGroup, TimedThreeStateOutputCarriesNoCapacitance) {
   expect_close(number(*z, "capacitance"), 0.009);
 
   // timed, OpenSTA would add it to the load that the tables hold already
-  measure::ArcResult arc;
-  arc.arc = {"Z", "A", "positive_unate", "combinational", ""};
-  arc.edges = {{{{"TE_B", false}}, "!TE_B", true, true}, {{{"TE_B", false}}, "!TE_B", false, false}};
-  arc.index_1 = {10e-12, 20e-12};
-  arc.index_2 = {1e-15, 2e-15};
-  for (double transition : arc.index_1)
-    for (double load : arc.index_2) {
-      measure::EdgeRun up, down;
-      up.ok = down.ok = true;
-      up.delay = down.delay = 40e-12;
-      up.transition = down.transition = 30e-12;
-      up.charge = {{"V_A", 3.6e-15}};
-      down.charge = {{"V_A", -3.6e-15}};
-      arc.points.push_back({transition, load, {up, down}});
-    }
-  measure::ArcResult enable = arc;
-  enable.arc = {"Z", "TE_B", "negative_unate", "three_state_enable", ""};
-  enable.edges = {{{{"A", true}}, "A", false, true}, {{{"A", false}}, "!A", false, false}};
-  for (auto& point : enable.points)
-    for (auto& run : point.runs) run.charge = {{"V_TE_B", -5.4e-15}};
-  measure::ArcResult disable = enable;
-  disable.arc.type = "three_state_disable";
-  disable.edges = {{{{"A", true}}, "A", true, true}, {{{"A", false}}, "!A", true, false}};
-  for (auto& point : disable.points)
-    for (auto& run : point.runs) run.charge = {{"V_TE_B", 5.4e-15}};
+  measure::ArcResult arc = charged_arc({"Z", "A", "positive_unate", "combinational", ""},
+                                       {{{{"TE_B", false}}, "!TE_B", true, true}, {{{"TE_B", false}}, "!TE_B", false, false}},
+                                       "A", 3.6e-15, -3.6e-15);
+  measure::ArcResult enable = charged_arc({"Z", "TE_B", "negative_unate", "three_state_enable", ""},
+                                          {{{{"A", true}}, "A", false, true}, {{{"A", false}}, "!A", false, false}},
+                                          "TE_B", -5.4e-15, -5.4e-15);
+  measure::ArcResult disable = charged_arc({"Z", "TE_B", "negative_unate", "three_state_disable", ""},
+                                           {{{{"A", true}}, "A", true, true}, {{{"A", false}}, "!A", true, false}},
+                                           "TE_B", 5.4e-15, 5.4e-15);
   measure::ArcCorner timing{corner.name, 85, 1.8, 2e-15, {arc, enable, disable}};
   liberty::Group timed = write::library_group(sky130(), "x", corner, {{&cell, &measured, &timing}});
   z = timed.child("cell", cell.name)->child("pin", "Z");

@@ -1,5 +1,6 @@
 #include "write/kit_timing.hpp"
 
+#include "liberty/liberty.hpp"
 #include "spice/deck.hpp"
 
 #include <algorithm>
@@ -24,19 +25,6 @@ std::vector<std::string> fields(const std::string& line) {
   for (std::string item; std::getline(items, item, ',');) out.push_back(item);
   if (!line.empty() && line.back() == ',') out.push_back("");
   return out;
-}
-
-double number(const std::string& text, const std::string& where) {
-  size_t used = 0;
-  double value = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (text.empty() || used != text.size() || !std::isfinite(value))
-    throw std::runtime_error(where + ": '" + text + "' is not a number");
-  return value;
 }
 
 }
@@ -79,7 +67,7 @@ std::map<std::string, KitTiming> read_kit_timing(const std::string& path) {
       throw std::runtime_error(where + ": " + std::to_string(row.size()) + " fields where the header has " +
                                std::to_string(header.size()));
     if (row[cell].empty() || row[table].empty()) throw std::runtime_error(where + ": no cell or table");
-    double ours = number(row[own], where), theirs = number(row[kit], where);
+    double ours = liberty::number(row[own], where), theirs = liberty::number(row[kit], where);
     if (!(theirs > 0)) throw std::runtime_error(where + ": the kit's value is not positive");
     double error = std::fabs(ours - theirs) / theirs;
     errors[row[cell]].push_back(error);

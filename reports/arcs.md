@@ -1,6 +1,6 @@
 # Arc grids
 
-Written by `urrail --config urrail.toml --arcs sample write at commit d640c3c460e3`. For each arc and corner: the grid's rows and columns, the rows and columns that the refinement added, the largest load, the worst centre's miss over half of 5% or 2 ps after the refinement, and the transients of the grid's points.
+Written by `urrail --config urrail.toml --arcs sample write at commit 27a4c11ab845`. For each arc and corner: the grid's rows and columns, the rows and columns that the refinement added, the largest load, the worst centre's miss over half of 5% or 2 ps after the refinement, and the transients of the grid's points.
 
 ## sky130_fd_sc_hd__ebufn_4
 
@@ -18,6 +18,9 @@ Written by `urrail --config urrail.toml --arcs sample write at commit d640c3c460
 | tt_085C_1v98 | Z<A positive_unate | 8 x 7 | 1, 0 | 332 | 0.97 | 356 |
 | tt_085C_1v98 | Z<TE_B negative_unate three_state_enable | 10 x 10 | 3, 3 | 332 | 1.68 | 582 |
 | tt_085C_1v98 | Z<TE_B positive_unate three_state_disable | 10 x 10 | 3, 3 | 332 | 3.41 | 657 |
+| tt_025C_1v80 | Z<A positive_unate | 8 x 7 | 1, 0 | 273.2 | 0.94 | 365 |
+| tt_025C_1v80 | Z<TE_B negative_unate three_state_enable | 9 x 9 | 2, 2 | 273.2 | 0.76 | 484 |
+| tt_025C_1v80 | Z<TE_B positive_unate three_state_disable | 10 x 7 | 3, 0 | 273.2 | 1.89 | 466 |
 
 ## sky130_fd_sc_hd__inv_1
 
@@ -27,13 +30,14 @@ Written by `urrail --config urrail.toml --arcs sample write at commit d640c3c460
 | tt_085C_1v62 | Y<A negative_unate | 10 x 10 | 3, 3 | 125.3 | 1.38 | 433 |
 | tt_085C_1v80 | Y<A negative_unate | 10 x 10 | 3, 3 | 147.4 | 1.59 | 436 |
 | tt_085C_1v98 | Y<A negative_unate | 10 x 10 | 3, 3 | 164.2 | 1.70 | 442 |
+| tt_025C_1v80 | Y<A negative_unate | 10 x 10 | 3, 3 | 139.6 | 1.57 | 433 |
 
 ## sky130_fd_sc_hd__mux2i_2
 
 | corner | arc | grid | added | largest load (fF) | worst centre | transients |
 |---|---|---|---|---|---|---|
-| tt_085C_1v44 | Y<A0 negative_unate | 10 x 8 | 3, 1 | 85.74 | 1.14 | 675 |
-| tt_085C_1v44 | Y<A1 negative_unate | 10 x 8 | 3, 1 | 85.74 | 1.16 | 674 |
+| tt_085C_1v44 | Y<A0 negative_unate | 10 x 8 | 3, 1 | 85.74 | 1.14 | 677 |
+| tt_085C_1v44 | Y<A1 negative_unate | 10 x 8 | 3, 1 | 85.74 | 1.16 | 675 |
 | tt_085C_1v44 | Y<S negative_unate | 8 x 7 | 1, 0 | 85.74 | 0.83 | 239 |
 | tt_085C_1v44 | Y<S positive_unate | 7 x 7 | 0, 0 | 85.74 | 0.74 | 259 |
 | tt_085C_1v62 | Y<A0 negative_unate | 10 x 9 | 3, 2 | 114.9 | 1.06 | 763 |
@@ -48,6 +52,10 @@ Written by `urrail --config urrail.toml --arcs sample write at commit d640c3c460
 | tt_085C_1v98 | Y<A1 negative_unate | 10 x 10 | 3, 3 | 160.7 | 1.03 | 862 |
 | tt_085C_1v98 | Y<S negative_unate | 10 x 10 | 3, 3 | 160.7 | 0.83 | 440 |
 | tt_085C_1v98 | Y<S positive_unate | 7 x 7 | 0, 0 | 160.7 | 0.89 | 255 |
+| tt_025C_1v80 | Y<A0 negative_unate | 10 x 10 | 3, 3 | 133.7 | 1.17 | 843 |
+| tt_025C_1v80 | Y<A1 negative_unate | 10 x 10 | 3, 3 | 133.7 | 1.17 | 841 |
+| tt_025C_1v80 | Y<S negative_unate | 9 x 9 | 2, 2 | 133.7 | 0.97 | 353 |
+| tt_025C_1v80 | Y<S positive_unate | 7 x 7 | 0, 0 | 133.7 | 0.91 | 262 |
 
 ## sky130_fd_sc_hd__nand2_1
 
@@ -61,3 +69,5 @@ Written by `urrail --config urrail.toml --arcs sample write at commit d640c3c460
 | tt_085C_1v80 | Y<B negative_unate | 10 x 10 | 3, 3 | 145.8 | 1.08 | 426 |
 | tt_085C_1v98 | Y<A negative_unate | 10 x 10 | 3, 3 | 162.4 | 1.45 | 446 |
 | tt_085C_1v98 | Y<B negative_unate | 10 x 10 | 3, 3 | 162.4 | 1.25 | 440 |
+| tt_025C_1v80 | Y<A negative_unate | 10 x 10 | 3, 3 | 138.1 | 1.44 | 432 |
+| tt_025C_1v80 | Y<B negative_unate | 10 x 10 | 3, 3 | 138.1 | 1.18 | 429 |
