@@ -359,7 +359,7 @@ Rows 23 to 26 and 28 of the plan's review come with the transient arc bench, the
 Timed paths and the kit timing
 ------------------------------
 
-Row 27 of the plan's review comes with the kit timing comparison (row 46). The timed paths found rows 47 and 48, the first release on signoff's figures row 49, and the arc faults under the new gate row 50.
+Row 27 of the plan's review comes with the kit timing comparison (row 46). The timed paths found rows 47 and 48, the first release on signoff's figures row 49, the arc faults under the new gate row 50, and the written capacitance's charges row 51.
 
 .. list-table::
    :header-rows: 1
@@ -395,3 +395,8 @@ Row 27 of the plan's review comes with the kit timing comparison (row 46). The t
      - medium
      - Each arc fault is a command, ``tests/faults/release_arcs.sh``, that writes, verifies, runs ``signoff run signoff/compare.toml`` and releases in its copy, and is caught by the release's refusal.
      - Signoff's ``faults`` items ``rise_fall_swap``, ``load_unit_1000`` and ``delay_20``.
+   * - 51
+     - The arc bench's cache key, its first pass's deck, stated the measurement's definition and window but not the span of its charges, and the written ``rise_capacitance`` and ``fall_capacitance`` now come from those charges, so a change to that span would have read stale charges from the cache.
+     - medium
+     - The deck's comment line states that each source's charge runs from the ramp's start to the window's end.
+     - Reading the deck; every arc of the sample was simulated again on the new key and wrote the same capacitances.

@@ -275,7 +275,7 @@ Transient
    * - passes
      - a run whose step bound fails is run again with the breakpoints over the span it measured, at most three times, and a run whose window ends past its stop is run with twice the time after the ramp, at most six times
 
-A point that does not cross its thresholds, settle at the rail, meet the step bound or balance fails its arc, and a failed arc fails the cell, which is then left out of every written file. A result is cached under the SHA-256 of its first pass's deck, whose comment line states the measurement's definition. The first pass's stop and breakpoints are guessed from the last run of the same edge at another load, scaled by the ratio of the loads. A guess moves the number of passes and not the result: inv_1's four corners with and without the guesses agreed within 0.83 of 1% or 0.1 ps at every point. A result read from the cache leaves the guesses where its simulation left them, so a run from a partly filled cache writes the same file, as inv_1 did with two of its entries taken out.
+A point that does not cross its thresholds, settle at the rail, meet the step bound or balance fails its arc, and a failed arc fails the cell, which is then left out of every written file. A result is cached under the SHA-256 of its first pass's deck, whose comment line states the measurement's definition, its window and the span over which each source's charge is taken, since the written pin capacitance comes from those charges. The first pass's stop and breakpoints are guessed from the last run of the same edge at another load, scaled by the ratio of the loads. A guess moves the number of passes and not the result: inv_1's four corners with and without the guesses agreed within 0.83 of 1% or 0.1 ps at every point. A result read from the cache leaves the guesses where its simulation left them, so a run from a partly filled cache writes the same file, as inv_1 did with two of its entries taken out.
 
 The window does not wait for a floating stack node. ``Simulation.ArcWindowDoesNotWaitForTheFloatingStackNode`` runs a222oi_1 at 85 C and 1.44 V with A1 rising under A2, B2 and C2 high into 0.5 fF. Its window ends at 0.71 ns, and its charges balance. The supplies' current is judged by the mean of each step, because the trapezoidal rule rings on a capacitor's current from one step to the next. fa_1's COUT from B at 1.44 V, 1.5 ns into 2 fF, showed VNB's current swinging to 0.43 uA near the end of every run, 1.04% of the peak, and the window doubled without end while each pg_pin's own samples were judged.
 

@@ -528,7 +528,8 @@ std::string ArcBench::deck(const cell::TimingArc& arc, const cell::ArcEdge& edge
                 " derated by " + number(thresholds_.derate);
   measurement += "; the window ends " + number(limits_.settle_transitions) +
                  " transitions after the last crossing or where the supplies' current stays under " +
-                 number(limits_.quiet_fraction) + " of its peak";
+                 number(limits_.quiet_fraction) + " of its peak; each source's charge from the ramp's start to the "
+                 "window's end";
   return spice::render(template_text_,
                        {{"cell", cell_.name},
                         {"arc", arc.label()},
