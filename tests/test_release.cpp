@@ -44,6 +44,19 @@ struct Candidates {
     write_compare({});
   }
 
+  // every corner's candidate file again, a cell given its own pins where named
+  void write_candidates(const std::map<std::string, std::string>& pins) const {
+    for (const auto& corner : corners) {
+      std::string text = "library (\"" + settings.library + "__" + corner + "\") {\n  leakage_power_unit : \"1nW\" ;\n";
+      for (const auto& name : settings.all_cells()) {
+        auto found = pins.find(name);
+        text += "  cell (\"" + name + "\") {\n    cell_leakage_power : 0.004 ;\n" +
+                (found == pins.end() ? "" : found->second) + "  }\n";
+      }
+      spice::write_atomic(candidate(corner), text + "}\n");
+    }
+  }
+
   // the reference corner's comparison library, timing the cells named
   void write_compare(const std::set<std::string>& timed) const {
     std::string text = "library (\"" + settings.library + "__" + settings.reference + "\") {\n";
@@ -266,4 +279,43 @@ TEST(Release, KitTimingThatCannotBeReadFailsAndWritesNothing) {
   build.write_kit_timing({{passing, {0.01}}, {failing, {0.01}}});
   write::release(build.settings, build.kit, "unit test", nothing_listed);
   EXPECT_TRUE(fs::exists(build.settings.build + "/lib"));
+}
+
+TEST(Release, LogicCellWithoutArcsIsLeftOutOfATimedFile) {
+  Candidates build(fs::temp_directory_path() / "urrail_release_untimed");
+  const std::string untimed = "sky130_fd_sc_hd__fa_1", decap = "sky130_fd_sc_hd__decap_8";
+  std::string timed_pin = "    pin (\"Y\") {\n      direction : output ;\n      function : \"!A\" ;\n"
+                          "      timing () {\n        related_pin : \"A\" ;\n      }\n    }\n";
+  std::string untimed_pin = "    pin (\"SUM\") {\n      direction : output ;\n      function : \"A^B\" ;\n    }\n";
+
+  // no file times a cell, so the cell without arcs stays
+  build.write_candidates({{passing, untimed_pin}, {untimed, untimed_pin}});
+  nlohmann::json verdict = build.verdict();
+  verdict["cells"][failing] = true;
+  build.write_verdict(verdict);
+  write::release(build.settings, build.kit, "unit test", nothing_listed);
+  for (const auto& corner : build.corners) {
+    auto released = build.released_cells(corner);
+    EXPECT_EQ(std::count(released.begin(), released.end(), untimed), 1) << corner;
+  }
+
+  // once one cell is timed, the logic cell without arcs is left out and named, and a cell without logic stays
+  build.write_candidates({{passing, timed_pin}, {untimed, untimed_pin}});
+  build.write_compare({passing});
+  build.write_kit_timing({{passing, {0.01}}});
+  verdict = build.verdict();
+  verdict["cells"][failing] = true;
+  build.write_verdict(verdict);
+  write::release(build.settings, build.kit, "unit test", nothing_listed);
+  for (const auto& corner : build.corners) {
+    auto released = build.released_cells(corner);
+    EXPECT_EQ(std::count(released.begin(), released.end(), untimed), 0) << corner;
+    EXPECT_EQ(std::count(released.begin(), released.end(), passing), 1) << corner;
+    EXPECT_EQ(std::count(released.begin(), released.end(), decap), 1) << corner;
+    EXPECT_EQ(released.size(), build.settings.all_cells().size() - 1) << corner;
+  }
+  EXPECT_FALSE(fs::exists(build.settings.build + "/rail/" + untimed + ".rail"));
+  std::string report = spice::read_text_file(build.settings.build + "/reports/release.md");
+  EXPECT_NE(report.find("| " + untimed + " | no | a logic cell without timing groups"), std::string::npos) << report;
+  EXPECT_NE(report.find("| " + passing + " | yes |"), std::string::npos) << report;
 }

@@ -597,7 +597,7 @@ TEST(LibraryGroup, TimedInputTakesTheChargeOfItsEdges) {
   expect_close(number(*a, "capacitance"), 0.0024);
 }
 
-TEST(LibraryGroup, TimedThreeStateOutputCarriesNoCapacitance) {
+TEST(LibraryGroup, ThreeStateOutputCarriesItsCapacitanceTimedOrNot) {
   if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
   const cell::Cell cell = cell::describe(sky130(), "sky130_fd_sc_hd__ebufn_4", {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"});
   cell::Corner corner{"tt_085C_1v80", 85, 1.8};
@@ -621,7 +621,7 @@ TEST(LibraryGroup, TimedThreeStateOutputCarriesNoCapacitance) {
   ASSERT_NE(z, nullptr);
   expect_close(number(*z, "capacitance"), 0.009);
 
-  // timed, OpenSTA would add it to the load that the tables hold already
+  // timed, the same, beside its timing groups
   measure::ArcResult arc = charged_arc({"Z", "A", "positive_unate", "combinational", ""},
                                        {{{{"TE_B", false}}, "!TE_B", true, true}, {{{"TE_B", false}}, "!TE_B", false, false}},
                                        "A", 3.6e-15, -3.6e-15);
@@ -635,7 +635,7 @@ TEST(LibraryGroup, TimedThreeStateOutputCarriesNoCapacitance) {
   liberty::Group timed = write::library_group(sky130(), "x", corner, {{&cell, &measured, &timing}});
   z = timed.child("cell", cell.name)->child("pin", "Z");
   ASSERT_NE(z, nullptr);
-  EXPECT_FALSE(z->simple("capacitance").has_value());
+  expect_close(number(*z, "capacitance"), 0.009);
   EXPECT_FALSE(z->children("timing").empty());
   expect_close(number(*timed.child("cell", cell.name)->child("pin", "TE_B"), "rise_capacitance"), 0.003);
   expect_close(number(*timed.child("cell", cell.name)->child("pin", "A"), "fall_capacitance"), 0.002);

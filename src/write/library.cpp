@@ -175,8 +175,8 @@ void cell_group(liberty::Group& library, const CellPoint& entry, const Scales& s
     pin.set("direction", described_pin.direction, false);
     if (described_pin.direction == "input") pin.set("clock", described_pin.clock ? "true" : "false", true);
     // an input of a timed arc takes the charge of its own edges, as a load in timing does, and any other pin the AC
-    // sweep's. A timed three-state output gets none, since OpenSTA adds a driver's own pin capacitance to the load
-    // of its tables, which hold that capacitance already.
+    // sweep's. A three-state output keeps its capacitance with the driver off, timed or not, although OpenSTA adds
+    // it to the load at which it reads the driver's own tables, which are indexed by the load outside the cell.
     auto switching = entry.timing && described_pin.direction == "input"
                          ? measure::switching_capacitance(described, *entry.timing, described_pin.name)
                          : std::nullopt;
@@ -185,7 +185,7 @@ void cell_group(liberty::Group& library, const CellPoint& entry, const Scales& s
       pin.set("fall_capacitance", switching->fall / capacitance_scale);
       pin.set("rise_capacitance", switching->rise / capacitance_scale);
     } else if (with_capacitance &&
-               (described_pin.direction == "input" || (described_pin.three_state && !entry.timing))) {
+               (described_pin.direction == "input" || described_pin.three_state)) {
       auto found = capacitance.find(described_pin.name);
       if (found == capacitance.end())
         throw cell::CellError(described.name + ": no capacitance for pin " + described_pin.name + " at " +

@@ -28,6 +28,14 @@ bool has_timing(const liberty::Group& group) {
   return false;
 }
 
+// a cell with an output or a stored state, which OpenSTA cannot time through without timing groups
+bool logic_cell(const liberty::Group& cell) {
+  if (!cell.children("ff").empty() || !cell.children("latch").empty()) return true;
+  for (const liberty::Group* pin : cell.children("pin"))
+    if (pin->simple("direction").value_or("") == "output" || pin->simple("function")) return true;
+  return false;
+}
+
 std::string percent(double fraction) {
   char text[32];
   std::snprintf(text, sizeof text, "%.2f%%", 100 * fraction);
@@ -92,6 +100,24 @@ std::string kit_timing_report(const cell::Settings& settings, const std::map<std
   return report.str();
 }
 
+namespace {
+
+std::string release_report(const cell::Settings& settings, const std::vector<std::string>& released,
+                           const std::map<std::string, std::string>& left_out, const std::string& provenance) {
+  std::ostringstream report;
+  report << "# Release\n\nWritten by `" << provenance << "`. Each cell of the list, whether it is in the released "
+         << "files of every corner, and why a cell was left out.\n\n| cell | released | reason |\n|---|---|---|\n";
+  for (const auto& name : settings.all_cells()) {
+    bool kept = std::find(released.begin(), released.end(), name) != released.end();
+    auto reason = left_out.find(name);
+    report << "| " << name << " | " << (kept ? "yes" : "no") << " | "
+           << (kept || reason == left_out.end() ? "" : reason->second) << " |\n";
+  }
+  return report.str();
+}
+
+}
+
 void release(const cell::Settings& settings, const cell::Kit& kit, const std::string& provenance,
              const std::function<bool(const std::string&)>& listed) {
   std::string build = settings.build;
@@ -136,6 +162,34 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
     throw std::runtime_error("left out by the kit timing gate and not listed in signoff/pending: " + names);
   }
 
+  // a file that times any cell times every logic cell in it, since OpenSTA drops each path through an untimed one
+  std::map<std::string, std::string> left_out;
+  for (const auto& name : settings.all_cells())
+    if (!verdict["cells"][name].get<bool>()) left_out[name] = "misses a check of urrail verify (build/reports/misses.txt)";
+  for (const auto& [name, entry] : judged)
+    if (entry.median > kit_timing_bound)
+      left_out[name] = "kit timing median " + percent(entry.median) + " at " + settings.reference;
+  std::vector<std::string> untimed;
+  bool timed = false;
+  for (double vdd : measure::ladder_voltages(settings, kit)) {
+    std::string corner = cell::corner_name(settings.process, settings.temperature, vdd);
+    liberty::Group library = liberty::read_file(build + "/candidate/" + settings.library + "__" + corner + ".lib");
+    for (const auto& group : library.groups) {
+      if (group.type != "cell") continue;
+      const std::string& name = group.names.at(0);
+      if (std::find(released.begin(), released.end(), name) == released.end()) continue;
+      if (has_timing(group)) timed = true;
+      else if (logic_cell(group) && std::find(untimed.begin(), untimed.end(), name) == untimed.end())
+        untimed.push_back(name);
+    }
+  }
+  if (timed)
+    for (const auto& name : untimed) {
+      released.erase(std::remove(released.begin(), released.end(), name), released.end());
+      left_out[name] = "a logic cell without timing groups, outside the arcs of this run, in a library that times "
+                       "its other cells";
+    }
+
   std::vector<std::pair<std::string, std::string>> outputs;
   for (double vdd : measure::ladder_voltages(settings, kit)) {
     std::string corner = cell::corner_name(settings.process, settings.temperature, vdd);
@@ -149,6 +203,13 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
           std::find(released.begin(), released.end(), group.names.at(0)) != released.end())
         kept.push_back(group);
     library.groups = kept;
+    bool holds_timing = false;
+    for (const auto& group : library.groups) holds_timing = holds_timing || (group.type == "cell" && has_timing(group));
+    if (holds_timing)
+      for (const auto& group : library.groups)
+        if (group.type == "cell" && logic_cell(group) && !has_timing(group))
+          throw std::runtime_error(candidate + ": " + group.names.at(0) + " would be released without timing beside "
+                                   "timed cells");
     std::string comment = "Released by urrail (" + provenance + ") from " + candidate +
                           ": the cells that passed every check of urrail verify, and whose kit timing median at " +
                           settings.reference + " is within " + percent(kit_timing_bound) + ".";
@@ -157,6 +218,7 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
     outputs.emplace_back(build + "/lib/" + settings.library + "__" + corner + ".lib", liberty::print(library, comment));
   }
   if (!judged.empty()) outputs.emplace_back(build + "/reports/kit_timing.md", kit_timing_report(settings, judged, provenance));
+  outputs.emplace_back(build + "/reports/release.md", release_report(settings, released, left_out, provenance));
   for (const auto& name : released)
     outputs.emplace_back(build + "/rail/" + name + ".rail",
                          spice::read_text_file(build + "/candidate/rail/" + name + ".rail"));
@@ -167,6 +229,9 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
   std::cout << "released " << released.size() << " of " << settings.all_cells().size() << " cells:";
   for (const auto& name : released) std::cout << " " << name;
   std::cout << "\n";
+  for (const auto& [name, reason] : left_out)
+    if (std::find(released.begin(), released.end(), name) == released.end())
+      std::cout << name << ": left out, " << reason << "\n";
   for (const auto& [name, entry] : judged)
     std::cout << name << ": kit timing median " << percent(entry.median) << " over " << entry.entries
               << " entries at " << settings.reference << (entry.median <= kit_timing_bound ? "" : ", left out") << "\n";
