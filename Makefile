@@ -16,10 +16,10 @@ export OMP_NUM_THREADS := 1
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := true
 
-.PHONY: all setup urrail netlists characterise arcs write verify compare release mapping paths readers pending signoff unit test clean
+.PHONY: all setup urrail netlists characterise arcs write verify compare release library mapping paths readers pending signoff unit test clean
 .DELETE_ON_ERROR:
 
-all: release
+all: library
 
 setup:
 	apt-get update -qq
@@ -102,6 +102,10 @@ release: verify compare
 $(STAMPS)/release: $(STAMPS)/verify $(STAMPS)/compare signoff/pending
 	$(URRAIL) --config $(CONFIG) release
 	@touch $@
+
+# the main job's sign-off, over every cell of its list at every corner
+library: release
+	signoff run signoff/library.toml
 
 # Yosys and Icarus Verilog on every released library
 mapping: release

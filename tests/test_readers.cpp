@@ -201,6 +201,57 @@ TEST(OpenSta, StoredBitReachesTheWhenStrings) {
   }
 }
 
+// logic.v mapped onto each released library by urrail map: a cell without timing would leave its outputs with none
+TEST(OpenSta, MappedDesignHasAnArrivalAtEveryOutput) {
+  cell::Settings settings = cell::read_settings("urrail.toml");
+  cell::Kit kit(settings);
+  std::string folder = settings.build + "/tests/readers_arrivals";
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+
+  // y[1:0], parity, equal, equal_copy and select_copy
+  const int outputs = 6;
+  for (double vdd : measure::ladder_voltages(settings, kit)) {
+    std::string corner = cell::corner_name(settings.process, settings.temperature, vdd);
+    std::string library = fs::absolute(settings.build + "/lib/" + settings.library + "__" + corner + ".lib").string();
+    std::string netlist = fs::absolute(settings.build + "/runs/map/logic/" + corner + "/mapped.v").string();
+    ASSERT_TRUE(fs::exists(netlist)) << netlist << ": run urrail map first";
+    std::string log = folder + "/" + corner + ".log";
+    std::string command = "URRAIL_LIBERTY='" + library + "' URRAIL_NETLIST='" + netlist +
+                          "' URRAIL_TOP=logic_mapped sta -no_init -exit " +
+                          fs::absolute(URRAIL_TESTS "/sta/arrivals.tcl").string() + " > '" + log + "' 2>&1";
+    ASSERT_EQ(std::system(command.c_str()), 0) << "sta failed, see " << log;
+
+    int count = -1, arrivals = 0, through_cells = 0;
+    std::ifstream in(log);
+    for (std::string line; std::getline(in, line);) {
+      EXPECT_EQ(line.find("Warning"), std::string::npos) << log << ": " << line;
+      EXPECT_EQ(line.find("Error"), std::string::npos) << log << ": " << line;
+      std::istringstream words(line);
+      std::string keyword, port, value;
+      int points = 0;
+      words >> keyword;
+      if (keyword == "outputs") words >> count;
+      if (keyword != "arrival") continue;
+      ASSERT_TRUE(words >> port >> value) << log << ": " << line;
+      EXPECT_NE(value, "none") << port << " at " << corner << " has no arrival";
+      if (value == "none") continue;
+      ASSERT_TRUE(words >> points) << log << ": " << line;
+      double arrival = liberty::number(value, log);
+      EXPECT_GE(arrival, 0) << port << " at " << corner;
+      ++arrivals;
+      // a port fed straight from an input has two points, and every other output passes a timed cell
+      if (points > 2) {
+        EXPECT_GT(arrival, 0) << port << " at " << corner;
+        ++through_cells;
+      }
+    }
+    EXPECT_EQ(count, outputs) << log;
+    EXPECT_EQ(arrivals, outputs) << log;
+    EXPECT_GE(through_cells, outputs - 1) << log;
+  }
+}
+
 namespace {
 
 struct Measured {
