@@ -24,7 +24,7 @@ all: library
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq cmake g++ make pkg-config ccache libeigen3-dev libssl-dev \
-	  libtomlplusplus-dev nlohmann-json3-dev libgtest-dev
+	  libtomlplusplus-dev nlohmann-json3-dev libgtest-dev libjemalloc-dev
 
 urrail: $(BUILD)/cmake/Makefile
 	cmake --build $(BUILD)/cmake -j 2
