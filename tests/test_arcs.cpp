@@ -105,8 +105,31 @@ Transient falling(const std::vector<double>& time, double output_floor = 0, doub
   return transient;
 }
 
+// the same inverter's rising output, the input falling
+Transient rising(const std::vector<double>& time) {
+  Transient transient;
+  transient.time = time;
+  for (auto& name : {"V_A", "V_VGND", "V_VNB", "V_VPB", "V_VPWR", "V_LOAD"}) transient.current[name] = {};
+  for (double t : time) {
+    transient.input.push_back(ramp(t, ramp_start, ramp_duration, vdd, 0));
+    transient.output.push_back(ramp(t, fall_start, fall_duration, 0, vdd));
+    double input = -triangle(t, ramp_start, ramp_duration, 5e-6);
+    double crowbar = triangle(t, 30e-12, 30e-12, 3e-6);
+    double load = triangle(t, fall_start, fall_duration, 20e-6);
+    transient.current["V_A"].push_back(input);
+    transient.current["V_VPWR"].push_back(crowbar + load);
+    transient.current["V_LOAD"].push_back(-load);
+    transient.current["V_VGND"].push_back(-(input + crowbar));
+    transient.current["V_VPB"].push_back(0);
+    transient.current["V_VNB"].push_back(0);
+  }
+  transient.supply = {"V_VPB", "V_VPWR"};
+  return transient;
+}
+
 const cell::TimingArc inverting{"Y", "A", "negative_unate", "combinational", ""};
 const cell::ArcEdge input_rise{{}, "", true, false};
+const cell::ArcEdge input_fall{{}, "", false, true};
 
 Measured measured_fall(const Transient& transient, const Thresholds& thresholds = {}) {
   return measure_transient(transient, inverting, input_rise, thresholds, vdd, transition, transient.time.back(),
@@ -404,6 +427,75 @@ TEST(MeasureTransient, DisableEndsWhenTheHeldOutputsCurrentFallsUnderATenthOfIts
                                  transient.time.back(), ArcLimits{}).run.ok);
 }
 
+TEST(MeasureTransient, DisableWindowEndsSettleTransitionsAfterTheTurnOff) {
+  const cell::TimingArc disable{"Z", "TE_B", "positive_unate", "three_state_disable", ""};
+  const cell::ArcEdge high_to_off{{{"A", true}}, "A", true, false};
+  Transient transient;
+  transient.time = samples();
+  transient.edge_start = ramp_start;
+  transient.supply = {"V_VPWR"};
+  for (double t : transient.time) {
+    transient.input.push_back(ramp(t, ramp_start, ramp_duration, 0, vdd));
+    transient.output.push_back(vdd);
+    // 40 uA held until 60 ps and off at 100 ps; TE_B takes its ramp's charge, then 2 uA peaking at 120 ps as the
+    // driver's gate moves, both returned through VGND
+    double held = t < 60e-12 ? 40e-6 : (t < 100e-12 ? 40e-6 * (100e-12 - t) / 40e-12 : 0.0);
+    double enable = triangle(t, ramp_start, ramp_duration, 5e-6) + triangle(t, 90e-12, 60e-12, 2e-6);
+    transient.current["V_VPWR"].push_back(held);
+    transient.current["V_HOLD"].push_back(-held);
+    transient.current["V_TE_B"].push_back(enable);
+    transient.current["V_VGND"].push_back(-enable);
+  }
+
+  // off at 96 ps after a turn-off of 32 ps, so that the window ends five turn-offs later, at 256 ps, long after the
+  // supply is quiet
+  ArcLimits limits;
+  double end = 96e-12 + limits.settle_transitions * 32e-12;
+  auto measured = measure_transient(transient, disable, high_to_off, Thresholds{}, vdd, transition, end + 1e-15,
+                                    limits);
+  ASSERT_TRUE(measured.run.ok) << measured.run.failure;
+  const EdgeRun& run = measured.run;
+  EXPECT_NEAR(run.edge + run.delay, 96e-12, 1e-15);
+  EXPECT_NEAR(run.transition, 32e-12, 1e-15);
+  EXPECT_NEAR(run.window, end, 1e-15);
+  double enable_charge = 0.5 * 5e-6 * ramp_duration + 0.5 * 2e-6 * 60e-12;
+  EXPECT_NEAR(run.charge.at("V_TE_B"), enable_charge, 1e-3 * enable_charge);
+  EXPECT_NEAR(run.charge.at("V_VGND"), -enable_charge, 1e-3 * enable_charge);
+  EXPECT_NEAR(run.charge.at("V_VPWR"), 40e-6 * (60e-12 - ramp_start) + 0.5 * 40e-6 * 40e-12, 1e-21);
+
+  // a transient that stops just before that end is short
+  auto short_stop = measure_transient(transient, disable, high_to_off, Thresholds{}, vdd, transition, end - 1e-15,
+                                      limits);
+  EXPECT_FALSE(short_stop.run.ok);
+  EXPECT_TRUE(short_stop.window_short);
+}
+
+TEST(MeasureTransient, TransitionOfEachOutputEdgeBetweenItsOwnThresholds) {
+  // rise 10% to 90% and fall 30% to 70%, then the other way round
+  for (bool swapped : {false, true}) {
+    Thresholds thresholds;
+    thresholds.lower_rise = swapped ? 0.3 : 0.1;
+    thresholds.upper_rise = swapped ? 0.7 : 0.9;
+    thresholds.lower_fall = swapped ? 0.1 : 0.3;
+    thresholds.upper_fall = swapped ? 0.9 : 0.7;
+
+    Measured fall = measured_fall(falling(samples()), thresholds);
+    ASSERT_TRUE(fall.run.ok) << fall.run.failure;
+    EXPECT_NEAR(fall.run.transition, (swapped ? 0.8 : 0.4) * fall_duration, 1e-16) << swapped;
+    EXPECT_NEAR(fall.interval_start, fall_start + (swapped ? 0.1 : 0.3) * fall_duration, 1e-16) << swapped;
+
+    Transient transient = rising(samples());
+    Measured rise = measure_transient(transient, inverting, input_fall, thresholds, vdd, transition,
+                                      transient.time.back(), ArcLimits{});
+    ASSERT_TRUE(rise.run.ok) << rise.run.failure;
+    double edge = ramp_start + 0.5 * ramp_duration;
+    EXPECT_NEAR(rise.run.edge, edge, 1e-16) << swapped;
+    EXPECT_NEAR(rise.run.delay, fall_start + 0.5 * fall_duration - edge, 1e-16) << swapped;
+    EXPECT_NEAR(rise.run.transition, (swapped ? 0.4 : 0.8) * fall_duration, 1e-16) << swapped;
+    EXPECT_NEAR(rise.interval_start, fall_start + (swapped ? 0.3 : 0.1) * fall_duration, 1e-16) << swapped;
+  }
+}
+
 TEST(MeasureTransient, OutputThatNeverCrossesFails) {
   Measured flat = measured_fall(falling(samples(), vdd));
   EXPECT_FALSE(flat.run.ok);
@@ -467,6 +559,23 @@ TEST(MeasureTransient, StepPastATenthOfTheOutputSpanIsLong) {
   EXPECT_TRUE(coarse.steps_long);
   EXPECT_NEAR(coarse.interval_start, fall_start + 0.2 * fall_duration, 1e-16);
   EXPECT_NEAR(coarse.interval_end, fall_start + 0.8 * fall_duration, 1e-16);
+}
+
+TEST(ArcCircuit, EachKindOfArcLoadsACircuitOfItsOwn) {
+  // the simulator keeps a loaded circuit while the name stays, and an enable deck has sources that the others lack
+  const cell::TimingArc combinational{"Z", "A", "positive_unate", "combinational", ""};
+  const cell::TimingArc enable{"Z", "TE_B", "negative_unate", "three_state_enable", ""};
+  const cell::TimingArc disable{"Z", "TE_B", "positive_unate", "three_state_disable", ""};
+  std::set<std::string> names = {circuit_name(combinational), circuit_name(enable), circuit_name(disable),
+                                 input_circuit};
+  EXPECT_EQ(names.size(), 4u);
+  for (const auto& name : names) EXPECT_FALSE(name.empty());
+  for (const auto* arc : {&combinational, &enable, &disable})
+    EXPECT_NE(circuit_name(*arc).rfind(clocked_circuit, 0), 0u) << arc->type;
+
+  // the same name for every arc of one kind
+  EXPECT_EQ(circuit_name(enable), circuit_name({"Y", "A", "positive_unate", "three_state_enable", "B"}));
+  EXPECT_EQ(circuit_name(combinational), circuit_name(inverting));
 }
 
 TEST(ArcEdges, InverterRiseGivesFall) {

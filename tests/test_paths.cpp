@@ -151,6 +151,76 @@ TEST(PathWorst, FailedRunAboveEveryErrorInEitherOrder) {
   EXPECT_EQ(worse(failed, large).path, "failed");
 }
 
+namespace {
+
+// a chain of one stage whose output and end miss ngspice by the figures given
+PathRun stage_run(bool input_rise, double stage_sta, double stage_spice, double end_sta, double end_spice) {
+  PathRun run;
+  run.path = "chain";
+  run.corner = "tt_085C_1v80";
+  run.input_rise = input_rise;
+  run.points.push_back({"a", input_rise, false, 0, 30e-12, 0, 30e-12});
+  run.points.push_back({"u1/Y", !input_rise, true, stage_sta, 40e-12, stage_spice, 42e-12});
+  run.points.push_back({"y", !input_rise, true, end_sta, 50e-12, end_spice, 55e-12});
+  return run;
+}
+
+std::string report_of(const std::vector<PathRun>& runs) {
+  PathsOptions options;
+  options.provenance = "test_paths";
+  return report_text(runs, {}, {}, options, "runs");
+}
+
+bool has_line(const std::string& text, const std::string& line) {
+  return text.find("\n" + line + "\n") != std::string::npos;
+}
+
+}
+
+TEST(PathReport, ErrorsSignedOverNgspicesArrival) {
+  std::string report = report_of({stage_run(true, 110e-12, 100e-12, 205e-12, 200e-12),
+                                  stage_run(false, 90e-12, 100e-12, 176e-12, 200e-12)});
+  for (const auto& line : std::vector<std::string>{
+           "| chain | tt_085C_1v80 | rise | 205.0 | 200.0 | +2.5% | pass |",
+           "| chain | tt_085C_1v80 | fall | 176.0 | 200.0 | -12.0% | miss |",
+           "| rise | a | rise | 0.0 | 0.0 | none | 30.0 | 30.0 |",
+           "| rise | u1/Y | fall | 110.0 | 100.0 | +10.0% | 40.0 | 42.0 |",
+           "| rise | y | fall | 205.0 | 200.0 | +2.5% | 50.0 | 55.0 |",
+           "| fall | u1/Y | rise | 90.0 | 100.0 | -10.0% | 40.0 | 42.0 |",
+           "| fall | y | rise | 176.0 | 200.0 | -12.0% | 50.0 | 55.0 |",
+           "- rise at the input: chain-end error +2.5% against the bound of 10%, pass",
+           "- fall at the input: chain-end error -12.0% against the bound of 10%, miss"})
+    EXPECT_TRUE(has_line(report, line)) << line << "\nnot in\n" << report;
+}
+
+TEST(PathReport, ChainEndJustEitherSideOfTheBound) {
+  std::string report = report_of({stage_run(true, 100e-12, 100e-12, 220.2e-12, 200e-12),
+                                   stage_run(false, 100e-12, 100e-12, 179.8e-12, 200e-12)});
+  EXPECT_TRUE(has_line(report, "- rise at the input: chain-end error +10.1% against the bound of 10%, miss")) << report;
+  EXPECT_TRUE(has_line(report, "- fall at the input: chain-end error -10.1% against the bound of 10%, miss")) << report;
+
+  report = report_of({stage_run(true, 100e-12, 100e-12, 219.8e-12, 200e-12),
+                      stage_run(false, 100e-12, 100e-12, 180.2e-12, 200e-12)});
+  EXPECT_TRUE(has_line(report, "- rise at the input: chain-end error +9.9% against the bound of 10%, pass")) << report;
+  EXPECT_TRUE(has_line(report, "- fall at the input: chain-end error -9.9% against the bound of 10%, pass")) << report;
+}
+
+TEST(PathReport, NoneOnlyWhereNgspiceGivesNoArrival) {
+  PathRun zero = stage_run(true, 110e-12, 100e-12, 205e-12, 0);
+  PathRun failed = stage_run(false, 90e-12, 100e-12, 176e-12, 200e-12);
+  failed.failure = "ngspice: no convergence";
+  std::string report = report_of({zero, failed});
+  for (const auto& line : std::vector<std::string>{
+           "| chain | tt_085C_1v80 | rise | 205.0 | 0.0 | none | miss |",
+           "| chain | tt_085C_1v80 | fall | none | none | none | failed |",
+           "| rise | u1/Y | fall | 110.0 | 100.0 | +10.0% | 40.0 | 42.0 |",
+           "| rise | y | fall | 205.0 | 0.0 | none | 50.0 | 55.0 |",
+           "- rise at the input: chain-end error none against the bound of 10%, miss",
+           "- fall at the input: failed, ngspice: no convergence"})
+    EXPECT_TRUE(has_line(report, line)) << line << "\nnot in\n" << report;
+  EXPECT_EQ(report.find("| fall | u1/Y |"), std::string::npos) << report;
+}
+
 TEST(PathCases, ProjectCasesRead) {
   auto cases = read_path_cases(path_cases + "/paths.toml");
   ASSERT_GE(cases.size(), 2u);

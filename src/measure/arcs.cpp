@@ -21,12 +21,6 @@ double header_fraction(const liberty::Group& library, const std::string& name) {
   return liberty::number(*value, name) / 100.0;
 }
 
-std::string circuit_name(const cell::TimingArc& arc) {
-  if (arc.enable()) return "arc_enable";
-  if (arc.disable()) return "arc_disable";
-  return "arc";
-}
-
 std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
 
 // the value of a straight ramp from start to start + duration between two levels, held outside it
@@ -36,6 +30,12 @@ double ramp_value(double time, double start, double duration, double from, doubl
   return from + (to - from) * (time - start) / duration;
 }
 
+}
+
+std::string circuit_name(const cell::TimingArc& arc) {
+  if (arc.enable()) return "arc_enable";
+  if (arc.disable()) return "arc_disable";
+  return "arc";
 }
 
 Thresholds thresholds(const liberty::Group& library) {

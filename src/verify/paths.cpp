@@ -425,6 +425,8 @@ StageWorst worst_stage(const std::vector<PathRun>& runs) {
   return worst;
 }
 
+}
+
 std::string report_text(const std::vector<PathRun>& runs, const std::vector<PathCase>& cases,
                         const std::vector<std::string>& refused, const PathsOptions& options,
                         const std::string& runs_folder) {
@@ -490,8 +492,6 @@ std::string report_text(const std::vector<PathRun>& runs, const std::vector<Path
     i = end;
   }
   return out.str();
-}
-
 }
 
 std::vector<PathCase> read_path_cases(const std::string& path) {

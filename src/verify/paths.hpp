@@ -182,6 +182,11 @@ struct PathsOptions {
   std::vector<std::string> corners;
 };
 
+// the text of the timed paths report
+std::string report_text(const std::vector<PathRun>& runs, const std::vector<PathCase>& cases,
+                        const std::vector<std::string>& refused, const PathsOptions& options,
+                        const std::string& runs_folder);
+
 int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsOptions& options);
 
 }
