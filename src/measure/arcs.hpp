@@ -69,7 +69,7 @@ struct ArcLimits {
   int bisections = 40;
 };
 
-// the simulator's name for the circuit of each kind of arc, which differ in their sources
+// the loaded circuit of each kind of arc, since the kinds differ in their sources
 std::string circuit_name(const cell::TimingArc& arc);
 
 // one transient: an edge of an arc at one input transition and load
