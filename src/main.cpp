@@ -135,7 +135,7 @@ std::vector<std::tuple<std::string, double, double>> arc_corners(const cell::Set
   return corners;
 }
 
-// every combinational cell of the list, or CI's sample; sequential arcs wait for a released flip-flop
+// every combinational cell of the list, or CI's sample; the flip-flops' sequential arcs are not built yet
 std::vector<std::string> arc_cells(const cell::Settings& settings, const cell::Kit& kit, const std::string& set) {
   if (set == "sample") return settings.arc_sample;
   std::vector<std::string> names;
