@@ -319,3 +319,25 @@ TEST(Release, LogicCellWithoutArcsIsLeftOutOfATimedFile) {
   EXPECT_NE(report.find("| " + untimed + " | no | a logic cell without timing groups"), std::string::npos) << report;
   EXPECT_NE(report.find("| " + passing + " | yes |"), std::string::npos) << report;
 }
+
+TEST(KitTiming, ThreeStateOutputIndexedFromItsOwnCapacitance) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Kit kit(cell::read_settings(URRAIL_TESTS "/../urrail.toml"));
+  auto offsets = write::three_state_offsets(kit.reference(), "sky130_fd_sc_hd__ebufn_4");
+  ASSERT_EQ(offsets.size(), 1u);
+  EXPECT_EQ(offsets[0].pin, "Z");
+  EXPECT_DOUBLE_EQ(offsets[0].first_load, 0.0057039);
+  EXPECT_DOUBLE_EQ(offsets[0].own, 0.005204);
+  EXPECT_TRUE(write::three_state_offsets(kit.reference(), "sky130_fd_sc_hd__inv_1").empty());
+  EXPECT_ANY_THROW(write::three_state_offsets(kit.reference(), "nokit__inv_1"));
+
+  // a first index just under the pin's own capacitance is no offset, and a garbled one fails
+  liberty::Group library = liberty::read_text(
+      "library (x) { cell (b) { pin (Z) { direction : output ; three_state : \"TE\" ; capacitance : 0.005 ;\n"
+      "  timing () { cell_rise (t) { index_1 (\"0.01, 0.02\") ; index_2 (\"0.0049, 0.01\") ; } } } }\n"
+      "  cell (c) { pin (Z) { direction : output ; three_state : \"TE\" ; capacitance : 0.005 ;\n"
+      "  timing () { cell_rise (t) { index_1 (\"0.01, 0.02\") ; index_2 (\"0.005x, 0.01\") ; } } } } }\n",
+      "test");
+  EXPECT_TRUE(write::three_state_offsets(library, "b").empty());
+  EXPECT_ANY_THROW(write::three_state_offsets(library, "c"));
+}

@@ -85,4 +85,28 @@ std::map<std::string, KitTiming> read_kit_timing(const std::string& path) {
   return medians;
 }
 
+std::vector<IndexOffset> three_state_offsets(const liberty::Group& kit, const std::string& cell) {
+  std::vector<IndexOffset> offsets;
+  const liberty::Group* group = kit.child("cell", cell);
+  if (!group) throw std::runtime_error("the kit's Liberty has no cell " + cell);
+  for (const liberty::Group* pin : group->children("pin")) {
+    if (!pin->simple("three_state")) continue;
+    auto own = pin->simple("capacitance");
+    if (!own) continue;
+    for (const liberty::Group* timing : pin->children("timing"))
+      for (const liberty::Group* table : timing->children("cell_rise")) {
+        const liberty::Attribute* index = table->attribute("index_2");
+        if (!index || index->values.empty()) throw std::runtime_error(cell + ": a kit table without index_2");
+        std::string text = index->values[0].text;
+        double first = liberty::number(text.substr(0, text.find(',')), cell + " index_2");
+        double capacitance = liberty::number(*own, cell + " capacitance");
+        if (first >= capacitance) {
+          offsets.push_back({pin->names.at(0), first, capacitance});
+          return offsets;
+        }
+      }
+  }
+  return offsets;
+}
+
 }

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "liberty/liberty.hpp"
+
 #include <map>
 #include <string>
 #include <vector>
@@ -22,5 +24,16 @@ double median(std::vector<double> values);
 
 // each cell's median relative error over the rows of signoff's models/reference.CORNER.csv
 std::map<std::string, KitTiming> read_kit_timing(const std::string& path);
+
+// where the kit indexes a three-state output's tables by the load with that output's own capacitance, in the
+// library's capacitive unit
+struct IndexOffset {
+  std::string pin;
+  double first_load = 0;
+  double own = 0;
+};
+
+// the three-state outputs of the cell whose delay tables start at the pin's own capacitance or above
+std::vector<IndexOffset> three_state_offsets(const liberty::Group& kit, const std::string& cell);
 
 }

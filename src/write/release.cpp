@@ -80,8 +80,8 @@ std::map<std::string, KitTiming> judged_kit_timing(const cell::Settings& setting
   return judged;
 }
 
-std::string kit_timing_report(const cell::Settings& settings, const std::map<std::string, KitTiming>& judged,
-                              const std::string& provenance) {
+std::string kit_timing_report(const cell::Settings& settings, const liberty::Group& kit,
+                              const std::map<std::string, KitTiming>& judged, const std::string& provenance) {
   std::ostringstream report;
   report << "# Kit timing\n\nWritten by `" << provenance << "` from signoff's `" << kit_timing_path(settings)
          << "`. Each cell's median relative error of its delays and transitions against the kit's tables at "
@@ -97,6 +97,12 @@ std::string kit_timing_report(const cell::Settings& settings, const std::map<std
     }
     report << " | " << (entry.median <= kit_timing_bound ? "yes" : "no") << " |\n";
   }
+  for (const auto& [name, entry] : judged)
+    for (const auto& offset : three_state_offsets(kit, name))
+      report << "\nThe kit indexes the tables of " << name << "'s " << offset.pin << " by the total load, from "
+             << liberty::format_number(offset.first_load) << " with " << offset.pin << "'s own "
+             << liberty::format_number(offset.own) << " in it, where ours hold the load outside the cell, so "
+             << name << "'s median carries that offset, which can only raise it.\n";
   return report.str();
 }
 
@@ -217,7 +223,7 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
       comment += "\nextrapolated: the temperature lies outside the -40 to 125 C over which the device models are qualified.";
     outputs.emplace_back(build + "/lib/" + settings.library + "__" + corner + ".lib", liberty::print(library, comment));
   }
-  if (!judged.empty()) outputs.emplace_back(build + "/reports/kit_timing.md", kit_timing_report(settings, judged, provenance));
+  if (!judged.empty()) outputs.emplace_back(build + "/reports/kit_timing.md", kit_timing_report(settings, kit.reference(), judged, provenance));
   outputs.emplace_back(build + "/reports/release.md", release_report(settings, released, left_out, provenance));
   for (const auto& name : released)
     outputs.emplace_back(build + "/rail/" + name + ".rail",
