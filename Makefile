@@ -16,7 +16,7 @@ export OMP_NUM_THREADS := 1
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := true
 
-.PHONY: all setup urrail netlists characterise arcs write verify compare release library mapping paths readers pending signoff unit test clean
+.PHONY: all setup urrail netlists characterise arcs simulate write verify compare release library mapping paths readers pending signoff unit test clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -62,13 +62,18 @@ $(BUILD)/results/%/arcs.json: $(BUILD)/netlists/%.spice decks/arc_tran.sp $(URRA
 	  { cat $(BUILD)/runs/arcs/$*/out.txt; exit 1; }
 	@cat $(BUILD)/runs/arcs/$*/out.txt
 
-arcs: characterise
+arcs: netlists
 	@$(MAKE) --no-print-directory $(STAMPS)/arcs
 
 $(STAMPS)/arcs: $(foreach cell,$(ARC_CELLS),$(BUILD)/results/$(cell)/arcs.json)
 	@mkdir -p $(STAMPS) && touch $@
 
-write: arcs
+# both benches in one make, which needs neither's results for the other, so that -j keeps every core busy across
+# the two
+simulate: netlists
+	@$(MAKE) --no-print-directory $(STAMPS)/arcs $(STAMPS)/characterise
+
+write: simulate
 	@$(MAKE) --no-print-directory $(STAMPS)/write
 
 $(STAMPS)/write: $(STAMPS)/characterise $(STAMPS)/arcs
@@ -132,7 +137,7 @@ readers: release
 
 # stage by stage, each timed
 test:
-	@for stage in unit netlists characterise arcs write verify compare release mapping paths readers pending signoff; do \
+	@for stage in unit netlists simulate write verify compare release mapping paths readers pending signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage ARCS=sample || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
