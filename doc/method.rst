@@ -151,7 +151,7 @@ Pin capacitance
 
 ``decks/pin_cap.sp`` holds the leakage deck's circuit, turns on a 1 V AC source on the pin under test, sweeps 1, 10 and 100 MHz and prints the pin's source current. The capacitance is the imaginary part of the current into the cell over the angular frequency. The figure is the one at 10 MHz, and a pin whose three figures do not lie within 1% of it fails, since it is then no plain capacitance. Every input is swept in every input state at each ladder voltage at 85 C, and the pin's ``capacitance`` is the mean over its states. The output of a three-state cell (Z of ebufn_4) is swept with its driver off, in every state whose ``three_state`` function is true, held once at 0 V and once at its rail by a source of its own on a circuit loaded after the inputs. A flip-flop's inputs are swept in its stored states on the clocked deck, one after another on one clocking.
 
-The mean of the rails reads low against the charge of a whole edge, since it misses what the gate-drain capacitance takes while the output swings, and OpenSTA's arrivals along a chain ran early by up to 11.3% on it. An input that is the related pin of a timed arc is therefore written from the arc bench. Its ``rise_capacitance`` and ``fall_capacitance`` are the charge that its source delivers over the window of each of its edges, over the swing, the median over an arc's points and the largest over its arcs and side states. Its ``capacitance`` is their mean, as the kit writes its own. The charge is a property of the two states and not of the edge's speed, and it varies by under 0.5% over an arc's grid. A pin of no timed arc keeps the AC figure. A three-state output of a timed cell carries no ``capacitance``, because OpenSTA adds a driver's own pin capacitance to the load at which it reads the driver's tables, and those tables hold the external load with the cell's own output capacitance inside the extraction. The figure with the driver off is then missing where a disabled ebufn_4 loads another driver on a bus. For Z of ebufn_4, ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge`` holds the mean of the rails to the charge of a 20 ns ramp within 10%.
+The mean of the rails reads low against the charge of a whole edge, since it misses what the gate-drain capacitance takes while the output swings, and OpenSTA's arrivals along a chain ran early by up to 11.3% on it. An input that is the related pin of a timed arc is therefore written from the arc bench. Its ``rise_capacitance`` and ``fall_capacitance`` are the charge that its source delivers over the window of each of its edges, over the swing, the median over an arc's points and the largest over its arcs and side states. Its ``capacitance`` is their mean, as the kit writes its own. The charge is a property of the two states and not of the edge's speed, and it varies by under 0.5% over an arc's grid. A pin of no timed arc keeps the AC figure. Every three-state output carries its capacitance with the driver off, timed or not, since a disabled driver on a bus loads the driver that is on. Its tables keep the load outside the cell as ``index_2``, as signoff simulates them, so OpenSTA, which adds a driver's own pin capacitance to the load at which it reads that driver's tables, reads a three-state driver slower than it is by the table's slope times that capacitance. The timed paths measure that pessimism. For Z of ebufn_4, ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge`` holds the mean of the rails to the charge of a 20 ns ramp within 10%, and ``urrail verify`` holds the written figure of every candidate file to a transient of its own (Verification).
 
 =========================  ===========  ==================  ===================  ===================
 pin, at 85 C and 1.80 V    AC (fF)      states' range (fF)  written, rise/fall   kit, 25 C (fF)
@@ -159,7 +159,7 @@ pin, at 85 C and 1.80 V    AC (fF)      states' range (fF)  written, rise/fall  
 inv_1 A                    2.06         1.89 to 2.23        2.47 / 2.47          2.30
 ebufn_4 A                  2.21         2.04 to 2.38        2.70 / 2.70          2.49
 ebufn_4 TE_B               6.37         4.78 to 7.96        7.22 / 7.54          6.87
-ebufn_4 Z, driver off      9.06         4.40 to 15.04       none                 5.20
+ebufn_4 Z, driver off      9.06         4.40 to 15.04       9.06                 5.20
 =========================  ===========  ==================  ===================  ===================
 
 Z's figure depends on A. With A at Z's level, the off stack's data transistor is on and adds the stack's inner node to Z.

@@ -8,12 +8,12 @@ On a fresh machine, from the repository's root, as root:
 
 | purpose | command |
 |---|---|
-| the main job on the default cells and corners, with the arcs of every combinational cell | `make setup && make -j2` |
+| the main job on the default cells and corners, with the arcs of every combinational cell, signed off by `signoff run signoff/library.toml` | `make setup && make -j2` |
 | the tests: unit tests, the flow with the arcs of CI's sample, `urrail verify`, signoff's kit timing comparison, the mapping check, the timed paths, OpenSTA on the written libraries and `signoff run` | `make setup && make -j2 test` |
 
-`make setup` installs the Debian packages that the build uses. The tools named below must already be on the machine.
+`make setup` installs the Debian packages that the build uses. The tools named below must already be on the machine. `make -j N` runs one process a cell in each stage and fills N cores.
 
-The main job writes the candidate libraries to `build/candidate/`, the comparison libraries to `build/compare/`, the reports to `build/reports/`, and the released libraries and rail tables, holding only the cells that passed every check, to `build/lib/` and `build/rail/`. Before release it runs `signoff run signoff/compare.toml` on the comparison library at `tt_025C_1v80`, which carries timing, and a cell whose delays and transitions there have a median error over 10% against the kit's tables is left out of every released corner.
+The main job writes the candidate libraries to `build/candidate/`, the comparison libraries to `build/compare/`, the reports to `build/reports/`, and the released libraries and rail tables, holding only the cells that passed every check, to `build/lib/` and `build/rail/`. Before release it runs `signoff run signoff/compare.toml` on the comparison library at `tt_025C_1v80`, which carries timing, and a cell whose delays and transitions there have a median error over 10% against the kit's tables is left out of every released corner. A released file that times any cell times every logic cell in it, so a logic cell without arcs (one outside CI's arc sample under `make test`) is left out and named in `build/reports/release.md`. The main job ends with `signoff run signoff/library.toml` over every cell of its list.
 
 ## Tools
 
@@ -24,9 +24,11 @@ The main job writes the candidate libraries to `build/candidate/`, the compariso
 | OpenSTA (`sta`) | reads the written libraries in the tests, and times the chains of `urrail paths` |
 | Yosys, Icarus Verilog (`iverilog`, `vvp`) | the mapping check on the released libraries, with the kit's functional Verilog models |
 | `signoff` | the project's sign-off, `signoff run signoff/urrail.toml`, and the kit timing comparison before release, `signoff run signoff/compare.toml` |
-| CMake, g++, Eigen 3.4, OpenSSL, toml++, nlohmann-json, GoogleTest | the build |
+| CMake, g++, Eigen 3.4, OpenSSL, toml++, nlohmann-json, GoogleTest, jemalloc | the build |
 
 The kit is found through `$PDK_ROOT/sky130A`.
+
+urrail is linked with jemalloc, because libngspice loads the kit's model files through many small allocations and glibc's malloc makes each load after the first in a process about three times slower.
 
 `signoff` is a tool that the project needs and does not build. Its run includes the planted faults of `signoff/urrail.toml`, each of which builds urrail afresh in a copy of the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
@@ -41,12 +43,12 @@ The kit is found through `$PDK_ROOT/sky130A`.
 | `urrail fit --cell CELL` | derives the knots from the stored points again and prints them |
 | `urrail write` | writes every candidate file and rail table, and the comparison libraries with their rail tables |
 | `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, plays each rail table's RC back against a fresh extraction with resistance, holds each three-state disable arc to direct runs, and exits 1 on a miss that `signoff/pending` does not list |
-| `urrail release` | copies the cells that passed every check, and whose kit timing median in signoff's `build/signoff/compare/models/reference.tt_025C_1v80.csv` is within 10%, into `build/lib/` and `build/rail/`, and writes `build/reports/kit_timing.md` |
+| `urrail release` | copies the cells that passed every check, and whose kit timing median in signoff's `build/signoff/compare/models/reference.tt_025C_1v80.csv` is within 10%, into `build/lib/` and `build/rail/`, leaves out a logic cell without timing from a file that times any cell, and writes `build/reports/kit_timing.md` and `build/reports/release.md` |
 | `urrail map` | maps `tests/cases/map/small.v` (registers, by `dfflibmap` and abc) and `tests/cases/map/logic.v` (logic, by abc's default script) onto each released library with Yosys, simulates each result beside its RTL, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail paths` | times each chain of `tests/cases/paths/` with OpenSTA on every released library and with ngspice on the extracted netlists, writes `build/reports/timed_paths.md`, and exits 1 when a chain's arrival differs by more than 10% |
 | `urrail pending` | fails when a row of `signoff/pending` covers an accuracy check |
 
-Each takes `--config FILE` (default `urrail.toml`) and `--arcs all|sample` (default `all`). `all` takes every combinational cell of the list, and `sample` the list's `arc_sample` (inv_1, nand2_1, mux2i_2 and ebufn_4), which `make test` uses. A cell outside the set is written with its leakage, capacitance and rail figures and no timing groups. The flip-flops' arcs wait until a flip-flop is released. The Makefile runs the commands in order, and `make -j` is the only job control.
+Each takes `--config FILE` (default `urrail.toml`) and `--arcs all|sample` (default `all`). `all` takes every combinational cell of the list, and `sample` the list's `arc_sample` (inv_1, nand2_1, mux2i_2, ebufn_4 and buf_2), which `make test` uses. A cell outside the set is written to the candidate files with its leakage, capacitance and rail figures and no timing groups, and is left out of the released files. The flip-flops' sequential arcs are not built yet (`signoff/pending`). The Makefile runs the commands in order, and `make -j` is the only job control.
 
 ## Mapping a design onto a released library
 
@@ -66,7 +68,7 @@ write_verilog -noattr top_mapped.v
 
 and run `TMPDIR=/tmp TERM=dumb yosys -s map.ys`. abc hangs when `TERM` is unset. `select -assert-none t:$*` stops the script if any cell of the netlist is not a library cell, and `stat -liberty` gives the cell counts and the area. The mapped netlist simulates on the kit's functional models, `libs.ref/sky130_fd_sc_hd/verilog/primitives.v` and `sky130_fd_sc_hd.v`, with `iverilog -DFUNCTIONAL -DUNIT_DELAY=#1`.
 
-abc's default script needs a buffer in the library, and crashes with "ABC failed with status B" without one. Every released library holds buf_2 while it passes its checks. `dfflibmap` needs a flip-flop only where the design has registers, and no released library holds one yet (`signoff/pending`). Yosys keeps abc's reading of a library in `$TMPDIR`, named by the library's path, and a library written again at the same path within the same second is mapped by its old functions. `-liberty_args "-M 0"`, abc's default, makes abc read the file itself.
+abc's default script needs a buffer in the library, and crashes with "ABC failed with status B" without one. Every released library holds buf_2, with its timing, while it passes its checks. `dfflibmap` needs a flip-flop only where the design has registers, and no released library holds one yet (`signoff/pending`). Yosys keeps abc's reading of a library in `$TMPDIR`, named by the library's path, and a library written again at the same path within the same second is mapped by its old functions. `-liberty_args "-M 0"`, abc's default, makes abc read the file itself.
 
 ## Committed results
 
