@@ -373,6 +373,9 @@ Verification
    * - disable arcs
      - ``cell_rise``, ``cell_fall`` and their transitions of every three-state disable arc of each candidate file at its middle grid point and the centre of the grid cell below it, against direct runs of the bench's definition on a fresh extraction
      - 5% or 2 ps
+   * - three-state capacitance
+     - the ``capacitance`` of every three-state output of each candidate file, against the charge over swing of a 2 ns ramp between the rails on that output with the driver off, in a transient on a fresh extraction at that file's corner, the mean over the states that turn the output off and both directions
+     - 10%
    * - kit timing, per cell
      - signoff's comparison of the comparison library's delays and transitions at ``tt_025C_1v80`` with the kit's tables, read by ``urrail release``
      - the cell's median relative error at most 10%
@@ -532,8 +535,8 @@ Independent numbers
      - the rendered decks of TE_B and Z of ebufn_4 by the ngspice program, within 0.1%
      - ``Simulation.PinCapacitanceMatchesStandaloneDecks``
    * - three-state output capacitance
-     - the charge of a 20 ns ramp of Z with the driver off, within 10%
-     - ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge``
+     - the charge of a 20 ns ramp of Z with the driver off, within 10%, and verify's 2 ns steps of Z both ways in both off states, whose mean must lie within 10% of the mean of the rails, with every source's charge of one step balanced within 1% in a run of the ngspice program
+     - ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge``, ``Simulation.ThreeStateStepsAgainstTheWrittenFigureWithEveryChargeBalanced``
    * - stored state of a flip-flop
      - Q in the transient and in each operating point, and a standalone run within 0.1%
      - ``Simulation.EveryStoredStateThroughTheFlipFlopsOwnClock``
@@ -598,6 +601,10 @@ Each fault is a ``[[fault]]`` entry of ``signoff/urrail.toml``, which signoff pl
      - the rail table's decap column holds the greatest of the states' decap
      - inv_1
      - the rail playback
+   * - ``three_state_cap_2x``
+     - the writer doubles the ``capacitance`` of every three-state output
+     - ebufn_4
+     - the three-state capacitance check
 
 Doubling nfet X0 moves no figure past the bound. The largest changes are 0.61 pA on VPWR's group in !A1&A2&!B1&B2&!C1&C2 at ``tt_085C_1v98`` and 0.56 pA on VGND in !A1&!A2&!B1&B2&!C1&!C2 at 1.95 V, under the 1 pA floor.
 

@@ -8,6 +8,7 @@
 #include "spice/session.hpp"
 #include "spice/sha256.hpp"
 #include "verify/direct.hpp"
+#include "verify/three_state.hpp"
 #include "verify/verify.hpp"
 #include "write/library.hpp"
 
@@ -17,6 +18,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <map>
 #include <regex>
 #include <sstream>
@@ -380,6 +382,62 @@ TEST(Simulation, ThreeStateOutputCapacitanceAgainstItsCharge) {
   double over_swing = -charge / 1.8;
   EXPECT_TRUE(close(small_signal, over_swing, 0.10, 0.0)) << "small signal " << small_signal << " F, charge over swing "
                                                           << over_swing << " F";
+}
+
+TEST(Simulation, ThreeStateStepsAgainstTheWrittenFigureWithEveryChargeBalanced) {
+  Fixture fixture("sky130_fd_sc_hd__ebufn_4", "three_state_steps");
+  measure::Simulator simulator;
+  measure::PinCapBench sweep(fixture.described, fixture.netlist, fixture.kit.models(), "tt", "decks/pin_cap.sp", nullptr,
+                             simulator);
+  double written = measure::mean_capacitance(sweep.outputs(85, 1.8)).at("Z");
+  verify::ThreeStateBench bench(fixture.described, fixture.netlist, fixture.kit.models(), "tt",
+                                "decks/three_state_tran.sp", simulator);
+  auto states = bench.measure("Z", 85, 1.8);
+  ASSERT_EQ(states.size(), 2u);
+  EXPECT_EQ(states[0].state, "!A&TE_B");
+  EXPECT_EQ(states[1].state, "A&TE_B");
+  EXPECT_EQ(bench.simulated(), 4);
+  verify::ThreeStateCheck check = verify::judge_three_state("tt_085C_1v80", "Z", written, states);
+  EXPECT_LE(check.ratio, 1.0) << "AC " << written << " F, transient " << check.transient << " F";
+  for (const auto& state : states)
+    std::cout << state.state << ": rising " << state.rise << " F, falling " << state.fall << " F; AC " << written
+              << " F\n";
+
+  // the falling step of one state by the ngspice program, each source's charge by its own integral
+  verify::StepLimits limits;
+  std::string deck = bench.deck("Z", fixture.state("A&TE_B"), false, 85, 1.8);
+  std::vector<std::string> sources;
+  std::istringstream lines(deck);
+  for (std::string line; std::getline(lines, line);)
+    if (line.rfind("V_", 0) == 0) sources.push_back(measure::lower(line.substr(0, line.find(' '))));
+  ASSERT_EQ(sources.size(), 7u);
+  char span[80];
+  std::snprintf(span, sizeof span, " from=%g to=%g\n", limits.start, limits.start + limits.ramp + limits.settle);
+  std::string control = measure::control_lines(deck).front() + "\n";
+  for (const auto& source : sources) control += "meas tran q_" + source + " integ i(" + source + ")" + span;
+  size_t start = deck.find(".control\n") + 9;
+  deck.replace(start, deck.find(".endc") - start, control);
+  fs::create_directories(fixture.folder + "/standalone");
+  std::ofstream(fixture.folder + "/standalone/.spiceinit") << "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+  std::ofstream(fixture.folder + "/standalone/deck.sp") << deck;
+  ASSERT_EQ(std::system(("cd " + fixture.folder +
+                         "/standalone && OMP_NUM_THREADS=1 ngspice -b deck.sp > out.txt 2>&1").c_str()), 0);
+  std::ifstream in(fixture.folder + "/standalone/out.txt");
+  std::regex value(R"(^q_(v_[a-z_]+)\s*=\s*([-+0-9.eE]+) from=.*$)");
+  std::smatch match;
+  std::map<std::string, double> charge;
+  for (std::string line; std::getline(in, line);)
+    if (std::regex_match(line, match, value)) charge[match[1].str()] = -std::stod(match[2].str());
+  ASSERT_EQ(charge.size(), sources.size()) << "see " << fixture.folder << "/standalone/out.txt";
+  double sum = 0, largest = 0;
+  for (const auto& [source, value] : charge) {
+    sum += value;
+    largest = std::max(largest, std::fabs(value));
+  }
+  EXPECT_LE(std::fabs(sum), 0.01 * largest) << "sum " << sum << " C, largest " << largest << " C";
+  EXPECT_DOUBLE_EQ(largest, std::fabs(charge.at("v_z")));
+  EXPECT_TRUE(close(charge.at("v_z") / -1.8, states[1].fall, 0.01, 0.0))
+      << "deck " << charge.at("v_z") / -1.8 << " F, session " << states[1].fall << " F";
 }
 
 namespace {

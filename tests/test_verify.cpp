@@ -7,6 +7,7 @@
 #include "verify/pending.hpp"
 #include "verify/playback.hpp"
 #include "verify/railread.hpp"
+#include "verify/three_state.hpp"
 #include "verify/verify.hpp"
 
 #include <gtest/gtest.h>
@@ -205,7 +206,8 @@ TEST(GlobMatch, Patterns) {
 TEST(RowsCoveringAccuracy, CatchesRowsThatExcuseAccuracy) {
   std::vector<std::string> keys = {"urrail:verify:unseen/*",   "urrail:*", "*", "urrail:verify:kit",
                                    "urrail:verify:*/" + inv,   "urrail:verify:kit/" + inv,
-                                   "urrail:verify:always_on/*"};
+                                   "urrail:verify:always_on/*", "urrail:verify:three_state/" + inv,
+                                   "urrail:verify:three*"};
   for (const auto& key : keys) {
     std::vector<PendingRow> rows = {{key, "reason", 1}};
     EXPECT_EQ(rows_covering_accuracy(rows, {inv}).size(), 1u) << key;
@@ -1057,4 +1059,279 @@ TEST(DisableCheck, GarbledTableThrows) {
                std::exception);
   EXPECT_THROW(read("index_1 (\"0.1, 0.01\") ; index_2 (\"0.001, 0.01\") ; values (\"0.02, 0.03\", \"0.04, 0.05\") ;"),
                std::runtime_error);
+}
+
+namespace {
+
+const std::string ebufn = "sky130_fd_sc_hd__ebufn_4";
+
+cell::Cell three_state_cell(const std::string& name, const std::string& three_state) {
+  cell::Cell described;
+  described.name = name;
+  for (const auto& input : {"A", "TE_B"}) {
+    cell::Pin pin;
+    pin.name = input;
+    pin.direction = "input";
+    pin.related_power_pin = "VPWR";
+    described.pins.push_back(pin);
+  }
+  cell::Pin output;
+  output.name = "Z";
+  output.direction = "output";
+  output.function = cell::Function::parse("A");
+  if (!three_state.empty()) output.three_state = cell::Function::parse(three_state);
+  output.related_power_pin = "VPWR";
+  described.pins.push_back(output);
+  return described;
+}
+
+// a candidate file at one corner holding the cell's pins as given
+CandidateLibrary candidate(const std::string& corner, double vdd, const std::string& pins,
+                           const std::string& cell = ebufn) {
+  std::string text = "library (\"case\") {\n  capacitive_load_unit (1, \"pf\") ;\n"
+                     "  default_operating_conditions : \"" + corner + "\" ;\n"
+                     "  operating_conditions (\"" + corner + "\") {\n    temperature : 85 ;\n    voltage : " +
+                     liberty::format_number(vdd) + " ;\n  }\n  cell (\"" + cell + "\") {\n" + pins + "  }\n}\n";
+  return {corner + ".lib", liberty::read_text(text, corner + ".lib")};
+}
+
+std::string z_pin(const std::string& capacitance) {
+  return "    pin (\"Z\") {\n      direction : output ;\n" +
+         (capacitance.empty() ? std::string() : "      capacitance : " + capacitance + " ;\n") +
+         "      three_state : \"TE_B\" ;\n    }\n";
+}
+
+// 9 fF over the two off states and both directions, no two figures alike
+std::vector<StepCapacitance> steps() { return {{"!A&TE_B", 8.8e-15, 9.3e-15}, {"A&TE_B", 8.7e-15, 9.2e-15}}; }
+
+struct Judged {
+  std::vector<ThreeStateCheck> checks;
+  std::vector<std::string> failures;
+  std::vector<std::string> calls;
+};
+
+Judged judge_outputs(const cell::Cell& described, const std::vector<CandidateLibrary>& libraries,
+                     const StepMeasure& measure = {}) {
+  Judged judged;
+  auto recorded = [&](const std::string& pin, double temperature, double vdd) {
+    judged.calls.push_back(pin + " " + liberty::format_number(temperature) + " " + liberty::format_number(vdd));
+    return measure ? measure(pin, temperature, vdd) : steps();
+  };
+  judge_three_state_outputs(described, libraries, recorded, judged.checks, judged.failures);
+  return judged;
+}
+
+}
+
+TEST(ThreeStateCapacitance, JustPastTenPercentEitherWayFails) {
+  EXPECT_DOUBLE_EQ(judge_three_state("c", "Z", 9e-15, steps()).transient, 9e-15);
+  EXPECT_LE(judge_three_state("c", "Z", 9.89e-15, steps()).ratio, 1.0);
+  EXPECT_GT(judge_three_state("c", "Z", 9.91e-15, steps()).ratio, 1.0);
+  EXPECT_LE(judge_three_state("c", "Z", 8.11e-15, steps()).ratio, 1.0);
+  EXPECT_GT(judge_three_state("c", "Z", 8.09e-15, steps()).ratio, 1.0);
+  EXPECT_NEAR(judge_three_state("c", "Z", 9.9e-15, steps()).error, 0.1, 1e-12);
+  EXPECT_NEAR(judge_three_state("c", "Z", 8.1e-15, steps()).error, -0.1, 1e-12);
+  EXPECT_GT(judge_three_state("c", "Z", 18e-15, steps()).ratio, 1.0);
+}
+
+TEST(ThreeStateCapacitance, FigureThatIsNotAPositiveNumberThrows) {
+  EXPECT_THROW(judge_three_state("c", "Z", 9e-15, {}), std::runtime_error);
+  EXPECT_THROW(judge_three_state("c", "Z", 9e-15, {{"TE_B", -9e-15, -9e-15}}), std::runtime_error);
+  EXPECT_THROW(judge_three_state("c", "Z", 9e-15, {{"TE_B", not_a_number, 9e-15}}), std::runtime_error);
+  EXPECT_THROW(judge_three_state("c", "Z", 0, steps()), std::runtime_error);
+}
+
+TEST(ThreeStateCapacitance, EachFileAtItsOwnCornerInItsOwnUnit) {
+  auto judged = judge_outputs(three_state_cell(ebufn, "TE_B"),
+                              {candidate("tt_085C_1v44", 1.44, z_pin("0.0091")), candidate("tt_085C_1v80", 1.8, z_pin("0.0089"))});
+  ASSERT_TRUE(judged.failures.empty()) << judged.failures.front();
+  EXPECT_EQ(judged.calls, (std::vector<std::string>{"Z 85 1.44", "Z 85 1.8"}));
+  ASSERT_EQ(judged.checks.size(), 2u);
+  EXPECT_EQ(judged.checks[0].corner, "tt_085C_1v44");
+  EXPECT_NEAR(judged.checks[0].written, 9.1e-15, 1e-24);
+  EXPECT_NEAR(judged.checks[1].written, 8.9e-15, 1e-24);
+  EXPECT_EQ(judged.checks[1].states.size(), 2u);
+}
+
+TEST(ThreeStateCapacitance, WorstCornerAndPinInBothOrders) {
+  auto low = candidate("tt_085C_1v44", 1.44, z_pin("0.0095"));
+  auto high = candidate("tt_085C_1v98", 1.98, z_pin("0.0102"));
+  for (const auto& order : {std::vector<CandidateLibrary>{low, high}, std::vector<CandidateLibrary>{high, low}}) {
+    auto judged = judge_outputs(three_state_cell(ebufn, "TE_B"), order);
+    ASSERT_EQ(judged.checks.size(), 2u);
+    EXPECT_EQ(worst(judged.checks)->corner, "tt_085C_1v98");
+    DirectResult direct;
+    direct.cell = ebufn;
+    direct.three_state = judged.checks;
+    auto miss = three_state_miss(direct);
+    ASSERT_TRUE(miss.has_value());
+    EXPECT_EQ(miss->key, "urrail:verify:three_state/" + ebufn);
+    EXPECT_NE(miss->text.find("tt_085C_1v98"), std::string::npos) << miss->text;
+  }
+
+  // the worst over pins
+  ThreeStateCheck first = judge_three_state("c", "Z", 9.5e-15, steps());
+  ThreeStateCheck second = judge_three_state("c", "Z2", 8.2e-15, steps());
+  EXPECT_EQ(worst({first, second})->pin, "Z2");
+  EXPECT_EQ(worst({second, first})->pin, "Z2");
+  DirectResult direct;
+  direct.cell = ebufn;
+  direct.three_state = {first};
+  EXPECT_FALSE(three_state_miss(direct).has_value());
+  direct.three_state = {first, second};
+  EXPECT_FALSE(three_state_miss(direct).has_value());
+  direct.three_state.push_back(judge_three_state("c", "Z3", 9.91e-15, steps()));
+  EXPECT_TRUE(three_state_miss(direct).has_value());
+}
+
+TEST(ThreeStateCapacitance, GarbledCapacitanceFails) {
+  auto judged = judge_outputs(three_state_cell(ebufn, "TE_B"), {candidate("tt_085C_1v80", 1.8, z_pin("9x"))});
+  EXPECT_TRUE(judged.checks.empty());
+  ASSERT_EQ(judged.failures.size(), 1u);
+  EXPECT_NE(judged.failures[0].find("tt_085C_1v80 Z"), std::string::npos) << judged.failures[0];
+  EXPECT_TRUE(judged.calls.empty());
+  DirectResult direct;
+  direct.cell = ebufn;
+  direct.three_state_failures = judged.failures;
+  ASSERT_TRUE(three_state_miss(direct).has_value());
+  EXPECT_NE(three_state_miss(direct)->text.find("9x"), std::string::npos) << three_state_miss(direct)->text;
+}
+
+TEST(ThreeStateCapacitance, MissingCapacitancePinOrCellFails) {
+  cell::Cell described = three_state_cell(ebufn, "TE_B");
+  auto good = candidate("tt_085C_1v80", 1.8, z_pin("0.009"));
+  std::vector<std::pair<CandidateLibrary, std::string>> cases = {
+      {candidate("tt_085C_1v44", 1.44, z_pin("")), "has no capacitance"},
+      {candidate("tt_085C_1v44", 1.44, "    pin (\"A\") {\n      direction : input ;\n    }\n"), "no pin Z"},
+      {candidate("tt_085C_1v44", 1.44, z_pin("0.009"), inv), "no cell " + ebufn}};
+  for (const auto& [broken, words] : cases) {
+    auto judged = judge_outputs(described, {good, broken});
+    EXPECT_EQ(judged.checks.size(), 1u);
+    ASSERT_EQ(judged.failures.size(), 1u) << words;
+    EXPECT_NE(judged.failures[0].find(words), std::string::npos) << judged.failures[0];
+    EXPECT_NE(judged.failures[0].find("tt_085C_1v44"), std::string::npos) << judged.failures[0];
+  }
+
+  auto without_conditions = liberty::read_text("library (\"case\") {\n  capacitive_load_unit (1, \"pf\") ;\n  cell (\"" +
+                                                   ebufn + "\") {\n" + z_pin("0.009") + "  }\n}\n",
+                                               "bare.lib");
+  auto judged = judge_outputs(described, {{"bare.lib", without_conditions}});
+  EXPECT_TRUE(judged.checks.empty());
+  EXPECT_EQ(judged.failures.size(), 1u);
+  EXPECT_FALSE(judge_outputs(described, {}).failures.empty());
+}
+
+TEST(ThreeStateCapacitance, CheckThatCannotRunFails) {
+  cell::Cell described = three_state_cell(ebufn, "TE_B");
+  auto file = candidate("tt_085C_1v80", 1.8, z_pin("0.009"));
+  auto judged = judge_outputs(described, {file}, [](const std::string&, double, double) -> std::vector<StepCapacitance> {
+    throw std::runtime_error("ngspice stopped");
+  });
+  EXPECT_TRUE(judged.checks.empty());
+  ASSERT_EQ(judged.failures.size(), 1u);
+  EXPECT_NE(judged.failures[0].find("ngspice stopped"), std::string::npos);
+  judged = judge_outputs(described, {file}, [](const std::string&, double, double) { return std::vector<StepCapacitance>{}; });
+  EXPECT_TRUE(judged.checks.empty());
+  EXPECT_EQ(judged.failures.size(), 1u);
+}
+
+TEST(ThreeStateCapacitance, CellWithoutThreeStateOutputGetsNoRows) {
+  auto judged = judge_outputs(three_state_cell(inv, ""), {candidate("tt_085C_1v80", 1.8, z_pin("9x"), inv)});
+  EXPECT_TRUE(judged.checks.empty());
+  EXPECT_TRUE(judged.failures.empty());
+  EXPECT_TRUE(judged.calls.empty());
+  DirectResult direct;
+  direct.cell = inv;
+  EXPECT_FALSE(three_state_miss(direct).has_value());
+}
+
+namespace {
+
+// a capacitor on the output, stepped by the source, its charge returned through the ground
+struct StepWave {
+  std::vector<double> time;
+  std::map<std::string, std::vector<double>> current;
+};
+
+StepWave capacitor_step(double farads, double swing, double held) {
+  StepWave wave;
+  // steps of 10 ps, the ramp from the 21st to the 221st, and half the current at each of its ends, where the
+  // trapezoidal rule meets the jump
+  for (int k = 0; k <= 320; ++k) {
+    double charging = k > 21 && k < 221 ? farads * swing / 2e-9 : k == 21 || k == 221 ? farads * swing / 4e-9 : 0.0;
+    wave.time.push_back(10e-12 * k);
+    wave.current["V_Z"].push_back(charging + held);
+    wave.current["V_VGND"].push_back(-charging - held);
+  }
+  return wave;
+}
+
+}
+
+TEST(StepCapacitance, ChargeOverSwingOfEitherDirection) {
+  for (double swing : {1.8, -1.8}) {
+    StepWave wave = capacitor_step(9e-15, swing, 1e-12);
+    double farads = 0;
+    EXPECT_EQ(step_capacitance(wave.time, wave.current, "V_Z", 0.2e-9, swing, {}, farads), "");
+    EXPECT_NEAR(farads, 9e-15, 9e-15 * 1e-3) << swing;
+  }
+}
+
+TEST(StepCapacitance, JustPastTheBalanceOrTheHeldCurrentFails) {
+  double farads = 0;
+  for (double scale : {0.991, 0.989}) {
+    StepWave wave = capacitor_step(9e-15, 1.8, 0);
+    for (auto& value : wave.current["V_VGND"]) value *= scale;
+    EXPECT_EQ(step_capacitance(wave.time, wave.current, "V_Z", 0.2e-9, 1.8, {}, farads).empty(), scale > 0.99) << scale;
+  }
+
+  // the held current over the 3 ns from the step's start against a hundredth of the step's charge, which holds it too
+  double limit = 0.01 * 9e-15 * 1.8 / (0.99 * 3e-9);
+  for (double held : {0.99 * limit, 1.01 * limit}) {
+    StepWave wave = capacitor_step(9e-15, 1.8, held);
+    EXPECT_EQ(step_capacitance(wave.time, wave.current, "V_Z", 0.2e-9, 1.8, {}, farads).empty(), held < limit) << held;
+  }
+}
+
+TEST(StepCapacitance, UnbalancedDriverOnOrWrongSenseFails) {
+  double farads = 0;
+  StepWave wave = capacitor_step(9e-15, 1.8, 0);
+  for (auto& value : wave.current["V_VGND"]) value *= 0.9;
+  EXPECT_NE(step_capacitance(wave.time, wave.current, "V_Z", 0.2e-9, 1.8, {}, farads).find("sum to"),
+            std::string::npos);
+
+  // a driver that is on holds the output's current through the step
+  wave = capacitor_step(9e-15, 1.8, 1e-6);
+  EXPECT_NE(step_capacitance(wave.time, wave.current, "V_Z", 0.2e-9, 1.8, {}, farads).find("not off"),
+            std::string::npos);
+
+  wave = capacitor_step(9e-15, 1.8, 0);
+  EXPECT_NE(step_capacitance(wave.time, wave.current, "V_Z", 0.2e-9, -1.8, {}, farads), "");
+  EXPECT_NE(step_capacitance(wave.time, wave.current, "V_A", 0.2e-9, 1.8, {}, farads), "");
+  EXPECT_NE(step_capacitance(wave.time, wave.current, "V_Z", 5e-9, 1.8, {}, farads), "");
+  wave.current["V_Z"].pop_back();
+  EXPECT_NE(step_capacitance(wave.time, wave.current, "V_Z", 0.2e-9, 1.8, {}, farads), "");
+}
+
+TEST(StoredDirect, ThreeStateFiguresAndFailuresAreKept) {
+  DirectResult direct;
+  direct.cell = ebufn;
+  direct.three_state.push_back(judge_three_state("tt_085C_1v80", "Z", 9.5e-15, steps()));
+  direct.three_state_failures.push_back("tt_085C_1v44 Z: pin Z has no capacitance");
+  DirectResult read = direct_from_json(nlohmann::json::parse(to_json(direct).dump()));
+  ASSERT_EQ(read.three_state.size(), 1u);
+  EXPECT_EQ(read.three_state[0].corner, "tt_085C_1v80");
+  EXPECT_DOUBLE_EQ(read.three_state[0].written, 9.5e-15);
+  EXPECT_DOUBLE_EQ(read.three_state[0].transient, 9e-15);
+  EXPECT_DOUBLE_EQ(read.three_state[0].ratio, direct.three_state[0].ratio);
+  ASSERT_EQ(read.three_state[0].states.size(), 2u);
+  EXPECT_EQ(read.three_state[0].states[1].state, "A&TE_B");
+  EXPECT_DOUBLE_EQ(read.three_state[0].states[1].fall, 9.2e-15);
+  EXPECT_EQ(read.three_state_failures, direct.three_state_failures);
+  EXPECT_TRUE(three_state_miss(read).has_value());
+
+  // a record without the three-state results is garbled
+  nlohmann::json old = to_json(direct);
+  old.erase("three_state");
+  EXPECT_THROW(direct_from_json(old), nlohmann::json::exception);
 }

@@ -182,9 +182,20 @@ nlohmann::json to_json(const DirectResult& result) {
     disable.push_back({{"corner", check.corner}, {"arc", check.arc}, {"table", check.table}, {"where", check.where},
                        {"transition", check.transition}, {"load", check.load}, {"written", check.written},
                        {"direct", check.direct}, {"ratio", check.ratio}});
+  nlohmann::json three_state = nlohmann::json::array();
+  for (const auto& check : result.three_state) {
+    nlohmann::json states = nlohmann::json::array();
+    for (const auto& state : check.states)
+      states.push_back({{"state", state.state}, {"rise", state.rise}, {"fall", state.fall}});
+    three_state.push_back({{"corner", check.corner}, {"pin", check.pin}, {"written", check.written},
+                           {"transient", check.transient}, {"error", check.error}, {"ratio", check.ratio},
+                           {"states", states}});
+  }
   return {{"cell", result.cell},
           {"disable", disable},
           {"disable_failures", result.disable_failures},
+          {"three_state", three_state},
+          {"three_state_failures", result.three_state_failures},
           {"unseen_voltages", voltages},
           {"unseen", checks(result.unseen)},
           {"liberty", checks(result.liberty)},
@@ -230,6 +241,17 @@ DirectResult direct_from_json(const nlohmann::json& entry) {
                               check.at("written").get<double>(), check.at("direct").get<double>(),
                               check.at("ratio").get<double>()});
   result.disable_failures = entry.at("disable_failures").get<std::vector<std::string>>();
+  for (const auto& check : entry.at("three_state")) {
+    ThreeStateCheck read{check.at("corner").get<std::string>(), check.at("pin").get<std::string>(),
+                         check.at("written").get<double>(),     check.at("transient").get<double>(),
+                         check.at("error").get<double>(),       check.at("ratio").get<double>(),
+                         {}};
+    for (const auto& state : check.at("states"))
+      read.states.push_back({state.at("state").get<std::string>(), state.at("rise").get<double>(),
+                             state.at("fall").get<double>()});
+    result.three_state.push_back(read);
+  }
+  result.three_state_failures = entry.at("three_state_failures").get<std::vector<std::string>>();
   result.always_on = entry.at("always_on").get<bool>();
   result.simulated = entry.at("simulated").get<int>();
   return result;

@@ -58,6 +58,25 @@ struct TimingCheck {
   double ratio = 0;
 };
 
+// one state that turns a three-state output off: the charge over swing of a rising and of a falling step
+struct StepCapacitance {
+  std::string state;
+  double rise = 0;
+  double fall = 0;
+};
+
+// a three-state output's written capacitance in one file against the mean of its steps' figures
+struct ThreeStateCheck {
+  std::string corner;
+  std::string pin;
+  double written = 0;
+  double transient = 0;
+  // relative to the transient figure, and its magnitude over the bound
+  double error = 0;
+  double ratio = 0;
+  std::vector<StepCapacitance> states;
+};
+
 struct DirectResult {
   std::string cell;
   std::vector<std::pair<std::string, std::vector<double>>> unseen_voltages;
@@ -70,6 +89,8 @@ struct DirectResult {
   std::vector<std::string> playback_failures;
   std::vector<TimingCheck> disable;
   std::vector<std::string> disable_failures;
+  std::vector<ThreeStateCheck> three_state;
+  std::vector<std::string> three_state_failures;
   bool always_on = false;
   int simulated = 0;
 };

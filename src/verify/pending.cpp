@@ -59,8 +59,8 @@ bool listed(const std::vector<PendingRow>& rows, const std::string& key) {
 }
 
 const std::vector<std::string>& accuracy_checks() {
-  static const std::vector<std::string> checks = {"kit",      "unseen",  "liberty", "always_on",
-                                                  "playback", "disable", "paths"};
+  static const std::vector<std::string> checks = {"kit",     "unseen", "liberty",    "always_on", "playback",
+                                                  "disable", "paths",  "three_state"};
   return checks;
 }
 

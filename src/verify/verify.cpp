@@ -12,6 +12,7 @@
 #include "verify/pending.hpp"
 #include "verify/playback.hpp"
 #include "verify/railread.hpp"
+#include "verify/three_state.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -66,6 +67,13 @@ std::string playback_text(const std::vector<PlaybackCheck>& checks) {
   return buffer;
 }
 
+std::string three_state_text(const ThreeStateCheck& check) {
+  char text[300];
+  std::snprintf(text, sizeof text, "worst ratio %.2f at %s %s (written %.4g fF, transient %.4g fF)", check.ratio,
+                check.corner.c_str(), check.pin.c_str(), check.written * 1e15, check.transient * 1e15);
+  return text;
+}
+
 DirectResult direct_in_process(const cell::Settings& settings, const cell::Kit& kit, const std::string& name,
                                const std::vector<CandidateLibrary>& candidates) {
   std::string build = settings.build;
@@ -90,6 +98,9 @@ DirectResult direct_in_process(const cell::Settings& settings, const cell::Kit& 
     }
     disable_checks(described, candidates, {netlist, kit.models(), settings.process, "decks/arc_tran.sp"},
                    direct.disable, direct.disable_failures);
+    direct.simulated +=
+        three_state_checks(described, candidates, {netlist, kit.models(), settings.process, "decks/three_state_tran.sp"},
+                           direct.three_state, direct.three_state_failures);
   } catch (const std::exception& error) {
     direct.unseen_failures.push_back(std::string("verification failed: ") + error.what());
   }
@@ -119,6 +130,8 @@ std::string rail_digest(const std::string& rail_path) {
 nlohmann::json inputs_of(const std::string& cell, const std::string& rail_path,
                          const std::vector<CandidateLibrary>& candidates) {
   nlohmann::json inputs;
+  // the checks that a record holds, so that a record made before a check was added is run again
+  inputs["checks"] = accuracy_checks();
   // the comment lines name the command that wrote the table, which a fault's copy runs under another name
   inputs["rail"] = fs::exists(rail_path) ? rail_digest(rail_path) : "";
   for (const auto& candidate : candidates) inputs["candidates"][candidate.path] = cell_digest(candidate.library, cell);
@@ -170,6 +183,15 @@ std::vector<Miss> kit_misses(const Comparison& gated, double gate_percent) {
   if (!gated.failure.empty() && !cell_failed)
     misses.push_back({accuracy_key("kit", ""), "", "kit comparison at " + gated.corner + ": " + gated.failure});
   return misses;
+}
+
+std::optional<Miss> three_state_miss(const DirectResult& direct) {
+  const ThreeStateCheck* found = worst(direct.three_state);
+  if (direct.three_state_failures.empty() && direct.three_state.empty()) return std::nullopt;
+  if (direct.three_state_failures.empty() && found->ratio <= 1.0) return std::nullopt;
+  return Miss{accuracy_key("three_state", direct.cell), direct.cell,
+              "three-state capacitance: " +
+                  (direct.three_state_failures.empty() ? three_state_text(*found) : direct.three_state_failures.front())};
 }
 
 int judge_misses(std::vector<Miss>& misses, const std::vector<PendingRow>& rows,
@@ -274,7 +296,22 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
     }
   }
 
-  std::ostringstream unseen_report, liberty_report, always_on_report, playback_report, disable_report;
+  std::ostringstream unseen_report, liberty_report, always_on_report, playback_report, disable_report, three_state_report;
+  three_state_report << "# Three-state output capacitance\n\nWritten by `" << options.provenance
+                     << "`. The written capacitance of each three-state output in each candidate file, against the "
+                        "charge over swing of a step on that output with the driver off, in a transient on a fresh "
+                        "extraction at that file's own temperature and voltage. A source on the output ramps it "
+                        "from one rail to the other in "
+                     << liberty::format_number(StepLimits{}.ramp * 1e9)
+                     << " ns, rising and falling, in every state that turns the output off, and its charge from the "
+                        "ramp's start to "
+                     << liberty::format_number(StepLimits{}.settle * 1e9)
+                     << " ns after its end is divided by the swing. The transient figure is the mean over those "
+                        "states and both directions, as the written figure is the mean of an AC sweep over the same "
+                        "states and both rails. Bound: "
+                     << three_state_bound * 100
+                     << "% of the transient figure. A ratio is the error over the bound. Each state's figure is "
+                        "given rising / falling.\n";
   disable_report << "# Three-state disable arcs\n\nWritten by `" << options.provenance
                  << "`. Each disable arc's cell_rise and cell_fall at the middle grid point and at the centre of the "
                     "grid cell below it, against direct runs of the arc bench's definition on a fresh extraction. "
@@ -378,6 +415,28 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
         std::cout << name << ": disable arcs worst ratio " << ratio_text(disable_worst->ratio) << " ("
                   << disable_worst->corner << " " << disable_worst->table << " " << disable_worst->where << ")\n";
     }
+    if (!direct.three_state.empty() || !direct.three_state_failures.empty()) {
+      three_state_report << "\n## " << name << "\n\n| corner | cell | pin | written (fF) | transient (fF) | error | "
+                            "ratio | states (fF) |\n|---|---|---|---|---|---|---|---|\n";
+      for (const auto& check : direct.three_state) {
+        std::string states;
+        for (const auto& state : check.states) {
+          char figure[160];
+          std::snprintf(figure, sizeof figure, "%s%s: %.4g / %.4g", states.empty() ? "" : ", ", state.state.c_str(),
+                        state.rise * 1e15, state.fall * 1e15);
+          states += figure;
+        }
+        char row[400];
+        std::snprintf(row, sizeof row, "| %s | %s | %s | %.4g | %.4g | %+.2f%% | %.2f | ", check.corner.c_str(),
+                      name.c_str(), check.pin.c_str(), check.written * 1e15, check.transient * 1e15,
+                      check.error * 100, check.ratio);
+        three_state_report << row << states << " |\n";
+      }
+      for (const auto& failure : direct.three_state_failures) three_state_report << "- failed: " << failure << "\n";
+      if (const ThreeStateCheck* found = worst(direct.three_state))
+        std::cout << name << ": three-state capacitance " << three_state_text(*found) << "\n";
+      if (auto miss = three_state_miss(direct)) misses.push_back(*miss);
+    }
     std::cout << name << ": rail playback worst " << playback_text(direct.playback) << "\n";
     std::cout << name << ": unseen voltages worst " << worst_text(direct.unseen) << "\n";
     std::cout << name << ": candidate Liberty worst " << worst_text(direct.liberty) << "\n";
@@ -421,6 +480,7 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
   spice::write_atomic(reports + "/always_on.md", always_on_report.str());
   spice::write_atomic(reports + "/playback.md", playback_report.str());
   spice::write_atomic(reports + "/disable_arcs.md", disable_report.str());
+  spice::write_atomic(reports + "/three_state_capacitance.md", three_state_report.str());
   spice::write_atomic(reports + "/misses.txt", listing.str());
   spice::write_atomic(reports + "/verify.json", verdict.dump(1) + "\n");
 

@@ -44,6 +44,10 @@ bool excused(const std::string& miss_key, const std::string& cell, const std::ve
 // a miss for each cell past G or whose comparison failed, and for a comparison that could not be made
 std::vector<Miss> kit_misses(const Comparison& gated, double gate_percent);
 
+// a failed three-state check, or an output past its bound; a cell without a three-state output has no figure and
+// no miss
+std::optional<Miss> three_state_miss(const DirectResult& direct);
+
 // marks the misses that the list excuses and counts the rest
 int judge_misses(std::vector<Miss>& misses, const std::vector<PendingRow>& rows,
                  const std::vector<std::string>& corners);
