@@ -388,6 +388,8 @@ Verification
 
 The library figure, the median of every characterised cell's median with each cell once, and the median pooled over every state are reported in ``kit_leakage.md`` beside the per-cell medians, and gate nothing. The comparison at ``tt_100C_1v80`` is reported and not gated.
 
+The three-state capacitance check reads which pins are three-state outputs, and which states turn them off, from the kit's ``three_state`` functions, so a pin or a ``capacitance`` missing from a candidate file fails. ``decks/three_state_tran.sp`` holds the output at one rail from its operating point, ramps it to the other in 2 ns from 0.2 ns, and holds it for 1 ns more, with a step of at most 20 ps. Every source's charge over the step must sum to zero within 1% of the largest, and the output's current before the step, carried over the whole step, must stay under 1% of the step's charge, or the driver is taken to be on and the check fails. A probe of the rendered deck of ebufn_4 at 85 C and 1.80 V gave a mean of 9.36, 9.38 and 9.47 fF with ramps of 1, 2 and 20 ns. In the run ``urrail --arcs sample verify --cell sky130_fd_sc_hd__ebufn_4`` at commit 9f73da9, after ``make -j2 write ARCS=sample``, Z's written figure lay 0.6%, 1.8%, 3.4% and 5.1% below the transient mean at 1.44, 1.62, 1.80 and 1.98 V (``reports/three_state_capacitance.md``). The rising step with A high reads 10.1 to 10.5 fF and the one with A low 8.1 to 8.5 fF, so the spread between states and directions is wider than the error of the mean. The check's 16 transients took about 2 s, and the load of its own circuit 137 s of the 501 s that the cell's verification took, since a later model load in one libngspice process is several times slower than the first.
+
 Kit comparison and G
 ^^^^^^^^^^^^^^^^^^^^
 

@@ -40,7 +40,7 @@ The kit is found through `$PDK_ROOT/sky130A`.
 | `urrail arc-cells` | lists the cells whose arcs are characterised |
 | `urrail fit --cell CELL` | derives the knots from the stored points again and prints them |
 | `urrail write` | writes every candidate file and rail table, and the comparison libraries with their rail tables |
-| `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, plays each rail table's RC back against a fresh extraction with resistance, holds each three-state disable arc to direct runs, and exits 1 on a miss that `signoff/pending` does not list |
+| `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, plays each rail table's RC back against a fresh extraction with resistance, holds each three-state disable arc to direct runs and each three-state output's capacitance to the charge of a step on it, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail release` | copies the cells that passed every check, and whose kit timing median in signoff's `build/signoff/compare/models/reference.tt_025C_1v80.csv` is within 10%, into `build/lib/` and `build/rail/`, and writes `build/reports/kit_timing.md` |
 | `urrail map` | maps `tests/cases/map/small.v` (registers, by `dfflibmap` and abc) and `tests/cases/map/logic.v` (logic, by abc's default script) onto each released library with Yosys, simulates each result beside its RTL, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail paths` | times each chain of `tests/cases/paths/` with OpenSTA on every released library and with ngspice on the extracted netlists, writes `build/reports/timed_paths.md`, and exits 1 when a chain's arrival differs by more than 10% |
