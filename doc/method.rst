@@ -373,6 +373,9 @@ Verification
    * - disable arcs
      - ``cell_rise``, ``cell_fall`` and their transitions of every three-state disable arc of each candidate file at its middle grid point and the centre of the grid cell below it, against direct runs of the bench's definition on a fresh extraction
      - 5% or 2 ps
+   * - three-state capacitance
+     - the ``capacitance`` of every three-state output of each candidate file, against the charge over swing of a 2 ns ramp between the rails on that output with the driver off, in a transient on a fresh extraction at that file's corner, the mean over the states that turn the output off and both directions
+     - 10%
    * - kit timing, per cell
      - signoff's comparison of the comparison library's delays and transitions at ``tt_025C_1v80`` with the kit's tables, read by ``urrail release``
      - the cell's median relative error at most 10%
@@ -384,6 +387,8 @@ Verification
      - no mismatch in 500 cycles
 
 The library figure, the median of every characterised cell's median with each cell once, and the median pooled over every state are reported in ``kit_leakage.md`` beside the per-cell medians, and gate nothing. The comparison at ``tt_100C_1v80`` is reported and not gated.
+
+The three-state capacitance check reads which pins are three-state outputs, and which states turn them off, from the kit's ``three_state`` functions, so a pin or a ``capacitance`` missing from a candidate file fails. ``decks/three_state_tran.sp`` holds the output at one rail from its operating point, ramps it to the other in 2 ns from 0.2 ns, and holds it for 1 ns more, with a step of at most 20 ps. Every source's charge over the step must sum to zero within 1% of the largest, and the output's current before the step, carried over the whole step, must stay under 1% of the step's charge, or the driver is taken to be on and the check fails. A probe of the rendered deck of ebufn_4 at 85 C and 1.80 V gave a mean of 9.36, 9.38 and 9.47 fF with ramps of 1, 2 and 20 ns. In the run ``urrail --arcs sample verify --cell sky130_fd_sc_hd__ebufn_4`` at commit 9f73da9, after ``make -j2 write ARCS=sample``, Z's written figure lay 0.6%, 1.8%, 3.4% and 5.1% below the transient mean at 1.44, 1.62, 1.80 and 1.98 V (``reports/three_state_capacitance.md``). The rising step with A high reads 10.1 to 10.5 fF and the one with A low 8.1 to 8.5 fF, so the spread between states and directions is wider than the error of the mean. The check's 16 transients took about 2 s, and the load of its own circuit 137 s of the 501 s that the cell's verification took, since a later model load in one libngspice process is several times slower than the first.
 
 Kit comparison and G
 ^^^^^^^^^^^^^^^^^^^^
@@ -532,8 +537,8 @@ Independent numbers
      - the rendered decks of TE_B and Z of ebufn_4 by the ngspice program, within 0.1%
      - ``Simulation.PinCapacitanceMatchesStandaloneDecks``
    * - three-state output capacitance
-     - the charge of a 20 ns ramp of Z with the driver off, within 10%
-     - ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge``
+     - the charge of a 20 ns ramp of Z with the driver off, within 10%, and verify's 2 ns steps of Z both ways in both off states, whose mean must lie within 10% of the mean of the rails, with every source's charge of one step balanced within 1% in a run of the ngspice program
+     - ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge``, ``Simulation.ThreeStateStepsAgainstTheWrittenFigureWithEveryChargeBalanced``
    * - stored state of a flip-flop
      - Q in the transient and in each operating point, and a standalone run within 0.1%
      - ``Simulation.EveryStoredStateThroughTheFlipFlopsOwnClock``
@@ -598,6 +603,10 @@ Each fault is a ``[[fault]]`` entry of ``signoff/urrail.toml``, which signoff pl
      - the rail table's decap column holds the greatest of the states' decap
      - inv_1
      - the rail playback
+   * - ``three_state_cap_2x``
+     - the writer doubles the ``capacitance`` of every three-state output
+     - ebufn_4
+     - the three-state capacitance check
 
 Doubling nfet X0 moves no figure past the bound. The largest changes are 0.61 pA on VPWR's group in !A1&A2&!B1&B2&!C1&C2 at ``tt_085C_1v98`` and 0.56 pA on VGND in !A1&!A2&!B1&B2&!C1&!C2 at 1.95 V, under the 1 pA floor.
 
