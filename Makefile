@@ -101,10 +101,19 @@ $(STAMPS)/compare: $(STAMPS)/write
 	signoff run signoff/compare.toml
 	@touch $@
 
-release: verify compare
+# OpenSTA's arrivals along each chain of tests/cases/paths against ngspice, on the candidate files; release leaves
+# out a three-state driver of a chain that misses
+paths: verify
+	@$(MAKE) --no-print-directory $(STAMPS)/paths
+
+$(STAMPS)/paths: $(STAMPS)/verify signoff/pending
+	$(URRAIL) --config $(CONFIG) paths
+	@touch $@
+
+release: verify compare paths
 	@$(MAKE) --no-print-directory $(STAMPS)/release
 
-$(STAMPS)/release: $(STAMPS)/verify $(STAMPS)/compare signoff/pending
+$(STAMPS)/release: $(STAMPS)/verify $(STAMPS)/compare $(STAMPS)/paths signoff/pending
 	$(URRAIL) --config $(CONFIG) release
 	@touch $@
 
@@ -115,10 +124,6 @@ library: release
 # Yosys and Icarus Verilog on every released library
 mapping: release
 	$(URRAIL) --config $(CONFIG) map
-
-# OpenSTA's arrivals along each chain of tests/cases/paths against ngspice, on every released library
-paths: release
-	$(URRAIL) --config $(CONFIG) paths
 
 pending: urrail
 	@echo "signoff/pending:"
@@ -137,7 +142,7 @@ readers: release
 
 # stage by stage, each timed
 test:
-	@for stage in unit netlists simulate write verify compare release mapping paths readers pending signoff; do \
+	@for stage in unit netlists simulate write verify compare paths release mapping readers pending signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage ARCS=sample || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -251,7 +251,7 @@ Every cell of the grid is simulated at its centre, the arithmetic mean of its ne
 Transient
 ^^^^^^^^^
 
-``decks/arc_tran.sp`` drives every input through a piecewise-linear source on the same breakpoints. The related pin ramps between the rails in a straight line that passes the library's 20% and 80% thresholds in the table's input transition times ``slew_derate_from_library``, and each side input is held at its level. The load is ``C_LOAD`` to a 0 V source, ``V_LOAD``, so that its return current is measured. Every value of a point is a ``.param``, and the loaded circuit takes each point by ``alterparam`` and ``reset``. ngspice 45 spoils a source's ``pwl`` vector that ``alter`` has set when another ``alter`` follows it (the input read 2.93 V on a 1.44 V supply), so the bench does not alter vectors.
+``decks/arc_tran.sp`` drives every input through a piecewise-linear source on the same breakpoints. The related pin ramps between the rails in a straight line that passes the library's 20% and 80% thresholds in the table's input transition times ``slew_derate_from_library``, and each side input is held at its level. The load is ``C_LOAD`` to a 0 V source, ``V_LOAD``, so that its return current is measured. Every value of a point is a ``.param`` of the deck, which keys the cache. The loaded circuit takes each point by ``alter``: each source's ``pwl`` points and ``dc`` level and the load's value are evaluated from the deck's parameters and its brace expressions, and given to the elements as exact doubles, without a ``reset``. A ``reset`` parses the circuit and its models again, and it took 59 s of nand2_1's 130 s at two corners, with ``alterparam`` 13 s and the transients 50 s. An earlier build saw ngspice 45 spoil a source's ``pwl`` vector that ``alter`` had set when another ``alter`` followed it (an input read 2.93 V on a 1.44 V supply). Thirty points of altered ``pwl`` vectors on five sources with literal points, and forty on four sources with parameter-driven points, did not show it again, and the bench holds every input to the waveform that it gave: the related pin to its ramp at every sample, and each side input to its level from the ramp's start and, before an enable edge's history, to its other level. A point gives the same result whatever ran before it in the session: inv_1's arcs run again with 30% of the cache removed, the removed points simulated after other ones, equal the whole run bit for bit. The results differ from those of ``alterparam`` and ``reset`` by up to 4e-4 of the delay and 6.4e-4 of the transition on inv_1 and nand2_1, the step control's own scatter under an exact breakpoint, and the deck's comment line names the way the values are given, so no result of the old way is read from the cache.
 
 .. list-table::
    :header-rows: 1

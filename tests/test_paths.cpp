@@ -9,6 +9,7 @@
 #include "verify/paths.hpp"
 
 #include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
 
 #include <unistd.h>
 
@@ -134,6 +135,38 @@ TEST(PathBound, FailedRunOrZeroArrivalNeverPasses) {
   EXPECT_FALSE(failed.pass());
   EXPECT_FALSE(end_run(0, 0).pass());
   EXPECT_FALSE(within_bound(std::nan("")));
+}
+
+TEST(PathDrivers, ThreeStateCellsOfTheChainOnly) {
+  Netlist netlist = parse_verilog(chain(three_stages), "chain.v");
+  auto cells = chain_cells();
+  auto stages = trace_chain(netlist, "a", "y", cells);
+  EXPECT_EQ(three_state_drivers(stages, cells), std::vector<std::string>{"sky130_fd_sc_hd__ebufn_4"});
+  stages.pop_back();
+  EXPECT_TRUE(three_state_drivers(stages, cells).empty());
+  cells.erase("sky130_fd_sc_hd__mux2i_2");
+  EXPECT_THROW(three_state_drivers(stages, cells), PathsError);
+}
+
+TEST(PathDrivers, MissThroughADriverListedAtEveryCornerIsExcused) {
+  const std::string driver = "sky130_fd_sc_hd__ebufn_4";
+  std::vector<std::string> corners = {"tt_085C_1v44", "tt_085C_1v80"};
+  auto listed_at = [&](const std::vector<std::string>& where) {
+    return [=](const std::string& key) {
+      for (const auto& corner : where)
+        if (key == "urrail:liberty:" + driver + "/" + corner + "/present") return true;
+      return false;
+    };
+  };
+  PathRun past = end_run(110.01e-12, 100e-12);
+  EXPECT_TRUE(excused_by_drivers(past, {driver}, listed_at(corners), corners));
+  EXPECT_FALSE(excused_by_drivers(past, {driver}, listed_at({"tt_085C_1v44"}), corners));
+  EXPECT_FALSE(excused_by_drivers(past, {}, listed_at(corners), corners));
+  EXPECT_FALSE(excused_by_drivers(end_run(109.99e-12, 100e-12), {driver}, listed_at(corners), corners));
+  PathRun failed = past;
+  failed.failure = "ngspice: no convergence";
+  EXPECT_FALSE(excused_by_drivers(failed, {driver}, listed_at(corners), corners));
+  EXPECT_FALSE(excused_by_drivers(past, {driver}, listed_at(corners), {}));
 }
 
 TEST(PathWorst, LargerErrorInEitherOrder) {
@@ -469,24 +502,27 @@ TEST(PathCrossing, NodeWithoutAWaveformFails) {
   EXPECT_NE(message.find("no waveform of node n1"), std::string::npos) << message;
 }
 
-TEST(PathsFlow, OnePathAtOneCornerAgainstTheReleasedFiles) {
+TEST(PathsFlow, OnePathAtOneCornerAgainstTheCandidateFiles) {
   cell::Settings settings = cell::read_settings("urrail.toml");
   cell::Kit kit(settings);
   std::string folder = settings.build + "/tests/paths";
   fs::remove_all(folder);
   PathsOptions options;
-  options.provenance = "test_paths PathsFlow.OnePathAtOneCornerAgainstTheReleasedFiles";
+  options.provenance = "test_paths PathsFlow.OnePathAtOneCornerAgainstTheCandidateFiles";
   options.report = folder + "/timed_paths.md";
   options.runs = folder + "/runs";
-  options.paths = {"nand_a_mux_a0"};
+  options.verdict = folder + "/paths.json";
+  options.paths = {"no_driver_cap"};
   std::string corner = cell::corner_name(settings.process, settings.temperature, kit.nominal_voltage());
   options.corners = {corner};
-  ASSERT_TRUE(fs::exists(settings.build + "/lib/" + settings.library + "__" + corner + ".lib")) << "run the flow first";
+  ASSERT_TRUE(fs::exists(settings.build + "/candidate/" + settings.library + "__" + corner + ".lib")) << "run the flow first";
 
   EXPECT_EQ(run_paths(settings, kit, options), 0);
   std::string report = spice::read_text_file(options.report);
-  EXPECT_NE(report.find("| nand_a_mux_a0 | " + corner + " | rise |"), std::string::npos) << report;
-  EXPECT_NE(report.find("| nand_a_mux_a0 | " + corner + " | fall |"), std::string::npos) << report;
-  EXPECT_TRUE(fs::exists(options.runs + "/nand_a_mux_a0/" + corner + "/sta.log"));
-  EXPECT_TRUE(fs::exists(options.runs + "/nand_a_mux_a0/" + corner + "/rise.sp"));
+  EXPECT_NE(report.find("| no_driver_cap | " + corner + " | rise |"), std::string::npos) << report;
+  EXPECT_NE(report.find("| no_driver_cap | " + corner + " | fall |"), std::string::npos) << report;
+  EXPECT_TRUE(fs::exists(options.runs + "/no_driver_cap/" + corner + "/sta.log"));
+  EXPECT_TRUE(fs::exists(options.runs + "/no_driver_cap/" + corner + "/rise.sp"));
+  auto verdict = nlohmann::json::parse(spice::read_text_file(options.verdict));
+  EXPECT_EQ(verdict.at("runs").size(), 2u);
 }

@@ -283,7 +283,8 @@ std::vector<double> table_numbers(const liberty::Attribute& attribute, size_t ro
 }
 
 // tests/cases/arcs/second.sp, a deck of its own with ngspice's measure and a fixed step of a two-hundredth of the
-// smaller transition, at the grid point (3, 3) of one arc's released tables at tt_085C_1v80
+// smaller transition, at the grid point (3, 3) of one arc's candidate tables at tt_085C_1v80, which a released cell
+// carries unchanged
 Measured second_simulation(const std::string& folder, const std::string& cell_name, const std::string& output,
                            const std::string& related, const std::string& type, bool output_rise,
                            const std::map<std::string, bool>& side, bool enable) {
@@ -291,7 +292,7 @@ Measured second_simulation(const std::string& folder, const std::string& cell_na
   const double vdd = 1.8, temperature = 85;
   cell::Settings settings = cell::read_settings("urrail.toml");
   cell::Kit kit(settings);
-  std::string library_path = "build/lib/sky130_fd_sc_hd__tt_085C_1v80.lib";
+  std::string library_path = "build/candidate/sky130_fd_sc_hd__tt_085C_1v80.lib";
   liberty::Group library = liberty::read_file(library_path);
   const liberty::Group* cell = library.child("cell", cell_name);
   const liberty::Group* timing = cell ? timing_group(*cell, output, related, type) : nullptr;

@@ -42,6 +42,18 @@ struct Candidates {
     }
     for (const auto& name : settings.all_cells()) spice::write_atomic(rail(name), "cell " + name + "\n");
     write_compare({});
+    write_paths({});
+  }
+
+  // urrail paths on the candidates as they now stand: one passing run, and a run of each entry given
+  void write_paths(const std::vector<nlohmann::json>& runs) const {
+    nlohmann::json verdict = {{"runs", nlohmann::json::array()}};
+    for (const auto& corner : corners)
+      verdict["candidates"][candidate(corner)] = spice::sha256_hex(liberty::print(liberty::read_file(candidate(corner))));
+    verdict["runs"].push_back({{"path", "chain"}, {"corner", corners.front()}, {"input", "rise"}, {"pass", true},
+                               {"failure", ""}, {"drivers", nlohmann::json::array()}, {"error", 0.01}});
+    for (const auto& run : runs) verdict["runs"].push_back(run);
+    spice::write_atomic(settings.build + "/reports/paths.json", verdict.dump(1) + "\n");
   }
 
   // every corner's candidate file again, a cell given its own pins where named
@@ -55,6 +67,7 @@ struct Candidates {
       }
       spice::write_atomic(candidate(corner), text + "}\n");
     }
+    write_paths({});
   }
 
   // the reference corner's comparison library, timing the cells named
@@ -340,4 +353,54 @@ TEST(KitTiming, ThreeStateOutputIndexedFromItsOwnCapacitance) {
       "test");
   EXPECT_TRUE(write::three_state_offsets(library, "b").empty());
   EXPECT_ANY_THROW(write::three_state_offsets(library, "c"));
+}
+
+TEST(Release, ThreeStateDriverOfAMissedPathIsLeftOutOnlyWhenListed) {
+  Candidates build(fs::temp_directory_path() / "urrail_release_paths");
+  build.write_verdict(build.verdict());
+  const std::string driver = "sky130_fd_sc_hd__ebufn_4";
+  auto run = [&](const std::string& path, double error, const std::vector<std::string>& drivers,
+                 const std::string& failure) {
+    nlohmann::json entry = {{"path", path}, {"corner", build.corners.back()}, {"input", "fall"}, {"pass", false},
+                            {"failure", failure}, {"drivers", drivers}};
+    if (failure.empty()) entry["error"] = error;
+    return entry;
+  };
+  auto fails = [&](const std::string& what) {
+    fs::remove_all(build.settings.build + "/lib");
+    EXPECT_ANY_THROW(write::release(build.settings, build.kit, "unit test", nothing_listed)) << what;
+    EXPECT_FALSE(fs::exists(build.settings.build + "/lib")) << what;
+  };
+
+  // just past the bound through the driver: left out when its rows stand, else refused
+  build.write_paths({run("through_driver", 0.1001, {driver}, "")});
+  fails("a driver that is not listed");
+  auto listed = [&](const std::string& key) { return key.rfind("urrail:liberty:" + driver + "/", 0) == 0; };
+  write::release(build.settings, build.kit, "unit test", listed);
+  for (const auto& corner : build.corners) {
+    auto released = build.released_cells(corner);
+    EXPECT_EQ(std::count(released.begin(), released.end(), driver), 0) << corner;
+    EXPECT_EQ(released.size(), build.settings.all_cells().size() - 2) << corner;
+  }
+  std::string report = spice::read_text_file(build.settings.build + "/reports/release.md");
+  EXPECT_NE(report.find("| " + driver + " | no | timed path through_driver at " + build.corners.back() +
+                        " from a fall at its input misses by 10.01%"),
+            std::string::npos)
+      << report;
+
+  // a miss that no three-state driver explains, a run that failed, and a verdict that cannot be read
+  build.write_paths({run("no_driver", 0.1001, {}, "")});
+  fails("a chain without a three-state driver");
+  build.write_paths({run("failed", 0, {driver}, "ngspice: no convergence")});
+  fails("a run that failed");
+  build.write_paths({});
+  spice::write_atomic(build.settings.build + "/reports/paths.json", "{\"runs\": [");
+  fails("a garbled verdict");
+  build.write_paths({});
+  nlohmann::json stale = nlohmann::json::parse(spice::read_text_file(build.settings.build + "/reports/paths.json"));
+  stale["candidates"][build.candidate(build.corners.front())] = std::string(64, '0');
+  spice::write_atomic(build.settings.build + "/reports/paths.json", stale.dump());
+  fails("a verdict of other candidates");
+  fs::remove(build.settings.build + "/reports/paths.json");
+  fails("no verdict");
 }

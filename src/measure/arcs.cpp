@@ -434,7 +434,7 @@ std::string ArcBench::deck(const cell::TimingArc& arc, const cell::ArcEdge& edge
   double out_rail = cell_.pg_voltage(output->related_power_pin, cell::Mode::powered, vdd);
 
   // the ramp in segments of a tenth of the transition, and a source of breakpoints over the output's span, which
-  // hold the step bound; every value is a parameter, so that the loaded circuit takes each point by alterparam
+  // hold the step bound; every value is a parameter, so that the loaded circuit takes each point by alter
   double duration = ramp(transition, edge.input_rise);
   int segments = static_cast<int>(std::ceil(1.0 / (limits_.step_fraction * (thresholds_.upper(edge.input_rise) -
                                                                              thresholds_.lower(edge.input_rise)))));
@@ -529,7 +529,7 @@ std::string ArcBench::deck(const cell::TimingArc& arc, const cell::ArcEdge& edge
   measurement += "; the window ends " + number(limits_.settle_transitions) +
                  " transitions after the last crossing or where the supplies' current stays under " +
                  number(limits_.quiet_fraction) + " of its peak; each source's charge from the ramp's start to the "
-                 "window's end";
+                 "window's end; each value given to the loaded circuit's elements by alter, without a reset";
   return spice::render(template_text_,
                        {{"cell", cell_.name},
                         {"arc", arc.label()},
@@ -579,22 +579,18 @@ EdgeRun ArcBench::simulate(const cell::TimingArc& arc, const cell::ArcEdge& edge
     std::string text = deck(arc, edge, temperature, vdd, transition, load, stop, window_start, window_end);
     spice::Session& ngspice = simulator_.circuit(circuit_name(arc), text);
 
-    // the deck's own values given to the loaded circuit, which a reset takes in
+    // the deck's own values given to the loaded circuit's elements, which take them without a reset; a reset
+    // parses the circuit and its models again and cost more than the transient itself
     Transient transient;
+    std::map<std::string, std::vector<double>> sides;
     try {
-      size_t found = text.find("\n.param ");
-      if (found == std::string::npos) throw spice::SpiceError(template_ + ": a deck without its .param line");
-      std::istringstream words(text.substr(found + 8, text.find('\n', found + 1) - found - 8));
-      for (std::string word; words >> word;) {
-        size_t equals = word.find('=');
-        ngspice.command("alterparam " + word.substr(0, equals) + " = " + word.substr(equals + 1));
-      }
-      ngspice.command("reset");
+      for (const auto& line : alter_commands(text, template_)) ngspice.command(line);
       replay_options(ngspice, text, template_);
       for (const auto& line : control_lines(text)) ngspice.command(line);
 
       transient.time = ngspice.real_vector("time");
       transient.input = ngspice.real_vector(lower(arc.related_pin));
+      for (const auto& [pin, level] : edge.side) sides[pin] = ngspice.real_vector(lower(pin));
       transient.output = ngspice.real_vector(lower(arc.pin));
       std::istringstream sources(text);
       for (std::string line; std::getline(sources, line);) {
@@ -618,6 +614,31 @@ EdgeRun ArcBench::simulate(const cell::TimingArc& arc, const cell::ArcEdge& edge
         EdgeRun failed;
         failed.failure = "the input left its ramp: " + number(transient.input[k]) + " V at " +
                          number(transient.time[k]) + " s where " + number(expected) + " V was given";
+        return failed;
+      }
+    }
+
+    // every side input at its level from the ramp's start, and from its other level before an enable edge's history,
+    // since a source's pwl vector given by alter is the bench's own and not checked by ngspice
+    for (const auto& [pin, level] : edge.side) {
+      double high = cell_.pg_voltage(cell_.pin(pin)->related_power_pin, cell::Mode::powered, vdd);
+      double to = level ? high : 0.0, from = arc.enable() ? high - to : to;
+      const auto& wave = sides.at(pin);
+      for (size_t k = 0; k < transient.time.size() && k < wave.size(); ++k) {
+        double time = transient.time[k];
+        bool known = time >= start_of(arc) || time <= limits_.side_move;
+        double expected = time >= start_of(arc) ? to : from;
+        if (known && std::fabs(wave[k] - expected) > 1e-6 * high) {
+          EdgeRun failed;
+          failed.failure = "side input " + pin + " left its level: " + number(wave[k]) + " V at " + number(time) +
+                           " s where " + number(expected) + " V was given";
+          return failed;
+        }
+      }
+      if (wave.size() != transient.time.size()) {
+        EdgeRun failed;
+        failed.failure = "side input " + pin + " has " + std::to_string(wave.size()) + " samples against " +
+                         std::to_string(transient.time.size());
         return failed;
       }
     }

@@ -5,6 +5,9 @@
 #include "spice/models.hpp"
 
 #include <algorithm>
+#include <cctype>
+#include <cstdio>
+#include <cstdlib>
 #include <sstream>
 
 namespace urrail::measure {
@@ -216,6 +219,96 @@ void replay_options(spice::Session& session, const std::string& deck, const std:
   if (option_line == std::string::npos) throw spice::SpiceError(source + " has no .option line");
   std::istringstream options(deck.substr(option_line + 9, deck.find('\n', option_line + 1) - option_line - 9));
   for (std::string option; options >> option;) session.command("option " + option);
+}
+
+namespace {
+
+// a value of a deck's element line as ngspice takes it from an alter command, every digit of the double kept
+std::string exact(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.17g", value);
+  return text;
+}
+
+// a plain number or a brace expression
+double element_value(const std::string& word, const std::map<std::string, double>& parameters,
+                     const std::string& where) {
+  if (word.size() > 1 && word.front() == '{' && word.back() == '}')
+    return spice::evaluate(word.substr(1, word.size() - 2), parameters);
+  const char* start = word.c_str();
+  char* end = nullptr;
+  double value = std::strtod(start, &end);
+  if (word.empty() || *end != '\0') throw spice::SpiceError(where + ": '" + word + "' is no number");
+  return value;
+}
+
+// the words of a line, a brace expression one word whatever spaces it holds
+std::vector<std::string> deck_words(const std::string& text, const std::string& where) {
+  std::vector<std::string> words;
+  std::string word;
+  int depth = 0;
+  for (char c : text) {
+    if (c == '{') ++depth;
+    if (c == '}' && --depth < 0) throw spice::SpiceError(where + ": a '}' without its '{'");
+    if (depth == 0 && std::isspace(static_cast<unsigned char>(c))) {
+      if (!word.empty()) words.push_back(word);
+      word.clear();
+    } else {
+      word += c;
+    }
+  }
+  if (depth != 0) throw spice::SpiceError(where + ": a '{' without its '}'");
+  if (!word.empty()) words.push_back(word);
+  return words;
+}
+
+}
+
+std::vector<std::string> alter_commands(const std::string& deck, const std::string& source) {
+  std::map<std::string, double> parameters;
+  std::vector<std::string> commands;
+  std::istringstream text(deck);
+  bool in_control = false;
+  for (std::string line; std::getline(text, line);) {
+    std::string head = lower(line.substr(0, line.find(' ')));
+    if (head == ".control") in_control = true;
+    if (head == ".endc") in_control = false;
+    if (in_control || line.empty() || line[0] == '*') continue;
+    if (head == ".param") {
+      for (const auto& word : deck_words(line.substr(7), source)) {
+        size_t equals = word.find('=');
+        if (equals == std::string::npos || equals == 0)
+          throw spice::SpiceError(source + ": a .param without a value: " + word);
+        parameters[word.substr(0, equals)] = element_value(word.substr(equals + 1), parameters, source);
+      }
+      continue;
+    }
+    if (line.find('{') == std::string::npos || head[0] == '.') continue;
+
+    std::string where = source + ": " + line;
+    std::string name = head;
+    size_t pwl = lower(line).find(" pwl(");
+    if ((name[0] == 'v' || name[0] == 'i') && pwl != std::string::npos) {
+      size_t close = line.rfind(')');
+      if (close == std::string::npos || close < pwl) throw spice::SpiceError(where + ": a pwl without its ')'");
+      std::string points;
+      for (const auto& word : deck_words(line.substr(pwl + 5, close - pwl - 5), where))
+        points += " " + exact(element_value(word, parameters, where));
+      commands.push_back("alter @" + name + "[pwl] = [" + points + " ]");
+    } else if ((name[0] == 'v' || name[0] == 'i')) {
+      auto words = deck_words(line, where);
+      if (words.size() != 5 || lower(words[3]) != "dc") throw spice::SpiceError(where + ": a source that alter cannot take");
+      commands.push_back("alter @" + name + "[dc] = " + exact(element_value(words[4], parameters, where)));
+    } else if (name[0] == 'c' || name[0] == 'r') {
+      auto words = deck_words(line, where);
+      if (words.size() != 4) throw spice::SpiceError(where + ": an element that alter cannot take");
+      commands.push_back("alter " + name + " = " + exact(element_value(words[3], parameters, where)));
+    } else {
+      throw spice::SpiceError(where + ": an element whose parameter alter cannot give");
+    }
+  }
+  if (parameters.empty()) throw spice::SpiceError(source + ": a deck without its .param line");
+  return commands;
 }
 
 std::vector<std::string> control_lines(const std::string& deck) {

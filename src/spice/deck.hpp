@@ -16,4 +16,8 @@ std::string read_text_file(const std::string& path);
 std::string render(const std::string& template_text, const std::map<std::string, std::string>& fields,
                    const std::string& source);
 
+// a brace expression of a rendered deck, of numbers, parameter names, + - * / and parentheses, evaluated in the
+// order that ngspice's numparam takes
+double evaluate(const std::string& expression, const std::map<std::string, double>& parameters);
+
 }

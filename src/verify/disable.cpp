@@ -64,6 +64,8 @@ TimingTable read_table(const liberty::Group& table, double time_scale, double ca
 
 void disable_checks(const cell::Cell& cell, const std::vector<CandidateLibrary>& libraries, const BenchSetup& setup,
                     std::vector<TimingCheck>& checks, std::vector<std::string>& failures) {
+  // one loaded circuit for every corner, each point given to it by alter
+  measure::Simulator simulator;
   for (const auto& candidate : libraries) {
     const liberty::Group* group = cell_of(candidate.library, cell.name);
     if (!group) continue;
@@ -82,7 +84,6 @@ void disable_checks(const cell::Cell& cell, const std::vector<CandidateLibrary>&
       measure::Thresholds thresholds = measure::thresholds(candidate.library);
       double temperature = liberty::number(text_of(candidate.library, "nom_temperature"), "nom_temperature");
       double vdd = liberty::number(text_of(candidate.library, "nom_voltage"), "nom_voltage");
-      measure::Simulator simulator;
       measure::ArcBench bench(cell, setup.netlist, setup.models, setup.section, setup.deck, thresholds, nullptr,
                               simulator);
 

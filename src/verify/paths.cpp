@@ -5,9 +5,11 @@
 #include "measure/simulator.hpp"
 #include "spice/cache.hpp"
 #include "spice/deck.hpp"
+#include "spice/sha256.hpp"
 #include "verify/mapping.hpp"
 #include "verify/pending.hpp"
 
+#include <nlohmann/json.hpp>
 #include <toml++/toml.hpp>
 
 #include <sys/wait.h>
@@ -891,12 +893,34 @@ const PathRun& worse(const PathRun& a, const PathRun& b) {
 
 std::string paths_key(const std::string& path) { return accuracy_key("paths", path); }
 
+std::vector<std::string> three_state_drivers(const std::vector<Stage>& stages,
+                                             const std::map<std::string, cell::Cell>& cells) {
+  std::vector<std::string> drivers;
+  for (const auto& stage : stages) {
+    auto found = cells.find(stage.cell);
+    if (found == cells.end()) throw PathsError("no description of " + stage.cell);
+    const cell::Pin* output = found->second.pin(stage.output_pin);
+    if (output && output->three_state && !contains(drivers, stage.cell)) drivers.push_back(stage.cell);
+  }
+  return drivers;
+}
+
+bool excused_by_drivers(const PathRun& run, const std::vector<std::string>& drivers,
+                        const std::function<bool(const std::string&)>& listed, const std::vector<std::string>& corners) {
+  if (run.pass() || !run.failure.empty() || run.points.empty() || drivers.empty() || corners.empty()) return false;
+  for (const auto& driver : drivers)
+    for (const auto& corner : corners)
+      if (!listed("urrail:liberty:" + driver + "/" + corner + "/present")) return false;
+  return true;
+}
+
 int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsOptions& options) {
   std::string report = options.report.empty() ? settings.build + "/reports/timed_paths.md" : options.report;
   std::string runs_folder = options.runs.empty() ? settings.build + "/runs/paths" : options.runs;
 
   // an earlier report must not stand for a run that stops short of its own
   fs::remove(report);
+  fs::remove(options.verdict.empty() ? settings.build + "/reports/paths.json" : options.verdict);
 
   auto rows = read_pending(options.pending);
   for (const auto& path : {options.script, options.deck})
@@ -918,7 +942,7 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
   for (double vdd : measure::ladder_voltages(settings, kit)) {
     cell::Corner corner{cell::corner_name(settings.process, settings.temperature, vdd), settings.temperature, vdd};
     if (!options.corners.empty() && !contains(options.corners, corner.name)) continue;
-    libraries.push_back(read_library(settings.build + "/lib/" + settings.library + "__" + corner.name + ".lib",
+    libraries.push_back(read_library(settings.build + "/candidate/" + settings.library + "__" + corner.name + ".lib",
                                      corner, thresholds));
   }
   for (const auto& name : options.corners) {
@@ -929,6 +953,7 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
 
   measure::Simulator simulator;
   std::vector<PathRun> runs;
+  std::map<std::string, std::vector<std::string>> drivers;
   for (const auto& path : cases) {
     // the netlist, its cells and its chain, the same at every corner
     std::string path_failure;
@@ -954,6 +979,7 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
           extracted[instance.cell] = file;
         }
         stages = trace_chain(netlist, path.input, path.output, cells);
+        drivers[path.name] = three_state_drivers(stages, cells);
         bench = std::make_unique<PathBench>(path, netlist, stages, cells, extracted, kit.models(), settings.process,
                                             options.deck, thresholds, simulator);
       } catch (const std::exception& error) {
@@ -987,7 +1013,7 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
         continue;
       }
 
-      // OpenSTA on the released library
+      // OpenSTA on the candidate library
       std::string folder = runs_folder + "/" + path.name + "/" + library.corner.name;
       fs::remove_all(folder);
       fs::create_directories(folder);
@@ -1051,14 +1077,36 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
       refused.push_back(options.pending + ":" + std::to_string(row.line) + ": row " + row.key +
                         " covers an accuracy check, which never stands on the list");
 
+  // a miss through a three-state driver that is left out of every released corner and listed there
+  std::vector<std::string> released_corners;
+  for (double vdd : measure::ladder_voltages(settings, kit))
+    released_corners.push_back(cell::corner_name(settings.process, settings.temperature, vdd));
+  auto listed_key = [&](const std::string& key) { return listed(rows, key); };
+  auto drivers_of = [&](const std::string& path) {
+    auto found = drivers.find(path);
+    return found == drivers.end() ? std::vector<std::string>{} : found->second;
+  };
+
   int misses = 0;
+  nlohmann::json verdict = {{"provenance", options.provenance}, {"runs", nlohmann::json::array()}};
+  // each file's groups without its comment, which names the command that wrote it and differs in a fault's copy
+  for (const auto& library : libraries)
+    verdict["candidates"][library.path] =
+        fs::exists(library.path) ? spice::sha256_hex(liberty::print(liberty::read_file(library.path))) : "";
   for (const auto& run : runs) {
     std::cout << run_line(run) << "\n";
-    if (!run.pass()) ++misses;
+    bool excused = excused_by_drivers(run, drivers_of(run.path), listed_key, released_corners);
+    if (!run.pass() && !excused) ++misses;
+    nlohmann::json entry = {{"path", run.path}, {"corner", run.corner}, {"input", edge_name(run.input_rise)},
+                            {"pass", run.pass()}, {"failure", run.failure}, {"drivers", drivers_of(run.path)}};
+    if (run.failure.empty() && !run.points.empty())
+      entry["error"] = signed_error(run.points.back().sta_arrival, run.points.back().spice_arrival);
+    verdict["runs"].push_back(entry);
   }
   for (const auto& run : runs)
     if (!run.pass())
-      std::cout << "miss " << paths_key(run.path) << " " << run.corner << " " << edge_name(run.input_rise) << ": "
+      std::cout << (excused_by_drivers(run, drivers_of(run.path), listed_key, released_corners) ? "listed " : "miss ")
+                << paths_key(run.path) << " " << run.corner << " " << edge_name(run.input_rise) << ": "
                 << (run.failure.empty() ? "chain-end error " + percent(signed_error(run.points.back().sta_arrival,
                                                                                      run.points.back().spice_arrival)) +
                                               " past the bound of " + number(path_bound * 100) + "%"
@@ -1067,6 +1115,8 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
   for (const auto& line : refused) std::cout << line << "\n";
 
   spice::write_atomic(report, report_text(runs, cases, refused, options, runs_folder));
+  spice::write_atomic(options.verdict.empty() ? settings.build + "/reports/paths.json" : options.verdict,
+                      verdict.dump(1) + "\n");
 
   std::string summary = "paths: " + std::to_string(misses) + " of " + std::to_string(runs.size()) + " runs miss";
   if (!runs.empty()) {

@@ -5,6 +5,7 @@
 #include "cell/settings.hpp"
 #include "measure/arcs.hpp"
 
+#include <functional>
 #include <map>
 #include <optional>
 #include <set>
@@ -168,6 +169,16 @@ const PathRun& worse(const PathRun& a, const PathRun& b);
 
 std::string paths_key(const std::string& path);
 
+// the cells of a chain's stages with a three-state output, which OpenSTA reads at their own output capacitance
+// more than their tables' load
+std::vector<std::string> three_state_drivers(const std::vector<Stage>& stages,
+                                             const std::map<std::string, cell::Cell>& cells);
+
+// a run that misses on its chain end alone, through three-state drivers that are each left out of every released
+// corner and listed there, is excused; a run that failed, or a chain without such a driver, never is
+bool excused_by_drivers(const PathRun& run, const std::vector<std::string>& drivers,
+                        const std::function<bool(const std::string&)>& listed, const std::vector<std::string>& corners);
+
 struct PathsOptions {
   std::string pending = "signoff/pending";
   std::string provenance;
@@ -177,6 +188,8 @@ struct PathsOptions {
   // the build's reports and runs folders when empty
   std::string report;
   std::string runs;
+  // the runs' verdicts that release reads, build/reports/paths.json when empty
+  std::string verdict;
   // every path and corner when empty
   std::vector<std::string> paths;
   std::vector<std::string> corners;

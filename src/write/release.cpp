@@ -80,6 +80,41 @@ std::map<std::string, KitTiming> judged_kit_timing(const cell::Settings& setting
   return judged;
 }
 
+std::string paths_verdict_path(const cell::Settings& settings) { return settings.build + "/reports/paths.json"; }
+
+std::map<std::string, std::string> path_misses(const cell::Settings& settings, const std::vector<std::string>& candidates) {
+  std::string path = paths_verdict_path(settings);
+  nlohmann::json verdict;
+  try {
+    verdict = nlohmann::json::parse(spice::read_text_file(path));
+  } catch (const std::exception& error) {
+    throw std::runtime_error("release needs urrail paths on the candidate files first: " + path + ": " + error.what());
+  }
+  std::map<std::string, std::string> misses;
+  try {
+    for (const auto& candidate : candidates)
+      if (verdict.at("candidates").at(candidate).get<std::string>() !=
+          spice::sha256_hex(liberty::print(liberty::read_file(candidate))))
+        throw std::runtime_error(path + " judged another " + candidate + "; run urrail paths again");
+    if (verdict.at("runs").empty()) throw std::runtime_error(path + " holds no run");
+    for (const auto& run : verdict.at("runs")) {
+      if (run.at("pass").get<bool>()) continue;
+      std::string where = run.at("path").get<std::string>() + " at " + run.at("corner").get<std::string>() +
+                          " from a " + run.at("input").get<std::string>() + " at its input";
+      auto drivers = run.at("drivers").get<std::vector<std::string>>();
+      if (!run.at("failure").get<std::string>().empty() || !run.contains("error") || drivers.empty())
+        throw std::runtime_error("timed path " + where + " misses, and no three-state driver in it explains the miss");
+      for (const auto& driver : drivers)
+        if (!misses.count(driver))
+          misses[driver] = "timed path " + where + " misses by " + percent(run.at("error").get<double>()) +
+                           ", since OpenSTA reads " + driver + " at its own output capacitance more than its tables' load";
+    }
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error("garbled " + path + ": " + error.what());
+  }
+  return misses;
+}
+
 std::string kit_timing_report(const cell::Settings& settings, const liberty::Group& kit,
                               const std::map<std::string, KitTiming>& judged, const std::string& provenance) {
   std::ostringstream report;
@@ -168,6 +203,25 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
     throw std::runtime_error("left out by the kit timing gate and not listed in signoff/pending: " + names);
   }
 
+  // a three-state driver whose timed path misses, which must stand on the pending list too
+  std::vector<std::string> candidate_paths;
+  for (const auto& corner : corners)
+    candidate_paths.push_back(build + "/candidate/" + settings.library + "__" + corner + ".lib");
+  auto drivers = path_misses(settings, candidate_paths);
+  for (const auto& [name, reason] : drivers) {
+    released.erase(std::remove(released.begin(), released.end(), name), released.end());
+    for (const auto& corner : corners)
+      if (!listed("urrail:liberty:" + name + "/" + corner + "/present")) {
+        unlisted.push_back(name + " (" + reason + ")");
+        break;
+      }
+  }
+  if (!unlisted.empty()) {
+    std::string names;
+    for (const auto& item : unlisted) names += (names.empty() ? "" : ", ") + item;
+    throw std::runtime_error("left out by its timed paths and not listed in signoff/pending: " + names);
+  }
+
   // a file that times any cell times every logic cell in it, since OpenSTA drops each path through an untimed one
   std::map<std::string, std::string> left_out;
   for (const auto& name : settings.all_cells())
@@ -175,6 +229,8 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
   for (const auto& [name, entry] : judged)
     if (entry.median > kit_timing_bound)
       left_out[name] = "kit timing median " + percent(entry.median) + " at " + settings.reference;
+  for (const auto& [name, reason] : drivers)
+    if (!left_out.count(name)) left_out[name] = reason;
   std::vector<std::string> untimed;
   bool timed = false;
   for (double vdd : measure::ladder_voltages(settings, kit)) {
@@ -217,8 +273,8 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
           throw std::runtime_error(candidate + ": " + group.names.at(0) + " would be released without timing beside "
                                    "timed cells");
     std::string comment = "Released by urrail (" + provenance + ") from " + candidate +
-                          ": the cells that passed every check of urrail verify, and whose kit timing median at " +
-                          settings.reference + " is within " + percent(kit_timing_bound) + ".";
+                          ": the cells that passed every check of urrail verify and the timed paths, and whose kit timing "
+                          "median at " + settings.reference + " is within " + percent(kit_timing_bound) + ".";
     if (!cell::temperature_qualified(settings.temperature))
       comment += "\nextrapolated: the temperature lies outside the -40 to 125 C over which the device models are qualified.";
     outputs.emplace_back(build + "/lib/" + settings.library + "__" + corner + ".lib", liberty::print(library, comment));
