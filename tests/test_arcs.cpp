@@ -824,3 +824,101 @@ TEST(SwitchingCapacitance, MissingChargeOrEdgeThrows) {
   EXPECT_ANY_THROW(switching_capacitance(nand, {"tt_085C_1v44", 85, 1.44, 17e-15, {one_edge}}, "A"));
   EXPECT_ANY_THROW(switching_capacitance(nand, {"tt_085C_1v44", 85, 1.44, 17e-15, {arc}}, "C"));
 }
+
+TEST(AlterCommands, EverySourceAndLoadThatAParameterSets) {
+  std::string deck = "* urrail arc case\n.option temp=85\n.param start=2e-11 duration=1e-10 load=5e-15 from_a=0 "
+                     "to_a=1.8 level=1.8\nXdut A VGND VPWR Y cell\nV_VPWR VPWR 0 dc {level}\nV_VGND VGND 0 dc 0\n"
+                     "V_A A 0 pwl(0 {from_a} {start+0*duration/2} {from_a+(to_a-from_a)*0/2} {start+1*duration/2} "
+                     "{from_a+(to_a-from_a)*1/2} {start+2*duration/2} {from_a+(to_a-from_a)*2/2})\n"
+                     "C_LOAD Y load_return {load}\nV_LOAD load_return 0 dc 0\nB_PULL Y 0 i=v(Y)*0\n.control\n"
+                     "tran 1e-12 1e-9\n.endc\n.end\n";
+  auto commands = alter_commands(deck, "case.sp");
+  ASSERT_EQ(commands.size(), 3u);
+  EXPECT_EQ(commands[0], "alter @v_vpwr[dc] = 1.8");
+  EXPECT_EQ(commands[1], "alter @v_a[pwl] = [ 0 0 1.9999999999999999e-11 0 7.0000000000000004e-11 0.90000000000000002 "
+                         "1.2e-10 1.8 ]");
+  EXPECT_EQ(commands[2], "alter c_load = 5e-15");
+}
+
+TEST(AlterCommands, ElementAlterCannotTakeOrGarbledDeckThrows) {
+  std::string head = "* case\n.param load=5e-15\n";
+  for (const std::string& line : {"R_PULL Y 0 {load} tc1=1", "B_PULL Y 0 i={load}*v(Y)", "V_A A 0 sin(0 {load} 1e9)",
+                                  "C_LOAD Y 0 {load", "C_LOAD Y 0 {other}", "V_A A 0 pwl(0 {load}"})
+    EXPECT_ANY_THROW(alter_commands(head + line + "\n.end\n", "case.sp")) << line;
+  EXPECT_ANY_THROW(alter_commands("* case\nC_LOAD Y 0 {load}\n.end\n", "case.sp"));
+}
+
+// the related pin's pwl that the bench gives by alter is the ramp that it then holds the input to
+TEST(AlterCommands, ArcDeckRampAsTheBenchChecksIt) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  ScratchFolder scratch;
+  cell::Cell nand = described("nand2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  std::string netlist = (scratch.path / "nand2_1.spice").string();
+  std::ofstream(netlist) << ".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n.ends\n";
+  Simulator simulator;
+  Thresholds library = thresholds(sky130().reference());
+  ArcBench bench(nand, netlist, sky130().models(), "tt", "decks/arc_tran.sp", library, nullptr, simulator);
+  const cell::TimingArc& arc = timing(nand, "A", "combinational");
+  auto edges = cell::arc_edges(nand, arc);
+  const cell::ArcEdge* falling = find_edge(edges, "B", false);
+  ASSERT_NE(falling, nullptr);
+  double transition = 120e-12, vdd = 1.62;
+  std::string deck = bench.deck(arc, *falling, 85, vdd, transition, 3e-15, 1e-9, 0.2e-9, 0.8e-9);
+
+  std::vector<double> ramp_points, side_points;
+  for (const auto& command : alter_commands(deck, "arc deck")) {
+    std::istringstream words(command.substr(command.find('[', command.find('=')) + 1));
+    std::vector<double>& points = command.rfind("alter @v_a[pwl]", 0) == 0   ? ramp_points
+                                  : command.rfind("alter @v_b[pwl]", 0) == 0 ? side_points
+                                                                              : ramp_points;
+    if (command.rfind("alter @v_a[pwl]", 0) != 0 && command.rfind("alter @v_b[pwl]", 0) != 0) continue;
+    for (std::string word; words >> word && word != "]";) points.push_back(std::stod(word));
+  }
+  ASSERT_GE(ramp_points.size(), 4u);
+  ASSERT_EQ(ramp_points.size(), side_points.size());
+  double start = ArcLimits{}.start, duration = bench.ramp(transition, false);
+  EXPECT_EQ(ramp_points[0], 0);
+  EXPECT_EQ(ramp_points[1], vdd);
+  for (size_t k = 2; k + 1 < ramp_points.size(); k += 2) {
+    double expected = vdd - vdd * (ramp_points[k] - start) / duration;
+    EXPECT_NEAR(ramp_points[k + 1], expected, 1e-12) << "point " << k / 2;
+    EXPECT_NEAR(side_points[k + 1], vdd, 1e-12) << "point " << k / 2;
+  }
+  EXPECT_NEAR(ramp_points[2], start, 1e-24);
+  EXPECT_NEAR(ramp_points[ramp_points.size() - 2], start + duration, 1e-21);
+  EXPECT_EQ(ramp_points.back(), 0);
+}
+
+TEST(SideInput, HeldLevelWithinAMillionthOfTheRail) {
+  std::vector<double> time = {0, 0.1e-9, 0.2e-9, 0.3e-9, 1e-9, 2e-9, 3e-9};
+  std::vector<double> held(time.size(), 1.8);
+  EXPECT_EQ(side_input_failure(time, held, 1.8, 1.8, 0.2e-9, 2e-9, 1.8), "");
+  auto past = held, inside = held;
+  past[5] = 1.8 - 1.81e-6;
+  inside[5] = 1.8 - 1.79e-6;
+  EXPECT_NE(side_input_failure(time, past, 1.8, 1.8, 0.2e-9, 2e-9, 1.8), "");
+  EXPECT_EQ(side_input_failure(time, inside, 1.8, 1.8, 0.2e-9, 2e-9, 1.8), "");
+  auto spoiled = held;
+  spoiled.back() = 2.93;
+  EXPECT_NE(side_input_failure(time, spoiled, 1.8, 1.8, 0.2e-9, 2e-9, 1.8).find("2.93 V"), std::string::npos);
+  auto nan = held;
+  nan[1] = not_a_number;
+  EXPECT_NE(side_input_failure(time, nan, 1.8, 1.8, 0.2e-9, 2e-9, 1.8), "");
+  held.pop_back();
+  EXPECT_NE(side_input_failure(time, held, 1.8, 1.8, 0.2e-9, 2e-9, 1.8), "");
+}
+
+TEST(SideInput, EnableHistoryFromTheOtherLevelIsFreeOnlyWhileItMoves) {
+  std::vector<double> time = {0, 0.1e-9, 0.2e-9, 0.3e-9, 1e-9, 2e-9, 3e-9};
+  std::vector<double> moving = {0, 0, 0, 1.8, 1.8, 1.8, 1.8};
+  EXPECT_EQ(side_input_failure(time, moving, 0, 1.8, 0.2e-9, 2e-9, 1.8), "");
+  auto early = moving;
+  early[2] = 0.9;
+  EXPECT_NE(side_input_failure(time, early, 0, 1.8, 0.2e-9, 2e-9, 1.8), "");
+  auto late = moving;
+  late[5] = 0.9;
+  EXPECT_NE(side_input_failure(time, late, 0, 1.8, 0.2e-9, 2e-9, 1.8), "");
+  auto between = moving;
+  between[4] = 0.9;
+  EXPECT_EQ(side_input_failure(time, between, 0, 1.8, 0.2e-9, 2e-9, 1.8), "");
+}

@@ -63,6 +63,20 @@ TEST(Render, UnclosedFieldThrows) {
   EXPECT_THROW(render("* {cell\n", {{"cell", "x"}}, "case.sp"), DeckError);
 }
 
+TEST(Evaluate, PrecedenceAndParenthesesAsNumparamTakesThem) {
+  std::map<std::string, double> parameters = {{"start", 2e-11}, {"duration", 1.5e-10}, {"from_a", 1.8}, {"to_a", 0}};
+  EXPECT_EQ(evaluate("start+3*duration/10", parameters), 2e-11 + 3 * 1.5e-10 / 10);
+  EXPECT_EQ(evaluate("from_a+(to_a-from_a)*7/10", parameters), 1.8 + (0 - 1.8) * 7 / 10);
+  EXPECT_EQ(evaluate(" -start + 1e-9 ", parameters), -2e-11 + 1e-9);
+  EXPECT_EQ(evaluate("2*(3+4)/7-1", parameters), 1.0);
+}
+
+TEST(Evaluate, GarbledExpressionThrows) {
+  std::map<std::string, double> parameters = {{"start", 2e-11}};
+  for (const std::string& text : {"", "start+", "(start", "start)", "stop", "2p", "start*/2", "1..5"})
+    EXPECT_THROW(evaluate(text, parameters), DeckError) << text;
+}
+
 TEST(Cache, PutThenGet) {
   ScratchFolder folder;
   Cache cache(folder.path.string());

@@ -253,6 +253,20 @@ double quiet_time(const Transient& transient, double fraction) {
   return transient.time.empty() ? 0 : transient.time.front();
 }
 
+std::string side_input_failure(const std::vector<double>& time, const std::vector<double>& wave, double from,
+                               double to, double moved, double start, double rail) {
+  if (wave.size() != time.size())
+    return "has " + std::to_string(wave.size()) + " samples against " + std::to_string(time.size());
+  for (size_t k = 0; k < time.size(); ++k) {
+    if (time[k] > moved && time[k] < start) continue;
+    double expected = time[k] >= start ? to : from;
+    if (!(std::fabs(wave[k] - expected) <= 1e-6 * rail))
+      return "left its level: " + number(wave[k]) + " V at " + number(time[k]) + " s where " + number(expected) +
+             " V was given";
+  }
+  return "";
+}
+
 std::string balance_failure(const std::map<std::string, double>& charge, double fraction) {
   double sum = 0, largest = 0;
   for (const auto& [source, value] : charge) {
@@ -622,23 +636,12 @@ EdgeRun ArcBench::simulate(const cell::TimingArc& arc, const cell::ArcEdge& edge
     // since a source's pwl vector given by alter is the bench's own and not checked by ngspice
     for (const auto& [pin, level] : edge.side) {
       double high = cell_.pg_voltage(cell_.pin(pin)->related_power_pin, cell::Mode::powered, vdd);
-      double to = level ? high : 0.0, from = arc.enable() ? high - to : to;
-      const auto& wave = sides.at(pin);
-      for (size_t k = 0; k < transient.time.size() && k < wave.size(); ++k) {
-        double time = transient.time[k];
-        bool known = time >= start_of(arc) || time <= limits_.side_move;
-        double expected = time >= start_of(arc) ? to : from;
-        if (known && std::fabs(wave[k] - expected) > 1e-6 * high) {
-          EdgeRun failed;
-          failed.failure = "side input " + pin + " left its level: " + number(wave[k]) + " V at " + number(time) +
-                           " s where " + number(expected) + " V was given";
-          return failed;
-        }
-      }
-      if (wave.size() != transient.time.size()) {
+      double to = level ? high : 0.0;
+      std::string failure = side_input_failure(transient.time, sides.at(pin), arc.enable() ? high - to : to, to,
+                                               limits_.side_move, start_of(arc), high);
+      if (!failure.empty()) {
         EdgeRun failed;
-        failed.failure = "side input " + pin + " has " + std::to_string(wave.size()) + " samples against " +
-                         std::to_string(transient.time.size());
+        failed.failure = "side input " + pin + " " + failure;
         return failed;
       }
     }

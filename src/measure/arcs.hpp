@@ -194,6 +194,11 @@ std::vector<double> supply_current(const Transient& transient);
 // the end of the last step whose mean summed supply current is above the fraction of the largest such mean
 double quiet_time(const Transient& transient, double fraction);
 
+// empty when a side input stands at its from level up to the time it moves and at its to level from the ramp's
+// start, within a millionth of the rail, else what failed
+std::string side_input_failure(const std::vector<double>& time, const std::vector<double>& wave, double from,
+                               double to, double moved, double start, double rail);
+
 // empty when every source's charge sums to zero within the fraction of the largest, else what failed
 std::string balance_failure(const std::map<std::string, double>& charge, double fraction);
 
