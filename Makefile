@@ -68,10 +68,10 @@ arcs: netlists
 $(STAMPS)/arcs: $(foreach cell,$(ARC_CELLS),$(BUILD)/results/$(cell)/arcs.json)
 	@mkdir -p $(STAMPS) && touch $@
 
-# both benches in one make, which needs neither's results for the other, so that -j keeps every core busy across
-# the two
+# both benches in one make, since neither reads the other's results, so that -j keeps every core busy across the
+# two: the characterisations first, whose longest is a flip-flop's, then the arc sample, longest first
 simulate: netlists
-	@$(MAKE) --no-print-directory $(STAMPS)/arcs $(STAMPS)/characterise
+	@$(MAKE) --no-print-directory $(STAMPS)/characterise $(STAMPS)/arcs
 
 write: simulate
 	@$(MAKE) --no-print-directory $(STAMPS)/write

@@ -328,8 +328,8 @@ Rows 23 to 26 and 28 of the plan's review come with the transient arc bench, the
    * - 40
      - ngspice 45 spoils a source's ``pwl`` vector set by ``alter`` when another ``alter`` follows it: inv_1's input read 2.93 V on a 1.44 V supply from the second sample on, and a falling deck failed that way even with the vector altered last.
      - high
-     - Every value of a point is a ``.param``, taken by ``alterparam`` and ``reset`` (23 ms a point on inv_1 against 8 ms for ``alter``), and the bench holds the related input to its ramp at every sample of every run.
-     - The ramp check in ``ArcBench::simulate``, which fails the run.
+     - Replaced by the fix of row 63. Every value of a point was a ``.param``, taken by ``alterparam`` and ``reset`` (23 ms a point on inv_1 against 8 ms for ``alter``), and the bench held the related input to its ramp at every sample of every run.
+     - Row 63.
    * - 41
      - The kit describes mux2i_2's select pin by two groups without ``when``, one ``positive_unate`` and one ``negative_unate``. Taking each group's sense as a property of all its edges refused both.
      - medium
@@ -383,8 +383,8 @@ Row 27 of the plan's review comes with the kit timing comparison (row 46). The t
    * - 48
      - OpenSTA adds a driver's own pin capacitance to the load at which it reads the driver's tables. ebufn_4 into 10 fF at ``tt_085C_1v80`` read a load of 19.1 fF and a delay of 202.3 ps, against 184.1 ps with Z's capacitance taken out of a copy of the file, and in a chain its Z slew came out 46.0 ps against ngspice's 29.4 ps. The tables hold the external load, as signoff simulates it, and the cell's own output capacitance lies inside the extraction.
      - high
-     - A three-state output of a timed cell carries no ``capacitance``. An untimed one keeps its figure with the driver off. The figure is lost to a bus where a disabled ebufn_4 loads another driver.
-     - ``LibraryGroup.TimedThreeStateOutputCarriesNoCapacitance``; the timed paths through ebufn_4.
+     - Replaced by the fix of row 53. A three-state output of a timed cell carried no ``capacitance``, and the figure was lost to a bus where a disabled ebufn_4 loads another driver.
+     - Row 53.
    * - 49
      - The first release on signoff's figures failed with ``no column kit_ps``, since signoff ends the lines of its CSV with CR LF.
      - low
@@ -400,3 +400,83 @@ Row 27 of the plan's review comes with the kit timing comparison (row 46). The t
      - medium
      - The deck's comment line states that each source's charge runs from the ramp's start to the window's end.
      - Reading the deck; every arc of the sample was simulated again on the new key and wrote the same capacitances.
+
+Review of the fourth landing
+----------------------------
+
+Rows 29 to 37 of the plan's review, which come from a timing engineer's flow on a design written apart from the project and from a reader of the plan, are rows 52 to 60 here. Rows 61 to 64 were found while building their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 52
+     - An 8-bit ripple adder with a mux tree, mapped onto the released ``tt_085C_1v80`` sample with fa_1 and buf_2 placed by hand, got no arrival at ``sum[7:0]`` or ``cout``, and OpenSTA flagged nothing outside ``check_setup -verbose``. fa_1 and buf_2 were released without timing groups beside timed cells.
+     - high
+     - A released file that holds any timing group times every logic cell in it: release leaves out a logic cell without timing and names it in ``build/reports/release.md``, and refuses to write a file that would still mix them. buf_2 is in CI's arc sample, so abc's default script keeps a timed buffer, and fa_1 stays out of CI's released files and of ``signoff/urrail.toml``'s cells. The main job times every combinational cell and signs off with ``signoff/library.toml``.
+     - ``Release.LogicCellWithoutArcsIsLeftOutOfATimedFile``; ``OpenSta.MappedDesignHasAnArrivalAtEveryOutput``, which reads ``logic.v`` mapped onto each released library and finds an arrival at all six outputs.
+   * - 53
+     - ebufn_4's Z carried no ``capacitance`` in the released files (row 48), so a bus with a disabled ebufn_4 read 9 fF light in OpenSTA.
+     - high
+     - Every three-state output carries its capacitance with the driver off in every file, timed or not, and the tables keep the load outside the cell. OpenSTA then reads ebufn_4 at Z's own 9.06 fF more than its tables' load, and the chain nand_b_mux_a1 from a fall at its input misses by up to +10.1% at 1.62, 1.80 and 1.98 V. The timed paths run on the candidate files before release, and release leaves a three-state driver of a chain that misses out of every released corner, where it must stand on ``signoff/pending`` with its error and this cause. A miss on a chain without such a driver is never excused.
+     - ``LibraryGroup.ThreeStateOutputCarriesItsCapacitanceTimedOrNot``; ``PathDrivers.ThreeStateCellsOfTheChainOnly``, ``PathDrivers.MissThroughADriverListedAtEveryCornerIsExcused``, ``Release.ThreeStateDriverOfAMissedPathIsLeftOutOnlyWhenListed``; the timed paths; ebufn_4's present rows.
+   * - 54
+     - On a 30-stage path of inv_1 and nand2_1 at 25 C and 1.80 V, OpenSTA gave 2.196 ns on the comparison library against 1.849 ns on the kit's, and ngspice 2.191 ns on the extracted path. The rises carry the gap, which a single median over four tables hides.
+     - medium
+     - The gate stays the specification's median. The kit timing report gives every table type's median beside it, and the method manual states that our rises are slower than the kit's as a difference of the open models.
+     - The table columns of ``reports/kit_timing.md``; the Kit timing section of the method manual.
+   * - 55
+     - The flip-flops' arcs would add about 37 minutes on 2 cores to a run that already ended 8 minutes inside its hour.
+     - high
+     - CI runs dfxtp_1's sequential arcs at ``tt_025C_1v80`` alone, and the main job every arc at every corner, when the issue "Sequential arcs of the flip-flops" builds them. Their pending row says that they are built on the comparison library whether or not a flip-flop is released.
+     - ``unbuilt:bench/sequential_arcs``.
+   * - 56
+     - ebufn_4's Z capacitance written twice too large failed no check: signoff's ``liberty`` check asks only that a three-state output have one, and its ``arcs`` check takes charge over swing on inputs only.
+     - high
+     - ``urrail verify`` holds each three-state output's written capacitance in every candidate file to the charge over swing of 2 ns steps on it both ways, with the driver off, in every state that turns it off, on the fresh extraction, within 10%. A planted fault doubles the written value.
+     - ``ThreeStateCapacitance`` and ``StepCapacitance`` tests; ``Simulation.ThreeStateStepsAgainstTheWrittenFigureWithEveryChargeBalanced``; signoff's ``faults`` item ``three_state_cap_2x``.
+   * - 57
+     - The kit indexes ebufn_4's Z tables by the total load with Z's own 5.2 fF (``index_2`` starts at 0.0057039 pF), and ours by the load outside the cell, so ebufn_4's kit timing figure carries that offset.
+     - medium
+     - The offset can only raise the figure, so the gate stays. The kit timing report reads each timed cell's three-state outputs from the kit and states the offset, and so does the method manual.
+     - ``KitTiming.ThreeStateOutputIndexedFromItsOwnCapacitance``; the note of ``reports/kit_timing.md``.
+   * - 58
+     - A timed path that starts at dfxtp_1's CLK has no falling-edge case, since the only arc from CLK is ``rising_edge``.
+     - high
+     - A chain from a clock pin is timed from its active edge only, once with Q rising and once falling, at ``tt_025C_1v80``, when the issue "Sequential arcs of the flip-flops" builds it.
+     - ``unbuilt:bench/sequential_arcs``.
+   * - 59
+     - The plan's estimate of the whole library's cost left 135 core-seconds a cell, where nand2_1 alone took about 340.
+     - medium
+     - The main job's run records each cell's arc transients and core-seconds, and the issue "The whole library through the main job" states the library's estimate from its measurements.
+     - ``reports/main_job.md``.
+   * - 60
+     - A draw of 12 mutants over the arc bench, the timed paths, the kit timing reader, the disable check and the arc edges was killed 6 times by the unit tests.
+     - medium
+     - Unit tests of each kind of arc's circuit name, of the disable window's end and the charges taken to it, of the timed path report's signed figures over ngspice's arrival and of its ``none``, and of a transition taken between each output edge's own thresholds, with unequal rise and fall thresholds. Each was run against its mutant, applied by hand and taken out again, and failed under it.
+     - ``ArcCircuit.EachKindOfArcLoadsACircuitOfItsOwn``, ``MeasureTransient.DisableWindowEndsSettleTransitionsAfterTheTurnOff``, ``MeasureTransient.TransitionOfEachOutputEdgeBetweenItsOwnThresholds``, ``PathReport.ErrorsSignedOverNgspicesArrival``, ``PathReport.ChainEndJustEitherSideOfTheBound``, ``PathReport.NoneOnlyWhereNgspiceGivesNoArrival``.
+   * - 61
+     - With ebufn_4 left out, the chains through it could not be timed on the released files, and a cell that a library lacks fails the check.
+     - high
+     - The timed paths read the candidate files, in which every cell stands as it is released, and write their verdict to ``build/reports/paths.json`` with the digest of each file's groups, which release reads.
+     - ``PathsFlow.OnePathAtOneCornerAgainstTheCandidateFiles``; ``Release.ThreeStateDriverOfAMissedPathIsLeftOutOnlyWhenListed``, which refuses a missing, garbled or stale verdict.
+   * - 62
+     - Each libngspice model load after the first in a process took about three times the first under glibc's malloc (inv_1: 17.5 s and then 45.7 s, with other runs beside it), and ``perf`` put a third of the time in ``_int_malloc`` and ``malloc_consolidate``.
+     - high
+     - urrail and its tests are linked with jemalloc. inv_1's leakage, capacitance and rail benches went from 45.7 s to 17.7 s with the same result file byte for byte.
+     - The stage times of ``reports/ci_stages.md``.
+   * - 63
+     - ``reset`` and ``alterparam`` took 72 s of nand2_1's 130 s of arcs at two corners, against 50 s of transients, since a reset parses the circuit and its models again.
+     - high
+     - Each point is given to the loaded circuit by ``alter`` of every source's ``pwl`` points or ``dc`` level and of the load, evaluated from the deck's parameters. The spoiled vector of row 40 did not show in thirty and forty points of altered vectors on five and four sources, and every input is held to its given waveform at every sample. A point gives the same result whatever ran before it, and the results differ from the old way's at the step control's own scatter.
+     - ``AlterCommands`` and ``Evaluate`` tests, ``SideInput.HeldLevelWithinAMillionthOfTheRail``, ``SideInput.EnableHistoryFromTheOtherLevelIsFreeOnlyWhileItMoves``; inv_1's arcs run again with 30% of the cache removed, equal bit for bit.
+   * - 64
+     - The disable check loaded the models once for each candidate file, four times for ebufn_4.
+     - low
+     - One loaded circuit serves every corner, which the point's ``alter`` and ``option temp`` set. A temperature given by ``option temp`` to a loaded circuit gave the same waveform as a fresh load at it, bit for bit, on nand2_1.
+     - The disable rows of ``build/reports/disable_arcs.md``.

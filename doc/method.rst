@@ -21,7 +21,7 @@ Flow
      - ``urrail characterise --cell CELL``, one process a cell
      - ``build/results/CELL/tt.json``, cache entries in ``build/cache/``
    * - arcs
-     - ``urrail characterise --cell CELL --bench arcs``, one process a cell
+     - ``urrail characterise --cell CELL --bench arcs``, one process a cell, in the same make stage as the characterisation
      - ``build/results/CELL/arcs.json``, cache entries in ``build/cache/``
    * - fit and write
      - ``urrail write``
@@ -32,20 +32,20 @@ Flow
    * - compare
      - ``signoff run signoff/compare.toml``
      - ``build/signoff/compare/``, with ``models/reference.tt_025C_1v80.csv``
+   * - paths
+     - ``urrail paths``, OpenSTA and libngspice, on the candidate files
+     - ``build/reports/timed_paths.md``, ``build/reports/paths.json``, ``build/runs/paths/``
    * - release
      - ``urrail release``
-     - ``build/lib/``, ``build/rail/``, ``build/reports/kit_timing.md``
+     - ``build/lib/``, ``build/rail/``, ``build/reports/kit_timing.md``, ``build/reports/release.md``
    * - map
      - ``urrail map``, Yosys and Icarus Verilog
      - ``build/reports/mapping.md``, ``build/runs/map/``
-   * - paths
-     - ``urrail paths``, OpenSTA and libngspice
-     - ``build/reports/timed_paths.md``, ``build/runs/paths/``
    * - sign off
-     - ``signoff run signoff/urrail.toml``
-     - ``build/signoff/urrail/``
+     - ``signoff run signoff/urrail.toml`` under ``make test``, ``signoff run signoff/library.toml`` at the end of ``make``
+     - ``build/signoff/urrail/``, ``build/signoff/library/``
 
-The Makefile runs the steps, and ``make -j`` is the only job control. Every characterise and verify process has one ngspice session, one device thread and its own run folder.
+The Makefile runs the steps, and ``make -j`` is the only job control. Every characterise and verify process has one ngspice session, one device thread and its own run folder. urrail is linked with jemalloc: libngspice loads the kit's model files through many small allocations, and under glibc's malloc each load after the first in a process took about three times as long as the first. inv_1's leakage, capacitance and rail benches took 45.7 s with glibc's malloc and 17.7 s with jemalloc, and wrote the same result file byte for byte, and inv_1's arcs at five corners took 154 s and 105 s for the same file.
 
 Settings
 --------
@@ -215,7 +215,7 @@ decap_8 has no signal pin and one state, and runs through the same benches as th
 Switching
 ---------
 
-The arc bench, ``urrail characterise --cell CELL --bench arcs``, is a stage of its own and writes ``build/results/CELL/arcs.json``. It runs at the four corners of the ladder and then at the reference corner ``tt_025C_1v80``, whose comparison library carries the timing for the kit timing comparison, and whose pin capacitance the leakage bench measures for it. It runs on the capacitance-only netlist in a process and libngspice session of its own, and no leakage fault runs it. ``make test`` runs it on CI's sample (inv_1, nand2_1, mux2i_2 and ebufn_4, the setting ``arc_sample``), and ``make`` on every combinational cell of the list. The flip-flops' arcs wait until a flip-flop is released, and a cell outside the set is written without timing groups.
+The arc bench, ``urrail characterise --cell CELL --bench arcs``, is a stage of its own and writes ``build/results/CELL/arcs.json``. It runs at the four corners of the ladder and then at the reference corner ``tt_025C_1v80``, whose comparison library carries the timing for the kit timing comparison, and whose pin capacitance the leakage bench measures for it. It runs on the capacitance-only netlist in a process and libngspice session of its own, and no leakage fault runs it. ``make test`` runs it on CI's sample (inv_1, nand2_1, mux2i_2, ebufn_4 and buf_2, the setting ``arc_sample``), and ``make`` on every combinational cell of the list. The flip-flops' sequential arcs are not built yet (``signoff/pending``). A cell outside the set is written to the candidate files without timing groups, and left out of the released files (Release). The leakage bench reads no result of the arc bench, so ``make`` runs the two in one stage, ``simulate``, and ``-j`` keeps every core busy across them.
 
 Arcs
 ^^^^
