@@ -685,7 +685,11 @@ TEST(StoredDirect, StaleRecordIsRunAgainAndEqualOneRead) {
   std::string rail_path = build + "/candidate/rail/" + inv + ".rail";
   std::string candidate_path = build + "/candidate/case.lib";
   std::ofstream(rail_path) << rail;
-  std::string candidate_text = "library (\"case\") {\n  cell (\"" + inv + "\") {\n    area : 1;\n  }\n"
+  std::string candidate_text = "library (\"case\") {\n  cell (\"" + inv + "\") {\n    area : 1;\n"
+                               "    pin (\"Y\") {\n      timing () {\n        timing_type : combinational;\n"
+                               "        cell_rise (t) {\n          values (\"1\");\n        }\n      }\n"
+                               "      timing () {\n        timing_type : three_state_disable;\n"
+                               "        cell_fall (t) {\n          values (\"2\");\n        }\n      }\n    }\n  }\n"
                                "  cell (\"other\") {\n    area : 2;\n  }\n}\n";
   std::ofstream(candidate_path) << candidate_text;
   std::vector<CandidateLibrary> candidates = {{candidate_path, liberty::read_file(candidate_path)}};
@@ -716,6 +720,10 @@ TEST(StoredDirect, StaleRecordIsRunAgainAndEqualOneRead) {
   EXPECT_FALSE(stored_direct(build, inv, with("area : 1", "area : 1.5")).has_value());
   EXPECT_FALSE(stored_direct(build, inv, with("library (\"case\") {\n", "library (\"case\") {\n  time_unit : \"1ps\";\n")).has_value());
   EXPECT_TRUE(stored_direct(build, inv, with("area : 2", "area : 3")).has_value());
+
+  // a combinational arc's table is read by no direct check, a disable arc's by the disable check
+  EXPECT_TRUE(stored_direct(build, inv, with("values (\"1\")", "values (\"1.5\")")).has_value());
+  EXPECT_FALSE(stored_direct(build, inv, with("values (\"2\")", "values (\"2.5\")")).has_value());
 
   EXPECT_FALSE(stored_direct(build, "sky130_fd_sc_hd__nand2_1", candidates).has_value());
   std::ofstream(build + "/verify/" + inv + ".json") << "{\"inputs\": ";

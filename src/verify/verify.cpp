@@ -116,6 +116,17 @@ std::string cell_digest(const liberty::Group& library, const std::string& cell) 
   kept.groups.clear();
   for (const auto& group : library.groups)
     if (group.type == "cell" && !group.names.empty() && group.names[0] == cell) kept.groups.push_back(group);
+
+  // the direct checks read a timing group only where it is a disable arc's
+  for (auto& group : kept.groups)
+    for (auto& pin : group.groups) {
+      if (pin.type != "pin") continue;
+      std::vector<liberty::Group> read;
+      for (auto& child : pin.groups)
+        if (child.type != "timing" || child.simple("timing_type").value_or("") == "three_state_disable")
+          read.push_back(child);
+      pin.groups = read;
+    }
   return spice::sha256_hex(liberty::print(kept));
 }
 

@@ -52,7 +52,8 @@ std::optional<Miss> three_state_miss(const DirectResult& direct);
 int judge_misses(std::vector<Miss>& misses, const std::vector<PendingRow>& rows,
                  const std::vector<std::string>& corners);
 
-// the digest of a library's own attributes and one cell's group: what that cell's checks read of the file
+// the digest of a library's own attributes and one cell's group without the timing groups of arcs other than its
+// disable arcs: what that cell's direct checks read of the file
 std::string cell_digest(const liberty::Group& library, const std::string& cell);
 
 // the digest of a rail table's lines without its comments
