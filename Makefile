@@ -7,6 +7,9 @@ CELLS = $(shell $(URRAIL) --config $(CONFIG) cells)
 # the cells whose arcs are characterised: all (the main job) or CI's sample (make test)
 ARCS := all
 ARC_CELLS = $(shell $(URRAIL) --config $(CONFIG) --arcs $(ARCS) arc-cells)
+# the flip-flops first, whose clocked states take longest, so that -j does not end on one of them alone
+CLOCKED_CELLS = $(shell $(URRAIL) --config $(CONFIG) clocked-cells)
+ORDERED_CELLS = $(CLOCKED_CELLS) $(filter-out $(CLOCKED_CELLS),$(CELLS))
 PROCESS := tt
 STAMPS := $(BUILD)/stamps/$(ARCS)
 
@@ -52,7 +55,7 @@ netlists: urrail
 characterise: netlists
 	@$(MAKE) --no-print-directory $(STAMPS)/characterise
 
-$(STAMPS)/characterise: $(foreach cell,$(CELLS),$(BUILD)/results/$(cell)/$(PROCESS).json)
+$(STAMPS)/characterise: $(foreach cell,$(ORDERED_CELLS),$(BUILD)/results/$(cell)/$(PROCESS).json)
 	@mkdir -p $(STAMPS) && touch $@
 
 # the arc bench, a stage of its own that no leakage fault runs
@@ -86,7 +89,7 @@ verify: write
 
 $(STAMPS)/verify: $(STAMPS)/write signoff/pending
 	@mkdir -p $(BUILD)/verify
-	@$(MAKE) --no-print-directory $(foreach cell,$(CELLS),verify-$(cell))
+	@$(MAKE) --no-print-directory $(foreach cell,$(ORDERED_CELLS),verify-$(cell))
 	$(URRAIL) --config $(CONFIG) --arcs $(ARCS) verify
 	@touch $@
 

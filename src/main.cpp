@@ -29,8 +29,8 @@ namespace {
 
 const char* usage =
     "usage: urrail [--config FILE] [--arcs all|sample] COMMAND [--cell CELL]\n"
-    "commands: cells, arc-cells, characterise --cell CELL [--bench arcs], fit --cell CELL, write, verify [--cell CELL], release,\n"
-    "  map, paths, pending\n";
+    "commands: cells, arc-cells, clocked-cells, characterise --cell CELL [--bench arcs], fit --cell CELL, write,\n"
+    "  verify [--cell CELL], release, map, paths, pending\n";
 
 struct Arguments {
   std::string config = "urrail.toml";
@@ -342,6 +342,11 @@ int main(int argc, char** argv) {
     if (command == "write") return write_command(settings, kit, line, arc_cells(settings, kit, arguments.arcs));
     if (command == "arc-cells") {
       for (const auto& name : arc_cells(settings, kit, arguments.arcs)) std::cout << name << "\n";
+      return 0;
+    }
+    if (command == "clocked-cells") {
+      for (const auto& name : settings.cells)
+        if (describe(kit, settings, name).sequential()) std::cout << name << "\n";
       return 0;
     }
     if (command == "verify") {

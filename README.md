@@ -40,6 +40,7 @@ urrail is linked with jemalloc, because libngspice loads the kit's model files t
 | `urrail characterise --cell CELL` | measures one cell's leakage, pin capacitance and rail admittance, one process and one ngspice session, into `build/results/CELL/tt.json` |
 | `urrail characterise --cell CELL --bench arcs` | runs the transient arc bench on one cell at every corner and at the comparison corner `tt_025C_1v80`, one process and one ngspice session, into `build/results/CELL/arcs.json` |
 | `urrail arc-cells` | lists the cells whose arcs are characterised |
+| `urrail clocked-cells` | lists the cells with a stored state, which the Makefile starts first |
 | `urrail fit --cell CELL` | derives the knots from the stored points again and prints them |
 | `urrail write` | writes every candidate file and rail table, and the comparison libraries with their rail tables |
 | `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, plays each rail table's RC back against a fresh extraction with resistance, holds each three-state disable arc to direct runs and each three-state output's capacitance to the charge of a step on it, and exits 1 on a miss that `signoff/pending` does not list |
