@@ -8,12 +8,15 @@
 Xdut {ports} {cell}
 .nodeset {nodesets}
 {sources}
+* the clocking transient sets the stored bit at ngspice's default tolerances, and the operating points take the deck's
 .control
+option reltol=1e-3 abstol=1e-12
 tran {step} {stop}
 let last = length(time) - 1
 print{outputs_last}
 {seeding}
 reset
+option reltol=1e-6 abstol=1e-15
 {analysis}
 .endc
 .end
