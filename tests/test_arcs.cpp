@@ -573,9 +573,26 @@ TEST(ArcCircuit, EachKindOfArcLoadsACircuitOfItsOwn) {
   for (const auto* arc : {&combinational, &enable, &disable})
     EXPECT_NE(circuit_name(*arc).rfind(clocked_circuit, 0), 0u) << arc->type;
 
-  // the same name for every arc of one kind
-  EXPECT_EQ(circuit_name(enable), circuit_name({"Y", "A", "positive_unate", "three_state_enable", "B"}));
-  EXPECT_EQ(circuit_name(combinational), circuit_name(inverting));
+  // the same name for every arc of one kind into one output, and another for another output, whose load differs
+  EXPECT_EQ(circuit_name(enable), circuit_name({"Z", "A", "positive_unate", "three_state_enable", "B"}));
+  EXPECT_NE(circuit_name(enable), circuit_name({"Y", "TE_B", "negative_unate", "three_state_enable", ""}));
+  EXPECT_EQ(circuit_name({"Y", "B", "negative_unate", "combinational", ""}), circuit_name(inverting));
+  EXPECT_NE(circuit_name({"SUM", "A", "positive_unate", "combinational", ""}),
+            circuit_name({"COUT", "A", "positive_unate", "combinational", ""}));
+}
+
+TEST(CircuitTopology, ValuesMayDifferElementsAndConnectionsMayNot) {
+  std::string deck = "* case\n.param load=1e-15\nXdut A Y cell\nC_LOAD Y load_return {load}\nV_A A 0 pwl(0 0 1e-9 1.8)\n"
+                     ".control\ntran 1e-12 1e-9\n.endc\n";
+  std::string other_values = "* other\n.param load=2e-15\nXdut A Y cell\nC_LOAD Y load_return 3e-15\n"
+                             "V_A A 0 pwl(0 1.8 2e-9 0 3e-9 0)\n.control\nop\n.endc\n";
+  std::string other_output = "* case\n.param load=1e-15\nXdut A Y cell\nC_LOAD Z load_return {load}\n"
+                             "V_A A 0 pwl(0 0 1e-9 1.8)\n.control\ntran 1e-12 1e-9\n.endc\n";
+  std::string other_element = "* case\n.param load=1e-15\nXdut A Y cell\nC_LOAD Y load_return {load}\n"
+                              "V_A A 0 pwl(0 0 1e-9 1.8)\nV_HOLD Y 0 dc 0\n.control\ntran 1e-12 1e-9\n.endc\n";
+  EXPECT_EQ(topology(deck), topology(other_values));
+  EXPECT_NE(topology(deck), topology(other_output));
+  EXPECT_NE(topology(deck), topology(other_element));
 }
 
 TEST(ArcEdges, InverterRiseGivesFall) {

@@ -33,9 +33,8 @@ double ramp_value(double time, double start, double duration, double from, doubl
 }
 
 std::string circuit_name(const cell::TimingArc& arc) {
-  if (arc.enable()) return "arc_enable";
-  if (arc.disable()) return "arc_disable";
-  return "arc";
+  std::string kind = arc.enable() ? "arc_enable" : arc.disable() ? "arc_disable" : "arc";
+  return kind + "/" + arc.pin;
 }
 
 Thresholds thresholds(const liberty::Group& library) {
@@ -543,7 +542,7 @@ std::string ArcBench::deck(const cell::TimingArc& arc, const cell::ArcEdge& edge
   measurement += "; the window ends " + number(limits_.settle_transitions) +
                  " transitions after the last crossing or where the supplies' current stays under " +
                  number(limits_.quiet_fraction) + " of its peak; each source's charge from the ramp's start to the "
-                 "window's end; each value given to the loaded circuit's elements by alter, without a reset";
+                 "window's end; each value given by alter, without a reset, to a circuit loaded for the arc's kind and output";
   return spice::render(template_text_,
                        {{"cell", cell_.name},
                         {"arc", arc.label()},

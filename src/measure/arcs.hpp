@@ -69,7 +69,8 @@ struct ArcLimits {
   int bisections = 40;
 };
 
-// the loaded circuit of each kind of arc, since the kinds differ in their sources
+// the loaded circuit of each kind of arc and output pin, since the kinds differ in their sources and the load
+// stands on the arc's own output
 std::string circuit_name(const cell::TimingArc& arc);
 
 // one transient: an edge of an arc at one input transition and load

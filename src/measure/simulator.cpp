@@ -46,8 +46,28 @@ std::string level_failure(const cell::Cell& cell, const cell::State& state, cell
 Simulator::Simulator() = default;
 Simulator::~Simulator() = default;
 
+std::string topology(const std::string& deck) {
+  std::string out;
+  std::istringstream text(deck);
+  for (std::string line; std::getline(text, line);) {
+    if (lower(line).rfind(".control", 0) == 0) break;
+    if (line.empty() || line[0] == '*' || line[0] == '+' || line[0] == '.') continue;
+    std::istringstream words(line);
+    std::vector<std::string> kept;
+    for (std::string word; words >> word;) kept.push_back(word);
+    size_t count = std::toupper(static_cast<unsigned char>(line[0])) == 'X' ? kept.size() : std::min<size_t>(3, kept.size());
+    for (size_t i = 0; i < count; ++i) out += kept[i] + (i + 1 < count ? " " : "\n");
+  }
+  return out;
+}
+
 spice::Session& Simulator::circuit(const std::string& name, const std::string& deck) {
-  if (session_ && loaded_ == name) return *session_;
+  if (session_ && loaded_ == name) {
+    // a value may change by alter or reset, an element or a connection never
+    if (topology(deck) != topology_)
+      throw spice::SpiceError("a deck whose elements differ from those of the loaded circuit " + name);
+    return *session_;
+  }
   clocked_.clear();
   if (!session_) session_ = std::make_unique<spice::Session>();
   std::vector<std::string> lines;
@@ -60,6 +80,7 @@ spice::Session& Simulator::circuit(const std::string& name, const std::string& d
   lines.push_back(".end");
   session_->load(lines);
   loaded_ = name;
+  topology_ = topology(deck);
   return *session_;
 }
 

@@ -86,6 +86,9 @@ std::map<std::string, std::string> clocked_deck_fields(const cell::Cell& cell, c
 // the deck's text from its option line up to the analysis: the circuit and clocking that a stored state needs
 std::string clocking_key(const std::string& deck);
 
+// a deck's elements by name and connection, without their values
+std::string topology(const std::string& deck);
+
 // the process's one libngspice session, opened on the first deck that the cache misses; a bench names the circuit
 // it needs, and a deck of another circuit loads that one in its place
 class Simulator {
@@ -104,6 +107,7 @@ class Simulator {
  private:
   std::unique_ptr<spice::Session> session_;
   std::string loaded_;
+  std::string topology_;
   std::string clocked_;
 };
 
