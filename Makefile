@@ -12,6 +12,9 @@ CLOCKED_CELLS = $(shell $(URRAIL) --config $(CONFIG) clocked-cells)
 ORDERED_CELLS = $(CLOCKED_CELLS) $(filter-out $(CLOCKED_CELLS),$(CELLS))
 PROCESS := tt
 STAMPS := $(BUILD)/stamps/$(ARCS)
+# the signoff configuration that signs the release, whose pending rows list a cell left out: library for the main
+# job, urrail under make test
+SIGNOFF_NAME := library
 
 export OMP_NUM_THREADS := 1
 
@@ -90,11 +93,11 @@ verify: write
 $(STAMPS)/verify: $(STAMPS)/write signoff/pending
 	@mkdir -p $(BUILD)/verify
 	@$(MAKE) --no-print-directory $(foreach cell,$(ORDERED_CELLS),verify-$(cell))
-	$(URRAIL) --config $(CONFIG) --arcs $(ARCS) verify
+	$(URRAIL) --config $(CONFIG) --arcs $(ARCS) --signoff $(SIGNOFF_NAME) verify
 	@touch $@
 
 verify-%:
-	-@$(URRAIL) --config $(CONFIG) --arcs $(ARCS) verify --cell $* > $(BUILD)/verify/$*.out 2>&1
+	-@$(URRAIL) --config $(CONFIG) --arcs $(ARCS) --signoff $(SIGNOFF_NAME) verify --cell $* > $(BUILD)/verify/$*.out 2>&1
 
 # signoff judges the comparison library against the kit's timing tables, and release reads its figures
 compare: write
@@ -110,14 +113,14 @@ paths: verify
 	@$(MAKE) --no-print-directory $(STAMPS)/paths
 
 $(STAMPS)/paths: $(STAMPS)/verify signoff/pending
-	$(URRAIL) --config $(CONFIG) paths
+	$(URRAIL) --config $(CONFIG) --signoff $(SIGNOFF_NAME) paths
 	@touch $@
 
 release: verify compare paths
 	@$(MAKE) --no-print-directory $(STAMPS)/release
 
 $(STAMPS)/release: $(STAMPS)/verify $(STAMPS)/compare $(STAMPS)/paths signoff/pending
-	$(URRAIL) --config $(CONFIG) release
+	$(URRAIL) --config $(CONFIG) --signoff $(SIGNOFF_NAME) release
 	@touch $@
 
 # the main job's sign-off, over every cell of its list at every corner
@@ -147,7 +150,7 @@ readers: release
 test:
 	@for stage in unit netlists simulate write verify compare paths release mapping readers pending signoff; do \
 	  start=$$(date +%s); \
-	  $(MAKE) --no-print-directory $$stage ARCS=sample || exit 1; \
+	  $(MAKE) --no-print-directory $$stage ARCS=sample SIGNOFF_NAME=urrail || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
 	done
 

@@ -28,7 +28,7 @@ using namespace urrail;
 namespace {
 
 const char* usage =
-    "usage: urrail [--config FILE] [--arcs all|sample] COMMAND [--cell CELL]\n"
+    "usage: urrail [--config FILE] [--arcs all|sample] [--signoff NAME] COMMAND [--cell CELL]\n"
     "commands: cells, arc-cells, clocked-cells, characterise --cell CELL [--bench arcs], fit --cell CELL, write,\n"
     "  verify [--cell CELL], release, map, paths, pending\n";
 
@@ -38,6 +38,7 @@ struct Arguments {
   std::string cell;
   std::string bench;
   std::string arcs = "all";
+  std::string signoff = "urrail";
   std::string line;
 };
 
@@ -47,13 +48,15 @@ Arguments parse(int argc, char** argv) {
   for (int i = 1; i < argc; ++i) {
     std::string word = argv[i];
     arguments.line += " " + word;
-    if ((word == "--config" || word == "--cell" || word == "--bench" || word == "--arcs") && i + 1 < argc) {
+    if ((word == "--config" || word == "--cell" || word == "--bench" || word == "--arcs" || word == "--signoff") &&
+        i + 1 < argc) {
       std::string value = argv[++i];
       arguments.line += " " + value;
-      (word == "--config" ? arguments.config
-       : word == "--cell" ? arguments.cell
-       : word == "--bench" ? arguments.bench
-                           : arguments.arcs) = value;
+      (word == "--config"   ? arguments.config
+       : word == "--cell"   ? arguments.cell
+       : word == "--bench"  ? arguments.bench
+       : word == "--signoff" ? arguments.signoff
+                            : arguments.arcs) = value;
     } else if (arguments.command.empty() && word.rfind("--", 0) != 0) {
       arguments.command = word;
     } else {
@@ -63,6 +66,8 @@ Arguments parse(int argc, char** argv) {
   if (arguments.command.empty()) throw std::invalid_argument("no command");
   if (arguments.arcs != "all" && arguments.arcs != "sample")
     throw std::invalid_argument("--arcs takes all or sample, not '" + arguments.arcs + "'");
+  if (arguments.signoff.empty() || arguments.signoff.find_first_of(":*/ ") != std::string::npos)
+    throw std::invalid_argument("--signoff takes the name of a signoff configuration, not '" + arguments.signoff + "'");
   return arguments;
 }
 
@@ -320,6 +325,7 @@ int main(int argc, char** argv) {
 
   try {
     cell::Settings settings = cell::read_settings(arguments.config);
+    settings.signoff = arguments.signoff;
     const std::string& command = arguments.command;
     if (command == "cells") {
       for (const auto& name : settings.all_cells()) std::cout << name << "\n";
@@ -353,7 +359,8 @@ int main(int argc, char** argv) {
       if (!arguments.cell.empty()) need_cell(settings, arguments.cell);
       std::string self = fs::canonical("/proc/self/exe").string();
       return verify::run_verify(settings, kit,
-                                {arguments.cell, "signoff/pending", line, self + " --config " + arguments.config + " --arcs " + arguments.arcs + " verify"});
+                                {arguments.cell, "signoff/pending", line, self + " --config " + arguments.config + " --arcs " + arguments.arcs + " --signoff " + arguments.signoff +
+                                    " verify"});
     }
     if (command == "release") {
       auto rows = verify::read_pending("signoff/pending");

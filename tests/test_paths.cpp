@@ -159,14 +159,14 @@ TEST(PathDrivers, MissThroughADriverListedAtEveryCornerIsExcused) {
     };
   };
   PathRun past = end_run(110.01e-12, 100e-12);
-  EXPECT_TRUE(excused_by_drivers(past, {driver}, listed_at(corners), corners));
-  EXPECT_FALSE(excused_by_drivers(past, {driver}, listed_at({"tt_085C_1v44"}), corners));
-  EXPECT_FALSE(excused_by_drivers(past, {}, listed_at(corners), corners));
-  EXPECT_FALSE(excused_by_drivers(end_run(109.99e-12, 100e-12), {driver}, listed_at(corners), corners));
+  EXPECT_TRUE(excused_by_drivers(past, {driver}, listed_at(corners), corners, "urrail"));
+  EXPECT_FALSE(excused_by_drivers(past, {driver}, listed_at({"tt_085C_1v44"}), corners, "urrail"));
+  EXPECT_FALSE(excused_by_drivers(past, {}, listed_at(corners), corners, "urrail"));
+  EXPECT_FALSE(excused_by_drivers(end_run(109.99e-12, 100e-12), {driver}, listed_at(corners), corners, "urrail"));
   PathRun failed = past;
   failed.failure = "ngspice: no convergence";
-  EXPECT_FALSE(excused_by_drivers(failed, {driver}, listed_at(corners), corners));
-  EXPECT_FALSE(excused_by_drivers(past, {driver}, listed_at(corners), {}));
+  EXPECT_FALSE(excused_by_drivers(failed, {driver}, listed_at(corners), corners, "urrail"));
+  EXPECT_FALSE(excused_by_drivers(past, {driver}, listed_at(corners), {}, "urrail"));
 }
 
 TEST(PathWorst, LargerErrorInEitherOrder) {

@@ -404,3 +404,21 @@ TEST(Release, ThreeStateDriverOfAMissedPathIsLeftOutOnlyWhenListed) {
   fs::remove(build.settings.build + "/reports/paths.json");
   fails("no verdict");
 }
+
+TEST(Release, LeftOutCellMustStandUnderTheConfigurationThatSignsTheRelease) {
+  Candidates build(fs::temp_directory_path() / "urrail_release_signoff_name");
+  build.write_verdict(build.verdict());
+  build.write_compare({passing});
+  build.write_kit_timing({{passing, {write::kit_timing_bound + 1e-4}}});
+  auto listed_under = [&](const std::string& name) {
+    return [=](const std::string& key) { return key.rfind(name + ":liberty:" + passing + "/", 0) == 0; };
+  };
+  build.settings.signoff = "library";
+  EXPECT_ANY_THROW(write::release(build.settings, build.kit, "unit test", listed_under("urrail")));
+  EXPECT_FALSE(fs::exists(build.settings.build + "/lib"));
+  write::release(build.settings, build.kit, "unit test", listed_under("library"));
+  for (const auto& corner : build.corners) {
+    auto released = build.released_cells(corner);
+    EXPECT_EQ(std::count(released.begin(), released.end(), passing), 0) << corner;
+  }
+}

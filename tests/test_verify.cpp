@@ -247,10 +247,10 @@ TEST(RowsCoveringAccuracy, LeavesOtherRows) {
 }
 
 TEST(PresentKeys, EveryCorner) {
-  EXPECT_EQ(present_keys(inv, {"tt_085C_1v44", "tt_085C_1v62"}),
+  EXPECT_EQ(present_keys(inv, {"tt_085C_1v44", "tt_085C_1v62"}, "urrail"),
             (std::vector<std::string>{"urrail:liberty:" + inv + "/tt_085C_1v44/present",
                                       "urrail:liberty:" + inv + "/tt_085C_1v62/present"}));
-  EXPECT_TRUE(present_keys(inv, {}).empty());
+  EXPECT_TRUE(present_keys(inv, {}, "urrail").empty());
 }
 
 TEST(ParseRail, HandTable) {
@@ -453,12 +453,12 @@ TEST(KitVerdict, MostCellsMissEachListedPassesAndOneUnlistedFails) {
 
   std::vector<Miss> misses = kit_misses(comparison, kit_gate_percent);
   ASSERT_EQ(misses.size(), 3u);
-  EXPECT_EQ(judge_misses(misses, rows, corners), 0);
+  EXPECT_EQ(judge_misses(misses, rows, corners, "urrail"), 0);
   for (const auto& miss : misses) EXPECT_TRUE(miss.excused) << miss.key;
 
   rows.erase(rows.begin() + 1);
   misses = kit_misses(comparison, kit_gate_percent);
-  EXPECT_EQ(judge_misses(misses, rows, corners), 1);
+  EXPECT_EQ(judge_misses(misses, rows, corners, "urrail"), 1);
   EXPECT_FALSE(misses[1].excused);
   EXPECT_EQ(misses[1].cell, nor2_1);
 }
@@ -482,7 +482,7 @@ TEST(KitVerdict, ComparisonThatCannotBeMadeIsAMiss) {
   misses = kit_misses(empty, kit_gate_percent);
   ASSERT_EQ(misses.size(), 1u);
   EXPECT_EQ(misses[0].key, accuracy_key("kit", ""));
-  EXPECT_EQ(judge_misses(misses, {{"urrail:liberty:*/*/present", "reason", 1}}, {"tt_085C_1v44"}), 1);
+  EXPECT_EQ(judge_misses(misses, {{"urrail:liberty:*/*/present", "reason", 1}}, {"tt_085C_1v44"}, "urrail"), 1);
 }
 
 TEST(CompareLibrary, FailedCellFailsLibrary) {
@@ -500,16 +500,17 @@ TEST(Excused, PresentRowsExcuseOnlyTheKitMiss) {
   std::string cell = "sky130_fd_sc_hd__a222oi_1";
   std::vector<std::string> corners = {"tt_085C_1v44", "tt_085C_1v98"};
   std::vector<PendingRow> all = {{"urrail:liberty:" + cell + "/*/present", "kit median 75%", 1}};
-  EXPECT_TRUE(excused(accuracy_key("kit", cell), cell, all, corners));
-  EXPECT_FALSE(excused(accuracy_key("unseen", cell), cell, all, corners));
-  EXPECT_FALSE(excused(accuracy_key("liberty", cell), cell, all, corners));
-  EXPECT_FALSE(excused(accuracy_key("kit", ""), "", all, corners));
-  EXPECT_FALSE(excused(accuracy_key("kit", "sky130_fd_sc_hd__inv_1"), "sky130_fd_sc_hd__inv_1", all, corners));
+  EXPECT_TRUE(excused(accuracy_key("kit", cell), cell, all, corners, "urrail"));
+  EXPECT_FALSE(excused(accuracy_key("kit", cell), cell, all, corners, "library"));
+  EXPECT_FALSE(excused(accuracy_key("unseen", cell), cell, all, corners, "urrail"));
+  EXPECT_FALSE(excused(accuracy_key("liberty", cell), cell, all, corners, "urrail"));
+  EXPECT_FALSE(excused(accuracy_key("kit", ""), "", all, corners, "urrail"));
+  EXPECT_FALSE(excused(accuracy_key("kit", "sky130_fd_sc_hd__inv_1"), "sky130_fd_sc_hd__inv_1", all, corners, "urrail"));
 
   // one corner's row alone is not enough
   std::vector<PendingRow> one = {{"urrail:liberty:" + cell + "/tt_085C_1v44/present", "kit median 75%", 1}};
-  EXPECT_FALSE(excused(accuracy_key("kit", cell), cell, one, corners));
-  EXPECT_FALSE(excused(accuracy_key("kit", cell), cell, {}, corners));
+  EXPECT_FALSE(excused(accuracy_key("kit", cell), cell, one, corners, "urrail"));
+  EXPECT_FALSE(excused(accuracy_key("kit", cell), cell, {}, corners, "urrail"));
 }
 
 namespace {

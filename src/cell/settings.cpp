@@ -48,6 +48,10 @@ std::vector<std::string> Settings::all_cells() const {
   return out;
 }
 
+std::string present_key(const std::string& signoff, const std::string& cell, const std::string& corner) {
+  return signoff + ":liberty:" + cell + "/" + corner + "/present";
+}
+
 bool temperature_qualified(double celsius) { return celsius >= -40.0 && celsius <= 125.0; }
 
 Settings read_settings(const std::string& path) {

@@ -906,11 +906,12 @@ std::vector<std::string> three_state_drivers(const std::vector<Stage>& stages,
 }
 
 bool excused_by_drivers(const PathRun& run, const std::vector<std::string>& drivers,
-                        const std::function<bool(const std::string&)>& listed, const std::vector<std::string>& corners) {
+                        const std::function<bool(const std::string&)>& listed, const std::vector<std::string>& corners,
+                        const std::string& signoff) {
   if (run.pass() || !run.failure.empty() || run.points.empty() || drivers.empty() || corners.empty()) return false;
   for (const auto& driver : drivers)
     for (const auto& corner : corners)
-      if (!listed("urrail:liberty:" + driver + "/" + corner + "/present")) return false;
+      if (!listed(cell::present_key(signoff, driver, corner))) return false;
   return true;
 }
 
@@ -1095,7 +1096,7 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
         fs::exists(library.path) ? spice::sha256_hex(liberty::print(liberty::read_file(library.path))) : "";
   for (const auto& run : runs) {
     std::cout << run_line(run) << "\n";
-    bool excused = excused_by_drivers(run, drivers_of(run.path), listed_key, released_corners);
+    bool excused = excused_by_drivers(run, drivers_of(run.path), listed_key, released_corners, settings.signoff);
     if (!run.pass() && !excused) ++misses;
     nlohmann::json entry = {{"path", run.path}, {"corner", run.corner}, {"input", edge_name(run.input_rise)},
                             {"pass", run.pass()}, {"failure", run.failure}, {"drivers", drivers_of(run.path)}};
@@ -1105,7 +1106,9 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
   }
   for (const auto& run : runs)
     if (!run.pass())
-      std::cout << (excused_by_drivers(run, drivers_of(run.path), listed_key, released_corners) ? "listed " : "miss ")
+      std::cout << (excused_by_drivers(run, drivers_of(run.path), listed_key, released_corners, settings.signoff)
+                        ? "listed "
+                        : "miss ")
                 << paths_key(run.path) << " " << run.corner << " " << edge_name(run.input_rise) << ": "
                 << (run.failure.empty() ? "chain-end error " + percent(signed_error(run.points.back().sta_arrival,
                                                                                      run.points.back().spice_arrival)) +

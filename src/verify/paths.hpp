@@ -177,7 +177,8 @@ std::vector<std::string> three_state_drivers(const std::vector<Stage>& stages,
 // a run that misses on its chain end alone, through three-state drivers that are each left out of every released
 // corner and listed there, is excused; a run that failed, or a chain without such a driver, never is
 bool excused_by_drivers(const PathRun& run, const std::vector<std::string>& drivers,
-                        const std::function<bool(const std::string&)>& listed, const std::vector<std::string>& corners);
+                        const std::function<bool(const std::string&)>& listed, const std::vector<std::string>& corners,
+                        const std::string& signoff);
 
 struct PathsOptions {
   std::string pending = "signoff/pending";

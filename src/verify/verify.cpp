@@ -164,16 +164,17 @@ std::optional<DirectResult> stored_direct(const std::string& build, const std::s
   }
 }
 
-std::vector<std::string> present_keys(const std::string& cell, const std::vector<std::string>& corners) {
+std::vector<std::string> present_keys(const std::string& cell, const std::vector<std::string>& corners,
+                                      const std::string& signoff) {
   std::vector<std::string> keys;
-  for (const auto& corner : corners) keys.push_back("urrail:liberty:" + cell + "/" + corner + "/present");
+  for (const auto& corner : corners) keys.push_back(cell::present_key(signoff, cell, corner));
   return keys;
 }
 
 bool excused(const std::string& miss_key, const std::string& cell, const std::vector<PendingRow>& rows,
-             const std::vector<std::string>& corners) {
+             const std::vector<std::string>& corners, const std::string& signoff) {
   if (cell.empty() || corners.empty() || miss_key != accuracy_key("kit", cell)) return false;
-  for (const auto& key : present_keys(cell, corners))
+  for (const auto& key : present_keys(cell, corners, signoff))
     if (!listed(rows, key)) return false;
   return true;
 }
@@ -206,11 +207,11 @@ std::optional<Miss> three_state_miss(const DirectResult& direct) {
 }
 
 int judge_misses(std::vector<Miss>& misses, const std::vector<PendingRow>& rows,
-                 const std::vector<std::string>& corners) {
+                 const std::vector<std::string>& corners, const std::string& signoff) {
   int unexcused = 0;
   for (auto& miss : misses) {
     // a cell's present rows excuse only its kit miss
-    miss.excused = excused(miss.key, miss.cell, rows, corners);
+    miss.excused = excused(miss.key, miss.cell, rows, corners, signoff);
     if (!miss.excused) ++unexcused;
   }
   return unexcused;
@@ -453,7 +454,7 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
     std::cout << name << ": candidate Liberty worst " << worst_text(direct.liberty) << "\n";
   }
 
-  int unexcused = judge_misses(misses, rows, corner_names);
+  int unexcused = judge_misses(misses, rows, corner_names, settings.signoff);
 
   for (const auto& comparison : comparisons) {
     for (const auto& result : comparison.cells) {

@@ -34,12 +34,14 @@ struct VerifyOptions {
 
 int run_verify(const cell::Settings& settings, const cell::Kit& kit, const VerifyOptions& options);
 
-// the rows that would excuse a cell's kit miss: its present row at every candidate corner
-std::vector<std::string> present_keys(const std::string& cell, const std::vector<std::string>& corners);
+// the rows that would excuse a cell's kit miss: its present row at every candidate corner, under the
+// configuration that signs the release
+std::vector<std::string> present_keys(const std::string& cell, const std::vector<std::string>& corners,
+                                      const std::string& signoff);
 
 // a cell's present rows excuse its kit miss and nothing else
 bool excused(const std::string& miss_key, const std::string& cell, const std::vector<PendingRow>& rows,
-             const std::vector<std::string>& corners);
+             const std::vector<std::string>& corners, const std::string& signoff);
 
 // a miss for each cell past G or whose comparison failed, and for a comparison that could not be made
 std::vector<Miss> kit_misses(const Comparison& gated, double gate_percent);
@@ -50,7 +52,7 @@ std::optional<Miss> three_state_miss(const DirectResult& direct);
 
 // marks the misses that the list excuses and counts the rest
 int judge_misses(std::vector<Miss>& misses, const std::vector<PendingRow>& rows,
-                 const std::vector<std::string>& corners);
+                 const std::vector<std::string>& corners, const std::string& signoff);
 
 // the digest of a library's own attributes and one cell's group without the timing groups of arcs other than its
 // disable arcs: what that cell's direct checks read of the file

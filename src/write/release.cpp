@@ -192,7 +192,7 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
     if (entry.median <= kit_timing_bound) continue;
     released.erase(std::remove(released.begin(), released.end(), name), released.end());
     for (const auto& corner : corners)
-      if (!listed("urrail:liberty:" + name + "/" + corner + "/present")) {
+      if (!listed(cell::present_key(settings.signoff, name, corner))) {
         unlisted.push_back(name + " (kit timing median " + percent(entry.median) + " at " + settings.reference + ")");
         break;
       }
@@ -211,7 +211,7 @@ void release(const cell::Settings& settings, const cell::Kit& kit, const std::st
   for (const auto& [name, reason] : drivers) {
     released.erase(std::remove(released.begin(), released.end(), name), released.end());
     for (const auto& corner : corners)
-      if (!listed("urrail:liberty:" + name + "/" + corner + "/present")) {
+      if (!listed(cell::present_key(settings.signoff, name, corner))) {
         unlisted.push_back(name + " (" + reason + ")");
         break;
       }
