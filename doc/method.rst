@@ -347,7 +347,9 @@ The reader in ``src/verify/railread.cpp`` checks every column's unit and every s
 Verification
 ------------
 
-``urrail verify`` reads back the written files, never the in-memory results and never the cache. The direct runs use fresh extractions in ``build/verify/netlists/`` and their own session, in one process a cell. Verify exits 1 on any miss that ``signoff/pending`` does not excuse. A cell's present rows (``urrail:liberty:CELL/CORNER/present`` at every candidate corner) excuse only its kit miss, no row may cover an accuracy check, and ``urrail pending`` fails when one does. ``urrail release`` copies only the cells without a miss and within the kit timing bound, and refuses candidates that changed after verification (``Release`` tests).
+``urrail verify`` reads back the written files, never the in-memory results and never the cache. The direct runs use fresh extractions in ``build/verify/netlists/`` and their own session, in one process a cell. Verify exits 1 on any miss that ``signoff/pending`` does not excuse. A cell's present rows (``NAME:liberty:CELL/CORNER/present`` at every candidate corner) excuse only its kit miss, no row may cover an accuracy check, and ``urrail pending`` fails when one does. NAME is the signoff configuration that signs the release, given by ``--signoff``: ``urrail`` under ``make test``, whose release ``signoff/urrail.toml`` judges, and ``library`` under the main job, whose release ``signoff/library.toml`` judges. signoff refuses a row under which nothing fails, so a cell left out by the main job alone stands under ``library`` only.
+
+``urrail release`` copies only the cells without a miss, within the kit timing bound and not left out by the timed paths, and refuses candidates that changed after verification (``Release`` tests). A released file that holds any timing group holds timing for every logic cell in it, a cell with an output pin or an ``ff`` group, because OpenSTA drops every path through a cell without timing groups and warns only under ``check_setup -verbose``. A logic cell without arcs, such as fa_1 outside CI's sample under ``make test``, is left out, and release refuses to write a file that would still mix timed and untimed logic cells (``Release.LogicCellWithoutArcsIsLeftOutOfATimedFile``). ``build/reports/release.md`` names every cell of the list, whether it is released, and the reason of each cell left out. ``OpenSta.MappedDesignHasAnArrivalAtEveryOutput`` reads ``logic.v`` as ``urrail map`` mapped it onto each released library and finds an arrival at each of its six outputs.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +408,7 @@ A cell whose median exceeds G is left out of every released file and listed by n
 Kit timing
 ^^^^^^^^^^
 
-``make compare`` runs ``signoff run signoff/compare.toml`` whole before release. That configuration judges the comparison library at ``tt_025C_1v80`` as a corner of its own with signoff's ``reference``, ``arcs``, ``liberty`` and ``logic`` checks, on the same netlists. Its ``reference`` check writes ``build/signoff/compare/models/reference.tt_025C_1v80.csv``, a row for each entry of the kit's tables that lies within our grid, with our value interpolated there. ``urrail release`` reads that file only if signoff's ``report.json`` names the SHA-256 of the comparison library now in ``build/compare/``. A cell's kit timing median is the median of \|ours - kit's\| / kit's over all its rows, delays and transitions together. A cell over 10% is left out of every released corner, and release fails unless ``signoff/pending`` lists it at every corner as ``urrail:liberty:CELL/CORNER/present``. A timed cell without a row, a file that is missing or garbled and a report of another library fail the release, and nothing is written (``Release.TimedCellJustPastTheKitBoundIsLeftOutOnlyWhenListed``, ``Release.KitTimingThatCannotBeReadFailsAndWritesNothing``, ``KitTiming`` tests). ``build/reports/kit_timing.md`` gives each cell's median and its median by table.
+``make compare`` runs ``signoff run signoff/compare.toml`` whole before release. That configuration judges the comparison library at ``tt_025C_1v80`` as a corner of its own with signoff's ``reference``, ``arcs``, ``liberty`` and ``logic`` checks, on the same netlists. Its ``reference`` check writes ``build/signoff/compare/models/reference.tt_025C_1v80.csv``, a row for each entry of the kit's tables that lies within our grid, with our value interpolated there. ``urrail release`` reads that file only if signoff's ``report.json`` names the SHA-256 of the comparison library now in ``build/compare/``. A cell's kit timing median is the median of \|ours - kit's\| / kit's over all its rows, delays and transitions together. A cell over 10% is left out of every released corner, and release fails unless ``signoff/pending`` lists it at every corner as ``NAME:liberty:CELL/CORNER/present``. A timed cell without a row, a file that is missing or garbled and a report of another library fail the release, and nothing is written (``Release.TimedCellJustPastTheKitBoundIsLeftOutOnlyWhenListed``, ``Release.KitTimingThatCannotBeReadFailsAndWritesNothing``, ``KitTiming`` tests). ``build/reports/kit_timing.md`` gives each cell's median and its median by table, since the gate's single median over four tables hides which edge carries the error.
 
 .. list-table::
    :header-rows: 1
@@ -447,7 +449,7 @@ Kit timing
      - 13.00%
      - 8.52%
 
-The figures are from the run at commit 27a4c11, where signoff's run of ``signoff/compare.toml`` passed every item of ``reference``, ``arcs`` (142), ``liberty`` (42) and ``logic`` (13) in 14 s. Every cell of CI's sample is within the bound and released. The falling edges agree with the kit's within 9%, and the rising edges read slower, as the plan's probe found for the open models' hvt pfet. signoff's median over all 2652 entries is 9.01%. ebufn_4's rows cover its ``A`` and enable arcs, since signoff does not compare a disable arc.
+Our rises are slower than the kit's: the ``cell_rise`` medians run from 17.6% (nand2_1) to 25.8% (inv_1) on the inverting cells, and the falling edges agree within 9%. The tables agree with ngspice on the extraction: signoff's ``arcs`` check holds them within 5% or 2 ps at a grid point and between points, and in the plan's review of the fourth landing a 30-stage path of inv_1 and nand2_1 at 25 C read 2.196 ns in OpenSTA on the comparison library against 2.191 ns in ngspice on the extracted cells, and 1.849 ns on the kit's library. The gap is therefore a difference between the open models, whose hvt pfet is the slower, and the models behind the kit's tables, not an error of the bench, and the gate stays the specification's single median. The kit indexes ebufn_4's Z tables by the total load with Z's own capacitance: their ``index_2`` starts at 0.0057039 pF, the usual 0.0005 pF plus Z's 0.005204 pF, where ours start at the load outside the cell. By the plan's reading of the kit's table, a model equal to the kit's would read about +23% at 10.5 fF and +2% at 220 fF, so ebufn_4's median carries that offset, which can only raise it. ``build/reports/kit_timing.md`` states the offset for every timed cell whose kit tables start at a three-state output's own capacitance (``KitTiming.ThreeStateOutputIndexedFromItsOwnCapacitance``). ebufn_4's rows cover its ``A`` and enable arcs, since signoff does not compare a disable arc.
 
 Rail playback
 ^^^^^^^^^^^^^
@@ -464,7 +466,7 @@ abc's ``&nf`` mapper crashes on a library without a buffer ("ABC failed with sta
 Timed paths
 ^^^^^^^^^^^
 
-``urrail paths`` runs after release and holds what OpenSTA computes from the released files to ngspice. Each ``[[path]]`` of ``tests/cases/paths/paths.toml`` names a structural Verilog chain of released cells, with every side input tied to a constant so that the path is sensitised, its input transition and its output load. OpenSTA 3.1.0 reads each released library and the chain with ``src/verify/paths.tcl``, sets a virtual clock with zero input and output delays, ``set_input_transition`` and ``set_load``, and prints the arrival and slew of every point of the path from a rise and from a fall at the input (``find_timing_paths``). ``decks/path_tran.sp`` runs the same chain of capacitance-only extractions in one libngspice session, with each pg_pin at its rail, the tied inputs at their rails, the straight input ramp of the arc bench and a capacitor for the load, at a step of a tenth of the smaller of the input transition and 5 ps. A point's arrival is the last crossing of half the supply in OpenSTA's direction less the input's crossing. The chain end must agree within 10% of ngspice's arrival on every path, corner and input edge, and the key ``urrail:verify:paths/PATH`` may never stand on the pending list. ``build/reports/timed_paths.md`` prints every stage beside it. A cell the library lacks, a netlist or OpenSTA report that cannot be read, and a missing library fail the check (``PathVerilog``, ``PathStaOutput``, ``PathBound`` and ``PathWorst`` tests).
+``urrail paths`` runs after verification and before release, and holds what OpenSTA computes from the candidate files to ngspice. A released cell carries its candidate group unchanged, and a cell that the release leaves out could not be timed on the released files. Each ``[[path]]`` of ``tests/cases/paths/paths.toml`` names a structural Verilog chain of the sample's cells, with every side input tied to a constant so that the path is sensitised, its input transition and its output load. OpenSTA 3.1.0 reads each candidate library and the chain with ``src/verify/paths.tcl``, sets a virtual clock with zero input and output delays, ``set_input_transition`` and ``set_load``, and prints the arrival and slew of every point of the path from a rise and from a fall at the input (``find_timing_paths``). ``decks/path_tran.sp`` runs the same chain of capacitance-only extractions in one libngspice session, with each pg_pin at its rail, the tied inputs at their rails, the straight input ramp of the arc bench and a capacitor for the load, at a step of a tenth of the smaller of the input transition and 5 ps. A point's arrival is the last crossing of half the supply in OpenSTA's direction less the input's crossing. The chain end must agree within 10% of ngspice's arrival on every path, corner and input edge, and the key ``urrail:verify:paths/PATH`` may never stand on the pending list. A chain that misses only at its end, through a three-state driver, leaves that driver out of every released corner, and is excused only where the driver's present rows stand at every corner (``PathDrivers`` tests). OpenSTA adds a driver's own pin capacitance to the load at which it reads that driver's tables, and a three-state output carries its capacitance with the driver off, so OpenSTA reads ebufn_4 slower than it is by the table's slope times Z's 9.06 fF. A chain without such a driver that misses, or a run that fails, is never excused. ``build/reports/timed_paths.md`` prints every stage beside it, and ``build/reports/paths.json`` holds each run's verdict with the digest of each candidate file's groups, which release reads and refuses when it is missing, garbled or of other files. A cell the library lacks, a netlist or OpenSTA report that cannot be read, and a missing library fail the check (``PathVerilog``, ``PathStaOutput``, ``PathBound`` and ``PathWorst`` tests).
 
 .. list-table::
    :header-rows: 1
