@@ -46,10 +46,10 @@ urrail is linked with jemalloc, because libngspice loads the kit's model files t
 | `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, plays each rail table's RC back against a fresh extraction with resistance, holds each three-state disable arc to direct runs and each three-state output's capacitance to the charge of a step on it, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail release` | copies the cells that passed every check, and whose kit timing median in signoff's `build/signoff/compare/models/reference.tt_025C_1v80.csv` is within 10%, into `build/lib/` and `build/rail/`, leaves out a logic cell without timing from a file that times any cell, and writes `build/reports/kit_timing.md` and `build/reports/release.md` |
 | `urrail map` | maps `tests/cases/map/small.v` (registers, by `dfflibmap` and abc) and `tests/cases/map/logic.v` (logic, by abc's default script) onto each released library with Yosys, simulates each result beside its RTL, and exits 1 on a miss that `signoff/pending` does not list |
-| `urrail paths` | times each chain of `tests/cases/paths/` with OpenSTA on every released library and with ngspice on the extracted netlists, writes `build/reports/timed_paths.md`, and exits 1 when a chain's arrival differs by more than 10% |
+| `urrail paths` | times each chain of `tests/cases/paths/` with OpenSTA on every candidate library and with ngspice on the extracted netlists, before release, writes `build/reports/timed_paths.md` and `build/reports/paths.json`, and exits 1 when a chain's arrival differs by more than 10%, unless the chain's three-state driver is listed as left out (release then leaves it out) |
 | `urrail pending` | fails when a row of `signoff/pending` covers an accuracy check |
 
-Each takes `--config FILE` (default `urrail.toml`) and `--arcs all|sample` (default `all`). `all` takes every combinational cell of the list, and `sample` the list's `arc_sample` (inv_1, nand2_1, mux2i_2, ebufn_4 and buf_2), which `make test` uses. A cell outside the set is written to the candidate files with its leakage, capacitance and rail figures and no timing groups, and is left out of the released files. The flip-flops' sequential arcs are not built yet (`signoff/pending`). The Makefile runs the commands in order, and `make -j` is the only job control.
+Each takes `--config FILE` (default `urrail.toml`), `--arcs all|sample` (default `all`) and `--signoff NAME` (default `urrail`). `all` takes every combinational cell of the list, and `sample` the list's `arc_sample` (mux2i_2, ebufn_4, nand2_1, buf_2 and inv_1), which `make test` uses. NAME is the signoff configuration that signs the release, whose rows `NAME:liberty:CELL/CORNER/present` in `signoff/pending` list a cell left out: `urrail` under `make test` and `library` under `make`. A cell outside the set is written to the candidate files with its leakage, capacitance and rail figures and no timing groups, and is left out of the released files. The flip-flops' sequential arcs are not built yet (`signoff/pending`). The Makefile runs the commands in order, and `make -j` is the only job control.
 
 ## Mapping a design onto a released library
 
