@@ -242,6 +242,19 @@ void replay_options(spice::Session& session, const std::string& deck, const std:
   for (std::string option; options >> option;) session.command("option " + option);
 }
 
+void take_parameters(spice::Session& session, const std::string& deck, const std::string& source) {
+  size_t found = deck.find("\n.param ");
+  if (found == std::string::npos) throw spice::SpiceError(source + ": a deck without its .param line");
+  std::istringstream words(deck.substr(found + 8, deck.find('\n', found + 1) - found - 8));
+  for (std::string word; words >> word;) {
+    size_t equals = word.find('=');
+    if (equals == std::string::npos) throw spice::SpiceError(source + ": a .param without a value: " + word);
+    session.command("alterparam " + word.substr(0, equals) + " = " + word.substr(equals + 1));
+  }
+  session.command("reset");
+  replay_options(session, deck, source);
+}
+
 namespace {
 
 // a value of a deck's element line as ngspice takes it from an alter command, every digit of the double kept

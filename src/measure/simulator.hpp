@@ -53,6 +53,10 @@ CircuitText circuit_text(const cell::Cell& cell, const std::string& netlist, con
 // a rendered deck's .option line given to a loaded circuit as option commands
 void replay_options(spice::Session& session, const std::string& deck, const std::string& source);
 
+// every value of the deck's .param line given to a loaded circuit by alterparam, a reset that takes them in, and the
+// deck's options, which the reset drops
+void take_parameters(spice::Session& session, const std::string& deck, const std::string& source);
+
 // the alter commands that give a loaded circuit every value that the deck's .param line sets: each source's dc level
 // or pwl points, and each capacitor's or resistor's value, so that a loaded circuit takes a deck without a reset
 std::vector<std::string> alter_commands(const std::string& deck, const std::string& source);

@@ -282,15 +282,7 @@ class PathBench {
       double stop = ramp_start + duration + window;
       std::string text = deck(corner, input_rise, stop, step);
       spice::Session& ngspice = simulator_.circuit("path_" + path_.name, text);
-      size_t found = text.find("\n.param ");
-      if (found == std::string::npos) throw PathsError(template_ + ": a deck without its .param line");
-      std::istringstream words(text.substr(found + 8, text.find('\n', found + 1) - found - 8));
-      for (std::string word; words >> word;) {
-        size_t equals = word.find('=');
-        ngspice.command("alterparam " + word.substr(0, equals) + " = " + word.substr(equals + 1));
-      }
-      ngspice.command("reset");
-      measure::replay_options(ngspice, text, template_);
+      measure::take_parameters(ngspice, text, template_);
       for (const auto& line : measure::control_lines(text)) ngspice.command(line);
 
       Waveforms waveforms;

@@ -184,16 +184,7 @@ double ThreeStateBench::step(const std::string& pin, const cell::State& state, b
   std::string text = deck(pin, state, rise, temperature, vdd);
   spice::Session& ngspice = simulator_.circuit(circuit_name, text);
 
-  // the deck's own values given to the loaded circuit, which a reset takes in
-  size_t found = text.find("\n.param ");
-  if (found == std::string::npos) throw spice::SpiceError(template_ + ": a deck without its .param line");
-  std::istringstream words(text.substr(found + 8, text.find('\n', found + 1) - found - 8));
-  for (std::string word; words >> word;) {
-    size_t equals = word.find('=');
-    ngspice.command("alterparam " + word.substr(0, equals) + " = " + word.substr(equals + 1));
-  }
-  ngspice.command("reset");
-  measure::replay_options(ngspice, text, template_);
+  measure::take_parameters(ngspice, text, template_);
   for (const auto& line : measure::control_lines(text)) ngspice.command(line);
 
   // the current into the cell is the negative of each source's branch current
