@@ -404,7 +404,7 @@ Row 27 of the plan's review comes with the kit timing comparison (row 46). The t
 Review of the fourth landing
 ----------------------------
 
-Rows 29 to 37 of the plan's review, which come from a timing engineer's flow on a design written apart from the project and from a reader of the plan, are rows 52 to 60 here. Rows 61 to 64 were found while building their fixes.
+Rows 29 to 37 of the plan's review, which come from a timing engineer's flow on a design written apart from the project and from a reader of the plan, are rows 52 to 60 here. Rows 61 to 64 were found while building their fixes, and rows 65 and 66 by the main job's first run.
 
 .. list-table::
    :header-rows: 1
@@ -480,3 +480,14 @@ Rows 29 to 37 of the plan's review, which come from a timing engineer's flow on 
      - low
      - One loaded circuit serves every corner, which the point's ``alter`` and ``option temp`` set. A temperature given by ``option temp`` to a loaded circuit gave the same waveform as a fresh load at it, bit for bit, on nand2_1.
      - The disable rows of ``build/reports/disable_arcs.md``.
+   * - 65
+     - In the main job's first run, signoff's ``arcs`` check on the comparison library failed 38 items of fa_1's SUM tables, such as a ``fall_transition`` of 62.02 ps at 282.3 ps and 139.6 fF against ngspice's 614.8 ps. Every combinational arc of a cell shared one loaded circuit, whose load stood on the output of the deck that loaded it, COUT's, so SUM's arcs ran unloaded. The bench had done the same under ``alterparam`` and ``reset``, and no cell of CI's sample has two outputs.
+     - high
+     - A circuit is loaded for each kind of arc and each output pin, and the simulator refuses a deck whose elements or connections differ from those of the circuit loaded under its name. The arc deck's comment line names the circuit, so no result of the shared circuit is read from the cache.
+     - ``ArcCircuit.EachKindOfArcLoadsACircuitOfItsOwn``, ``CircuitTopology.ValuesMayDifferElementsAndConnectionsMayNot``; signoff's ``arcs`` items on fa_1 in the main job's run.
+   * - 66
+     - signoff fails a pending row under which nothing fails, so a cell that only the main job leaves out, such as a combinational cell outside CI's sample whose kit timing misses, could not stand under ``urrail:`` without failing CI's own sign-off.
+     - medium
+     - ``--signoff NAME`` names the configuration that signs the release, and its rows ``NAME:liberty:CELL/CORNER/present`` excuse a cell left out: ``urrail`` under ``make test`` and ``library`` under ``make``.
+     - ``Release.LeftOutCellMustStandUnderTheConfigurationThatSignsTheRelease``; the ``library`` rows of ``signoff/pending`` in the main job's run.
+
