@@ -416,7 +416,7 @@ Rows 29 to 37 of the plan's review, which come from a timing engineer's flow on 
      - fix
      - covered by
    * - 52
-     - An 8-bit ripple adder with a mux tree, mapped onto the released ``tt_085C_1v80`` sample with fa_1 and buf_2 placed by hand, got no arrival at ``sum[7:0]`` or ``cout``, and OpenSTA flagged nothing outside ``check_setup -verbose``. fa_1 and buf_2 were released without timing groups beside timed cells.
+     - An 8-bit ripple adder with a mux tree, mapped onto the released ``tt_085C_1v80`` sample with fa_1 and buf_2 instantiated in its netlist, got no arrival at ``sum[7:0]`` or ``cout``, and OpenSTA flagged nothing outside ``check_setup -verbose``. fa_1 and buf_2 were released without timing groups beside timed cells.
      - high
      - A released file that holds any timing group times every logic cell in it: release leaves out a logic cell without timing and names it in ``build/reports/release.md``, and refuses to write a file that would still mix them. buf_2 is in CI's arc sample, so abc's default script keeps a timed buffer, and fa_1 stays out of CI's released files and of ``signoff/urrail.toml``'s cells. The main job times every combinational cell and signs off with ``signoff/library.toml``.
      - ``Release.LogicCellWithoutArcsIsLeftOutOfATimedFile``; ``OpenSta.MappedDesignHasAnArrivalAtEveryOutput``, which reads ``logic.v`` mapped onto each released library and finds an arrival at all six outputs.
@@ -458,7 +458,7 @@ Rows 29 to 37 of the plan's review, which come from a timing engineer's flow on 
    * - 60
      - A draw of 12 mutants over the arc bench, the timed paths, the kit timing reader, the disable check and the arc edges was killed 6 times by the unit tests.
      - medium
-     - Unit tests of each kind of arc's circuit name, of the disable window's end and the charges taken to it, of the timed path report's signed figures over ngspice's arrival and of its ``none``, and of a transition taken between each output edge's own thresholds, with unequal rise and fall thresholds. Each was run against its mutant, applied by hand and taken out again, and failed under it.
+     - Unit tests of each kind of arc's circuit name, of the disable window's end and the charges taken to it, of the timed path report's signed figures over ngspice's arrival and of its ``none``, and of a transition taken between each output edge's own thresholds, with unequal rise and fall thresholds. Each was run against its mutant, applied to a working copy and taken out again, and failed under it.
      - ``ArcCircuit.EachKindOfArcLoadsACircuitOfItsOwn``, ``MeasureTransient.DisableWindowEndsSettleTransitionsAfterTheTurnOff``, ``MeasureTransient.TransitionOfEachOutputEdgeBetweenItsOwnThresholds``, ``PathReport.ErrorsSignedOverNgspicesArrival``, ``PathReport.ChainEndJustEitherSideOfTheBound``, ``PathReport.NoneOnlyWhereNgspiceGivesNoArrival``.
    * - 61
      - With ebufn_4 left out, the chains through it could not be timed on the released files, and a cell that a library lacks fails the check.
