@@ -121,8 +121,9 @@ std::string kit_timing_report(const cell::Settings& settings, const liberty::Gro
   report << "# Kit timing\n\nWritten by `" << provenance << "` from signoff's `" << kit_timing_path(settings)
          << "`. Each cell's median relative error of its delays and transitions against the kit's tables at "
          << settings.reference << ", over every entry that signoff compared, and by table. A cell over "
-         << percent(kit_timing_bound) << " is left out of every released corner.\n\n"
-         << "| cell | entries | median | cell_rise | cell_fall | rise_transition | fall_transition | released |\n"
+         << percent(kit_timing_bound) << " is left out of every released corner, and `release.md` gives each cell's "
+         << "release with every other reason.\n\n"
+         << "| cell | entries | median | cell_rise | cell_fall | rise_transition | fall_transition | within |\n"
          << "|---|---|---|---|---|---|---|---|\n";
   for (const auto& [name, entry] : judged) {
     report << "| " << name << " | " << entry.entries << " | " << percent(entry.median);
@@ -132,12 +133,13 @@ std::string kit_timing_report(const cell::Settings& settings, const liberty::Gro
     }
     report << " | " << (entry.median <= kit_timing_bound ? "yes" : "no") << " |\n";
   }
+  double femtofarads = liberty::capacitance_unit(kit) * 1e15;
   for (const auto& [name, entry] : judged)
     for (const auto& offset : three_state_offsets(kit, name))
       report << "\nThe kit indexes the tables of " << name << "'s " << offset.pin << " by the total load, from "
-             << liberty::format_number(offset.first_load) << " with " << offset.pin << "'s own "
-             << liberty::format_number(offset.own) << " in it, where ours hold the load outside the cell, so "
-             << name << "'s median carries that offset, which can only raise it.\n";
+             << liberty::format_number(offset.first_load * femtofarads) << " fF with " << offset.pin << "'s own "
+             << liberty::format_number(offset.own * femtofarads) << " fF in it, where ours hold the load outside the "
+             << "cell, so " << name << "'s median carries that offset, which can only raise it.\n";
   return report.str();
 }
 
