@@ -859,7 +859,7 @@ TEST(AlterCommands, EverySourceAndLoadThatAParameterSets) {
 
 TEST(AlterCommands, ElementAlterCannotTakeOrGarbledDeckThrows) {
   std::string head = "* case\n.param load=5e-15\n";
-  for (const std::string& line : {"R_PULL Y 0 {load} tc1=1", "B_PULL Y 0 i={load}*v(Y)", "V_A A 0 sin(0 {load} 1e9)",
+  for (std::string line : {"R_PULL Y 0 {load} tc1=1", "B_PULL Y 0 i={load}*v(Y)", "V_A A 0 sin(0 {load} 1e9)",
                                   "C_LOAD Y 0 {load", "C_LOAD Y 0 {other}", "V_A A 0 pwl(0 {load}"})
     EXPECT_ANY_THROW(alter_commands(head + line + "\n.end\n", "case.sp")) << line;
   EXPECT_ANY_THROW(alter_commands("* case\nC_LOAD Y 0 {load}\n.end\n", "case.sp"));

@@ -73,7 +73,7 @@ TEST(Evaluate, PrecedenceAndParenthesesAsNumparamTakesThem) {
 
 TEST(Evaluate, GarbledExpressionThrows) {
   std::map<std::string, double> parameters = {{"start", 2e-11}};
-  for (const std::string& text : {"", "start+", "(start", "start)", "stop", "2p", "start*/2", "1..5"})
+  for (std::string text : {"", "start+", "(start", "start)", "stop", "2p", "start*/2", "1..5"})
     EXPECT_THROW(evaluate(text, parameters), DeckError) << text;
 }
 
