@@ -8,9 +8,10 @@
 Xdut {ports} {cell}
 .nodeset {nodesets}
 {sources}
-* the clocking transient sets the stored bit at ngspice's default tolerances, and the operating points take the deck's
+* the clocking transient sets the stored bit at ngspice's default tolerances and gmin, whatever the operating points
+* before it left, and the operating points take the deck's own
 .control
-option reltol=1e-3 abstol=1e-12
+option reltol=1e-3 abstol=1e-12 gmin=1e-12
 tran {step} {stop}
 let last = length(time) - 1
 print{outputs_last}

@@ -126,7 +126,7 @@ time       the clock pin                                               the other
 220 ns     the transient ends
 =========  ==========================================================  ======================================
 
-Every edge takes 100 ps and the step is 1 ns. The clocking transient runs at ngspice's default tolerances (``reltol`` 1e-3, ``abstol`` 1e-12), since it only sets the stored bit, and the operating points that follow take the deck's own (``reltol`` 1e-6, ``abstol`` 1e-15). At the deck's own tolerances the transient took twice the time of the rest of a state's runs: sdfxtp_1's leakage, capacitance and rail benches took 493 s with it and 375 s without it, in runs beside other work, and their results moved by at most 6.8e-4, on one input's capacitance. The waveforms start at the state's own levels because ngspice takes a source's DC value, not its value at time 0, for the operating point that starts a transient. The load levels store the state's bit through ``next_state`` while changing as few inputs as can be, the alphabetically first among equals, so sdfxtp_1 takes its bit on D with SCE low and on SCD where the state has SCE high. An ``ff`` with ``clear`` or ``preset``, a clock other than one pin's rising edge, a ``latch`` or ``statetable`` group, or a ``next_state`` that names the clock or an output is refused.
+Every edge takes 100 ps and the step is 1 ns. The clocking transient runs at ngspice's default tolerances and ``gmin`` (``reltol`` 1e-3, ``abstol`` 1e-12, ``gmin`` 1e-12), since it only sets the stored bit, and the operating points that follow take the deck's own (``reltol`` 1e-6, ``abstol`` 1e-15, and the ``gmin`` of each solve). Without its own ``gmin`` the transient took whatever the last operating point of the session had left, 1e-14 after a state's leakage solves. At the deck's own tolerances the transient took twice the time of the rest of a state's runs: sdfxtp_1's leakage, capacitance and rail benches took 493 s with it and 375 s without it, in runs beside other work, and their results moved by at most 6.8e-4, on one input's capacitance. The waveforms start at the state's own levels because ngspice takes a source's DC value, not its value at time 0, for the operating point that starts a transient. The load levels store the state's bit through ``next_state`` while changing as few inputs as can be, the alphabetically first among equals, so sdfxtp_1 takes its bit on D with SCE low and on SCD where the state has SCE high. An ``ff`` with ``clear`` or ``preset``, a clock other than one pin's rising edge, a ``latch`` or ``statetable`` group, or a ``next_state`` that names the clock or an output is refused.
 
 Every output is read at the transient's end and must sit at its state's level. Every internal node then seeds a ``.nodeset`` from its value there, the circuit is reset, and the three operating points of the leakage deck follow, each checked as above, Q included. The seeds only start the solver. Without them the operating point of dfxtp_1 at 85 C and 1.80 V loses the bit in !CLK&D&Q and other states (``Simulation.OperatingPointWithoutTheSeedsLosesTheStoredBit``), and a rising edge after the transient fails the states whose bit it would have stored (``Simulation.StoredBitThatTheClockNeverTakesFails``).
 
