@@ -282,7 +282,7 @@ The window does not wait for a floating stack node. ``Simulation.ArcWindowDoesNo
 Figures of the arc bench
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
-From the run ``CI=true bash .ci/run`` on a fresh clone at commit d640c3c, on 2 cores with an empty HOME. ``reports/arcs.md`` gives every arc's grid, and ``reports/disable_arcs.md`` the disable check.
+From the run ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a fresh clone at commit b5b2c64, on 2 cores. ``reports/arcs.md`` gives every arc's grid, and ``reports/disable_arcs.md`` the disable check.
 
 .. list-table::
    :header-rows: 1
@@ -294,21 +294,25 @@ From the run ``CI=true bash .ci/run`` on a fresh clone at commit d640c3c, on 2 c
    * - inv_1
      - 147.4
      - 10 x 10
-     - 1835
+     - 1734
    * - nand2_1
      - 145.8
      - 10 x 10
-     - 3610
+     - 3410
    * - mux2i_2
      - 139.6
      - 10 x 9 (A0, A1), 9 x 9 and 7 x 7 (S)
-     - 9168
+     - 8545
    * - ebufn_4
      - 288.4
      - 8 x 7 (A), 9 x 10 (enable), 10 x 7 (disable)
-     - 5560
+     - 5440
+   * - buf_2
+     - 297.9
+     - 10 x 8
+     - 1892
 
-After the refinement ebufn_4's disable tables miss their worst centres by 2.52, 2.00, 1.60 and 3.41 times half the bound at 1.44, 1.62, 1.80 and 1.98 V, and every other arc of the sample by at most 1.70 times. Signoff's ``arcs`` check passed all 415 of its items on the four cells at the four corners, delays and transitions at a grid point and between points among them. The disable check's worst ratio was 0.71, ebufn_4's ``rise_transition`` at the centre at 1.62 V. The arc bench took 759 s of the run, against 12 minutes that the plan gives to all of characterisation with the 491 s of the leakage, capacitance and rail benches, so the stage overruns its share by about ten minutes while the whole run ends in 2655 s. The reference corner ``tt_025C_1v80`` adds 4908 grid transients (inv_1 433, nand2_1 861, mux2i_2 2299 and ebufn_4 1315), its largest loads at 25 C are 139.6, 138.1, 133.7 and 273.2 fF, and the stage took 849 s in the run at commit 27a4c11.
+After the refinement ebufn_4's disable tables miss their worst centres by 2.53, 2.00, 1.60 and 3.41 times half the bound at 1.44, 1.62, 1.80 and 1.98 V, and every other arc of the sample by at most 1.70 times. The reference corner ``tt_025C_1v80`` adds 5406 grid transients (inv_1 433, nand2_1 861, mux2i_2 2299, ebufn_4 1315 and buf_2 498), and its largest loads at 25 C are 139.6, 138.1, 133.7, 273.2 and 282.2 fF. Signoff's ``arcs`` check passed all 335 of its items on the four released cells (inv_1, nand2_1, mux2i_2 and buf_2) at the four corners, delays and transitions at a grid point and between points among them. The disable check's worst ratio was 0.71, ebufn_4's ``rise_transition`` at the centre at 1.62 V. The ``simulate`` stage, the leakage, capacitance and rail benches of twelve cells with the arc bench of the five, took 940 s.
 
 Outputs
 -------
@@ -478,21 +482,21 @@ Timed paths
    * - nand_a_mux_a0
      - inv_1, nand2_1 (A), mux2i_2 (A0), inv_1, nand2_1, ebufn_4
      - 30 ps, 3 fF
-     - -3.5% (1.44 V, rise)
+     - +8.4% (1.98 V, fall)
    * - nand_b_mux_a1
      - nand2_1 (B), inv_1, mux2i_2 (A1), ebufn_4, inv_1, nand2_1, inv_1
      - 120 ps, 10 fF
-     - -3.3% (1.44 V, rise)
+     - +10.1% (1.80 and 1.98 V, fall), a miss
    * - mux_select
      - inv_1, mux2i_2 (S), nand2_1, mux2i_2 (S), ebufn_4
      - 300 ps, 20 fF
-     - +1.2% (1.98 V, rise)
+     - +5.0% (1.98 V, fall)
    * - no_driver_cap
      - inv_1, nand2_1 (A), mux2i_2 (A0), inv_1, nand2_1 (B), inv_1
      - 60 ps, 5 fF
      - +5.7% (1.98 V, fall)
 
-All 32 runs pass, the worst at +5.7%. The worst stage is +13.9%, mux2i_2's output rise in nand_b_mux_a1 at 1.98 V, where the table holds the slower side state (A0 high, 85.2 ps at 38 ps and 2.4 fF) and the chain ties A0 low (67.4 ps). The figures are from the run ``CI=true bash .ci/run`` on a fresh clone at commit 27a4c11, on 2 cores with an empty HOME, where the check took 95 s. Before the inputs of timed arcs took their edges' charge and the timed three-state output lost its capacitance, the same chains ran early at inner stages by up to 11.3%, and no_driver_cap missed by -10.1% at 1.44 V (review rows 47 and 48).
+With Z's capacitance back in the written files, 29 of the 32 runs pass, and nand_b_mux_a1 misses from a fall at its input at 1.62, 1.80 and 1.98 V by +10.0%, +10.1% and +10.1% (568.7 ps against 516.6 ps at 1.80 V), so ebufn_4 is left out of every released file and listed in ``signoff/pending`` with that error and its cause. At 1.80 V the chain gains 21.6 ps on ngspice at mux2i_2's output rise, where the table holds the slower side state (A0 high) and the chain ties A0 low, and 16.4 ps at ebufn_4, which OpenSTA reads at its load plus Z's 9.06 fF; the worst stage is +13.9% at the nand2_1 after ebufn_4. nand_a_mux_a0, whose last stage is ebufn_4, reaches +8.4% at 1.98 V, and the two chains without a three-state driver stay within +5.7%. The figures are from the run ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a fresh clone at commit b5b2c64, on 2 cores, where the check took 79 s. Without Z's capacitance, at commit 27a4c11, every run passed within 5.7%, and before the inputs of timed arcs took their edges' charge the same chains ran early at inner stages by up to 11.3%, and no_driver_cap missed by -10.1% at 1.44 V (review rows 47 and 48).
 
 OpenSTA
 ^^^^^^^
@@ -640,12 +644,12 @@ cell                  kit     n-well states  channel        100 C   unseen  cand
                                              states
 ====================  ======  =============  =============  ======  ======  =========  ========  ========
 mux2i_2               44.7%   6, 38.9%       2, 47.6%       95.1%   0.32    0.00       0.09      yes
-fa_1                  28.5%   8, 28.5%       none           97.2%   0.45    0.00       0.49      yes
+fa_1                  28.5%   8, 28.5%       none           97.2%   0.45    0.00       0.49      no
 inv_1                 39.4%   1, 74.1%       1, 4.6%        53.1%   0.32    0.00       0.19      yes
 nand2_1               30.1%   1, 31.8%       3, 28.3%       16.6%   0.28    0.00       0.18      yes
 lpflow_clkbufkapwr_1  132.9%  2, 132.9%      none           81.7%   0.31    0.00       0.18      no
 a222oi_1              74.9%   37, 37.2%      27, 75.2%      91.9%   0.28    0.00       0.18      no
-ebufn_4               42.5%   4, 42.5%       none           95.5%   0.37    0.00       0.12      yes
+ebufn_4               42.5%   4, 42.5%       none           95.5%   0.37    0.00       0.12      no
 nor2_1                66.0%   3, 95.6%       1, 26.3%       97.5%   0.32    0.00       0.18      no
 dfxtp_1               83.4%   8, 83.4%       none           96.3%   0.39    0.00       0.07      no
 sdfxtp_1              67.7%   32, 67.7%      none           96.0%   0.42    0.00       0.15      no
@@ -658,4 +662,4 @@ decap_8's one state is tagged ``floor``. Over all thirteen cells the library fig
 
 In the rail playback, Y agrees within 1.23% at every point of the band for every cell and arc, and the worst share of the bound falls on the ESR in every cell but decap_8 and dfxtp_1, whose worst is Y at 300 MHz, where decap_8's distributed channel leaves one RC. The largest is fa_1's at 1.50 V, 2671 ohm written against 2738 ohm pointwise, where the ESR's curve between 1.44 and 1.62 V is not straight. With VPWR off, lpflow_clkbufkapwr_1's output follows its input in both states at every unseen voltage and VPWR carries under 1 pA.
 
-The released libraries hold mux2i_2, fa_1, inv_1, nand2_1, ebufn_4 and buf_2. abc's default script maps ``logic.v`` onto each of them with 9 inv_1 and 42 nand2_1 and no other cell, and the 500 cycles agree with the RTL, so the check says nothing of the other cells' functions, which signoff's logic check simulates against their transistors. The ``registers`` run misses at every corner for want of a flip-flop and stands on ``signoff/pending``. The stage times of the run are in ``reports/ci_stages.md``.
+The released libraries of the run at commit b5b2c64 hold mux2i_2, inv_1, nand2_1 and buf_2: fa_1 is outside CI's arcs, and ebufn_4 is left out by its timed path (Release). abc's default script maps ``logic.v`` onto each of them with 9 inv_1 and 42 nand2_1 and no other cell, and the 500 cycles agree with the RTL, so the check says nothing of the other cells' functions, which signoff's logic check simulates against their transistors. The ``registers`` run misses at every corner for want of a flip-flop and stands on ``signoff/pending``. The stage times of the run are in ``reports/ci_stages.md``.

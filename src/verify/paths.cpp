@@ -349,7 +349,7 @@ Library read_library(const std::string& path, const cell::Corner& expected, cons
   library.path = path;
   library.corner = expected;
   if (!fs::is_regular_file(path)) {
-    library.failure = "missing released file " + path;
+    library.failure = "missing candidate file " + path;
     return library;
   }
   try {
@@ -426,8 +426,8 @@ std::string report_text(const std::vector<PathRun>& runs, const std::vector<Path
                         const std::string& runs_folder) {
   std::ostringstream out;
   out << "# Timed paths\n\nWritten by `" << options.provenance << "`. OpenSTA times each chain of `" << options.cases
-      << "` on the released Liberty file of each corner, and ngspice simulates the same chain of extracted netlists "
-         "with the same input transition and load. A point's arrival is taken from the input's crossing, and its "
+      << "` on the candidate Liberty file of each corner before release, and ngspice simulates the same chain of "
+         "extracted netlists with the same input transition and load. A point's arrival is taken from the input's crossing, and its "
          "error is OpenSTA's arrival less ngspice's over ngspice's. A run passes when the error at the chain's end is "
          "within "
       << number(path_bound * 100) << "%. OpenSTA's output and the deck of each run are kept in `" << runs_folder

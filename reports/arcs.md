@@ -1,22 +1,32 @@
 # Arc grids
 
-Written by `urrail --config urrail.toml --arcs sample write at commit 27a4c11ab845`. For each arc and corner: the grid's rows and columns, the rows and columns that the refinement added, the largest load, the worst centre's miss over half of 5% or 2 ps after the refinement, and the transients of the grid's points.
+Written by `urrail --config urrail.toml --arcs sample write at commit b5b2c64595dc`. For each arc and corner: the grid's rows and columns, the rows and columns that the refinement added, the largest load, the worst centre's miss over half of 5% or 2 ps after the refinement, and the transients of the grid's points.
+
+## sky130_fd_sc_hd__buf_2
+
+| corner | arc | grid | added | largest load (fF) | worst centre | transients |
+|---|---|---|---|---|---|---|
+| tt_085C_1v44 | X<A positive_unate | 9 x 7 | 2, 0 | 195.3 | 0.95 | 437 |
+| tt_085C_1v62 | X<A positive_unate | 8 x 7 | 1, 0 | 253.2 | 0.93 | 366 |
+| tt_085C_1v80 | X<A positive_unate | 10 x 8 | 3, 1 | 297.9 | 0.77 | 552 |
+| tt_085C_1v98 | X<A positive_unate | 9 x 9 | 2, 2 | 335.6 | 0.91 | 537 |
+| tt_025C_1v80 | X<A positive_unate | 10 x 7 | 3, 0 | 282.2 | 0.75 | 498 |
 
 ## sky130_fd_sc_hd__ebufn_4
 
 | corner | arc | grid | added | largest load (fF) | worst centre | transients |
 |---|---|---|---|---|---|---|
 | tt_085C_1v44 | Z<A positive_unate | 8 x 7 | 1, 0 | 179.1 | 0.85 | 366 |
-| tt_085C_1v44 | Z<TE_B negative_unate three_state_enable | 8 x 8 | 1, 1 | 179.1 | 0.81 | 380 |
-| tt_085C_1v44 | Z<TE_B positive_unate three_state_disable | 10 x 7 | 3, 0 | 179.1 | 2.52 | 450 |
+| tt_085C_1v44 | Z<TE_B negative_unate three_state_enable | 8 x 8 | 1, 1 | 179.1 | 0.81 | 379 |
+| tt_085C_1v44 | Z<TE_B positive_unate three_state_disable | 10 x 7 | 3, 0 | 179.1 | 2.53 | 450 |
 | tt_085C_1v62 | Z<A positive_unate | 8 x 7 | 1, 0 | 237.3 | 0.84 | 367 |
-| tt_085C_1v62 | Z<TE_B negative_unate three_state_enable | 9 x 9 | 2, 2 | 237.3 | 0.80 | 476 |
+| tt_085C_1v62 | Z<TE_B negative_unate three_state_enable | 9 x 9 | 2, 2 | 237.3 | 0.80 | 475 |
 | tt_085C_1v62 | Z<TE_B positive_unate three_state_disable | 10 x 7 | 3, 0 | 237.3 | 2.00 | 451 |
 | tt_085C_1v80 | Z<A positive_unate | 8 x 7 | 1, 0 | 288.4 | 1.00 | 359 |
-| tt_085C_1v80 | Z<TE_B negative_unate three_state_enable | 9 x 10 | 2, 3 | 288.4 | 0.91 | 526 |
+| tt_085C_1v80 | Z<TE_B negative_unate three_state_enable | 9 x 10 | 2, 3 | 288.4 | 0.91 | 525 |
 | tt_085C_1v80 | Z<TE_B positive_unate three_state_disable | 10 x 7 | 3, 0 | 288.4 | 1.60 | 472 |
 | tt_085C_1v98 | Z<A positive_unate | 8 x 7 | 1, 0 | 332 | 0.97 | 356 |
-| tt_085C_1v98 | Z<TE_B negative_unate three_state_enable | 10 x 10 | 3, 3 | 332 | 1.68 | 582 |
+| tt_085C_1v98 | Z<TE_B negative_unate three_state_enable | 10 x 10 | 3, 3 | 332 | 1.68 | 583 |
 | tt_085C_1v98 | Z<TE_B positive_unate three_state_disable | 10 x 10 | 3, 3 | 332 | 3.41 | 657 |
 | tt_025C_1v80 | Z<A positive_unate | 8 x 7 | 1, 0 | 273.2 | 0.94 | 365 |
 | tt_025C_1v80 | Z<TE_B negative_unate three_state_enable | 9 x 9 | 2, 2 | 273.2 | 0.76 | 484 |
@@ -37,13 +47,13 @@ Written by `urrail --config urrail.toml --arcs sample write at commit 27a4c11ab8
 | corner | arc | grid | added | largest load (fF) | worst centre | transients |
 |---|---|---|---|---|---|---|
 | tt_085C_1v44 | Y<A0 negative_unate | 10 x 8 | 3, 1 | 85.74 | 1.14 | 677 |
-| tt_085C_1v44 | Y<A1 negative_unate | 10 x 8 | 3, 1 | 85.74 | 1.16 | 675 |
-| tt_085C_1v44 | Y<S negative_unate | 8 x 7 | 1, 0 | 85.74 | 0.83 | 239 |
+| tt_085C_1v44 | Y<A1 negative_unate | 10 x 8 | 3, 1 | 85.74 | 1.16 | 674 |
+| tt_085C_1v44 | Y<S negative_unate | 8 x 7 | 1, 0 | 85.74 | 0.82 | 239 |
 | tt_085C_1v44 | Y<S positive_unate | 7 x 7 | 0, 0 | 85.74 | 0.74 | 259 |
-| tt_085C_1v62 | Y<A0 negative_unate | 10 x 9 | 3, 2 | 114.9 | 1.06 | 763 |
+| tt_085C_1v62 | Y<A0 negative_unate | 10 x 9 | 3, 2 | 114.9 | 1.06 | 762 |
 | tt_085C_1v62 | Y<A1 negative_unate | 10 x 9 | 3, 2 | 114.9 | 1.06 | 763 |
 | tt_085C_1v62 | Y<S negative_unate | 9 x 9 | 2, 2 | 114.9 | 0.85 | 342 |
-| tt_085C_1v62 | Y<S positive_unate | 7 x 7 | 0, 0 | 114.9 | 0.81 | 259 |
+| tt_085C_1v62 | Y<S positive_unate | 7 x 7 | 0, 0 | 114.9 | 0.81 | 260 |
 | tt_085C_1v80 | Y<A0 negative_unate | 10 x 9 | 3, 2 | 139.6 | 1.16 | 772 |
 | tt_085C_1v80 | Y<A1 negative_unate | 10 x 9 | 3, 2 | 139.6 | 1.13 | 768 |
 | tt_085C_1v80 | Y<S negative_unate | 9 x 9 | 2, 2 | 139.6 | 0.93 | 350 |

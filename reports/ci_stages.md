@@ -1,25 +1,34 @@
 # CI stages
 
-From the run `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at commit 27a4c11, on 2 cores. `.ci/run` runs `make setup` and then `make -j2 test`, which prints each stage's time. The run was green. Signoff's verdict on `signoff/compare.toml` was SIGNOFF PASS, and on `signoff/urrail.toml` SIGNOFF OPEN on the rows of `signoff/pending`.
+From the run `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone at commit b5b2c64, on 2 cores, while the main job ran on six other cores of the machine. `.ci/run` runs `make setup` and then `make -j2 test`, which prints each stage's time. The run was green. Signoff's verdict on `signoff/compare.toml` was SIGNOFF PASS, and on `signoff/urrail.toml` SIGNOFF OPEN on the rows of `signoff/pending`.
 
 | stage | time on 2 cores | budget |
 |---|---|---|
-| install (`make setup`, packages already present) | 2 s | |
-| build and unit tests (`make unit`) | 229 s | 6 min |
-| extraction of thirteen cells, each with and without resistance | 3 s | 1 min |
-| characterisation of thirteen cells: leakage, pin capacitance and the rail sweeps | 446 s | 12 min, with the arcs |
-| the arc bench on inv_1, nand2_1, mux2i_2 and ebufn_4 at four corners and at `tt_025C_1v80` (24040 grid transients) | 849 s | |
-| writing | 1 s | |
-| verification, with thirteen fresh extractions of each kind, their direct runs, the rail playback and the disable check | 602 s | 8 min, with the timed paths |
-| signoff's kit timing comparison (`signoff run signoff/compare.toml`) | 14 s | |
-| release | 1 s | |
-| the mapping check, two runs on four libraries | 2 s | |
-| the timed paths, four chains at four corners from both edges | 95 s | |
-| OpenSTA and the second simulations on the written libraries (`make readers`) | 17 s | |
-| the pending check | 0 s | |
-| signoff, of which the ten faults 571 s | 589 s | 35 min |
-| whole run | 2850 s | 60 min |
+| install (`make setup`, packages already present) | 4 s | 5 min, with the unit tests |
+| build and unit tests (`make unit`): 52 objects from an empty compiler cache, then 402 tests in 183 s | 419 s | |
+| extraction of thirteen cells, each with and without resistance | 5 s | 1 min |
+| `simulate`: leakage, pin capacitance and the rail sweeps of twelve cells, with the arc bench on inv_1, nand2_1, mux2i_2, ebufn_4 and buf_2 at four corners and at `tt_025C_1v80` (26427 grid transients) | 940 s | 20 min |
+| writing | 6 s | |
+| verification, with the fresh extractions, their direct runs, the rail playback, the disable check and the three-state capacitance | 496 s | 10 min, with the timed paths |
+| signoff's kit timing comparison (`signoff run signoff/compare.toml`) | 26 s | 6 min, with signoff's own run |
+| the timed paths, four chains at four corners from both edges, on the candidate files | 79 s | |
+| release | 5 s | |
+| the mapping check, two runs on four libraries | 7 s | |
+| OpenSTA and the second simulations on the written libraries (`make readers`) | 38 s | |
+| the pending check | 1 s | |
+| signoff, of which the eleven faults 521 s | 541 s | 12 min for the faults |
+| whole run | 2567 s | 45 min |
 
-Characterisation with the arcs took 1295 s against its 12 minutes, and verification with the timed paths 697 s against its 8. The reference corner added 90 s to the arc bench. The three arc faults now run their command on a clean copy as well, and the faults took 571 s against 440 s in the run at d640c3c. The whole run ends 12 minutes inside its hour.
+The unit stage overruns its five minutes by two, nearly all of it the compiler's first build. The run at commit 10f6122, with other work on the machine, took 2706 s: unit 397 s, simulate 1015 s, verification 528 s, timed paths 89 s and signoff 593 s.
 
-The run at commit d640c3c took 2655 s: unit 236 s, characterisation 491 s, arcs 759 s, verification 687 s and signoff 460 s. The run at commit 120e56a, before the arc bench, took 1262 s.
+Before this landing the runs at commits 27a4c11 and its successors took 2850 to 3146 s. What made the work cheaper, with its figures before and after. The first two were measured on one cell or the sample before the change, the others are the stages of the CI runs at 27a4c11 and b5b2c64, whose sample grew by buf_2 and whose verification by the three-state capacitance between them:
+
+| change | measured on | before | after |
+|---|---|---|---|
+| jemalloc for every allocation of the process, since glibc's malloc slowed each model load after the first | inv_1's characterisation | 45.7 s | 17.7 s, the same results to the bit |
+| each arc point given to the loaded circuit by `alter`, without `alterparam` and `reset` | the arc bench on the sample | 154 s (inv_1 and nand2_1 together, of which reset 59 s on nand2_1) | 105 s |
+| the characterisation and the arc bench in one make stage, the flip-flops first | `simulate` against the two stages apart | 446 s + 849 s | 940 s |
+| the clocking transient at ngspice's default tolerances and gmin, the operating points at the deck's own | sdfxtp_1's characterisation | 493 s | 375 s |
+| one session for the disable check at every corner, and a cell's verification record keyed without the timing groups that the check does not read | verification on the sample | 602 s | 496 s |
+
+The run at commit d640c3c took 2655 s, and the run at commit 120e56a, before the arc bench, 1262 s.

@@ -1,6 +1,6 @@
 # Three-state disable arcs
 
-Written by `urrail --config urrail.toml --arcs sample verify at commit 27a4c11ab845`. Each disable arc's cell_rise and cell_fall at the middle grid point and at the centre of the grid cell below it, against direct runs of the arc bench's definition on a fresh extraction. Bound: 5% or 2 ps, whichever is larger. A ratio is the error over the bound.
+Written by `urrail --config urrail.toml --arcs sample --signoff urrail verify at commit b5b2c64595dc`. Each disable arc's cell_rise and cell_fall at the middle grid point and at the centre of the grid cell below it, against direct runs of the arc bench's definition on a fresh extraction. Bound: 5% or 2 ps, whichever is larger. A ratio is the error over the bound.
 
 ## sky130_fd_sc_hd__ebufn_4
 

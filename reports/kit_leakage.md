@@ -1,4 +1,4 @@
-Written by `urrail --config urrail.toml verify at commit 120e56ac4692`.
+Written by `urrail --config urrail.toml --arcs sample --signoff urrail verify at commit b5b2c64595dc`.
 
 # Leakage against the kit's tables
 

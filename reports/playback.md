@@ -1,6 +1,6 @@
 # Rail playback
 
-Written by `urrail --config urrail.toml verify at commit 120e56ac4692`. Each pg arc's decap, ESR and g_leak, interpolated from the rail table at one third and two thirds into every knot interval, played back in ngspice as a shunt conductance beside a series R and C, against the mean admittance of every state of a fresh extraction with resistance. Bound: 5% on Y at every frequency of the band, and on C and ESR against the full netlist's pointwise values at the band's centre. A ratio is the worst of the three errors over the bound.
+Written by `urrail --config urrail.toml --arcs sample --signoff urrail verify at commit b5b2c64595dc`. Each pg arc's decap, ESR and g_leak, interpolated from the rail table at one third and two thirds into every knot interval, played back in ngspice as a shunt conductance beside a series R and C, against the mean admittance of every state of a fresh extraction with resistance. Bound: 5% on Y at every frequency of the band, and on C and ESR against the full netlist's pointwise values at the band's centre. A ratio is the worst of the three errors over the bound.
 
 ## sky130_fd_sc_hd__mux2i_2
 
@@ -131,7 +131,7 @@ Written by `urrail --config urrail.toml verify at commit 120e56ac4692`. Each pg 
 | powered | VPWR | 1.74 | 0.25% | 300 | 17.35 | 17.36 | 1548.7 | 1553.2 | 0.06 |
 | powered | VPWR | 1.77 | 0.24% | 300 | 17.35 | 17.35 | 1525.5 | 1529.8 | 0.06 |
 | powered | VPWR | 1.815 | 0.23% | 300 | 17.34 | 17.34 | 1492.9 | 1498.3 | 0.07 |
-| powered | VPWR | 1.83 | 0.23% | 300 | 17.33 | 17.34 | 1483.4 | 1488.7 | 0.07 |
+| powered | VPWR | 1.83 | 0.23% | 300 | 17.33 | 17.34 | 1483.4 | 1488.6 | 0.07 |
 | powered | VPWR | 1.86 | 0.22% | 300 | 17.33 | 17.33 | 1465.5 | 1470.6 | 0.07 |
 | powered | VPWR | 1.875 | 0.22% | 300 | 17.32 | 17.33 | 1457.1 | 1462.1 | 0.07 |
 | powered | VPWR | 1.905 | 0.21% | 300 | 17.32 | 17.32 | 1441.3 | 1446.3 | 0.07 |
@@ -145,7 +145,7 @@ Written by `urrail --config urrail.toml verify at commit 120e56ac4692`. Each pg 
 |---|---|---|---|---|---|---|---|---|---|
 | powered | VPWR | 1.5 | 0.47% | 300 | 22.14 | 22.16 | 1450.8 | 1454.8 | 0.09 |
 | powered | VPWR | 1.56 | 0.43% | 300 | 22.13 | 22.14 | 1381.5 | 1383.9 | 0.09 |
-| powered | VPWR | 1.65 | 0.37% | 300 | 22.11 | 22.12 | 1289 | 1298.7 | 0.15 |
+| powered | VPWR | 1.65 | 0.37% | 300 | 22.11 | 22.12 | 1289 | 1298.6 | 0.15 |
 | powered | VPWR | 1.68 | 0.36% | 300 | 22.1 | 22.12 | 1265.8 | 1274.9 | 0.14 |
 | powered | VPWR | 1.74 | 0.33% | 300 | 22.09 | 22.1 | 1224.6 | 1233 | 0.14 |
 | powered | VPWR | 1.77 | 0.32% | 300 | 22.08 | 22.09 | 1206.6 | 1214.6 | 0.13 |
@@ -155,7 +155,7 @@ Written by `urrail --config urrail.toml verify at commit 120e56ac4692`. Each pg 
 | powered | VPWR | 1.875 | 0.29% | 300 | 22.05 | 22.07 | 1153.2 | 1161.2 | 0.14 |
 | powered | VPWR | 1.905 | 0.29% | 300 | 22.05 | 22.06 | 1140.9 | 1148.6 | 0.13 |
 | powered | VPWR | 1.92 | 0.28% | 300 | 22.04 | 22.05 | 1135.2 | 1142.8 | 0.13 |
-| powered | VPWR | 1.95 | 0.28% | 300 | 22.04 | 22.05 | 1124.4 | 1131.8 | 0.13 |
+| powered | VPWR | 1.95 | 0.28% | 300 | 22.04 | 22.05 | 1124.3 | 1131.8 | 0.13 |
 | powered | VPWR | 1.965 | 0.27% | 300 | 22.03 | 22.04 | 1119.3 | 1126.6 | 0.13 |
 
 ## sky130_fd_sc_hd__buf_1

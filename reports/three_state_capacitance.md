@@ -1,6 +1,6 @@
 # Three-state output capacitance
 
-Written by `urrail --arcs sample verify --cell sky130_fd_sc_hd__ebufn_4 at commit 9f73da9ee761`. The written capacitance of each three-state output in each candidate file, against the charge over swing of a step on that output with the driver off, in a transient on a fresh extraction at that file's own temperature and voltage. A source on the output ramps it from one rail to the other in 2 ns, rising and falling, in every state that turns the output off, and its charge from the ramp's start to 1 ns after its end is divided by the swing. The transient figure is the mean over those states and both directions, as the written figure is the mean of an AC sweep over the same states and both rails. Bound: 10% of the transient figure. A ratio is the error over the bound. Each state's figure is given rising / falling.
+Written by `urrail --config urrail.toml --arcs sample --signoff urrail verify at commit b5b2c64595dc`. The written capacitance of each three-state output in each candidate file, against the charge over swing of a step on that output with the driver off, in a transient on a fresh extraction at that file's own temperature and voltage. A source on the output ramps it from one rail to the other in 2 ns, rising and falling, in every state that turns the output off, and its charge from the ramp's start to 1 ns after its end is divided by the swing. The transient figure is the mean over those states and both directions, as the written figure is the mean of an AC sweep over the same states and both rails. Bound: 10% of the transient figure. A ratio is the error over the bound. Each state's figure is given rising / falling.
 
 ## sky130_fd_sc_hd__ebufn_4
 
