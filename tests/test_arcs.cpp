@@ -581,6 +581,33 @@ TEST(ArcCircuit, EachKindOfArcLoadsACircuitOfItsOwn) {
             circuit_name({"COUT", "A", "positive_unate", "combinational", ""}));
 }
 
+TEST(ArcCircuit, ArcsOfEachCircuitTogetherInTheOrderOfTheirFirst) {
+  // fa_1's arcs alternate between its outputs, and a circuit loaded again for each run took seconds a transient
+  const cell::TimingArc cout_a{"COUT", "A", "positive_unate", "combinational", ""};
+  const cell::TimingArc sum_a{"SUM", "A", "positive_unate", "combinational", ""};
+  const cell::TimingArc cout_b{"COUT", "B", "positive_unate", "combinational", ""};
+  const cell::TimingArc sum_b{"SUM", "B", "negative_unate", "combinational", ""};
+  auto groups = arcs_by_circuit({cout_a, sum_a, cout_b, sum_b});
+  ASSERT_EQ(groups.size(), 2u);
+  ASSERT_EQ(groups[0].size(), 2u);
+  ASSERT_EQ(groups[1].size(), 2u);
+  EXPECT_EQ(groups[0][0].label(), cout_a.label());
+  EXPECT_EQ(groups[0][1].label(), cout_b.label());
+  EXPECT_EQ(groups[1][0].label(), sum_a.label());
+  EXPECT_EQ(groups[1][1].label(), sum_b.label());
+
+  // the other order gives the other output first, and one output gives one group in its own order
+  auto swapped = arcs_by_circuit({sum_b, cout_a, sum_a});
+  ASSERT_EQ(swapped.size(), 2u);
+  EXPECT_EQ(swapped[0][0].label(), sum_b.label());
+  EXPECT_EQ(swapped[0][1].label(), sum_a.label());
+  EXPECT_EQ(swapped[1][0].label(), cout_a.label());
+  auto one = arcs_by_circuit({sum_b, sum_a});
+  ASSERT_EQ(one.size(), 1u);
+  EXPECT_EQ(one[0][0].label(), sum_b.label());
+  EXPECT_TRUE(arcs_by_circuit({}).empty());
+}
+
 TEST(CircuitTopology, ValuesMayDifferElementsAndConnectionsMayNot) {
   std::string deck = "* case\n.param load=1e-15\nXdut A Y cell\nC_LOAD Y load_return {load}\nV_A A 0 pwl(0 0 1e-9 1.8)\n"
                      ".control\ntran 1e-12 1e-9\n.endc\n";

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <iostream>
+#include <limits>
 #include <sstream>
 #include <tuple>
 
@@ -35,6 +36,17 @@ double ramp_value(double time, double start, double duration, double from, doubl
 std::string circuit_name(const cell::TimingArc& arc) {
   std::string kind = arc.enable() ? "arc_enable" : arc.disable() ? "arc_disable" : "arc";
   return kind + "/" + arc.pin;
+}
+
+std::vector<std::vector<cell::TimingArc>> arcs_by_circuit(const std::vector<cell::TimingArc>& arcs) {
+  std::vector<std::vector<cell::TimingArc>> groups;
+  std::map<std::string, size_t> index;
+  for (const auto& arc : arcs) {
+    auto [found, added] = index.emplace(circuit_name(arc), groups.size());
+    if (added) groups.emplace_back();
+    groups[found->second].push_back(arc);
+  }
+  return groups;
 }
 
 Thresholds thresholds(const liberty::Group& library) {
@@ -861,20 +873,29 @@ ArcsResult characterise_arcs(const cell::Cell& cell, const Thresholds& threshold
   if (sizing.empty()) throw std::runtime_error(cell.name + " has no combinational or enable arc to size its loads");
 
   try {
-    // the largest load of every corner, then each kind of arc over every corner, so that each circuit loads once
-    for (const auto& [name, temperature, vdd] : corners)
-      result.corners.push_back({name, temperature, vdd, bench.max_load(temperature, vdd, sizing), {}});
+    // the largest load of a corner is the least over the circuits of the load at which their arcs' slowest
+    // transition reaches the limit, since the transition grows with the load; each circuit is taken over every
+    // corner, and each kind of arc circuit by circuit over every corner, so that each circuit loads once
+    std::vector<double> max_loads(corners.size(), std::numeric_limits<double>::infinity());
+    for (const auto& group : arcs_by_circuit(sizing))
+      for (size_t c = 0; c < corners.size(); ++c) {
+        const auto& [name, temperature, vdd] = corners[c];
+        max_loads[c] = std::min(max_loads[c], bench.max_load(temperature, vdd, group));
+      }
+    for (size_t c = 0; c < corners.size(); ++c) {
+      const auto& [name, temperature, vdd] = corners[c];
+      result.corners.push_back({name, temperature, vdd, max_loads[c], {}});
+    }
     std::map<std::pair<size_t, std::string>, ArcResult> done;
     for (const auto* kind : {&combinational, &enable, &disable})
-      for (size_t c = 0; c < result.corners.size(); ++c) {
-        const ArcCorner& corner = result.corners[c];
-        auto index_1 = geometric(limits.first_transition, thresholds.max_transition, limits.steps);
-        auto index_2 = geometric(limits.first_load, corner.max_load, limits.steps);
-        for (const auto& arc : *kind) {
-          done[{c, arc.label()}] =
-              bench.grid(arc, corner.temperature, corner.vdd, index_1, index_2);
+      for (const auto& group : arcs_by_circuit(*kind))
+        for (size_t c = 0; c < result.corners.size(); ++c) {
+          const ArcCorner& corner = result.corners[c];
+          auto index_1 = geometric(limits.first_transition, thresholds.max_transition, limits.steps);
+          auto index_2 = geometric(limits.first_load, corner.max_load, limits.steps);
+          for (const auto& arc : group)
+            done[{c, arc.label()}] = bench.grid(arc, corner.temperature, corner.vdd, index_1, index_2);
         }
-      }
     for (size_t c = 0; c < result.corners.size(); ++c)
       for (const auto& arc : cell.timing) result.corners[c].arcs.push_back(done.at({c, arc.label()}));
   } catch (const std::exception& error) {

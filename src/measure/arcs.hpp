@@ -73,6 +73,10 @@ struct ArcLimits {
 // stands on the arc's own output
 std::string circuit_name(const cell::TimingArc& arc);
 
+// the arcs of each circuit together, the circuits in the order of their first arcs, so that a bench that takes
+// them group by group loads each circuit once
+std::vector<std::vector<cell::TimingArc>> arcs_by_circuit(const std::vector<cell::TimingArc>& arcs);
+
 // one transient: an edge of an arc at one input transition and load
 struct EdgeRun {
   bool ok = false;
