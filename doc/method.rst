@@ -244,7 +244,7 @@ The arcs are the ``timing`` groups of the kit's ``tt_025C_1v80`` Liberty, by the
 Grid and refinement
 ^^^^^^^^^^^^^^^^^^^
 
-Input transitions run from 10 ps to the kit header's ``default_max_transition`` (1.5 ns) in seven geometric steps. Loads run from 0.5 fF to the cell's own largest load in seven geometric steps. The largest load is the last load at which the slowest transition of any combinational edge (or enable edge, where a cell has none) at 1.5 ns stays under 1.5 ns. It is found from 0.5 fF by steps of four and then by halving the ratio of the bracket until it is under 1.02, at most 40 runs of the cell's edges.
+Input transitions run from 10 ps to the kit header's ``default_max_transition`` (1.5 ns) in seven geometric steps. Loads run from 0.5 fF to the cell's own largest load in seven geometric steps. The largest load is the last load at which the slowest transition of any combinational edge (or enable edge, where a cell has none) at 1.5 ns stays under 1.5 ns. It is found from 0.5 fF by steps of four and then by halving the ratio of the bracket until it is under 1.02, at most 40 runs of the cell's edges. A cell with two outputs takes the search for each output's circuit over every corner, and the least of the two loads at each corner, which is the load at which the slowest edge of either output reaches 1.5 ns, since the transition grows with the load. The grids then run circuit by circuit over every corner, so each circuit loads once. fa_1's arcs alternate between COUT and SUM, and a search that took every edge at each load loaded a circuit again for nearly every run: after 130 minutes of the main job at commit b5b2c64 its bench had stored 1020 results, each taking about seven seconds, all of them in the search, where inv_1's 2295 transients took 24 core-seconds in the same run (``ArcCircuit.ArcsOfEachCircuitTogetherInTheOrderOfTheirFirst``).
 
 Every cell of the grid is simulated at its centre, the arithmetic mean of its neighbouring indices. Where bilinear interpolation from its corners misses the centre's delay or transition by more than half of 5% or 2 ps (2.5% or 1 ps), a row or column is added through the worst centres first, at most three in each axis, and the new cells are tested the same way. The axis is the one along which a parabola through three neighbouring grid points of the cell's bounding lines lies further from the chord at the middle, and the other axis is split too where its own share passes the bound. ebufn_4's disable tables hardly move with the load, so their rows are mostly added in transition. Each arc keeps its own indices and its own ``lu_table_template``.
 
