@@ -491,7 +491,7 @@ Rows 29 to 37 of the plan's review, which come from a timing engineer's flow on 
      - ``--signoff NAME`` names the configuration that signs the release, and its rows ``NAME:liberty:CELL/CORNER/present`` excuse a cell left out: ``urrail`` under ``make test`` and ``library`` under ``make``.
      - ``Release.LeftOutCellMustStandUnderTheConfigurationThatSignsTheRelease``; the ``library`` rows of ``signoff/pending`` in the main job's run.
    * - 67
-     - In the main job's run at commit b5b2c64, fa_1's arc bench had stored 1020 results after 130 minutes, each taking about seven seconds, where a222oi_1's 80369 transients took 61 minutes. ``perf`` and ``gdb`` put the process in ``Session::load`` under the largest-load search: the search takes every edge of the cell at each load, fa_1's arcs alternate between COUT and SUM, and since row 65 each output has a circuit of its own, so nearly every run loaded a circuit and its models again.
+     - In the main job's run at commit b5b2c64, fa_1's arc bench had stored 1020 results after about 100 minutes, about six seconds each, where a222oi_1's 80369 transients took 61 minutes. ``perf`` and ``gdb`` put the process in ``Session::load`` under the largest-load search: the search takes every edge of the cell at each load, fa_1's arcs alternate between COUT and SUM, and since row 65 each output has a circuit of its own, so nearly every run loaded a circuit and its models again.
      - high
      - The arcs are taken circuit by circuit: the largest-load search for each output's circuit over every corner, the corner's largest load the least of them, and the grids circuit by circuit over every corner, so each circuit loads once. A cell with one output takes the same runs in the same order as before, and its results and cache keys are unchanged.
      - ``ArcCircuit.ArcsOfEachCircuitTogetherInTheOrderOfTheirFirst``; fa_1's transients and core-seconds in ``reports/main_job.md``.

@@ -244,7 +244,7 @@ The arcs are the ``timing`` groups of the kit's ``tt_025C_1v80`` Liberty, by the
 Grid and refinement
 ^^^^^^^^^^^^^^^^^^^
 
-Input transitions run from 10 ps to the kit header's ``default_max_transition`` (1.5 ns) in seven geometric steps. Loads run from 0.5 fF to the cell's own largest load in seven geometric steps. The largest load is the last load at which the slowest transition of any combinational edge (or enable edge, where a cell has none) at 1.5 ns stays under 1.5 ns. It is found from 0.5 fF by steps of four and then by halving the ratio of the bracket until it is under 1.02, at most 40 runs of the cell's edges. A cell with two outputs takes the search for each output's circuit over every corner, and the least of the two loads at each corner, which is the load at which the slowest edge of either output reaches 1.5 ns, since the transition grows with the load. The grids then run circuit by circuit over every corner, so each circuit loads once. fa_1's arcs alternate between COUT and SUM, and a search that took every edge at each load loaded a circuit again for nearly every run: after 130 minutes of the main job at commit b5b2c64 its bench had stored 1020 results, each taking about seven seconds, all of them in the search, where inv_1's 2295 transients took 24 core-seconds in the same run (``ArcCircuit.ArcsOfEachCircuitTogetherInTheOrderOfTheirFirst``).
+Input transitions run from 10 ps to the kit header's ``default_max_transition`` (1.5 ns) in seven geometric steps. Loads run from 0.5 fF to the cell's own largest load in seven geometric steps. The largest load is the last load at which the slowest transition of any combinational edge (or enable edge, where a cell has none) at 1.5 ns stays under 1.5 ns. It is found from 0.5 fF by steps of four and then by halving the ratio of the bracket until it is under 1.02, at most 40 runs of the cell's edges. A cell with two outputs takes the search for each output's circuit over every corner, and the least of the two loads at each corner, which is the load at which the slowest edge of either output reaches 1.5 ns, since the transition grows with the load. The grids then run circuit by circuit over every corner, so each circuit loads once. fa_1's arcs alternate between COUT and SUM, and a search that took every edge at each load loaded a circuit again for nearly every run: after about 100 minutes of the main job at commit b5b2c64 its bench had stored 1020 results, about six seconds each, all of them in the search, where inv_1's 2295 transients took 24 core-seconds in the same run (``ArcCircuit.ArcsOfEachCircuitTogetherInTheOrderOfTheirFirst``).
 
 Every cell of the grid is simulated at its centre, the arithmetic mean of its neighbouring indices. Where bilinear interpolation from its corners misses the centre's delay or transition by more than half of 5% or 2 ps (2.5% or 1 ps), a row or column is added through the worst centres first, at most three in each axis, and the new cells are tested the same way. The axis is the one along which a parabola through three neighbouring grid points of the cell's bounding lines lies further from the chord at the middle, and the other axis is split too where its own share passes the bound. ebufn_4's disable tables hardly move with the load, so their rows are mostly added in transition. Each arc keeps its own indices and its own ``lu_table_template``.
 
@@ -354,6 +354,8 @@ Verification
 ``urrail verify`` reads back the written files, never the in-memory results and never the cache. The direct runs use fresh extractions in ``build/verify/netlists/`` and their own session, in one process a cell. Verify exits 1 on any miss that ``signoff/pending`` does not excuse. A cell's present rows (``NAME:liberty:CELL/CORNER/present`` at every candidate corner) excuse only its kit miss, no row may cover an accuracy check, and ``urrail pending`` fails when one does. NAME is the signoff configuration that signs the release, given by ``--signoff``: ``urrail`` under ``make test``, whose release ``signoff/urrail.toml`` judges, and ``library`` under the main job, whose release ``signoff/library.toml`` judges. signoff refuses a row under which nothing fails, so a cell left out by the main job alone stands under ``library`` only.
 
 ``urrail release`` copies only the cells without a miss, within the kit timing bound and not left out by the timed paths, and refuses candidates that changed after verification (``Release`` tests). A released file that holds any timing group holds timing for every logic cell in it, a cell with an output pin or an ``ff`` group, because OpenSTA drops every path through a cell without timing groups and warns only under ``check_setup -verbose``. A logic cell without arcs, such as fa_1 outside CI's sample under ``make test``, is left out, and release refuses to write a file that would still mix timed and untimed logic cells (``Release.LogicCellWithoutArcsIsLeftOutOfATimedFile``). ``build/reports/release.md`` names every cell of the list, whether it is released, and the reason of each cell left out. ``OpenSta.MappedDesignHasAnArrivalAtEveryOutput`` reads ``logic.v`` as ``urrail map`` mapped it onto each released library and finds an arrival at each of its six outputs.
+
+The main job's run, ``make -j6`` on a fresh clone at commit a76a4f5, took 5182 s on six cores of a loaded machine. Its arc bench ran 156191 transients in 10088 core-seconds over the ten timed cells, of which fa_1 took 4331 and a222oi_1 4003, each on one core for over an hour. It released mux2i_2, fa_1, inv_1, nand2_1 and buf_2, whose 651 items of signoff's ``arcs`` check over ``signoff/library.toml`` all passed, and left out the other eight cells, each on a ``library:`` row with its error. fa_1's kit timing median is 8.58%, and buf_1's 10.08% is over the bound as well as its leakage. ``reports/main_job.md`` gives every cell's transients, core-seconds, kit timing medians, release and signoff items.
 
 .. list-table::
    :header-rows: 1
