@@ -3,12 +3,13 @@ URRAIL := $(BUILD)/cmake/urrail
 CONFIG := urrail.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
-CELLS = $(shell $(URRAIL) --config $(CONFIG) cells)
+# the lists are empty until urrail is built, and each stage's sub-make reads them after the build
+CELLS = $(shell test -x $(URRAIL) && $(URRAIL) --config $(CONFIG) cells)
 # the cells whose arcs are characterised: all (the main job) or CI's sample (make test)
 ARCS := all
-ARC_CELLS = $(shell $(URRAIL) --config $(CONFIG) --arcs $(ARCS) arc-cells)
+ARC_CELLS = $(shell test -x $(URRAIL) && $(URRAIL) --config $(CONFIG) --arcs $(ARCS) arc-cells)
 # the flip-flops first, whose clocked states take longest, so that -j does not end on one of them alone
-CLOCKED_CELLS = $(shell $(URRAIL) --config $(CONFIG) clocked-cells)
+CLOCKED_CELLS = $(shell test -x $(URRAIL) && $(URRAIL) --config $(CONFIG) clocked-cells)
 ORDERED_CELLS = $(CLOCKED_CELLS) $(filter-out $(CLOCKED_CELLS),$(CELLS))
 PROCESS := tt
 STAMPS := $(BUILD)/stamps/$(ARCS)
@@ -22,7 +23,7 @@ export OMP_NUM_THREADS := 1
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := true
 
-.PHONY: all setup urrail netlists characterise arcs simulate write verify compare release library mapping paths readers pending signoff unit test clean
+.PHONY: all setup urrail netlists characterise arcs simulate write verify compare release library mapping paths power readers pending signoff unit test clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -123,8 +124,17 @@ $(STAMPS)/release: $(STAMPS)/verify $(STAMPS)/compare $(STAMPS)/paths signoff/pe
 	$(URRAIL) --config $(CONFIG) --signoff $(SIGNOFF_NAME) release
 	@touch $@
 
+# OpenSTA's internal and switching power of each design of tests/cases/power against ngspice's energy, on the
+# released files
+power: release
+	@$(MAKE) --no-print-directory $(STAMPS)/power
+
+$(STAMPS)/power: $(STAMPS)/release signoff/pending
+	$(URRAIL) --config $(CONFIG) power
+	@touch $@
+
 # the main job's sign-off, over every cell of its list at every corner
-library: release
+library: release power
 	signoff run signoff/library.toml
 
 # Yosys and Icarus Verilog on every released library
@@ -148,7 +158,7 @@ readers: release
 
 # stage by stage, each timed
 test:
-	@for stage in unit netlists simulate write verify compare paths release mapping readers pending signoff; do \
+	@for stage in unit netlists simulate write verify compare paths release power mapping readers pending signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage ARCS=sample SIGNOFF_NAME=urrail || exit 1; \
 	  echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -10,6 +10,7 @@
 #include "verify/mapping.hpp"
 #include "verify/paths.hpp"
 #include "verify/pending.hpp"
+#include "verify/power.hpp"
 #include "verify/verify.hpp"
 #include "write/library.hpp"
 #include "write/rail.hpp"
@@ -30,7 +31,7 @@ namespace {
 const char* usage =
     "usage: urrail [--config FILE] [--arcs all|sample] [--signoff NAME] COMMAND [--cell CELL]\n"
     "commands: cells, arc-cells, clocked-cells, characterise --cell CELL [--bench arcs], fit --cell CELL, write,\n"
-    "  verify [--cell CELL], release, map, paths, pending\n";
+    "  verify [--cell CELL], release, map, paths, power, pending\n";
 
 struct Arguments {
   std::string config = "urrail.toml";
@@ -372,6 +373,11 @@ int main(int argc, char** argv) {
       verify::PathsOptions options;
       options.provenance = line;
       return verify::run_paths(settings, kit, options);
+    }
+    if (command == "power") {
+      verify::PowerOptions options;
+      options.provenance = line;
+      return verify::run_power(settings, kit, options);
     }
     std::cerr << "urrail: unknown command '" << command << "'\n" << usage;
     return 2;

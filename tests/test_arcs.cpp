@@ -3,6 +3,7 @@
 #include "cell/settings.hpp"
 #include "measure/arcs.hpp"
 #include "measure/simulator.hpp"
+#include "verify/energy.hpp"
 #include "verify/verify.hpp"
 
 #include <gtest/gtest.h>
@@ -164,6 +165,7 @@ ArcsResult small_result() {
   fall.delay = 21.7e-12;
   fall.transition = 18.4e-12;
   fall.edge = 28.3e-12;
+  fall.start = 20e-12;
   fall.window = 0.213e-9;
   fall.peak = 41.2e-6;
   fall.passes = 1;
@@ -176,7 +178,14 @@ ArcsResult small_result() {
   rise.charge = {{"V_A", -0.72e-15}, {"V_LOAD", -0.5e-15}, {"V_VGND", 0.04e-15}, {"V_VPWR", 1.18e-15}};
   arc.points = {{10e-12, 0.5e-15, {fall, rise}}, {1.5e-9, 17.25e-15, {fall, rise}}};
 
-  result.corners = {{"tt_085C_1v44", 85, 1.44, 17.25e-15, {arc}}};
+  ArcResult alone;
+  alone.arc = {"Y", "A", "", "still", ""};
+  alone.edges = {{{{"B", false}}, "!B", true, false}, {{{"B", false}}, "!B", false, false}};
+  alone.index_1 = {10e-12, 1.5e-9};
+  alone.index_2 = {0.5e-15};
+  alone.points = {{10e-12, 0.5e-15, {fall, rise}}, {1.5e-9, 0.5e-15, {fall, rise}}};
+
+  result.corners = {{"tt_085C_1v44", 85, 1.44, 17.25e-15, {arc}, {alone}}};
   return result;
 }
 
@@ -704,6 +713,147 @@ TEST(ArcEdges, ThreeStateEnableAndDisable) {
   EXPECT_FALSE(disable_high->output_rise);
 }
 
+TEST(StillEdges, EachInputAloneWhereNoOutputMoves) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell inv = described("inv_1", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  EXPECT_TRUE(cell::still_edges(inv, "A").empty());
+
+  cell::Cell nand = described("nand2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  auto edges = cell::still_edges(nand, "A");
+  ASSERT_EQ(edges.size(), 2u);
+  for (const auto& edge : edges) {
+    EXPECT_EQ(edge.side_label, "!B");
+    EXPECT_FALSE(edge.floating);
+  }
+  EXPECT_NE(edges[0].input_rise, edges[1].input_rise);
+
+  // a mux's select moves nothing where its data inputs agree, and a data input nothing where it is not selected
+  cell::Cell mux = described("mux2i_2", {"A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  std::set<std::string> sides;
+  for (const auto& edge : cell::still_edges(mux, "S")) sides.insert(edge.side_label);
+  EXPECT_EQ(sides, (std::set<std::string>{"!A0&!A1", "A0&A1"}));
+  sides.clear();
+  for (const auto& edge : cell::still_edges(mux, "A0")) sides.insert(edge.side_label);
+  EXPECT_EQ(sides, (std::set<std::string>{"!A1&S", "A1&S"}));
+
+  // a three-state driver's data input moves nothing while the driver is off, and its enable always moves Z
+  cell::Cell ebufn = described("ebufn_4", {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"});
+  sides.clear();
+  for (const auto& edge : cell::still_edges(ebufn, "A")) {
+    sides.insert(edge.side_label);
+    EXPECT_TRUE(edge.floating);
+  }
+  EXPECT_EQ(sides, (std::set<std::string>{"TE_B"}));
+  EXPECT_TRUE(cell::still_edges(ebufn, "TE_B").empty());
+  EXPECT_THROW(cell::still_edges(ebufn, "Z"), cell::CellError);
+  EXPECT_THROW(cell::still_edges(ebufn, "C"), cell::CellError);
+}
+
+TEST(InternalEnergy, SuppliesLessLeakageOverTheWindowLessCV2OnARise) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell inv = described("inv_1", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  cell::TimingArc arc = timing(inv, "A", "combinational");
+  EdgeRun run;
+  run.ok = true;
+  run.start = 20e-12;
+  run.window = 520e-12;
+  run.charge = {{"V_A", -1e-15}, {"V_VPWR", 30e-15}, {"V_VPB", 0.5e-15}, {"V_VGND", -2e-15}, {"V_VNB", 0.0}};
+  run.leakage = {{"V_A", 0.0}, {"V_VPWR", 2e-9}, {"V_VPB", 1e-9}, {"V_VGND", -3e-9}, {"V_VNB", 0.0}};
+  cell::ArcEdge rise{{}, "", false, true}, fall{{}, "", true, false};
+  double base = 1.8 * (30e-15 - 2e-9 * 500e-12 + 0.5e-15 - 1e-9 * 500e-12);
+  auto rising = internal_energy(inv, arc, rise, run, 1.8, 10e-15);
+  auto falling = internal_energy(inv, arc, fall, run, 1.8, 10e-15);
+  ASSERT_EQ(rising.size(), 1u);
+  EXPECT_NEAR(rising.at("VPWR"), base - 10e-15 * 1.8 * 1.8, 1e-24);
+  EXPECT_NEAR(falling.at("VPWR"), base, 1e-24);
+
+  // an input alone charges no load
+  cell::TimingArc alone{"Y", "A", "", "still", ""};
+  EXPECT_NEAR(internal_energy(inv, alone, rise, run, 1.8, 10e-15).at("VPWR"), base, 1e-24);
+
+  cell::TimingArc disable = arc;
+  disable.type = "three_state_disable";
+  EXPECT_THROW(internal_energy(inv, disable, fall, run, 1.8, 10e-15), std::invalid_argument);
+  EdgeRun failed = run;
+  failed.ok = false;
+  EXPECT_THROW(internal_energy(inv, arc, fall, failed, 1.8, 10e-15), std::invalid_argument);
+  EdgeRun windowless = run;
+  windowless.window = windowless.start;
+  EXPECT_THROW(internal_energy(inv, arc, fall, windowless, 1.8, 10e-15), std::invalid_argument);
+  EdgeRun wellless = run;
+  wellless.charge.erase("V_VPB");
+  EXPECT_THROW(internal_energy(inv, arc, fall, wellless, 1.8, 10e-15), std::runtime_error);
+}
+
+TEST(InternalEnergy, MeanOverTheEdgesOfOneOutputEdge) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell nand = described("nand2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  ArcResult arc;
+  arc.arc = {"Y", "A", "negative_unate", "combinational", ""};
+  arc.edges = {{{{"B", true}}, "B", false, true}, {{{"B", true}}, "B", true, false}, {{{"B", true}}, "B", false, true}};
+  ArcPoint point{10e-12, 1e-15, {}};
+  for (double charge : {10e-15, 2e-15, 20e-15}) {
+    EdgeRun run;
+    run.ok = true;
+    run.start = 0;
+    run.window = 1e-9;
+    run.charge = {{"V_VPWR", charge}, {"V_VPB", 0.0}};
+    run.leakage = {{"V_VPWR", 0.0}, {"V_VPB", 0.0}};
+    point.runs.push_back(run);
+  }
+  EXPECT_NEAR(mean_energy(nand, arc, point, true, 1.8, "VPWR"), 1.8 * 15e-15 - 1e-15 * 1.8 * 1.8, 1e-24);
+  EXPECT_NEAR(mean_energy(nand, arc, point, false, 1.8, "VPWR"), 1.8 * 2e-15, 1e-24);
+  EXPECT_ANY_THROW(mean_energy(nand, arc, point, true, 1.8, "KAPWR"));
+  point.runs.pop_back();
+  EXPECT_ANY_THROW(mean_energy(nand, arc, point, true, 1.8, "VPWR"));
+}
+
+TEST(MeasureTransient, InputAloneKeepsItsOutputAndEndsFiveTransitionsAfterItsRamp) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell nand = described("nand2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  cell::TimingArc alone{"Y", "A", "", "still", ""};
+  cell::ArcEdge edge{{{"B", false}}, "!B", true, false};
+  Thresholds thresholds;
+  ArcLimits limits;
+  double transition = 60e-12, ramp = transition / 0.6;
+  Transient transient;
+  transient.edge_start = 20e-12;
+  transient.supply = {"V_VPWR"};
+  for (int k = 0; k <= 400; ++k) {
+    double t = k * 2e-12;
+    transient.time.push_back(t);
+    transient.input.push_back(t <= 20e-12 ? 0.0 : t >= 20e-12 + ramp ? 1.8 : 1.8 * (t - 20e-12) / ramp);
+    transient.output.push_back(1.8);
+    // a pulse of supply current over the ramp, returned by the input
+    double pulse = t > 20e-12 && t < 20e-12 + ramp ? 1e-5 : 0.0;
+    transient.current["V_VPWR"].push_back(pulse);
+    transient.current["V_A"].push_back(-pulse);
+  }
+  Measured measured = measure_transient(transient, alone, edge, thresholds, 1.8, transition, 0.8e-9, limits);
+  ASSERT_TRUE(measured.run.ok) << measured.run.failure;
+  EXPECT_NEAR(measured.run.window, 20e-12 + ramp + 5 * transition, 1e-15);
+  EXPECT_EQ(measured.run.start, 20e-12);
+
+  // the edge's coupling may move the output short of the middle of the swing, but it must end within a tenth of
+  // the swing of its level
+  Transient moved = transient;
+  moved.output[40] = 0.901;
+  EXPECT_TRUE(measure_transient(moved, alone, edge, thresholds, 1.8, transition, 0.8e-9, limits).run.ok);
+  moved.output[40] = 0.899;
+  EXPECT_FALSE(measure_transient(moved, alone, edge, thresholds, 1.8, transition, 0.8e-9, limits).run.ok);
+  Transient ending = transient;
+  ending.output.back() = 1.8 - 0.179;
+  EXPECT_TRUE(measure_transient(ending, alone, edge, thresholds, 1.8, transition, 0.8e-9, limits).run.ok);
+  ending.output.back() = 1.8 - 0.181;
+  EXPECT_FALSE(measure_transient(ending, alone, edge, thresholds, 1.8, transition, 0.8e-9, limits).run.ok);
+
+  // an output that is off floats where the edge's coupling leaves it
+  cell::ArcEdge floating = edge;
+  floating.floating = true;
+  moved.output.back() = 0.5;
+  EXPECT_TRUE(measure_transient(moved, alone, floating, thresholds, 1.8, transition, 0.8e-9, limits).run.ok);
+}
+
 TEST(ArcEdges, SenseAgainstTheFunctionThrows) {
   if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
   cell::Cell inv = described("inv_1", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
@@ -739,6 +889,23 @@ TEST(ArcsJson, ReadBackEqualsWritten) {
   std::string path = (scratch.path / "arcs.json").string();
   write_arcs(path, result);
   EXPECT_EQ(to_json(read_arcs(path)), to_json(result));
+}
+
+TEST(ArcsJson, InputsOwnEdgesAndEachRunsStartReadBack) {
+  ArcsResult result = small_result();
+  ArcsResult back = arcs_from_json(nlohmann::json::parse(to_json(result).dump(1)));
+  ASSERT_EQ(back.corners[0].still.size(), 1u);
+  EXPECT_TRUE(back.corners[0].still[0].arc.still());
+  EXPECT_EQ(back.corners[0].still[0].arc.label(), "A alone");
+  EXPECT_EQ(back.corners[0].still[0].index_2, std::vector<double>{0.5e-15});
+  EXPECT_EQ(back.corners[0].arcs[0].points[0].runs[0].start, 20e-12);
+
+  nlohmann::json entry = to_json(result);
+  entry["corners"][0].erase("still");
+  EXPECT_ANY_THROW(arcs_from_json(entry));
+  nlohmann::json startless = to_json(result);
+  startless["corners"][0]["arcs"][0]["points"][0]["runs"][0].erase("start");
+  EXPECT_ANY_THROW(arcs_from_json(startless));
 }
 
 TEST(ArcsJson, PointWithFewerRunsThanEdgesThrows) {
@@ -833,7 +1000,7 @@ ArcResult charged_arc(const std::string& related, const std::vector<double>& ris
 TEST(SwitchingCapacitance, MedianOverPointsOfEachEdgeOverTheSwing) {
   if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
   cell::Cell nand = described("nand2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"});
-  ArcCorner corner{"tt_085C_1v44", 85, 1.44, 17e-15, {charged_arc("A", {2.88e-15, 3.6e-15, 2.16e-15}, {-1.44e-15, -2.88e-15, -4.32e-15})}};
+  ArcCorner corner{"tt_085C_1v44", 85, 1.44, 17e-15, {charged_arc("A", {2.88e-15, 3.6e-15, 2.16e-15}, {-1.44e-15, -2.88e-15, -4.32e-15})}, {}};
   auto capacitance = switching_capacitance(nand, corner, "A");
   ASSERT_TRUE(capacitance);
   EXPECT_NEAR(capacitance->rise, 2e-15, 1e-21);
@@ -847,7 +1014,7 @@ TEST(SwitchingCapacitance, LargestOverArcsInBothOrders) {
   ArcResult small = charged_arc("A", {1.44e-15}, {-2.88e-15});
   ArcResult large = charged_arc("A", {2.88e-15}, {-1.44e-15});
   for (bool swapped : {false, true}) {
-    ArcCorner corner{"tt_085C_1v44", 85, 1.44, 17e-15, {swapped ? large : small, swapped ? small : large}};
+    ArcCorner corner{"tt_085C_1v44", 85, 1.44, 17e-15, {swapped ? large : small, swapped ? small : large}, {}};
     auto capacitance = switching_capacitance(nand, corner, "A");
     ASSERT_TRUE(capacitance);
     EXPECT_NEAR(capacitance->rise, 2e-15, 1e-21) << swapped;
@@ -860,13 +1027,13 @@ TEST(SwitchingCapacitance, MissingChargeOrEdgeThrows) {
   cell::Cell nand = described("nand2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"});
   ArcResult arc = charged_arc("A", {2.88e-15}, {-2.88e-15});
   arc.points[0].runs[1].charge.clear();
-  EXPECT_ANY_THROW(switching_capacitance(nand, {"tt_085C_1v44", 85, 1.44, 17e-15, {arc}}, "A"));
+  EXPECT_ANY_THROW(switching_capacitance(nand, {"tt_085C_1v44", 85, 1.44, 17e-15, {arc}, {}}, "A"));
 
   ArcResult one_edge = charged_arc("A", {2.88e-15}, {-2.88e-15});
   one_edge.edges.pop_back();
   for (auto& point : one_edge.points) point.runs.pop_back();
-  EXPECT_ANY_THROW(switching_capacitance(nand, {"tt_085C_1v44", 85, 1.44, 17e-15, {one_edge}}, "A"));
-  EXPECT_ANY_THROW(switching_capacitance(nand, {"tt_085C_1v44", 85, 1.44, 17e-15, {arc}}, "C"));
+  EXPECT_ANY_THROW(switching_capacitance(nand, {"tt_085C_1v44", 85, 1.44, 17e-15, {one_edge}, {}}, "A"));
+  EXPECT_ANY_THROW(switching_capacitance(nand, {"tt_085C_1v44", 85, 1.44, 17e-15, {arc}, {}}, "C"));
 }
 
 TEST(AlterCommands, EverySourceAndLoadThatAParameterSets) {
@@ -965,4 +1132,173 @@ TEST(SideInput, EnableHistoryFromTheOtherLevelIsFreeOnlyWhileItMoves) {
   auto between = moving;
   between[4] = 0.9;
   EXPECT_EQ(side_input_failure(time, between, 0, 1.8, 0.2e-9, 2e-9, 1.8), "");
+}
+
+namespace {
+
+// a candidate file at 85 C and 1.8 V, with the kit's thresholds, holding the cell's pins as given
+verify::CandidateLibrary energy_library(const std::string& cell, const std::string& pins) {
+  std::string text =
+      "library (\"case\") {\n  time_unit : \"1ns\" ;\n  voltage_unit : \"1V\" ;\n  capacitive_load_unit (1, \"pf\") ;\n"
+      "  input_threshold_pct_rise : 50 ;\n  input_threshold_pct_fall : 50 ;\n  output_threshold_pct_rise : 50 ;\n"
+      "  output_threshold_pct_fall : 50 ;\n  slew_lower_threshold_pct_rise : 20 ;\n  slew_upper_threshold_pct_rise : 80 ;\n"
+      "  slew_lower_threshold_pct_fall : 20 ;\n  slew_upper_threshold_pct_fall : 80 ;\n  slew_derate_from_library : 1 ;\n"
+      "  default_max_transition : 1.5 ;\n  nom_temperature : 85 ;\n  nom_voltage : 1.8 ;\n"
+      "  operating_conditions (\"tt_085C_1v80\") {\n    temperature : 85 ;\n    voltage : 1.8 ;\n  }\n"
+      "  cell (\"" + cell + "\") {\n" + pins + "  }\n}\n";
+  return {"tt_085C_1v80.lib", liberty::read_text(text, "tt_085C_1v80.lib")};
+}
+
+std::string energy_table(const std::string& type, const std::string& value) {
+  return "        " + type + " (\"power_outputs_1_3_3\") {\n          index_1 (\"0.01, 0.1, 1\") ;\n"
+         "          index_2 (\"0.001, 0.01, 0.1\") ;\n          values (\"" + value + ", " + value + ", " + value +
+         "\", \"" + value + ", " + value + ", " + value + "\", \"" + value + ", " + value + ", " + value + "\") ;\n        }\n";
+}
+
+// inv_1's output with its one internal_power group, whose tables hold the values given
+std::string inverter_pins(const std::string& power) {
+  return "    pin (\"A\") {\n      direction : input ;\n    }\n    pin (\"Y\") {\n      direction : output ;\n" + power +
+         "      timing () {\n        related_pin : \"A\" ;\n        timing_type : combinational ;\n      }\n    }\n";
+}
+
+std::string inverter_power(const std::string& rise, const std::string& fall, const std::string& pg = "VPWR") {
+  return "      internal_power () {\n        related_pg_pin : \"" + pg + "\" ;\n        related_pin : \"A\" ;\n" +
+         (rise.empty() ? "" : energy_table("rise_power", rise)) + (fall.empty() ? "" : energy_table("fall_power", fall)) +
+         "      }\n";
+}
+
+struct EnergyJudged {
+  std::vector<verify::TimingCheck> checks;
+  std::vector<std::string> failures;
+  std::vector<std::string> calls;
+};
+
+// every output rise draws rise joules and every fall fall joules on VPWR
+EnergyJudged judge_inverter(const std::string& pins, double rise, double fall) {
+  cell::Cell inv = described("inv_1", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  EnergyJudged judged;
+  auto measure_edge = [&](const Thresholds&, const cell::TimingArc& arc, const cell::ArcEdge& edge, double temperature,
+                          double vdd, double transition, double load) {
+    judged.calls.push_back(arc.label() + " " + liberty::format_number(temperature) + " " + liberty::format_number(vdd) +
+                           " " + liberty::format_number(transition) + " " + liberty::format_number(load));
+    return std::map<std::string, double>{{"VPWR", edge.output_rise ? rise : fall}};
+  };
+  verify::judge_energy(inv, {energy_library(inv.name, pins)}, measure_edge, judged.checks, judged.failures);
+  return judged;
+}
+
+}
+
+TEST(EnergyCheck, JustPastFivePercentOrOneFemtojouleFails) {
+  EXPECT_LE(verify::energy_ratio(104.9e-15, 100e-15), 1.0);
+  EXPECT_GT(verify::energy_ratio(105.1e-15, 100e-15), 1.0);
+  EXPECT_LE(verify::energy_ratio(95.1e-15, 100e-15), 1.0);
+  EXPECT_GT(verify::energy_ratio(94.9e-15, 100e-15), 1.0);
+  EXPECT_LE(verify::energy_ratio(2.99e-15, 2e-15), 1.0);
+  EXPECT_GT(verify::energy_ratio(3.01e-15, 2e-15), 1.0);
+  EXPECT_GT(verify::energy_ratio(not_a_number, 2e-15), 1.0);
+}
+
+TEST(EnergyCheck, EachTableAtTheCentreOfItsMiddleCellInItsOwnUnit) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  // 0.1 pJ written, 95.3 fJ and 95.2 fJ measured on the two edges: just inside and just past 5%
+  auto judged = judge_inverter(inverter_pins(inverter_power("0.1", "0.1")), 95.3e-15, 95.2e-15);
+  EXPECT_TRUE(judged.failures.empty()) << judged.failures.front();
+  ASSERT_EQ(judged.checks.size(), 2u);
+  EXPECT_EQ(judged.checks[0].table, "rise_power VPWR");
+  EXPECT_NEAR(judged.checks[0].written, 100e-15, 1e-27);
+  EXPECT_NEAR(judged.checks[0].transition, 0.055e-9, 1e-21);
+  EXPECT_NEAR(judged.checks[0].load, 0.0055e-12, 1e-27);
+  EXPECT_LE(judged.checks[0].ratio, 1.0);
+  EXPECT_GT(judged.checks[1].ratio, 1.0);
+  ASSERT_EQ(judged.calls.size(), 2u);
+  EXPECT_EQ(judged.calls[0], "Y<A negative_unate 85 1.8 5.5e-11 5.5e-15");
+}
+
+TEST(EnergyCheck, WorstIsPickedInBothOrders) {
+  verify::TimingCheck small{"c", "Y<A", "rise_power VPWR", "centre", 0, 0, 0, 0, 0.4};
+  verify::TimingCheck large{"c", "Y<A", "fall_power VPWR", "centre", 0, 0, 0, 0, 1.2};
+  EXPECT_EQ(verify::worst_of(std::vector<verify::TimingCheck>{small, large})->table, "fall_power VPWR");
+  EXPECT_EQ(verify::worst_of(std::vector<verify::TimingCheck>{large, small})->table, "fall_power VPWR");
+  verify::HandEnergy near{"a", "", 0, 0, 0, 0, 0, 0, 0, 0, 0.3}, far{"b", "", 0, 0, 0, 0, 0, 0, 0, 0, 0.9};
+  EXPECT_EQ(verify::worst_of(std::vector<verify::HandEnergy>{near, far})->corner, "b");
+  EXPECT_EQ(verify::worst_of(std::vector<verify::HandEnergy>{far, near})->corner, "b");
+}
+
+TEST(EnergyCheck, GarbledMissingOrExtraTableFails) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  auto garbled = judge_inverter(inverter_pins(inverter_power("0.01", "x")), 10e-15, 10e-15);
+  ASSERT_EQ(garbled.failures.size(), 1u);
+  EXPECT_NE(garbled.failures[0].find("fall_power"), std::string::npos) << garbled.failures[0];
+
+  auto one_edge = judge_inverter(inverter_pins(inverter_power("0.01", "")), 10e-15, 10e-15);
+  ASSERT_EQ(one_edge.failures.size(), 1u);
+  EXPECT_NE(one_edge.failures[0].find("no fall_power"), std::string::npos) << one_edge.failures[0];
+}
+
+TEST(EnergyCheck, ArcWithoutItsGroupOnEveryPowerPinFails) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  auto missing = judge_inverter(inverter_pins(""), 10e-15, 10e-15);
+  ASSERT_EQ(missing.failures.size(), 1u);
+  EXPECT_NE(missing.failures[0].find("Y<A negative_unate on VPWR: no internal_power group"), std::string::npos)
+      << missing.failures[0];
+  EXPECT_TRUE(missing.calls.empty());
+
+  auto other_rail = judge_inverter(inverter_pins(inverter_power("0.01", "0.01", "VGND")), 10e-15, 10e-15);
+  ASSERT_EQ(other_rail.failures.size(), 1u);
+
+  // an untimed cell holds none and is not judged
+  auto untimed = judge_inverter("    pin (\"Y\") {\n      direction : output ;\n    }\n", 10e-15, 10e-15);
+  EXPECT_TRUE(untimed.failures.empty());
+  EXPECT_TRUE(untimed.checks.empty());
+}
+
+TEST(EnergyCheck, OwnIntegralLessTheOperatingPointsPowerAndTheLoad) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  cell::Cell inv = described("inv_1", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
+  cell::TimingArc arc = timing(inv, "A", "combinational");
+  Transient transient;
+  // 1 nA of leakage, and 100 uA for 100 ps from 0.1 ns
+  for (int k = 0; k <= 100; ++k) {
+    double t = k * 10e-12;
+    transient.time.push_back(t);
+    double pulse = t > 100e-12 && t <= 200e-12 ? 100e-6 : 0.0;
+    transient.current["V_VPWR"].push_back(1e-9 + pulse);
+    transient.current["V_VPB"].push_back(0.0);
+  }
+  // the trapezoids ramp the pulse up over 10 ps and down over 10 ps
+  double pulse = 1.8 * 100e-6 * 100e-12;
+  cell::ArcEdge rise{{}, "", false, true}, fall{{}, "", true, false};
+  EXPECT_NEAR(verify::own_energy(inv, arc, fall, transient, 50e-12, 800e-12, 1.8, 5e-15).at("VPWR"), pulse, 1e-20);
+  EXPECT_NEAR(verify::own_energy(inv, arc, rise, transient, 50e-12, 800e-12, 1.8, 5e-15).at("VPWR"),
+              pulse - 5e-15 * 1.8 * 1.8, 1e-20);
+  EXPECT_THROW(verify::own_energy(inv, arc, fall, transient, 50e-12, 2e-9, 1.8, 5e-15), std::runtime_error);
+  EXPECT_THROW(verify::own_energy(inv, arc, fall, transient, 50e-12, 50e-12, 1.8, 5e-15), std::runtime_error);
+  transient.current.erase("V_VPB");
+  EXPECT_THROW(verify::own_energy(inv, arc, fall, transient, 50e-12, 800e-12, 1.8, 5e-15), std::runtime_error);
+}
+
+TEST(EnergyCheck, HandCalculationJustPastFivePercentOrAnUnbalancedChargeFails) {
+  verify::HandEnergy hand;
+  hand.supply = 100e-15;
+  hand.load_energy = 80e-15;
+  hand.written = 15.1e-15;
+  EXPECT_LE(verify::judge_hand(hand).ratio, 1.0);
+  hand.written = 14.9e-15;
+  EXPECT_GT(verify::judge_hand(hand).ratio, 1.0);
+  hand.written = 24.9e-15;
+  EXPECT_LE(verify::judge_hand(hand).ratio, 1.0);
+  hand.written = 25.1e-15;
+  EXPECT_GT(verify::judge_hand(hand).ratio, 1.0);
+  hand.written = 20e-15;
+  hand.imbalance = 0.0099;
+  EXPECT_LE(verify::judge_hand(hand).ratio, 1.0);
+  hand.imbalance = 0.0101;
+  EXPECT_GT(verify::judge_hand(hand).ratio, 1.0);
+  hand.imbalance = 0;
+  hand.supply = 0;
+  EXPECT_GT(verify::judge_hand(hand).ratio, 1.0);
+  hand.supply = 100e-15;
+  hand.written = not_a_number;
+  EXPECT_GT(verify::judge_hand(hand).ratio, 1.0);
 }

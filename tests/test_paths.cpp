@@ -8,6 +8,8 @@
 #include "verify/mapping.hpp"
 #include "verify/paths.hpp"
 
+#include "helpers.hpp"
+
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
@@ -21,64 +23,11 @@
 namespace fs = std::filesystem;
 using namespace urrail;
 using namespace urrail::verify;
+using namespace urrail::test;
 
 namespace {
 
 const std::string path_cases = URRAIL_TESTS "/cases/paths";
-
-std::string error_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  return "no error";
-}
-
-// a cell as the kit describes it, with the extracted netlist's port order
-cell::Cell logic_cell(const std::string& name, const std::vector<std::string>& inputs, const std::string& output,
-                      const std::string& function, const std::string& three_state = "") {
-  cell::Cell described;
-  described.name = name;
-  for (const auto& [pg, type] : std::vector<std::pair<std::string, std::string>>{
-           {"VGND", "primary_ground"}, {"VNB", "pwell"}, {"VPB", "nwell"}, {"VPWR", "primary_power"}}) {
-    cell::PgPin pin;
-    pin.name = pg;
-    pin.type = type;
-    pin.voltage_name = pg;
-    described.pg_pins.push_back(pin);
-  }
-  for (const auto& input : inputs) {
-    cell::Pin pin;
-    pin.name = input;
-    pin.direction = "input";
-    pin.related_power_pin = "VPWR";
-    pin.related_ground_pin = "VGND";
-    described.pins.push_back(pin);
-    described.ports.push_back(input);
-  }
-  cell::Pin pin;
-  pin.name = output;
-  pin.direction = "output";
-  pin.function = cell::Function::parse(function);
-  if (!three_state.empty()) pin.three_state = cell::Function::parse(three_state);
-  pin.related_power_pin = "VPWR";
-  pin.related_ground_pin = "VGND";
-  described.pins.push_back(pin);
-  for (const auto& pg : {"VGND", "VNB", "VPB", "VPWR"}) described.ports.push_back(pg);
-  described.ports.push_back(output);
-  return described;
-}
-
-std::map<std::string, cell::Cell> chain_cells() {
-  std::map<std::string, cell::Cell> cells;
-  cells.emplace("sky130_fd_sc_hd__inv_1", logic_cell("sky130_fd_sc_hd__inv_1", {"A"}, "Y", "(!A)"));
-  cells.emplace("sky130_fd_sc_hd__nand2_1", logic_cell("sky130_fd_sc_hd__nand2_1", {"A", "B"}, "Y", "(!A) | (!B)"));
-  cells.emplace("sky130_fd_sc_hd__mux2i_2",
-                logic_cell("sky130_fd_sc_hd__mux2i_2", {"A0", "A1", "S"}, "Y", "(!A0&!S) | (!A1&S)"));
-  cells.emplace("sky130_fd_sc_hd__ebufn_4", logic_cell("sky130_fd_sc_hd__ebufn_4", {"A", "TE_B"}, "Z", "(A)", "(TE_B)"));
-  return cells;
-}
 
 std::string chain(const std::string& body) {
   return "module chain (a, y);\n  input a;\n  output y;\n  wire n1, n2;\n" + body + "endmodule\n";

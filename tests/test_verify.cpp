@@ -207,7 +207,8 @@ TEST(RowsCoveringAccuracy, CatchesRowsThatExcuseAccuracy) {
   std::vector<std::string> keys = {"urrail:verify:unseen/*",   "urrail:*", "*", "urrail:verify:kit",
                                    "urrail:verify:*/" + inv,   "urrail:verify:kit/" + inv,
                                    "urrail:verify:always_on/*", "urrail:verify:three_state/" + inv,
-                                   "urrail:verify:three*"};
+                                   "urrail:verify:three*",      "urrail:verify:power",
+                                   "urrail:verify:pow*"};
   for (const auto& key : keys) {
     std::vector<PendingRow> rows = {{key, "reason", 1}};
     EXPECT_EQ(rows_covering_accuracy(rows, {inv}).size(), 1u) << key;

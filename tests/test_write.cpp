@@ -10,6 +10,8 @@
 
 #include <gtest/gtest.h>
 
+#include <sstream>
+
 #include <cmath>
 #include <cstdlib>
 
@@ -570,8 +572,12 @@ measure::ArcResult charged_arc(const cell::TimingArc& timing, const std::vector<
       first.ok = second.ok = true;
       first.delay = second.delay = 20e-12;
       first.transition = second.transition = 30e-12;
-      first.charge = {{"V_" + input, first_charge}};
-      second.charge = {{"V_" + input, second_charge}};
+      first.start = second.start = 20e-12;
+      first.window = second.window = 220e-12;
+      // the supplies' charges, which give each edge its internal energy
+      first.charge = {{"V_" + input, first_charge}, {"V_VPWR", 1e-15}, {"V_VPB", 0.0}};
+      second.charge = {{"V_" + input, second_charge}, {"V_VPWR", 1e-15}, {"V_VPB", 0.0}};
+      first.leakage = second.leakage = {{"V_" + input, 0.0}, {"V_VPWR", 0.0}, {"V_VPB", 0.0}};
       arc.points.push_back({transition, load, {first, second}});
     }
   return arc;
@@ -588,7 +594,7 @@ TEST(LibraryGroup, TimedInputTakesTheChargeOfItsEdges) {
   // every point of A's arc takes 4.5 fC on its rise and gives back 4.14 fC on its fall
   measure::ArcResult arc = charged_arc({"Y", "A", "negative_unate", "combinational", ""},
                                        {{{}, "", true, false}, {{}, "", false, true}}, "A", 4.5e-15, -4.14e-15);
-  measure::ArcCorner timing{corner.name, 85, 1.8, 2e-15, {arc}};
+  measure::ArcCorner timing{corner.name, 85, 1.8, 2e-15, {arc}, {}};
   liberty::Group library = write::library_group(sky130(), "x", corner, {{&cell, &measured, &timing}});
   const liberty::Group* a = library.child("cell", cell.name)->child("pin", "A");
   ASSERT_NE(a, nullptr);
@@ -597,10 +603,10 @@ TEST(LibraryGroup, TimedInputTakesTheChargeOfItsEdges) {
   expect_close(number(*a, "capacitance"), 0.0024);
 }
 
-TEST(LibraryGroup, ThreeStateOutputCarriesItsCapacitanceTimedOrNot) {
-  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
-  const cell::Cell cell = cell::describe(sky130(), "sky130_fd_sc_hd__ebufn_4", {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"});
-  cell::Corner corner{"tt_085C_1v80", 85, 1.8};
+namespace {
+
+// ebufn_4 at 1.8 V with 1 pA in each state, and its pins' capacitance
+measure::PointResult three_state_point(const cell::Cell& cell) {
   measure::PointResult measured;
   measured.role = "ladder";
   measured.vdd = 1.8;
@@ -614,6 +620,16 @@ TEST(LibraryGroup, ThreeStateOutputCarriesItsCapacitanceTimedOrNot) {
   }
   measured.capacitance = {{"A", "!A&!TE_B", 0.0, true, "", 2e-15}, {"TE_B", "!A&!TE_B", 0.0, true, "", 3e-15},
                           {"Z", "TE_B", 0.0, true, "", 9e-15}};
+  return measured;
+}
+
+}
+
+TEST(LibraryGroup, ThreeStateOutputCarriesItsCapacitanceTimedOrNot) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell cell = cell::describe(sky130(), "sky130_fd_sc_hd__ebufn_4", {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"});
+  cell::Corner corner{"tt_085C_1v80", 85, 1.8};
+  measure::PointResult measured = three_state_point(cell);
 
   // untimed, Z keeps its capacitance with the driver off
   liberty::Group untimed = write::library_group(sky130(), "x", corner, {{&cell, &measured}});
@@ -631,7 +647,7 @@ TEST(LibraryGroup, ThreeStateOutputCarriesItsCapacitanceTimedOrNot) {
   measure::ArcResult disable = charged_arc({"Z", "TE_B", "negative_unate", "three_state_disable", ""},
                                            {{{{"A", true}}, "A", true, true}, {{{"A", false}}, "!A", true, false}},
                                            "TE_B", 5.4e-15, 5.4e-15);
-  measure::ArcCorner timing{corner.name, 85, 1.8, 2e-15, {arc, enable, disable}};
+  measure::ArcCorner timing{corner.name, 85, 1.8, 2e-15, {arc, enable, disable}, {}};
   liberty::Group timed = write::library_group(sky130(), "x", corner, {{&cell, &measured, &timing}});
   z = timed.child("cell", cell.name)->child("pin", "Z");
   ASSERT_NE(z, nullptr);
@@ -639,4 +655,145 @@ TEST(LibraryGroup, ThreeStateOutputCarriesItsCapacitanceTimedOrNot) {
   EXPECT_FALSE(z->children("timing").empty());
   expect_close(number(*timed.child("cell", cell.name)->child("pin", "TE_B"), "rise_capacitance"), 0.003);
   expect_close(number(*timed.child("cell", cell.name)->child("pin", "A"), "fall_capacitance"), 0.002);
+}
+
+namespace {
+
+// an arc on a 2 x 2 grid whose edges draw the VPWR charges given, with a leakage current of 1 nA over a window of
+// 200 ps, the same at every point
+measure::ArcResult energy_arc(const cell::TimingArc& timing, const std::vector<cell::ArcEdge>& edges,
+                              const std::vector<double>& charges) {
+  measure::ArcResult arc;
+  arc.arc = timing;
+  arc.edges = edges;
+  arc.index_1 = {10e-12, 20e-12};
+  arc.index_2 = timing.still() ? std::vector<double>{0.5e-15} : std::vector<double>{1e-15, 2e-15};
+  for (double transition : arc.index_1)
+    for (double load : arc.index_2) {
+      measure::ArcPoint point{transition, load, {}};
+      for (double charge : charges) {
+        measure::EdgeRun run;
+        run.ok = true;
+        run.delay = 20e-12;
+        run.transition = 30e-12;
+        run.start = 20e-12;
+        run.window = 220e-12;
+        run.charge = {{"V_" + timing.related_pin, 1e-15}, {"V_VPWR", charge}, {"V_VPB", 0.1e-15}};
+        run.leakage = {{"V_" + timing.related_pin, 0.0}, {"V_VPWR", 1e-9}, {"V_VPB", 0.0}};
+        point.runs.push_back(run);
+      }
+      arc.points.push_back(point);
+    }
+  return arc;
+}
+
+std::vector<double> values_of(const liberty::Group& table) {
+  std::vector<double> out;
+  for (const auto& row : table.attribute("values")->values) {
+    std::istringstream items(row.text);
+    for (std::string item; std::getline(items, item, ',');) out.push_back(std::stod(item));
+  }
+  return out;
+}
+
+}
+
+TEST(LibraryGroup, InternalPowerOfEachArcOnItsPowerPinLessLeakageAndTheLoadsCV2) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell& cell = inverter();
+  cell::Corner corner{"tt_085C_1v80", 85, 1.8};
+  measure::PointResult measured = point(cell, cell::Mode::powered, 1.8);
+
+  // the output falls on A's rise and draws 2 fC, and rises on A's fall and draws 40 fC
+  measure::ArcResult arc = energy_arc({"Y", "A", "negative_unate", "combinational", ""},
+                                      {{{}, "", true, false}, {{}, "", false, true}}, {2e-15, 40e-15});
+  measure::ArcCorner timing{corner.name, 85, 1.8, 2e-15, {arc}, {}};
+  liberty::Group library = write::library_group(sky130(), "x", corner, {{&cell, &measured, &timing}});
+  const liberty::Group* y = library.child("cell", cell.name)->child("pin", "Y");
+  ASSERT_NE(y, nullptr);
+  auto groups = y->children("internal_power");
+  ASSERT_EQ(groups.size(), 1u);
+  EXPECT_EQ(groups[0]->simple("related_pg_pin"), "VPWR");
+  EXPECT_EQ(groups[0]->simple("related_pin"), "A");
+  EXPECT_FALSE(groups[0]->simple("when"));
+
+  // in pJ: 1.8 V x (charge - 1 nA x 200 ps) with VPB's 0.1 fC folded in, less C_load 1.8^2 on the rise
+  auto rise = values_of(*groups[0]->children("rise_power").at(0));
+  auto fall = values_of(*groups[0]->children("fall_power").at(0));
+  ASSERT_EQ(rise.size(), 4u);
+  ASSERT_EQ(fall.size(), 4u);
+  double base_rise = 1.8 * (40e-15 - 0.2e-18 + 0.1e-15), base_fall = 1.8 * (2e-15 - 0.2e-18 + 0.1e-15);
+  std::vector<double> loads = {1e-15, 2e-15, 1e-15, 2e-15};
+  for (size_t k = 0; k < 4; ++k) {
+    EXPECT_NEAR(rise[k], (base_rise - loads[k] * 1.8 * 1.8) * 1e12, 1e-9) << k;
+    EXPECT_NEAR(fall[k], base_fall * 1e12, 1e-9) << k;
+  }
+  std::string name = groups[0]->children("rise_power").at(0)->names.at(0);
+  const liberty::Group* power_template = library.child("power_lut_template", name);
+  ASSERT_NE(power_template, nullptr);
+  EXPECT_EQ(power_template->simple("variable_1"), "input_transition_time");
+  EXPECT_EQ(power_template->simple("variable_2"), "total_output_net_capacitance");
+}
+
+TEST(LibraryGroup, ThreeStateEnableAndInputAloneHaveInternalPowerAndDisableHasNone) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set";
+  const cell::Cell cell = cell::describe(sky130(), "sky130_fd_sc_hd__ebufn_4", {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"});
+  cell::Corner corner{"tt_085C_1v80", 85, 1.8};
+  measure::PointResult measured = three_state_point(cell);
+  measure::ArcResult arc = energy_arc({"Z", "A", "positive_unate", "combinational", ""},
+                                      {{{{"TE_B", false}}, "!TE_B", true, true}, {{{"TE_B", false}}, "!TE_B", false, false}},
+                                      {30e-15, 3e-15});
+  measure::ArcResult enable = energy_arc({"Z", "TE_B", "negative_unate", "three_state_enable", ""},
+                                         {{{{"A", true}}, "A", false, true}, {{{"A", false}}, "!A", false, false}},
+                                         {30e-15, 3e-15});
+  measure::ArcResult disable = energy_arc({"Z", "TE_B", "negative_unate", "three_state_disable", ""},
+                                          {{{{"A", true}}, "A", true, true}, {{{"A", false}}, "!A", true, false}},
+                                          {3e-15, 3e-15});
+  measure::ArcResult alone = energy_arc({"Z", "A", "", "still", ""},
+                                        {{{{"TE_B", true}}, "TE_B", true, false}, {{{"TE_B", true}}, "TE_B", false, false}},
+                                        {0.5e-15, 0.7e-15});
+  measure::ArcCorner timing{corner.name, 85, 1.8, 2e-15, {arc, enable, disable}, {alone}};
+  liberty::Group library = write::library_group(sky130(), "x", corner, {{&cell, &measured, &timing}});
+  const liberty::Group* written = library.child("cell", cell.name);
+
+  // Z: one group from A and one from TE_B's enable; the disable arc's held output gives no internal energy
+  auto z = written->child("pin", "Z")->children("internal_power");
+  ASSERT_EQ(z.size(), 2u);
+  EXPECT_EQ(z[0]->simple("related_pin"), "A");
+  EXPECT_EQ(z[1]->simple("related_pin"), "TE_B");
+  EXPECT_EQ(z[1]->children("rise_power").size(), 1u);
+  EXPECT_EQ(z[1]->children("fall_power").size(), 1u);
+
+  // A alone, under TE_B high, on index_1 alone
+  auto a = written->child("pin", "A")->children("internal_power");
+  ASSERT_EQ(a.size(), 1u);
+  EXPECT_EQ(a[0]->simple("when"), "TE_B");
+  EXPECT_EQ(a[0]->simple("related_pg_pin"), "VPWR");
+  EXPECT_FALSE(a[0]->simple("related_pin"));
+  const liberty::Group* rise = a[0]->children("rise_power").at(0);
+  EXPECT_EQ(rise->attribute("index_2"), nullptr);
+  auto values = values_of(*rise);
+  ASSERT_EQ(values.size(), 2u);
+  EXPECT_NEAR(values[0], 1.8 * (0.5e-15 - 0.2e-18 + 0.1e-15) * 1e12, 1e-9);
+  const liberty::Group* power_template = library.child("power_lut_template", rise->names.at(0));
+  ASSERT_NE(power_template, nullptr);
+  EXPECT_FALSE(power_template->simple("variable_2"));
+  EXPECT_TRUE(written->child("pin", "TE_B")->children("internal_power").empty());
+}
+
+TEST(StatesWhen, ShortestSumOfTheStates) {
+  auto edges = [](const std::vector<std::vector<std::pair<std::string, bool>>>& states) {
+    std::vector<cell::ArcEdge> out;
+    for (const auto& side : states) out.push_back({side, "", true, false});
+    return out;
+  };
+  EXPECT_EQ(write::states_when(edges({{{"B", false}}})), "!B");
+  EXPECT_EQ(write::states_when(edges({{{"A1", false}, {"S", true}}, {{"A1", true}, {"S", true}}})), "S");
+  EXPECT_EQ(write::states_when(edges({{{"A0", false}, {"A1", false}}, {{"A0", true}, {"A1", true}}})),
+            "(!A0&!A1)|(A0&A1)");
+  EXPECT_EQ(write::states_when(edges({{{"A", false}, {"B", true}}, {{"A", true}, {"B", false}}, {{"A", true}, {"B", true}}})),
+            "A|B");
+  EXPECT_EQ(write::states_when(edges({{{"B", false}}, {{"B", true}}})), "");
+  EXPECT_THROW(write::states_when({}), std::invalid_argument);
+  EXPECT_THROW(write::states_when(edges({{{"A", false}}, {{"B", false}}})), std::invalid_argument);
 }

@@ -4,6 +4,7 @@
 #include <fstream>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 namespace urrail::cell {
 
@@ -447,8 +448,59 @@ Cell describe(const Kit& kit, const std::string& cell_name, const std::vector<st
 }
 
 std::string TimingArc::label() const {
+  if (still()) return related_pin + " alone";
   return pin + "<" + related_pin + " " + sense + (type == "combinational" ? "" : " " + type) +
          (when.empty() ? "" : " when " + when);
+}
+
+namespace {
+
+// every level of the other inputs, in the order of a binary count with the first input the most significant, as an
+// edge's side and the levels of every input with the given one low and high
+std::vector<std::tuple<ArcEdge, std::map<std::string, bool>, std::map<std::string, bool>>> side_states(
+    const Cell& cell, const std::string& input) {
+  std::vector<std::string> others;
+  for (const auto& pin : cell.inputs())
+    if (pin != input) others.push_back(pin);
+  std::vector<std::tuple<ArcEdge, std::map<std::string, bool>, std::map<std::string, bool>>> states;
+  for (size_t code = 0; code < (size_t{1} << others.size()); ++code) {
+    ArcEdge edge;
+    std::map<std::string, bool> low, high;
+    for (size_t i = 0; i < others.size(); ++i) {
+      bool level = (code >> (others.size() - 1 - i)) & 1;
+      edge.side.emplace_back(others[i], level);
+      edge.side_label += (edge.side_label.empty() ? "" : "&") + std::string(level ? "" : "!") + others[i];
+      low[others[i]] = high[others[i]] = level;
+    }
+    low[input] = false;
+    high[input] = true;
+    states.emplace_back(edge, low, high);
+  }
+  return states;
+}
+
+}
+
+std::vector<ArcEdge> still_edges(const Cell& cell, const std::string& input) {
+  if (!cell.pin(input) || cell.pin(input)->direction != "input") throw CellError(cell.name + " has no input " + input);
+  if (cell.sequential()) throw CellError(cell.name + ": the own edges of a sequential cell's inputs are not built yet");
+  std::vector<ArcEdge> edges;
+  for (const auto& [edge, low, high] : side_states(cell, input)) {
+    bool moves = false, floating = false;
+    for (const auto& name : cell.outputs()) {
+      const Pin* output = cell.pin(name);
+      if (!output->function) throw CellError(cell.name + ": output " + name + " has no function");
+      bool off_low = output->three_state && output->three_state->eval(low);
+      bool off_high = output->three_state && output->three_state->eval(high);
+      if (off_low != off_high || (!off_low && output->function->eval(low) != output->function->eval(high)))
+        moves = true;
+      if (name == cell.outputs().front()) floating = off_low && off_high;
+    }
+    if (moves) continue;
+    edges.push_back({edge.side, edge.side_label, true, false, floating});
+    edges.push_back({edge.side, edge.side_label, false, false, floating});
+  }
+  return edges;
 }
 
 std::vector<ArcEdge> arc_edges(const Cell& cell, const TimingArc& arc) {
@@ -461,22 +513,8 @@ std::vector<ArcEdge> arc_edges(const Cell& cell, const TimingArc& arc) {
   std::optional<Function> when;
   if (!arc.when.empty()) when = Function::parse(arc.when);
 
-  std::vector<std::string> others;
-  for (const auto& input : cell.inputs())
-    if (input != arc.related_pin) others.push_back(input);
-
   std::vector<ArcEdge> edges;
-  for (size_t code = 0; code < (size_t{1} << others.size()); ++code) {
-    ArcEdge edge;
-    std::map<std::string, bool> low, high;
-    for (size_t i = 0; i < others.size(); ++i) {
-      bool level = (code >> (others.size() - 1 - i)) & 1;
-      edge.side.emplace_back(others[i], level);
-      edge.side_label += (edge.side_label.empty() ? "" : "&") + std::string(level ? "" : "!") + others[i];
-      low[others[i]] = high[others[i]] = level;
-    }
-    low[arc.related_pin] = false;
-    high[arc.related_pin] = true;
+  for (const auto& [edge, low, high] : side_states(cell, arc.related_pin)) {
     if (when && !(when->eval(low) || when->eval(high))) continue;
     bool off_low = output->three_state && output->three_state->eval(low);
     bool off_high = output->three_state && output->three_state->eval(high);

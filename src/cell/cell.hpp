@@ -100,6 +100,8 @@ struct TimingArc {
   bool combinational() const { return type == "combinational"; }
   bool enable() const { return type == "three_state_enable"; }
   bool disable() const { return type == "three_state_disable"; }
+  // an input's own edges, under which no output moves, on the circuit of its pin's arcs
+  bool still() const { return type == "still"; }
   // the group's name in reports: Y<A, with its when where it has one
   std::string label() const;
 };
@@ -111,6 +113,8 @@ struct ArcEdge {
   std::string side_label;
   bool input_rise = false;
   bool output_rise = false;
+  // an input's own edge under which the circuit's output is off, and floats at a level that is not judged
+  bool floating = false;
 };
 
 // powered: every power pin at the corner voltage; primary_off: primary power at 0 V, the backup rail kept
@@ -160,6 +164,11 @@ struct Cell {
 // under which the output follows the related pin (the Boolean difference), with the output enabled on both sides of
 // a combinational edge; a three-state arc takes its enabling or disabling edge in every allowed assignment
 std::vector<ArcEdge> arc_edges(const Cell& cell, const TimingArc& arc);
+
+// the edges of an input under which no output moves: each assignment of the other inputs under which every output
+// keeps its level, or stays off, across both of the input's levels; floating where the first output, on whose
+// circuit the edges run, stays off
+std::vector<ArcEdge> still_edges(const Cell& cell, const std::string& input);
 
 // one arc for each leakage group, whose pins move together, against the cell's one primary ground
 std::vector<PgArc> pg_arcs(const std::string& cell, const std::vector<PgPin>& pg_pins,

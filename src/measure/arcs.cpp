@@ -158,6 +158,56 @@ std::optional<SwitchingCapacitance> switching_capacitance(const cell::Cell& cell
   return SwitchingCapacitance{*rise, *fall};
 }
 
+std::map<std::string, double> internal_energy(const cell::Cell& cell, const cell::TimingArc& arc,
+                                              const cell::ArcEdge& edge, const EdgeRun& run, double vdd, double load) {
+  if (arc.disable()) throw std::invalid_argument(cell.name + ": a disable edge has no internal energy");
+  if (!run.ok) throw std::invalid_argument(cell.name + " " + arc.label() + ": internal energy of a failed run");
+  double window = run.window - run.start;
+  if (!(window > 0)) throw std::invalid_argument(cell.name + " " + arc.label() + ": a run without its window");
+  const cell::Pin* output = cell.pin(arc.pin);
+  if (!output) throw cell::CellError(cell.name + " has no pin " + arc.pin);
+  std::map<std::string, double> energy;
+  for (const auto& group : cell.groups) {
+    double volts = cell.pg_voltage(group.pin, cell::Mode::powered, vdd);
+    if (volts == 0.0) continue;
+    double sum = 0;
+    for (const auto& pin : group.pins) {
+      std::string source = source_name(pin);
+      auto charge = run.charge.find(source);
+      auto leakage = run.leakage.find(source);
+      if (charge == run.charge.end() || leakage == run.leakage.end())
+        throw std::runtime_error(cell.name + " " + arc.label() + ": a run without the charge of " + source);
+      sum += cell.pg_voltage(pin, cell::Mode::powered, vdd) * (charge->second - leakage->second * window);
+    }
+    // the supply that charges the load gives it C V^2, half of it stored and half lost on the way
+    if (!arc.still() && edge.output_rise && group.pin == output->related_power_pin) {
+      double rail = cell.pg_voltage(output->related_power_pin, cell::Mode::powered, vdd);
+      sum -= load * rail * rail;
+    }
+    energy[group.pin] = sum;
+  }
+  return energy;
+}
+
+double mean_energy(const cell::Cell& cell, const ArcResult& arc, const ArcPoint& point, bool rise, double vdd,
+                   const std::string& power_pin) {
+  double sum = 0;
+  int count = 0;
+  for (size_t e = 0; e < arc.edges.size(); ++e) {
+    bool edge_rise = arc.arc.still() ? arc.edges[e].input_rise : arc.edges[e].output_rise;
+    if (edge_rise != rise) continue;
+    if (e >= point.runs.size()) throw std::runtime_error(arc.arc.label() + ": a point without its run of every edge");
+    auto energy = internal_energy(cell, arc.arc, arc.edges[e], point.runs[e], vdd, point.load);
+    auto found = energy.find(power_pin);
+    if (found == energy.end()) throw std::runtime_error(cell.name + ": no power pin " + power_pin + " at a voltage");
+    sum += found->second;
+    ++count;
+  }
+  if (!count)
+    throw std::runtime_error(cell.name + " " + arc.arc.label() + " has no " + edge_name(rise) + " edge to take energy from");
+  return sum / count;
+}
+
 std::vector<double> geometric(double first, double last, int count) {
   if (!(first > 0) || !(last > first) || count < 2)
     throw std::invalid_argument("a geometric index needs 0 < first < last and two steps");
@@ -327,7 +377,28 @@ Measured measure_transient(const Transient& transient, const cell::TimingArc& ar
   }
   double end = 0;
 
-  if (arc.disable()) {
+  if (arc.still()) {
+    // an input's own edge: the output may take the edge's coupling, but never crosses the middle of the swing and
+    // ends at its level
+    size_t before = 0;
+    while (before + 1 < time.size() && time[before + 1] <= transient.edge_start) ++before;
+    double level = transient.output[before];
+    for (size_t k = 0; k < time.size() && !edge.floating; ++k)
+      if ((level > 0.5 * vdd) != (transient.output[k] > 0.5 * vdd)) {
+        run.failure = "the output crosses the middle of the swing from " + number(level) + " V to " +
+                      number(transient.output[k]) + " V at " + number(time[k]) + " s on an edge that moves no output";
+        return measured;
+      }
+    if (!edge.floating && std::fabs(transient.output.back() - level) > limits.level_fraction * vdd) {
+      run.failure = "the output ends at " + number(transient.output.back()) + " V, away from its level of " +
+                    number(level) + " V, on an edge that moves no output";
+      return measured;
+    }
+    double ramp = transition * thresholds.derate / (thresholds.upper(edge.input_rise) - thresholds.lower(edge.input_rise));
+    measured.interval_start = transient.edge_start;
+    measured.interval_end = transient.edge_start + ramp;
+    end = measured.interval_end + limits.settle_transitions * transition * thresholds.derate;
+  } else if (arc.disable()) {
     // the driver's current is the current into the held output
     auto found = transient.current.find("V_HOLD");
     if (found == transient.current.end()) {
@@ -413,6 +484,7 @@ Measured measure_transient(const Transient& transient, const cell::TimingArc& ar
   // the charges from the ramp's start, and the currents of the last sample before it
   size_t before = 0;
   while (before + 1 < time.size() && time[before + 1] <= transient.edge_start) ++before;
+  run.start = time[before];
   for (const auto& [source, current] : transient.current) {
     run.charge[source] = integral(time, current, run.window) - integral(time, current, time[before]);
     run.leakage[source] = current[before];
@@ -446,6 +518,12 @@ ArcBench::ArcBench(const cell::Cell& cell, std::string netlist, std::string mode
 
 double ArcBench::start_of(const cell::TimingArc& arc) const {
   return arc.enable() ? limits_.enable_start : limits_.start;
+}
+
+double ArcBench::first_stop(const cell::TimingArc& arc, const cell::ArcEdge& edge, double transition) const {
+  // an input alone's window runs its settling transitions past the ramp, which is known before its first pass
+  double settle = arc.still() ? limits_.settle_transitions * transition * thresholds_.derate : 0.0;
+  return start_of(arc) + ramp(transition, edge.input_rise) + limits_.first_stop + settle;
 }
 
 double ArcBench::ramp(double transition, bool rise) const {
@@ -544,7 +622,11 @@ std::string ArcBench::deck(const cell::TimingArc& arc, const cell::ArcEdge& edge
   std::string analysis = "tran " + number(stop / 100) + " " + number(stop);
   // the measurement's definition, so that the deck that keys the cache changes with it
   std::string measurement =
-      arc.disable()
+      arc.still()
+          ? std::string("an input edge that moves no output, a driven output never past the middle of the swing "
+                        "and ending within ") +
+                number(limits_.level_fraction) + " of the swing of its level, the last crossing the ramp's end"
+      : arc.disable()
           ? "delay to " + number(limits_.disable_fraction) + " of the held output's current at the operating " +
                 "point in its own direction, its fall from " + number(1 - limits_.disable_fraction) + " to " +
                 number(limits_.disable_fraction) + " as the output's transition"
@@ -554,7 +636,7 @@ std::string ArcBench::deck(const cell::TimingArc& arc, const cell::ArcEdge& edge
   measurement += "; the window ends " + number(limits_.settle_transitions) +
                  " transitions after the last crossing or where the supplies' current stays under " +
                  number(limits_.quiet_fraction) + " of its peak; each source's charge from the ramp's start to the "
-                 "window's end; each value given by alter, without a reset, to a circuit loaded for the arc's kind and output";
+                 "window's end, with the start kept; each value given by alter, without a reset, to a circuit loaded for the arc's kind and output";
   return spice::render(template_text_,
                        {{"cell", cell_.name},
                         {"arc", arc.label()},
@@ -585,7 +667,7 @@ EdgeRun ArcBench::simulate(const cell::TimingArc& arc, const cell::ArcEdge& edge
   // the loads and taken from the input's own crossing; a guess moves only the number of passes, never the result
   std::string hint_key = hint_name(arc, edge);
   double crossing = start_of(arc) + duration * (edge.input_rise ? thresholds_.input(true) : 1 - thresholds_.input(false));
-  double stop = ramp_end + limits_.first_stop;
+  double stop = first_stop(arc, edge, transition);
   double window_start = ramp_end, window_end = stop;
   auto hint = hints_.find(hint_key);
   if (hint != hints_.end()) {
@@ -664,6 +746,7 @@ EdgeRun ArcBench::simulate(const cell::TimingArc& arc, const cell::ArcEdge& edge
     measured = measure_transient(transient, arc, edge, thresholds_, vdd, transition, stop, limits_);
     measured.run.passes = pass;
     if (measured.run.ok) {
+      if (keep_) last_ = transient;
       remember(arc, edge, load, measured.run);
       return measured.run;
     }
@@ -704,8 +787,8 @@ EdgeRun ArcBench::run(const cell::TimingArc& arc, const cell::ArcEdge& edge, dou
   double ramp_end = start_of(arc) + ramp(transition, edge.input_rise);
   std::string key;
   if (cache_) {
-    key = spice::Cache::key(deck(arc, edge, temperature, vdd, transition, load, ramp_end + limits_.first_stop,
-                                 ramp_end, ramp_end + limits_.first_stop));
+    key = spice::Cache::key(deck(arc, edge, temperature, vdd, transition, load, first_stop(arc, edge, transition),
+                                 ramp_end, first_stop(arc, edge, transition)));
     if (auto hit = cache_->get(key)) {
       ++cached_;
       EdgeRun cached = edge_run_from_json(*hit);
@@ -757,6 +840,21 @@ double ArcBench::max_load(double temperature, double vdd, const std::vector<cell
     (slowest_transition(middle) < thresholds_.max_transition ? low : high) = middle;
   }
   return low;
+}
+
+ArcResult ArcBench::still_grid(const std::string& input, double temperature, double vdd,
+                               const std::vector<double>& index_1) {
+  auto outputs = cell_.outputs();
+  if (outputs.empty()) throw cell::CellError(cell_.name + " has no output for the circuit of its inputs' own edges");
+  ArcResult result;
+  result.arc = {outputs.front(), input, "", "still", ""};
+  result.edges = cell::still_edges(cell_, input);
+  if (result.edges.empty()) throw cell::CellError(cell_.name + ": input " + input + " moves an output in every state");
+  result.index_1 = index_1;
+  result.index_2.assign(1, limits_.first_load);
+  for (double transition : index_1)
+    result.points.push_back(point(result.arc, result.edges, temperature, vdd, transition, limits_.first_load));
+  return result;
 }
 
 ArcResult ArcBench::grid(const cell::TimingArc& arc, double temperature, double vdd, std::vector<double> index_1,
@@ -884,7 +982,7 @@ ArcsResult characterise_arcs(const cell::Cell& cell, const Thresholds& threshold
       }
     for (size_t c = 0; c < corners.size(); ++c) {
       const auto& [name, temperature, vdd] = corners[c];
-      result.corners.push_back({name, temperature, vdd, max_loads[c], {}});
+      result.corners.push_back({name, temperature, vdd, max_loads[c], {}, {}});
     }
     std::map<std::pair<size_t, std::string>, ArcResult> done;
     for (const auto* kind : {&combinational, &enable, &disable})
@@ -898,6 +996,15 @@ ArcsResult characterise_arcs(const cell::Cell& cell, const Thresholds& threshold
         }
     for (size_t c = 0; c < result.corners.size(); ++c)
       for (const auto& arc : cell.timing) result.corners[c].arcs.push_back(done.at({c, arc.label()}));
+
+    // each input's own edges, on the circuit of the first output, over every corner
+    for (const auto& input : cell.inputs()) {
+      if (cell::still_edges(cell, input).empty()) continue;
+      for (auto& corner : result.corners)
+        corner.still.push_back(bench.still_grid(
+            input, corner.temperature, corner.vdd,
+            geometric(limits.first_transition, thresholds.max_transition, limits.still_steps)));
+    }
   } catch (const std::exception& error) {
     result.failures.push_back(error.what());
   }
@@ -912,6 +1019,7 @@ nlohmann::json to_json(const EdgeRun& run) {
                           {"transition", run.transition},
                           {"edge", run.edge},
                           {"span", {run.span_start, run.span_end}},
+                          {"start", run.start},
                           {"window", run.window},
                           {"peak", run.peak},
                           {"passes", run.passes},
@@ -930,6 +1038,7 @@ EdgeRun edge_run_from_json(const nlohmann::json& entry) {
     run.edge = entry.at("edge").get<double>();
     run.span_start = entry.at("span").at(0).get<double>();
     run.span_end = entry.at("span").at(1).get<double>();
+    run.start = entry.at("start").get<double>();
     run.window = entry.at("window").get<double>();
     run.peak = entry.at("peak").get<double>();
     run.passes = entry.at("passes").get<int>();
@@ -959,7 +1068,7 @@ nlohmann::json to_json(const ArcsResult& result) {
   for (const auto& corner : result.corners) {
     nlohmann::json entry = {{"corner", corner.corner}, {"temperature", corner.temperature}, {"vdd", corner.vdd},
                             {"max_load", corner.max_load}, {"arcs", nlohmann::json::array()}};
-    for (const auto& arc : corner.arcs) {
+    auto arc_json = [](const ArcResult& arc) {
       nlohmann::json arc_entry = {{"pin", arc.arc.pin},
                                   {"related_pin", arc.arc.related_pin},
                                   {"timing_sense", arc.arc.sense},
@@ -978,15 +1087,19 @@ nlohmann::json to_json(const ArcsResult& result) {
         arc_entry["edges"].push_back({{"side", side},
                                       {"side_label", edge.side_label},
                                       {"input_rise", edge.input_rise},
-                                      {"output_rise", edge.output_rise}});
+                                      {"output_rise", edge.output_rise},
+                                      {"floating", edge.floating}});
       }
       for (const auto& point : arc.points) {
         nlohmann::json runs = nlohmann::json::array();
         for (const auto& run : point.runs) runs.push_back(to_json(run));
         arc_entry["points"].push_back({{"transition", point.transition}, {"load", point.load}, {"runs", runs}});
       }
-      entry["arcs"].push_back(arc_entry);
-    }
+      return arc_entry;
+    };
+    for (const auto& arc : corner.arcs) entry["arcs"].push_back(arc_json(arc));
+    entry["still"] = nlohmann::json::array();
+    for (const auto& arc : corner.still) entry["still"].push_back(arc_json(arc));
     out["corners"].push_back(entry);
   }
   return out;
@@ -1008,8 +1121,8 @@ ArcsResult arcs_from_json(const nlohmann::json& entry) {
   result.failures = entry.at("failures").get<std::vector<std::string>>();
   for (const auto& corner_entry : entry.at("corners")) {
     ArcCorner corner{corner_entry.at("corner").get<std::string>(), corner_entry.at("temperature").get<double>(),
-                     corner_entry.at("vdd").get<double>(), corner_entry.at("max_load").get<double>(), {}};
-    for (const auto& arc_entry : corner_entry.at("arcs")) {
+                     corner_entry.at("vdd").get<double>(), corner_entry.at("max_load").get<double>(), {}, {}};
+    auto arc_of = [](const nlohmann::json& arc_entry) {
       ArcResult arc;
       arc.arc = {arc_entry.at("pin").get<std::string>(), arc_entry.at("related_pin").get<std::string>(),
                  arc_entry.at("timing_sense").get<std::string>(), arc_entry.at("timing_type").get<std::string>(),
@@ -1027,6 +1140,7 @@ ArcsResult arcs_from_json(const nlohmann::json& entry) {
         edge.side_label = edge_entry.at("side_label").get<std::string>();
         edge.input_rise = edge_entry.at("input_rise").get<bool>();
         edge.output_rise = edge_entry.at("output_rise").get<bool>();
+        edge.floating = edge_entry.at("floating").get<bool>();
         arc.edges.push_back(edge);
       }
       for (const auto& point_entry : arc_entry.at("points")) {
@@ -1036,8 +1150,10 @@ ArcsResult arcs_from_json(const nlohmann::json& entry) {
           throw std::runtime_error("a point of " + arc.arc.label() + " without a run of every edge");
         arc.points.push_back(point);
       }
-      corner.arcs.push_back(arc);
-    }
+      return arc;
+    };
+    for (const auto& arc_entry : corner_entry.at("arcs")) corner.arcs.push_back(arc_of(arc_entry));
+    for (const auto& arc_entry : corner_entry.at("still")) corner.still.push_back(arc_of(arc_entry));
     result.corners.push_back(corner);
   }
   return result;

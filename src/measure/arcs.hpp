@@ -67,6 +67,8 @@ struct ArcLimits {
   int step_attempts = 3;
   double load_ratio = 1.02;
   int bisections = 40;
+  // an input's own edges, on a grid of input transition alone, into the smallest load
+  int still_steps = 4;
 };
 
 // the loaded circuit of each kind of arc and output pin, since the kinds differ in their sources and the load
@@ -88,6 +90,8 @@ struct EdgeRun {
   // the output's span between its transition thresholds, or a disable edge's turn-off
   double span_start = 0;
   double span_end = 0;
+  // the window from the ramp's start, the sample from which the charges are taken, to its end
+  double start = 0;
   double window = 0;
   // the largest summed supply current
   double peak = 0;
@@ -126,6 +130,8 @@ struct ArcCorner {
   double vdd = 0;
   double max_load = 0;
   std::vector<ArcResult> arcs;
+  // each input's own edges under which no output moves, on index_1 alone
+  std::vector<ArcResult> still;
 };
 
 struct ArcsResult {
@@ -162,6 +168,18 @@ std::optional<SwitchingCapacitance> switching_capacitance(const cell::Cell& cell
 
 // the slowest run of one output edge at a point, or none where the arc has no such edge
 std::optional<size_t> slowest(const ArcResult& arc, const ArcPoint& point, bool output_rise);
+
+// the internal energy of one run in each power pin's leakage group: the energy that the group's pins draw over the
+// window, less their power at the run's operating point over the window, and less C_load V^2 in the group of the
+// output's power pin on an output rise, where that supply charges the load. A disable edge has none, since its
+// output is held by a source whose current through the driver is no internal energy.
+std::map<std::string, double> internal_energy(const cell::Cell& cell, const cell::TimingArc& arc,
+                                              const cell::ArcEdge& edge, const EdgeRun& run, double vdd, double load);
+
+// the mean internal energy of a power pin's group over an arc's edges of one output edge at a point, or over an
+// input's own edges of one input edge
+double mean_energy(const cell::Cell& cell, const ArcResult& arc, const ArcPoint& point, bool rise, double vdd,
+                   const std::string& power_pin);
 
 // steps between the first and last value, in equal ratios
 std::vector<double> geometric(double first, double last, int count);
@@ -236,11 +254,21 @@ class ArcBench {
   // the largest load at which no edge's transition passes default_max_transition at that input transition
   double max_load(double temperature, double vdd, const std::vector<cell::TimingArc>& arcs);
 
+  // an input's own edges under which no output moves, at each input transition into the smallest load, on the
+  // circuit of the cell's first output
+  ArcResult still_grid(const std::string& input, double temperature, double vdd, const std::vector<double>& index_1);
+
   // one arc on a grid, refined
   ArcResult grid(const cell::TimingArc& arc, double temperature, double vdd, std::vector<double> index_1,
                  std::vector<double> index_2);
 
+  // keeps the transient of each simulated run's last pass, which verification integrates with its own code
+  void keep_transients(bool keep) { keep_ = keep; }
+  const Transient& last_transient() const { return last_; }
+
   double ramp(double transition, bool rise) const;
+  // the first pass's end, from which a result's cache key is taken
+  double first_stop(const cell::TimingArc& arc, const cell::ArcEdge& edge, double transition) const;
   double start_of(const cell::TimingArc& arc) const;
   int simulated() const { return simulated_; }
   int cached() const { return cached_; }
@@ -265,6 +293,8 @@ class ArcBench {
   ArcLimits limits_;
   int simulated_ = 0;
   int cached_ = 0;
+  bool keep_ = false;
+  Transient last_;
   // by edge: the load of its last run, and its window and measured span from the input's crossing
   struct Hint {
     double load = 0;

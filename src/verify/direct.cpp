@@ -177,11 +177,21 @@ nlohmann::json to_json(const DirectResult& result) {
                         {"esr_table", check.esr_table},
                         {"esr_direct", check.esr_direct},
                         {"ratio", check.ratio}});
-  nlohmann::json disable = nlohmann::json::array();
-  for (const auto& check : result.disable)
-    disable.push_back({{"corner", check.corner}, {"arc", check.arc}, {"table", check.table}, {"where", check.where},
-                       {"transition", check.transition}, {"load", check.load}, {"written", check.written},
-                       {"direct", check.direct}, {"ratio", check.ratio}});
+  auto timing = [](const std::vector<TimingCheck>& list) {
+    nlohmann::json out = nlohmann::json::array();
+    for (const auto& check : list)
+      out.push_back({{"corner", check.corner}, {"arc", check.arc}, {"table", check.table}, {"where", check.where},
+                     {"transition", check.transition}, {"load", check.load}, {"written", check.written},
+                     {"direct", check.direct}, {"ratio", check.ratio}});
+    return out;
+  };
+  nlohmann::json disable = timing(result.disable);
+  nlohmann::json hand = nlohmann::json::array();
+  for (const auto& entry : result.hand_energy)
+    hand.push_back({{"corner", entry.corner}, {"arc", entry.arc}, {"transition", entry.transition},
+                    {"own_capacitance", entry.own_capacitance}, {"load", entry.load}, {"supply", entry.supply},
+                    {"load_energy", entry.load_energy}, {"written", entry.written}, {"error", entry.error},
+                    {"imbalance", entry.imbalance}, {"ratio", entry.ratio}});
   nlohmann::json three_state = nlohmann::json::array();
   for (const auto& check : result.three_state) {
     nlohmann::json states = nlohmann::json::array();
@@ -196,6 +206,9 @@ nlohmann::json to_json(const DirectResult& result) {
           {"disable_failures", result.disable_failures},
           {"three_state", three_state},
           {"three_state_failures", result.three_state_failures},
+          {"energy", timing(result.energy)},
+          {"hand_energy", hand},
+          {"energy_failures", result.energy_failures},
           {"unseen_voltages", voltages},
           {"unseen", checks(result.unseen)},
           {"liberty", checks(result.liberty)},
@@ -234,12 +247,26 @@ DirectResult direct_from_json(const nlohmann::json& entry) {
                                check.at("decap_direct").get<double>(), check.at("esr_table").get<double>(),
                                check.at("esr_direct").get<double>(), check.at("ratio").get<double>()});
   result.playback_failures = entry.at("playback_failures").get<std::vector<std::string>>();
-  for (const auto& check : entry.at("disable"))
-    result.disable.push_back({check.at("corner").get<std::string>(), check.at("arc").get<std::string>(),
-                              check.at("table").get<std::string>(), check.at("where").get<std::string>(),
-                              check.at("transition").get<double>(), check.at("load").get<double>(),
-                              check.at("written").get<double>(), check.at("direct").get<double>(),
-                              check.at("ratio").get<double>()});
+  auto timing = [](const nlohmann::json& list) {
+    std::vector<TimingCheck> out;
+    for (const auto& check : list)
+      out.push_back({check.at("corner").get<std::string>(), check.at("arc").get<std::string>(),
+                     check.at("table").get<std::string>(), check.at("where").get<std::string>(),
+                     check.at("transition").get<double>(), check.at("load").get<double>(),
+                     check.at("written").get<double>(), check.at("direct").get<double>(),
+                     check.at("ratio").get<double>()});
+    return out;
+  };
+  result.disable = timing(entry.at("disable"));
+  result.energy = timing(entry.at("energy"));
+  for (const auto& item : entry.at("hand_energy"))
+    result.hand_energy.push_back({item.at("corner").get<std::string>(), item.at("arc").get<std::string>(),
+                                  item.at("transition").get<double>(), item.at("own_capacitance").get<double>(),
+                                  item.at("load").get<double>(), item.at("supply").get<double>(),
+                                  item.at("load_energy").get<double>(), item.at("written").get<double>(),
+                                  item.at("error").get<double>(), item.at("imbalance").get<double>(),
+                                  item.at("ratio").get<double>()});
+  result.energy_failures = entry.at("energy_failures").get<std::vector<std::string>>();
   result.disable_failures = entry.at("disable_failures").get<std::vector<std::string>>();
   for (const auto& check : entry.at("three_state")) {
     ThreeStateCheck read{check.at("corner").get<std::string>(), check.at("pin").get<std::string>(),

@@ -77,6 +77,24 @@ struct ThreeStateCheck {
   std::vector<StepCapacitance> states;
 };
 
+// the supply energy of one output rise against C_load V^2 and the written energy there
+struct HandEnergy {
+  std::string corner;
+  std::string arc;
+  double transition = 0;
+  double own_capacitance = 0;
+  double load = 0;
+  // from every supply over the window, less the operating point's power over it
+  double supply = 0;
+  double load_energy = 0;
+  double written = 0;
+  // (supply - load_energy - written) / supply, and the sources' charges' sum over the largest
+  double error = 0;
+  double imbalance = 0;
+  // the worse of the two over its bound
+  double ratio = 0;
+};
+
 struct DirectResult {
   std::string cell;
   std::vector<std::pair<std::string, std::vector<double>>> unseen_voltages;
@@ -91,6 +109,9 @@ struct DirectResult {
   std::vector<std::string> disable_failures;
   std::vector<ThreeStateCheck> three_state;
   std::vector<std::string> three_state_failures;
+  std::vector<TimingCheck> energy;
+  std::vector<HandEnergy> hand_energy;
+  std::vector<std::string> energy_failures;
   bool always_on = false;
   int simulated = 0;
 };

@@ -43,15 +43,31 @@ const TimingCheck* worst(const std::vector<TimingCheck>& checks) { return worst_
 
 TimingTable read_table(const liberty::Group& table, double time_scale, double capacitance_scale,
                        const std::string& where) {
+  return read_table(table, time_scale, capacitance_scale, time_scale, false, where);
+}
+
+TimingTable read_table(const liberty::Group& table, double time_scale, double capacitance_scale, double value_scale,
+                       bool one_axis, const std::string& where) {
   TimingTable out;
   const liberty::Attribute* index_1 = table.attribute("index_1");
   const liberty::Attribute* index_2 = table.attribute("index_2");
   const liberty::Attribute* values = table.attribute("values");
+  if (one_axis) {
+    if (!index_1 || index_2 || !values || index_1->values.size() != 1 || values->values.size() != 1)
+      throw std::runtime_error(where + ": a table on index_1 alone without index_1 and one row of values");
+    out.index_1 = numbers(index_1->values[0].text, time_scale, where + " index_1");
+    for (double value : numbers(values->values[0].text, value_scale, where + " values")) out.values.push_back({value});
+    if (out.index_1.size() < 2 || out.values.size() != out.index_1.size())
+      throw std::runtime_error(where + ": a table whose values do not match index_1");
+    for (size_t i = 1; i < out.index_1.size(); ++i)
+      if (!(out.index_1[i] > out.index_1[i - 1])) throw std::runtime_error(where + ": an index that does not rise");
+    return out;
+  }
   if (!index_1 || !index_2 || !values || index_1->values.size() != 1 || index_2->values.size() != 1)
     throw std::runtime_error(where + ": a table without index_1, index_2 and values");
   out.index_1 = numbers(index_1->values[0].text, time_scale, where + " index_1");
   out.index_2 = numbers(index_2->values[0].text, capacitance_scale, where + " index_2");
-  for (const auto& row : values->values) out.values.push_back(numbers(row.text, time_scale, where + " values"));
+  for (const auto& row : values->values) out.values.push_back(numbers(row.text, value_scale, where + " values"));
   if (out.index_1.size() < 2 || out.index_2.size() < 2 || out.values.size() != out.index_1.size())
     throw std::runtime_error(where + ": a table whose rows do not match index_1");
   for (const auto& row : out.values)

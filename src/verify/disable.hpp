@@ -26,6 +26,9 @@ struct TimingTable {
 
 TimingTable read_table(const liberty::Group& table, double time_scale, double capacitance_scale,
                        const std::string& where);
+// the same with values in a unit of their own, and a table on index_1 alone where one_axis is set
+TimingTable read_table(const liberty::Group& table, double time_scale, double capacitance_scale, double value_scale,
+                       bool one_axis, const std::string& where);
 
 // each three-state disable arc of the cell in each candidate file, at the middle grid point and the centre of the
 // grid cell below it, against direct runs of the arc bench's own definition on the fresh extraction

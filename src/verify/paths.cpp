@@ -36,10 +36,8 @@ constexpr double ramp_start = 20e-12;
 constexpr double step_fraction = 0.1;
 constexpr double largest_step = 5e-12;
 
-// the window after the ramp doubles until every node ends within settle_fraction of the supply from its rail
+// the window after the ramp, doubled until the chain settles
 constexpr double first_window = 1e-9;
-constexpr int window_attempts = 6;
-constexpr double settle_fraction = 0.01;
 
 const double infinite = std::numeric_limits<double>::infinity();
 
@@ -158,72 +156,18 @@ std::string status_text(int status) {
   return "exited with status " + std::to_string(WEXITSTATUS(status));
 }
 
-struct StaRun {
-  std::string command;
-  std::string text;
-  int status = 0;
-};
-
-StaRun run_sta(const std::string& folder, const std::vector<std::pair<std::string, std::string>>& environment,
-               const std::string& script) {
-  StaRun run;
-  run.command = "cd " + quote(folder) + " &&";
-  for (const auto& [name, value] : environment) run.command += " " + name + "=" + quote(value);
-  run.command += " sta -no_init -no_splash -exit " + quote(script) + " 2>&1 < /dev/null";
-  FILE* pipe = popen(run.command.c_str(), "r");
-  if (!pipe) {
-    run.status = -1;
-    return run;
-  }
-  char buffer[4096];
-  size_t count;
-  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0) run.text.append(buffer, count);
-  run.status = pclose(pipe);
-  return run;
-}
-
 // the ngspice side of one path: every instance of its netlist as an X line of its extracted subcircuit
 class PathBench {
  public:
-  PathBench(const PathCase& path, const Netlist& netlist, const std::vector<Stage>& stages,
-            const std::map<std::string, cell::Cell>& cells, const std::map<std::string, std::string>& netlists,
-            const std::string& models, const std::string& section, const std::string& deck_template,
-            const measure::Thresholds& thresholds, measure::Simulator& simulator)
+  PathBench(const PathCase& path, const std::vector<Stage>& stages, const std::map<std::string, cell::Cell>& cells,
+            DesignCircuit circuit, const std::string& deck_template, const measure::Thresholds& thresholds,
+            measure::Simulator& simulator)
       : path_(path),
-        models_(models),
-        section_(section),
         template_(deck_template),
         thresholds_(thresholds),
-        simulator_(simulator) {
+        simulator_(simulator),
+        circuit_(std::move(circuit)) {
     template_text_ = spice::read_text_file(deck_template);
-    for (const auto& [name, described] : cells) {
-      auto text = measure::circuit_text(described, netlists.at(name), models, section);
-      netlist_text_ += (netlist_text_.empty() ? "" : "\n") + text.netlist;
-      model_hashes_ = text.model_hashes;
-      for (const auto& pg : described.pg_pins) {
-        bool power = described.pg_voltage(pg.name, cell::Mode::powered, 1.0) > 0;
-        auto [found, added] = rails_.emplace(pg.name, power);
-        if (!added && found->second != power)
-          throw PathsError(path.netlist + ": pg_pin " + pg.name + " is a supply in one cell and a ground in another");
-      }
-    }
-    for (const auto& instance : netlist.instances)
-      instances_ += (instances_.empty() ? "" : "\n") + instance_line(instance, cells.at(instance.cell));
-
-    // ngspice folds case and takes 0 and gnd for ground, so no two nodes may meet there
-    std::map<std::string, std::string> nodes;
-    auto claim = [&](const std::string& node) {
-      std::string folded = measure::lower(node);
-      if (folded == "0" || folded == "gnd" || folded == "time")
-        throw PathsError(path.netlist + ": net " + node + " has a name that ngspice keeps for itself");
-      auto [found, added] = nodes.emplace(folded, node);
-      if (!added && found->second != node)
-        throw PathsError(path.netlist + ": nodes " + found->second + " and " + node + " are one node to ngspice");
-    };
-    for (const auto& [rail, power] : rails_) claim(rail);
-    for (const auto* list : {&netlist.inputs, &netlist.outputs, &netlist.wires})
-      for (const auto& net : *list) claim(net);
-
     const cell::Cell& first = cells.at(stages.front().cell);
     input_rail_ = first.pin(stages.front().input_pin)->related_power_pin;
     input_cell_ = &first;
@@ -231,11 +175,7 @@ class PathBench {
 
   std::string deck(const cell::Corner& corner, bool input_rise, double stop, double step) const {
     std::vector<std::pair<std::string, double>> parameters;
-    std::string sources;
-    for (const auto& [rail, power] : rails_) {
-      parameters.emplace_back("level_" + measure::lower(rail), power ? corner.voltage : 0.0);
-      sources += measure::source_name(rail) + " " + rail + " 0 dc {level_" + measure::lower(rail) + "}\n";
-    }
+    std::string sources = circuit_.sources(corner.voltage, parameters);
     double high = input_cell_->pg_voltage(input_rail_, cell::Mode::powered, corner.voltage);
     parameters.emplace_back("from", input_rise ? 0.0 : high);
     parameters.emplace_back("to", input_rise ? high : 0.0);
@@ -252,24 +192,19 @@ class PathBench {
                               number(thresholds_.input(input_rise)) + "; slew from " +
                               number(thresholds_.lower(true)) + " to " + number(thresholds_.upper(true)) +
                               " derated by " + number(thresholds_.derate);
-    return spice::render(template_text_,
-                         {{"path", path_.name},
-                          {"input_edge", edge_name(input_rise)},
-                          {"temperature", number(corner.temperature)},
-                          {"vdd", number(corner.voltage)},
-                          {"transition", number(path_.transition)},
-                          {"capacitance", number(path_.load)},
-                          {"models", models_},
-                          {"section", section_},
-                          {"model_hashes", model_hashes_},
-                          {"netlists", netlist_text_},
-                          {"measurement", measurement},
-                          {"parameters", parameter_line},
-                          {"instances", instances_},
-                          {"sources", sources},
-                          {"load", "C_LOAD " + path_.output + " 0 {load}"},
-                          {"analysis", "tran " + number(step) + " " + number(stop) + " 0 " + number(step)}},
-                         template_);
+    auto fields = circuit_.fields();
+    fields.insert({{"path", path_.name},
+                   {"input_edge", edge_name(input_rise)},
+                   {"temperature", number(corner.temperature)},
+                   {"vdd", number(corner.voltage)},
+                   {"transition", number(path_.transition)},
+                   {"capacitance", number(path_.load)},
+                   {"measurement", measurement},
+                   {"parameters", parameter_line},
+                   {"sources", sources},
+                   {"load", "C_LOAD " + path_.output + " 0 {load}"},
+                   {"analysis", "tran " + number(step) + " " + number(stop) + " 0 " + number(step)}});
+    return spice::render(template_text_, fields, template_);
   }
 
   // the circuit is loaded once for the path, and each corner and edge given to it by alterparam and reset
@@ -306,28 +241,13 @@ class PathBench {
 
  private:
   const PathCase& path_;
-  std::string models_;
-  std::string section_;
   std::string template_;
   std::string template_text_;
   measure::Thresholds thresholds_;
   measure::Simulator& simulator_;
-  std::string netlist_text_;
-  std::string model_hashes_;
-  std::string instances_;
-  std::map<std::string, bool> rails_;
+  DesignCircuit circuit_;
   std::string input_rail_;
   const cell::Cell* input_cell_ = nullptr;
-};
-
-// one released library, read once for every path
-struct Library {
-  std::string path;
-  cell::Corner corner;
-  std::set<std::string> cells;
-  double time_unit = 0;
-  double capacitance_unit = 0;
-  std::string failure;
 };
 
 double header_number(const liberty::Group& library, const std::string& name, const std::string& path) {
@@ -344,49 +264,11 @@ bool same_thresholds(const measure::Thresholds& a, const measure::Thresholds& b)
   return a.derate == b.derate;
 }
 
-Library read_library(const std::string& path, const cell::Corner& expected, const measure::Thresholds& thresholds) {
-  Library library;
-  library.path = path;
-  library.corner = expected;
-  if (!fs::is_regular_file(path)) {
-    library.failure = "missing candidate file " + path;
-    return library;
-  }
-  try {
-    liberty::Group group = liberty::read_file(path);
-    double temperature = header_number(group, "nom_temperature", path);
-    double voltage = header_number(group, "nom_voltage", path);
-    if (std::fabs(temperature - expected.temperature) > 1e-9 || std::fabs(voltage - expected.voltage) > 1e-9)
-      throw PathsError(path + " gives nom_temperature " + number(temperature) + " and nom_voltage " +
-                       number(voltage) + " where corner " + expected.name + " is at " +
-                       number(expected.temperature) + " C and " + number(expected.voltage) + " V");
-    if (!same_thresholds(measure::thresholds(group), thresholds))
-      throw PathsError(path + " gives other delay or slew thresholds than the kit's reference library");
-    auto time_unit = group.simple("time_unit");
-    if (!time_unit) throw PathsError(path + " has no time_unit");
-    library.time_unit = liberty::unit_scale(*time_unit, 's');
-    library.capacitance_unit = liberty::capacitance_unit(group);
-    library.cells = library_cells(group).cells;
-  } catch (const std::exception& error) {
-    library.failure = std::string("cannot use ") + path + ": " + error.what();
-  }
-  return library;
-}
-
 std::string picoseconds(double seconds) {
   char text[32];
   std::snprintf(text, sizeof text, "%.1f", seconds * 1e12);
   return text;
 }
-
-std::string percent(double fraction) {
-  if (!std::isfinite(fraction)) return "none";
-  char text[32];
-  std::snprintf(text, sizeof text, "%+.1f%%", fraction * 100);
-  return text;
-}
-
-double signed_error(double sta, double spice) { return spice != 0 ? (sta - spice) / std::fabs(spice) : infinite; }
 
 std::string run_line(const PathRun& run) {
   std::string line = run.path + " " + run.corner + " " + edge_name(run.input_rise) + ": ";
@@ -420,6 +302,92 @@ StageWorst worst_stage(const std::vector<PathRun>& runs) {
 }
 
 }
+
+StaRun run_sta(const std::string& folder, const std::vector<std::pair<std::string, std::string>>& environment,
+               const std::string& script) {
+  StaRun run;
+  run.log = folder + "/sta.log";
+  run.command = "cd " + quote(fs::absolute(folder).string()) + " &&";
+  for (const auto& [name, value] : environment) run.command += " " + name + "=" + quote(value);
+  run.command += " sta -no_init -no_splash -exit " + quote(script) + " 2>&1 < /dev/null";
+  FILE* pipe = popen(run.command.c_str(), "r");
+  if (!pipe) {
+    run.status = -1;
+    return run;
+  }
+  char buffer[4096];
+  size_t count;
+  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0) run.text.append(buffer, count);
+  run.status = pclose(pipe);
+  spice::write_atomic(run.log, run.text);
+  return run;
+}
+
+std::string sta_run_failure(const StaRun& run, const std::string& failure, double time_unit, const Library& library) {
+  if (run.status != 0)
+    return failure + (failure.empty() ? "" : ", and ") + "sta " + status_text(run.status) + ", see " + run.log;
+  if (failure.empty() && std::fabs(time_unit / library.time_unit - 1) > unit_tolerance)
+    return run.log + ": OpenSTA's time unit " + number(time_unit) + " s is not the library's " +
+           number(library.time_unit) + " s";
+  return failure;
+}
+
+Library read_library(const std::string& path, const cell::Corner& expected, const measure::Thresholds& thresholds,
+                     const std::string& kind) {
+  Library library;
+  library.path = path;
+  library.corner = expected;
+  if (!fs::is_regular_file(path)) {
+    library.failure = "missing " + kind + " " + path;
+    return library;
+  }
+  try {
+    liberty::Group group = liberty::read_file(path);
+    double temperature = header_number(group, "nom_temperature", path);
+    double voltage = header_number(group, "nom_voltage", path);
+    if (std::fabs(temperature - expected.temperature) > 1e-9 || std::fabs(voltage - expected.voltage) > 1e-9)
+      throw PathsError(path + " gives nom_temperature " + number(temperature) + " and nom_voltage " +
+                       number(voltage) + " where corner " + expected.name + " is at " +
+                       number(expected.temperature) + " C and " + number(expected.voltage) + " V");
+    if (!same_thresholds(measure::thresholds(group), thresholds))
+      throw PathsError(path + " gives other delay or slew thresholds than the kit's reference library");
+    auto time_unit = group.simple("time_unit");
+    if (!time_unit) throw PathsError(path + " has no time_unit");
+    library.time_unit = liberty::unit_scale(*time_unit, 's');
+    library.capacitance_unit = liberty::capacitance_unit(group);
+    library.cells = library_cells(group).cells;
+  } catch (const std::exception& error) {
+    library.failure = std::string("cannot use ") + path + ": " + error.what();
+  }
+  return library;
+}
+
+std::vector<Library> ladder_libraries(const cell::Settings& settings, const cell::Kit& kit, const std::string& folder,
+                                      const std::vector<std::string>& corners, const measure::Thresholds& thresholds,
+                                      const std::string& kind) {
+  std::vector<Library> libraries;
+  for (double vdd : measure::ladder_voltages(settings, kit)) {
+    cell::Corner corner{cell::corner_name(settings.process, settings.temperature, vdd), settings.temperature, vdd};
+    if (!corners.empty() && !contains(corners, corner.name)) continue;
+    libraries.push_back(
+        read_library(folder + "/" + settings.library + "__" + corner.name + ".lib", corner, thresholds, kind));
+  }
+  for (const auto& name : corners) {
+    bool found = false;
+    for (const auto& library : libraries) found = found || library.corner.name == name;
+    if (!found) throw PathsError("no corner " + name + " in " + settings.path);
+  }
+  return libraries;
+}
+
+std::string percent(double fraction) {
+  if (!std::isfinite(fraction)) return "none";
+  char text[32];
+  std::snprintf(text, sizeof text, "%+.1f%%", fraction * 100);
+  return text;
+}
+
+double signed_error(double sta, double spice) { return spice != 0 ? (sta - spice) / std::fabs(spice) : infinite; }
 
 std::string report_text(const std::vector<PathRun>& runs, const std::vector<PathCase>& cases,
                         const std::vector<std::string>& refused, const PathsOptions& options,
@@ -488,7 +456,7 @@ std::string report_text(const std::vector<PathRun>& runs, const std::vector<Path
   return out.str();
 }
 
-std::vector<PathCase> read_path_cases(const std::string& path) {
+std::vector<CaseEntry> read_cases(const std::string& path, const std::string& array, const CaseKeys& keys) {
   toml::table table;
   try {
     table = toml::parse_file(path);
@@ -496,16 +464,17 @@ std::vector<PathCase> read_path_cases(const std::string& path) {
     throw PathsError(path + ": " + std::string(error.description()));
   }
   for (const auto& [key, value] : table)
-    if (key.str() != "path") throw PathsError(path + ": unknown key '" + std::string(key.str()) + "'");
-  const toml::array* entries = table["path"].as_array();
-  if (!entries || entries->empty()) throw PathsError(path + ": no [[path]] table");
+    if (key.str() != array) throw PathsError(path + ": unknown key '" + std::string(key.str()) + "'");
+  const toml::array* entries = table[array].as_array();
+  if (!entries || entries->empty()) throw PathsError(path + ": no [[" + array + "]] table");
 
   std::string folder = fs::path(path).parent_path().string();
-  const std::set<std::string> known = {"name", "netlist", "input", "output", "transition_ps", "load_ff"};
-  std::vector<PathCase> cases;
+  std::set<std::string> known = {"name", "netlist"};
+  for (const auto* list : {&keys.strings, &keys.numbers, &keys.tables}) known.insert(list->begin(), list->end());
+  std::vector<CaseEntry> cases;
   for (size_t i = 0; i < entries->size(); ++i) {
     const toml::table* entry = (*entries)[i].as_table();
-    std::string where = path + ": path " + std::to_string(i + 1);
+    std::string where = path + ": " + array + " " + std::to_string(i + 1);
     if (!entry) throw PathsError(where + " is not a table");
     for (const auto& [key, value] : *entry)
       if (!known.count(std::string(key.str()))) throw PathsError(where + ": unknown key '" + std::string(key.str()) + "'");
@@ -514,18 +483,22 @@ std::vector<PathCase> read_path_cases(const std::string& path) {
       if (!value || value->empty()) throw PathsError(where + ": '" + key + "' must be a non-empty string");
       return *value;
     };
-    auto positive = [&](const std::string& key) {
-      auto value = (*entry)[key].value<double>();
+    auto positive = [&](const toml::node* node, const std::string& key) {
+      auto value = node ? node->value<double>() : std::nullopt;
       if (!value || !std::isfinite(*value) || *value <= 0) throw PathsError(where + ": '" + key + "' must be a positive number");
       return *value;
     };
-    PathCase entry_case;
+    CaseEntry entry_case;
     entry_case.name = text("name");
     entry_case.netlist = folder.empty() ? text("netlist") : folder + "/" + text("netlist");
-    entry_case.input = text("input");
-    entry_case.output = text("output");
-    entry_case.transition = positive("transition_ps") * 1e-12;
-    entry_case.load = positive("load_ff") * 1e-15;
+    for (const auto& key : keys.strings) entry_case.strings[key] = text(key);
+    for (const auto& key : keys.numbers) entry_case.numbers[key] = positive(entry->get(key), key);
+    for (const auto& key : keys.tables) {
+      const toml::table* values = (*entry)[key].as_table();
+      if (!values || values->empty()) throw PathsError(where + ": '" + key + "' must be a table of positive numbers");
+      for (const auto& [name, value] : *values)
+        entry_case.tables[key][std::string(name.str())] = positive(&value, key + "." + std::string(name.str()));
+    }
     // a name is the item of the check's pending key
     for (char c : entry_case.name)
       if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_')
@@ -534,6 +507,14 @@ std::vector<PathCase> read_path_cases(const std::string& path) {
       if (earlier.name == entry_case.name) throw PathsError(where + ": the name " + entry_case.name + " is taken");
     cases.push_back(entry_case);
   }
+  return cases;
+}
+
+std::vector<PathCase> read_path_cases(const std::string& path) {
+  std::vector<PathCase> cases;
+  for (const auto& entry : read_cases(path, "path", {{"input", "output"}, {"transition_ps", "load_ff"}, {}}))
+    cases.push_back({entry.name, entry.netlist, entry.strings.at("input"), entry.strings.at("output"),
+                     entry.numbers.at("transition_ps") * 1e-12, entry.numbers.at("load_ff") * 1e-15});
   return cases;
 }
 
@@ -640,14 +621,7 @@ std::vector<std::string> missing_cells(const Netlist& netlist, const std::set<st
   return failures;
 }
 
-std::vector<Stage> trace_chain(const Netlist& netlist, const std::string& input, const std::string& output,
-                               const std::map<std::string, cell::Cell>& cells) {
-  if (!contains(netlist.inputs, input))
-    throw PathsError(input + " is not an input port of module " + netlist.module);
-  if (!contains(netlist.outputs, output))
-    throw PathsError(output + " is not an output port of module " + netlist.module);
-
-  // each instance's connections against its cell's pins
+void check_pins(const Netlist& netlist, const std::map<std::string, cell::Cell>& cells) {
   for (const auto& instance : netlist.instances) {
     auto found = cells.find(instance.cell);
     if (found == cells.end()) throw PathsError("no description of cell " + instance.cell);
@@ -662,6 +636,16 @@ std::vector<Stage> trace_chain(const Netlist& netlist, const std::string& input,
         throw PathsError(instance.name + " ties its output " + pin.name + " to a constant");
     }
   }
+}
+
+std::vector<Stage> trace_chain(const Netlist& netlist, const std::string& input, const std::string& output,
+                               const std::map<std::string, cell::Cell>& cells) {
+  if (!contains(netlist.inputs, input))
+    throw PathsError(input + " is not an input port of module " + netlist.module);
+  if (!contains(netlist.outputs, output))
+    throw PathsError(output + " is not an output port of module " + netlist.module);
+
+  check_pins(netlist, cells);
 
   std::vector<Stage> stages;
   std::set<std::string> passed;
@@ -861,6 +845,74 @@ std::string instance_line(const Instance& instance, const cell::Cell& cell) {
   return line + " " + cell.name;
 }
 
+std::map<std::string, cell::Cell> extracted_cells(const Netlist& netlist, const cell::Kit& kit,
+                                                  const std::string& folder) {
+  std::map<std::string, cell::Cell> cells;
+  for (const auto& instance : netlist.instances) {
+    if (cells.count(instance.cell)) continue;
+    std::string file = folder + "/" + instance.cell + ".spice";
+    if (!fs::is_regular_file(file)) throw PathsError("missing extracted netlist " + file);
+    cells.emplace(instance.cell, cell::describe(kit, instance.cell, cell::subckt_ports(file, instance.cell)));
+  }
+  return cells;
+}
+
+DesignCircuit design_circuit(const Netlist& netlist, const std::map<std::string, cell::Cell>& cells,
+                             const std::string& folder, const std::string& models, const std::string& section,
+                             const std::string& source) {
+  DesignCircuit circuit;
+  circuit.models = models;
+  circuit.section = section;
+  for (const auto& [name, described] : cells) {
+    auto text = measure::circuit_text(described, folder + "/" + name + ".spice", models, section);
+    circuit.netlists += (circuit.netlists.empty() ? "" : "\n") + text.netlist;
+    circuit.model_hashes = text.model_hashes;
+    for (const auto& pg : described.pg_pins) {
+      bool power = described.pg_voltage(pg.name, cell::Mode::powered, 1.0) > 0;
+      auto [found, added] = circuit.rails.emplace(pg.name, power);
+      if (!added && found->second != power)
+        throw PathsError(source + ": pg_pin " + pg.name + " is a supply in one cell and a ground in another");
+    }
+  }
+  for (const auto& instance : netlist.instances) {
+    auto found = cells.find(instance.cell);
+    if (found == cells.end()) throw PathsError(source + ": no description of cell " + instance.cell);
+    circuit.instances += (circuit.instances.empty() ? "" : "\n") + instance_line(instance, found->second);
+  }
+
+  // ngspice folds case and takes 0 and gnd for ground, so no two nodes may meet there
+  std::map<std::string, std::string> nodes;
+  auto claim = [&](const std::string& node) {
+    std::string folded = measure::lower(node);
+    if (folded == "0" || folded == "gnd" || folded == "time")
+      throw PathsError(source + ": net " + node + " has a name that ngspice keeps for itself");
+    auto [found, added] = nodes.emplace(folded, node);
+    if (!added && found->second != node)
+      throw PathsError(source + ": nodes " + found->second + " and " + node + " are one node to ngspice");
+  };
+  for (const auto& [rail, power] : circuit.rails) claim(rail);
+  for (const auto* list : {&netlist.inputs, &netlist.outputs, &netlist.wires})
+    for (const auto& net : *list) claim(net);
+  return circuit;
+}
+
+std::string DesignCircuit::sources(double vdd, std::vector<std::pair<std::string, double>>& parameters) const {
+  std::string lines;
+  for (const auto& [rail, power] : rails) {
+    parameters.emplace_back("level_" + measure::lower(rail), power ? vdd : 0.0);
+    lines += measure::source_name(rail) + " " + rail + " 0 dc {level_" + measure::lower(rail) + "}\n";
+  }
+  return lines;
+}
+
+std::map<std::string, std::string> DesignCircuit::fields() const {
+  return {{"models", models},
+          {"section", section},
+          {"model_hashes", model_hashes},
+          {"netlists", netlists},
+          {"instances", instances}};
+}
+
 double PathRun::error() const {
   if (!failure.empty() || points.empty()) return infinite;
   return relative_error(points.back().sta_arrival, points.back().spice_arrival);
@@ -929,20 +981,9 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
     if (!found) throw PathsError(options.cases + " has no path " + name);
   }
 
-  // corners
   measure::Thresholds thresholds = measure::thresholds(kit.reference());
-  std::vector<Library> libraries;
-  for (double vdd : measure::ladder_voltages(settings, kit)) {
-    cell::Corner corner{cell::corner_name(settings.process, settings.temperature, vdd), settings.temperature, vdd};
-    if (!options.corners.empty() && !contains(options.corners, corner.name)) continue;
-    libraries.push_back(read_library(settings.build + "/candidate/" + settings.library + "__" + corner.name + ".lib",
-                                     corner, thresholds));
-  }
-  for (const auto& name : options.corners) {
-    bool found = false;
-    for (const auto& library : libraries) found = found || library.corner.name == name;
-    if (!found) throw PathsError("no corner " + name + " in " + settings.path);
-  }
+  auto libraries =
+      ladder_libraries(settings, kit, settings.build + "/candidate", options.corners, thresholds, "candidate file");
 
   measure::Simulator simulator;
   std::vector<PathRun> runs;
@@ -953,7 +994,6 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
     Netlist netlist;
     std::vector<Stage> stages;
     std::map<std::string, cell::Cell> cells;
-    std::map<std::string, std::string> extracted;
     std::unique_ptr<PathBench> bench;
     try {
       if (!fs::is_regular_file(path.netlist)) throw PathsError("missing file " + path.netlist);
@@ -964,17 +1004,13 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
     std::string chain_failure;
     if (path_failure.empty()) {
       try {
-        for (const auto& instance : netlist.instances) {
-          if (cells.count(instance.cell)) continue;
-          std::string file = settings.build + "/netlists/" + instance.cell + ".spice";
-          if (!fs::is_regular_file(file)) throw PathsError("missing extracted netlist " + file);
-          cells.emplace(instance.cell, cell::describe(kit, instance.cell, cell::subckt_ports(file, instance.cell)));
-          extracted[instance.cell] = file;
-        }
+        std::string folder = settings.build + "/netlists";
+        cells = extracted_cells(netlist, kit, folder);
         stages = trace_chain(netlist, path.input, path.output, cells);
         drivers[path.name] = three_state_drivers(stages, cells);
-        bench = std::make_unique<PathBench>(path, netlist, stages, cells, extracted, kit.models(), settings.process,
-                                            options.deck, thresholds, simulator);
+        bench = std::make_unique<PathBench>(
+            path, stages, cells, design_circuit(netlist, cells, folder, kit.models(), settings.process, path.netlist),
+            options.deck, thresholds, simulator);
       } catch (const std::exception& error) {
         chain_failure = path.netlist + ": " + error.what();
       }
@@ -1010,7 +1046,7 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
       std::string folder = runs_folder + "/" + path.name + "/" + library.corner.name;
       fs::remove_all(folder);
       fs::create_directories(folder);
-      StaRun sta = run_sta(fs::absolute(folder).string(),
+      StaRun sta = run_sta(folder,
                            {{"URRAIL_LIBERTY", fs::absolute(library.path).string()},
                             {"URRAIL_NETLIST", fs::absolute(path.netlist).string()},
                             {"URRAIL_TOP", netlist.module},
@@ -1019,21 +1055,14 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
                             {"URRAIL_TRANSITION", number(path.transition / library.time_unit)},
                             {"URRAIL_LOAD", number(path.load / library.capacitance_unit)}},
                            script);
-      std::string log = folder + "/sta.log";
-      spice::write_atomic(log, sta.text);
       TimedPaths timed;
       std::string sta_failure;
       try {
-        timed = parse_sta_output(sta.text, log);
+        timed = parse_sta_output(sta.text, sta.log);
       } catch (const PathsError& error) {
         sta_failure = error.what();
       }
-      if (sta.status != 0)
-        sta_failure += (sta_failure.empty() ? "" : ", and ") + std::string("sta ") + status_text(sta.status) +
-                       ", see " + log;
-      else if (sta_failure.empty() && std::fabs(timed.time_unit / library.time_unit - 1) > 1e-6)
-        sta_failure = log + ": OpenSTA's time unit " + number(timed.time_unit) + " s is not the library's " +
-                      number(library.time_unit) + " s";
+      sta_failure = sta_run_failure(sta, sta_failure, timed.time_unit, library);
       if (!sta_failure.empty()) {
         fail_both("OpenSTA: " + sta_failure);
         continue;
@@ -1045,7 +1074,7 @@ int run_paths(const cell::Settings& settings, const cell::Kit& kit, const PathsO
         const auto& timed_points = run->input_rise ? timed.rise : timed.fall;
         std::string mismatch = point_mismatch(points, timed_points);
         if (!mismatch.empty()) {
-          run->failure = "OpenSTA: " + mismatch + ", see " + log;
+          run->failure = "OpenSTA: " + mismatch + ", see " + sta.log;
           continue;
         }
         try {

@@ -22,6 +22,11 @@ struct PathsError : std::runtime_error {
 // the largest miss of OpenSTA's arrival at a chain's end, as a fraction of ngspice's
 inline constexpr double path_bound = 0.10;
 
+// a transient's window doubles until every node ends within settle_fraction of the supply from its rail, at most
+// window_attempts times
+inline constexpr int window_attempts = 6;
+inline constexpr double settle_fraction = 0.01;
+
 // one [[path]] table of the cases, in seconds and farads
 struct PathCase {
   std::string name;
@@ -33,6 +38,26 @@ struct PathCase {
 };
 
 std::vector<PathCase> read_path_cases(const std::string& path);
+
+// the keys that a kind of case takes besides its name and netlist: strings, positive numbers and tables of them
+struct CaseKeys {
+  std::vector<std::string> strings;
+  std::vector<std::string> numbers;
+  std::vector<std::string> tables;
+};
+
+// one table of a cases file's array of tables, its netlist beside the file
+struct CaseEntry {
+  std::string name;
+  std::string netlist;
+  std::map<std::string, std::string> strings;
+  std::map<std::string, double> numbers;
+  std::map<std::string, std::map<std::string, double>> tables;
+};
+
+// every table of the array, each with its name, its netlist and each of the keys and no other; a name is a word of
+// letters, digits and underscores that no other table takes
+std::vector<CaseEntry> read_cases(const std::string& path, const std::string& array, const CaseKeys& keys);
 
 struct Connection {
   std::string pin;
@@ -65,6 +90,9 @@ Netlist parse_verilog(const std::string& text, const std::string& source);
 // a failure for each cell of the netlist that the library lacks
 std::vector<std::string> missing_cells(const Netlist& netlist, const std::set<std::string>& library_cells,
                                        const std::string& library_path);
+
+// each instance's connections against its cell's pins: every pin connected, no output tied and nothing else named
+void check_pins(const Netlist& netlist, const std::map<std::string, cell::Cell>& cells);
 
 struct Stage {
   std::string instance;
@@ -138,6 +166,69 @@ bool settled(const Waveforms& waveforms, const std::vector<Point>& points, doubl
 // on the rails of their related pg_pins
 std::string instance_line(const Instance& instance, const cell::Cell& cell);
 
+// each cell of the netlist as the kit describes it, with the port order of its extracted netlist in the folder
+std::map<std::string, cell::Cell> extracted_cells(const Netlist& netlist, const cell::Kit& kit,
+                                                  const std::string& folder);
+
+// what every deck of a netlist holds alike: the model library, its cells' extracted subcircuits, their model files'
+// digests, an X line for each instance, and each pg_pin's rail, true for a supply
+struct DesignCircuit {
+  std::string models;
+  std::string section;
+  std::string netlists;
+  std::string model_hashes;
+  std::string instances;
+  std::map<std::string, bool> rails;
+
+  // a dc source on each rail at a parameter added to the list, a supply's at the voltage and a ground's at 0 V
+  std::string sources(double vdd, std::vector<std::pair<std::string, double>>& parameters) const;
+  // the deck fields models, section, model_hashes, netlists and instances
+  std::map<std::string, std::string> fields() const;
+};
+
+// the circuit of the netlist, whose nodes must stay apart under ngspice's names; errors name the source
+DesignCircuit design_circuit(const Netlist& netlist, const std::map<std::string, cell::Cell>& cells,
+                             const std::string& folder, const std::string& models, const std::string& section,
+                             const std::string& source);
+
+// one released or candidate library, read once for every design
+struct Library {
+  std::string path;
+  cell::Corner corner;
+  std::set<std::string> cells;
+  double time_unit = 0;
+  double capacitance_unit = 0;
+  std::string failure;
+};
+
+// the library at the corner. A missing file, another corner's header or other thresholds than the kit's give the
+// failure, which names the file as the kind given.
+Library read_library(const std::string& path, const cell::Corner& expected, const measure::Thresholds& thresholds,
+                     const std::string& kind);
+
+// the library in the folder of each corner of the ladder, or of the corners named, each of which must be one
+std::vector<Library> ladder_libraries(const cell::Settings& settings, const cell::Kit& kit, const std::string& folder,
+                                      const std::vector<std::string>& corners, const measure::Thresholds& thresholds,
+                                      const std::string& kind);
+
+struct StaRun {
+  std::string command;
+  std::string log;
+  std::string text;
+  int status = 0;
+};
+
+// OpenSTA on a script in the folder, with the environment given; its output is kept in the folder's sta.log
+StaRun run_sta(const std::string& folder, const std::vector<std::pair<std::string, std::string>>& environment,
+               const std::string& script);
+
+// OpenSTA's units against the library's, which it prints to nine digits
+inline constexpr double unit_tolerance = 1e-6;
+
+// the failure of a run whose output was parsed with the failure given, and its exit status and time unit against
+// the library's
+std::string sta_run_failure(const StaRun& run, const std::string& failure, double time_unit, const Library& library);
+
 struct PointTiming {
   std::string pin;
   bool rise = false;
@@ -163,6 +254,10 @@ struct PathRun {
 
 double relative_error(double sta, double spice);
 bool within_bound(double error);
+
+// the error over ngspice's figure with its sign, infinite where ngspice gives none
+double signed_error(double sta, double spice);
+std::string percent(double fraction);
 
 // the run with the larger chain-end error, a failed run above every other
 const PathRun& worse(const PathRun& a, const PathRun& b);

@@ -59,8 +59,8 @@ bool listed(const std::vector<PendingRow>& rows, const std::string& key) {
 }
 
 const std::vector<std::string>& accuracy_checks() {
-  static const std::vector<std::string> checks = {"kit",     "unseen", "liberty",    "always_on", "playback",
-                                                  "disable", "paths",  "three_state"};
+  static const std::vector<std::string> checks = {"kit",     "unseen", "liberty",     "always_on", "playback",
+                                                  "disable", "paths",  "three_state", "energy",    "power"};
   return checks;
 }
 
@@ -105,7 +105,8 @@ std::vector<PendingRow> rows_covering_accuracy(const std::vector<PendingRow>& ro
                                                const std::vector<std::string>& cells) {
   std::vector<PendingRow> covering;
   for (const auto& row : rows) {
-    bool covers = glob_match(row.key, accuracy_key("kit", "")) || covers_any_item(row.key, "paths");
+    bool covers = glob_match(row.key, accuracy_key("kit", "")) || glob_match(row.key, accuracy_key("power", "")) ||
+                  covers_any_item(row.key, "paths");
     for (const auto& check : accuracy_checks())
       for (const auto& cell : cells) covers = covers || glob_match(row.key, accuracy_key(check, cell));
     if (covers) covering.push_back(row);

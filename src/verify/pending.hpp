@@ -24,7 +24,7 @@ std::string accuracy_key(const std::string& check, const std::string& cell);
 // underscores
 bool covers_any_item(const std::string& pattern, const std::string& check);
 
-// rows that would cover an accuracy check of any of the cells, or of any path
+// rows that would cover an accuracy check of any of the cells, of any path, or of the designs' power
 std::vector<PendingRow> rows_covering_accuracy(const std::vector<PendingRow>& rows,
                                                const std::vector<std::string>& cells);
 

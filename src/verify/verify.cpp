@@ -8,6 +8,7 @@
 #include "spice/sha256.hpp"
 #include "verify/direct.hpp"
 #include "verify/disable.hpp"
+#include "verify/energy.hpp"
 #include "verify/kit_compare.hpp"
 #include "verify/pending.hpp"
 #include "verify/playback.hpp"
@@ -98,6 +99,8 @@ DirectResult direct_in_process(const cell::Settings& settings, const cell::Kit& 
     }
     disable_checks(described, candidates, {netlist, kit.models(), settings.process, "decks/arc_tran.sp"},
                    direct.disable, direct.disable_failures);
+    energy_checks(described, candidates, {netlist, kit.models(), settings.process, "decks/arc_tran.sp"},
+                  direct.energy, direct.hand_energy, direct.energy_failures);
     direct.simulated +=
         three_state_checks(described, candidates, {netlist, kit.models(), settings.process, "decks/three_state_tran.sp"},
                            direct.three_state, direct.three_state_failures);
@@ -308,7 +311,23 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
     }
   }
 
-  std::ostringstream unseen_report, liberty_report, always_on_report, playback_report, disable_report, three_state_report;
+  std::ostringstream unseen_report, liberty_report, always_on_report, playback_report, disable_report, three_state_report,
+      energy_report;
+  energy_report << "# Internal energy\n\nWritten by `" << options.provenance
+                << "`. Each internal_power table of each candidate file at the centre of its middle grid cell, off "
+                   "the grid in both axes, against the mean over the group's edges of direct transients of the arc "
+                   "bench's definition on a fresh extraction, integrated by verification's own code: each supply's "
+                   "level times its current over the window, less its power at the operating point over the window, "
+                   "less C_load V^2 on an output rise. Bound: "
+                << energy_relative * 100 << "% or " << energy_floor * 1e15
+                << " fJ, whichever is larger. A ratio is the error over the bound. The hand calculation drives the "
+                   "first combinational output rise into "
+                << hand_load_factor
+                << " times the output's own capacitance (from an AC sweep on the output at 100 MHz with the driver "
+                   "on) and holds the supplies' energy, less the operating point's power, to C_load V^2 plus the "
+                   "written energy within "
+                << hand_bound * 100 << "%, and the sum of every source's charge to " << hand_balance * 100
+                << "% of the largest.\n";
   three_state_report << "# Three-state output capacitance\n\nWritten by `" << options.provenance
                      << "`. The written capacitance of each three-state output in each candidate file, against the "
                         "charge over swing of a step on that output with the driver off, in a transient on a fresh "
@@ -427,6 +446,47 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
         std::cout << name << ": disable arcs worst ratio " << ratio_text(disable_worst->ratio) << " ("
                   << disable_worst->corner << " " << disable_worst->table << " " << disable_worst->where << ")\n";
     }
+    if (!direct.energy.empty() || !direct.energy_failures.empty() || !direct.hand_energy.empty()) {
+      energy_report << "\n## " << name << "\n\n| corner | group | table | transition (ps) | load (fF) | written (fJ) | "
+                       "direct (fJ) | ratio |\n|---|---|---|---|---|---|---|---|\n";
+      for (const auto& check : direct.energy) {
+        char row[400];
+        std::snprintf(row, sizeof row, "| %s | %s | %s | %.4g | %.4g | %.5g | %.5g | %.2f |\n", check.corner.c_str(),
+                      check.arc.c_str(), check.table.c_str(), check.transition * 1e12, check.load * 1e15,
+                      check.written * 1e15, check.direct * 1e15, check.ratio);
+        energy_report << row;
+      }
+      if (!direct.hand_energy.empty())
+        energy_report << "\n| corner | hand calculation | transition (ps) | own C (fF) | load (fF) | supply (fJ) | "
+                         "C_load V^2 (fJ) | written (fJ) | error | charge sum | ratio |\n"
+                         "|---|---|---|---|---|---|---|---|---|---|---|\n";
+      for (const auto& hand : direct.hand_energy) {
+        char row[500];
+        std::snprintf(row, sizeof row, "| %s | %s | %.4g | %.4g | %.4g | %.5g | %.5g | %.5g | %+.2f%% | %.2e | %.2f |\n",
+                      hand.corner.c_str(), hand.arc.c_str(), hand.transition * 1e12, hand.own_capacitance * 1e15,
+                      hand.load * 1e15, hand.supply * 1e15, hand.load_energy * 1e15, hand.written * 1e15,
+                      hand.error * 100, hand.imbalance, hand.ratio);
+        energy_report << row;
+      }
+      for (const auto& failure : direct.energy_failures) energy_report << "- failed: " << failure << "\n";
+      const TimingCheck* energy_worst = worst(direct.energy);
+      const HandEnergy* hand_worst = worst_of(direct.hand_energy);
+      std::string text;
+      if (!direct.energy_failures.empty()) text = "internal energy: " + direct.energy_failures.front();
+      else if (!energy_worst) text = "internal energy: no table was checked";
+      else if (!(energy_worst->ratio <= 1.0))
+        text = "internal energy: worst ratio " + ratio_text(energy_worst->ratio) + " at " + energy_worst->corner + " " +
+               energy_worst->arc + " " + energy_worst->table;
+      else if (hand_worst && !(hand_worst->ratio <= 1.0))
+        text = "internal energy: hand calculation ratio " + ratio_text(hand_worst->ratio) + " at " + hand_worst->corner;
+      if (!text.empty()) misses.push_back({accuracy_key("energy", name), name, text});
+      if (energy_worst)
+        std::cout << name << ": internal energy worst ratio " << ratio_text(energy_worst->ratio) << " ("
+                  << energy_worst->corner << " " << energy_worst->arc << " " << energy_worst->table << ")\n";
+      if (hand_worst)
+        std::cout << name << ": energy hand calculation worst ratio " << ratio_text(hand_worst->ratio) << " ("
+                  << hand_worst->corner << ", error " << ratio_text(hand_worst->error * 100) << "%)\n";
+    }
     if (!direct.three_state.empty() || !direct.three_state_failures.empty()) {
       three_state_report << "\n## " << name << "\n\n| corner | cell | pin | written (fF) | transient (fF) | error | "
                             "ratio | states (fF) |\n|---|---|---|---|---|---|---|---|\n";
@@ -493,6 +553,7 @@ int run_verify(const cell::Settings& settings, const cell::Kit& kit, const Verif
   spice::write_atomic(reports + "/playback.md", playback_report.str());
   spice::write_atomic(reports + "/disable_arcs.md", disable_report.str());
   spice::write_atomic(reports + "/three_state_capacitance.md", three_state_report.str());
+  spice::write_atomic(reports + "/energy.md", energy_report.str());
   spice::write_atomic(reports + "/misses.txt", listing.str());
   spice::write_atomic(reports + "/verify.json", verdict.dump(1) + "\n");
 

@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
 #include <sstream>
 
 namespace urrail::write {
@@ -53,6 +54,8 @@ struct Scales {
   double power = 1;
   double capacitance = 1;
   double time = 1;
+  // the voltage unit times the capacitive load unit
+  double energy = 1;
 };
 
 std::string joined(const std::vector<double>& values, double scale) {
@@ -90,6 +93,223 @@ void add_template(liberty::Group& library, const measure::ArcResult& arc, const 
   auto first_cell = std::find_if(library.groups.begin(), library.groups.end(),
                                  [](const liberty::Group& entry) { return entry.type == "cell"; });
   library.groups.insert(first_cell, group);
+}
+
+// one power template a set of indices, an input's own edges on index_1 alone
+std::string power_template_name(const liberty::Group& library, const measure::ArcResult& arc, const Scales& scales) {
+  bool one = arc.arc.still();
+  std::string index_1 = joined(arc.index_1, scales.time), index_2 = joined(arc.index_2, scales.capacitance);
+  int count = 0;
+  for (const liberty::Group* group : library.children("power_lut_template")) {
+    ++count;
+    const liberty::Attribute* first = group->attribute("index_1");
+    const liberty::Attribute* second = group->attribute("index_2");
+    if (first && first->values.at(0).text == index_1 && (one ? !second : second && second->values.at(0).text == index_2))
+      return group->names.at(0);
+  }
+  return (one ? "power_inputs_" : "power_outputs_") + std::to_string(count + 1) + "_" +
+         std::to_string(arc.index_1.size()) + (one ? "" : "_" + std::to_string(arc.index_2.size()));
+}
+
+void add_power_template(liberty::Group& library, const measure::ArcResult& arc, const Scales& scales) {
+  std::string name = power_template_name(library, arc, scales);
+  if (library.child("power_lut_template", name)) return;
+  liberty::Group group;
+  group.type = "power_lut_template";
+  group.names = {name};
+  group.set("variable_1", "input_transition_time", false);
+  if (!arc.arc.still()) group.set("variable_2", "total_output_net_capacitance", false);
+  group.add_complex("index_1", {{joined(arc.index_1, scales.time), true}});
+  if (!arc.arc.still()) group.add_complex("index_2", {{joined(arc.index_2, scales.capacitance), true}});
+  auto first_cell = std::find_if(library.groups.begin(), library.groups.end(),
+                                 [](const liberty::Group& entry) { return entry.type == "cell"; });
+  library.groups.insert(first_cell, group);
+}
+
+// the arcs that share one internal_power group: an output's arcs of one related pin and when, as the kit splits a
+// non-unate pin into two timing groups; a disable arc has no internal energy
+std::vector<std::vector<const measure::ArcResult*>> power_arcs(const measure::ArcCorner& corner,
+                                                               const std::string& output) {
+  std::vector<std::vector<const measure::ArcResult*>> groups;
+  std::map<std::pair<std::string, std::string>, size_t> index;
+  for (const auto& arc : corner.arcs) {
+    if (arc.arc.pin != output || arc.arc.disable()) continue;
+    auto [found, added] = index.emplace(std::make_pair(arc.arc.related_pin, arc.arc.when), groups.size());
+    if (added) groups.emplace_back();
+    groups[found->second].push_back(&arc);
+  }
+  return groups;
+}
+
+// the mean energy of one output edge in a power pin's group over the edges of every arc of the group, on the first
+// arc's grid, each other arc interpolated there from its own
+std::vector<std::vector<double>> energy_table(const cell::Cell& cell, const std::vector<const measure::ArcResult*>& arcs,
+                                              bool rise, double vdd, const std::string& power_pin) {
+  const measure::ArcResult& first = *arcs.front();
+  std::vector<std::vector<double>> sum(first.index_1.size(), std::vector<double>(first.index_2.size(), 0.0));
+  int total = 0;
+  for (const auto* arc : arcs) {
+    int count = 0;
+    for (const auto& edge : arc->edges)
+      if ((arc->arc.still() ? edge.input_rise : edge.output_rise) == rise) ++count;
+    if (!count) continue;
+    std::vector<std::vector<double>> own;
+    for (double transition : arc->index_1) {
+      own.emplace_back();
+      for (double load : arc->index_2) {
+        const measure::ArcPoint* point = arc->point(transition, load);
+        if (!point) throw std::runtime_error(arc->arc.label() + ": no point of its grid");
+        own.back().push_back(measure::mean_energy(cell, *arc, *point, rise, vdd, power_pin));
+      }
+    }
+    for (size_t i = 0; i < first.index_1.size(); ++i)
+      for (size_t j = 0; j < first.index_2.size(); ++j) {
+        double value = arc == &first || arc->index_2.size() < 2
+                           ? own.at(i).at(j)
+                           : measure::interpolate(arc->index_1, arc->index_2, own, first.index_1[i], first.index_2[j]);
+        sum[i][j] += count * value;
+      }
+    total += count;
+  }
+  if (!total) throw std::runtime_error(cell.name + " " + first.arc.label() + ": no edge for an energy table");
+  for (auto& row : sum)
+    for (auto& value : row) value /= total;
+  return sum;
+}
+
+void power_tables(liberty::Group& power, const cell::Cell& cell, const std::vector<const measure::ArcResult*>& arcs,
+                  double vdd, const std::string& power_pin, const Scales& scales, const liberty::Group& library) {
+  const measure::ArcResult& first = *arcs.front();
+  std::string name = power_template_name(library, first, scales);
+  for (bool rise : {true, false}) {
+    bool has = false;
+    for (const auto* arc : arcs)
+      for (const auto& edge : arc->edges) has = has || (arc->arc.still() ? edge.input_rise : edge.output_rise) == rise;
+    if (!has) continue;
+    auto values = energy_table(cell, arcs, rise, vdd, power_pin);
+    liberty::Group& table = power.add_group(rise ? "rise_power" : "fall_power", {name});
+    table.add_complex("index_1", {{joined(first.index_1, scales.time), true}});
+    std::vector<liberty::Value> rows;
+    if (first.arc.still()) {
+      std::vector<double> line;
+      for (const auto& row : values) line.push_back(row.at(0));
+      rows.push_back({joined(line, scales.energy), true});
+    } else {
+      table.add_complex("index_2", {{joined(first.index_2, scales.capacitance), true}});
+      for (const auto& row : values) rows.push_back({joined(row, scales.energy), true});
+    }
+    table.add_complex("values", rows);
+  }
+}
+
+// the internal_power groups of an output, one for each power pin and each related pin and when of its arcs
+void output_power_groups(liberty::Group& pin, const cell::Cell& cell, const measure::ArcCorner& corner,
+                         const std::string& output, const Scales& scales, const liberty::Group& library) {
+  for (const auto& arcs : power_arcs(corner, output))
+    for (const auto& group : cell.groups) {
+      if (cell.pg_voltage(group.pin, cell::Mode::powered, corner.vdd) == 0.0) continue;
+      liberty::Group& power = pin.add_group("internal_power");
+      power.set("related_pg_pin", group.pin, true);
+      power.set("related_pin", arcs.front()->arc.related_pin, true);
+      if (!arcs.front()->arc.when.empty()) power.set("when", arcs.front()->arc.when, true);
+      power_tables(power, cell, arcs, corner.vdd, group.pin, scales, library);
+    }
+}
+
+}
+
+std::string states_when(const std::vector<cell::ArcEdge>& edges) {
+  // each state as a term of the side inputs' levels, merged where two terms differ in one level alone
+  if (edges.empty()) throw std::invalid_argument("no states to write a when of");
+  std::vector<std::string> pins;
+  for (const auto& [pin, level] : edges.front().side) pins.push_back(pin);
+  std::set<std::string> minterms;
+  for (const auto& edge : edges) {
+    if (edge.side.size() != pins.size()) throw std::invalid_argument("states of unequal side inputs");
+    std::string term;
+    for (size_t i = 0; i < pins.size(); ++i) {
+      if (edge.side[i].first != pins[i]) throw std::invalid_argument("states of unequal side inputs");
+      term += edge.side[i].second ? '1' : '0';
+    }
+    minterms.insert(term);
+  }
+  std::set<std::string> terms = minterms, primes;
+  while (!terms.empty()) {
+    std::set<std::string> merged, used;
+    for (auto a = terms.begin(); a != terms.end(); ++a)
+      for (auto b = std::next(a); b != terms.end(); ++b) {
+        size_t differ = 0, at = 0;
+        for (size_t i = 0; i < a->size(); ++i)
+          if ((*a)[i] != (*b)[i]) ++differ, at = i;
+        if (differ != 1 || (*a)[at] == '-' || (*b)[at] == '-') continue;
+        std::string joined_term = *a;
+        joined_term[at] = '-';
+        merged.insert(joined_term);
+        used.insert(*a);
+        used.insert(*b);
+      }
+    for (const auto& term : terms)
+      if (!used.count(term)) primes.insert(term);
+    terms = merged;
+  }
+
+  // the primes that cover the most states still open, in order
+  auto covers = [](const std::string& prime, const std::string& minterm) {
+    for (size_t i = 0; i < prime.size(); ++i)
+      if (prime[i] != '-' && prime[i] != minterm[i]) return false;
+    return true;
+  };
+  std::set<std::string> open = minterms;
+  std::vector<std::string> chosen;
+  while (!open.empty()) {
+    std::string best;
+    size_t best_count = 0;
+    for (const auto& prime : primes) {
+      size_t count = 0;
+      for (const auto& minterm : open) count += covers(prime, minterm);
+      if (count > best_count) best = prime, best_count = count;
+    }
+    chosen.push_back(best);
+    for (auto it = open.begin(); it != open.end();) it = covers(best, *it) ? open.erase(it) : std::next(it);
+  }
+
+  // terms in the pins' order, a fixed level before a free one
+  auto rank = [](const std::string& term) {
+    std::string out = term;
+    for (auto& c : out) c = c == '-' ? '2' : c;
+    return out;
+  };
+  std::sort(chosen.begin(), chosen.end(), [&](const std::string& a, const std::string& b) { return rank(a) < rank(b); });
+  std::vector<std::string> texts;
+  for (const auto& term : chosen) {
+    std::string text;
+    for (size_t i = 0; i < term.size(); ++i)
+      if (term[i] != '-') text += (text.empty() ? "" : "&") + std::string(term[i] == '0' ? "!" : "") + pins[i];
+    if (text.empty()) return "";
+    texts.push_back(text);
+  }
+  std::string when;
+  for (const auto& text : texts)
+    when += (when.empty() ? "" : "|") + (texts.size() > 1 && text.find('&') != std::string::npos ? "(" + text + ")" : text);
+  return when;
+}
+
+namespace {
+
+// an input's own internal_power, one group for each power pin, under the states in which it moves no output
+void input_power_groups(liberty::Group& pin, const cell::Cell& cell, const measure::ArcCorner& corner,
+                        const std::string& input, const Scales& scales, const liberty::Group& library) {
+  for (const auto& arc : corner.still) {
+    if (arc.arc.related_pin != input) continue;
+    std::string when = states_when(arc.edges);
+    for (const auto& group : cell.groups) {
+      if (cell.pg_voltage(group.pin, cell::Mode::powered, corner.vdd) == 0.0) continue;
+      liberty::Group& power = pin.add_group("internal_power");
+      power.set("related_pg_pin", group.pin, true);
+      if (!when.empty()) power.set("when", when, true);
+      power_tables(power, cell, {&arc}, corner.vdd, group.pin, scales, library);
+    }
+  }
 }
 
 void timing_groups(liberty::Group& pin, const measure::ArcCorner& corner, const std::string& output,
@@ -192,6 +412,8 @@ void cell_group(liberty::Group& library, const CellPoint& entry, const Scales& s
                               liberty::format_number(point.vdd) + " V");
       pin.set("capacitance", found->second / capacitance_scale);
     }
+    if (entry.timing && described_pin.direction == "input")
+      input_power_groups(pin, described, *entry.timing, described_pin.name, scales, library);
     if (described_pin.function) pin.set("function", described_pin.function->text(), true);
     if (!described_pin.nextstate_type.empty()) pin.set("nextstate_type", described_pin.nextstate_type, true);
     if (described_pin.three_state) pin.set("three_state", described_pin.three_state->text(), true);
@@ -211,6 +433,7 @@ void cell_group(liberty::Group& library, const CellPoint& entry, const Scales& s
                               entry.timing->corner);
       pin.set("max_capacitance", largest_load / capacitance_scale);
       pin.set("max_transition", largest_transition / scales.time);
+      output_power_groups(pin, described, *entry.timing, described_pin.name, scales, library);
       timing_groups(pin, *entry.timing, described_pin.name, scales, library);
     }
   }
@@ -265,11 +488,15 @@ liberty::Group library_group(const cell::Kit& kit, const std::string& library_na
   scales.power = liberty::unit_scale(reference.simple("leakage_power_unit").value_or(""), 'W');
   scales.capacitance = liberty::capacitance_unit(library);
   scales.time = liberty::unit_scale(reference.simple("time_unit").value_or(""), 's');
+  scales.energy = liberty::unit_scale(reference.simple("voltage_unit").value_or(""), 'V') * scales.capacitance;
   bool timed = false;
   for (const auto& entry : cells)
     if (entry.timing) {
       timed = true;
       for (const auto& arc : entry.timing->arcs) add_template(library, arc, scales);
+      for (const auto& output : entry.cell->outputs())
+        for (const auto& arcs : power_arcs(*entry.timing, output)) add_power_template(library, *arcs.front(), scales);
+      for (const auto& arc : entry.timing->still) add_power_template(library, arc, scales);
     }
   if (timed) copy_simple(reference, library, "default_max_transition");
   for (const auto& entry : cells) cell_group(library, entry, scales);
@@ -280,7 +507,7 @@ std::string library_text(const liberty::Group& library, const cell::Corner& corn
                          const std::string& provenance) {
   std::ostringstream comment;
   comment << "Written by urrail (" << provenance << "), " << role << " library at " << corner.name << ".\n";
-  comment << "Leakage and timing from urrail's own ngspice runs on Magic extractions of the kit's layouts.";
+  comment << "Leakage, timing and internal power from urrail's own ngspice runs on Magic extractions of the kit's layouts.";
   std::string note = extrapolation_note(corner.temperature);
   if (!note.empty()) comment << "\n" << note << ".";
   return liberty::print(library, comment.str());

@@ -18,6 +18,10 @@ struct CellPoint {
   const measure::ArcCorner* timing = nullptr;
 };
 
+// the when of a set of states of the side inputs, as a short sum of products in the states' pin order: empty where
+// the states are every state
+std::string states_when(const std::vector<cell::ArcEdge>& edges);
+
 liberty::Group library_group(const cell::Kit& kit, const std::string& library_name, const cell::Corner& corner,
                              const std::vector<CellPoint>& cells);
 

@@ -1,6 +1,6 @@
 # urrail
 
-urrail characterises the rails of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. It extracts each cell from the kit's layout with Magic, with capacitance alone and with resistance. With libngspice it measures leakage in every input and stored state on every pg_pin, the capacitance of every input and three-state output, and the intrinsic decap, ESR and shunt conductance of every pg arc. A transient bench on every combinational and three-state arc gives the delay and transition tables. It fits each rail quantity piecewise-linearly against supply voltage, and writes Liberty files for the new corners and a plain-text rail table for each cell. decap_8 runs as a decap list of its own through the same benches. The method is described in `doc/method.rst`, and the project's review of its design in `doc/design_review.rst`.
+urrail characterises the rails of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. It extracts each cell from the kit's layout with Magic, with capacitance alone and with resistance. With libngspice it measures leakage in every input and stored state on every pg_pin, the capacitance of every input and three-state output, and the intrinsic decap, ESR and shunt conductance of every pg arc. A transient bench on every combinational and three-state arc gives the delay, transition and internal power tables, and the input edges that move no output give each input's own internal power. It fits each rail quantity piecewise-linearly against supply voltage, and writes Liberty files for the new corners and a plain-text rail table for each cell. decap_8 runs as a decap list of its own through the same benches. The method is described in `doc/method.rst`, and the project's review of its design in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -9,7 +9,7 @@ On a fresh machine, from the repository's root, as root:
 | purpose | command |
 |---|---|
 | the main job on the default cells and corners, with the arcs of every combinational cell, signed off by `signoff run signoff/library.toml` | `make setup && make -j2` |
-| the tests: unit tests, the flow with the arcs of CI's sample, `urrail verify`, signoff's kit timing comparison, the mapping check, the timed paths, OpenSTA on the written libraries and `signoff run` | `make setup && make -j2 test` |
+| the tests: unit tests, the flow with the arcs of CI's sample, `urrail verify`, signoff's kit timing comparison, the mapping check, the timed paths, OpenSTA's `report_power` against ngspice, OpenSTA on the written libraries and `signoff run` | `make setup && make -j2 test` |
 
 `make setup` installs the Debian packages that the build uses. The tools named below must already be on the machine. `make -j N` runs one process a cell in each stage and fills N cores. The main job took 86 minutes on six cores, and fa_1's and a222oi_1's arcs each take over an hour on one core, so it needs at least that whatever N is (`reports/main_job.md`).
 
@@ -43,10 +43,11 @@ urrail is linked with jemalloc, because libngspice loads the kit's model files t
 | `urrail clocked-cells` | lists the cells with a stored state, which the Makefile starts first |
 | `urrail fit --cell CELL` | derives the knots from the stored points again and prints them |
 | `urrail write` | writes every candidate file and rail table, and the comparison libraries with their rail tables |
-| `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, plays each rail table's RC back against a fresh extraction with resistance, holds each three-state disable arc to direct runs and each three-state output's capacitance to the charge of a step on it, and exits 1 on a miss that `signoff/pending` does not list |
+| `urrail verify [--cell CELL]` | checks the written files against the kit and against direct runs, plays each rail table's RC back against a fresh extraction with resistance, holds each three-state disable arc to direct runs, each three-state output's capacitance to the charge of a step on it and each internal power table to direct transients off its grid, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail release` | copies the cells that passed every check, and whose kit timing median in signoff's `build/signoff/compare/models/reference.tt_025C_1v80.csv` is within 10%, into `build/lib/` and `build/rail/`, leaves out a logic cell without timing from a file that times any cell, and writes `build/reports/kit_timing.md` and `build/reports/release.md` |
 | `urrail map` | maps `tests/cases/map/small.v` (registers, by `dfflibmap` and abc) and `tests/cases/map/logic.v` (logic, by abc's default script) onto each released library with Yosys, simulates each result beside its RTL, and exits 1 on a miss that `signoff/pending` does not list |
 | `urrail paths` | times each chain of `tests/cases/paths/` with OpenSTA on every candidate library and with ngspice on the extracted netlists, before release, writes `build/reports/timed_paths.md` and `build/reports/paths.json`, and exits 1 when a chain's arrival differs by more than 10%, unless the chain's three-state driver is listed as left out (release then leaves it out) |
+| `urrail power` | runs OpenSTA's `report_power` on each design of `tests/cases/power/` at every released library, with its input toggling twice a clock period, and ngspice on the same design of extracted netlists over one period, writes `build/reports/power.md` and `build/reports/power.json`, and exits 1 when the internal and switching energy differs from ngspice's by more than 10% at any corner |
 | `urrail pending` | fails when a row of `signoff/pending` covers an accuracy check |
 
 Each takes `--config FILE` (default `urrail.toml`), `--arcs all|sample` (default `all`) and `--signoff NAME` (default `urrail`). `all` takes every combinational cell of the list, and `sample` the list's `arc_sample` (mux2i_2, ebufn_4, nand2_1, buf_2 and inv_1), which `make test` uses. NAME is the signoff configuration that signs the release, whose rows `NAME:liberty:CELL/CORNER/present` in `signoff/pending` list a cell left out: `urrail` under `make test` and `library` under `make`. A cell outside the set is written to the candidate files with its leakage, capacitance and rail figures and no timing groups, and is left out of the released files. The flip-flops' sequential arcs are not built yet (`signoff/pending`). The Makefile runs the commands in order, and `make -j` is the only job control.
