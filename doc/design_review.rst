@@ -495,3 +495,33 @@ Rows 29 to 37 of the plan's review, which come from a timing engineer's flow on 
      - high
      - The arcs are taken circuit by circuit: the largest-load search for each output's circuit over every corner, the corner's largest load the least of them, and the grids circuit by circuit over every corner, so each circuit loads once. A cell with one output takes the same runs in the same order as before, and its results and cache keys are unchanged.
      - ``ArcCircuit.ArcsOfEachCircuitTogetherInTheOrderOfTheirFirst``; fa_1's transients and core-seconds in ``reports/main_job.md``.
+
+Internal power
+--------------
+
+Rows 68 to 70 were found while building the internal power tables and their checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 68
+     - The energy check loaded the circuits of the combinational, enable and input edges again for each group it judged, since they alternate between the groups, and ebufn_4's verification had run for nearly 8 CPU-minutes, most of it in ``ngSpice_Circ``, before it was stopped.
+     - medium
+     - The check gathers the edges of every file first and runs them circuit by circuit, so each circuit loads once, and the hand calculation runs first on the circuit that the check starts with.
+     - ebufn_4's verification in 57.7 s (``urrail --arcs sample verify --cell sky130_fd_sc_hd__ebufn_4``).
+   * - 69
+     - An input's own edge that had to hold its output within 10% of the swing at every sample failed nand2_1's A under B low at 1.44 V: a 10 ps edge into 0.5 fF lifts Y by 0.144 V through the pfet's gate-drain capacitance, and Y returns. Z of ebufn_4, off under TE_B high, floats where A's coupling leaves it.
+     - high
+     - A driven output must never cross the middle of the swing and must end within 10% of the swing of its level, and an output that is off is not judged.
+     - ``MeasureTransient.InputAloneKeepsItsOutputAndEndsFiveTransitionsAfterItsRamp``, ``StillEdges.EachInputAloneWhereNoOutputMoves``.
+   * - 70
+     - OpenSTA 3.1.0 gives a pin tied to a constant the default activity of an input, 0.1 a period at a duty of 0.5, and ``set_case_analysis`` does not change it, so ``report_power`` on a design with ties came out about 48% under ngspice.
+     - high
+     - ``src/verify/power.tcl`` sets each tie's activity to 0 at its level, and fails on any pin whose activity is neither the user's nor propagated.
+     - ``urrail power``, ``Power`` tests.

@@ -1,7 +1,7 @@
 urrail method
 =============
 
-urrail characterises the leakage, pin capacitance, rail decoupling and timing of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, once with capacitance alone and once with resistance. Its leakage is measured with libngspice in every input and stored state on every pg_pin, and its intrinsic decap, ESR and shunt conductance at every pg arc. A transient bench on every combinational and three-state arc gives its delay and transition tables. Each rail quantity is fitted piecewise-linearly against supply voltage and written as Liberty for the new corners and as a plain-text rail table. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
+urrail characterises the leakage, pin capacitance, rail decoupling and timing of sky130_fd_sc_hd cells at corners that the kit's Liberty files do not cover. Each cell is extracted from the kit's layout with Magic, once with capacitance alone and once with resistance. Its leakage is measured with libngspice in every input and stored state on every pg_pin, and its intrinsic decap, ESR and shunt conductance at every pg arc. A transient bench on every combinational and three-state arc gives its delay, transition and internal power tables, and the input edges that move no output give each input's own internal power. Each rail quantity is fitted piecewise-linearly against supply voltage and written as Liberty for the new corners and as a plain-text rail table. Every number in a written file comes from urrail's own ngspice runs. The kit's Liberty is read only for its header, pg_pins, pins and functions, and as the reference of the kit comparison.
 
 The flow's cells are mux2i_2, fa_1, inv_1, nand2_1, lpflow_clkbufkapwr_1, a222oi_1, ebufn_4, nor2_1, dfxtp_1, sdfxtp_1, buf_1 and buf_2, and its decap list holds decap_8. Every cell is written to the candidate files and judged by ``urrail verify``, and only the cells that pass every check are released. The figures of this manual come from the run ``CI=true bash .ci/run`` on a fresh clone at commit 120e56a, on 2 cores with an empty HOME, unless a figure names another run. Records of earlier runs are under ``reports/``.
 
@@ -38,6 +38,9 @@ Flow
    * - release
      - ``urrail release``
      - ``build/lib/``, ``build/rail/``, ``build/reports/kit_timing.md``, ``build/reports/release.md``
+   * - power
+     - ``urrail power``, OpenSTA and libngspice, on the released files
+     - ``build/reports/power.md``, ``build/reports/power.json``
    * - map
      - ``urrail map``, Yosys and Icarus Verilog
      - ``build/reports/mapping.md``, ``build/runs/map/``
@@ -279,6 +282,37 @@ A point that does not cross its thresholds, settle at the rail, meet the step bo
 
 The window does not wait for a floating stack node. ``Simulation.ArcWindowDoesNotWaitForTheFloatingStackNode`` runs a222oi_1 at 85 C and 1.44 V with A1 rising under A2, B2 and C2 high into 0.5 fF. Its window ends at 0.71 ns, and its charges balance. The supplies' current is judged by the mean of each step, because the trapezoidal rule rings on a capacitor's current from one step to the next. fa_1's COUT from B at 1.44 V, 1.5 ns into 2 fF, showed VNB's current swinging to 0.43 uA near the end of every run, 1.04% of the peak, and the window doubled without end while each pg_pin's own samples were judged.
 
+Internal energy
+^^^^^^^^^^^^^^^
+
+Every run of the arc bench keeps the start of its window, each source's charge over the window and each source's current at the operating point, and the writer takes each edge's internal energy from them. For each power pin's leakage group the energy is the sum over the group's pins of the pin's voltage times its charge less its operating-point current over the window. On an output rise the group of the output's power pin gives up C_load V^2 as well, the energy that its supply puts into the load, half of it stored there and half lost on the way. The energy is written in the library's voltage unit times its capacitive load unit, 1 V times 1 pF, so in pJ, as the kit's own tables are.
+
+A table holds the mean over the edges of one output edge, that is over the side states that the group's ``when`` allows, since power is the expectation over those states where a delay is the slowest of them. OpenSTA reads one ``internal_power`` group for each related pin and ``when``, and the kit gives mux2i_2's select two timing groups, so the edges of both arcs share one group on the first arc's grid, with the second arc's values interpolated there. A disable arc has no internal energy. Its bench holds Z with a source, and the driver's current into that source is no internal energy of the cell, so Z's group for TE_B holds the edges of the enable arc alone, and the disable edge's energy stands in ``signoff/pending`` until a bench of its own is built.
+
+An input edge that moves no output gives the input pin's own internal energy. Its edges are those of every level of the other inputs under which each output keeps its level or stays off across both levels of the input, both input edges in each (``StillEdges.EachInputAloneWhereNoOutputMoves``). They run on the circuit of the cell's first output into 0.5 fF, at four input transitions from 10 ps to 1.5 ns in geometric steps, with no refinement, and the window ends five input transitions after the ramp or where the supplies' current falls under 1% of its peak, whichever is later. The first pass runs to that end, so each run takes one pass. A driven output may take the edge's coupling, but it must never cross the middle of the swing and must end within 10% of the swing of its level. A 10 ps edge of nand2_1's A under B low lifts Y by 0.144 V at 1.44 V, which a bound on every sample would have refused. An output that is off, Z of ebufn_4 under TE_B high, floats where the coupling leaves it and is not judged. The groups carry the ``when`` of their states, written as the shortest sum of products that the merging of states finds (``S`` for mux2i_2's A0, ``!B`` for nand2_1's A), so OpenSTA weighs each input's own energy by the probability of its states and the output's groups take the rest (``StatesWhen.ShortestSumOfTheStates``). Inverters and buffers have no such edges, and TE_B always moves Z.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - inputs with their own edges
+     - states
+     - transients, four corners and ``tt_025C_1v80``
+   * - nand2_1
+     - A, B
+     - the other input low
+     - 80
+   * - mux2i_2
+     - A0, A1, S
+     - the data input not selected, either level of the other; for S, A0 and A1 equal
+     - 240
+   * - ebufn_4
+     - A
+     - TE_B high
+     - 40
+
+The input's own energy swings both ways. nand2_1's A rising under B low at 1.80 V gives -3.8 fJ and its fall +4.5 fJ, since the gate charge of A's pfet returns to VPWR on the rise and is drawn from it on the fall, and signoff simulates their sum, 0.92 fJ at 25 C against the written 0.73 fJ.
+
 Figures of the arc bench
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -320,7 +354,7 @@ Outputs
 Liberty
 ^^^^^^^
 
-Each file holds one corner. Its header carries the kit's ``technology``, ``delay_model``, units, threshold attributes and ``voltage_map`` names, the power names at the corner's voltage and the grounds at 0 V, and one ``operating_conditions`` group named after the corner, which is also the default. Each cell has ``area`` from the LEF ``SIZE``, ``cell_footprint`` and ``always_on`` as the kit gives them, its pg_pins with ``pg_type``, ``related_bias_pin`` and ``voltage_name``, its pins with direction, function, ``power_down_function``, related pins and ``capacitance`` (with ``rise_capacitance`` and ``fall_capacitance`` on the inputs of timed arcs), one ``leakage_power`` group with ``when`` and ``related_pg_pin`` for every state and every power pin, and ``cell_leakage_power``, the mean over states of the summed groups. A flip-flop carries the kit's ``ff`` group, each input's ``clock`` and ``nextstate_type``, Q's function ``IQ``, and the kit's ``test_cell`` group. A cell without inputs has one group without ``when``. A cell whose arcs were characterised carries on each output ``max_capacitance`` and ``max_transition``, the largest load and input transition of its grid, and one ``timing`` group for each of the kit's, with its ``related_pin``, ``timing_sense``, ``timing_type`` and ``when``, holding ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` for the edges that it has. A disable arc's transition tables hold the driver's turn-off, from 90% to 10% of its held current. Each set of indices has one ``lu_table_template`` (``delay_N_ROWS_COLUMNS``) with ``input_net_transition`` and ``total_output_net_capacitance``, and a file with timing carries the kit's ``default_max_transition``. OpenSTA reads every file with no warning. A file is written whole to a temporary name and renamed, and every file of a run is composed before the first is written.
+Each file holds one corner. Its header carries the kit's ``technology``, ``delay_model``, units, threshold attributes and ``voltage_map`` names, the power names at the corner's voltage and the grounds at 0 V, and one ``operating_conditions`` group named after the corner, which is also the default. Each cell has ``area`` from the LEF ``SIZE``, ``cell_footprint`` and ``always_on`` as the kit gives them, its pg_pins with ``pg_type``, ``related_bias_pin`` and ``voltage_name``, its pins with direction, function, ``power_down_function``, related pins and ``capacitance`` (with ``rise_capacitance`` and ``fall_capacitance`` on the inputs of timed arcs), one ``leakage_power`` group with ``when`` and ``related_pg_pin`` for every state and every power pin, and ``cell_leakage_power``, the mean over states of the summed groups. A flip-flop carries the kit's ``ff`` group, each input's ``clock`` and ``nextstate_type``, Q's function ``IQ``, and the kit's ``test_cell`` group. A cell without inputs has one group without ``when``. A cell whose arcs were characterised carries on each output ``max_capacitance`` and ``max_transition``, the largest load and input transition of its grid, and one ``timing`` group for each of the kit's, with its ``related_pin``, ``timing_sense``, ``timing_type`` and ``when``, holding ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` for the edges that it has. The same outputs carry one ``internal_power`` group for each power pin and each related pin and ``when`` of their arcs, a disable arc aside, with ``related_pg_pin``, ``related_pin`` and the arc's ``when``, holding ``rise_power`` and ``fall_power`` on the arc's indices, and each input with edges of its own carries one group for each power pin with ``related_pg_pin`` and the ``when`` of its states, on input transition alone. Each set of power indices has its own ``power_lut_template`` (``power_outputs_N_ROWS_COLUMNS`` on ``input_transition_time`` and ``total_output_net_capacitance``, ``power_inputs_N_ROWS`` on ``input_transition_time``). A disable arc's transition tables hold the driver's turn-off, from 90% to 10% of its held current. Each set of indices has one ``lu_table_template`` (``delay_N_ROWS_COLUMNS``) with ``input_net_transition`` and ``total_output_net_capacitance``, and a file with timing carries the kit's ``default_max_transition``. OpenSTA reads every file with no warning. A file is written whole to a temporary name and renamed, and every file of a run is composed before the first is written.
 
 Rail table
 ^^^^^^^^^^
@@ -381,6 +415,9 @@ The main job's run, ``make -j6`` on a fresh clone at commit a76a4f5, took 5182 s
    * - disable arcs
      - ``cell_rise``, ``cell_fall`` and their transitions of every three-state disable arc of each candidate file at its middle grid point and the centre of the grid cell below it, against direct runs of the bench's definition on a fresh extraction
      - 5% or 2 ps
+   * - internal energy
+     - every ``rise_power`` and ``fall_power`` of each candidate file at the centre of its middle grid cell, off the grid in both axes, against the mean over the group's edges of direct transients of the bench's definition on a fresh extraction, integrated by verification's own code
+     - 5% or 1 fJ
    * - three-state capacitance
      - the ``capacitance`` of every three-state output of each candidate file, against the charge over swing of a 2 ns ramp between the rails on that output with the driver off, in a transient on a fresh extraction at that file's corner, the mean over the states that turn the output off and both directions
      - 10%
@@ -395,6 +432,38 @@ The main job's run, ``make -j6`` on a fresh clone at commit a76a4f5, took 5182 s
      - no mismatch in 500 cycles
 
 The library figure, the median of every characterised cell's median with each cell once, and the median pooled over every state are reported in ``kit_leakage.md`` beside the per-cell medians, and gate nothing. The comparison at ``tt_100C_1v80`` is reported and not gated.
+
+The internal energy check reads which groups a file must hold from the kit's timing groups and the cell's functions, so a timed cell whose arc or input lacks its group on a power pin, a table missing for an edge that the group has, or a table that cannot be read fails the cell (``EnergyCheck`` tests). It runs each edge through the arc bench without the cache and keeps the last pass's transient, whose samples it integrates itself: each supply's level times its current by the trapezoidal rule from the last sample before the ramp to the window's end, less the power of that first sample over the window, and less C_load V^2 on an output rise. The edges of every file are gathered first and run circuit by circuit, because the circuits of the combinational, enable and input edges alternate between the groups, and a circuit loaded again in one process costs about 13 s (the three-state check's load of ebufn_4's circuit took 13.2 s). ebufn_4's verification had run for nearly 8 CPU-minutes, most of it in loading circuits, when the check took its groups one after another, and took 57.7 s with its edges gathered (``urrail --arcs sample verify --cell sky130_fd_sc_hd__ebufn_4``). The hand calculation drives the first combinational arc's first output rise, in the file at 1.80 V, into ten times the output's own capacitance, from an AC sweep at 100 MHz on a source that holds the output at its rail with the driver on, at the table's middle input transition. The supplies' energy less the operating point's power must come within 5% of C_load V^2 plus the written energy there, and every source's charge must sum to zero within 1% of the largest. ``build/reports/energy.md`` prints every check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - checks, four corners
+     - worst ratio
+     - hand calculation at 1.80 V: own capacitance, load, supplies, C_load V^2, written, error
+   * - inv_1
+     - 8
+     - 0.02, ``rise_power`` at 1.98 V
+     - 1.694 fF, 16.94 fF, 61.92 fJ, 54.88 fJ, 7.06 fJ, -0.04%
+   * - nand2_1
+     - 32
+     - 0.03, A's own ``rise_power`` at 1.98 V
+     - 2.626 fF, 26.26 fF, 92.99 fJ, 85.07 fJ, 7.94 fJ, -0.02%
+   * - mux2i_2
+     - 48
+     - 0.29, S's own ``rise_power`` at 1.98 V (-0.16 fJ against -0.46 fJ, under the 1 fJ floor)
+     - 12.20 fF, 122.0 fF, 418.4 fJ, 395.1 fJ, 24.69 fJ, -0.33%
+   * - ebufn_4
+     - 24
+     - 0.16, A's own ``rise_power`` at 1.98 V
+     - 9.820 fF, 98.20 fF, 345.8 fJ, 318.2 fJ, 27.65 fJ, -0.02%
+   * - buf_2
+     - 8
+     - 0.09, ``rise_power`` at 1.98 V
+     - 2.494 fF, 24.94 fF, 92.69 fJ, 80.81 fJ, 11.86 fJ, +0.03%
+
+The figures are from ``urrail --config urrail.toml --arcs sample --signoff urrail verify`` at commit 8c7b193, after ``make -j6 ARCS=sample release``, and ``reports/energy.md`` holds every check. Every source's charge summed to zero within 1e-12 of the largest in each hand calculation. Signoff's ``arcs`` check on the comparison library at ``tt_025C_1v80`` judges each pin's rise plus fall energy within a factor of 1.35, and passed all eleven energy items of the sample's cells, the inputs' own groups among them. It sums rise and fall, so an exchange of the two is the project's own check to catch.
 
 The three-state capacitance check reads which pins are three-state outputs, and which states turn them off, from the kit's ``three_state`` functions, so a pin or a ``capacitance`` missing from a candidate file fails. ``decks/three_state_tran.sp`` holds the output at one rail from its operating point, ramps it to the other in 2 ns from 0.2 ns, and holds it for 1 ns more, with a step of at most 20 ps. Every source's charge over the step must sum to zero within 1% of the largest, and the output's current before the step, carried over the whole step, must stay under 1% of the step's charge, or the driver is taken to be on and the check fails. A probe of the rendered deck of ebufn_4 at 85 C and 1.80 V gave a mean of 9.36, 9.38 and 9.47 fF with ramps of 1, 2 and 20 ns. In the run ``urrail --arcs sample verify --cell sky130_fd_sc_hd__ebufn_4`` at commit 9f73da9, after ``make -j2 write ARCS=sample``, Z's written figure lay 0.6%, 1.8%, 3.4% and 5.1% below the transient mean at 1.44, 1.62, 1.80 and 1.98 V (``reports/three_state_capacitance.md``). The rising step with A high reads 10.1 to 10.5 fF and the one with A low 8.1 to 8.5 fF, so the spread between states and directions is wider than the error of the mean. The check's 16 transients took about 2 s, and the load of its own circuit 137 s of the 501 s that the cell's verification took, since a later model load in one libngspice process is several times slower than the first.
 
@@ -505,6 +574,44 @@ OpenSTA
 
 The ctest ``OpenSta.ReportPowerEqualsTheWrittenGroups`` runs after the release. For every cell at every corner it reads a one-instance netlist with OpenSTA 3.1.0 and ``tests/sta/leakage.tcl``, sets every state by ``set_case_analysis``, and holds the leakage of ``report_power -instances`` to the sum of the state's ``primary_power`` groups within 0.1%. A released cell is read from its released file and any other from its candidate file, and any warning fails the test. A flip-flop's stored bit is set on the instance's Q pin, because a case on the design's port does not reach the when strings (``OpenSta.StoredBitReachesTheWhenStrings``). OpenSTA leaves ``backup_power`` groups out, so it reports 0 W for lpflow_clkbufkapwr_1, whose VPWR reaches no device. The rail table and the KAPWR groups hold that cell's leakage.
 
+What OpenSTA computes from the internal power
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``urrail power`` runs after the release and holds OpenSTA's ``report_power`` on the released files to ngspice. Each ``[[design]]`` of ``tests/cases/power/power.toml`` names a structural Verilog design of released cells with one input, ties that let its edge through, and a load on each output. ``small.v`` is inv_1 into nand2_1 (B high), mux2i_2 (S and A1 low) and buf_2, with the inverter's output also driving a second inv_1, at 100 ps into 10 fF and 5 fF. OpenSTA 3.1.0 reads each released library with ``src/verify/power.tcl``, sets a virtual clock of the design's period, ``set_input_transition`` and ``set_load``, and ``set_power_activity`` of two toggles a period at a duty of 0.5 on the input. ``decks/power_tran.sp`` runs the same design of capacitance-only extractions over one period, the input rising at its start and falling half a period later. ngspice's energy is each supply's level times its current over the period, less its current before the rise held over the period, and OpenSTA's is its internal and switching power times the period. They must agree within 10% at every corner, and the key ``urrail:verify:power`` may never stand on the pending list. The period doubles until every node settles in each half.
+
+OpenSTA gives a pin tied to a constant the default activity of an input, 0.1 a period at a duty of 0.5, and ``set_case_analysis`` does not change it, so the script sets each tie's activity to 0 at its level, and fails on any pin whose activity is neither the user's nor propagated. With the ties left at their default, OpenSTA propagated 1.05e8 toggles a second to nand2_1's output where the input gave 2e8, and came out about 48% low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ngspice (fJ)
+     - OpenSTA internal (fJ)
+     - OpenSTA switching (fJ)
+     - error
+   * - ``tt_085C_1v44``
+     - 104.14
+     - 49.05
+     - 54.71
+     - -0.4%
+   * - ``tt_085C_1v62``
+     - 132.69
+     - 62.23
+     - 69.98
+     - -0.4%
+   * - ``tt_085C_1v80``
+     - 164.95
+     - 77.33
+     - 87.13
+     - -0.3%
+   * - ``tt_085C_1v98``
+     - 201.38
+     - 94.61
+     - 106.19
+     - -0.3%
+
+The figures are from ``urrail --config urrail.toml power`` on the released files at commit 8c7b193 (``reports/power.md``), at a period of 10 ns, in 12.7 s. The tables and the pin capacitances come from the same extractions, so the check holds what OpenSTA does with the file, its activity, its table lookup and its sums, and not the extraction. A cell that a library lacks, a tie that does not hold its level, an undriven input, a ``report_power`` line that cannot be read and a missing library, netlist, script, deck or case file fail the check (``Power`` tests).
+
 Independent numbers
 ^^^^^^^^^^^^^^^^^^^
 
@@ -544,6 +651,9 @@ Independent numbers
    * - pin capacitance in a session
      - the rendered decks of TE_B and Z of ebufn_4 by the ngspice program, within 0.1%
      - ``Simulation.PinCapacitanceMatchesStandaloneDecks``
+   * - internal energy of one arc
+     - the supplies' energy of an output rise into ten times the output's own capacitance against C_load V^2 plus the written energy, within 5%, and every source's charge balanced within 1%, at 1.80 V on each timed cell
+     - ``urrail verify``, ``build/reports/energy.md``
    * - three-state output capacitance
      - the charge of a 20 ns ramp of Z with the driver off, within 10%, and verify's 2 ns steps of Z both ways in both off states, whose mean must lie within 10% of the mean of the rails, with every source's charge of one step balanced within 1% in a run of the ngspice program
      - ``Simulation.ThreeStateOutputCapacitanceAgainstItsCharge``, ``Simulation.ThreeStateStepsAgainstTheWrittenFigureWithEveryChargeBalanced``
@@ -615,8 +725,16 @@ Each fault is a ``[[fault]]`` entry of ``signoff/urrail.toml``, which signoff pl
      - the writer doubles the ``capacitance`` of every three-state output
      - ebufn_4
      - the three-state capacitance check
+   * - ``energy_swap``
+     - the writer puts each group's rise energies under ``fall_power`` and its fall energies under ``rise_power``, which signoff's sum of the two cannot see
+     - inv_1
+     - the internal energy check, worst ratio 9.80 (``fall_power`` at 1.98 V), and the hand calculation at +12.5%
+   * - ``energy_cv2``
+     - the internal energy of an output rise keeps the C_load V^2 that its supply gives the load
+     - inv_1
+     - the internal energy check, worst ratio 30.05 (``rise_power`` at 1.98 V), and the hand calculation at -88.7%
 
-Doubling nfet X0 moves no figure past the bound. The largest changes are 0.61 pA on VPWR's group in !A1&A2&!B1&B2&!C1&C2 at ``tt_085C_1v98`` and 0.56 pA on VGND in !A1&!A2&!B1&B2&!C1&!C2 at 1.95 V, under the 1 pA floor.
+The energy faults' figures are from ``signoff run signoff/urrail.toml`` at commit 8c7b193, where signoff caught 12 of the 13 faults and ``nfet_length`` survived as listed. Doubling nfet X0 moves no figure past the bound. The largest changes are 0.61 pA on VPWR's group in !A1&A2&!B1&B2&!C1&C2 at ``tt_085C_1v98`` and 0.56 pA on VGND in !A1&!A2&!B1&B2&!C1&!C2 at 1.95 V, under the 1 pA floor.
 
 The arc faults are caught by the release's kit timing gate, which stands before signoff's own ``arcs`` check sees a released table. Their command, ``tests/faults/release_arcs.sh``, builds ``build/fault``, runs the arc bench again on the cells that it names, writes every candidate file, verifies, runs ``signoff run signoff/compare.toml`` and releases, and signoff runs it on a clean copy too, where it must pass. A cell's verification record is keyed by the library's own attributes and that cell's group, and by its rail table without the comment that names the command, so only the cells whose groups the fault changes are verified again.
 
