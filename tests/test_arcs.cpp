@@ -506,10 +506,18 @@ TEST(MeasureTransient, TransitionOfEachOutputEdgeBetweenItsOwnThresholds) {
 }
 
 TEST(MeasureTransient, OutputThatNeverCrossesFails) {
+  // still at its rail at the end, as behind a slow stage, which asks for a longer window
   Measured flat = measured_fall(falling(samples(), vdd));
   EXPECT_FALSE(flat.run.ok);
   EXPECT_NE(flat.run.failure, "");
-  EXPECT_FALSE(flat.window_short);
+  EXPECT_TRUE(flat.window_short);
+
+  // ending away from where it goes by just over a tenth of the swing, which no longer window helps
+  Measured away = measured_fall(falling(samples(), 1.101 * vdd));
+  EXPECT_FALSE(away.run.ok);
+  EXPECT_FALSE(away.window_short);
+  Measured near = measured_fall(falling(samples(), 1.099 * vdd));
+  EXPECT_TRUE(near.window_short);
 
   // still on its way down at the end, which asks for a longer window
   Measured halfway = measured_fall(falling(samples(), 0.6 * vdd));

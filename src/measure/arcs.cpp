@@ -444,8 +444,10 @@ Measured measure_transient(const Transient& transient, const cell::TimingArc& ar
     double final_level = transient.output.back();
     bool settled = rise ? final_level >= (1 - limits.level_fraction) * vdd : final_level <= limits.level_fraction * vdd;
     if (!at_delay || !at_low || !at_high || !settled) {
-      // an output still on its way at the end asks for a longer window
-      measured.window_short = (rise ? final_level > transient.output.front() : final_level < transient.output.front());
+      // an output still on its way at the end, or that has not left its rail yet behind a slow stage, asks for a
+      // longer window; one that ends away from where it goes by a tenth of the swing has failed
+      double away = rise ? transient.output.front() - final_level : final_level - transient.output.front();
+      measured.window_short = away <= limits.level_fraction * vdd;
       run.failure = "the output does not cross its thresholds to the " + std::string(rise ? "high" : "low") +
                     " rail (at " + number(final_level) + " V at the end)";
       if (measured.window_short) {
