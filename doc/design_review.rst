@@ -499,7 +499,7 @@ Rows 29 to 37 of the plan's review, which come from a timing engineer's flow on 
 Internal power
 --------------
 
-Rows 68 to 70 were found while building the internal power tables and their checks.
+Rows 68 to 70 were found while building the internal power tables and their checks, and row 71 by the main job's run with them.
 
 .. list-table::
    :header-rows: 1
@@ -525,3 +525,8 @@ Rows 68 to 70 were found while building the internal power tables and their chec
      - high
      - ``src/verify/power.tcl`` sets each tie's activity to 0 at its level, and fails on any pin whose activity is neither the user's nor propagated.
      - ``urrail power``, ``Power`` tests.
+   * - 71
+     - In the main job's run at commit 74887b0 the energy check failed fa_1: SUM from A under !B&CIN, A falling in 87.8 ps into 4.92 fF at 1.44 V, ended its first pass with SUM still at 0 V. The check's first run of an edge has no earlier run to guess its end from, the first pass stops 0.5 ns after the ramp, and SUM had not left its rail by then. An output that had not moved counted as one that never would, so no longer window was tried. The arc bench had never met it, since its largest-load search runs every edge at the largest transition first.
+     - high
+     - An output that is still on its way, or has not left its rail, at the stop asks for a longer window, at most six doublings, and one that ends over a tenth of the swing away from where it goes fails at once. A run that passed takes the same passes as before, so no result changes.
+     - ``MeasureTransient.OutputThatNeverCrossesFails``; fa_1's verification in the main job's run at commit 62c4b51.

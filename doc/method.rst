@@ -276,7 +276,7 @@ Transient
    * - balance
      - the charges of every source from the ramp's start to the window's end (the pg_pins, every input, ``V_LOAD``, ``V_HOLD``, ``V_PULL`` and ``V_STEPS``) sum to zero within 1% of the largest
    * - passes
-     - a run whose step bound fails is run again with the breakpoints over the span it measured, at most three times, and a run whose window ends past its stop is run with twice the time after the ramp, at most six times
+     - a run whose step bound fails is run again with the breakpoints over the span it measured, at most three times, and a run whose window ends past its stop, or whose output is still on its way or has not left its rail at the stop, is run with twice the time after the ramp, at most six times. An output that ends over a tenth of the swing away from where it goes fails at once
 
 A point that does not cross its thresholds, settle at the rail, meet the step bound or balance fails its arc, and a failed arc fails the cell, which is then left out of every written file. A result is cached under the SHA-256 of its first pass's deck, whose comment line states the measurement's definition, its window and the span over which each source's charge is taken, since the written pin capacitance comes from those charges. The first pass's stop and breakpoints are guessed from the last run of the same edge at another load, scaled by the ratio of the loads. A guess moves the number of passes and not the result: inv_1's four corners with and without the guesses agreed within 0.83 of 1% or 0.1 ps at every point. A result read from the cache leaves the guesses where its simulation left them, so a run from a partly filled cache writes the same file, as inv_1 did with two of its entries taken out.
 
@@ -389,7 +389,7 @@ Verification
 
 ``urrail release`` copies only the cells without a miss, within the kit timing bound and not left out by the timed paths, and refuses candidates that changed after verification (``Release`` tests). A released file that holds any timing group holds timing for every logic cell in it, a cell with an output pin or an ``ff`` group, because OpenSTA drops every path through a cell without timing groups and warns only under ``check_setup -verbose``. A logic cell without arcs, such as fa_1 outside CI's sample under ``make test``, is left out, and release refuses to write a file that would still mix timed and untimed logic cells (``Release.LogicCellWithoutArcsIsLeftOutOfATimedFile``). ``build/reports/release.md`` names every cell of the list, whether it is released, and the reason of each cell left out. ``OpenSta.MappedDesignHasAnArrivalAtEveryOutput`` reads ``logic.v`` as ``urrail map`` mapped it onto each released library and finds an arrival at each of its six outputs.
 
-The main job's run, ``make -j6`` on a fresh clone at commit a76a4f5, took 5182 s on six cores of a loaded machine. Its arc bench ran 156191 transients in 10088 core-seconds over the ten timed cells, of which fa_1 took 4331 and a222oi_1 4003, each on one core for over an hour. It released mux2i_2, fa_1, inv_1, nand2_1 and buf_2, whose 651 items of signoff's ``arcs`` check over ``signoff/library.toml`` all passed, and left out the other eight cells, each on a ``library:`` row with its error. fa_1's kit timing median is 8.58%, and buf_1's 10.08% is over the bound as well as its leakage. ``reports/main_job.md`` gives every cell's transients, core-seconds, kit timing medians, release and signoff items.
+The main job's run, ``make -j6`` on a fresh clone at commit a76a4f5, took 5182 s on six cores of a loaded machine. Its arc bench ran 156191 transients in 10088 core-seconds over the ten timed cells, of which fa_1 took 4331 and a222oi_1 4003, each on one core for over an hour. It released mux2i_2, fa_1, inv_1, nand2_1 and buf_2, whose 651 items of signoff's ``arcs`` check over ``signoff/library.toml`` all passed, and left out the other eight cells, each on a ``library:`` row with its error. fa_1's kit timing median is 8.58%, and buf_1's 10.08% is over the bound as well as its leakage. ``reports/main_job.md`` gives every cell's transients, core-seconds, kit timing medians, release and signoff items. With the internal power, at commit 62c4b51, the main job's energy check passed every timed cell at a worst ratio of 0.29 and every hand calculation within 0.33%, a222oi_1's inputs added 5604 transients of their own edges to its 80369, and ``signoff/library.toml``'s ``arcs`` check passed all 695 items, the energy items of the five released cells among them.
 
 .. list-table::
    :header-rows: 1

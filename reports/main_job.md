@@ -25,3 +25,22 @@ Over the thirteen cells the arc bench ran 156191 transients in 10088 core-second
 Signoff's verdict on `signoff/library.toml` was SIGNOFF OPEN: `arcs` passed 651 of 651 items on the five released cells at the four corners, `logic` 24 of 24, and `liberty` 76 of 108, whose 32 failing items are the `present` items of the eight cells left out, each standing on a `library:` row of `signoff/pending` with its error. `signoff run signoff/compare.toml` passed (liberty 42 of 42, reference 1 of 1, arcs 302 of 302, logic 13 of 13). The released libraries hold mux2i_2, fa_1, inv_1, nand2_1 and buf_2. The timed paths gave the figures of `reports/timed_paths.md` to the digit, and ebufn_4 is left out of the main job's files as of CI's.
 
 The main job's run at commit b5b2c64 was stopped after 106 minutes: fa_1's arc bench had stored 1020 results in about 100 minutes, about six seconds each, all in the largest-load search, which loaded a circuit again for nearly every run (review row 67). Commit 785efbd takes the arcs circuit by circuit, and fa_1's whole bench then took 73 minutes. The run at commit 2e706d4, stopped by a restart of the machine, had given mux2i_2 and a222oi_1 the same transients, 11632 and 80369.
+
+## Run with the internal power
+
+From the run `make -j6` on a fresh clone at commit 74887b0, pinned to six cores (`taskset -c 2-7`), with a CI run on the other two cores for part of it. Its arc bench took every cell's arcs and inputs' own edges in about 60 minutes, a222oi_1's the last, and its verification then failed fa_1's energy check (review row 71). The clone was brought to commit 62c4b51, which holds the fix, and `make -j6` run again there, which took the arc bench's results from the cache and took 467 s for the rest. The ends of each run's stages were not timed apart, so this run gives no core-seconds a cell.
+
+| cell | arc transients | inputs' own edges in them | internal energy, worst ratio | hand calculation at 1.80 V | released |
+|---|---|---|---|---|---|
+| mux2i_2 | 11872 | 240 | 0.29 | -0.33% | yes |
+| fa_1 | 39931 | none | 0.16 | +0.13% | yes |
+| inv_1 | 2295 | none | 0.02 | -0.04% | yes |
+| nand2_1 | 4601 | 80 | 0.03 | -0.02% | yes |
+| lpflow_clkbufkapwr_1 | 1817 | none | 0.07 (KAPWR) | -0.00% | no, kit leakage |
+| a222oi_1 | 85973 | 5604 | 0.06 | +0.09% | no, kit leakage |
+| ebufn_4 | 6943 | 40 | 0.16 | -0.02% | no, timed path |
+| nor2_1 | 4449 | 80 | 0.02 | -0.02% | no, kit leakage |
+| buf_1 | 1817 | none | 0.07 | -0.00% | no, kit timing and leakage |
+| buf_2 | 2537 | none | 0.09 | +0.03% | yes |
+
+The flip-flops and decap_8 have no arcs. `signoff run signoff/library.toml` gave SIGNOFF OPEN: `arcs` passed 695 of 695 items on the five released cells at the four corners, their energy items among them, `logic` 24 of 24, and `liberty` 76 of 108, whose 32 failing items are the listed `present` items of the eight cells left out. `signoff run signoff/compare.toml` passed (arcs 327 of 327). `urrail power` gave -0.3% to -0.4% at the four corners, as under `make test`, and the timed paths the figures of `reports/timed_paths.md`.
