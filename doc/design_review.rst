@@ -359,7 +359,7 @@ Rows 23 to 26 and 28 of the plan's review come with the transient arc bench, the
 Timed paths and the kit timing
 ------------------------------
 
-Row 27 of the plan's review comes with the kit timing comparison (row 46). The timed paths found rows 47 and 48, the first release on signoff's figures row 49, the arc faults under the new gate row 50, and the written capacitance's charges row 51.
+Row 27 of the plan's review comes with the kit timing comparison (row 46). The timed paths found rows 47 and 48, the first release on signoff's figures row 49, the arc faults under the new gate row 50, the written capacitance's charges row 51, and a reading of the kit median's definition row 72.
 
 .. list-table::
    :header-rows: 1
@@ -400,6 +400,11 @@ Row 27 of the plan's review comes with the kit timing comparison (row 46). The t
      - medium
      - The deck's comment line states that each source's charge runs from the ramp's start to the window's end.
      - Reading the deck; every arc of the sample was simulated again on the new key and wrote the same capacitances.
+   * - 72
+     - The manual and the README took the kit median at the kit's entries with ours interpolated, while signoff takes it at our entries within the kit's range with the kit's interpolated.
+     - medium
+     - Both state signoff's definition.
+     - Reading against ``reference.tt_025C_1v80.csv``.
 
 Review of the fourth landing
 ----------------------------

@@ -483,7 +483,7 @@ A cell whose median exceeds G is left out of every released file and listed by n
 Kit timing
 ^^^^^^^^^^
 
-``make compare`` runs ``signoff run signoff/compare.toml`` whole before release. That configuration judges the comparison library at ``tt_025C_1v80`` as a corner of its own with signoff's ``reference``, ``arcs``, ``liberty`` and ``logic`` checks, on the same netlists. Its ``reference`` check writes ``build/signoff/compare/models/reference.tt_025C_1v80.csv``, a row for each entry of the kit's tables that lies within our grid, with our value interpolated there. ``urrail release`` reads that file only if signoff's ``report.json`` names the SHA-256 of the comparison library now in ``build/compare/``. A cell's kit timing median is the median of \|ours - kit's\| / kit's over all its rows, delays and transitions together. A cell over 10% is left out of every released corner, and release fails unless ``signoff/pending`` lists it at every corner as ``NAME:liberty:CELL/CORNER/present``. A timed cell without a row, a file that is missing or garbled and a report of another library fail the release, and nothing is written (``Release.TimedCellJustPastTheKitBoundIsLeftOutOnlyWhenListed``, ``Release.KitTimingThatCannotBeReadFailsAndWritesNothing``, ``KitTiming`` tests). ``build/reports/kit_timing.md`` gives each cell's median and its median by table, since the gate's single median over four tables hides which edge carries the error.
+``make compare`` runs ``signoff run signoff/compare.toml`` whole before release. That configuration judges the comparison library at ``tt_025C_1v80`` as a corner of its own with signoff's ``reference``, ``arcs``, ``liberty`` and ``logic`` checks, on the same netlists. Its ``reference`` check writes ``build/signoff/compare/models/reference.tt_025C_1v80.csv``, a row for each entry of our tables that lies within the kit's range of input transition and load, with the kit's table of the same arc interpolated there. ``urrail release`` reads that file only if signoff's ``report.json`` names the SHA-256 of the comparison library now in ``build/compare/``. A cell's kit timing median is the median of \|ours - kit's\| / kit's over all its rows, delays and transitions together. A cell over 10% is left out of every released corner, and release fails unless ``signoff/pending`` lists it at every corner as ``NAME:liberty:CELL/CORNER/present``. A timed cell without a row, a file that is missing or garbled and a report of another library fail the release, and nothing is written (``Release.TimedCellJustPastTheKitBoundIsLeftOutOnlyWhenListed``, ``Release.KitTimingThatCannotBeReadFailsAndWritesNothing``, ``KitTiming`` tests). ``build/reports/kit_timing.md`` gives each cell's median and its median by table, since the gate's single median over four tables hides which edge carries the error.
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ On a fresh machine, from the repository's root, as root:
 
 `make setup` installs the Debian packages that the build uses. The tools named below must already be on the machine. `make -j N` runs one process a cell in each stage and fills N cores. The main job took 86 minutes on six cores, and fa_1's and a222oi_1's arcs each take over an hour on one core, so it needs at least that whatever N is (`reports/main_job.md`).
 
-The main job writes the candidate libraries to `build/candidate/`, the comparison libraries to `build/compare/`, the reports to `build/reports/`, and the released libraries and rail tables, holding only the cells that passed every check, to `build/lib/` and `build/rail/`. Before release it runs `signoff run signoff/compare.toml` on the comparison library at `tt_025C_1v80`, which carries timing, and a cell whose delays and transitions there have a median error over 10% against the kit's tables is left out of every released corner. A released file that times any cell times every logic cell in it, so a logic cell without arcs (one outside CI's arc sample under `make test`) is left out and named in `build/reports/release.md`. The main job ends with `signoff run signoff/library.toml` over every cell of its list.
+The main job writes the candidate libraries to `build/candidate/`, the comparison libraries to `build/compare/`, the reports to `build/reports/`, and the released libraries and rail tables, holding only the cells that passed every check, to `build/lib/` and `build/rail/`. Before release it runs `signoff run signoff/compare.toml` on the comparison library at `tt_025C_1v80`, which carries timing, and a cell whose delays and transitions there have a median error over 10% against the kit's tables, taken at our tables' entries with the kit's tables interpolated there, is left out of every released corner. A released file that times any cell times every logic cell in it, so a logic cell without arcs (one outside CI's arc sample under `make test`) is left out and named in `build/reports/release.md`. The main job ends with `signoff run signoff/library.toml` over every cell of its list.
 
 ## Tools
 
